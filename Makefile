@@ -1,0 +1,45 @@
+# ---------------------------------------------------------------------------------------------
+# Makefile   set-up, tests, sign-off and the lock run
+# ---------------------------------------------------------------------------------------------
+
+PYTHON  ?= python3
+CONFIG  := signoff/tolringclock.toml
+STAMP   := build/.deps
+
+.PHONY: all deps test unit logic signoff pending lock sizing clean
+
+all: test
+
+# Python packages
+$(STAMP): requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+deps: $(STAMP)
+
+# Tests and sign-off
+test: deps unit signoff pending
+
+unit: deps
+	$(PYTHON) -m pytest -q tests
+
+signoff: deps
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# Closed loop at typical, with its lock transient plot
+lock: deps
+	signoff sim $(CONFIG) loop --corner tt
+	$(PYTHON) benches/plot_lock.py build/signoff/tolringclock.sim.loop/spec/loop/tt doc/lock_transient.png
+
+# Sizing tables (committed, regenerated here)
+sizing: deps
+	$(PYTHON) sizing/gmid.py
+	$(PYTHON) sizing/delay.py
+
+clean:
+	rm -rf build sim_build

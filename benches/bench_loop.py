@@ -1,0 +1,811 @@
+# ---------------------------------------------------------------------------------------------
+# bench_loop.py   closed loop in ngspice with the logic under d_cosim
+# ---------------------------------------------------------------------------------------------
+
+import json
+import subprocess
+import time as clock
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+
+import spice
+from model import loop as model_loop
+from model import measure
+
+ROOT = spice.ROOT
+RTL = ROOT / "rtl"
+BEHAVIOURAL = ROOT / "benches" / "behavioural.spice"
+
+F_REF = 100e6
+DIVIDE = 24
+F_NOM = F_REF * DIVIDE
+STEPS = 24
+CODES = 256
+REF_EDGE = 200e-12
+REF_IMPEDANCE = 50.0
+LOAD = 250e-15
+SUPPLY_RESISTANCE = 0.05
+
+# Analog level supply pins and the figure for each
+SUPPLIES = (("VDD_RING", "ring_ma"), ("VDD_BIAS", "bias_ma"), ("VDD_TAP", "tap_ma"),
+            ("VDD_REF", "refbuf_ma"), ("VDD_TDC", "tdc_ma"), ("VDD_CNT", "counter_ma"),
+            ("VDD_OUT", "outdiv_ma"))
+
+# Bias trim at its nominal code, divide by 1, output enabled (1 ties to VDD)
+TIES = {"EN": 1, "AMP0": 0, "AMP1": 0, "AMP2": 1, "MODE1": 0, "MODE0": 0, "OUT_EN": 1}
+
+# Bridges between the logic and the analog level
+LOGIC_IN_DELAY = 50e-12
+LOGIC_OUT_EDGE = 80e-12
+
+# Run plan
+TARGET = 12                    # lock fraction, in the middle of the cnt0 window
+SETTLE_OFFSET = 12.0           # half a DCO period, TDC steps
+SETTLE_CYCLES = 70
+SETTLE_TRACK = 0               # start in the acquisition gear
+LOCK_OFFSET = 2.0              # phase offset of the run started in lock, TDC steps
+LOCK_WARMUP = 4                # reference cycles before the first code update lands
+LOCK_CYCLES = 10
+START = 8e-9                   # quiet start before the first reference edge
+STEP_FREQUENCY = 1 / F_NOM / 50
+STEP_JITTER = 1 / F_NOM / 200
+STEP_BEHAVIOURAL = 2e-12       # the XSPICE samplers see a crossing only at the next time point
+BUDGET_MINUTES = 30.0
+
+
+class LoopError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------------------------------------
+# Logic vectors
+# ---------------------------------------------------------------------------------------------
+
+def fine_groups(code):
+    """Segment group bits F[59:0] for a fine code, LSB first."""
+    if not 0 <= code < CODES:
+        raise LoopError(f"fine code {code} outside 0..255")
+    bits = []
+    for segment in range(12):
+        count = code // 12 + (1 if segment < code % 12 else 0)
+        value = (16 | (count - 7)) if count > 15 else count
+        bits += [(value >> b) & 1 for b in range(5)]
+    return bits
+
+
+def din_sources(preset_coarse, preset_fine, target, start_in_track, mirror=0):
+    """Net for each bit of din[63:0], index 0 first."""
+    tie = {0: "0", 1: "vdd_logic"}
+    nets = ["ckr", "rst_n"]
+    nets += [f"q{j}" for j in range(24)]
+    nets += [f"cnt0_{b}" for b in range(8)]
+    nets += [f"cnt12_{b}" for b in range(8)]
+    nets += [tie[(preset_coarse >> b) & 1] for b in range(5)]
+    nets += [tie[(preset_fine >> b) & 1] for b in range(8)]
+    nets += [tie[start_in_track], tie[mirror]]
+    nets += [tie[(target >> b) & 1] for b in range(5)]
+    nets += ["0", "0"]
+    return nets
+
+
+def dout_nets():
+    """Digital net for each bit of dout[79:0], index 0 first."""
+    nets = [f"d_c{b}" for b in range(5)]
+    nets += [f"d_f{b}" for b in range(60)]
+    nets += [f"d_fine{b}" for b in range(8)]
+    nets += ["d_valid", "d_garbled"]
+    nets += [f"d_spare{b}" for b in range(5)]
+    return nets
+
+
+def compile_logic(workdir, norm):
+    """Compile the RTL with Icarus into workdir/pll_cosim.vvp at gain normalisation norm."""
+    sources = sorted(RTL.glob("*.sv"))
+    if not any(source.name == "pll_cosim.sv" for source in sources):
+        raise LoopError("rtl/pll_cosim.sv not found")
+    command = ["iverilog", "-g2012", "-s", "pll_cosim", f"-Ppll_cosim.NORM={int(norm)}",
+               "-o", "pll_cosim.vvp"] + [str(source) for source in sources]
+    result = subprocess.run(command, cwd=workdir, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise LoopError("iverilog failed:\n" + result.stderr[-2000:])
+    return Path(workdir) / "pll_cosim.vvp"
+
+
+# ---------------------------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------------------------
+
+@dataclass
+class Run:
+    """One transient of the loop deck."""
+    name: str
+    level: str                       # transistor or behavioural
+    coarse: int
+    fine: int
+    ref_first: float = None          # first rising reference edge, None holds it low
+    ref_cycles: int = 0              # reference cycles after the first edge
+    tail: float = 2e-9               # run on after the last reference edge
+    stop: float = None               # end of a run without reference
+    target: int = TARGET
+    start_in_track: int = 0
+    max_step: float = STEP_FREQUENCY
+    behaviour: dict = field(default_factory=dict)
+    schedule: list = None            # (time, coarse, fine) steps that replace the logic
+    supply_waves: bool = False
+
+    @property
+    def end(self):
+        if self.ref_first is None:
+            return self.stop
+        return self.ref_first + self.ref_cycles / F_REF + self.tail
+
+
+def reference_pwl(first, cycles, vdd):
+    """100 MHz reference, 50 % duty, 200 ps edges, low before first."""
+    period = 1 / F_REF
+    points = [(0.0, 0.0)]
+    for k in range(cycles + 1):
+        start = first + k * period
+        points += [(start, 0.0), (start + REF_EDGE, vdd),
+                   (start + period / 2, vdd), (start + period / 2 + REF_EDGE, 0.0)]
+    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
+
+
+def level_pins():
+    pins = ["ref_in", "clk_out", "ckr"]
+    pins += [f"q{j}" for j in range(24)]
+    pins += [f"cnt0_{b}" for b in range(8)] + [f"cnt12_{b}" for b in range(8)]
+    pins += [f"c{b}" for b in range(5)] + [f"f{b}" for b in range(60)]
+    pins += ["vdd" if TIES[name] else "0"
+             for name in ("EN", "AMP0", "AMP1", "AMP2", "MODE1", "MODE0", "OUT_EN")]
+    pins += [pin.lower() for pin, _ in SUPPLIES] + ["0"]
+    return pins
+
+
+def wrap(words, indent="+ ", width=96):
+    lines, line = [], ""
+    for word in words:
+        if line and len(line) + len(word) + 1 > width:
+            lines.append(line)
+            line = indent + word
+        else:
+            line = (line + " " + word) if line else word
+    lines.append(line)
+    return "\n".join(lines)
+
+
+def code_bits(coarse, fine):
+    """Levels of the analog level's code pins c0..c4, f0..f59."""
+    bits = {f"c{b}": (coarse >> b) & 1 for b in range(5)}
+    bits.update({f"f{b}": bit for b, bit in enumerate(fine_groups(fine))})
+    return bits
+
+
+def schedule_sources(schedule, vdd):
+    """PWL sources that step the code pins' buffer inputs through the schedule."""
+    lines = []
+    states = [(start, code_bits(coarse, fine)) for start, coarse, fine in schedule]
+    for pin in states[0][1]:
+        points = [(0.0, states[0][1][pin] * vdd)]
+        for start, bits in states[1:]:
+            points += [(start, points[-1][1]), (start + LOGIC_OUT_EDGE, bits[pin] * vdd)]
+        text = " ".join(f"{t:.5e} {v:g}" for t, v in points)
+        lines.append(f"vcode_{pin} l_{pin} 0 pwl({text})")
+    return lines
+
+
+def logic_section(run, vdd):
+    """The logic under d_cosim with its bridges, or the code schedule of a tuning run."""
+    driven = [f"c{b}" for b in range(5)] + [f"f{b}" for b in range(60)]
+    out = []
+    if run.schedule is not None:
+        out += ["* code schedule in place of the logic"]
+        out += schedule_sources(run.schedule, vdd)
+    else:
+        din = din_sources(run.coarse, run.fine, run.target, run.start_in_track)
+        dout = dout_nets()
+        out += ["* logic under d_cosim",
+                '.model logic d_cosim simulation="ivlng" sim_args=["pll_cosim.vvp"]',
+                f".model logic_in adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} "
+                f"rise_delay={LOGIC_IN_DELAY:.3e} fall_delay={LOGIC_IN_DELAY:.3e}",
+                f".model logic_out dac_bridge out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} "
+                f"input_load=1e-15 t_rise={LOGIC_OUT_EDGE:.3e} t_fall={LOGIC_OUT_EDGE:.3e}",
+                f"vrst rst_n 0 pwl(0 0 1e-9 0 1.1e-9 {vdd})"]
+        inputs = [f"i_{k}" for k in range(63, -1, -1)]
+        out.append(wrap(["alogic_in", "["] + din[::-1] + ["]", "["] + inputs + ["]", "logic_in"]))
+        out.append(wrap(["alogic", "["] + inputs + ["]", "["] + dout[::-1] + ["]", "logic"]))
+        watched = [f"fine{b}" for b in range(8)] + ["valid", "garbled"]
+        out.append(wrap(["alogic_out", "["] + [f"d_{pin}" for pin in driven]
+                        + [f"d_{name}" for name in watched] + ["]", "["]
+                        + [f"l_{pin}" for pin in driven] + watched + ["]", "logic_out"]))
+        out += [f"cw_{name} {name} 0 1f" for name in watched]
+
+    # The behavioural level reads its code pins without loading them, so there the kit
+    # buffers, which would cost most of its run time, are left out.
+    out += ["", "* kit buffers to the code pins"]
+    for pin in driven:
+        if run.level == "transistor":
+            out.append(f"xbuf_{pin} l_{pin} 0 0 vdd_logic vdd_logic {pin} sky130_fd_sc_hd__buf_2")
+        else:
+            out.append(f"rbuf_{pin} l_{pin} {pin} 1")
+    return out
+
+
+def loop_deck(context, run, cells_file, initial=None):
+    vdd = context.vdd
+    out = [f"tolringclock loop {run.name}"]
+    if run.level == "transistor":
+        out.append(context.includes("rtwo_ring.spice", "tdc.spice", "pll_analog.spice"))
+    else:
+        out.append(f".include {context.header}")
+        out.append(f".include {BEHAVIOURAL}")
+    out.append(f".include {cells_file}")
+
+    # supply, one zero-volt source a block
+    out += ["", "* supply",
+            f"vsupply vdd_source 0 {vdd}",
+            f"rsupply vdd_source vdd {SUPPLY_RESISTANCE}"]
+    out += [f"vi_{pin.lower()} vdd {pin.lower()} 0" for pin, _ in SUPPLIES]
+    out.append(f"vlogic vdd_logic 0 {vdd}")
+
+    # reference behind 50 ohm
+    out += ["", "* reference"]
+    if run.ref_first is None:
+        out.append("vref ref_source 0 0")
+    else:
+        out.append(f"vref ref_source 0 pwl({reference_pwl(run.ref_first, run.ref_cycles, vdd)})")
+    out.append(f"rref ref_source ref_in {REF_IMPEDANCE}")
+
+    # analog level and its load
+    out += ["", "* analog level"]
+    if run.level == "transistor":
+        out.append(wrap(["xpll"] + level_pins() + ["pll_analog"]))
+    else:
+        params = [f"{key}={value:.9g}" for key, value in run.behaviour.items()]
+        out.append(wrap(["xpll"] + level_pins() + ["pll_behavioural"] + params))
+    out.append(f"cload clk_out 0 {LOAD:.3e}")
+    if initial:
+        out.append(wrap([".ic"] + [f"v(xpll.{node})={value:.4f}"
+                                   for node, value in initial.items()]))
+
+    out += [""] + logic_section(run, vdd)
+
+    # transient and waveforms
+    waves = ["v(xpll.tap0)-v(xpll.tap12)", "v(xpll.fl0)", "v(ckr)", "v(clk_out)"]
+    out += ["", ".control", "set num_threads=1", "set numdgt=12",
+            f"tran {run.max_step / 4:.4e} {run.end:.6e} 0 {run.max_step:.4e}",
+            f"wrdata {run.name}_wave.dat {' '.join(waves)}"]
+    if run.schedule is None:
+        logic_nets = [f"i_{k}" for k in range(42)] + [f"d_c{b}" for b in range(5)]
+        logic_nets += [f"d_fine{b}" for b in range(8)] + ["d_valid", "d_garbled"]
+        out.append(f"eprvcd {' '.join(logic_nets)} > {run.name}_logic.vcd")
+    if run.supply_waves:
+        out.append(f"wrdata {run.name}_supply.dat v(vdd_source) i(vsupply) "
+                   + " ".join(f"i(vi_{pin.lower()})" for pin, _ in SUPPLIES))
+    out += [".endc", ".end", ""]
+    return "\n".join(out)
+
+
+def simulate(context, run, workdir, cells_file, initial=None):
+    """Run one transient; returns its CPU minutes."""
+    before = spice.cpu_minutes()
+    spice.run(loop_deck(context, run, cells_file, initial), workdir, run.name)
+    minutes = spice.cpu_minutes() - before
+    spice.note(f"run {run.name}: {run.level}, {run.end * 1e9:.1f} ns at "
+               f"{run.max_step * 1e12:.2f} ps, {minutes:.2f} CPU minutes")
+    return minutes
+
+
+# ---------------------------------------------------------------------------------------------
+# Logic waveforms
+# ---------------------------------------------------------------------------------------------
+
+def read_vcd(path):
+    """Signals of an ngspice eprvcd file: name -> (times in s, values 0, 1 or -1 unknown)."""
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise LoopError(f"no logic waveform {path}")
+    units = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+    codes, events, scale, now, header = {}, {}, None, 0.0, True
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if header:
+            if words[0] == "$timescale":
+                text = "".join(word for word in words[1:] if word != "$end")
+                digits = "".join(ch for ch in text if ch.isdigit())
+                scale = int(digits or 1) * units[text[len(digits):]]
+            elif words[0] == "$var":
+                codes[words[3]] = words[4]
+                events[words[4]] = ([], [])
+            elif words[0] == "$enddefinitions":
+                header = False
+            continue
+        if words[0].startswith("#"):
+            now = int(words[0][1:]) * scale
+        elif words[0][0] in "01xXzZ" and words[0][1:] in codes:
+            times, values = events[codes[words[0][1:]]]
+            times.append(now)
+            values.append({"0": 0, "1": 1}.get(words[0][0], -1))
+    if scale is None or not events:
+        raise LoopError(f"logic waveform {path} has no timescale or no signal")
+    return {name: (np.array(times), np.array(values)) for name, (times, values) in events.items()}
+
+
+def value_before(signal, instants):
+    """Value of a logic signal just before each instant."""
+    times, values = signal
+    index = np.searchsorted(times, instants, side="left") - 1
+    if np.any(index < 0):
+        raise LoopError("logic signal read before its first value")
+    return values[index]
+
+
+def word(signals, names, instants):
+    """Unsigned word from bits named LSB first, -1 where a bit is unknown."""
+    bits = np.array([value_before(signals[name], instants) for name in names])
+    total = np.zeros(len(instants), dtype=int)
+    for position, row in enumerate(bits):
+        total += row.clip(0) << position
+    total[np.any(bits < 0, axis=0)] = -1
+    return total
+
+
+def logic_samples(signals):
+    """What the logic takes at each rising ckr edge, and the codes it holds after it."""
+    times, values = signals["i_0"]
+    rising = times[1:][(values[1:] == 1) & (values[:-1] == 0)]
+    if rising.size == 0:
+        raise LoopError("the logic clock never rose")
+    after = np.append(rising[1:], rising[-1] + 1 / F_REF) - 1e-12
+    return {
+        "ckr": rising,
+        "q": np.array([value_before(signals[f"i_{2 + j}"], rising) for j in range(24)]).T,
+        "cnt0": word(signals, [f"i_{26 + b}" for b in range(8)], rising),
+        "cnt12": word(signals, [f"i_{34 + b}" for b in range(8)], rising),
+        "coarse": word(signals, [f"d_c{b}" for b in range(5)], after),
+        "fine": word(signals, [f"d_fine{b}" for b in range(8)], after),
+        "valid": value_before(signals["d_valid"], after),
+        "garbled": value_before(signals["d_garbled"], after),
+    }
+
+
+# ---------------------------------------------------------------------------------------------
+# Analog waveforms
+# ---------------------------------------------------------------------------------------------
+
+@dataclass
+class Waves:
+    time: np.ndarray
+    oscillator: np.ndarray           # rising tap-0 crossings, TAP0 - TAP12 through zero
+    sampling: np.ndarray             # rising FL0 crossings, the samplers' instant
+    ckr: np.ndarray
+    output: np.ndarray               # rising clk_out crossings
+
+
+def edges_or_none(time, values, level):
+    try:
+        return measure.crossings(time, values, level)
+    except measure.MeasureError:
+        return np.array([])
+
+
+def read_waves(workdir, name, vdd):
+    time, values = spice.read_wrdata(Path(workdir) / f"{name}_wave.dat")
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    time, values = time[keep], values[keep]
+    if values.shape[1] != 4:
+        raise LoopError(f"{name}_wave.dat holds {values.shape[1]} columns, not 4")
+    return Waves(time=time,
+                 oscillator=edges_or_none(time, values[:, 0], 0.0),
+                 sampling=edges_or_none(time, values[:, 1], vdd / 2),
+                 ckr=edges_or_none(time, values[:, 2], vdd / 2),
+                 output=edges_or_none(time, values[:, 3], vdd / 2))
+
+
+def dwell_frequency(waves, start, stop):
+    """Mean oscillator frequency from the tap-0 crossings between start and stop."""
+    edges = waves.oscillator[(waves.oscillator >= start) & (waves.oscillator <= stop)]
+    if edges.size < 4:
+        raise LoopError(f"fewer than four oscillator edges from {start:.3e} to {stop:.3e} s")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def phase_steps(waves, period=1 / F_NOM):
+    """DCO phase at each sampling instant in TDC steps, unwrapped."""
+    return measure.phase_error_steps(waves.sampling, waves.oscillator, period)
+
+
+def nearest_target(phase, target):
+    """The lock point target + 24 n nearest the settled phase."""
+    return target + STEPS * np.round((np.mean(phase) - target) / STEPS)
+
+
+# ---------------------------------------------------------------------------------------------
+# Reference placement
+# ---------------------------------------------------------------------------------------------
+
+def place_reference(waves, probe_edge, target, offset_steps):
+    """First rising reference edge that puts the first sampling at target + offset_steps.
+
+    The probe run has one reference edge at probe_edge after a quiet start. The tap-0 phase is
+    extrapolated from the crossings before it and the source-to-sampler delay is taken from its
+    one sampling instant, so the edge placed lands within the probe's last period."""
+    before = waves.oscillator[waves.oscillator < probe_edge]
+    if before.size < 8 or waves.sampling.size < 1:
+        raise LoopError("probe run shows no oscillation or no sampling edge")
+    recent = before[-8:]
+    period, start = np.polyfit(np.arange(recent.size), recent, 1)
+    delay = waves.sampling[0] - (probe_edge + REF_EDGE / 2)
+    wanted = ((target + offset_steps) % STEPS) / STEPS
+    cycles = np.ceil((probe_edge + REF_EDGE / 2 + delay - start) / period - wanted)
+    sample = start + period * (cycles + wanted)
+    return sample - delay - REF_EDGE / 2, period, delay
+
+
+# ---------------------------------------------------------------------------------------------
+# Tuning run
+# ---------------------------------------------------------------------------------------------
+
+@dataclass
+class Tuning:
+    coarse: int                      # preset coarse code
+    fine: int                        # preset fine code
+    kc: float                        # Hz per coarse LSB near the preset
+    kf: float                        # Hz per fine unit pair near the preset
+    f_top: float                     # linear law's frequency at all banks off
+    norm: int                        # gain normalisation for the logic
+    minutes: float
+
+
+def tuning_run(context, workdir, cells, name, level, codes, initial, behaviour, dwell=3e-9):
+    """Frequencies at a list of (coarse, fine) codes from one transient."""
+    schedule = [(0.0 if k == 0 else START + k * dwell, coarse, fine)
+                for k, (coarse, fine) in enumerate(codes)]
+    run = Run(name=name, level=level, coarse=codes[0][0], fine=codes[0][1], schedule=schedule,
+              stop=START + len(codes) * dwell, behaviour=behaviour)
+    minutes = simulate(context, run, workdir, cells, initial)
+    waves = read_waves(workdir, name, context.vdd)
+    ends = [START + (k + 1) * dwell for k in range(len(codes))]
+    return [dwell_frequency(waves, end - 2 * dwell / 3, end) for end in ends], minutes
+
+
+def tune(context, workdir, cells, level, initial, behaviour=None):
+    """Preset codes, local gains and the logic's gain normalisation from two tuning runs."""
+    behaviour = behaviour or {}
+    scan = [(4, 128), (12, 128), (20, 128), (28, 128)]
+    frequencies, minutes = tuning_run(context, workdir, cells, "tune_scan", level, scan,
+                                      initial, behaviour)
+    coarse = np.array([code for code, _ in scan], dtype=float)
+    inverse_square = 1 / np.square(frequencies)
+    slope, offset = np.polyfit(coarse, inverse_square, 1)
+    centre = int(np.clip(np.round((1 / F_NOM ** 2 - offset) / slope), 1, 30))
+    spice.note("coarse scan at fine 128: " + ", ".join(
+        f"{code} {f / 1e9:.4f} GHz" for (code, _), f in zip(scan, frequencies)))
+
+    around = [(centre, 128), (centre, 0), (centre, 255), (centre - 1, 128), (centre + 1, 128)]
+    values, more = tuning_run(context, workdir, cells, "tune_fine", level, around, initial,
+                              behaviour)
+    minutes += more
+    f_mid, f_low, f_high, f_below, f_above = values
+    spice.note("tuning near 2.4 GHz: " + ", ".join(
+        f"({c}, {f}) {value / 1e9:.5f} GHz" for (c, f), value in zip(around, values)))
+    kf = (f_low - f_high) / 255
+    kc = (f_below - f_above) / 2
+    if not (kf > 0 and kc > 0):
+        raise LoopError(f"tuning gains not positive: {kc:.4g} Hz a coarse LSB, {kf:.4g} a fine")
+
+    # the neighbour whose fine preset lies nearest mid-range
+    options = {centre - 1: f_below, centre: f_mid, centre + 1: f_above}
+    coarse = min(options, key=lambda code: abs(options[code] - F_NOM))
+    fine = int(np.clip(np.round(128 + (options[coarse] - F_NOM) / kf), 0, CODES - 1))
+    f_top = f_mid + kc * centre + kf * 128
+    norm = model_loop.pick_norm(kf)
+    return Tuning(coarse=coarse, fine=fine, kc=kc, kf=kf, f_top=f_top, norm=norm,
+                  minutes=minutes)
+
+
+# ---------------------------------------------------------------------------------------------
+# Settling run
+# ---------------------------------------------------------------------------------------------
+
+@dataclass
+class Settle:
+    level: str
+    lock_us: float
+    coarse: int
+    fine: int
+    initial_steps: float             # phase at the first sampling against the lock point
+    offset_steps: float              # settled phase against the lock point
+    minutes: float
+
+
+def probe_run(context, workdir, cells, level, coarse, fine, initial, **options):
+    """One reference edge after the quiet start, for placing the reference of the real run."""
+    probe = Run(name=options.pop("name"), level=level, coarse=coarse, fine=fine, ref_first=START,
+                ref_cycles=0, tail=1.5e-9, **options)
+    minutes = simulate(context, probe, workdir, cells, initial)
+    return probe, read_waves(workdir, probe.name, context.vdd), minutes
+
+
+def settle(context, workdir, cells, level, coarse, fine, initial, behaviour=None, probe=None,
+           cycles=SETTLE_CYCLES):
+    """Closed loop from preset codes and half a DCO period of phase error."""
+    behaviour = behaviour or {}
+    minutes = 0.0
+    if probe is None:
+        step = STEP_BEHAVIOURAL if level == "behavioural" else STEP_FREQUENCY
+        probe, waves, minutes = probe_run(context, workdir, cells, level, coarse, fine, initial,
+                                          name="settle_probe", behaviour=behaviour,
+                                          start_in_track=SETTLE_TRACK, max_step=step)
+    else:
+        probe, waves = probe
+    first, _, _ = place_reference(waves, START, TARGET, SETTLE_OFFSET)
+    run = replace(probe, name="settle", ref_first=first, ref_cycles=cycles)
+    minutes += simulate(context, run, workdir, cells, initial)
+    result = settle_figures(workdir, "settle", context.vdd, cycles,
+                            {"level": level, "corner": context.corner, "vdd": context.vdd})
+    return Settle(level=level, minutes=minutes, **result)
+
+
+def settle_figures(workdir, name, vdd, cycles=SETTLE_CYCLES, facts=None):
+    """Lock time, lock codes and phase record of a settling run."""
+    waves = read_waves(workdir, name, vdd)
+    sampling = waves.sampling
+    if sampling.size < cycles + 1:
+        raise LoopError(f"{name}: {sampling.size} sampling edges, not {cycles + 1}")
+    frequency = measure.cycle_frequency(sampling, waves.oscillator)
+    phase = phase_steps(waves)
+    target = nearest_target(phase[-16:], TARGET)
+    lock = measure.lock_time(sampling, frequency, phase, f_target=F_NOM, phase_target=target)
+    logic = logic_samples(read_vcd(Path(workdir) / f"{name}_logic.vcd"))
+    held = logic["ckr"] > lock
+    if not np.any(held):
+        raise LoopError(f"{name}: no logic sample inside the lock window")
+    record = dict(facts or {})
+    record.update({"sampling": sampling.tolist(), "frequency": frequency.tolist(),
+              "phase": phase.tolist(), "target": float(target), "lock": lock,
+              "ckr": logic["ckr"].tolist(), "fine": logic["fine"].tolist(),
+              "coarse": logic["coarse"].tolist()})
+    (Path(workdir) / f"{name}.json").write_text(json.dumps(record))
+    return {"lock_us": (lock - sampling[0]) * 1e6,
+            "coarse": int(logic["coarse"][held][-1]),
+            "fine": int(np.round(np.median(logic["fine"][held]))),
+            "initial_steps": float(phase[0] - target),
+            "offset_steps": float(np.mean(phase[-16:]) - target)}
+
+
+# ---------------------------------------------------------------------------------------------
+# Run started in lock
+# ---------------------------------------------------------------------------------------------
+
+# The logic trusts cnt0 for fractions SEL_LOW..SEL_HIGH (pll_core's parameters)
+SEL_LOW, SEL_HIGH = 6, 18
+
+
+def logic_phase(fraction, cnt0, cnt12):
+    """24*count + fraction as the logic forms it, cnt12 standing in outside the cnt0 window."""
+    offset = None
+    phases = []
+    for frac, zero, twelve in zip(fraction, cnt0, cnt12):
+        use_zero = SEL_LOW <= frac <= SEL_HIGH
+        if use_zero and (frac <= 8 or frac >= 16):
+            offset = (zero - twelve - (1 if frac < 12 else 0)) % 256
+        if use_zero:
+            count = zero
+        elif offset is None:
+            raise LoopError("cnt12 needed before the counters' offset could be learnt")
+        else:
+            count = (twelve + offset + (1 if frac < SEL_LOW else 0)) % 256
+        phases.append((STEPS * count + frac) % (STEPS * 256))
+    return np.array(phases, dtype=float)
+
+
+def wrap_steps(value, modulus=STEPS * 256):
+    return (np.asarray(value) + modulus / 2) % modulus - modulus / 2
+
+
+def in_lock_figures(workdir, name, vdd):
+    """Count check, correction sign, period jitter, power and block currents."""
+    workdir = Path(workdir)
+    waves = read_waves(workdir, name, vdd)
+    sampling = waves.sampling
+    if sampling.size < LOCK_WARMUP + LOCK_CYCLES + 1:
+        raise LoopError(f"{name}: {sampling.size} sampling edges, too few")
+    window = slice(LOCK_WARMUP, LOCK_WARMUP + LOCK_CYCLES + 1)
+    start, stop = sampling[LOCK_WARMUP], sampling[LOCK_WARMUP + LOCK_CYCLES]
+
+    # count and fraction against the waveform phase, one sample a reference edge
+    phase = phase_steps(waves)
+    logic = logic_samples(read_vcd(workdir / f"{name}_logic.vcd"))
+    owner = np.searchsorted(sampling, logic["ckr"]) - 1
+    errors, fractions, logic_rows = 0, [], []
+    for k in range(LOCK_WARMUP, LOCK_WARMUP + LOCK_CYCLES):
+        rows = np.nonzero(owner == k)[0]
+        if rows.size != 1 or np.any(logic["q"][rows[0]] < 0) or logic["cnt0"][rows[0]] < 0 \
+                or logic["cnt12"][rows[0]] < 0:
+            errors += 1
+            fractions.append(-1)
+            logic_rows.append(-1)
+            continue
+        try:
+            fractions.append(measure.tdc_decode_reference(logic["q"][rows[0]]))
+        except measure.MeasureError:
+            fractions.append(-1)
+            errors += 1
+        logic_rows.append(rows[0])
+    good = [i for i, frac in enumerate(fractions) if frac >= 0]
+    if len(good) < LOCK_CYCLES // 2:
+        raise LoopError(f"{name}: only {len(good)} readable samples of {LOCK_CYCLES}")
+    rows = [logic_rows[i] for i in good]
+    read = logic_phase([fractions[i] for i in good], logic["cnt0"][rows], logic["cnt12"][rows])
+    measured = phase[[LOCK_WARMUP + i for i in good]]
+    difference = wrap_steps(read - measured)
+    spread = wrap_steps(difference - np.median(difference))
+    errors += int(np.sum(np.abs(spread) > 1.5))
+
+    # correction of the initial offset
+    target = nearest_target(phase[LOCK_WARMUP:LOCK_WARMUP + 1], TARGET)
+    error = phase[window] - target
+    slope = np.polyfit(np.arange(error.size), error, 1)[0]
+    sign = int(np.sign(-slope * error[0])) if abs(slope * error.size) > 0.1 else 0
+
+    # output period jitter at divide by 1
+    edges = waves.output[(waves.output >= start) & (waves.output <= stop)]
+    if edges.size < DIVIDE * LOCK_CYCLES - 2:
+        raise LoopError(f"{name}: {edges.size} output edges in ten reference cycles")
+    jitter = np.ptp(np.diff(edges))
+
+    # supply power and block currents over the same cycles
+    time, values = spice.read_wrdata(workdir / f"{name}_supply.dat")
+    inside = (time >= start) & (time <= stop)
+    span = time[inside][-1] - time[inside][0]
+
+    def mean(column):
+        return np.trapezoid(column[inside], time[inside]) / span
+
+    figures = {"count_errors": errors, "correction_sign": sign,
+               "det_jitter_pp_ps": jitter * 1e12,
+               "power_mw": mean(-values[:, 0] * values[:, 1]) * 1e3}
+    for column, (_, figure) in enumerate(SUPPLIES, start=2):
+        figures[figure] = mean(values[:, column]) * 1e3
+    record = {"phase": phase.tolist(), "target": float(target), "fractions": fractions,
+              "difference": difference.tolist(), "slope": slope}
+    (workdir / f"{name}.json").write_text(json.dumps(record))
+    return figures, float(error[0])
+
+
+def in_lock(context, workdir, cells, coarse, fine, initial, level="transistor", behaviour=None):
+    """Ten reference cycles from lock codes with a small phase offset."""
+    probe, waves, minutes = probe_run(context, workdir, cells, level, coarse, fine, initial,
+                                      name="lock_probe", start_in_track=1,
+                                      max_step=STEP_JITTER, behaviour=behaviour or {})
+    first, _, _ = place_reference(waves, START, TARGET, LOCK_OFFSET)
+    run = replace(probe, name="lock", ref_first=first, ref_cycles=LOCK_WARMUP + LOCK_CYCLES,
+                  tail=1e-9, supply_waves=True)
+    minutes += simulate(context, run, workdir, cells, initial)
+    figures, offset = in_lock_figures(workdir, "lock", context.vdd)
+    return figures, offset, minutes
+
+
+# ---------------------------------------------------------------------------------------------
+# Ring start
+# ---------------------------------------------------------------------------------------------
+
+def ring_start(vdd, swing=0.4):
+    """Initial tap voltages of a forward wave, so the ring starts turning forward at once."""
+    return {f"tap{j}": vdd / 2 - swing * np.sin(2 * np.pi * j / STEPS) for j in range(STEPS)}
+
+
+# ---------------------------------------------------------------------------------------------
+# Bench
+# ---------------------------------------------------------------------------------------------
+
+def run(context):
+    workdir = Path(context.workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    cells = spice.kit_cells(["sky130_fd_sc_hd__buf_2"], workdir / "kit_cells.spice")
+    initial = ring_start(context.vdd)
+
+    # (a) tuning of the ring in the analog level
+    tuning = tune(context, workdir, cells, "transistor", initial)
+    spice.note(f"tuning: preset coarse {tuning.coarse} fine {tuning.fine}, "
+               f"{tuning.kc / 1e6:.2f} MHz a coarse LSB, {tuning.kf / 1e3:.1f} kHz a fine LSB, "
+               f"norm {tuning.norm}, {tuning.minutes:.2f} CPU minutes")
+    compile_logic(workdir, tuning.norm)
+
+    # (b) settling from preset codes, on transistors when it fits the budget
+    probe, waves, probe_minutes = probe_run(context, workdir, cells, "transistor", tuning.coarse,
+                                            tuning.fine, initial, name="settle_probe",
+                                            start_in_track=SETTLE_TRACK)
+    rate = probe_minutes / probe.end
+    settle_estimate = rate * (START + SETTLE_CYCLES / F_REF + 1e-9)
+    lock_estimate = rate * (STEP_FREQUENCY / STEP_JITTER) \
+        * 2 * (START + (LOCK_WARMUP + LOCK_CYCLES) / F_REF + 1e-9)
+    spent = spice.cpu_minutes()
+    spice.note(f"estimates: settling on transistors {settle_estimate:.1f}, run in lock "
+               f"{lock_estimate:.1f}, spent {spent:.1f} CPU minutes")
+    if spent + settle_estimate + lock_estimate <= BUDGET_MINUTES:
+        result = settle(context, workdir, cells, "transistor", tuning.coarse, tuning.fine,
+                        initial, probe=(probe, waves))
+    else:
+        behaviour = {"f_top": tuning.f_top, "kc": tuning.kc, "kf": tuning.kf}
+        result = settle(context, workdir, cells, "behavioural", tuning.coarse, tuning.fine,
+                        None, behaviour)
+    spice.note(f"settling run: {result.level}, first sampling {result.initial_steps:+.2f} steps "
+               f"from the lock point, settled at {result.offset_steps:+.2f}, "
+               f"{result.minutes:.2f} CPU minutes")
+
+    # (c) ten reference cycles on transistors started in lock
+    coarse, fine = (result.coarse, result.fine) if result.coarse == tuning.coarse \
+        else (tuning.coarse, tuning.fine)
+    figures, offset, lock_minutes = in_lock(context, workdir, cells, coarse, fine, initial)
+    spice.note(f"run in lock: coarse {coarse} fine {fine}, starting {offset:+.2f} steps from "
+               f"the lock point, {lock_minutes:.2f} CPU minutes")
+
+    spice.figure("lock_us", result.lock_us)
+    spice.figure("lock_coarse", result.coarse)
+    spice.figure("lock_fine", result.fine)
+    spice.figure("fine_step_khz", tuning.kf / 1e3)
+    spice.figure("coarse_step_mhz", tuning.kc / 1e6)
+    for name in ("count_errors", "correction_sign", "det_jitter_pp_ps", "power_mw"):
+        spice.figure(name, figures[name])
+    for _, name in SUPPLIES:
+        spice.figure(name, figures[name])
+    spice.note(f"lock_us, lock_coarse and lock_fine from the {result.level} settling run; "
+               "count_errors, correction_sign, det_jitter_pp_ps, power_mw and the block currents "
+               "from ten reference cycles on transistors started in lock; the steps from the "
+               "tuning run on transistors")
+
+
+# ---------------------------------------------------------------------------------------------
+# Deck size
+# ---------------------------------------------------------------------------------------------
+
+def subcircuits(texts):
+    """Instance lines of each subcircuit in the netlist texts: name -> [(instance, cell)]."""
+    cells, current = {}, None
+    for text in texts:
+        lines = []
+        for line in text.splitlines():
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+        for line in lines:
+            words = line.split("$")[0].split()
+            if not words or words[0].startswith("*"):
+                continue
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                current = words[1].lower()
+                cells[current] = []
+            elif keyword == ".ends":
+                current = None
+            elif current is not None and keyword.startswith("x"):
+                names = [word for word in words[1:] if "=" not in word]
+                cells[current].append(names[-1].lower())
+    return cells
+
+
+def transistor_count(texts, top):
+    """Kit transistors under one subcircuit, every level flattened."""
+    cells = subcircuits(texts)
+
+    def count(cell, trail=()):
+        if cell in trail:
+            raise LoopError(f"subcircuit {cell} instantiates itself")
+        if cell not in cells:
+            raise LoopError(f"subcircuit {cell} not found")
+        total = 0
+        for child in cells[cell]:
+            if child.startswith("sky130_fd_pr__") and "fet" in child:
+                total += 1
+            elif not child.startswith("sky130_fd_pr__"):
+                total += count(child, trail + (cell,))
+        return total
+
+    return count(top.lower())

@@ -1,0 +1,246 @@
+# ---------------------------------------------------------------------------------------------
+# bench_outdiv.py   output divider and driver: modes, duty, glitches, power
+# ---------------------------------------------------------------------------------------------
+
+import numpy as np
+
+import spice
+
+F_DCO = 2.4e9
+F_REF = 100e6
+
+# MODE[1:0] code, name, expected output frequency
+MODES = {
+    0: ("divide by 1", F_DCO),
+    1: ("divide by 2", F_DCO / 2),
+    2: ("divide by 4", F_DCO / 4),
+    3: ("reference bypass", F_REF),
+}
+
+# Every ordered mode pair exactly once (an Euler circuit of the four modes)
+SEQUENCE = (0, 1, 0, 2, 0, 3, 1, 2, 1, 3, 2, 3, 0)
+
+START = 30e-9             # first dwell, covers the synchronisers' start from an unknown state
+DWELL = 16e-9             # between divided modes
+INTO_BYPASS = 60e-9       # two reference falling edges to enable, then three periods to measure
+FROM_BYPASS = 35e-9       # two reference falling edges to disable
+WINDOW = 8e-9             # measured tail of a divided-mode dwell
+WINDOW_BYPASS = 32e-9
+EN_LOW = 20e-9
+EN_SETTLE = 5e-9
+
+TMAX = 8e-12              # 50 steps a DCO cycle
+EDGE = 100e-12            # logic input and reference edges
+TAP_SWING = 0.6           # tap amplitude about mid-supply, V
+SOURCE_OHMS = 50
+CLOCK_LOAD = "10f"        # counter and retimer clock inputs on each tap buffer (estimate)
+TREE_LOAD = "10f"         # fref tree input on the reference buffer (estimate)
+OUT_LOAD = "250f"
+
+# A legal pulse may be 5 % of its period short of a half period (row out_duty), so a runt is
+# a pulse below 45 % of the faster clock's period rather than below an exact half period.
+RUNT_FRACTION = 0.45
+
+
+# ---------------------------------------------------------------------------------------------
+# Schedule
+# ---------------------------------------------------------------------------------------------
+
+def schedule():
+    """(start, end, mode, previous mode) of each dwell, then the time EN falls and the stop time."""
+    dwells, time, previous = [], 0.0, None
+    for mode in SEQUENCE:
+        if previous is None:
+            length = START
+        elif mode == 3:
+            length = INTO_BYPASS
+        elif previous == 3:
+            length = FROM_BYPASS
+        else:
+            length = DWELL
+        dwells.append((time, time + length, mode, previous))
+        time += length
+        previous = mode
+    return dwells, time, time + EN_LOW
+
+
+def pwl(levels, vdd):
+    """PWL text of a logic input from (time, level) steps, starting at the first level."""
+    points = [(0.0, levels[0][1])]
+    for time, level in levels[1:]:
+        if level != points[-1][1]:
+            points += [(time, points[-1][1]), (time + EDGE, level)]
+    return "pwl(" + " ".join(f"{t:.4g} {v * vdd:.4g}" for t, v in points) + ")"
+
+
+def stimulus(vdd):
+    dwells, en_fall, _ = schedule()
+    mode1 = [(start, (mode >> 1) & 1) for start, _, mode, _ in dwells]
+    mode0 = [(start, mode & 1) for start, _, mode, _ in dwells]
+    enable = [(0.0, 1), (en_fall, 0)]
+    return pwl(mode1, vdd), pwl(mode0, vdd), pwl(enable, vdd)
+
+
+# ---------------------------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------------------------
+
+def deck(context, cells):
+    _, _, stop = schedule()
+    mode1, mode0, enable = stimulus(context.vdd)
+    half = 0.5 / F_REF
+    return f"""outdiv and outdrv bench
+{context.includes()}
+.include {cells}
+.options method=trap abstol=1e-10 chgtol=1e-15
+
+* supplies: the output path has its own
+vcore  vdd   0 {{vdd}}
+vout   vddo  0 {{vdd}}
+
+* tap 0 and tap 12 stand-in, two phases behind the line impedance
+vtap0  src0  0 sin({{vdd/2}} {TAP_SWING} {F_DCO:g} 0 0 0)
+vtap12 src12 0 sin({{vdd/2}} {TAP_SWING} {F_DCO:g} 0 0 180)
+rtap0  src0  tap0  {SOURCE_OHMS}
+rtap12 src12 tap12 {SOURCE_OHMS}
+xtb0   tap0  ck  vdd 0 tapbuf
+xtb12  tap12 ckb vdd 0 tapbuf
+cck    ck    0 {CLOCK_LOAD}
+cckb   ckb   0 {CLOCK_LOAD}
+
+* reference
+vref   srcr  0 pulse(0 {{vdd}} 1.3n {EDGE:g} {EDGE:g} {half - EDGE:g} {1 / F_REF:g})
+rref   srcr  refin {SOURCE_OHMS}
+xrb    refin fref vdd 0 refbuf
+cfref  fref  0 {TREE_LOAD}
+
+* mode and enable through kit buffers
+vm1    srcm1 0 {mode1}
+vm0    srcm0 0 {mode0}
+ven    srcen 0 {enable}
+rm1    srcm1 m1in {SOURCE_OHMS}
+rm0    srcm0 m0in {SOURCE_OHMS}
+ren    srcen enin {SOURCE_OHMS}
+xbm1   m1in 0 0 vdd vdd mode1 sky130_fd_sc_hd__buf_2
+xbm0   m0in 0 0 vdd vdd mode0 sky130_fd_sc_hd__buf_2
+xben   enin 0 0 vdd vdd en    sky130_fd_sc_hd__buf_2
+
+* device under test
+xdiv   ck ckb fref mode1 mode0 en divout vddo 0 outdiv
+xdrv   divout clkout vddo 0 outdrv
+cload  clkout 0 {OUT_LOAD}
+
+.control
+set num_threads=1
+tran {TMAX:g} {stop:g} 0 {TMAX:g}
+wrdata {context.workdir}/outdiv.dat v(clkout) i(vout)
+quit
+.endc
+.end
+"""
+
+
+# ---------------------------------------------------------------------------------------------
+# Measurements
+# ---------------------------------------------------------------------------------------------
+
+def crossings(time, wave, level):
+    """Rising and falling crossing times of a level, linearly interpolated."""
+    above = wave >= level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    times = time[index] + fraction * (time[index + 1] - time[index])
+    rising = above[index + 1]
+    return times[rising], times[~rising]
+
+
+def pulses(rises, falls):
+    """(start, end) of every high and low pulse between two crossings."""
+    edges = np.sort(np.concatenate([rises, falls]))
+    return np.column_stack([edges[:-1], edges[1:]])
+
+
+def frequency_and_duty(rises, falls, start, end):
+    """Mean frequency and duty cycle over the whole periods inside a window."""
+    inside = rises[(rises >= start) & (rises <= end)]
+    if len(inside) < 2:
+        return None, None
+    highs = []
+    for first, second in zip(inside[:-1], inside[1:]):
+        fall = falls[(falls > first) & (falls < second)]
+        if len(fall) != 1:
+            return None, None
+        highs.append((fall[0] - first) / (second - first))
+    return (len(inside) - 1) / (inside[-1] - inside[0]), float(np.mean(highs))
+
+
+def mean_power(time, current, vdd, start, end):
+    window = (time >= start) & (time <= end)
+    if np.count_nonzero(window) < 10:
+        raise spice.SimulationError("power window holds too few points")
+    return -np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0]) * vdd
+
+
+# ---------------------------------------------------------------------------------------------
+# Bench
+# ---------------------------------------------------------------------------------------------
+
+def run(context):
+    cells = spice.kit_cells(["sky130_fd_sc_hd__buf_2"], context.workdir / "cells.spice")
+    spice.run(deck(context, cells), context.workdir, "outdiv")
+    time, values = spice.read_wrdata(context.workdir / "outdiv.dat")
+    if values.shape[1] != 2:
+        raise spice.SimulationError("outdiv data holds the wrong columns")
+    out, current = values[:, 0], values[:, 1]
+    rises, falls = crossings(time, out, context.vdd / 2)
+    dwells, en_fall, stop = schedule()
+    if time[-1] < 0.999 * stop:
+        raise spice.SimulationError("transient ended early")
+
+    # frequency and duty in every dwell
+    right = {mode: True for mode in MODES}
+    duty_error = 0.0
+    power = None
+    for start, end, mode, _ in dwells:
+        window = WINDOW_BYPASS if mode == 3 else WINDOW
+        frequency, duty = frequency_and_duty(rises, falls, end - window, end)
+        name, expected = MODES[mode]
+        if frequency is None:
+            spice.note(f"{name} dwell at {start * 1e9:.0f} ns: no whole output period")
+            right[mode] = False
+            continue
+        spice.note(f"{name} dwell at {start * 1e9:.0f} ns: {frequency / 1e6:.2f} MHz, "
+                   f"duty {duty * 100:.2f} %")
+        if abs(frequency / expected - 1) > 0.01:
+            right[mode] = False
+        duty_error = max(duty_error, abs(duty - 0.5) * 100)
+        if mode == 0 and power is None:
+            inside = rises[(rises >= end - window) & (rises <= end)]
+            power = mean_power(time, current, context.vdd, inside[0], inside[-1])
+
+    # runts while switching
+    widths = pulses(rises, falls)
+    runts = 0
+    for start, end, mode, previous in dwells[1:]:
+        fastest = 1 / max(MODES[mode][1], MODES[previous][1])
+        chosen = widths[(widths[:, 1] > start) & (widths[:, 0] < end)]
+        short = chosen[(chosen[:, 1] - chosen[:, 0]) < RUNT_FRACTION * fastest]
+        for first, second in short:
+            spice.note(f"runt of {(second - first) * 1e12:.0f} ps at {first * 1e9:.3f} ns, "
+                       f"{MODES[previous][0]} to {MODES[mode][0]}")
+        runts += len(short)
+
+    # EN low holds the output low
+    late = np.concatenate([rises, falls])
+    late = late[late > en_fall + EN_SETTLE]
+    if len(late) or out[-1] > context.vdd / 2:
+        spice.note(f"EN low: {len(late)} output edges after {EN_SETTLE * 1e9:.0f} ns, "
+                   f"final level {out[-1]:.2f} V")
+    else:
+        spice.note("EN low: output held low")
+
+    spice.figure("modes_ok", sum(right.values()))
+    spice.figure("duty_err_pct", duty_error)
+    spice.figure("runt_pulses", runts)
+    spice.figure("en_low_edges", len(late) + (1 if out[-1] > context.vdd / 2 else 0))
+    spice.figure("outdiv_power_mw", power * 1e3 if power is not None else float("nan"))

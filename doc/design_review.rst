@@ -1,0 +1,162 @@
+..
+   ------------------------------------------------------------------------------------------
+   design_review.rst   design review of the plan, faults and their cover
+   ------------------------------------------------------------------------------------------
+
+=================================
+tolringclock design review
+=================================
+
+1. Plan review
+==============
+
+The plan was reviewed against the requirements by working concrete cases through it at the worst
+corner. Each fault below was shown by such a case and the plan was changed. The table gives the failing
+case, its severity, the fix, and the row, test or run that covers it. A cover marked pending waits for the
+part named and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - DR1
+     - Identical segments on reciprocal lines turn either way. A backward wave makes the fraction run
+       against the count and the phase error saw by 23 steps a period.
+     - high
+     - Weak coupling stage from the upstream taps in every segment favours the forward wave. The
+       sequencer checks the direction and mirrors the decode.
+     - Row ``ring_direction`` (forward, backward and symmetric starts, every corner). Mirror decode in
+       the cocotb tests. The cocotb backward-model case and the reversed ten-cycle run are pending with
+       the sequencer.
+   * - DR2
+     - Tap 0 clocks both the counter and the capture, so a 0111 to 1000 step is captured as a mix of
+       old and new bits.
+     - high
+     - Every capture edge lands half a DCO period after the edge that updates its bits.
+     - Rows ``capture_margin`` and ``capture_errors`` (retime bench, fref swept over a DCO period in
+       2 ps steps, every corner).
+   * - DR3
+     - Retimers take fref before the tree while the samplers take it after, so the T/4 margin that
+       selects the safe count shrinks to 10 to 45 ps at ss.
+     - high
+     - Retimers take fref from tree leaves beside samplers 0 and 12 with matched buffering. The
+       selection boundaries are calibrated from where the two counts disagree.
+     - Retime bench (least distance from the used retimer edge to fref). Count selection in the
+       phase detector tests.
+   * - DR4
+     - The first synchroniser stage of CKR goes metastable with 0.3 to 0.7 ns to resolve, a bad
+       logic edge every few minutes.
+     - high
+     - CKR leaves its own synchroniser with at least three DCO periods to resolve. The model carries
+       the latency.
+     - Row ``ckr_mtbf`` (fitted resolution time, every corner).
+   * - DR5
+     - One missing reference edge gives a count step of 48 and rails the fine code. A returning
+       reference after 2 us gives a step of 192 modulo 256.
+     - high
+     - Samples whose count step is not 24 +-1 in track, or whose TDC word is garbled, are dropped and
+       both filter paths hold. Codes at least four cycles old are restored after two bad samples.
+     - Dropped-sample cocotb test. The model cases and the 24-fraction return sweep are pending with
+       the lock monitor and the model.
+   * - DR6
+     - Coarse steps and fine ranges grow as f cubed, so dividing the worst of each gives an overlap
+       near 1.05.
+     - high
+     - Overlap judged per code against the larger adjacent step. The tt schematic spans 2.20 to
+       2.75 GHz. Fine LSB budget 110 to 140 kHz.
+     - Row ``fine_overlap`` (ring bench, all 32 codes, every corner) and ``sizing/bank.py``, which
+       prints the ratio per code before netlisting.
+   * - DR7
+     - Five binary search steps leave up to a whole coarse step on one side, and a quarter of targets
+       rail the fine code.
+     - high
+     - A sixth measurement of the nearer neighbour keeps the residual within half a step.
+     - Pending with the sequencer (16-position target sweep in the model and cocotb).
+   * - DR8
+     - A drift of 0.2 % after a cold lock rails the fine code, and relock repeats it.
+     - medium
+     - Coarse re-centring in track with the measured coarse step in fine LSBs. Two failed relocks
+       return to band search.
+     - Pending with the lock monitor (1 % drift over 200 us, relock from a railed code).
+   * - DR9
+     - A buffer on every tap costs 14 mW and breaks the power row.
+     - high
+     - Buffers on taps 0 and 12 only, matched non-switching loads on the other 22 taps.
+     - Row ``power`` with each block's supply current (loop bench at tt).
+   * - DR10
+     - Benches share no results, and the loop deck at 2 to 4 ms a step per thousand devices takes
+       66 to 132 minutes a corner.
+     - high
+     - Fine units switch in binary groups driven by the logic. Settling runs over 30 minutes are
+       replaced by the two runs the specification allows.
+     - Every bench prints ``cpu_minutes``. The README records them.
+   * - DR11
+     - At 50 steps a cycle each TDC transition is known to 0.48 LSB, against a 0.5 LSB limit.
+     - high
+     - Each transition is found by bisection over eight runs of 24 aimed reference edges.
+     - Pending with the TDC bench (rows ``tdc_step`` and ``tdc_dnl``).
+   * - DR12
+     - The TDC and fine terms of the jitter budget were set below what the bandwidth allows.
+     - medium
+     - Budget TDC 1.3, DCO 1.0 and fine 0.5 ps. Track bandwidth aimed at 1.3 to 1.5 MHz.
+     - Model known-answer test (white 17.36 ps quantisation through 1.5 MHz reads 1.09 ps). Row
+       ``jitter`` pending with the model bench.
+
+2. Second review
+================
+
+A second reading of the plan and the specification raised the cases below. Each was checked against
+the design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R1
+     - With an integer phase error, zero covers a whole 17.4 ps TDC step. The phase drifts across the
+       step between fine-code updates, a wander of about 17 ps peak to peak near 1 MHz, while a linear
+       model reports 1.7 ps.
+     - high
+     - The lock point sits on a TDC code boundary: the error is counted in half steps as
+       2 (phase - target) + 1, so it is never zero. The jitter row is taken from the time-domain model
+       with its real quantisers.
+     - Phase detector tests. The time-domain jitter figure is pending with the model bench.
+   * - R2
+     - Five fine bits with 22 unit pairs cannot be binary groups of 16. A binary count of 16 would
+       switch 7 pairs in, so tuning reverses above code 180.
+     - high
+     - Group weights 1, 2, 4, 8 and 7. Counts 16 to 22 set the 7-pair bit and put count - 7 on the
+       binary bits.
+     - ``fine_distribute`` test over all 256 codes (unit pairs switched equal the code). Ring bench
+       at intermediate codes is pending.
+   * - R3
+     - The bias reference has a stable zero-current state and no bench starts it from off, so a dead
+       or slow bias would still give a cold-lock figure from the budget.
+     - high
+     - The bias has a start-up circuit. The ring bench starts it from zero by a supply ramp, loaded
+       by the 12 headers, and prints its settling time.
+     - Ring bench figure ``bias_settle_ns``. Its use in the sequencer and cold lock is pending.
+   * - R4
+     - Coarse re-centring during tracking with a fixed fine-code jump of 128 can be wrong by 21 LSBs,
+       a phase hit of 7 TDC steps.
+     - high
+     - The coarse step is measured in fine LSBs at start-up over 32 cycles, and both codes change on
+       the same clock edge by that ratio.
+     - Pending with the sequencer and lock monitor (slow-drift logic test through re-centring).
+   * - R5
+     - After the reference stops, the hold logic on ckr cannot load the saved codes because its clock
+       has stopped, so the output runs fast through the outage.
+     - high
+     - The reference watchdog on DCO/32 switches the bank outputs to the saved history codes when it
+       declares the loss. The filter is reloaded from them when ckr returns.
+     - Pending with the reference watchdog and lock monitor.

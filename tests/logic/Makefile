@@ -1,0 +1,46 @@
+# ---------------------------------------------------------------------------------------------
+# Makefile   cocotb runs of the loop logic under Icarus
+# ---------------------------------------------------------------------------------------------
+# make            every module's cases
+# make pll_core   one module's cases (tdc_decode, fine_distribute, phase_detect, loop_filter,
+#                 pll_core, reset)
+# pytest tests/logic runs the same cases one by one.
+
+SIM           ?= icarus
+TOPLEVEL_LANG ?= verilog
+RTL_DIR       := $(abspath ../../rtl)
+CORE_SOURCES  := tdc_decode.sv phase_detect.sv loop_filter.sv fine_distribute.sv pll_core.sv
+
+ifeq ($(COCOTB_TOPLEVEL),)
+
+MODULES := tdc_decode fine_distribute phase_detect loop_filter pll_core reset
+
+all: $(MODULES)
+
+tdc_decode fine_distribute phase_detect loop_filter:
+	$(MAKE) COCOTB_TOPLEVEL=$@ COCOTB_TEST_MODULES=tb_$@ SOURCES="$@.sv" \
+	        SIM_BUILD=sim_build/$@ COCOTB_RESULTS_FILE=sim_build/$@/results.xml
+
+pll_core:
+	$(MAKE) COCOTB_TOPLEVEL=pll_core COCOTB_TEST_MODULES=tb_pll_core SOURCES="$(CORE_SOURCES)" \
+	        SIM_BUILD=sim_build/pll_core COCOTB_RESULTS_FILE=sim_build/pll_core/results.xml
+
+reset:
+	$(MAKE) COCOTB_TOPLEVEL=pll_core COCOTB_TEST_MODULES=tb_reset SOURCES="$(CORE_SOURCES)" \
+	        SIM_BUILD=sim_build/reset COCOTB_RESULTS_FILE=sim_build/reset/results.xml
+
+clean::
+	rm -rf sim_build
+
+.PHONY: all clean $(MODULES)
+
+else
+
+VERILOG_SOURCES         = $(addprefix $(RTL_DIR)/,$(SOURCES))
+COCOTB_HDL_TIMEUNIT     = 1ns
+COCOTB_HDL_TIMEPRECISION = 1ps
+COCOTB_RANDOM_SEED     ?= 1
+
+include $(shell cocotb-config --makefiles)/Makefile.sim
+
+endif

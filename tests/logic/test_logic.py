@@ -1,0 +1,66 @@
+# ---------------------------------------------------------------------------------------------
+# test_logic.py   cocotb cases under Icarus, one pytest case each
+# ---------------------------------------------------------------------------------------------
+
+import os
+import sys
+from pathlib import Path
+
+import pytest
+from cocotb_tools.runner import get_results, get_runner
+
+HERE = Path(__file__).resolve().parent
+RTL = HERE.parent.parent / "rtl"
+
+# The runner hands this process's sys.path to the simulator as its PYTHONPATH.
+if str(HERE) not in sys.path:
+    sys.path.insert(0, str(HERE))
+
+SOURCES = {
+    "tdc_decode":      ["tdc_decode.sv"],
+    "fine_distribute": ["fine_distribute.sv"],
+    "phase_detect":    ["phase_detect.sv"],
+    "loop_filter":     ["loop_filter.sv"],
+    "pll_core":        ["tdc_decode.sv", "phase_detect.sv", "loop_filter.sv", "fine_distribute.sv",
+                        "pll_core.sv"],
+}
+
+CASES = {
+    "tb_tdc_decode": ("tdc_decode", [
+        "every_position_forward", "every_position_backward_mirrored", "both_orders_differ",
+        "single_bubbles", "metastable_boundaries", "garbled_words_flag", "two_bit_errors",
+        "random_words"]),
+    "tb_fine_distribute": ("fine_distribute", [
+        "every_code", "one_pair_per_step"]),
+    "tb_phase_detect": ("phase_detect", [
+        "follows_dco_phase", "error_wraps", "count_tolerance", "dropped_samples", "random_samples"]),
+    "tb_loop_filter": ("loop_filter", [
+        "step_response_track", "step_response_acquisition", "bumpless_shift", "rails",
+        "invalid_holds", "one_cycle_latency"]),
+    "tb_pll_core": ("pll_core", [
+        "lock_phase_error_track", "lock_frequency_error_acquisition", "lock_backward_mirrored",
+        "preset_during_reset", "missing_edge", "extra_edge", "three_missing_edges",
+        "gap_each_fraction"]),
+    "tb_reset": ("pll_core", ["reset_no_unknowns"]),
+}
+
+PARAMS = [(module, toplevel, case) for module, (toplevel, cases) in CASES.items() for case in cases]
+
+
+@pytest.fixture(scope="session")
+def build_root(tmp_path_factory):
+    return Path(os.environ.get("LOGIC_BUILD_DIR") or tmp_path_factory.mktemp("logic"))
+
+
+@pytest.mark.parametrize("module,toplevel,case", PARAMS, ids=[f"{m}.{c}" for m, _, c in PARAMS])
+def test_case(module, toplevel, case, build_root):
+    runner = get_runner("icarus")
+    build_dir = build_root / toplevel
+    runner.build(sources=[RTL / name for name in SOURCES[toplevel]], hdl_toplevel=toplevel,
+                 build_dir=build_dir, timescale=("1ns", "1ps"),
+                 always=False)
+    results = runner.test(hdl_toplevel=toplevel, test_module=module, testcase=case,
+                          build_dir=build_dir, test_dir=build_dir / module / case, seed=1)
+    tests, failures = get_results(Path(results))
+    assert tests == 1, f"{module}.{case}: {tests} cases ran, expected exactly one"
+    assert failures == 0

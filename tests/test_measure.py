@@ -1,0 +1,235 @@
+# ---------------------------------------------------------------------------------------------
+# test_measure.py   known answers for the measurement functions
+# ---------------------------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import measure  # noqa: E402
+from model.measure import MeasureError  # noqa: E402
+
+F_DCO = 2.4e9
+T_DCO = 1 / F_DCO
+T_REF = 10e-9
+STEP = T_DCO / 24
+
+
+def sine(frequency, phase, cycles=20, points=50):
+    """A unit sine sampled points times a cycle."""
+    t = np.arange(cycles * points + 1) / (frequency * points)
+    return t, np.sin(2 * np.pi * frequency * t + phase)
+
+
+def clock(edges, ramp=20e-12, step=1e-12):
+    """A 0 to 1 V clock with the given rising edges, falling half way between them."""
+    edges = np.asarray(edges)
+    falls = edges[:-1] + np.diff(edges) / 2
+    t = np.arange(edges[0] - 100e-12, edges[-1] + 100e-12, step)
+    corners = np.sort(np.concatenate((edges - ramp / 2, edges + ramp / 2,
+                                      falls - ramp / 2, falls + ramp / 2)))
+    levels = np.zeros(corners.size)
+    levels[1::4], levels[2::4] = 1.0, 1.0
+    return t, np.interp(t, corners, levels)
+
+
+def ring_bits(x, backward=False):
+    """Sampler word of a ring at phase x (TDC steps): Q[j] = tap j above tap j+12."""
+    j = np.arange(24)
+    lag = -j if backward else j
+    return (np.sin(2 * np.pi * (x - lag) / 24) > 0).astype(int)
+
+
+# ---------------------------------------------------------------------------------------------
+# Crossings, frequency, periods
+# ---------------------------------------------------------------------------------------------
+
+def test_crossings_of_a_sine_fall_where_expected():
+    phase = 0.7
+    t, v = sine(F_DCO, phase)
+    rising = measure.crossings(t, v, 0.0)
+    falling = measure.crossings(t, v, 0.0, rising=False)
+    first_rise = (2 * np.pi - phase) / (2 * np.pi * F_DCO)
+    assert rising[0] == pytest.approx(first_rise, abs=1e-3 * T_DCO)
+    assert falling[0] == pytest.approx(first_rise - T_DCO / 2, abs=1e-3 * T_DCO)
+
+
+def test_frequency_of_a_sine():
+    t, v = sine(2.41e9, 0.3)
+    assert measure.frequency(t, v, 0.0) == pytest.approx(2.41e9, rel=1e-5)
+
+
+def test_periods_and_jitter_of_a_clock_with_one_late_edge():
+    shift = 3e-12
+    edges = np.arange(12) * T_DCO
+    edges[6] += shift
+    t, v = clock(edges)
+    periods = measure.periods(t, v, 0.5)
+    assert periods[5] == pytest.approx(T_DCO + shift, abs=0.05e-12)
+    assert periods[6] == pytest.approx(T_DCO - shift, abs=0.05e-12)
+    assert measure.period_jitter_pp(t, v, 0.5) == pytest.approx(2 * shift, abs=0.1e-12)
+
+
+def test_crossings_reject_short_nan_and_flat_records():
+    with pytest.raises(MeasureError):
+        measure.crossings([0.0], [1.0], 0.5)
+    with pytest.raises(MeasureError):
+        measure.crossings([0.0, 1.0, 2.0], [0.0, np.nan, 1.0], 0.5)
+    with pytest.raises(MeasureError):
+        measure.crossings([0.0, 1.0, 2.0], [0.0, 0.1, 0.2], 0.5)
+    with pytest.raises(MeasureError):
+        measure.crossings([0.0, 2.0, 1.0], [0.0, 1.0, 0.0], 0.5)
+    with pytest.raises(MeasureError):
+        measure.frequency(*sine(F_DCO, 0.0, cycles=1), 0.0)
+
+
+# ---------------------------------------------------------------------------------------------
+# Per reference cycle
+# ---------------------------------------------------------------------------------------------
+
+def test_cycle_frequency_counts_fractional_cycles():
+    fast = F_DCO * (1 + 150e-6)
+    dco = np.arange(400) / fast + 0.1e-9
+    ref = np.arange(1, 12) * T_REF / 2 + 0.37e-9
+    cycles = measure.cycle_frequency(ref, dco)
+    assert cycles == pytest.approx(np.full(ref.size - 1, fast), rel=1e-9)
+    slow = measure.cycle_frequency(ref, np.arange(400) / (F_DCO * (1 - 150e-6)) + 0.1e-9)
+    assert np.all(slow < F_DCO) and np.all(cycles > F_DCO)
+
+
+def test_cycle_frequency_needs_dco_edges_around_every_reference_edge():
+    with pytest.raises(MeasureError):
+        measure.cycle_frequency([0.0, T_REF], np.arange(1, 30) * T_DCO)
+    with pytest.raises(MeasureError):
+        measure.cycle_frequency([T_REF, 2 * T_REF], [np.nan, 1.0, 2.0])
+
+
+def test_phase_error_grows_when_the_dco_leads_and_unwraps():
+    dco = np.arange(600) * T_DCO
+    ref = np.arange(1, 20) * T_REF + 5.3 * STEP
+    assert measure.phase_error_steps(ref, dco, T_DCO) == pytest.approx(np.full(19, 5.3), abs=1e-9)
+
+    # the DCO one step earlier reads one step more
+    assert measure.phase_error_steps(ref, dco - STEP, T_DCO) == pytest.approx(np.full(19, 6.3),
+                                                                              abs=1e-9)
+
+    # a reference edge later by 1.5 steps a cycle runs on past 24
+    drifting = np.arange(1, 20) * T_REF + np.arange(19) * 1.5 * STEP
+    phase = measure.phase_error_steps(drifting, dco, T_DCO)
+    assert phase == pytest.approx(np.arange(19) * 1.5, abs=1e-9)
+
+
+def test_phase_error_rejects_missing_edges():
+    with pytest.raises(MeasureError):
+        measure.phase_error_steps([0.0, T_REF], np.arange(1, 40) * T_DCO, T_DCO)
+    with pytest.raises(MeasureError):
+        measure.phase_error_steps([T_REF, 2 * T_REF], np.arange(30) * T_DCO, T_DCO)
+    with pytest.raises(MeasureError):
+        measure.phase_error_steps([T_REF, 2 * T_REF], np.arange(60) * T_DCO, 0.0)
+
+
+# ---------------------------------------------------------------------------------------------
+# Lock time
+# ---------------------------------------------------------------------------------------------
+
+def lock_record(frequency_good_from, phase_good_from, cycles=80):
+    """Reference edges, per-cycle frequency and phase that settle at the cycles given."""
+    ref = np.arange(cycles + 1) * T_REF
+    freq = np.where(np.arange(cycles) >= frequency_good_from, F_DCO * (1 + 90e-6),
+                    F_DCO * (1 + 130e-6))
+    phase = np.where(np.arange(cycles + 1) >= phase_good_from, 0.4 + 1.9, 0.4 + 2.6)
+    return ref, freq, phase
+
+
+def test_lock_time_waits_for_the_later_of_frequency_and_phase():
+    ref, freq, phase = lock_record(30, 20)
+    assert measure.lock_time(ref, freq, phase, phase_target=0.4) == pytest.approx(30 * T_REF)
+    ref, freq, phase = lock_record(20, 30)
+    assert measure.lock_time(ref, freq, phase, phase_target=0.4) == pytest.approx(30 * T_REF)
+
+
+def test_lock_time_against_the_settled_phase():
+    ref, freq, phase = lock_record(10, 0)
+    phase = np.where(np.arange(phase.size) >= 25, 7.0, 10.0)
+    assert measure.lock_time(ref, freq, phase) == pytest.approx(25 * T_REF)
+
+
+def test_lock_time_needs_the_whole_window():
+    ref, freq, phase = lock_record(0, 0, cycles=40)
+    freq[np.arange(40) % 15 == 14] = F_DCO * (1 - 101e-6)
+    with pytest.raises(MeasureError):
+        measure.lock_time(ref, freq, phase, phase_target=0.4)
+    freq[29] = F_DCO
+    assert measure.lock_time(ref, freq, phase, phase_target=0.4) == pytest.approx(15 * T_REF)
+
+
+def test_lock_time_rejects_short_mismatched_and_nan_records():
+    ref, freq, phase = lock_record(0, 0, cycles=15)
+    with pytest.raises(MeasureError):
+        measure.lock_time(ref, freq, phase)
+    ref, freq, phase = lock_record(0, 0)
+    with pytest.raises(MeasureError):
+        measure.lock_time(ref, freq[:-1], phase)
+    freq[5] = np.nan
+    with pytest.raises(MeasureError):
+        measure.lock_time(ref, freq, phase)
+
+
+# ---------------------------------------------------------------------------------------------
+# TDC decode
+# ---------------------------------------------------------------------------------------------
+
+def test_decode_forward_ring_advances_with_a_later_reference():
+    for x in np.arange(0.5, 48, 0.5) + 0.013:
+        assert measure.tdc_decode_reference(ring_bits(x)) == int(np.floor(x)) % 24
+
+
+def test_decode_mirror_of_a_backward_ring_advances_the_same_way():
+    fractions = [measure.tdc_decode_reference(ring_bits(x, backward=True), mirror=True)
+                 for x in np.arange(24) + 0.4]
+    assert fractions == [(x - 1) % 24 for x in range(24)]
+    plain = [measure.tdc_decode_reference(ring_bits(x, backward=True)) for x in (3.4, 4.4)]
+    assert (plain[1] - plain[0]) % 24 == 23
+
+
+def test_decode_corrects_one_bubble_and_a_boundary_pair():
+    word = ring_bits(9.5)
+    word[3] ^= 1
+    assert measure.tdc_decode_reference(word) == 9
+    wide = ring_bits(9.5)
+    wide[10] = 1
+    assert wide.sum() == 13 and measure.tdc_decode_reference(wide) == 10
+    narrow = ring_bits(9.5)
+    narrow[9] = 0
+    assert narrow.sum() == 11 and measure.tdc_decode_reference(narrow) == 8
+
+
+def test_decode_rejects_garbled_words():
+    two_bubbles = ring_bits(9.5)
+    two_bubbles[[2, 16]] ^= 1
+    for word in (two_bubbles, np.ones(24, int), np.zeros(24, int), np.arange(24) % 2,
+                 ring_bits(4.5)[:23], np.full(24, 2)):
+        with pytest.raises(MeasureError):
+            measure.tdc_decode_reference(word)
+
+
+# ---------------------------------------------------------------------------------------------
+# Worst case
+# ---------------------------------------------------------------------------------------------
+
+def test_worst_in_both_orders():
+    assert measure.worst([1.5, 3.25, 2.0]) == 3.25
+    assert measure.worst([2.0, 3.25, 1.5]) == 3.25
+    assert measure.worst([1.5, 3.25, 2.0], key=min) == 1.5
+    assert measure.worst([2.0, 3.25, 1.5], key=min) == 1.5
+
+
+def test_worst_rejects_empty_and_nan():
+    with pytest.raises(MeasureError):
+        measure.worst([])
+    with pytest.raises(MeasureError):
+        measure.worst([1.0, np.nan])

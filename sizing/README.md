@@ -1,0 +1,45 @@
+# Sizing tables
+
+The tables in `tables/` are built from ngspice sweeps of the kit transistors at the three sign-off corners
+(tt 1.80 V 27 C, ss 1.71 V 125 C, ff 1.89 V -40 C). Each script builds its corner's model includes from
+`$PDK_ROOT/sky130A/libs.tech/combined` (default `/opt/pdk`) and runs from a clean clone with `make sizing`.
+Every CSV begins with a comment line that names its generator and the command that wrote it.
+
+## 1. gm/ID tables
+
+`gmid.py` writes `gmid_DEVICE_lL_CORNER.csv` for sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 at
+L = 0.15, 0.30 and 0.50 um. The device is one finger of W = 1 um at VDS = 0.9 V (magnitudes for the PMOS),
+with VGS swept from 0 to 1.8 V in 25 mV steps. Rows below 1 pA are left out.
+
+The columns are listed below.
+
+| Column | Unit | Quantity |
+|---|---|---|
+| vgs | V | gate-source voltage (magnitude) |
+| id_per_w | A/um | drain current per width |
+| gm_id | 1/V | transconductance efficiency |
+| gm_gds | | intrinsic gain |
+| ft | Hz | gm / (2 pi Cgg) |
+| cgg_per_w | F/um | gate capacitance per width, intrinsic plus overlaps |
+
+## 2. Inverter delay tables
+
+`delay.py` writes `delay_inv_l0.15_CORNER.csv`: an inverter at L = 0.15 um with wp = 2 wn, for wn from 0.42
+to 4 um and loads from 2 to 50 fF. Each inverter is driven by an equal inverter and carries junction areas for
+a 0.29 um contacted diffusion.
+
+The columns are listed below.
+
+| Column | Unit | Quantity |
+|---|---|---|
+| wn_um, wp_um | um | NMOS and PMOS widths |
+| load_ff | fF | load capacitance |
+| rise_ps, fall_ps | ps | 50 % delay to the rising and to the falling output |
+| mean_ps | ps | mean of rise and fall delay |
+| tr_ps, tf_ps | ps | output 20 to 80 % rise and fall time |
+| cin_ff | fF | switching input capacitance, gate charge per volt of swing |
+
+## 3. Citing a table point
+
+A device line cites its point by device, length, corner and coordinate, for example
+`$ gm/ID 13 at 10 uA/um, nfet L 0.15, tt` or `$ 42 ps into 10 fF at wn 1, delay_inv tt`.
