@@ -113,15 +113,15 @@ xp2  x1    CK    a     VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 
 xn1  x1    D     VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum
 * precharged stage
 xp3  x2    CK    VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum, the 100 MHz capture clock leaves 5 ns to precharge
-xn2  x2    x1    b     VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86  ps=1.86  $ x2 falls ahead of the output stage
-xn3  b     CK    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86  ps=1.86  $ stacked with xn2
+xn2  x2    x1    b     VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ x2 falls ahead of the output stage
+xn3  b     CK    VSS   VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ stacked with xn2
 * output stage
-xp4  qb    x2    VDD   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ 61 ps into 5 fF at wn 0.42, delay_inv ss
-xn4  qb    CK    c     VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ stacked pair kept weaker than xn2 and xn3 against the qb dip
-xn5  c     x2    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ stacked with xn4
+xp4  qb    x2    VDD   VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 nf=1 ad=0.435  as=0.435  pd=3.58  ps=3.58  $ 5 fF of output inverter and keeper, 32 ps into 5 fF at wn 1.5, delay_inv ss
+xn4  qb    CK    c     VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ stacked pair kept weaker than xn2 and xn3 against the qb dip
+xn5  c     x2    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ stacked with xn4
 * static output
-xp5  Q     qb    VDD   VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ logic input and route, 84 ps into 20 fF at wn 1, delay_inv ss
-xn6  Q     qb    VSS   VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ 84 ps into 20 fF at wn 1, delay_inv ss
+xp5  Q     qb    VDD   VDD sky130_fd_pr__pfet_01v8 w=3    l=0.15 nf=1 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ logic input, decode and route, 62 ps into 20 fF at wn 1.5, delay_inv ss
+xn6  Q     qb    VSS   VSS sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 nf=1 ad=0.435  as=0.435  pd=3.58  ps=3.58  $ 62 ps into 20 fF at wn 1.5, delay_inv ss
 * keeper, holds qb while CK is low for up to 5 ns
 xp6  qb    Q     VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ weak, long L so that the output stage overrides it
 xn7  qb    Q     VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ weak, long L so that the output stage overrides it
@@ -194,6 +194,8 @@ xn6  g     bn    VSS   VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   
 * flop marks the state 11 one edge ahead, so the enable is still before the gate latch opens. The
 * high bits move about one gate delay after the low bits, all within one clock-to-output delay
 * of CK. The low bits are captured as they are and turned into binary after the capture.
+* There is no reset. Every state of the flops is a count, so from power-up the counter counts
+* from the first clock edge, and captured counts differ from the edges counted by a constant.
 
 .subckt counter_half CK CKR CNT0 CNT1 CNT2 CNT3 CNT4 CNT5 CNT6 CNT7 VDD VSS
 

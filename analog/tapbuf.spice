@@ -15,11 +15,12 @@ XMN1  n1    gate  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 nf=1 ad=0.159
 XMP1  n1    gate  VDD   VDD  sky130_fd_pr__pfet_01v8 w=1.4  l=0.15 nf=1 ad=0.406  as=0.406  pd=3.38  ps=3.38  $ cin 2.1 fF interpolated at wn 0.55 (wn 0.42, 0.64), delay_inv tt
 
 * output chain
-* wp above 2 wn in the second and third stages centres the duty cycle between ss and ff.
-XMN2  n2    n1    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ 48.6 ps into 5 fF at wn 0.42, delay_inv tt
-XMP2  n2    n1    VDD   VDD  sky130_fd_pr__pfet_01v8 w=1.1  l=0.15 nf=1 ad=0.319  as=0.319  pd=2.78  ps=2.78  $ 48.6 ps into 5 fF at wn 0.42, delay_inv tt
-XMN3  n3    n2    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ 41.7 ps into 10 fF at wn 1, delay_inv tt
-XMP3  n3    n2    VDD   VDD  sky130_fd_pr__pfet_01v8 w=2.6  l=0.15 nf=1 ad=0.754  as=0.754  pd=5.78  ps=5.78  $ 41.7 ps into 10 fF at wn 1, delay_inv tt
+* The second stage repeats the first, so its trip point sits at the self-biased level of n1 at
+* every corner and the duty cycle stays centred.
+XMN2  n2    n1    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 nf=1 ad=0.1595 as=0.1595 pd=1.68  ps=1.68  $ XMN1, equal trip point
+XMP2  n2    n1    VDD   VDD  sky130_fd_pr__pfet_01v8 w=1.4  l=0.15 nf=1 ad=0.406  as=0.406  pd=3.38  ps=3.38  $ XMP1, equal trip point
+XMN3  n3    n2    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.2  l=0.15 nf=1 ad=0.348  as=0.348  pd=2.98  ps=2.98  $ 38 ps into 10 fF at wn 1.2 (wn 1, 1.5), delay_inv tt
+XMP3  n3    n2    VDD   VDD  sky130_fd_pr__pfet_01v8 w=3    l=0.15 nf=1 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ 38 ps into 10 fF at wn 1.2 (wn 1, 1.5), delay_inv tt
 XMN4  OUT   n3    VSS   VSS  sky130_fd_pr__nfet_01v8 w=3    l=0.15 nf=1 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ 55.0 ps into 50 fF at wn 3, delay_inv tt; drives 30 fF
 XMP4  OUT   n3    VDD   VDD  sky130_fd_pr__pfet_01v8 w=6.5  l=0.15 nf=1 ad=1.885  as=1.885  pd=13.58 ps=13.58 $ 55.0 ps into 50 fF at wn 3, delay_inv tt; drives 30 fF
 

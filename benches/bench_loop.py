@@ -15,6 +15,8 @@ from model import loop as model_loop
 from model import measure
 
 ROOT = spice.ROOT
+ANALOG = spice.ANALOG
+LEVELS = ("rtwo_ring.spice", "tdc.spice", "pll_analog.spice")
 RTL = ROOT / "rtl"
 BEHAVIOURAL = ROOT / "benches" / "behavioural.spice"
 
@@ -46,7 +48,6 @@ SETTLE_OFFSET = 12.0           # half a DCO period, TDC steps
 SETTLE_CYCLES = 70
 SETTLE_TRACK = 0               # start in the acquisition gear
 LOCK_OFFSET = 2.0              # phase offset of the run started in lock, TDC steps
-LOCK_WARMUP = 4                # reference cycles before the first code update lands
 LOCK_CYCLES = 10
 START = 8e-9                   # quiet start before the first reference edge
 STEP_FREQUENCY = 1 / F_NOM / 50
@@ -100,13 +101,40 @@ def dout_nets():
     return nets
 
 
-def compile_logic(workdir, norm):
-    """Compile the RTL with Icarus into workdir/pll_cosim.vvp at gain normalisation norm."""
-    sources = sorted(RTL.glob("*.sv"))
-    if not any(source.name == "pll_cosim.sv" for source in sources):
+def compile_logic(workdir, norm, rotation=0):
+    """Compile the RTL with Icarus into workdir/pll_cosim.vvp.
+
+    The root is a generated wrapper with pll_cosim's ports that sets the gain normalisation and
+    turns the sampler word by rotation taps. pll_core selects cnt0 or cnt12 by the fraction as
+    if the retimers took fref at the tap crossings; they take it one tap-buffer and clock-buffer
+    delay later, and the rotation moves the fraction windows by that delay."""
+    order = ["pll_cosim.sv"] + sorted(path.name for path in RTL.glob("*.sv")
+                                      if path.name != "pll_cosim.sv")
+    sources = [RTL / name for name in order]
+    if not sources[0].is_file():
         raise LoopError("rtl/pll_cosim.sv not found")
-    command = ["iverilog", "-g2012", "-s", "pll_cosim", f"-Ppll_cosim.NORM={int(norm)}",
-               "-o", "pll_cosim.vvp"] + [str(source) for source in sources]
+    rotation %= STEPS
+    turned = ", ".join(f"din_31_0[{2 + (j + rotation) % STEPS}]" for j in range(STEPS - 1, -1, -1))
+    wrapper = Path(workdir) / "pll_cosim_bench.sv"
+    wrapper.write_text(
+        "`timescale 1ps/1ps\n"
+        "module pll_cosim_bench (\n"
+        "    input  logic [63:32] din_63_32,\n"
+        "    input  logic [31:0]  din_31_0,\n"
+        "    output logic [79:64] dout_79_64,\n"
+        "    output logic [63:32] dout_63_32,\n"
+        "    output logic [31:0]  dout_31_0\n"
+        ");\n"
+        f"    pll_cosim #(.NORM({int(norm)})) logic_core (\n"
+        "        .din_63_32  (din_63_32),\n"
+        f"        .din_31_0   ({{din_31_0[31:26], {turned}, din_31_0[1:0]}}),\n"
+        "        .dout_79_64 (dout_79_64),\n"
+        "        .dout_63_32 (dout_63_32),\n"
+        "        .dout_31_0  (dout_31_0)\n"
+        "    );\n"
+        "endmodule\n")
+    command = ["iverilog", "-g2012", "-s", "pll_cosim_bench", "-o", "pll_cosim.vvp"] \
+        + [str(source) for source in sources] + [wrapper.name]
     result = subprocess.run(command, cwd=workdir, capture_output=True, text=True)
     if result.returncode != 0:
         raise LoopError("iverilog failed:\n" + result.stderr[-2000:])
@@ -158,7 +186,7 @@ def level_pins():
     pins += [f"q{j}" for j in range(24)]
     pins += [f"cnt0_{b}" for b in range(8)] + [f"cnt12_{b}" for b in range(8)]
     pins += [f"c{b}" for b in range(5)] + [f"f{b}" for b in range(60)]
-    pins += ["vdd" if TIES[name] else "0"
+    pins += ["vdd_main" if TIES[name] else "0"
              for name in ("EN", "AMP0", "AMP1", "AMP2", "MODE1", "MODE0", "OUT_EN")]
     pins += [pin.lower() for pin, _ in SUPPLIES] + ["0"]
     return pins
@@ -207,7 +235,7 @@ def logic_section(run, vdd):
         din = din_sources(run.coarse, run.fine, run.target, run.start_in_track)
         dout = dout_nets()
         out += ["* logic under d_cosim",
-                '.model logic d_cosim simulation="ivlng" sim_args=["pll_cosim.vvp"]',
+                '.model logic d_cosim simulation="ivlng" sim_args=["pll_cosim.vvp"] delay=10p',
                 f".model logic_in adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} "
                 f"rise_delay={LOGIC_IN_DELAY:.3e} fall_delay={LOGIC_IN_DELAY:.3e}",
                 f".model logic_out dac_bridge out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} "
@@ -237,17 +265,18 @@ def loop_deck(context, run, cells_file, initial=None):
     vdd = context.vdd
     out = [f"tolringclock loop {run.name}"]
     if run.level == "transistor":
-        out.append(context.includes("rtwo_ring.spice", "tdc.spice", "pll_analog.spice"))
+        out.append(context.includes(*LEVELS))
     else:
         out.append(f".include {context.header}")
         out.append(f".include {BEHAVIOURAL}")
     out.append(f".include {cells_file}")
 
-    # supply, one zero-volt source a block
+    # supply, one zero-volt source a block; no node is called vdd, which is also the corner's
+    # supply parameter
     out += ["", "* supply",
             f"vsupply vdd_source 0 {vdd}",
-            f"rsupply vdd_source vdd {SUPPLY_RESISTANCE}"]
-    out += [f"vi_{pin.lower()} vdd {pin.lower()} 0" for pin, _ in SUPPLIES]
+            f"rsupply vdd_source vdd_main {SUPPLY_RESISTANCE}"]
+    out += [f"vi_{pin.lower()} vdd_main {pin.lower()} 0" for pin, _ in SUPPLIES]
     out.append(f"vlogic vdd_logic 0 {vdd}")
 
     # reference behind 50 ohm
@@ -274,6 +303,8 @@ def loop_deck(context, run, cells_file, initial=None):
 
     # transient and waveforms
     waves = ["v(xpll.tap0)-v(xpll.tap12)", "v(xpll.fl0)", "v(ckr)", "v(clk_out)"]
+    if run.level == "transistor":
+        out.append(".options klu")
     out += ["", ".control", "set num_threads=1", "set numdgt=12",
             f"tran {run.max_step / 4:.4e} {run.end:.6e} 0 {run.max_step:.4e}",
             f"wrdata {run.name}_wave.dat {' '.join(waves)}"]
@@ -281,6 +312,8 @@ def loop_deck(context, run, cells_file, initial=None):
         logic_nets = [f"i_{k}" for k in range(42)] + [f"d_c{b}" for b in range(5)]
         logic_nets += [f"d_fine{b}" for b in range(8)] + ["d_valid", "d_garbled"]
         out.append(f"eprvcd {' '.join(logic_nets)} > {run.name}_logic.vcd")
+    if run.schedule is not None and run.level == "transistor":
+        out.append(f"wrdata {run.name}_clock.dat v(xpll.xret.ck0)")
     if run.supply_waves:
         out.append(f"wrdata {run.name}_supply.dat v(vdd_source) i(vsupply) "
                    + " ".join(f"i(vi_{pin.lower()})" for pin, _ in SUPPLIES))
@@ -459,9 +492,11 @@ class Tuning:
     f_top: float                     # linear law's frequency at all banks off
     norm: int                        # gain normalisation for the logic
     minutes: float
+    simulated: float                 # transient time of the tuning runs, s
+    rotation: int                    # retimer's sampling point after the tap-0 crossing, steps
 
 
-def tuning_run(context, workdir, cells, name, level, codes, initial, behaviour, dwell=3e-9):
+def tuning_run(context, workdir, cells, name, level, codes, initial, behaviour, dwell=2.5e-9):
     """Frequencies at a list of (coarse, fine) codes from one transient."""
     schedule = [(0.0 if k == 0 else START + k * dwell, coarse, fine)
                 for k, (coarse, fine) in enumerate(codes)]
@@ -470,42 +505,63 @@ def tuning_run(context, workdir, cells, name, level, codes, initial, behaviour, 
     minutes = simulate(context, run, workdir, cells, initial)
     waves = read_waves(workdir, name, context.vdd)
     ends = [START + (k + 1) * dwell for k in range(len(codes))]
-    return [dwell_frequency(waves, end - 2 * dwell / 3, end) for end in ends], minutes
+    return np.array([dwell_frequency(waves, end - 2 * dwell / 3, end) for end in ends]), \
+        minutes, run.end
+
+
+def retimer_rotation(workdir, name, vdd):
+    """Whole TDC steps from the tap-0 crossing to the retimer's tap-0 clock edge."""
+    waves = read_waves(workdir, name, vdd)
+    time, values = spice.read_wrdata(Path(workdir) / f"{name}_clock.dat")
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    clock_edges = measure.crossings(time[keep], values[keep, 0], vdd / 2)
+    edges = waves.oscillator[waves.oscillator > time[-1] - 2e-9]
+    if edges.size < 3 or clock_edges.size < 3:
+        raise LoopError(f"{name}: too few edges to place the retimer clock")
+    period = np.mean(np.diff(edges))
+    later = clock_edges[clock_edges > edges[0]][:3]
+    delay = np.mean([(edge - edges[edges <= edge][-1]) % period for edge in later])
+    return int(np.round(STEPS * delay / period)) % STEPS
 
 
 def tune(context, workdir, cells, level, initial, behaviour=None):
-    """Preset codes, local gains and the logic's gain normalisation from two tuning runs."""
-    behaviour = behaviour or {}
-    scan = [(4, 128), (12, 128), (20, 128), (28, 128)]
-    frequencies, minutes = tuning_run(context, workdir, cells, "tune_scan", level, scan,
-                                      initial, behaviour)
-    coarse = np.array([code for code, _ in scan], dtype=float)
-    inverse_square = 1 / np.square(frequencies)
-    slope, offset = np.polyfit(coarse, inverse_square, 1)
-    centre = int(np.clip(np.round((1 / F_NOM ** 2 - offset) / slope), 1, 30))
-    spice.note("coarse scan at fine 128: " + ", ".join(
-        f"{code} {f / 1e9:.4f} GHz" for (code, _), f in zip(scan, frequencies)))
+    """Preset codes, local gains and the logic's gain normalisation from one tuning run.
 
-    around = [(centre, 128), (centre, 0), (centre, 255), (centre - 1, 128), (centre + 1, 128)]
-    values, more = tuning_run(context, workdir, cells, "tune_fine", level, around, initial,
-                              behaviour)
-    minutes += more
-    f_mid, f_low, f_high, f_below, f_above = values
-    spice.note("tuning near 2.4 GHz: " + ", ".join(
-        f"({c}, {f}) {value / 1e9:.5f} GHz" for (c, f), value in zip(around, values)))
-    kf = (f_low - f_high) / 255
-    kc = (f_below - f_above) / 2
+    Both banks add capacitance to the line, so 1/f**2 is near linear in the two codes; a fit
+    with a square and a cross term over four coarse codes at fine 0 and 255 places 2.4 GHz."""
+    behaviour = behaviour or {}
+    codes = [(coarse, fine) for coarse in (6, 12, 18, 24) for fine in (0, 255)]
+    frequencies, minutes, simulated = tuning_run(context, workdir, cells, "tune", level, codes,
+                                                 initial, behaviour)
+    spice.note("tuning run: " + ", ".join(f"({c}, {f}) {value / 1e9:.4f} GHz"
+                                          for (c, f), value in zip(codes, frequencies)))
+    coarse_codes = np.array([c for c, _ in codes], dtype=float)
+    fine_codes = np.array([f for _, f in codes], dtype=float)
+    terms = np.column_stack([np.ones(len(codes)), coarse_codes, coarse_codes ** 2, fine_codes,
+                             coarse_codes * fine_codes])
+    fit, *_ = np.linalg.lstsq(terms, 1 / np.square(frequencies), rcond=None)
+    residual = np.max(np.abs(1 / np.sqrt(terms @ fit) / frequencies - 1))
+    a, b, b2, d, e = fit
+
+    def preset_fine(coarse):
+        return (1 / F_NOM ** 2 - a - b * coarse - b2 * coarse ** 2) / (d + e * coarse)
+
+    candidates = [c for c in range(32) if 0 <= preset_fine(c) <= CODES - 1]
+    if not candidates:
+        raise LoopError("no coarse code reaches 2.4 GHz within the fine range")
+    coarse = min(candidates, key=lambda c: abs(preset_fine(c) - 127.5))
+    fine = int(np.round(preset_fine(coarse)))
+    scale = F_NOM ** 3 / 2
+    kc = scale * (b + 2 * b2 * coarse + e * fine)
+    kf = scale * (d + e * coarse)
     if not (kf > 0 and kc > 0):
         raise LoopError(f"tuning gains not positive: {kc:.4g} Hz a coarse LSB, {kf:.4g} a fine")
-
-    # the neighbour whose fine preset lies nearest mid-range
-    options = {centre - 1: f_below, centre: f_mid, centre + 1: f_above}
-    coarse = min(options, key=lambda code: abs(options[code] - F_NOM))
-    fine = int(np.clip(np.round(128 + (options[coarse] - F_NOM) / kf), 0, CODES - 1))
-    f_top = f_mid + kc * centre + kf * 128
+    spice.note(f"tuning fit: largest residual {residual * 1e6:.0f} ppm")
+    f_top = F_NOM + kc * coarse + kf * fine
     norm = model_loop.pick_norm(kf)
+    rotation = retimer_rotation(workdir, "tune", context.vdd) if level == "transistor" else 0
     return Tuning(coarse=coarse, fine=fine, kc=kc, kf=kf, f_top=f_top, norm=norm,
-                  minutes=minutes)
+                  minutes=minutes, simulated=simulated, rotation=rotation)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -532,7 +588,7 @@ def probe_run(context, workdir, cells, level, coarse, fine, initial, **options):
 
 
 def settle(context, workdir, cells, level, coarse, fine, initial, behaviour=None, probe=None,
-           cycles=SETTLE_CYCLES):
+           cycles=SETTLE_CYCLES, rotation=0):
     """Closed loop from preset codes and half a DCO period of phase error."""
     behaviour = behaviour or {}
     minutes = 0.0
@@ -543,11 +599,13 @@ def settle(context, workdir, cells, level, coarse, fine, initial, behaviour=None
                                           start_in_track=SETTLE_TRACK, max_step=step)
     else:
         probe, waves = probe
-    first, _, _ = place_reference(waves, START, TARGET, SETTLE_OFFSET)
+    lock_point = TARGET + rotation
+    first, _, _ = place_reference(waves, START, lock_point, SETTLE_OFFSET)
     run = replace(probe, name="settle", ref_first=first, ref_cycles=cycles)
     minutes += simulate(context, run, workdir, cells, initial)
     result = settle_figures(workdir, "settle", context.vdd, cycles,
-                            {"level": level, "corner": context.corner, "vdd": context.vdd})
+                            {"level": level, "corner": context.corner, "vdd": context.vdd,
+                             "lock_point": lock_point})
     return Settle(level=level, minutes=minutes, **result)
 
 
@@ -559,7 +617,7 @@ def settle_figures(workdir, name, vdd, cycles=SETTLE_CYCLES, facts=None):
         raise LoopError(f"{name}: {sampling.size} sampling edges, not {cycles + 1}")
     frequency = measure.cycle_frequency(sampling, waves.oscillator)
     phase = phase_steps(waves)
-    target = nearest_target(phase[-16:], TARGET)
+    target = nearest_target(phase[-16:], (facts or {}).get("lock_point", TARGET))
     lock = measure.lock_time(sampling, frequency, phase, f_target=F_NOM, phase_target=target)
     logic = logic_samples(read_vcd(Path(workdir) / f"{name}_logic.vcd"))
     held = logic["ckr"] > lock
@@ -608,22 +666,22 @@ def wrap_steps(value, modulus=STEPS * 256):
     return (np.asarray(value) + modulus / 2) % modulus - modulus / 2
 
 
-def in_lock_figures(workdir, name, vdd):
+def in_lock_figures(workdir, name, vdd, rotation=0):
     """Count check, correction sign, period jitter, power and block currents."""
     workdir = Path(workdir)
     waves = read_waves(workdir, name, vdd)
     sampling = waves.sampling
-    if sampling.size < LOCK_WARMUP + LOCK_CYCLES + 1:
+    if sampling.size < LOCK_CYCLES + 1:
         raise LoopError(f"{name}: {sampling.size} sampling edges, too few")
-    window = slice(LOCK_WARMUP, LOCK_WARMUP + LOCK_CYCLES + 1)
-    start, stop = sampling[LOCK_WARMUP], sampling[LOCK_WARMUP + LOCK_CYCLES]
+    window = slice(0, LOCK_CYCLES + 1)
+    start, stop = sampling[0], sampling[LOCK_CYCLES]
 
     # count and fraction against the waveform phase, one sample a reference edge
     phase = phase_steps(waves)
     logic = logic_samples(read_vcd(workdir / f"{name}_logic.vcd"))
     owner = np.searchsorted(sampling, logic["ckr"]) - 1
     errors, fractions, logic_rows = 0, [], []
-    for k in range(LOCK_WARMUP, LOCK_WARMUP + LOCK_CYCLES):
+    for k in range(LOCK_CYCLES):
         rows = np.nonzero(owner == k)[0]
         if rows.size != 1 or np.any(logic["q"][rows[0]] < 0) or logic["cnt0"][rows[0]] < 0 \
                 or logic["cnt12"][rows[0]] < 0:
@@ -641,17 +699,20 @@ def in_lock_figures(workdir, name, vdd):
     if len(good) < LOCK_CYCLES // 2:
         raise LoopError(f"{name}: only {len(good)} readable samples of {LOCK_CYCLES}")
     rows = [logic_rows[i] for i in good]
-    read = logic_phase([fractions[i] for i in good], logic["cnt0"][rows], logic["cnt12"][rows])
-    measured = phase[[LOCK_WARMUP + i for i in good]]
+    turned = [(fractions[i] - rotation) % STEPS for i in good]
+    read = logic_phase(turned, logic["cnt0"][rows], logic["cnt12"][rows])
+    cycles = np.interp(sampling[good], waves.oscillator,
+                       np.arange(waves.oscillator.size, dtype=float))
+    measured = STEPS * cycles
     difference = wrap_steps(read - measured)
     spread = wrap_steps(difference - np.median(difference))
     errors += int(np.sum(np.abs(spread) > 1.5))
 
-    # correction of the initial offset
-    target = nearest_target(phase[LOCK_WARMUP:LOCK_WARMUP + 1], TARGET)
+    # correction of the initial offset: the first code update lands after the fourth edge
+    target = nearest_target(phase[:1], TARGET + rotation)
     error = phase[window] - target
-    slope = np.polyfit(np.arange(error.size), error, 1)[0]
-    sign = int(np.sign(-slope * error[0])) if abs(slope * error.size) > 0.1 else 0
+    reduction = np.sign(error[0]) * (np.mean(error[:3]) - np.mean(error[-3:]))
+    sign = 1 if reduction > 0.1 else (-1 if reduction < -0.1 else 0)
 
     # output period jitter at divide by 1
     edges = waves.output[(waves.output >= start) & (waves.output <= stop)]
@@ -673,21 +734,22 @@ def in_lock_figures(workdir, name, vdd):
     for column, (_, figure) in enumerate(SUPPLIES, start=2):
         figures[figure] = mean(values[:, column]) * 1e3
     record = {"phase": phase.tolist(), "target": float(target), "fractions": fractions,
-              "difference": difference.tolist(), "slope": slope}
+              "difference": difference.tolist(), "reduction": float(reduction)}
     (workdir / f"{name}.json").write_text(json.dumps(record))
     return figures, float(error[0])
 
 
-def in_lock(context, workdir, cells, coarse, fine, initial, level="transistor", behaviour=None):
+def in_lock(context, workdir, cells, coarse, fine, initial, level="transistor", behaviour=None,
+            rotation=0):
     """Ten reference cycles from lock codes with a small phase offset."""
     probe, waves, minutes = probe_run(context, workdir, cells, level, coarse, fine, initial,
                                       name="lock_probe", start_in_track=1,
                                       max_step=STEP_JITTER, behaviour=behaviour or {})
-    first, _, _ = place_reference(waves, START, TARGET, LOCK_OFFSET)
-    run = replace(probe, name="lock", ref_first=first, ref_cycles=LOCK_WARMUP + LOCK_CYCLES,
+    first, _, _ = place_reference(waves, START, TARGET + rotation, LOCK_OFFSET)
+    run = replace(probe, name="lock", ref_first=first, ref_cycles=LOCK_CYCLES,
                   tail=1e-9, supply_waves=True)
     minutes += simulate(context, run, workdir, cells, initial)
-    figures, offset = in_lock_figures(workdir, "lock", context.vdd)
+    figures, offset = in_lock_figures(workdir, "lock", context.vdd, rotation)
     return figures, offset, minutes
 
 
@@ -710,28 +772,35 @@ def run(context):
     cells = spice.kit_cells(["sky130_fd_sc_hd__buf_2"], workdir / "kit_cells.spice")
     initial = ring_start(context.vdd)
 
+    texts = [Path(context.netlist).read_text(), Path(cells).read_text()]
+    texts += [(ANALOG / level).read_text() for level in LEVELS]
+    transistors = transistor_count(texts, "pll_analog")
+    logic_buffers = 65 * transistor_count(texts, "sky130_fd_sc_hd__buf_2")
+    spice.note(f"deck: {transistors} transistors in the analog level and {logic_buffers} in "
+               "the kit buffers of the code pins")
+
     # (a) tuning of the ring in the analog level
     tuning = tune(context, workdir, cells, "transistor", initial)
     spice.note(f"tuning: preset coarse {tuning.coarse} fine {tuning.fine}, "
                f"{tuning.kc / 1e6:.2f} MHz a coarse LSB, {tuning.kf / 1e3:.1f} kHz a fine LSB, "
-               f"norm {tuning.norm}, {tuning.minutes:.2f} CPU minutes")
-    compile_logic(workdir, tuning.norm)
+               f"norm {tuning.norm}, retimer clock {tuning.rotation} steps after tap 0, "
+               f"{tuning.minutes:.2f} CPU minutes")
 
-    # (b) settling from preset codes, on transistors when it fits the budget
-    probe, waves, probe_minutes = probe_run(context, workdir, cells, "transistor", tuning.coarse,
-                                            tuning.fine, initial, name="settle_probe",
-                                            start_in_track=SETTLE_TRACK)
-    rate = probe_minutes / probe.end
-    settle_estimate = rate * (START + SETTLE_CYCLES / F_REF + 1e-9)
-    lock_estimate = rate * (STEP_FREQUENCY / STEP_JITTER) \
-        * 2 * (START + (LOCK_WARMUP + LOCK_CYCLES) / F_REF + 1e-9)
+    # (b) settling from preset codes, on transistors when the bench stays within its budget,
+    # else the two runs of the specification; the tuning runs give the cost of a nanosecond
+    rate = tuning.minutes / tuning.simulated
+    settle_estimate = rate * (2 * START + 1.5e-9 + SETTLE_CYCLES / F_REF + 2e-9)
+    lock_estimate = rate * STEP_FREQUENCY / STEP_JITTER \
+        * (2 * START + 1.5e-9 + LOCK_CYCLES / F_REF + 1e-9)
     spent = spice.cpu_minutes()
-    spice.note(f"estimates: settling on transistors {settle_estimate:.1f}, run in lock "
-               f"{lock_estimate:.1f}, spent {spent:.1f} CPU minutes")
+    spice.note(f"estimates: settling on transistors {settle_estimate:.1f}, run in lock with its "
+               f"probe {lock_estimate:.1f}, spent {spent:.1f} CPU minutes")
     if spent + settle_estimate + lock_estimate <= BUDGET_MINUTES:
+        compile_logic(workdir, tuning.norm, tuning.rotation)
         result = settle(context, workdir, cells, "transistor", tuning.coarse, tuning.fine,
-                        initial, probe=(probe, waves))
+                        initial, rotation=tuning.rotation)
     else:
+        compile_logic(workdir, tuning.norm)
         behaviour = {"f_top": tuning.f_top, "kc": tuning.kc, "kf": tuning.kf}
         result = settle(context, workdir, cells, "behavioural", tuning.coarse, tuning.fine,
                         None, behaviour)
@@ -740,11 +809,11 @@ def run(context):
                f"{result.minutes:.2f} CPU minutes")
 
     # (c) ten reference cycles on transistors started in lock
-    coarse, fine = (result.coarse, result.fine) if result.coarse == tuning.coarse \
-        else (tuning.coarse, tuning.fine)
-    figures, offset, lock_minutes = in_lock(context, workdir, cells, coarse, fine, initial)
-    spice.note(f"run in lock: coarse {coarse} fine {fine}, starting {offset:+.2f} steps from "
-               f"the lock point, {lock_minutes:.2f} CPU minutes")
+    compile_logic(workdir, tuning.norm, tuning.rotation)
+    figures, offset, lock_minutes = in_lock(context, workdir, cells, result.coarse, result.fine,
+                                            initial, rotation=tuning.rotation)
+    spice.note(f"run in lock: coarse {result.coarse} fine {result.fine}, starting {offset:+.2f} "
+               f"steps from the lock point, {lock_minutes:.2f} CPU minutes")
 
     spice.figure("lock_us", result.lock_us)
     spice.figure("lock_coarse", result.coarse)

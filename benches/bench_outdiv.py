@@ -5,6 +5,7 @@
 import numpy as np
 
 import spice
+from model import measure
 
 F_DCO = 2.4e9
 F_REF = 100e6
@@ -28,6 +29,7 @@ WINDOW = 8e-9             # measured tail of a divided-mode dwell
 WINDOW_BYPASS = 32e-9
 EN_LOW = 20e-9
 EN_SETTLE = 5e-9
+POWER_CYCLES = 19         # whole DCO periods inside the first divide-by-1 window
 
 TMAX = 8e-12              # 50 steps a DCO cycle
 EDGE = 100e-12            # logic input and reference edges
@@ -36,10 +38,6 @@ SOURCE_OHMS = 50
 CLOCK_LOAD = "10f"        # counter and retimer clock inputs on each tap buffer (estimate)
 TREE_LOAD = "10f"         # fref tree input on the reference buffer (estimate)
 OUT_LOAD = "250f"
-
-# A legal pulse may be 5 % of its period short of a half period (row out_duty), so a runt is
-# a pulse below 45 % of the faster clock's period rather than below an exact half period.
-RUNT_FRACTION = 0.45
 
 
 # ---------------------------------------------------------------------------------------------
@@ -70,7 +68,7 @@ def pwl(levels, vdd):
     for time, level in levels[1:]:
         if level != points[-1][1]:
             points += [(time, points[-1][1]), (time + EDGE, level)]
-    return "pwl(" + " ".join(f"{t:.4g} {v * vdd:.4g}" for t, v in points) + ")"
+    return "pwl(" + " ".join(f"{t:.6g} {v * vdd:.4g}" for t, v in points) + ")"
 
 
 def stimulus(vdd):
@@ -92,6 +90,8 @@ def deck(context, cells):
     return f"""outdiv and outdrv bench
 {context.includes()}
 .include {cells}
+* abstol and chgtol move the step sequence off a reference edge where the default run stalls
+* (timestep too small at 71.3 ns, tt)
 .options method=trap abstol=1e-10 chgtol=1e-15
 
 * supplies: the output path has its own
@@ -144,36 +144,6 @@ quit
 # Measurements
 # ---------------------------------------------------------------------------------------------
 
-def crossings(time, wave, level):
-    """Rising and falling crossing times of a level, linearly interpolated."""
-    above = wave >= level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    times = time[index] + fraction * (time[index + 1] - time[index])
-    rising = above[index + 1]
-    return times[rising], times[~rising]
-
-
-def pulses(rises, falls):
-    """(start, end) of every high and low pulse between two crossings."""
-    edges = np.sort(np.concatenate([rises, falls]))
-    return np.column_stack([edges[:-1], edges[1:]])
-
-
-def frequency_and_duty(rises, falls, start, end):
-    """Mean frequency and duty cycle over the whole periods inside a window."""
-    inside = rises[(rises >= start) & (rises <= end)]
-    if len(inside) < 2:
-        return None, None
-    highs = []
-    for first, second in zip(inside[:-1], inside[1:]):
-        fall = falls[(falls > first) & (falls < second)]
-        if len(fall) != 1:
-            return None, None
-        highs.append((fall[0] - first) / (second - first))
-    return (len(inside) - 1) / (inside[-1] - inside[0]), float(np.mean(highs))
-
-
 def mean_power(time, current, vdd, start, end):
     window = (time >= start) & (time <= end)
     if np.count_nonzero(window) < 10:
@@ -186,13 +156,20 @@ def mean_power(time, current, vdd, start, end):
 # ---------------------------------------------------------------------------------------------
 
 def run(context):
-    cells = spice.kit_cells(["sky130_fd_sc_hd__buf_2"], context.workdir / "cells.spice")
+    cells = spice.kit_cells(["sky130_fd_sc_hd__buf_2"], context.workdir / "kit_cells.spice")
     spice.run(deck(context, cells), context.workdir, "outdiv")
     time, values = spice.read_wrdata(context.workdir / "outdiv.dat")
     if values.shape[1] != 2:
         raise spice.SimulationError("outdiv data holds the wrong columns")
+
+    time, values = measure.unique_times(time, values)
     out, current = values[:, 0], values[:, 1]
-    rises, falls = crossings(time, out, context.vdd / 2)
+    level = context.vdd / 2
+    if out.min() < level < out.max():
+        rises = measure.crossings(time, out, level, rising=True)
+        falls = measure.crossings(time, out, level, rising=False)
+    else:
+        rises = falls = np.array([])
     dwells, en_fall, stop = schedule()
     if time[-1] < 0.999 * stop:
         raise spice.SimulationError("transient ended early")
@@ -203,8 +180,13 @@ def run(context):
     power = None
     for start, end, mode, _ in dwells:
         window = WINDOW_BYPASS if mode == 3 else WINDOW
-        frequency, duty = frequency_and_duty(rises, falls, end - window, end)
+        try:
+            frequency, duty = measure.frequency_and_duty(rises, falls, end - window, end)
+        except measure.MeasureError:
+            frequency, duty = None, None
         name, expected = MODES[mode]
+        if mode == 0 and power is None:
+            power = mean_power(time, current, context.vdd, end - POWER_CYCLES / F_DCO, end)
         if frequency is None:
             spice.note(f"{name} dwell at {start * 1e9:.0f} ns: no whole output period")
             right[mode] = False
@@ -214,26 +196,28 @@ def run(context):
         if abs(frequency / expected - 1) > 0.01:
             right[mode] = False
         duty_error = max(duty_error, abs(duty - 0.5) * 100)
-        if mode == 0 and power is None:
-            inside = rises[(rises >= end - window) & (rises <= end)]
-            power = mean_power(time, current, context.vdd, inside[0], inside[-1])
 
     # runts while switching
-    widths = pulses(rises, falls)
-    runts = 0
+    widths = measure.pulses(rises, falls) if rises.size + falls.size >= 2 else np.empty((0, 2))
+    runts, margin = 0, np.inf
     for start, end, mode, previous in dwells[1:]:
         fastest = 1 / max(MODES[mode][1], MODES[previous][1])
-        chosen = widths[(widths[:, 1] > start) & (widths[:, 0] < end)]
-        short = chosen[(chosen[:, 1] - chosen[:, 0]) < RUNT_FRACTION * fastest]
+        if len(measure.pulses_between(widths, start, end)):
+            margin = min(margin, measure.shortest_pulse(widths, start, end) / fastest
+                         - measure.RUNT_FRACTION)
+        short = measure.runts(widths, start, end, fastest)
         for first, second in short:
             spice.note(f"runt of {(second - first) * 1e12:.0f} ps at {first * 1e9:.3f} ns, "
                        f"{MODES[previous][0]} to {MODES[mode][0]}")
         runts += len(short)
 
+    spice.note(f"shortest pulse while switching: {(margin + measure.RUNT_FRACTION) * 100:.1f} % of "
+               f"the faster period, runt limit {measure.RUNT_FRACTION * 100:.0f} %")
+
     # EN low holds the output low
     late = np.concatenate([rises, falls])
     late = late[late > en_fall + EN_SETTLE]
-    if len(late) or out[-1] > context.vdd / 2:
+    if len(late) or out[-1] > level:
         spice.note(f"EN low: {len(late)} output edges after {EN_SETTLE * 1e9:.0f} ns, "
                    f"final level {out[-1]:.2f} V")
     else:
@@ -242,5 +226,5 @@ def run(context):
     spice.figure("modes_ok", sum(right.values()))
     spice.figure("duty_err_pct", duty_error)
     spice.figure("runt_pulses", runts)
-    spice.figure("en_low_edges", len(late) + (1 if out[-1] > context.vdd / 2 else 0))
-    spice.figure("outdiv_power_mw", power * 1e3 if power is not None else float("nan"))
+    spice.figure("en_low_edges", len(late) + (1 if out[-1] > level else 0))
+    spice.figure("outdiv_power_mw", power * 1e3)

@@ -18,21 +18,23 @@ TAP_OHMS = 50
 SOURCE_OHMS = 50
 REF_EDGE = 200e-12
 CLOCK_LOAD = "10f"           # output divider clock input, estimate
+LEAF_LOAD = "64f"            # tdc retimer leaf: 53.4 fF of route and its pad
 
-# The sweep runs fref at six DCO periods plus 2 ps, so 262 captures walk its phase over 1.26 DCO
-# periods in 2 ps steps. Two 100 MHz cycles come first for the logic clock's high time.
-SLOW_CYCLES = 2
+# The sweep runs fref at three DCO periods plus 2 ps, so 212 fref cycles walk its phase over 1.02
+# DCO periods in 2 ps steps (424 count captures) and the low count bits take all four values.
+# Capture timing does not depend on the fref period, and the short period keeps the run within
+# its CPU budget. One 100 MHz cycle comes first for the logic clock's high time and the power.
+SLOW_CYCLES = 1
 SLOW_PERIOD = 10e-9
-SWEEP_CAPTURES = 262
-SWEEP_PERIOD = 6 * T_DCO + 2e-12
+SWEEP_CAPTURES = 212
+SWEEP_PERIOD = 3 * T_DCO + 2e-12
 START = 2e-9
-MAX_STEP = 10e-12
+MAX_STEP = 40e-12            # margins within 1 ps of a 5 ps step run
 SKIP_CAPTURES = 3            # captures while the counters leave their power-up state
+READ_DELAY = 0.9e-9          # capture edge to reading the count, or just before the next capture
 
-SYNC_STAGES = 4              # flops on CK0 between fref and CKR
-COPIES = 12                  # synchroniser copies a resolution run
-BRACKETS = 5                 # bracketing runs before the fit run
-FIT_OFFSETS = np.array([1e-11, 5e-12, 2e-12, 1e-12, 5e-13, 2e-13, 1e-13, 5e-14, 2e-14, 1e-14])
+SYNC_STAGES = 3              # flops between fref and CKR
+SYNC_DIVIDE = 4              # CK0 periods a synchroniser clock period
 YEAR = 365.25 * 86400
 
 KIT_LOADS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__clkbuf_4"]
@@ -78,7 +80,7 @@ def sweep_times():
     ups += [sweep_start + k * SWEEP_PERIOD for k in range(SWEEP_CAPTURES)]
     downs = [up + SLOW_PERIOD / 2 for up in ups[:SLOW_CYCLES]]
     downs += [up + SWEEP_PERIOD / 2 for up in ups[SLOW_CYCLES:]]
-    stop = ups[-1] + SWEEP_PERIOD
+    stop = ups[-1] + SWEEP_PERIOD + 1e-9
     return ups, downs, stop
 
 
@@ -112,17 +114,27 @@ def sweep_deck(context, kit):
         f"cdiv0  ck0  0 {CLOCK_LOAD}",
         f"cdiv12 ck12 0 {CLOCK_LOAD}",
         "",
-        "* reference, input buffer and the two tree branches to the retimer leaves",
+        "* reference, input buffer and the fref tree's path to the retimer leaves, with the tree's",
+        "* own wire estimates and the other branches as loads",
         f"vref refs 0 pwl({fref_pwl(ups, downs)})",
         f"rref refs refin {SOURCE_OHMS}",
-        "xrefbuf refin fr vdd 0 refbuf",
-        "xroot  fr   t1  vdd 0 treebuf",
-        "xbr0   t1   t2a vdd 0 treebuf",
-        "xbr12  t1   t2b vdd 0 treebuf",
-        "xleaf0  t2a fl0  vdd 0 treebuf",
-        "xleaf12 t2b fl12 vdd 0 treebuf",
-        "xsib0   t2a sib0  vdd 0 treebuf",
-        "xsib12  t2b sib12 vdd 0 treebuf",
+        "xrefbuf refin fref vdd 0 refbuf",
+        "cwfref fref 0 51f",
+        "xroot   fref  root  vdd 0 treebuf",
+        "cwroot  root  0 51f",
+        "xhalf0  root  half0 vdd 0 treebuf",
+        "xhalf1  root  half1 vdd 0 treebuf",
+        "cwhalf0 half0 0 51f",
+        "cwhalf1 half1 0 51f",
+        "xquart0 half0 quart0 vdd 0 treebuf",
+        "xquart1 half0 quart1 vdd 0 treebuf",
+        "cwquart0 quart0 0 8.5f",
+        "cwquart1 quart1 0 8.5f",
+        *[f"xleafck{leaf} quart0 ckleaf{leaf} vdd 0 treebuf\ncwck{leaf} ckleaf{leaf} 0 70f" for leaf in range(3)],
+        "xleaf0  quart0 fl0  vdd 0 treebuf",
+        "xleaf12 quart0 fl12 vdd 0 treebuf",
+        f"cwfl0  fl0  0 {LEAF_LOAD}",
+        f"cwfl12 fl12 0 {LEAF_LOAD}",
         "",
         "* retimer and counter, with the logic as their load",
         "xret fl0 fl12 ck0 ck12 ckr0 ckr12 ckr vddr 0 retimer",
@@ -135,56 +147,74 @@ def sweep_deck(context, kit):
         f"tran {MAX_STEP:.3g} {stop:.6e} 0 {MAX_STEP:.3g}",
         "wrdata sweep.dat " + " ".join(probes),
         ".endc",
-        ".end"]), probes, ups, stop
+        ".end"]), probes, stop
 
 
-def capture_check(time, wave, names, vdd, ups):
+def count_value(volts, level):
+    """Binary count from the Johnson low bits and the six high bits."""
+    bits = [int(volt > level) for volt in volts]
+    low = 2 * bits[1] + (bits[0] ^ bits[1])
+    return low + 4 * sum(bit << k for k, bit in enumerate(bits[2:]))
+
+
+def capture_check(time, wave, names, vdd):
+    """Least setup and hold of the captures, and captures that disagree with the CK edges."""
     level = vdd / 2
     column = {name: wave[:, k] for k, name in enumerate(names)}
     margin_setup, margin_hold, errors, samples = [], [], 0, 0
-    slow_end = START + SLOW_CYCLES * SLOW_PERIOD
     for side, clock in ((0, "v(ck0)"), (12, "v(ck12)")):
         edges = crossings(time, column[clock], level, rising=True)
         retimed = crossings(time, column[f"v(ckr{side})"], level, rising=True)
         captures = crossings(time, column[f"v(xcnt.xtap{side}.clkr)"], level, rising=True)
         moves = np.sort(np.concatenate([crossings(time, column[f"v(xcnt.xtap{side}.{bit})"], level)
                                         for bit in BITS]))
-        offsets = []
+
+        # the counter's own state at a quiet instant before the first capture anchors the count,
+        # since the counter has no reset
+        first = captures[0] if len(captures) else time[-1]
+        anchor = None
+        for previous, edge in zip(edges[4:], edges[5:]):
+            settled = moves[(moves > previous) & (moves < edge)]
+            if edge < first and len(settled) and edge - settled[-1] > 30e-12:
+                anchor = 0.5 * (settled[-1] + edge)
+                break
+        if anchor is None:
+            raise spice.SimulationError(f"CNT{side}: no settled count before the first capture")
+        index = np.searchsorted(time, anchor)
+        anchor_value = count_value([column[f"v(xcnt.xtap{side}.{bit})"][index] for bit in BITS], level)
+
         for number, capture in enumerate(captures):
             if number < SKIP_CAPTURES:
                 continue
             before, after = moves[moves < capture], moves[moves > capture]
-            if len(before) == 0 or len(after) == 0:
+            later = captures[captures > capture]
+            read = min(capture + READ_DELAY, later[0] - 20e-12) if len(later) else capture + READ_DELAY
+            if len(before) == 0 or len(after) == 0 or read > time[-1]:
                 continue
             margin_setup.append(capture - before[-1])
             margin_hold.append(after[0] - capture)
 
-            # count read 1 ns after the capture, against the CK edges before the retimer edge
+            # count read after the capture, against the CK edges before the retimer edge
             launch = retimed[retimed <= capture]
             if len(launch) == 0:
                 raise spice.SimulationError(f"capture {number} of CNT{side} has no retimer edge before it")
-            index = np.searchsorted(time, capture + 1e-9)
+            index = np.searchsorted(time, read)
             volts = np.array([column[f"v(cnt{side}_{bit})"][index] for bit in range(8)])
             samples += 1
-            if np.any((volts > 0.2 * vdd) & (volts < 0.8 * vdd)):
-                errors += 1
-                offsets.append(None)
-                continue
+            counted = int(np.count_nonzero((edges > anchor) & (edges < launch[-1])))
+            garbled = np.any((volts > 0.2 * vdd) & (volts < 0.8 * vdd))
             value = int(sum(1 << bit for bit in range(8) if volts[bit] > level))
-            counted = int(np.count_nonzero(edges < launch[-1]))
-            offsets.append((value - counted) % 256)
-        known = [offset for offset in offsets if offset is not None]
-        if len(known) < SWEEP_CAPTURES // 2:
-            raise spice.SimulationError(f"CNT{side}: only {len(known)} captures read")
-        usual = np.bincount(known).argmax()
-        errors += sum(1 for offset in known if offset != usual)
+            if garbled or value != (anchor_value + counted) % 256:
+                errors += 1
     if samples < 2 * (SWEEP_CAPTURES + SLOW_CYCLES - SKIP_CAPTURES - 1):
         raise spice.SimulationError(f"only {samples} captures found")
     return min(min(margin_setup), min(margin_hold)), errors, samples, min(margin_setup), min(margin_hold)
 
 
-def retimer_choice(time, wave, names, vdd, ups):
-    """Least distance from fref at the leaves to the farther of the two first-stage clock edges."""
+def retimer_choice(time, wave, names, vdd):
+    """Least distance from fref at the leaves to the farther of the two retimer clock edges.
+
+    CKR0 samples fref on CK12 and CKR12 on CK0, so the farther edge names the count in use."""
     column = {name: wave[:, k] for k, name in enumerate(names)}
     level = vdd / 2
     edges0 = crossings(time, column["v(ck0)"], level, rising=True)
@@ -222,101 +252,138 @@ def supply_power(time, wave, names, vdd, start, stop):
 # ---------------------------------------------------------------------------------------------
 # Synchroniser resolution
 # ---------------------------------------------------------------------------------------------
-# Copies of the retimer share one transient, so every copy sees the same time steps and the
-# offsets between their fref edges are exact. Bracketing runs close in on the offset where the
-# first synchroniser stage no longer captures the edge, and the last run places the edges at
-# known distances before it.
+# Copies of the retimer, each with its own tap sources, tap buffers and inverting tree leaf (fed
+# a falling edge, so fref rises at the leaf), share one transient, so every copy sees the same
+# time steps and the offsets between their fref edges are exact. Bracketing runs find the fref
+# offset past which the first synchroniser stage no longer passes the edge within 0.45 of its
+# period. Runs differ by about 0.5 ps in their edge times, so the last run carries its own
+# boundary: edges spaced by doubling before the last bracket and three inside it. The stage
+# delay is fitted as a - tau ln(offset0 - offset), with offset0 free, over the delays that the
+# master latch alone resolves (below 0.45 of a period).
 
-EDGE_TARGET = 2.0e-9         # the CK0 edge aimed at, near this time
-RESOLVE_WINDOW = 1.0e-9
+EDGE_TARGET = 0.5e-9         # the second synchroniser clock edge after this time is used,
+                             # so the first one has set the first stage low
+RESOLVE_WINDOW = 0.8e-9
+RESOLVE_STEP = 15e-12
+BRACKET_COPIES = 6
+BRACKETS = 2
+FIT_BEFORE = np.array([8e-12, 4e-12, 2e-12, 1e-12, 0.5e-12])
+FIT_INSIDE = np.array([0.25, 0.5, 0.75])
+MASTER_SHARE = 0.45
 
 
-def resolution_deck(context, offsets, edge):
+def resolution_deck(context, offsets, edge, stop):
     lines = ["retime synchroniser resolution", context.includes(), ".option method=trap",
-             "vsupply vdd 0 {vdd}", tap_sources()]
+             "vsupply vdd 0 {vdd}"]
     for copy, offset in enumerate(offsets):
         start = edge + offset - REF_EDGE / 2
         lines += [
-            f"xtb0_{copy}  tap0  c0_{copy}  vdd 0 tapbuf",
-            f"xtb12_{copy} tap12 c12_{copy} vdd 0 tapbuf",
+            f"vtap0_{copy}  ts0_{copy}  0 sin({{vdd/2}} {TAP_AMPLITUDE} {F_DCO:.6g} 0 0 0)",
+            f"vtap12_{copy} ts12_{copy} 0 sin({{vdd/2}} {TAP_AMPLITUDE} {F_DCO:.6g} 0 0 180)",
+            f"rtap0_{copy}  ts0_{copy}  t0_{copy}  {TAP_OHMS}",
+            f"rtap12_{copy} ts12_{copy} t12_{copy} {TAP_OHMS}",
+            f"xtb0_{copy}  t0_{copy}  c0_{copy}  vdd 0 tapbuf",
+            f"xtb12_{copy} t12_{copy} c12_{copy} vdd 0 tapbuf",
             f"cd0_{copy}  c0_{copy}  0 {CLOCK_LOAD}",
             f"cd12_{copy} c12_{copy} 0 {CLOCK_LOAD}",
-            f"vref{copy} rs{copy} 0 pwl(0 0 {start:.15e} 0 {start + REF_EDGE:.15e} {{vdd}})",
+            f"vref{copy} rs{copy} 0 pwl(0 {{vdd}} {start:.15e} {{vdd}} {start + REF_EDGE:.15e} 0)",
             f"rref{copy} rs{copy} ri{copy} {SOURCE_OHMS}",
             f"xleaf{copy} ri{copy} fl{copy} vdd 0 treebuf",
+            f"cwfl{copy} fl{copy} 0 {LEAF_LOAD}",
             f"xret{copy} fl{copy} fl{copy} c0_{copy} c12_{copy} r0_{copy} r12_{copy} r_{copy} vdd 0 retimer"]
-    stop = edge + RESOLVE_WINDOW
-    probes = ["v(xret0.sclk)", "v(fl0)"] + [f"v(xret{copy}.s1)" for copy in range(len(offsets))]
+    probes = ["v(xret0.sync)", "v(fl0)"] + [f"v(xret{copy}.s1)" for copy in range(len(offsets))]
     lines += [".control", "set num_threads=1",
-              f"tran 1p {stop:.6e} 0 2p",
+              f"tran 1p {stop:.6e} 0 {RESOLVE_STEP:.3g}",
               "wrdata resolution.dat " + " ".join(probes), ".endc", ".end"]
     return "\n".join(lines)
 
 
-def resolution_run(context, offsets, edge, tag):
+def resolution_run(context, offsets, edge, tag, stop=None):
+    """Clock edges at the first stage, each copy's first stage output rise, and the leaf delay."""
     work = context.workdir
-    text = resolution_deck(context, offsets, edge)
-    spice.run(text, work, f"resolution{tag}")
+    stop = stop or edge + RESOLVE_WINDOW
+    spice.run(resolution_deck(context, offsets, edge, stop), work, f"resolution{tag}")
     time, wave = spice.read_wrdata(work / "resolution.dat")
+    if time[-1] < 0.999 * stop:
+        raise spice.SimulationError(f"resolution run {tag} stopped early")
     level = context.vdd / 2
     clock_edges = crossings(time, wave[:, 0], level, rising=True)
     arrival = crossings(time, wave[:, 1], level, rising=True)
-    if len(arrival) != 1:
-        raise spice.SimulationError("the fref leaf of copy 0 crossed mid-level more than once")
-    delays = []
+    if len(arrival) > 1 or len(arrival) == 0 and offsets[0] < stop - edge:
+        raise spice.SimulationError(f"resolution run {tag}: the fref leaf of copy 0 did not rise once")
+    arrival = arrival if len(arrival) else [np.nan]
+    rises = []
     for copy in range(len(offsets)):
-        rises = crossings(time, wave[:, 2 + copy], level, rising=True)
-        delays.append(rises[0] if len(rises) else np.nan)
-    return clock_edges, arrival[0], np.array(delays)
+        times = crossings(time, wave[:, 2 + copy], level, rising=True)
+        rises.append(times[0] if len(times) else np.inf)
+    return clock_edges, np.array(rises), arrival[0] - (edge + offsets[0])
 
 
 def resolution(context):
     """Fitted tau and window of the first synchroniser stage, and the MTBF in years."""
-    # first CK0 edge at the synchroniser after EDGE_TARGET, from a run with fref late
-    clock_edges, _, _ = resolution_run(context, [0.6e-9], EDGE_TARGET, "_clock")
-    edge = clock_edges[clock_edges > EDGE_TARGET - 0.3e-9][0]
-    period = np.median(np.diff(clock_edges[clock_edges > 1e-9]))
+    from scipy.optimize import curve_fit
 
-    # bracket the fref time at which the edge is no longer captured (leaf arrival, not source)
-    low, high = -period / 2, period / 2
-    nominal = None
+    stop = EDGE_TARGET + 3.5 * SYNC_DIVIDE * T_DCO
+    clock_edges, _, _ = resolution_run(context, [stop], 0.0, "_clock", stop=stop)
+    if len(clock_edges) < 3:
+        raise spice.SimulationError("the synchroniser clock does not run")
+    period = np.median(np.diff(clock_edges))
+    if abs(period / (SYNC_DIVIDE * T_DCO) - 1) > 0.01:
+        raise spice.SimulationError(f"synchroniser clock period {period * 1e12:.1f} ps")
+    edge = clock_edges[clock_edges > EDGE_TARGET][1]
+
+    # bracket the fref source offset past which the edge is not passed within half a period
+    low, high = -0.75 * T_DCO, 0.25 * T_DCO
+    plateau = None
     for step in range(BRACKETS):
-        offsets = np.linspace(low, high, COPIES)
-        _, _, delays = resolution_run(context, offsets, edge, f"_b{step}")
-        captured = np.isfinite(delays) & (delays < edge + period / 2)
-        if not captured[0] or captured[-1]:
-            raise spice.SimulationError(f"resolution bracket {step} lost the capture boundary")
-        last = np.flatnonzero(captured)[-1]
-        if np.any(~captured[:last]):
-            raise spice.SimulationError(f"resolution bracket {step}: capture is not monotonic in the offset")
+        offsets = np.linspace(low, high, BRACKET_COPIES)
+        clocks, rises, _ = resolution_run(context, offsets, edge, f"_b{step}")
+        if np.min(np.abs(clocks - edge)) > 3e-12:
+            raise spice.SimulationError(f"resolution run {step}: the clock edge moved between runs")
+        passed = rises < edge + MASTER_SHARE * period
+        if not passed[0] or passed[-1]:
+            raise spice.SimulationError(f"resolution run {step} lost the boundary")
+        last = np.flatnonzero(passed)[-1]
+        if np.any(~passed[:last]):
+            raise spice.SimulationError(f"resolution run {step}: the edge is not passed monotonically")
         if step == 0:
-            nominal = np.min(delays[captured]) - edge
+            plateau = rises[0] - edge
         low, high = offsets[last], offsets[last + 1]
-    boundary = 0.5 * (low + high)
-    if high - low > 0.5 * FIT_OFFSETS.min():
-        raise spice.SimulationError("the capture boundary is not known finely enough for the fit")
 
-    # fit delay = a - tau ln(offset) on the captured side
-    offsets = boundary - FIT_OFFSETS
-    _, _, delays = resolution_run(context, np.concatenate([offsets, [-period / 3, -period / 4]]), edge, "_fit")
-    plateau = np.min(delays[-2:]) - edge
-    delays = delays[:len(FIT_OFFSETS)] - edge
-    if not np.all(np.isfinite(delays)):
-        raise spice.SimulationError("a fit copy did not resolve within the window")
-    slope, intercept = np.polyfit(np.log(FIT_OFFSETS), delays, 1)
-    tau = -slope
-    if not 1e-12 < tau < 200e-12:
-        raise spice.SimulationError(f"fitted tau {tau * 1e12:.3g} ps is not physical")
-    residual = np.max(np.abs(np.polyval([slope, intercept], np.log(FIT_OFFSETS)) - delays))
-    window = 2.0 * np.exp((intercept - plateau) / tau)
+    # log-spaced edges before the boundary, fitted with the metastable offset free
+    offsets = np.concatenate([low - FIT_BEFORE, low + (high - low) * FIT_INSIDE])
+    _, rises, leaf = resolution_run(context, offsets, edge, "_fit")
+    delays = rises - edge
+    usable = delays < MASTER_SHARE * period
+    if np.count_nonzero(usable) < 5 or np.any(~usable[:len(FIT_BEFORE)]):
+        raise spice.SimulationError(f"only {np.count_nonzero(usable)} fit points resolve in the master latch")
+    scale = 1e-12
+    reference = offsets[usable].max()
+    distance, delay = (reference - offsets[usable]) / scale, delays[usable] / scale
 
-    # setup time: offset before the boundary where the delay is 10 % above its plateau
-    setup = np.exp((intercept - 1.1 * plateau) / tau) + (edge - (edge + boundary))
-    resolve = (SYNC_STAGES - 1) * (T_DCO - plateau - max(setup, 0.0))
+    def model(distance, a, tau, shift):
+        return a - tau * np.log(distance + shift)
+
+    params, _ = curve_fit(model, distance, delay, p0=(delay.max(), 25.0, 0.05),
+                          bounds=([0, 1, 1e-6], [1e4, 300, 100]))
+    a, tau, shift = params[0] * scale, params[1] * scale, params[2] * scale
+    residual = np.max(np.abs(model(distance, *params) - delay)) * scale
+    if not 1e-12 < tau < 200e-12 or residual > 0.1 * tau:
+        raise spice.SimulationError(f"fit of the resolution delay failed (tau {tau * 1e12:.3g} ps, "
+                                    f"residual {residual * 1e12:.3g} ps)")
+
+    # a is the delay 1 ps before the metastable offset. The window holds the offsets, both sides,
+    # whose delay exceeds the plateau. Setup is the lead at the leaf that makes the stage 10 %
+    # slow. Every stage after the first resolves for a period less its clock-to-output and setup.
+    window = 2.0 * scale * np.exp((a - plateau) / tau)
+    metastable = reference + shift
+    setup = scale * np.exp((a - 1.1 * plateau) / tau) - (metastable + leaf)
+    resolve = (SYNC_STAGES - 1) * (period - plateau - max(setup, 0.0))
+    # the first stage samples fref on one CK0 edge in four, but the rate is taken as every edge
     mtbf = np.exp(resolve / tau) / (window * F_DATA * F_DCO) / YEAR
-    spice.note(f"tau {tau * 1e12:.2f} ps, window {window * 1e12:.3g} ps, fit residual "
-               f"{residual * 1e12:.2f} ps, clock-to-output {plateau * 1e12:.1f} ps, setup {setup * 1e12:.1f} ps, "
-               f"resolution time {resolve * 1e12:.0f} ps over {SYNC_STAGES - 1} periods of {period * 1e12:.1f} ps")
+    spice.note(f"tau {tau * 1e12:.2f} ps, window {window * 1e12:.3g} ps, fit residual {residual * 1e12:.2f} ps "
+               f"over {len(distance)} points, clock-to-output {plateau * 1e12:.1f} ps, setup {setup * 1e12:.1f} ps, "
+               f"resolution time {resolve * 1e12:.0f} ps over {SYNC_STAGES - 1} synchroniser periods of {period * 1e12:.1f} ps")
     return mtbf
 
 
@@ -329,13 +396,13 @@ def run(context):
     work.mkdir(parents=True, exist_ok=True)
     kit = spice.kit_cells(KIT_LOADS, work / "kit_loads.spice")
 
-    deck, probes, ups, stop = sweep_deck(context, kit)
+    deck, probes, stop = sweep_deck(context, kit)
     spice.run(deck, work, "sweep")
     time, wave = spice.read_wrdata(work / "sweep.dat")
     if time[-1] < 0.999 * stop:
         raise spice.SimulationError(f"the sweep stopped at {time[-1]:.4g} s of {stop:.4g} s")
-    margin, errors, samples, setup, hold = capture_check(time, wave, probes, context.vdd, ups)
-    choice = retimer_choice(time, wave, probes, context.vdd, ups)
+    margin, errors, samples, setup, hold = capture_check(time, wave, probes, context.vdd)
+    choice = retimer_choice(time, wave, probes, context.vdd)
     high = logic_clock_high(time, wave, probes, context.vdd)
     slow_end = START + SLOW_CYCLES * SLOW_PERIOD
     power = supply_power(time, wave, probes, context.vdd, START + 1e-9, slow_end)

@@ -31,7 +31,7 @@ def lock_record(folder, name="settle"):
     waves = bench_loop.read_waves(folder, name, vdd)
     frequency = measure.cycle_frequency(waves.sampling, waves.oscillator)
     phase = bench_loop.phase_steps(waves)
-    target = bench_loop.nearest_target(phase[-16:], bench_loop.TARGET)
+    target = bench_loop.nearest_target(phase[-16:], facts["lock_point"])
     lock = measure.lock_time(waves.sampling, frequency, phase, f_target=bench_loop.F_NOM,
                              phase_target=target)
     start = waves.sampling[0]

@@ -38,6 +38,25 @@ def _edges(edges, name):
     return edges
 
 
+def unique_times(t, values):
+    """Rows of a record with exactly repeated times dropped, the last of each kept.
+
+    ngspice's wrdata writes a breakpoint twice, which crossings rejects."""
+    t = np.asarray(t, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if t.ndim != 1 or t.size < 2 or values.shape[:1] != t.shape:
+        raise MeasureError("need at least two rows, one value row a time")
+    if not np.all(np.isfinite(t)):
+        raise MeasureError("time holds NaN or infinity")
+    step = np.diff(t)
+    if np.any(step < 0):
+        raise MeasureError("time runs backwards")
+    keep = np.append(step > 0, True)
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError("fewer than two distinct times")
+    return t[keep], values[keep]
+
+
 # ---------------------------------------------------------------------------------------------
 # Crossings, frequency and periods
 # ---------------------------------------------------------------------------------------------
@@ -75,6 +94,70 @@ def frequency(t, v, level):
 def period_jitter_pp(t, v, level):
     """Peak-to-peak spread of the cycle periods."""
     return float(np.ptp(periods(t, v, level)))
+
+
+# ---------------------------------------------------------------------------------------------
+# Pulses, duty and runts
+# ---------------------------------------------------------------------------------------------
+
+# A legal pulse may be 5 % of its period short of a half period (row out_duty), so a runt is
+# a pulse below 45 % of the faster clock's period rather than below an exact half period.
+RUNT_FRACTION = 0.45
+
+
+def pulses(rises, falls):
+    """(start, end) of every high and low pulse between two crossings."""
+    rises = np.asarray(rises, dtype=float).ravel()
+    falls = np.asarray(falls, dtype=float).ravel()
+    edges = np.concatenate([rises, falls])
+    if edges.size < 2:
+        raise MeasureError("fewer than two edges")
+    if not np.all(np.isfinite(edges)):
+        raise MeasureError("NaN edge")
+    order = np.argsort(edges, kind="stable")
+    edges = edges[order]
+    rising = (order < rises.size).astype(int)
+    if np.any(np.diff(edges) <= 0) or np.any(np.diff(rising) == 0):
+        raise MeasureError("rising and falling edges do not alternate")
+    return np.column_stack([edges[:-1], edges[1:]])
+
+
+def frequency_and_duty(rises, falls, start, end):
+    """Mean frequency and duty cycle over the whole periods inside a window."""
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    inside = rises[(rises >= start) & (rises <= end)]
+    if len(inside) < 2:
+        raise MeasureError("no whole period in the window")
+    highs = []
+    for first, second in zip(inside[:-1], inside[1:]):
+        fall = falls[(falls > first) & (falls < second)]
+        if len(fall) != 1:
+            raise MeasureError(f"{len(fall)} falling edges in the period at {first:.6g}")
+        highs.append((fall[0] - first) / (second - first))
+    return (len(inside) - 1) / (inside[-1] - inside[0]), float(np.mean(highs))
+
+
+def pulses_between(widths, start, end):
+    """Pulses of a pulses() array that overlap the window start to end."""
+    widths = np.asarray(widths, dtype=float).reshape(-1, 2)
+    return widths[(widths[:, 1] > start) & (widths[:, 0] < end)]
+
+
+def shortest_pulse(widths, start, end):
+    """Length of the shortest pulse overlapping the window."""
+    chosen = pulses_between(widths, start, end)
+    if not len(chosen):
+        raise MeasureError("no pulse in the window")
+    return worst(chosen[:, 1] - chosen[:, 0], key=min)
+
+
+def runts(widths, start, end, period, fraction=RUNT_FRACTION):
+    """Pulses overlapping the window that are shorter than fraction of period."""
+    if not (np.isfinite(period) and period > 0):
+        raise MeasureError("period must be positive")
+    chosen = pulses_between(widths, start, end)
+    return chosen[(chosen[:, 1] - chosen[:, 0]) < fraction * period]
 
 
 # ---------------------------------------------------------------------------------------------
@@ -176,6 +259,58 @@ def tdc_decode_reference(bits, mirror=False):
     # boundary and such words are common there.
     falls = [m for m in nearest if word[m] == 1 and word[(m + 1) % STEPS] == 0]
     return int(falls[0])
+
+
+def bisect_transitions(decide, low, high, rounds):
+    """Transition points of monotone decisions by batched bisection.
+
+    Decision i reads 0 at low[i] and 1 at high[i]; low may lie on either side of high.
+    decide(points) returns the points actually taken (an aim can land off its point) and the
+    decision at each. A taken point outside its bracket narrows nothing, and one whose decision
+    contradicts the bracket is garbled. Returns the bracket middles and widths."""
+    low = np.array(low, dtype=float).ravel()
+    high = np.array(high, dtype=float).ravel()
+    if low.size == 0 or low.shape != high.shape:
+        raise MeasureError("need one low and one high bound a transition")
+    if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high))) or np.any(low == high):
+        raise MeasureError("bounds must be finite and distinct")
+    if int(rounds) != rounds or rounds < 1:
+        raise MeasureError("rounds must be a positive whole number")
+
+    for _ in range(int(rounds)):
+        taken, decisions = decide((low + high) / 2)
+        taken = np.asarray(taken, dtype=float).ravel()
+        decisions = np.asarray(decisions, dtype=float).ravel()
+        if taken.shape != low.shape or decisions.shape != low.shape:
+            raise MeasureError("decide returned the wrong number of points")
+        if not np.all(np.isfinite(taken)) or not np.all((decisions == 0) | (decisions == 1)):
+            raise MeasureError("decision stream garbled: a value other than 0 or 1")
+
+        # position along the bracket, 0 at low and 1 at high
+        where = (taken - low) / (high - low)
+        if np.any((where <= 0) & (decisions == 1)) or np.any((where >= 1) & (decisions == 0)):
+            raise MeasureError("decision stream garbled: a decision outside its bracket contradicts it")
+        inside = (where > 0) & (where < 1)
+        low = np.where(inside & (decisions == 0), taken, low)
+        high = np.where(inside & (decisions == 1), taken, high)
+    return (low + high) / 2, np.abs(high - low)
+
+
+def tdc_steps(transitions, period):
+    """Steps between adjacent code transitions over one period, and their DNL in LSB.
+
+    Transition j is where sampler j turns; step j runs from transition j to j+1, and the last
+    step wraps through the period."""
+    transitions = np.asarray(transitions, dtype=float)
+    if transitions.shape != (STEPS,):
+        raise MeasureError(f"need {STEPS} transitions")
+    if not (np.all(np.isfinite(transitions)) and np.isfinite(period) and period > 0):
+        raise MeasureError("transitions and period must be finite, the period positive")
+    steps = np.diff(np.append(transitions, transitions[0] + period))
+    steps = np.mod(steps, period)
+    if not np.isclose(steps.sum(), period, rtol=1e-9, atol=0.0):
+        raise MeasureError("transitions out of order: the steps do not add up to one period")
+    return steps, steps / steps.mean() - 1
 
 
 # ---------------------------------------------------------------------------------------------

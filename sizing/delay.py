@@ -113,7 +113,7 @@ def measure(time, values, vdd):
 
 
 def write_table(path, rows, command, corner):
-    fet, rescap, vdd, temp = CORNERS[corner]
+    _, _, vdd, temp = CORNERS[corner]
     text = header_line(command)
     text += (f"# inverter nfet_01v8/pfet_01v8 L {LENGTH} um, wp = {RATIO:g} wn, driven by an equal "
              f"inverter, corner {corner} {vdd} V {temp} C; rise and fall name the output edge\n")
@@ -142,7 +142,7 @@ def main():
         rows = measure(time, values, CORNERS[corner][2])
         path = args.out / f"delay_inv_l{LENGTH:.2f}_{corner}.csv"
         write_table(path, rows, command, corner)
-        print(f"wrote {path}")
+        print(f"wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
     return 0
 
 

@@ -134,7 +134,9 @@ def read_columns(path):
 
 def table(columns, device, length):
     """gm/ID table rows at W = 1 um; capacitances include the gate overlaps."""
-    vgs = np.abs(next(iter(columns.values())))
+    if "v-sweep" not in columns:
+        raise spice.SimulationError("sweep data has no v-sweep column")
+    vgs = np.abs(columns["v-sweep"])
     get = {quantity: columns[vector(device, length, quantity)] for quantity in QUANTITIES}
     current = np.abs(get["id"])
     gm = np.abs(get["gm"])
@@ -153,7 +155,7 @@ def table(columns, device, length):
 
 
 def write_table(path, rows, command, corner, device, length):
-    fet, rescap, vdd, temp = CORNERS[corner]
+    temp = CORNERS[corner][3]
     text = header_line(command)
     text += (f"# sky130_fd_pr__{device} W 1 um L {length} um nf 1, VDS {VDS} V, "
              f"corner {corner} {temp} C\n")

@@ -87,6 +87,124 @@ def test_crossings_reject_short_nan_and_flat_records():
         measure.frequency(*sine(F_DCO, 0.0, cycles=1), 0.0)
 
 
+def test_unique_times_keeps_the_last_of_a_repeated_row():
+    t = [0.0, 1.0, 1.0, 2.0, 3.0, 3.0]
+    values = np.array([[0.0, 5.0], [1.0, 6.0], [1.5, 7.0], [2.0, 8.0], [3.0, 9.0], [3.5, 10.0]])
+    kept_t, kept = measure.unique_times(t, values)
+    assert kept_t.tolist() == [0.0, 1.0, 2.0, 3.0]
+    assert kept[:, 0].tolist() == [0.0, 1.5, 2.0, 3.5]
+    assert kept[:, 1].tolist() == [5.0, 7.0, 8.0, 10.0]
+    assert measure.crossings(kept_t, kept[:, 0], 1.75).tolist() == pytest.approx([1.5])
+
+
+def test_unique_times_rejects_backward_short_and_mismatched_records():
+    with pytest.raises(MeasureError):
+        measure.unique_times([0.0, 2.0, 1.0], [0.0, 1.0, 2.0])
+    with pytest.raises(MeasureError):
+        measure.unique_times([0.0], [1.0])
+    with pytest.raises(MeasureError):
+        measure.unique_times([1.0, 1.0, 1.0], [0.0, 1.0, 2.0])
+    with pytest.raises(MeasureError):
+        measure.unique_times([0.0, 1.0, 2.0], [0.0, 1.0])
+    with pytest.raises(MeasureError):
+        measure.unique_times([0.0, np.nan, 2.0], [0.0, 1.0, 2.0])
+
+
+# ---------------------------------------------------------------------------------------------
+# Pulses, duty and runts
+# ---------------------------------------------------------------------------------------------
+
+def clock_edges(period, high, cycles, start=0.0):
+    """Rising and falling edges of a clock with the given high time."""
+    rises = start + np.arange(cycles) * period
+    return rises, rises + high
+
+
+def test_pulses_alternate_high_and_low():
+    rises, falls = clock_edges(400e-12, 150e-12, 3)
+    widths = measure.pulses(rises, falls)
+    assert widths[:, 1] - widths[:, 0] == pytest.approx([150e-12, 250e-12] * 2 + [150e-12])
+    assert widths[0, 0] == 0.0 and widths[1, 0] == pytest.approx(150e-12)
+
+    # a record that starts high begins with a low pulse
+    low_first = measure.pulses(rises[1:], falls)
+    assert low_first[0] == pytest.approx([150e-12, 400e-12])
+
+
+def test_pulses_reject_missing_nan_and_garbled_edges():
+    rises, falls = clock_edges(400e-12, 150e-12, 4)
+    with pytest.raises(MeasureError):
+        measure.pulses([], [])
+    with pytest.raises(MeasureError):
+        measure.pulses([1e-9], [])
+    with pytest.raises(MeasureError):
+        measure.pulses(rises, np.append(falls[:-1], np.nan))
+    with pytest.raises(MeasureError):
+        measure.pulses(rises, np.delete(falls, 1))
+    with pytest.raises(MeasureError):
+        measure.pulses(rises, np.append(falls[:-1], rises[-1]))
+
+
+def test_frequency_and_duty_of_a_known_clock():
+    period, high = 1 / 1.2e9, 0.46 / 1.2e9
+    rises, falls = clock_edges(period, high, 12, start=0.3e-9)
+    frequency, duty = measure.frequency_and_duty(rises, falls, 2e-9, 8e-9)
+    assert frequency == pytest.approx(1.2e9, rel=1e-9)
+    assert duty == pytest.approx(0.46, abs=1e-9)
+
+    # swapped edges read the complement
+    _, low = measure.frequency_and_duty(falls, rises[1:], 2e-9, 8e-9)
+    assert low == pytest.approx(0.54, abs=1e-9)
+
+
+def test_frequency_and_duty_reject_an_empty_window_and_a_garbled_period():
+    rises, falls = clock_edges(1 / 1.2e9, 0.4e-9, 12)
+    with pytest.raises(MeasureError):
+        measure.frequency_and_duty(rises, falls, 20e-9, 30e-9)
+    with pytest.raises(MeasureError):
+        measure.frequency_and_duty(rises, falls, 1.0e-9, 1.7e-9)
+    with pytest.raises(MeasureError):
+        measure.frequency_and_duty(rises, np.delete(falls, 4), 0.0, 9e-9)
+    with pytest.raises(MeasureError):
+        measure.frequency_and_duty(rises, np.sort(np.append(falls, 3.6e-9)), 0.0, 9e-9)
+
+
+def switching_widths(first):
+    """Pulses of 200, 90 and 190 ps (or the reverse) around a mode change at 1 ns."""
+    lengths = [200e-12, 90e-12, 190e-12] if first else [190e-12, 90e-12, 200e-12]
+    edges = 1e-9 + np.concatenate([[0.0], np.cumsum(lengths)])
+    return np.column_stack([edges[:-1], edges[1:]])
+
+
+def test_runts_and_shortest_pulse_in_both_orders():
+    period = 1 / 2.4e9
+    for first in (True, False):
+        widths = switching_widths(first)
+        assert measure.shortest_pulse(widths, 0.0, 2e-9) == pytest.approx(90e-12)
+        short = measure.runts(widths, 0.0, 2e-9, period)
+        assert short[:, 1] - short[:, 0] == pytest.approx([90e-12])
+
+    # 0.45 of a 2.4 GHz period is 187.5 ps, of a 1.2 GHz period 375 ps
+    widths = switching_widths(True)
+    assert len(measure.runts(widths, 0.0, 2e-9, 2 * period)) == 3
+    assert len(measure.runts(widths, 0.0, 2e-9, period, fraction=0.5)) == 3
+    assert len(measure.runts(widths, 0.0, 2e-9, period / 4)) == 0
+
+    # only the pulses that overlap the window count
+    assert len(measure.runts(widths, 1.3e-9, 2e-9, period)) == 0
+    assert measure.shortest_pulse(widths, 1.3e-9, 2e-9) == pytest.approx(190e-12)
+
+
+def test_runts_reject_a_bad_period_and_an_empty_window():
+    widths = switching_widths(True)
+    with pytest.raises(MeasureError):
+        measure.runts(widths, 0.0, 2e-9, 0.0)
+    with pytest.raises(MeasureError):
+        measure.runts(widths, 0.0, 2e-9, np.nan)
+    with pytest.raises(MeasureError):
+        measure.shortest_pulse(widths, 3e-9, 4e-9)
+
+
 # ---------------------------------------------------------------------------------------------
 # Per reference cycle
 # ---------------------------------------------------------------------------------------------
@@ -215,6 +333,112 @@ def test_decode_rejects_garbled_words():
                  ring_bits(4.5)[:23], np.full(24, 2)):
         with pytest.raises(MeasureError):
             measure.tdc_decode_reference(word)
+
+
+# ---------------------------------------------------------------------------------------------
+# TDC transitions by bisection
+# ---------------------------------------------------------------------------------------------
+
+def known_transitions():
+    """24 transitions with unequal steps: 14 ps and 22 ps among 17.36 ps ones."""
+    steps = np.full(24, STEP)
+    steps[5], steps[6] = 14e-12, 2 * STEP - 14e-12
+    steps[17], steps[18] = 22e-12, 2 * STEP - 22e-12
+    return 3e-12 + np.concatenate([[0.0], np.cumsum(steps[:-1])]), steps
+
+
+def threshold(transitions, rising=True, offset=0.0):
+    """A decision function that reads 1 past each transition, taking each point off by offset."""
+    calls = []
+
+    def decide(points):
+        calls.append(points.copy())
+        taken = points + offset
+        above = taken > transitions
+        return taken, (above if rising else ~above).astype(int)
+    return decide, calls
+
+
+def test_bisection_finds_known_transitions():
+    transitions, _ = known_transitions()
+    low, high = transitions - 0.6 * STEP, transitions + 0.4 * STEP
+    found, widths = measure.bisect_transitions(threshold(transitions)[0], low, high, 8)
+    assert np.all(widths == pytest.approx(STEP / 256))
+    assert found == pytest.approx(transitions, abs=STEP / 256)
+    assert np.max(np.abs(found - transitions)) > 1e-16
+
+    # decisions that read 1 before the transition: the bracket runs the other way
+    found, _ = measure.bisect_transitions(threshold(transitions, rising=False)[0], high, low, 8)
+    assert found == pytest.approx(transitions, abs=STEP / 256)
+
+
+def test_bisection_tolerates_points_taken_off_their_aim():
+    transitions, _ = known_transitions()
+    decide, calls = threshold(transitions, offset=0.3e-12)
+    found, widths = measure.bisect_transitions(decide, transitions - STEP / 2,
+                                               transitions + STEP / 2, 10)
+    assert len(calls) == 10
+
+    # a point taken past its bracket narrows nothing, so the bracket stops near twice the offset
+    assert np.all(widths < 0.7e-12) and np.all(widths > 0.2e-12)
+    assert np.all(np.abs(found - transitions) <= widths / 2)
+
+
+def test_bisection_rejects_a_garbled_decision_stream():
+    transitions, _ = known_transitions()
+    low, high = transitions - STEP / 2, transitions + STEP / 2
+
+    def metastable(points):
+        decisions = (points > transitions).astype(float)
+        decisions[7] = 0.5
+        return points, decisions
+
+    def contradicts(points):
+        return low - 1e-12, np.ones(24)
+
+    def short(points):
+        return points[:-1], (points > transitions)[:-1].astype(int)
+
+    for decide in (metastable, contradicts, short):
+        with pytest.raises(MeasureError):
+            measure.bisect_transitions(decide, low, high, 8)
+    with pytest.raises(MeasureError):
+        measure.bisect_transitions(threshold(transitions)[0], low, low, 8)
+    with pytest.raises(MeasureError):
+        measure.bisect_transitions(threshold(transitions)[0], low, high[:-1], 8)
+    with pytest.raises(MeasureError):
+        measure.bisect_transitions(threshold(transitions)[0], low, high, 0)
+
+
+def test_tdc_steps_and_dnl_in_both_orders():
+    transitions, steps = known_transitions()
+    found, dnl = measure.tdc_steps(transitions, T_DCO)
+    assert found == pytest.approx(steps, abs=1e-18)
+    assert measure.worst(found) == pytest.approx(22e-12)
+    assert dnl[17] == pytest.approx(22e-12 / STEP - 1)
+    assert dnl[18] == pytest.approx(1 - 22e-12 / STEP)
+    assert measure.worst(np.abs(dnl)) == pytest.approx(22e-12 / STEP - 1)
+
+    # the same steps in the reverse order give the same worst
+    reverse = np.concatenate([[0.0], np.cumsum(steps[::-1][:-1])])
+    found, dnl = measure.tdc_steps(reverse, T_DCO)
+    assert measure.worst(found) == pytest.approx(22e-12)
+    assert measure.worst(np.abs(dnl)) == pytest.approx(22e-12 / STEP - 1)
+
+    # the last step wraps through the period
+    shifted, _ = measure.tdc_steps(np.mod(transitions + 0.4 * T_DCO, T_DCO), T_DCO)
+    assert shifted == pytest.approx(steps, abs=1e-18)
+
+
+def test_tdc_steps_reject_short_disordered_and_nan_transitions():
+    transitions, _ = known_transitions()
+    swapped = transitions.copy()
+    swapped[[4, 9]] = swapped[[9, 4]]
+    for bad in (transitions[:-1], swapped, np.append(transitions[:-1], np.nan)):
+        with pytest.raises(MeasureError):
+            measure.tdc_steps(bad, T_DCO)
+    with pytest.raises(MeasureError):
+        measure.tdc_steps(transitions, 0.0)
 
 
 # ---------------------------------------------------------------------------------------------

@@ -1,0 +1,395 @@
+# ---------------------------------------------------------------------------------------------
+# bench_ring.py   ring tuning range, rotation direction and bias settling
+# ---------------------------------------------------------------------------------------------
+
+import numpy as np
+
+import spice
+from model import measure
+
+# ---------------------------------------------------------------------------------------------
+# Conditions
+# ---------------------------------------------------------------------------------------------
+
+F_TARGET = 2.4e9
+MAX_STEP = 1.0 / (50 * F_TARGET)
+EDGE = 50e-12                  # code and enable edges at the buffer inputs
+COARSE_CODES = 32
+FINE_CODES = (0, 255)
+
+# Each code holds for one window: a settling time, longer after a heavy bit has moved, then
+# MEASURE for the crossings. The coarse codes run in Gray order, so each step moves one bit.
+# The first window also carries the start-up from rest.
+START = 8e-9
+SETTLE = 1.0e-9
+SETTLE_EXTRA = {2: 0.4e-9, 3: 1.2e-9, 4: 2.5e-9, "fine": 0.8e-9}
+MEASURE = 1.8e-9
+RELTOL = 3e-3                  # frequency within 1e-5 of reltol 1e-3 at a third less CPU
+
+# direction starts: symmetric, backward and forward, each from a ring stopped by shorting the lines
+KILL = 2.0e-9
+KICK_CYCLES = 2
+SYMMETRIC_RUN = 12e-9
+BACKWARD_RUN = 16e-9
+FORWARD_RUN = 7e-9
+JUDGE = 3e-9
+
+# bias start-up
+RAMP = 1e-6
+BIAS_STOP = 1.6e-6
+BIAS_STEP = 1e-9
+SETTLE_BAND = 0.01
+
+BUFFER = "sky130_fd_sc_hd__buf_2"
+HEAVY_BUFFER = "sky130_fd_sc_hd__buf_4"   # coarse bits 3 and 4 drive 0.6 and 1.2 pF of switch gates
+AMP_CODE = (0, 0, 1)           # AMP0 AMP1 AMP2, nominal 100
+MIN_SWING = 0.2                # differential peak below which a run counts as stopped
+
+
+# ---------------------------------------------------------------------------------------------
+# Codes
+# ---------------------------------------------------------------------------------------------
+
+def segment_counts(fine):
+    """Unit pairs in each of the 12 segments for fine code 0..255."""
+    return [fine // 12 + (1 if segment < fine % 12 else 0) for segment in range(12)]
+
+
+def group_bits(count):
+    """F0..F4 of one segment for 0..22 unit pairs (groups 1, 2, 4, 8 and 7)."""
+    if not 0 <= count <= 22:
+        raise ValueError(f"segment count {count} out of range")
+    if count > 15:
+        count -= 7
+        return [(count >> bit) & 1 for bit in range(4)] + [1]
+    return [(count >> bit) & 1 for bit in range(4)] + [0]
+
+
+def fine_bits(fine):
+    """F0..F59 for fine code 0..255."""
+    bits = []
+    for count in segment_counts(fine):
+        bits += group_bits(count)
+    return bits
+
+
+def schedule():
+    """(coarse, fine, start, end) of each window: Gray order at fine 0, then back at fine 255."""
+    gray = [index ^ (index >> 1) for index in range(COARSE_CODES)]
+    codes = [(coarse, FINE_CODES[0]) for coarse in gray]
+    codes += [(coarse, FINE_CODES[1]) for coarse in reversed(gray)]
+    windows, time = [], 0.0
+    for index, (coarse, fine) in enumerate(codes):
+        if index == 0:
+            settle = START
+        else:
+            previous, previous_fine = codes[index - 1]
+            settle = SETTLE
+            moved = previous ^ coarse
+            for bit in range(5):
+                if (moved >> bit) & 1:
+                    settle += SETTLE_EXTRA.get(bit, 0.0)
+            if fine != previous_fine:
+                settle += SETTLE_EXTRA["fine"]
+        windows.append((coarse, fine, time, time + settle + MEASURE))
+        time += settle + MEASURE
+    return windows
+
+
+def pwl(levels, times):
+    """PWL text for a logic level held from each time, with EDGE transitions."""
+    points = [(0.0, levels[0])]
+    for level, time in zip(levels[1:], times[1:]):
+        if level != points[-1][1]:
+            points += [(time, points[-1][1]), (time + EDGE, level)]
+    return " ".join(f"{time:.6e} {'{vdd}' if level else '0'}" for time, level in points)
+
+
+# ---------------------------------------------------------------------------------------------
+# Deck pieces
+# ---------------------------------------------------------------------------------------------
+
+def buffered(name, node, pwl_text, cell=BUFFER):
+    """A logic input driven from a PWL source through a kit buffer."""
+    return (f"v{name}  {name}_in 0 pwl({pwl_text})\n"
+            f"xb{name} {name}_in 0 0 vlog vlog {node} {cell}")
+
+
+def supplies():
+    return "\n".join([
+        "vring  vring  0 {vdd}",
+        "vbias  vbias  0 {vdd}",
+        "vtap   vtap   0 {vdd}",
+        "vlog   vlog   0 {vdd}"])
+
+
+def ring_instance(fine_nodes):
+    taps = " ".join(f"tap{index}" for index in range(24))
+    return (f"xring {taps} vring 0 vbp c0 c1 c2 c3 c4 {' '.join(fine_nodes)} rtwo_ring\n"
+            "xbias vbias 0 en amp0 amp1 amp2 vbp rtwo_bias")
+
+
+def tap_loads():
+    lines = ["xbuf0  tap0  ck0  vtap 0 tapbuf", "xbuf12 tap12 ck12 vtap 0 tapbuf",
+             "cck0   ck0  0 30f", "cck12  ck12 0 30f"]
+    lines += [f"xload{index} tap{index} vtap 0 tapload" for index in range(24) if index not in (0, 12)]
+    return "\n".join(lines)
+
+
+def static_controls():
+    lines = [buffered("en", "en", "0 {vdd}")]
+    for bit, level in enumerate(AMP_CODE):
+        lines.append(buffered(f"amp{bit}", f"amp{bit}", "0 {vdd}" if level else "0 0"))
+    return "\n".join(lines)
+
+
+def kick(name, tap, pulses, width):
+    """A kit NMOS pulling one tap down during each pulse."""
+    points = [(0.0, "0")]
+    for start in sorted(pulses):
+        points += [(start, "0"), (start + 20e-12, "{vdd}"), (start + width - 20e-12, "{vdd}"),
+                   (start + width, "0")]
+    text = " ".join(f"{time:.6e} {level}" for time, level in points)
+    return (f"v{name} g{name} 0 pwl({text})\n"
+            f"x{name} tap{tap} g{name} 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 "
+            "ad=1.45 as=2.9 pd=5.58 ps=11.16")
+
+
+def control_block(workdir, name, stop, step, vectors):
+    return "\n".join([
+        f".option reltol={RELTOL}",
+        f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+        ".control", "set num_threads=1", "run",
+        f"wrdata {workdir}/{name}.dat " + " ".join(vectors),
+        "quit", ".endc", ".end"])
+
+
+# ---------------------------------------------------------------------------------------------
+# Tuning sweep
+# ---------------------------------------------------------------------------------------------
+
+def sweep_deck(context, cells):
+    windows = schedule()
+    times = [start for _, _, start, _ in windows]
+    lines = ["ring tuning sweep", context.includes("rtwo_ring.spice"), f".include {cells}", supplies()]
+
+    # coarse bits, and one buffer for each distinct fine bit pattern
+    for bit in range(5):
+        levels = [(coarse >> bit) & 1 for coarse, _, _, _ in windows]
+        lines.append(buffered(f"c{bit}", f"c{bit}", pwl(levels, times),
+                              HEAVY_BUFFER if bit >= 3 else BUFFER))
+    patterns, fine_nodes = {}, []
+    for index in range(60):
+        levels = tuple(fine_bits(fine)[index] for _, fine, _, _ in windows)
+        if levels not in patterns:
+            node = f"f{len(patterns)}"
+            patterns[levels] = node
+            lines.append(buffered(node, node, pwl(list(levels), times)))
+        fine_nodes.append(patterns[levels])
+    lines += [static_controls(), ring_instance(fine_nodes), tap_loads()]
+    lines.append(kick("ks", 0, [0.3e-9], 0.1e-9))
+
+    stop = windows[-1][3]
+    lines.append(control_block(context.workdir, "ring_sweep", stop, MAX_STEP,
+                               ["v(tap0)", "v(tap12)", "i(vring)"]))
+    return "\n".join(lines) + "\n", stop
+
+
+def sweep_results(context):
+    time, values = spice.read_wrdata(context.workdir / "ring_sweep.dat")
+    differential = values[:, 0] - values[:, 1]
+    ring_current = -values[:, 2]
+    freq, power = {}, {}
+    for coarse, fine, _, end in schedule():
+        inside = (time >= end - MEASURE) & (time <= end)
+        swing = np.ptp(differential[inside]) / 2
+        if swing < MIN_SWING:
+            raise spice.SimulationError(f"ring stopped at coarse {coarse} fine {fine} "
+                                        f"(swing {swing:.3f} V)")
+        freq[coarse, fine] = measure.frequency(time[inside], differential[inside], 0.0)
+        power[coarse, fine] = context.vdd * float(np.mean(ring_current[inside]))
+    return freq, power
+
+
+def tuning_figures(freq):
+    low, high = FINE_CODES
+    ratios = []
+    for coarse in range(COARSE_CODES):
+        fine_range = freq[coarse, low] - freq[coarse, high]
+        steps = []
+        for neighbour in (coarse - 1, coarse + 1):
+            if 0 <= neighbour < COARSE_CODES:
+                steps += [abs(freq[neighbour, fine] - freq[coarse, fine]) for fine in FINE_CODES]
+        ratios.append(fine_range / max(steps))
+
+    # lock code: the coarse code whose fine range holds 2.4 GHz nearest its middle
+    def offset(coarse):
+        middle = (freq[coarse, low] + freq[coarse, high]) / 2
+        return abs(middle - F_TARGET)
+
+    lock_coarse = min(range(COARSE_CODES), key=offset)
+    span = freq[lock_coarse, low] - freq[lock_coarse, high]
+    lock_fine = int(round(np.clip(255 * (freq[lock_coarse, low] - F_TARGET) / span, 0, 255)))
+    return {
+        "f_low_ghz": freq[COARSE_CODES - 1, high] / 1e9,
+        "f_high_ghz": freq[0, low] / 1e9,
+        "fine_over_coarse": measure.worst(ratios, key=min),
+        "fine_lsb_khz": span / 255 / 1e3,
+        "lock_coarse": lock_coarse,
+        "lock_fine": lock_fine,
+    }
+
+
+# ---------------------------------------------------------------------------------------------
+# Rotation direction
+# ---------------------------------------------------------------------------------------------
+
+def direction_plan():
+    """Start, kick kind and judging end of each run."""
+    runs, start = [], 0.0
+    for kind, length in (("symmetric", SYMMETRIC_RUN), ("backward", BACKWARD_RUN),
+                         ("forward", FORWARD_RUN)):
+        runs.append((kind, start, start + length))
+        start += length + KILL
+    return runs
+
+
+def direction_deck(context, cells, lock_coarse, lock_fine):
+    lines = ["ring rotation direction", context.includes("rtwo_ring.spice"), f".include {cells}",
+             supplies()]
+    for bit in range(5):
+        lines.append(buffered(f"c{bit}", f"c{bit}", "0 {vdd}" if (lock_coarse >> bit) & 1 else "0 0",
+                              HEAVY_BUFFER if bit >= 3 else BUFFER))
+    for level in (0, 1):
+        lines.append(buffered(f"f{level}", f"f{level}", "0 {vdd}" if level else "0 0"))
+    fine_nodes = [f"f{bit}" for bit in fine_bits(lock_fine)]
+    lines += [static_controls(), ring_instance(fine_nodes), tap_loads()]
+
+    # Each run after the first begins with the two lines shorted at every segment, which stops the
+    # wave; the kick then drives every tap low in the chosen order for two cycles.
+    period = 1.0 / F_TARGET
+    runs = direction_plan()
+    kill_times = [start - KILL for _, start, _ in runs[1:]]
+    points = [(0.0, "0")]
+    for time in kill_times:
+        points += [(time, "0"), (time + 50e-12, "{vdd}"), (time + KILL - 100e-12, "{vdd}"),
+                   (time + KILL - 50e-12, "0")]
+    lines.append("vkill gkill 0 pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")")
+    for segment in range(12):
+        lines.append(f"xkill{segment} tap{segment} gkill tap{segment + 12} 0 sky130_fd_pr__nfet_01v8 "
+                     "w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.16")
+    pulses = {tap: [] for tap in range(24)}
+    for kind, start, _ in runs:
+        if kind == "symmetric":
+            pulses[0].append(start + 0.3e-9)
+            continue
+        sign = 1 if kind == "forward" else -1
+        for tap in range(24):
+            phase = (sign * tap / 24 + 0.25) % 1.0
+            for cycle in range(KICK_CYCLES):
+                pulses[tap].append(start + 0.1e-9 + (phase + cycle) * period)
+    for tap in range(24):
+        lines.append(kick(f"kd{tap}", tap, pulses[tap], period / 2))
+
+    stop = runs[-1][2]
+    lines.append(control_block(context.workdir, "ring_direction", stop, MAX_STEP,
+                               ["v(tap0)", "v(tap12)", "v(tap6)", "v(tap18)"]))
+    return "\n".join(lines) + "\n"
+
+
+def direction_results(context):
+    time, values = spice.read_wrdata(context.workdir / "ring_direction.dat")
+    reference = values[:, 0] - values[:, 1]
+    quarter = values[:, 2] - values[:, 3]
+    backward = 0
+    for kind, _, end in direction_plan():
+        inside = (time >= end - JUDGE) & (time <= end)
+        swing = np.ptp(reference[inside]) / 2
+        if swing < MIN_SWING:
+            spice.note(f"{kind} start: ring stopped (swing {swing:.3f} V), counted as backward")
+            backward += 1
+            continue
+        edges0 = measure.crossings(time[inside], reference[inside], 0.0)
+        edges6 = measure.crossings(time[inside], quarter[inside], 0.0)
+        period = np.mean(np.diff(edges0))
+        after = edges6[edges6 > edges0[0]]
+        lag = ((after[0] - edges0[0]) / period) % 1.0
+        turning = "forward" if abs(lag - 0.25) < 0.125 else "backward" if abs(lag - 0.75) < 0.125 \
+            else "unclear"
+        spice.note(f"{kind} start: tap 6 lags tap 0 by {lag:.3f} of a period, {turning}, "
+                   f"swing {swing:.3f} V")
+        if turning != "forward":
+            backward += 1
+    return backward
+
+
+# ---------------------------------------------------------------------------------------------
+# Bias start-up
+# ---------------------------------------------------------------------------------------------
+
+def bias_deck(context, cells):
+    """Bias from all nodes at zero under a supply ramp, loaded by the 12 segments at rest."""
+    ramp = f"pwl(0 0 {RAMP:.4e} {{vdd}})"
+    lines = ["ring bias start-up", context.includes(), f".include {cells}",
+             f"vsup vsup 0 {ramp}",
+             f"ven en_in 0 {ramp}",
+             f"xben en_in 0 0 vsup vsup en {BUFFER}",
+             f"vamp2 amp2_in 0 {ramp}",
+             f"xbamp2 amp2_in 0 0 vsup vsup amp2 {BUFFER}",
+             f"xbamp0 0 0 0 vsup vsup amp0 {BUFFER}",
+             f"xbamp1 0 0 0 vsup vsup amp1 {BUFFER}",
+             "xbias vsup 0 en amp0 amp1 amp2 vbp rtwo_bias",
+             "cline line 0 5p"]
+    for segment in range(12):
+        lines.append(f"xs{segment} line line line line vsup 0 vbp 0 0 0 0 0 0 0 0 0 0 rtwo_seg")
+    lines += [f".tran {BIAS_STEP:.4e} {BIAS_STOP:.4e} 0 {BIAS_STEP:.4e} uic",
+              ".control", "set num_threads=1", "run",
+              f"wrdata {context.workdir}/ring_bias.dat v(vbp) v(vsup)", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def bias_settle_ns(context):
+    """Time from the start of the supply ramp until VBP stays within SETTLE_BAND of its end value."""
+    time, values = spice.read_wrdata(context.workdir / "ring_bias.dat")
+    vbp = values[:, 0]
+    final = vbp[-1]
+    if not np.isfinite(final) or final <= 0:
+        raise spice.SimulationError(f"VBP ends at {final} V")
+    outside = np.flatnonzero(np.abs(vbp - final) > SETTLE_BAND * final)
+    if outside.size == 0:
+        raise spice.SimulationError("VBP never left its final band, so the ramp did not reach it")
+    if time[outside[-1]] > time[-1] - 0.2e-6:
+        raise spice.SimulationError("VBP still moving at the end of the bias run")
+    return time[outside[-1] + 1] * 1e9
+
+
+# ---------------------------------------------------------------------------------------------
+# Bench
+# ---------------------------------------------------------------------------------------------
+
+def run(context):
+    cells = spice.kit_cells([BUFFER, HEAVY_BUFFER], context.workdir / "ring_cells.spice")
+
+    deck, _ = sweep_deck(context, cells)
+    spice.run(deck, context.workdir, "ring_sweep")
+    freq, power = sweep_results(context)
+    figures = tuning_figures(freq)
+    for (coarse, fine), value in sorted(freq.items()):
+        spice.note(f"coarse {coarse:2d} fine {fine:3d}: {value / 1e9:.4f} GHz, "
+                   f"ring {power[coarse, fine] * 1e3:.2f} mW")
+
+    spice.run(direction_deck(context, cells, figures["lock_coarse"], figures["lock_fine"]),
+              context.workdir, "ring_direction")
+    backward = direction_results(context)
+
+    spice.run(bias_deck(context, cells), context.workdir, "ring_bias")
+    settle = bias_settle_ns(context)
+
+    lock = figures["lock_coarse"]
+    for name in ("f_low_ghz", "f_high_ghz", "fine_over_coarse", "fine_lsb_khz"):
+        spice.figure(name, figures[name])
+    spice.figure("backward_runs", backward)
+    spice.figure("bias_settle_ns", settle)
+    spice.figure("lock_coarse", lock)
+    spice.figure("lock_fine", figures["lock_fine"])
+    spice.figure("ring_power_mw", 1e3 * (power[lock, FINE_CODES[0]] + power[lock, FINE_CODES[1]]) / 2)
