@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/tolringclock.toml
 STAMP   := build/.deps
 
-.PHONY: all deps test unit logic signoff pending lock sizing clean
+.PHONY: all deps test unit logic signoff pending lock sizing tdc clean
 
 all: test
 
@@ -35,6 +35,14 @@ pending:
 lock: deps
 	signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) benches/plot_lock.py build/signoff/tolringclock.sim.loop/spec/loop/tt doc/lock_transient.png
+
+# TDC steps and DNL by bisection, outside CI until its mismatch runs are robust
+TDC_BENCH := [[bench]]\nname    = "tdc"\ncommand = "python3 benches/pllbench.py tdc"\ncell    = ["rtwo_seg", "rtwo_bias", "tapbuf", "tapload", "saff", "treebuf", "refbuf"]\nminutes = 30\n
+
+tdc: deps
+	mkdir -p build
+	{ cat $(CONFIG); printf '\n$(TDC_BENCH)'; } > build/tdc.toml
+	signoff sim build/tdc.toml tdc --corner tt --samples 0 -j 1
 
 # Sizing tables (committed, regenerated here)
 sizing: deps

@@ -36,81 +36,81 @@ XMI1    A     P     SI    VDD  sky130_fd_pr__pfet_01v8 w=16    l=0.15 nf=2  ad=2
 XMI2    B     Q     SI    VDD  sky130_fd_pr__pfet_01v8 w=16    l=0.15 nf=2  ad=2.32   as=4.64   pd=8.58  ps=17.16 $ XMI1
 
 * coarse bank
-* Units of 6.8 fF, binary by repetition; a C bit at 1 grounds its units' bottom plates.
-* The switch is 2 um a unit: 440 ohm against 6.8 fF gives Q 20 at 2.4 GHz, and its
+* Units of 6.6 fF, binary by repetition; a C bit at 1 grounds its units' bottom plates.
+* The switch is 2 um a unit: 440 ohm against 6.6 fF gives Q 20 at 2.4 GHz, and its
 * junctions leave about 1 fF a unit when off.
-XCA0_0  A     DA0              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 0, 1 unit
+XCA0_0  A     DA0              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 0, 1 unit
 XSA0    DA0   C0    VSS   VSS  sky130_fd_pr__nfet_01v8 w=2     l=0.15 nf=2  ad=0.29   as=0.58   pd=1.58  ps=3.16  $ 2 um in two fingers around one drain, the unit cell of the wider bits
-XCA1_0  A     DA1              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 1, 2 units
-XCA1_1  A     DA1              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 1 unit
+XCA1_0  A     DA1              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 1, 2 units
+XCA1_1  A     DA1              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 1 unit
 XSA1    DA1   C1    VSS   VSS  sky130_fd_pr__nfet_01v8 w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=2.58  ps=5.16  $ 2 um a unit, 426 uA/um at 1.8 V gate; nfet L 0.15, tt
-XCA2_0  A     DA2              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 2, 4 units
-XCA2_1  A     DA2              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 2 unit
-XCA2_2  A     DA2              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 2 unit
-XCA2_3  A     DA2              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 2 unit
+XCA2_0  A     DA2              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 2, 4 units
+XCA2_1  A     DA2              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 2 unit
+XCA2_2  A     DA2              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 2 unit
+XCA2_3  A     DA2              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 2 unit
 XSA2    DA2   C2    VSS   VSS  sky130_fd_pr__nfet_01v8 w=8     l=0.15 nf=4  ad=1.16   as=1.74   pd=5.16  ps=7.74  $ 2 um a unit, 426 uA/um at 1.8 V gate; nfet L 0.15, tt
-XCA3_0  A     DA3              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 3, 8 units
-XCA3_1  A     DA3              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 3 unit
-XCA3_2  A     DA3              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 3 unit
-XCA3_3  A     DA3              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 3 unit
-XCA3_4  A     DA3              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 3 unit
-XCA3_5  A     DA3              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 3 unit
-XCA3_6  A     DA3              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 3 unit
-XCA3_7  A     DA3              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 3 unit
+XCA3_0  A     DA3              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 3, 8 units
+XCA3_1  A     DA3              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 3 unit
+XCA3_2  A     DA3              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 3 unit
+XCA3_3  A     DA3              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 3 unit
+XCA3_4  A     DA3              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 3 unit
+XCA3_5  A     DA3              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 3 unit
+XCA3_6  A     DA3              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 3 unit
+XCA3_7  A     DA3              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 3 unit
 XSA3    DA3   C3    VSS   VSS  sky130_fd_pr__nfet_01v8 w=16    l=0.15 nf=8  ad=2.32   as=2.9    pd=10.32 ps=12.9  $ 2 um a unit, 426 uA/um at 1.8 V gate; nfet L 0.15, tt
-XCA4_0  A     DA4              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 4, 16 units
-XCA4_1  A     DA4              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 4 unit
-XCA4_2  A     DA4              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 4 unit
-XCA4_3  A     DA4              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 4 unit
-XCA4_4  A     DA4              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 4 unit
-XCA4_5  A     DA4              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 4 unit
-XCA4_6  A     DA4              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 4 unit
-XCA4_7  A     DA4              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 4 unit
-XCA4_8  A     DA4              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 4 unit
-XCA4_9  A     DA4              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 4 unit
-XCA4_10 A     DA4              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 4 unit
-XCA4_11 A     DA4              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 4 unit
-XCA4_12 A     DA4              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 4 unit
-XCA4_13 A     DA4              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 4 unit
-XCA4_14 A     DA4              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 4 unit
-XCA4_15 A     DA4              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 4 unit
+XCA4_0  A     DA4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 4, 16 units
+XCA4_1  A     DA4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 4 unit
+XCA4_2  A     DA4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 4 unit
+XCA4_3  A     DA4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 4 unit
+XCA4_4  A     DA4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 4 unit
+XCA4_5  A     DA4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 4 unit
+XCA4_6  A     DA4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 4 unit
+XCA4_7  A     DA4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 4 unit
+XCA4_8  A     DA4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 4 unit
+XCA4_9  A     DA4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 4 unit
+XCA4_10 A     DA4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 4 unit
+XCA4_11 A     DA4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 4 unit
+XCA4_12 A     DA4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 4 unit
+XCA4_13 A     DA4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 4 unit
+XCA4_14 A     DA4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 4 unit
+XCA4_15 A     DA4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 4 unit
 XSA4    DA4   C4    VSS   VSS  sky130_fd_pr__nfet_01v8 w=32    l=0.15 nf=16 ad=4.64   as=5.22   pd=20.64 ps=23.22 $ 2 um a unit, 426 uA/um at 1.8 V gate; nfet L 0.15, tt
 
-XCB0_0  B     DB0              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 0, 1 unit
+XCB0_0  B     DB0              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 0, 1 unit
 XSB0    DB0   C0    VSS   VSS  sky130_fd_pr__nfet_01v8 w=2     l=0.15 nf=2  ad=0.29   as=0.58   pd=1.58  ps=3.16  $ 2 um in two fingers around one drain, the unit cell of the wider bits
-XCB1_0  B     DB1              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 1, 2 units
-XCB1_1  B     DB1              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 1 unit
+XCB1_0  B     DB1              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 1, 2 units
+XCB1_1  B     DB1              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 1 unit
 XSB1    DB1   C1    VSS   VSS  sky130_fd_pr__nfet_01v8 w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=2.58  ps=5.16  $ 2 um a unit, 426 uA/um at 1.8 V gate; nfet L 0.15, tt
-XCB2_0  B     DB2              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 2, 4 units
-XCB2_1  B     DB2              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 2 unit
-XCB2_2  B     DB2              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 2 unit
-XCB2_3  B     DB2              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 2 unit
+XCB2_0  B     DB2              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 2, 4 units
+XCB2_1  B     DB2              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 2 unit
+XCB2_2  B     DB2              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 2 unit
+XCB2_3  B     DB2              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 2 unit
 XSB2    DB2   C2    VSS   VSS  sky130_fd_pr__nfet_01v8 w=8     l=0.15 nf=4  ad=1.16   as=1.74   pd=5.16  ps=7.74  $ 2 um a unit, 426 uA/um at 1.8 V gate; nfet L 0.15, tt
-XCB3_0  B     DB3              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 3, 8 units
-XCB3_1  B     DB3              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 3 unit
-XCB3_2  B     DB3              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 3 unit
-XCB3_3  B     DB3              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 3 unit
-XCB3_4  B     DB3              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 3 unit
-XCB3_5  B     DB3              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 3 unit
-XCB3_6  B     DB3              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 3 unit
-XCB3_7  B     DB3              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 3 unit
+XCB3_0  B     DB3              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 3, 8 units
+XCB3_1  B     DB3              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 3 unit
+XCB3_2  B     DB3              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 3 unit
+XCB3_3  B     DB3              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 3 unit
+XCB3_4  B     DB3              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 3 unit
+XCB3_5  B     DB3              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 3 unit
+XCB3_6  B     DB3              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 3 unit
+XCB3_7  B     DB3              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 3 unit
 XSB3    DB3   C3    VSS   VSS  sky130_fd_pr__nfet_01v8 w=16    l=0.15 nf=8  ad=2.32   as=2.9    pd=10.32 ps=12.9  $ 2 um a unit, 426 uA/um at 1.8 V gate; nfet L 0.15, tt
-XCB4_0  B     DB4              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 4, 16 units
-XCB4_1  B     DB4              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 4 unit
-XCB4_2  B     DB4              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 4 unit
-XCB4_3  B     DB4              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 4 unit
-XCB4_4  B     DB4              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 4 unit
-XCB4_5  B     DB4              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 4 unit
-XCB4_6  B     DB4              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 4 unit
-XCB4_7  B     DB4              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 4 unit
-XCB4_8  B     DB4              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 4 unit
-XCB4_9  B     DB4              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 4 unit
-XCB4_10 B     DB4              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 4 unit
-XCB4_11 B     DB4              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 4 unit
-XCB4_12 B     DB4              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 4 unit
-XCB4_13 B     DB4              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 4 unit
-XCB4_14 B     DB4              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 4 unit
-XCB4_15 B     DB4              sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7                                             $ bit 4 unit
+XCB4_0  B     DB4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 4, 16 units
+XCB4_1  B     DB4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 4 unit
+XCB4_2  B     DB4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 4 unit
+XCB4_3  B     DB4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 4 unit
+XCB4_4  B     DB4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 4 unit
+XCB4_5  B     DB4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 4 unit
+XCB4_6  B     DB4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 4 unit
+XCB4_7  B     DB4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 4 unit
+XCB4_8  B     DB4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 4 unit
+XCB4_9  B     DB4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 4 unit
+XCB4_10 B     DB4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 4 unit
+XCB4_11 B     DB4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 4 unit
+XCB4_12 B     DB4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 4 unit
+XCB4_13 B     DB4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 4 unit
+XCB4_14 B     DB4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 4 unit
+XCB4_15 B     DB4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 4 unit
 XSB4    DB4   C4    VSS   VSS  sky130_fd_pr__nfet_01v8 w=32    l=0.15 nf=16 ad=4.64   as=5.22   pd=20.64 ps=23.22 $ 2 um a unit, 426 uA/um at 1.8 V gate; nfet L 0.15, tt
 
 * fine bank

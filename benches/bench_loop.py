@@ -4,7 +4,6 @@
 
 import json
 import subprocess
-import time as clock
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -35,8 +34,15 @@ SUPPLIES = (("VDD_RING", "ring_ma"), ("VDD_BIAS", "bias_ma"), ("VDD_TAP", "tap_m
             ("VDD_REF", "refbuf_ma"), ("VDD_TDC", "tdc_ma"), ("VDD_CNT", "counter_ma"),
             ("VDD_OUT", "outdiv_ma"))
 
+# Supplies brought up after the operating point, and when
+SEQUENCED = ("VDD_CNT", "VDD_OUT")
+RAMP_START, RAMP_END = 0.2e-9, 0.7e-9
+
 # Bias trim at its nominal code, divide by 1, output enabled (1 ties to VDD)
 TIES = {"EN": 1, "AMP0": 0, "AMP1": 0, "AMP2": 1, "MODE1": 0, "MODE0": 0, "OUT_EN": 1}
+
+# Tap buffer output that clocks the first flop of the retimer's CKR0 path (the cnt0 capture)
+RETIMER_CLOCK = "ck12"
 
 # Bridges between the logic and the analog level
 LOGIC_IN_DELAY = 50e-12
@@ -49,7 +55,7 @@ SETTLE_CYCLES = 70
 SETTLE_TRACK = 0               # start in the acquisition gear
 LOCK_OFFSET = 2.0              # phase offset of the run started in lock, TDC steps
 LOCK_CYCLES = 10
-START = 8e-9                   # quiet start before the first reference edge
+START = 5e-9                   # quiet start before the first reference edge
 STEP_FREQUENCY = 1 / F_NOM / 50
 STEP_JITTER = 1 / F_NOM / 200
 STEP_BEHAVIOURAL = 2e-12       # the XSPICE samplers see a crossing only at the next time point
@@ -105,9 +111,9 @@ def compile_logic(workdir, norm, rotation=0):
     """Compile the RTL with Icarus into workdir/pll_cosim.vvp.
 
     The root is a generated wrapper with pll_cosim's ports that sets the gain normalisation and
-    turns the sampler word by rotation taps. pll_core selects cnt0 or cnt12 by the fraction as
-    if the retimers took fref at the tap crossings; they take it one tap-buffer and clock-buffer
-    delay later, and the rotation moves the fraction windows by that delay."""
+    turns the sampler word by rotation taps. pll_core trusts cnt0 for fractions 6 to 18, as if
+    the clock that retimes fref for the cnt0 capture rose at the tap-0 crossing; the rotation
+    moves those windows to where that clock really rises."""
     order = ["pll_cosim.sv"] + sorted(path.name for path in RTL.glob("*.sv")
                                       if path.name != "pll_cosim.sv")
     sources = [RTL / name for name in order]
@@ -276,7 +282,15 @@ def loop_deck(context, run, cells_file, initial=None):
     out += ["", "* supply",
             f"vsupply vdd_source 0 {vdd}",
             f"rsupply vdd_source vdd_main {SUPPLY_RESISTANCE}"]
-    out += [f"vi_{pin.lower()} vdd_main {pin.lower()} 0" for pin, _ in SUPPLIES]
+    # The operating point of the whole level finds no solution while the TSPC counter and the
+    # divider sit on the DC-shorted ring, so those two supplies are held off for it and come up
+    # in the first nanosecond; the ring and its bias start from their operating point.
+    for pin, _ in SUPPLIES:
+        if pin in SEQUENCED and run.level == "transistor":
+            out.append(f"vi_{pin.lower()} vdd_main {pin.lower()} "
+                       f"pwl(0 {vdd} {RAMP_START:.3e} {vdd} {RAMP_END:.3e} 0)")
+        else:
+            out.append(f"vi_{pin.lower()} vdd_main {pin.lower()} 0")
     out.append(f"vlogic vdd_logic 0 {vdd}")
 
     # reference behind 50 ohm
@@ -313,7 +327,7 @@ def loop_deck(context, run, cells_file, initial=None):
         logic_nets += [f"d_fine{b}" for b in range(8)] + ["d_valid", "d_garbled"]
         out.append(f"eprvcd {' '.join(logic_nets)} > {run.name}_logic.vcd")
     if run.schedule is not None and run.level == "transistor":
-        out.append(f"wrdata {run.name}_clock.dat v(xpll.xret.ck0)")
+        out.append(f"wrdata {run.name}_clock.dat v(xpll.{RETIMER_CLOCK})")
     if run.supply_waves:
         out.append(f"wrdata {run.name}_supply.dat v(vdd_source) i(vsupply) "
                    + " ".join(f"i(vi_{pin.lower()})" for pin, _ in SUPPLIES))
@@ -496,7 +510,7 @@ class Tuning:
     rotation: int                    # retimer's sampling point after the tap-0 crossing, steps
 
 
-def tuning_run(context, workdir, cells, name, level, codes, initial, behaviour, dwell=2.5e-9):
+def tuning_run(context, workdir, cells, name, level, codes, initial, behaviour, dwell=4e-9):
     """Frequencies at a list of (coarse, fine) codes from one transient."""
     schedule = [(0.0 if k == 0 else START + k * dwell, coarse, fine)
                 for k, (coarse, fine) in enumerate(codes)]
@@ -505,12 +519,12 @@ def tuning_run(context, workdir, cells, name, level, codes, initial, behaviour, 
     minutes = simulate(context, run, workdir, cells, initial)
     waves = read_waves(workdir, name, context.vdd)
     ends = [START + (k + 1) * dwell for k in range(len(codes))]
-    return np.array([dwell_frequency(waves, end - 2 * dwell / 3, end) for end in ends]), \
+    return np.array([dwell_frequency(waves, end - 1.5e-9, end) for end in ends]), \
         minutes, run.end
 
 
 def retimer_rotation(workdir, name, vdd):
-    """Whole TDC steps from the tap-0 crossing to the retimer's tap-0 clock edge."""
+    """Whole TDC steps from the tap-0 crossing to the clock edge that retimes fref for cnt0."""
     waves = read_waves(workdir, name, vdd)
     time, values = spice.read_wrdata(Path(workdir) / f"{name}_clock.dat")
     keep = np.concatenate(([True], np.diff(time) > 0))
@@ -530,7 +544,8 @@ def tune(context, workdir, cells, level, initial, behaviour=None):
     Both banks add capacitance to the line, so 1/f**2 is near linear in the two codes; a fit
     with a square and a cross term over four coarse codes at fine 0 and 255 places 2.4 GHz."""
     behaviour = behaviour or {}
-    codes = [(coarse, fine) for coarse in (6, 12, 18, 24) for fine in (0, 255)]
+    # one bank moves at a time, so each dwell settles from a small step
+    codes = [(6, 0), (6, 255), (12, 255), (12, 0), (18, 0), (18, 255), (24, 255), (24, 0)]
     frequencies, minutes, simulated = tuning_run(context, workdir, cells, "tune", level, codes,
                                                  initial, behaviour)
     spice.note("tuning run: " + ", ".join(f"({c}, {f}) {value / 1e9:.4f} GHz"
@@ -557,6 +572,8 @@ def tune(context, workdir, cells, level, initial, behaviour=None):
     if not (kf > 0 and kc > 0):
         raise LoopError(f"tuning gains not positive: {kc:.4g} Hz a coarse LSB, {kf:.4g} a fine")
     spice.note(f"tuning fit: largest residual {residual * 1e6:.0f} ppm")
+    if residual > 2e-3:
+        raise LoopError(f"tuning points leave the 1/f**2 law by {residual * 1e6:.0f} ppm")
     f_top = F_NOM + kc * coarse + kf * fine
     norm = model_loop.pick_norm(kf)
     rotation = retimer_rotation(workdir, "tune", context.vdd) if level == "transistor" else 0
@@ -739,27 +756,37 @@ def in_lock_figures(workdir, name, vdd, rotation=0):
     return figures, float(error[0])
 
 
-def in_lock(context, workdir, cells, coarse, fine, initial, level="transistor", behaviour=None,
-            rotation=0):
-    """Ten reference cycles from lock codes with a small phase offset."""
+def in_lock(context, workdir, cells, coarse, fine, kf, initial, rotation=0, level="transistor",
+            behaviour=None):
+    """Ten reference cycles from lock codes with a small phase offset.
+
+    Trapezoidal integration slows a line oscillator by (w h)**2/12, about 0.13 % at 50 steps
+    a cycle, so the fine code found at that step is moved by the frequency that the probe,
+    at 200 steps a cycle, shows; over the quiet start that move shifts the phase by less than
+    a tenth of a step."""
     probe, waves, minutes = probe_run(context, workdir, cells, level, coarse, fine, initial,
                                       name="lock_probe", start_in_track=1,
                                       max_step=STEP_JITTER, behaviour=behaviour or {})
-    first, _, _ = place_reference(waves, START, TARGET + rotation, LOCK_OFFSET)
-    run = replace(probe, name="lock", ref_first=first, ref_cycles=LOCK_CYCLES,
+    first, period, _ = place_reference(waves, START, TARGET + rotation, LOCK_OFFSET)
+    corrected = int(np.clip(fine + np.round((1 / period - F_NOM) / kf), 0, CODES - 1))
+    run = replace(probe, name="lock", fine=corrected, ref_first=first, ref_cycles=LOCK_CYCLES,
                   tail=1e-9, supply_waves=True)
     minutes += simulate(context, run, workdir, cells, initial)
     figures, offset = in_lock_figures(workdir, "lock", context.vdd, rotation)
-    return figures, offset, minutes
+    return figures, offset, corrected, minutes
 
 
 # ---------------------------------------------------------------------------------------------
 # Ring start
 # ---------------------------------------------------------------------------------------------
 
-def ring_start(vdd, swing=0.4):
-    """Initial tap voltages of a forward wave, so the ring starts turning forward at once."""
-    return {f"tap{j}": vdd / 2 - swing * np.sin(2 * np.pi * j / STEPS) for j in range(STEPS)}
+def ring_start(vdd, swing=0.3):
+    """Initial tap voltages of a forward wave around the lines' common mode, and the tap buffer
+    outputs that go with them; the line sections carry the kick that starts the ring."""
+    common = 0.45 * vdd
+    initial = {f"tap{j}": common + swing * np.cos(2 * np.pi * j / STEPS) for j in range(STEPS)}
+    initial.update({"ck0": vdd, "ck12": 0.0})
+    return initial
 
 
 # ---------------------------------------------------------------------------------------------
@@ -810,10 +837,11 @@ def run(context):
 
     # (c) ten reference cycles on transistors started in lock
     compile_logic(workdir, tuning.norm, tuning.rotation)
-    figures, offset, lock_minutes = in_lock(context, workdir, cells, result.coarse, result.fine,
-                                            initial, rotation=tuning.rotation)
-    spice.note(f"run in lock: coarse {result.coarse} fine {result.fine}, starting {offset:+.2f} "
-               f"steps from the lock point, {lock_minutes:.2f} CPU minutes")
+    figures, offset, fine, lock_minutes = in_lock(context, workdir, cells, result.coarse,
+                                                  result.fine, tuning.kf, initial,
+                                                  tuning.rotation)
+    spice.note(f"run in lock: coarse {result.coarse} fine {fine}, starting {offset:+.2f} steps "
+               f"from the lock point, {lock_minutes:.2f} CPU minutes")
 
     spice.figure("lock_us", result.lock_us)
     spice.figure("lock_coarse", result.coarse)

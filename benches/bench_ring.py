@@ -22,7 +22,7 @@ FINE_CODES = (0, 255)
 # The first window also carries the start-up from rest.
 START = 8e-9
 SETTLE = 1.0e-9
-SETTLE_EXTRA = {2: 0.4e-9, 3: 1.2e-9, 4: 2.5e-9, "fine": 0.8e-9}
+SETTLE_EXTRA = {1: 0.2e-9, 2: 0.6e-9, 3: 1.2e-9, 4: 2.5e-9, "fine": 1.0e-9}
 MEASURE = 1.8e-9
 RELTOL = 3e-3                  # frequency within 1e-5 of reltol 1e-3 at a third less CPU
 
@@ -41,7 +41,8 @@ BIAS_STEP = 1e-9
 SETTLE_BAND = 0.01
 
 BUFFER = "sky130_fd_sc_hd__buf_2"
-HEAVY_BUFFER = "sky130_fd_sc_hd__buf_4"   # coarse bits 3 and 4 drive 0.6 and 1.2 pF of switch gates
+HEAVY_BUFFER = "sky130_fd_sc_hd__buf_4"   # coarse bits 2 to 4 drive 0.3 to 1.2 pF of switch gates
+HEAVY_BITS = (2, 3, 4)
 AMP_CODE = (0, 0, 1)           # AMP0 AMP1 AMP2, nominal 100
 MIN_SWING = 0.2                # differential peak below which a run counts as stopped
 
@@ -177,7 +178,7 @@ def sweep_deck(context, cells):
     for bit in range(5):
         levels = [(coarse >> bit) & 1 for coarse, _, _, _ in windows]
         lines.append(buffered(f"c{bit}", f"c{bit}", pwl(levels, times),
-                              HEAVY_BUFFER if bit >= 3 else BUFFER))
+                              HEAVY_BUFFER if bit in HEAVY_BITS else BUFFER))
     patterns, fine_nodes = {}, []
     for index in range(60):
         levels = tuple(fine_bits(fine)[index] for _, fine, _, _ in windows)
@@ -195,6 +196,24 @@ def sweep_deck(context, cells):
     return "\n".join(lines) + "\n", stop
 
 
+def fitted_frequency(time, volts):
+    """Frequency from a straight-line fit to every zero crossing of the differential tap voltage.
+
+    Rising crossings count whole cycles and falling ones half cycles, so a short window gives the
+    period to a fraction of the time step."""
+    rising = measure.crossings(time, volts, 0.0, rising=True)
+    falling = measure.crossings(time, volts, 0.0, rising=False)
+    if rising.size < 3:
+        raise measure.MeasureError("fewer than three rising crossings in the window")
+    period = (rising[-1] - rising[0]) / (rising.size - 1)
+    edges = np.concatenate([rising, falling])
+    cycles = np.round(2 * (edges - rising[0]) / period) / 2
+    if np.unique(cycles).size != edges.size:
+        raise measure.MeasureError("crossings do not alternate")
+    slope = np.polyfit(cycles, edges, 1)[0]
+    return 1.0 / slope
+
+
 def sweep_results(context):
     time, values = spice.read_wrdata(context.workdir / "ring_sweep.dat")
     differential = values[:, 0] - values[:, 1]
@@ -206,7 +225,7 @@ def sweep_results(context):
         if swing < MIN_SWING:
             raise spice.SimulationError(f"ring stopped at coarse {coarse} fine {fine} "
                                         f"(swing {swing:.3f} V)")
-        freq[coarse, fine] = measure.frequency(time[inside], differential[inside], 0.0)
+        freq[coarse, fine] = fitted_frequency(time[inside], differential[inside])
         power[coarse, fine] = context.vdd * float(np.mean(ring_current[inside]))
     return freq, power
 
@@ -259,7 +278,7 @@ def direction_deck(context, cells, lock_coarse, lock_fine):
              supplies()]
     for bit in range(5):
         lines.append(buffered(f"c{bit}", f"c{bit}", "0 {vdd}" if (lock_coarse >> bit) & 1 else "0 0",
-                              HEAVY_BUFFER if bit >= 3 else BUFFER))
+                              HEAVY_BUFFER if bit in HEAVY_BITS else BUFFER))
     for level in (0, 1):
         lines.append(buffered(f"f{level}", f"f{level}", "0 {vdd}" if level else "0 0"))
     fine_nodes = [f"f{bit}" for bit in fine_bits(lock_fine)]

@@ -27,7 +27,7 @@ SWING = 0.60                 # single-ended line amplitude, 1.2 V differential p
 COMMON = 0.65                # line common mode
 CYCLES = 24
 
-MIM_SIDE = 1.70              # coarse unit, um
+MIM_SIDE = 1.67              # coarse unit, um
 SWITCH_W = 2.0               # coarse switch width a unit, um
 FINE_W = 0.42                # fine unit, um
 FINE_L = 0.315

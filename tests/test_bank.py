@@ -143,3 +143,28 @@ def test_direction_plan_is_ordered():
     runs = bench_ring.direction_plan()
     assert [kind for kind, _, _ in runs] == ["symmetric", "backward", "forward"]
     assert all(np.diff([start for _, start, _ in runs]) > 0)
+
+
+# ---------------------------------------------------------------------------------------------
+# Window frequency
+# ---------------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("frequency", [2.2e9, 2.4e9, 2.75e9])
+def test_fitted_frequency_known_sine(frequency):
+    time = np.arange(0, 1.8e-9, 1 / (50 * 2.4e9))
+    volts = 1.2 * np.sin(2 * np.pi * frequency * time + 0.7)
+    assert bench_ring.fitted_frequency(time, volts) == pytest.approx(frequency, rel=5e-6)
+
+
+def test_fitted_frequency_square_wave_is_not_halved():
+    time = np.arange(0, 2e-9, 1e-12)
+    volts = np.sign(np.sin(2 * np.pi * 2.4e9 * time + 0.2))
+    assert bench_ring.fitted_frequency(time, volts) == pytest.approx(2.4e9, rel=1e-3)
+
+
+def test_fitted_frequency_needs_cycles():
+    time = np.arange(0, 0.5e-9, 1e-12)
+    with pytest.raises(Exception):
+        bench_ring.fitted_frequency(time, np.sin(2 * np.pi * 2.4e9 * time))
+    with pytest.raises(Exception):
+        bench_ring.fitted_frequency(time, np.ones_like(time))

@@ -45,3 +45,15 @@ Each note records a failure met while building the design, its cause and the fix
 | The divide-by-4 stage settled 195 ps after the clock at ss, against a 205 ps high phase. | TSPC stage 3 and its inverter were too small. | Stage 3 at p 2.5 and n 1.5 um, inverter 1.2/2.4 um, which gives 159 ps. |
 | The output bench stopped at 71.3 ns at tt with a time step too small on a reference edge. | Convergence on the fast edge with default tolerances. | abstol 1e-10 and chgtol 1e-15 in the deck. This is a workaround and not a root cause. |
 | The bench's kit-cell file overwrote the leaf netlist that signoff writes. | Both were named cells.spice in the run folder. | The kit cells are written to kit_cells.spice. |
+
+## 5. Counter and retimer
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Internal nets shorted to ports in the counter. | Nets named ck and a collided with the ports CK and A, and ngspice is case-blind. | Distinct internal names. |
+| A mid-level state persisted from power-up. | A TSPC dynamic node served fan-out and feedback. | The dynamic node drives only its own inverter, and all fan-out comes from static outputs. |
+| At 3.1 GHz and ss the clock's low phase shrank to about 100 ps, and stacked pull-ups and four-level enable logic missed setup. | Too much logic between flops at the oscillator rate. | Johnson low bits, high bits on a clock gated to one edge in four, and the enable registered one edge early. |
+| Four synchroniser flops on the 2.4 GHz clock gave an MTBF of 0.0002 years at tt. | Clock-to-output plus setup took 43 % of each period. | The CKR synchroniser runs on CK0 divided by 4, three stages, each with four DCO periods to resolve. |
+| Handing fref from CK0 to CK12 in half a period failed at ss (130 ps plus 100 ps against 208 ps). | Two flops on opposite taps in series. | Both stages of each capture clock on one tap, clocked by the complementary tap clocks. |
+| Captured counts took 0.9 ns to settle at ss. | A weak capture output stage. | A stronger capture output stage. |
+| The retime bench's clock moved as the number of copies changed. | The copies shared the tap sources. | Each copy has its own sources. |
