@@ -127,7 +127,7 @@ XMFN3   G3    F3    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 nf=1  ad=0
 XMFP3   G3    F3    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ 30 ps into 2 fF at wn 0.42, delay_inv tt
 XMFN4   G4    F4    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ 30 ps into 2 fF at wn 0.42, delay_inv tt
 XMFP4   G4    F4    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ 30 ps into 2 fF at wn 0.42, delay_inv tt
-XUA0_0  G0    A     G0    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.315 nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ 1 unit of group 0 (weight 1); 0.50 fF a unit between F 0 and 1 at 1.1 V differential swing, simulated, tt
+XUA0_0  G0    A     G0    VSS  sky130_fd_pr__nfet_01v8 w=0.42  l=0.315 nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ 1 unit of group 0 (weight 1); 0.47 fF a unit between F 0 and 1 at 1.2 V differential peak, sizing/bank.py, tt
 XUA1_0  G1    A     G1    VSS  sky130_fd_pr__nfet_01v8 w=0.84  l=0.315 nf=2  ad=0.1218 as=0.2436 pd=1     ps=2     $ 2 units of group 1 (weight 2)
 XUA2_0  G2    A     G2    VSS  sky130_fd_pr__nfet_01v8 w=1.68  l=0.315 nf=4  ad=0.2436 as=0.3654 pd=2     ps=3     $ 4 units of group 2 (weight 4)
 XUA3_0  G3    A     G3    VSS  sky130_fd_pr__nfet_01v8 w=1.68  l=0.315 nf=4  ad=0.2436 as=0.3654 pd=2     ps=3     $ 4 units of group 3 (weight 8)

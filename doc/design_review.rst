@@ -28,8 +28,10 @@ part named and stands in ``signoff/pending``.
      - Identical segments on reciprocal lines turn either way. A backward wave makes the fraction run
        against the count and the phase error saw by 23 steps a period.
      - high
-     - Weak coupling stage from the upstream taps in every segment favours the forward wave. The
-       sequencer checks the direction and mirrors the decode.
+     - A direction stage in every segment senses the voltage across the upstream line section,
+       whose phase flips with direction, and out-drives the PMOS half of the cross-coupled pair, so
+       a backward wave turns forward. A weak stage was tried and could not reverse an established
+       wave. The sequencer checks the direction and mirrors the decode.
      - Row ``ring_direction`` (forward, backward and symmetric starts, every corner). Mirror decode in
        the cocotb tests. The cocotb backward-model case and the reversed ten-cycle run are pending with
        the sequencer.

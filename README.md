@@ -17,7 +17,30 @@ ref_in ─ refbuf ─ fref tree ─┬─ 24 saff ◄── tap[23:0] ◄──�
 
 ## 1. Results
 
-RESULTS_TABLE
+The table gives every row of the specification as the sign-off run of commit 414ec0b measured it
+(`.ci/run` on a clean clone, 8 cores, 2026-12-20). Figures are from schematics with estimated wire
+loads; no block is drawn yet. Rows not met or not measured stand in `signoff/pending` with their reason.
+
+| Row | Limit | Worst (corner) | Status |
+|---|---|---|---|
+| range_low, lowest frequency | at most 2.34 GHz | 2.310 GHz (ff) | met, schematic |
+| range_high, highest frequency | at least 2.46 GHz | 2.607 GHz (ss) | met, schematic |
+| fine_overlap, fine range over larger coarse step | at least 1.5 | 1.586 (ss) | met, schematic |
+| fine_lsb | at most 150 kHz | 135.4 kHz (tt) | met, schematic |
+| ring_direction, starts ending backward | 0 | 0 | met, schematic |
+| capture_margin | at least 50 ps | 149.9 ps (ss) | met, schematic |
+| capture_errors | 0 | 0 | met, schematic |
+| ckr_mtbf | at least 10 years | 2.8e16 years (ss) | met, schematic |
+| out_modes, out_duty, out_glitch | 4, at most 5 %, 0 | 4, 1.24 % (ff), 0 | met, schematic |
+| logic_failures, logic_tests, logic_reset | 0, at least 18, 0 | 0, 31, 0 | met, RTL |
+| tdc_step, tdc_dnl | at most 20 ps, 0.5 LSB | 18.70 ps at tt by hand (`make tdc`) | pending |
+| lock_typical, transistor_lock, transistor_count, transistor_sign, det_jitter, power | | | pending, the closed loop on transistors has not locked yet |
+| cold_lock, relock, bandwidth, peaking, jitter, counter_margin, model_phase_step, model_freq_step | | | pending, model bench not built |
+| logic_setup, logic_hold, logic_drc, logic_antenna, logic_power | | | pending, flow not built |
+
+The ring draws 13.3 mW at tt (ring bench, own supply only), the counter and retimers 2.2 mW (retime
+bench), the output path 5.5 mW (outdiv bench), the TDC 1.0 mW and the bias 0.3 mW (block decks run by
+hand). The closed-loop power row waits for the loop bench.
 
 ## 2. Use
 
@@ -27,7 +50,7 @@ SKY130 under `$PDK_ROOT`).
 
 | Command | What it does |
 |---|---|
-| `make lock` | The closed loop at typical: tuning run, settling from preset codes with half a DCO period of phase error, ten cycles in lock. Writes `doc/lock_transient.png`. |
+| `make lock` | The closed loop at typical: tuning run, settling from preset codes with half a DCO period of phase error, ten cycles in lock. Writes `doc/lock_transient.png`. The loop on transistors has not locked yet, and the command now stops in its tuning run. |
 | `make test` | Unit, logic and measurement tests, then `signoff run signoff/tolringclock.toml`, then prints `signoff/pending`. |
 
 The project needs the sign-off command `signoff` on the machine. Its last line is the verdict, and only
@@ -49,7 +72,17 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 
 ## 4. Bench cost
 
-BENCH_COST
+Each bench prints its own CPU minutes. The table gives them from the same sign-off run, where up to
+eight benches ran side by side.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| ring | 10.4 | 10.6 | 10.6 |
+| retime | 8.7 | 7.3 | 11.1 |
+| outdiv | 3.7 | 3.3 | 4.1 |
+| logic (no corner) | 0.5 | | |
+| loop | stops in its tuning run | | |
+| tdc (`make tdc`, outside CI) | 19.4 | | |
 
 ## 5. Package notes
 

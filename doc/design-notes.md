@@ -57,3 +57,32 @@ Each note records a failure met while building the design, its cause and the fix
 | Handing fref from CK0 to CK12 in half a period failed at ss (130 ps plus 100 ps against 208 ps). | Two flops on opposite taps in series. | Both stages of each capture clock on one tap, clocked by the complementary tap clocks. |
 | Captured counts took 0.9 ns to settle at ss. | A weak capture output stage. | A stronger capture output stage. |
 | The retime bench's clock moved as the number of copies changed. | The copies shared the tap sources. | Each copy has its own sources. |
+
+## 6. Ring
+
+| Failure | Cause | Fix |
+|---|---|---|
+| A coupling inverter from the upstream taps gave equal gain both ways, and a backward wave persisted at 2.38 GHz against 2.44 GHz forward. | A stage driven by a tap injects 15 degrees off in both directions. | The direction stage senses AU - A, the voltage across the upstream line section, whose phase flips with direction. |
+| Couplings with two inversions latched the line common mode at 0.1 to 0.23 V. | The chain had gain for the common mode. | A steering pair with a VBP tail, neutral for the common mode. |
+| A weak direction stage could not reverse an established backward wave. | The saturated cross-coupled pair sustains either direction. | Header of one finger, injector tail of eight fingers (0.58 mA) and cross PMOS cut to 6 um, so the stage out-drives the pair's PMOS half. A backward wave turns forward within about 6 ns at ff. |
+| A C-element direction detector failed. | The sine-like taps leave windows of only about 17 ps. | Dropped in favour of the sense pairs. |
+| A spurious operating point (P at -497 V, 142 mW in the ring). | The voltage coefficient of res_xhigh_po at 1 um length. | res_high_po 0.35 by 6 um. |
+| ngspice stopped with BSIM4 parameter errors on some multi-finger fine units. | nf 7 to 8 at L 0.35 um and above, nf 3 to 4 at L 0.30 um, and w 6 nf 2 at L 0.15 um at ff. | Groups of at most four fingers, each geometry checked at all three corners. |
+| Alternate coarse steps differed by 6 % at tt and 14 % at ss. | The bit-0 switch had one finger and the others shared drains. | Bit 0 uses the same two-finger shared-drain cell. |
+| Codes 8 and 16 were mis-measured. | buf_2 could not drive the 1.2 pF gate load of C4 within the window. | buf_4 on C2 to C4, Gray order, and extra settling after the heavy bits. |
+| The fine LSB reached 149.5 kHz. | The fine range rose 10 % when the swing fell from 1.35 to 1.2 V. | Fine unit length 0.315 um instead of 0.33 um. |
+| Netlist expansion grew with the square of the instance count (2000 instances took 71 s). | One instance a fine unit. | Fine groups are multi-finger devices. |
+
+## 7. Closed loop
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Only bits 0 and 1 of a 64-bit cosimulation port reached the logic. | ngspice's Icarus interface keeps a port in one 32-bit word. | pll_cosim ports of at most 32 bits, listed most significant first. |
+| Every ckr edge clocked the logic twice. | adc_bridge with two thresholds passes an unknown state between them, so 0 to x to 1 is two rising edges. | One threshold at half the supply. |
+| Behavioural samplers stuck at 0. | Internal digital nets named like the ports (q0 and Q0), and SPICE names are case-blind. | Distinct internal names. |
+| The behavioural loop at 8.3 ps steps did not lock in 0.7 us. | A bridge sees a crossing only at the next time point, so samplers read up to half a step late, and the gear shift came at 3 half steps and left 10 LSB in the integrator. | 2 ps maximum step for the behavioural level (lock in 0.51 us). |
+| A loop with behavioural ring and TDC and transistor counter and retimers never locked, with 24-step phase jumps. | The retimers sample fref about 150 ps (8.6 TDC steps) after the tap crossing, so the counts change inside the phase detector's fixed count windows. | The bench measures the retimer delay in its tuning run and turns the sampler word by that many taps. Calibrated windows in the logic come with the sequencer. |
+| The full deck spent 140 to 190 s in subcircuit expansion. | The supply node was named vdd like the header's parameter vdd. | Supply node vdd_main, expansion about 20 s. |
+| The full deck's operating point failed with every stepping method. | The TSPC counter, retimers and divider are clocked by tap buffers that sit on the DC-shorted ring. | Counter and output supplies held at 0 V for the operating point and ramped in 0.2 to 0.7 ns. |
+| A whole-supply ramp left VBP at 1.72 V after 8 ns and the ring died. | The bias start-up charges its 2 pF slowly. | Start from the operating point. |
+| The ring frequency depended on the time step by 0.13 % (about 24 fine LSBs) at 50 steps a cycle. | Trapezoidal integration warps the period. | The run in lock moves the fine code by the period its 200-step probe shows. |
