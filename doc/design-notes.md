@@ -86,3 +86,6 @@ Each note records a failure met while building the design, its cause and the fix
 | The full deck's operating point failed with every stepping method. | The TSPC counter, retimers and divider are clocked by tap buffers that sit on the DC-shorted ring. | Counter and output supplies held at 0 V for the operating point and ramped in 0.2 to 0.7 ns. |
 | A whole-supply ramp left VBP at 1.72 V after 8 ns and the ring died. | The bias start-up charges its 2 pF slowly. | Start from the operating point. |
 | The ring frequency depended on the time step by 0.13 % (about 24 fine LSBs) at 50 steps a cycle. | Trapezoidal integration warps the period. | The run in lock moves the fine code by the period its 200-step probe shows. |
+| Tuning points lay 3500 ppm off the 1/f^2 law. | A coarse bit switched off leaves its plate floating, and it took more than 4 ns to settle. | Coarse points 2, 6, 14 and 30, each switching one more bit on, with 6 ns dwells after coarse steps and 3 ns after fine steps (residual 750 ppm). |
+| The run started in lock stopped at 2.5 ns with a time step too small at a sampler node, while its probe ran the same deck for 6.5 ns. | Not found yet. | Open. |
+| The full deck (2812 transistors, 390 of them in the 65 kit buffers of the code pins) took about 95 ms a time step on the loaded machine, about 130 CPU minutes for the settling run and 80 for the run in lock at tt. | Deck size against the 30-minute budget. | Open. The bench falls back to the behavioural settling run that the specification allows, and the run in lock needs a shorter probe or fewer buffered code pins. |
