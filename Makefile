@@ -34,7 +34,7 @@ pending:
 # Closed loop at typical, with its lock transient plot
 lock: deps
 	signoff sim $(CONFIG) loop --corner tt
-	$(PYTHON) benches/plot_lock.py build/signoff/tolringclock.sim.loop/spec/loop/tt doc/lock_transient.png
+	$(PYTHON) benches/plot_lock.py build/signoff/tolringclock.sim.loop/spec/loop/tt --out doc/lock_transient.png
 
 # TDC steps and DNL by bisection, outside CI until its mismatch runs are robust
 TDC_BENCH := [[bench]]\nname    = "tdc"\ncommand = "python3 benches/pllbench.py tdc"\ncell    = ["rtwo_seg", "rtwo_bias", "tapbuf", "tapload", "saff", "treebuf", "refbuf"]\nminutes = 30\n

@@ -4,7 +4,11 @@
 * Same ports as pll_analog. The oscillator is a phase integrator whose frequency follows the
 * coarse and fine bits by a linear law (f_top at all banks off, kc per coarse LSB, kf per fine
 * unit pair); its phase is held as the deviation from f_nom times time, so the integrator stays
-* near zero and keeps its precision over a long run.
+* near zero and keeps its precision over a long run. The counters are ideal dividers. Every
+* other block copies the structure of its transistor level, with the delays that the loop
+* bench fits on the transistor deck at the same corner: t_ref from the reference pin to the
+* sampler clock, t_ck0 and t_ck12 through the tap buffers, t_ret from a tap clock to a count
+* capture clock, t_sync from CK0 to the synchroniser clock and t_ckr from that clock to CKR.
 
 .subckt pll_behavioural REF_IN CLK_OUT CKR
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23
@@ -15,21 +19,28 @@
 + F40 F41 F42 F43 F44 F45 F46 F47 F48 F49 F50 F51 F52 F53 F54 F55 F56 F57 F58 F59
 + EN AMP0 AMP1 AMP2 MODE1 MODE0 OUT_EN
 + VDD_RING VDD_BIAS VDD_TAP VDD_REF VDD_TDC VDD_CNT VDD_OUT VSS
-+ f_top=2.672e9 kc=17e6 kf=125e3 f_nom=2.4e9 swing=0.6 t_ref=150p
++ f_top=2.672e9 kc=17e6 kf=125e3 f_nom=2.4e9 swing=0.6
++ t_ref=300p t_ck0=200p t_ck12=200p t_ret=80p t_sync=150p t_ckr=150p
 
 * ---------------------------------------------------------------------------------------------
 * Digital models
 * ---------------------------------------------------------------------------------------------
 
 * Equal thresholds: a gap between in_low and in_high gives an unknown state, and the 0-X-1
-* pair then clocks a flip-flop twice.
+* pair then clocks a flip-flop twice. Every bridge and gate has its delay.
 .model sense   adc_bridge in_low=0 in_high=0 rise_delay=1p fall_delay=1p
 .model level   adc_bridge in_low='vdd/2' in_high='vdd/2' rise_delay=1p fall_delay=1p
 .model drive   dac_bridge out_low=0 out_high='vdd' out_undef='vdd/2' input_load=1f t_rise=30p t_fall=30p
 .model edge    dac_bridge out_low=0 out_high='vdd' out_undef='vdd/2' input_load=1f t_rise=1p t_fall=1p
-.model flop    d_dff clk_delay=5p set_delay=5p reset_delay=5p ic=0 rise_delay=5p fall_delay=5p
+.model flop    d_dff clk_delay=5p set_delay=5p reset_delay=5p ic=0 rise_delay=1p fall_delay=1p
+.model capture d_dff clk_delay={t_ret-1p} set_delay=5p reset_delay=5p ic=0 rise_delay=1p fall_delay=1p
 .model toggle  d_tff clk_delay=3p set_delay=3p reset_delay=3p ic=0 rise_delay=3p fall_delay=3p
-.model late    d_buffer rise_delay={t_ref} fall_delay={t_ref}
+.model flip    d_inverter rise_delay=1p fall_delay=1p
+.model late    d_buffer rise_delay={t_ref-2p} fall_delay={t_ref-2p}
+.model late0   d_buffer rise_delay={t_ck0-1p} fall_delay={t_ck0-1p}
+.model late12  d_buffer rise_delay={t_ck12-1p} fall_delay={t_ck12-1p}
+.model latesy  d_buffer rise_delay={t_sync-6p} fall_delay={t_sync-6p}
+.model lateckr d_buffer rise_delay={t_ckr-21p} fall_delay={t_ckr-21p}
 
 * ---------------------------------------------------------------------------------------------
 * Tuning law
@@ -86,14 +97,14 @@ Btap22 TAP22 VSS V = 'vdd/2 + swing*sin(2*pi*(f_nom*time + V(dphi) - 22/24))'
 Btap23 TAP23 VSS V = 'vdd/2 + swing*sin(2*pi*(f_nom*time + V(dphi) - 23/24))'
 
 * ---------------------------------------------------------------------------------------------
-* Reference input, samplers and retimed clocks
+* Reference, tree and samplers
 * ---------------------------------------------------------------------------------------------
 
+* The samplers decide on the sign of tap j - tap j+12 at the tree's leaf edge.
 Cref REF_IN VSS 10f
 aref  [REF_IN] [fref_raw] level
 adly  fref_raw fref late
 afl   [fref] [FL0] edge
-ack   [%vd(TAP0 TAP12) %vd(TAP12 TAP0)] [ck0 ck12] sense
 
 asense0 [%vd(TAP0 TAP12)] [raw0] sense
 asense1 [%vd(TAP1 TAP13)] [raw1] sense
@@ -145,17 +156,32 @@ asample22 raw22 fref null null bit22 bitb22 flop
 asample23 raw23 fref null null bit23 bitb23 flop
 aq [bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 bit8 bit9 bit10 bit11 bit12 bit13 bit14 bit15 bit16 bit17 bit18 bit19 bit20 bit21 bit22 bit23] [Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23] drive
 
-* fref taken on one tap and passed on at the opposite one, so each capture lands half a cycle
-* after its count moves
-aret0a  fref  ck0  null null r0a   r0ab   flop
-aret0b  r0a   ck12 null null ckr0  ckr0b  flop
-aret12a fref  ck12 null null r12a  r12ab  flop
-aret12b r12a  ck0  null null ckr12 ckr12b flop
-async1  fref  ck0  null null sync1   sync1b   flop
-async2  sync1    ck0  null null sync2   sync2b   flop
-async3  sync2    ck0  null null sync3   sync3b   flop
-async4  sync3    ck0  null null sync4   sync4b   flop
-ackr [sync4] [CKR] drive
+* ---------------------------------------------------------------------------------------------
+* Tap buffers and retimer
+* ---------------------------------------------------------------------------------------------
+
+ack   [%vd(TAP0 TAP12) %vd(TAP12 TAP0)] [tap0_sign tap12_sign] sense
+ack0  tap0_sign  ck0  late0
+ack12 tap12_sign ck12 late12
+
+* count capture clocks: fref twice on the opposite tap's clock
+aret0a  fref  ck12 null null r0a   r0ab   flop
+aret0b  r0a   ck12 null null ckr0  ckr0b  capture
+aret12a fref  ck0  null null r12a  r12ab  flop
+aret12b r12a  ck0  null null ckr12 ckr12b capture
+
+* synchroniser clock, a Johnson divider by four on CK0
+adiv0   divn1 ck0  null null div0  div0b  flop
+adiv1   div0  ck0  null null div1  div1b  flop
+adivn   div1  divn1 flip
+async   div1  sync latesy
+
+* logic clock, three flops on the synchroniser clock
+as1     fref  sync null null s1    s1b    flop
+as2     s1    sync null null s2    s2b    flop
+as3     s2    sync null null s3    s3b    flop
+ackr    s3    ckr_late lateckr
+ackrout [ckr_late] [CKR] drive
 
 * ---------------------------------------------------------------------------------------------
 * Ripple counters and captures

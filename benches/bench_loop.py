@@ -41,9 +41,6 @@ RAMP_START, RAMP_END = 0.2e-9, 0.7e-9
 # Bias trim at its nominal code, divide by 1, output enabled (1 ties to VDD)
 TIES = {"EN": 1, "AMP0": 0, "AMP1": 0, "AMP2": 1, "MODE1": 0, "MODE0": 0, "OUT_EN": 1}
 
-# Tap buffer output that clocks the first flop of the retimer's CKR0 path (the cnt0 capture)
-RETIMER_CLOCK = "ck12"
-
 # Bridges between the logic and the analog level
 LOGIC_IN_DELAY = 50e-12
 LOGIC_OUT_EDGE = 80e-12
@@ -53,13 +50,19 @@ TARGET = 12                    # lock fraction, in the middle of the cnt0 window
 SETTLE_OFFSET = 12.0           # half a DCO period, TDC steps
 SETTLE_CYCLES = 70
 SETTLE_TRACK = 0               # start in the acquisition gear
-LOCK_OFFSET = 2.0              # phase offset of the run started in lock, TDC steps
+LOCK_OFFSET = 3.0              # phase offset of the run started in lock, TDC steps
 LOCK_CYCLES = 10
-START = 5e-9                   # quiet start before the first reference edge
+# The logic's bridges apply the preset codes some 10 ps into a run, after an operating point
+# at code 0, and the ring's frequency then takes about 5 ns to come within 200 ppm of its
+# steady value, so the first reference edge waits for it.
+START = 10e-9                  # quiet start before the first reference edge
+TUNE_START = 5e-9              # first dwell of the tuning run
+PROBE_TAIL = 1e-9              # probe run after its second reference edge
+FIT_WINDOW = 2.5e-9            # settled end of the quiet start, where the probe is measured
 STEP_FREQUENCY = 1 / F_NOM / 50
-STEP_JITTER = 1 / F_NOM / 200
 STEP_BEHAVIOURAL = 2e-12       # the XSPICE samplers see a crossing only at the next time point
-BUDGET_MINUTES = 30.0
+DWELL_FINE, DWELL_COARSE = 3e-9, 6e-9   # tuning dwells after a fine and a coarse step
+MEASURE = 2e-9                 # end of each dwell over which the frequency is taken
 
 
 class LoopError(RuntimeError):
@@ -151,6 +154,10 @@ def compile_logic(workdir, norm, rotation=0):
 # Deck
 # ---------------------------------------------------------------------------------------------
 
+# Nodes of the analog level that the probe run records for fitting the settling level
+PROBED = ("ref_in", "xpll.ck0", "xpll.ck12", "xpll.ckr0", "xpll.ckr12", "xpll.xret.sync", "ckr")
+
+
 @dataclass
 class Run:
     """One transient of the loop deck."""
@@ -168,6 +175,8 @@ class Run:
     behaviour: dict = field(default_factory=dict)
     schedule: list = None            # (time, coarse, fine) steps that replace the logic
     supply_waves: bool = False
+    probes: bool = False             # record the PROBED nodes
+    nodeset: Path = None             # .nodeset file from an earlier run of the transistor deck
 
     @property
     def end(self):
@@ -317,22 +326,65 @@ def loop_deck(context, run, cells_file, initial=None):
 
     # transient and waveforms
     waves = ["v(xpll.tap0)-v(xpll.tap12)", "v(xpll.fl0)", "v(ckr)", "v(clk_out)"]
+    # KLU refactors on the pivot order of its last full factorisation. With the default pivrel
+    # of 1e-3 that order went bad when the logic's bridges switched, and the time step collapsed
+    # at random points (10 ps, 3.1 ns, 3.7 ns); pivrel 0.1 picks pivots that hold. XSPICE also
+    # lowers trtol to 1 for the whole deck, which halves the time step and moves the ring's
+    # frequency by about 1100 ppm against a run without the logic; xtrtol keeps the default 7.
+    # Without an earlier solution the first Newton attempt never converges, so it is skipped.
+    control = ["set num_threads=1", "set numdgt=12"]
     if run.level == "transistor":
-        out.append(".options klu")
-    out += ["", ".control", "set num_threads=1", "set numdgt=12",
+        if run.nodeset is not None:
+            out += [".options klu pivrel=0.1", f".include {run.nodeset}"]
+        else:
+            out.append(".options klu pivrel=0.1 noopiter")
+        control.append("set xtrtol=7")
+    out += ["", ".control"] + control + [
             f"tran {run.max_step / 4:.4e} {run.end:.6e} 0 {run.max_step:.4e}",
             f"wrdata {run.name}_wave.dat {' '.join(waves)}"]
     if run.schedule is None:
         logic_nets = [f"i_{k}" for k in range(42)] + [f"d_c{b}" for b in range(5)]
         logic_nets += [f"d_fine{b}" for b in range(8)] + ["d_valid", "d_garbled"]
         out.append(f"eprvcd {' '.join(logic_nets)} > {run.name}_logic.vcd")
-    if run.schedule is not None and run.level == "transistor":
-        out.append(f"wrdata {run.name}_clock.dat v(xpll.{RETIMER_CLOCK})")
+    if run.probes:
+        out.append(f"wrdata {run.name}_probe.dat " + " ".join(f"v({node})" for node in PROBED))
     if run.supply_waves:
         out.append(f"wrdata {run.name}_supply.dat v(vdd_source) i(vsupply) "
                    + " ".join(f"i(vi_{pin.lower()})" for pin, _ in SUPPLIES))
-    out += [".endc", ".end", ""]
+    out += ["rusage all", ".endc", ".end", ""]
     return "\n".join(out)
+
+
+def nodeset(log_text, held=()):
+    """.nodeset lines from the initial transient solution printed in an ngspice log.
+
+    Branch currents and the nodes that .ic holds are left out. A later run of the same deck
+    with other code pins starts its operating point from these voltages and converges by plain
+    Newton iterations instead of gmin stepping."""
+    lines = log_text.splitlines()
+    try:
+        start = lines.index("Initial Transient Solution")
+    except ValueError:
+        raise LoopError("no initial transient solution in the log")
+    held = {name.lower() for name in held}
+    out, reading = [], False
+    for line in lines[start + 1:]:
+        words = line.split()
+        if not reading:
+            reading = words[:1] == ["----"]
+            continue
+        if len(words) != 2:
+            break
+        name, value = words
+        if "#" in name or name.lower() in held:
+            continue
+        try:
+            out.append(f".nodeset v({name})={float(value):.6g}")
+        except ValueError:
+            raise LoopError(f"unreadable line in the initial transient solution: {line!r}")
+    if not out:
+        raise LoopError("the initial transient solution lists no node")
+    return out
 
 
 def simulate(context, run, workdir, cells_file, initial=None):
@@ -454,10 +506,13 @@ def read_waves(workdir, name, vdd):
 
 
 def dwell_frequency(waves, start, stop):
-    """Mean oscillator frequency from the tap-0 crossings between start and stop."""
+    """Mean oscillator frequency over the whole periods between start and stop.
+
+    Every rising tap-0 crossing in the window counts, so a window that holds only two or
+    three crossings still gives a frequency."""
     edges = waves.oscillator[(waves.oscillator >= start) & (waves.oscillator <= stop)]
-    if edges.size < 4:
-        raise LoopError(f"fewer than four oscillator edges from {start:.3e} to {stop:.3e} s")
+    if edges.size < 2:
+        raise LoopError(f"no whole oscillator period from {start:.3e} to {stop:.3e} s")
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
@@ -503,55 +558,42 @@ class Tuning:
     fine: int                        # preset fine code
     kc: float                        # Hz per coarse LSB near the preset
     kf: float                        # Hz per fine unit pair near the preset
-    f_top: float                     # linear law's frequency at all banks off
     norm: int                        # gain normalisation for the logic
+    residual_ppm: float              # largest distance of a tuning point from the fitted law
     minutes: float
-    simulated: float                 # transient time of the tuning runs, s
-    rotation: int                    # retimer's sampling point after the tap-0 crossing, steps
+    nodeset: Path                    # the tuning run's operating point, for the later runs
 
 
-def tuning_run(context, workdir, cells, name, level, codes, initial, behaviour, dwell=4e-9):
-    """Frequencies at a list of (coarse, fine) codes from one transient."""
-    schedule = [(0.0 if k == 0 else START + k * dwell, coarse, fine)
-                for k, (coarse, fine) in enumerate(codes)]
-    run = Run(name=name, level=level, coarse=codes[0][0], fine=codes[0][1], schedule=schedule,
-              stop=START + len(codes) * dwell, behaviour=behaviour)
+def tuning_run(context, workdir, cells, name, codes, initial):
+    """Frequencies at a list of (coarse, fine) codes from one transient on transistors.
+
+    A coarse step leaves the bank's switched plates settling for a few nanoseconds, so it gets
+    a longer dwell than a fine step."""
+    schedule, ends, time = [], [], TUNE_START
+    for k, (coarse, fine) in enumerate(codes):
+        if k:
+            time += DWELL_COARSE if coarse != codes[k - 1][0] else DWELL_FINE
+        schedule.append((0.0 if k == 0 else ends[-1], coarse, fine))
+        ends.append(time)
+    run = Run(name=name, level="transistor", coarse=codes[0][0], fine=codes[0][1],
+              schedule=schedule, stop=ends[-1] + 0.5e-9)
     minutes = simulate(context, run, workdir, cells, initial)
     waves = read_waves(workdir, name, context.vdd)
-    ends = [START + (k + 1) * dwell for k in range(len(codes))]
-    return np.array([dwell_frequency(waves, end - 1.5e-9, end) for end in ends]), \
-        minutes, run.end
+    return np.array([dwell_frequency(waves, end - MEASURE, end) for end in ends]), minutes
 
 
-def retimer_rotation(workdir, name, vdd):
-    """Whole TDC steps from the tap-0 crossing to the clock edge that retimes fref for cnt0."""
-    waves = read_waves(workdir, name, vdd)
-    time, values = spice.read_wrdata(Path(workdir) / f"{name}_clock.dat")
-    keep = np.concatenate(([True], np.diff(time) > 0))
-    clock_edges = measure.crossings(time[keep], values[keep, 0], vdd / 2)
-    edges = waves.oscillator[waves.oscillator > time[-1] - 2e-9]
-    if edges.size < 3 or clock_edges.size < 3:
-        raise LoopError(f"{name}: too few edges to place the retimer clock")
-    period = np.mean(np.diff(edges))
-    later = clock_edges[clock_edges > edges[0]][:3]
-    delay = np.mean([(edge - edges[edges <= edge][-1]) % period for edge in later])
-    return int(np.round(STEPS * delay / period)) % STEPS
-
-
-def tune(context, workdir, cells, level, initial, behaviour=None):
-    """Preset codes, local gains and the logic's gain normalisation from one tuning run.
+def fit_tuning(codes, frequencies):
+    """Preset codes and local gains from tuning points.
 
     Both banks add capacitance to the line, so 1/f**2 is near linear in the two codes; a fit
-    with a square and a cross term over four coarse codes at fine 0 and 255 places 2.4 GHz."""
-    behaviour = behaviour or {}
-    # one bank moves at a time, so each dwell settles from a small step
-    codes = [(6, 0), (6, 255), (12, 255), (12, 0), (18, 0), (18, 255), (24, 255), (24, 0)]
-    frequencies, minutes, simulated = tuning_run(context, workdir, cells, "tune", level, codes,
-                                                 initial, behaviour)
-    spice.note("tuning run: " + ", ".join(f"({c}, {f}) {value / 1e9:.4f} GHz"
-                                          for (c, f), value in zip(codes, frequencies)))
-    coarse_codes = np.array([c for c, _ in codes], dtype=float)
-    fine_codes = np.array([f for _, f in codes], dtype=float)
+    with a square and a cross term over three coarse codes at fine 0 and 255 places 2.4 GHz."""
+    codes = np.asarray(codes, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if codes.shape != (frequencies.size, 2) or frequencies.size < 6:
+        raise LoopError("need at least six tuning points, one frequency each")
+    if not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
+        raise LoopError("tuning frequencies hold NaN or a non-positive value")
+    coarse_codes, fine_codes = codes[:, 0], codes[:, 1]
     terms = np.column_stack([np.ones(len(codes)), coarse_codes, coarse_codes ** 2, fine_codes,
                              coarse_codes * fine_codes])
     fit, *_ = np.linalg.lstsq(terms, 1 / np.square(frequencies), rcond=None)
@@ -571,14 +613,126 @@ def tune(context, workdir, cells, level, initial, behaviour=None):
     kf = scale * (d + e * coarse)
     if not (kf > 0 and kc > 0):
         raise LoopError(f"tuning gains not positive: {kc:.4g} Hz a coarse LSB, {kf:.4g} a fine")
-    spice.note(f"tuning fit: largest residual {residual * 1e6:.0f} ppm")
-    if residual > 2e-3:
-        raise LoopError(f"tuning points leave the 1/f**2 law by {residual * 1e6:.0f} ppm")
-    f_top = F_NOM + kc * coarse + kf * fine
-    norm = model_loop.pick_norm(kf)
-    rotation = retimer_rotation(workdir, "tune", context.vdd) if level == "transistor" else 0
-    return Tuning(coarse=coarse, fine=fine, kc=kc, kf=kf, f_top=f_top, norm=norm,
-                  minutes=minutes, simulated=simulated, rotation=rotation)
+    return coarse, fine, kc, kf, residual * 1e6
+
+
+def tune(context, workdir, cells, initial):
+    """Preset codes, local gains and the logic's gain normalisation from one tuning run."""
+    # One bank moves at a time and every coarse step switches one more bit on: a bit switched
+    # off leaves its plate floating, which settles over more than 4 ns.
+    codes = [(2, 0), (2, 255), (14, 255), (14, 0), (30, 0), (30, 255)]
+    frequencies, minutes = tuning_run(context, workdir, cells, "tune", codes, initial)
+    spice.note("tuning run: " + ", ".join(f"({c}, {f}) {value / 1e9:.4f} GHz"
+                                          for (c, f), value in zip(codes, frequencies)))
+    coarse, fine, kc, kf, residual = fit_tuning(codes, frequencies)
+    spice.note(f"tuning fit: largest residual {residual:.0f} ppm")
+    if residual > 2000:
+        raise LoopError(f"tuning points leave the 1/f**2 law by {residual:.0f} ppm")
+    held = [f"xpll.{node}" for node in initial]
+    path = Path(workdir) / "tune_nodeset.spice"
+    path.write_text("\n".join(nodeset((Path(workdir) / "tune.log").read_text(), held)) + "\n")
+    return Tuning(coarse=coarse, fine=fine, kc=kc, kf=kf, norm=model_loop.pick_norm(kf),
+                  residual_ppm=residual, minutes=minutes, nodeset=path)
+
+
+# ---------------------------------------------------------------------------------------------
+# Probe run and the settling level's fit
+# ---------------------------------------------------------------------------------------------
+
+@dataclass
+class Probe:
+    frequency: float                 # ring at the preset codes before the reference edge, Hz
+    rotation: int                    # whole steps from the tap-0 crossing to the cnt0 retimer clock
+    behaviour: dict                  # delays of the settling level, s
+    waves: object                    # Waves of the probe run, for placing a reference edge
+    run: object                      # the probe's Run
+    minutes: float
+
+
+def edges_after(edges, clock, window=None):
+    """For each edge, the time since the latest clock edge at or before it."""
+    edges = np.asarray(edges, dtype=float)
+    clock = np.asarray(clock, dtype=float)
+    index = np.searchsorted(clock, edges, side="right") - 1
+    keep = index >= 0
+    if window is not None:
+        keep &= (edges >= window[0]) & (edges <= window[1])
+    if not np.any(keep):
+        raise LoopError("no edge follows a clock edge in the window")
+    return edges[keep] - clock[index[keep]]
+
+
+def stand_in_delays(time, values, waves, falls, start, vdd):
+    """Delays of the settling level and the ring's mean frequency from one probe run.
+
+    values holds the PROBED nodes, waves the tap-0 crossings and falls the tap-12 crossings.
+    The tap buffers are timed over the settled end of the quiet start, the tree and the
+    retimers on the first reference edge. The frequency is the ring's over the first reference
+    cycle, between two sampling edges, because the samplers load the taps differently while
+    fref is high and the loop settles on the mean."""
+    columns = {node: values[:, k] for k, node in enumerate(PROBED)}
+
+    def rising(node):
+        return measure.crossings(time, columns[node], vdd / 2)
+
+    rises = waves.oscillator
+    window = (start - FIT_WINDOW, start)
+    inside = rises[(rises >= window[0]) & (rises <= window[1])]
+    if inside.size < 3:
+        raise LoopError("probe run: too few oscillator periods before the reference edge")
+    period = (inside[-1] - inside[0]) / (inside.size - 1)
+
+    ck0, ck12 = rising("xpll.ck0"), rising("xpll.ck12")
+    t_ck0 = np.mean(edges_after(ck0, rises, window))
+    t_ck12 = np.mean(edges_after(ck12, falls, window))
+    rotation = int(np.round(STEPS * np.mean(edges_after(ck12, rises, window)) / period)) % STEPS
+
+    reference = rising("ref_in")
+    reference = reference[reference >= start - 0.5e-9][:1]
+    fl0 = waves.sampling[waves.sampling >= start][:2]
+    if reference.size != 1 or fl0.size != 2:
+        raise LoopError("probe run: no reference edge or fewer than two tree leaf edges")
+    t_ref = float(fl0[0] - reference[0])
+    after = (fl0[0], np.inf)
+    ckr0 = rising("xpll.ckr0")
+    ckr12 = rising("xpll.ckr12")
+    t_ret = np.mean(np.concatenate([edges_after(ckr0, ck12, after)[:1],
+                                    edges_after(ckr12, ck0, after)[:1]]))
+    sync = rising("xpll.xret.sync")
+    t_sync = np.mean(edges_after(sync, ck0, window))
+    t_ckr = np.mean(edges_after(rising("ckr"), sync, after)[:1])
+
+    delays = {"t_ref": t_ref, "t_ck0": t_ck0, "t_ck12": t_ck12, "t_ret": t_ret,
+              "t_sync": t_sync, "t_ckr": t_ckr}
+    for name, value in delays.items():
+        if not (np.isfinite(value) and 20e-12 < value < 2e-9):
+            raise LoopError(f"probe run: {name} = {value:.4g} s is out of range")
+    cycles = np.interp(fl0, rises, np.arange(rises.size, dtype=float))
+    return delays, rotation, (cycles[1] - cycles[0]) / (fl0[1] - fl0[0])
+
+
+def probe(context, workdir, cells, coarse, fine, initial, nodeset_file):
+    """The whole transistor deck at the preset codes over one reference cycle.
+
+    It gives the ring's mean frequency at the preset, the delays that the settling level copies,
+    the retimer clock's place in the period and the phase record that places the reference of
+    the run started in lock. The logic takes its first sample only on the third logic clock
+    edge, so it holds the preset codes throughout."""
+    run = Run(name="probe", level="transistor", coarse=coarse, fine=fine, ref_first=START,
+              ref_cycles=1, tail=PROBE_TAIL, start_in_track=1, probes=True,
+              nodeset=nodeset_file)
+    minutes = simulate(context, run, workdir, cells, initial)
+    waves = read_waves(workdir, run.name, context.vdd)
+    time, values = spice.read_wrdata(Path(workdir) / f"{run.name}_probe.dat")
+    time, values = measure.unique_times(time, values)
+    if values.shape[1] != len(PROBED):
+        raise LoopError(f"probe_probe.dat holds {values.shape[1]} columns, not {len(PROBED)}")
+    wave_time, wave_values = spice.read_wrdata(Path(workdir) / f"{run.name}_wave.dat")
+    wave_time, wave_values = measure.unique_times(wave_time, wave_values)
+    falls = measure.crossings(wave_time, -wave_values[:, 0], 0.0)
+    delays, rotation, frequency = stand_in_delays(time, values, waves, falls, START, context.vdd)
+    return Probe(frequency=frequency, rotation=rotation, behaviour=delays, waves=waves, run=run,
+                 minutes=minutes)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -587,7 +741,6 @@ def tune(context, workdir, cells, level, initial, behaviour=None):
 
 @dataclass
 class Settle:
-    level: str
     lock_us: float
     coarse: int
     fine: int
@@ -596,34 +749,29 @@ class Settle:
     minutes: float
 
 
-def probe_run(context, workdir, cells, level, coarse, fine, initial, **options):
-    """One reference edge after the quiet start, for placing the reference of the real run."""
-    probe = Run(name=options.pop("name"), level=level, coarse=coarse, fine=fine, ref_first=START,
-                ref_cycles=0, tail=1.5e-9, **options)
-    minutes = simulate(context, probe, workdir, cells, initial)
-    return probe, read_waves(workdir, probe.name, context.vdd), minutes
+def settling_level(tuning, probe):
+    """Parameters of the behavioural level: the ring's law through the probe's frequency at
+    the preset codes with the tuning run's gains, and the probe's delays."""
+    f_top = probe.frequency + tuning.kc * tuning.coarse + tuning.kf * tuning.fine
+    return {"f_top": f_top, "kc": tuning.kc, "kf": tuning.kf, **probe.behaviour}
 
 
-def settle(context, workdir, cells, level, coarse, fine, initial, behaviour=None, probe=None,
-           cycles=SETTLE_CYCLES, rotation=0):
-    """Closed loop from preset codes and half a DCO period of phase error."""
-    behaviour = behaviour or {}
-    minutes = 0.0
-    if probe is None:
-        step = STEP_BEHAVIOURAL if level == "behavioural" else STEP_FREQUENCY
-        probe, waves, minutes = probe_run(context, workdir, cells, level, coarse, fine, initial,
-                                          name="settle_probe", behaviour=behaviour,
-                                          start_in_track=SETTLE_TRACK, max_step=step)
-    else:
-        probe, waves = probe
+def settle(context, workdir, cells, coarse, fine, behaviour, rotation):
+    """Closed loop on the behavioural level from preset codes and half a DCO period of phase
+    error; a short run of the same level places its first reference edge."""
+    probe_run = Run(name="settle_probe", level="behavioural", coarse=coarse, fine=fine,
+                    ref_first=START, ref_cycles=0, tail=1.5e-9, start_in_track=SETTLE_TRACK,
+                    max_step=STEP_BEHAVIOURAL, behaviour=behaviour)
+    minutes = simulate(context, probe_run, workdir, cells)
+    waves = read_waves(workdir, probe_run.name, context.vdd)
     lock_point = TARGET + rotation
     first, _, _ = place_reference(waves, START, lock_point, SETTLE_OFFSET)
-    run = replace(probe, name="settle", ref_first=first, ref_cycles=cycles)
-    minutes += simulate(context, run, workdir, cells, initial)
-    result = settle_figures(workdir, "settle", context.vdd, cycles,
-                            {"level": level, "corner": context.corner, "vdd": context.vdd,
-                             "lock_point": lock_point})
-    return Settle(level=level, minutes=minutes, **result)
+    run = replace(probe_run, name="settle", ref_first=first, ref_cycles=SETTLE_CYCLES, tail=2e-9)
+    minutes += simulate(context, run, workdir, cells)
+    result = settle_figures(workdir, "settle", context.vdd, SETTLE_CYCLES,
+                            {"level": "behavioural", "corner": context.corner,
+                             "vdd": context.vdd, "lock_point": lock_point})
+    return Settle(minutes=minutes, **result)
 
 
 def settle_figures(workdir, name, vdd, cycles=SETTLE_CYCLES, facts=None):
@@ -683,15 +831,50 @@ def wrap_steps(value, modulus=STEPS * 256):
     return (np.asarray(value) + modulus / 2) % modulus - modulus / 2
 
 
-def in_lock_figures(workdir, name, vdd, rotation=0):
+def correction_sign(error, codes, start_code, expected):
+    """+1 when the loop corrects an initial phase offset, -1 when it works against it, else 0.
+
+    error is the phase against the lock point at each sampling of the run, codes the fine code
+    the logic holds after each, and expected the reduction that the model predicts between the
+    means of the first three and the last three samples. The correction counts when it reaches
+    half of that and the first code change has the sign of the error: a set fine bit lowers the
+    frequency, so a phase ahead of the lock point must raise the code."""
+    error = np.asarray(error, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if error.size < 7 or not np.all(np.isfinite(error)):
+        raise LoopError("need at least seven finite phase errors")
+    if not (np.isfinite(expected) and expected > 0):
+        raise LoopError(f"expected correction must be positive, not {expected}")
+    if error[0] == 0:
+        raise LoopError("no initial offset to correct")
+    direction = np.sign(error[0])
+    reduction = direction * (np.mean(error[:3]) - np.mean(error[-3:]))
+    moved = codes[codes != start_code]
+    first_move = np.sign(moved[0] - start_code) if moved.size else 0.0
+    if reduction <= -expected / 2 or first_move == -direction:
+        return -1, reduction
+    if reduction >= expected / 2 and first_move == direction:
+        return 1, reduction
+    return 0, reduction
+
+
+def expected_correction(kf, norm, offset, code, idle, sync):
+    """Reduction of an initial phase offset that the model predicts over the same samples."""
+    record = model_loop.simulate(model_loop.linear_curve(kf, code_centre=code), LOCK_CYCLES,
+                                 norm=norm, shift=0, phase_error=offset, target=0, code=code,
+                                 idle=idle, sync=sync)
+    error = record.phase_error
+    return float(np.sign(offset) * (np.mean(error[:3]) - np.mean(error[-3:])))
+
+
+def in_lock_figures(workdir, name, vdd, rotation, kf, norm, start_code):
     """Count check, correction sign, period jitter, power and block currents."""
     workdir = Path(workdir)
     waves = read_waves(workdir, name, vdd)
     sampling = waves.sampling
-    if sampling.size < LOCK_CYCLES + 1:
+    if sampling.size < LOCK_CYCLES + 2:
         raise LoopError(f"{name}: {sampling.size} sampling edges, too few")
     window = slice(0, LOCK_CYCLES + 1)
-    start, stop = sampling[0], sampling[LOCK_CYCLES]
 
     # count and fraction against the waveform phase, one sample a reference edge
     phase = phase_steps(waves)
@@ -725,13 +908,25 @@ def in_lock_figures(workdir, name, vdd, rotation=0):
     spread = wrap_steps(difference - np.median(difference))
     errors += int(np.sum(np.abs(spread) > 1.5))
 
-    # correction of the initial offset: the first code update lands after the fourth edge
+    # correction of the initial offset, against what the model expects from the same start:
+    # the filter idles until the logic's first code change, which lands sync into a cycle
     target = nearest_target(phase[:1], TARGET + rotation)
     error = phase[window] - target
-    reduction = np.sign(error[0]) * (np.mean(error[:3]) - np.mean(error[-3:]))
-    sign = 1 if reduction > 0.1 else (-1 if reduction < -0.1 else 0)
+    codes = np.full(LOCK_CYCLES + 1, float(start_code))
+    for k in range(LOCK_CYCLES + 1):
+        held = logic["fine"][(owner == k) & (logic["fine"] >= 0)]
+        codes[k] = held[-1] if held.size else (codes[k - 1] if k else start_code)
+    changed = np.nonzero(codes != start_code)[0]
+    idle = int(changed[0]) if changed.size else LOCK_CYCLES
+    inside_run = (owner >= 0) & (owner < LOCK_CYCLES)
+    delay = logic["ckr"][inside_run] - sampling[owner[inside_run]]
+    sync = float(np.clip(np.mean(delay) * F_REF, 0.0, 0.99))
+    expected = expected_correction(kf, norm, float(error[0]), start_code, idle, sync)
+    sign, reduction = correction_sign(error, codes, start_code, expected)
 
-    # output period jitter at divide by 1
+    # Output period jitter at divide by 1, and power, over the ten cycles after the first: the
+    # output multiplexer clears an enable left high at power-up only on a reference edge.
+    start, stop = sampling[1], sampling[LOCK_CYCLES + 1]
     edges = waves.output[(waves.output >= start) & (waves.output <= stop)]
     if edges.size < DIVIDE * LOCK_CYCLES - 2:
         raise LoopError(f"{name}: {edges.size} output edges in ten reference cycles")
@@ -751,29 +946,28 @@ def in_lock_figures(workdir, name, vdd, rotation=0):
     for column, (_, figure) in enumerate(SUPPLIES, start=2):
         figures[figure] = mean(values[:, column]) * 1e3
     record = {"phase": phase.tolist(), "target": float(target), "fractions": fractions,
-              "difference": difference.tolist(), "reduction": float(reduction)}
+              "difference": difference.tolist(), "codes": codes.tolist(),
+              "reduction": float(reduction), "expected": expected, "idle": idle, "sync": sync}
     (workdir / f"{name}.json").write_text(json.dumps(record))
-    return figures, float(error[0])
+    details = {"offset": float(error[0]), "reduction": float(reduction), "expected": expected}
+    return figures, details
 
 
-def in_lock(context, workdir, cells, coarse, fine, kf, initial, rotation=0, level="transistor",
-            behaviour=None):
-    """Ten reference cycles from lock codes with a small phase offset.
+def in_lock(context, workdir, cells, probe, coarse, fine, kf, norm, initial):
+    """Ten reference cycles of the whole transistor deck from lock codes with a phase offset,
+    and one more for the output's start.
 
-    Trapezoidal integration slows a line oscillator by (w h)**2/12, about 0.13 % at 50 steps
-    a cycle, so the fine code found at that step is moved by the frequency that the probe,
-    at 200 steps a cycle, shows; over the quiet start that move shifts the phase by less than
-    a tenth of a step."""
-    probe, waves, minutes = probe_run(context, workdir, cells, level, coarse, fine, initial,
-                                      name="lock_probe", start_in_track=1,
-                                      max_step=STEP_JITTER, behaviour=behaviour or {})
-    first, period, _ = place_reference(waves, START, TARGET + rotation, LOCK_OFFSET)
-    corrected = int(np.clip(fine + np.round((1 / period - F_NOM) / kf), 0, CODES - 1))
-    run = replace(probe, name="lock", fine=corrected, ref_first=first, ref_cycles=LOCK_CYCLES,
-                  tail=1e-9, supply_waves=True)
-    minutes += simulate(context, run, workdir, cells, initial)
-    figures, offset = in_lock_figures(workdir, "lock", context.vdd, rotation)
-    return figures, offset, corrected, minutes
+    The reference is placed from the probe's phase record. The probe ran at the preset fine
+    code, so the phase that the lock code gains over the quiet start is taken off the offset."""
+    gained = STEPS * kf * (probe.run.fine - fine) * START
+    first, _, _ = place_reference(probe.waves, START, TARGET + probe.rotation,
+                                  LOCK_OFFSET - gained)
+    run = replace(probe.run, name="lock", coarse=coarse, fine=fine, ref_first=first,
+                  ref_cycles=LOCK_CYCLES + 1, tail=1e-9, supply_waves=True, probes=False)
+    minutes = simulate(context, run, workdir, cells, initial)
+    figures, details = in_lock_figures(workdir, "lock", context.vdd, probe.rotation, kf, norm,
+                                       fine)
+    return figures, details, minutes
 
 
 # ---------------------------------------------------------------------------------------------
@@ -806,56 +1000,55 @@ def run(context):
     spice.note(f"deck: {transistors} transistors in the analog level and {logic_buffers} in "
                "the kit buffers of the code pins")
 
-    # (a) tuning of the ring in the analog level
-    tuning = tune(context, workdir, cells, "transistor", initial)
+    # (a) tuning run and probe run on transistors
+    tuning = tune(context, workdir, cells, initial)
     spice.note(f"tuning: preset coarse {tuning.coarse} fine {tuning.fine}, "
                f"{tuning.kc / 1e6:.2f} MHz a coarse LSB, {tuning.kf / 1e3:.1f} kHz a fine LSB, "
-               f"norm {tuning.norm}, retimer clock {tuning.rotation} steps after tap 0, "
-               f"{tuning.minutes:.2f} CPU minutes")
+               f"norm {tuning.norm}, {tuning.minutes:.2f} CPU minutes")
+    # the probe's single reference edge gives one logic clock edge, so its logic holds the preset
+    compile_logic(workdir, tuning.norm)
+    found = probe(context, workdir, cells, tuning.coarse, tuning.fine, initial, tuning.nodeset)
+    delays = ", ".join(f"{name} {value * 1e12:.1f} ps" for name, value in found.behaviour.items())
+    spice.note(f"probe at the preset: {found.frequency / 1e9:.5f} GHz "
+               f"({(found.frequency / F_NOM - 1) * 1e6:+.0f} ppm), cnt0 retimer clock "
+               f"{found.rotation} steps after tap 0, {delays}, {found.minutes:.2f} CPU minutes")
 
-    # (b) settling from preset codes, on transistors when the bench stays within its budget,
-    # else the two runs of the specification; the tuning runs give the cost of a nanosecond
-    rate = tuning.minutes / tuning.simulated
-    settle_estimate = rate * (2 * START + 1.5e-9 + SETTLE_CYCLES / F_REF + 2e-9)
-    lock_estimate = rate * STEP_FREQUENCY / STEP_JITTER \
-        * (2 * START + 1.5e-9 + LOCK_CYCLES / F_REF + 1e-9)
-    spent = spice.cpu_minutes()
-    spice.note(f"estimates: settling on transistors {settle_estimate:.1f}, run in lock with its "
-               f"probe {lock_estimate:.1f}, spent {spent:.1f} CPU minutes")
-    if spent + settle_estimate + lock_estimate <= BUDGET_MINUTES:
-        compile_logic(workdir, tuning.norm, tuning.rotation)
-        result = settle(context, workdir, cells, "transistor", tuning.coarse, tuning.fine,
-                        initial, rotation=tuning.rotation)
-    else:
-        compile_logic(workdir, tuning.norm)
-        behaviour = {"f_top": tuning.f_top, "kc": tuning.kc, "kf": tuning.kf}
-        result = settle(context, workdir, cells, "behavioural", tuning.coarse, tuning.fine,
-                        None, behaviour)
-    spice.note(f"settling run: {result.level}, first sampling {result.initial_steps:+.2f} steps "
-               f"from the lock point, settled at {result.offset_steps:+.2f}, "
-               f"{result.minutes:.2f} CPU minutes")
+    # (b) settling run on the behavioural level fitted by (a), from the fine code that the probe
+    # puts at 2.4 GHz
+    compile_logic(workdir, tuning.norm, found.rotation)
+    start_fine = int(np.clip(np.round(tuning.fine + (found.frequency - F_NOM) / tuning.kf), 0,
+                             CODES - 1))
+    settled = settle(context, workdir, cells, tuning.coarse, start_fine,
+                     settling_level(tuning, found), found.rotation)
+    spice.note(f"settling run: behavioural oscillator and counters, tree, tap buffers, samplers "
+               f"and retimers as delays fitted by the probe run; from codes "
+               f"{tuning.coarse}/{start_fine}, first sampling "
+               f"{settled.initial_steps:+.2f} steps from the lock point, lock in "
+               f"{settled.lock_us:.3f} us, settled at {settled.offset_steps:+.2f}, codes "
+               f"{settled.coarse}/{settled.fine}, {settled.minutes:.2f} CPU minutes")
 
     # (c) ten reference cycles on transistors started in lock
-    compile_logic(workdir, tuning.norm, tuning.rotation)
-    figures, offset, fine, lock_minutes = in_lock(context, workdir, cells, result.coarse,
-                                                  result.fine, tuning.kf, initial,
-                                                  tuning.rotation)
-    spice.note(f"run in lock: coarse {result.coarse} fine {fine}, starting {offset:+.2f} steps "
-               f"from the lock point, {lock_minutes:.2f} CPU minutes")
+    figures, details, lock_minutes = in_lock(context, workdir, cells, found, settled.coarse,
+                                             settled.fine, tuning.kf, tuning.norm, initial)
+    spice.note(f"run in lock: codes {settled.coarse}/{settled.fine}, first sampling "
+               f"{details['offset']:+.2f} steps from the lock point, reduced by "
+               f"{details['reduction']:.2f} against {details['expected']:.2f} expected, "
+               f"{lock_minutes:.2f} CPU minutes")
 
-    spice.figure("lock_us", result.lock_us)
-    spice.figure("lock_coarse", result.coarse)
-    spice.figure("lock_fine", result.fine)
+    spice.figure("lock_us", settled.lock_us)
+    spice.figure("lock_coarse", settled.coarse)
+    spice.figure("lock_fine", settled.fine)
     spice.figure("fine_step_khz", tuning.kf / 1e3)
     spice.figure("coarse_step_mhz", tuning.kc / 1e6)
+    spice.figure("preset_error_ppm", (found.frequency / F_NOM - 1) * 1e6)
     for name in ("count_errors", "correction_sign", "det_jitter_pp_ps", "power_mw"):
         spice.figure(name, figures[name])
     for _, name in SUPPLIES:
         spice.figure(name, figures[name])
-    spice.note(f"lock_us, lock_coarse and lock_fine from the {result.level} settling run; "
-               "count_errors, correction_sign, det_jitter_pp_ps, power_mw and the block currents "
-               "from ten reference cycles on transistors started in lock; the steps from the "
-               "tuning run on transistors")
+    spice.note("lock_us, lock_coarse and lock_fine from the settling run on the behavioural "
+               "level; count_errors, correction_sign, det_jitter_pp_ps (50 steps a DCO cycle), "
+               "power_mw and the block currents from ten reference cycles of the whole "
+               "transistor deck started in lock; the steps from the tuning run on transistors")
 
 
 # ---------------------------------------------------------------------------------------------

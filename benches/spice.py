@@ -14,6 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 ANALOG = ROOT / "analog"
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+SPICEINIT = ROOT / "benches" / "spiceinit"
 
 
 class SimulationError(RuntimeError):
@@ -91,6 +92,20 @@ def kit_cells(names, target):
 # ngspice
 # ---------------------------------------------------------------------------------------------
 
+def environment():
+    """Environment for an ngspice run: one thread, and the kit's start-up settings.
+
+    signoff points SPICE_USERINIT_DIR at its own start-up file; everywhere else the project's
+    copy of the same settings is used, because without ngbehavior=hsa a multi-finger device
+    conducts a different current."""
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    if not env.get("SPICE_USERINIT_DIR"):
+        if not (SPICEINIT / ".spiceinit").is_file():
+            raise SimulationError(f"start-up file {SPICEINIT / '.spiceinit'} missing")
+        env["SPICE_USERINIT_DIR"] = str(SPICEINIT)
+    return env
+
+
 def run(deck_text, workdir, name):
     """Write NAME.sp in workdir, run ngspice in batch, return the log text.
 
@@ -100,7 +115,7 @@ def run(deck_text, workdir, name):
     deck = workdir / f"{name}.sp"
     log = workdir / f"{name}.log"
     deck.write_text(deck_text)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
+    env = environment()
     result = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=workdir, env=env,
                             stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
                             stderr=subprocess.PIPE, text=True)

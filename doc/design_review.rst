@@ -162,3 +162,92 @@ the design as built.
      - The reference watchdog on DCO/32 switches the bank outputs to the saved history codes when it
        declares the loss. The filter is reloaded from them when ckr returns.
      - Pending with the reference watchdog and lock monitor.
+
+3. Review of the first loop
+===========================
+
+A reading of the first loop's netlists, benches, logic and one sign-off run raised the cases below.
+The table gives the fix made so far and what stays open, each open part with its entry in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - FL1
+     - The behavioural settling level replaced samplers, tree, tap buffers and retimers by ideal
+       parts of another structure, so the 24-step count jumps of the transistor retimers could not
+       show in its lock time.
+     - high
+     - The settling level keeps behavioural oscillator and counters and copies the transistor
+       structure elsewhere (cnt0 retimed twice on ck12, cnt12 twice on ck0, CKR from three flops on
+       CK0/4, tap clocks late by the tap buffers), with every delay fitted by a probe run of the
+       whole transistor deck in the same bench. The samplers decide at the ideal tap crossings.
+     - ``lock_typical`` from the fitted settling run. Sampler thresholds from the TDC bench and the
+       make target with transistor samplers, tree, tap buffers and retimers are pending
+       (``settle_transistor``).
+   * - FL2
+     - The bench, not the logic, sets the count windows by turning the sampler word.
+     - high
+     - Open: the windows follow the retimer position that the probe run measures.
+     - Pending with the sequencer (``count_window``).
+   * - FL3
+     - The tuning run needed four crossings in a 1.5 ns window and stopped at 2.33 GHz.
+     - high
+     - Frequency over every whole period of a dwell's settled 2 ns.
+     - ``test_dwell_frequency_from_three_crossings``.
+   * - FL4
+     - The ten transistor cycles at 200 steps a cycle took 80 to 120 minutes and stopped with a
+       time step too small.
+     - high
+     - Ten cycles at 50 steps a cycle. The time-step failure came from KLU's pivot order with the
+       logic's bridges (pivrel 0.1 cures it), and XSPICE's trtol of 1 doubled the step count.
+     - Loop bench at every corner within its limit. The 200-step make target is pending
+       (``lock_200``).
+   * - FL5
+     - The TDC bench samples before the ring turns cleanly forward.
+     - high
+     - Open.
+     - Pending with the TDC bench (``tdc_step``, ``tdc_dnl``).
+   * - FL6
+     - correction_sign could read +1 from a loop that never corrects.
+     - medium
+     - Threshold of half the reduction that the model predicts from the same start, and the first
+       code change must have the error's sign.
+     - ``test_correction_sign_of_held_codes_with_a_residual_is_zero`` and its neighbours.
+   * - FL7
+     - The measurement decoder mirrored about tap 11.5, the logic about tap 0.
+     - medium
+     - One definition, about tap 0.
+     - ``test_decode_mirror_matches_the_logic_reference``.
+   * - FL8
+     - The TDC bench runs one fixed code at every corner.
+     - medium
+     - Open.
+     - Pending with the TDC bench.
+   * - FL9
+     - The direction injector's tail has little headroom at ss and no figure shows it.
+     - medium
+     - Open.
+     - Pending (``ring_swing``).
+   * - FL10
+     - The line model's L and C have no geometry behind them.
+     - low
+     - Open.
+     - Pending (``line_geometry``).
+   * - FL11
+     - Tap buffer and retime bench loads differ from the analog level's.
+     - low
+     - The loop bench runs the analog level itself. The ring and retime benches are open.
+     - Pending (``bench_loads``).
+   * - FL12
+     - ngspice outside signoff ran without the kit's start-up settings.
+     - high
+     - One committed start-up file, used by the project's runner whenever signoff has not set one.
+       Sizes and figures from earlier runs without it are not re-checked yet.
+     - ``test_runner_gives_sign_off_current``. Re-check pending (``sizing_recheck``).

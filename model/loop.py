@@ -309,8 +309,11 @@ def frequency_noise(cycles, noise, seed, f_ref=F_REF):
 
 def simulate(curve, cycles, *, norm=NORM_UNITY, track=TRACK, acquire=ACQUIRE, shift=SHIFT,
              phase_error=12.0, target=0, code=None, noise=None, seed=1, latency=LATENCY,
-             sync=SYNC, tdc_steps=None, f_ref=F_REF, divide=DIVIDE):
-    """Run the quantised loop for a number of reference cycles from a phase error in TDC steps."""
+             sync=SYNC, tdc_steps=None, f_ref=F_REF, divide=DIVIDE, idle=0):
+    """Run the quantised loop for a number of reference cycles from a phase error in TDC steps.
+
+    The first idle samples leave the filter untouched, as the logic's samples before its
+    reference is set."""
     curve = _curve(curve)
     if int(cycles) != cycles or cycles < 1:
         raise ModelError("cycles must be a positive whole number")
@@ -318,6 +321,8 @@ def simulate(curve, cycles, *, norm=NORM_UNITY, track=TRACK, acquire=ACQUIRE, sh
         raise ModelError("sync must lie in [0, 1) and latency be at least 0")
     if not 1 <= norm <= NORM_MAX:
         raise ModelError(f"norm must lie in 1..{NORM_MAX}")
+    if int(idle) != idle or idle < 0:
+        raise ModelError("idle must be a whole number of samples, at least 0")
     edges = _tdc_edges(tdc_steps)
     f_target = f_ref * divide
     if code is None:
@@ -347,13 +352,16 @@ def simulate(curve, cycles, *, norm=NORM_UNITY, track=TRACK, acquire=ACQUIRE, sh
         # PI filter, gears and bumpless shift
         # The code rounds half up and the integrator step is floored (shift right by 6, the
         # norm's fraction), so a run matches the RTL bit for bit only with the same rounding.
-        gear = acquire if shift and k < shift else track
-        total = integrator + gear.kp_num * norm * error[k]
-        codes[k] = min(max((total + one // 2) >> FRACTION, 0), CODES - 1)
-        integrator += (gear.ki_num * norm * error[k]) >> 6
-        if shift and k == shift - 1:
-            integrator += (acquire.kp_num - track.kp_num) * norm * error[k]
-        integrator = min(max(integrator, 0), CODES * one - 1)
+        if k < idle:
+            codes[k] = integrator >> FRACTION
+        else:
+            gear = acquire if shift and k < shift else track
+            total = integrator + gear.kp_num * norm * error[k]
+            codes[k] = min(max((total + one // 2) >> FRACTION, 0), CODES - 1)
+            integrator += (gear.ki_num * norm * error[k]) >> 6
+            if shift and k == shift - 1:
+                integrator += (acquire.kp_num - track.kp_num) * norm * error[k]
+            integrator = min(max(integrator, 0), CODES * one - 1)
         if k == cycles:
             break
 

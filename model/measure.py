@@ -235,6 +235,10 @@ def _thermometer_words():
 
 THERMOMETER = _thermometer_words()
 
+# The mirror reflects the taps about tap 0 (bit j takes tap -j), as the logic's decoder does, so a
+# backward ring decodes to the same fraction as a forward ring at the same tap-0 phase.
+MIRROR = (-np.arange(STEPS)) % STEPS
+
 
 def tdc_decode_reference(bits, mirror=False):
     """Fraction 0..23 of a 24-bit circular thermometer word, one wrong bit corrected."""
@@ -245,7 +249,7 @@ def tdc_decode_reference(bits, mirror=False):
         raise MeasureError("TDC word holds a value other than 0 or 1")
     word = word.astype(int)
     if mirror:
-        word = word[::-1]
+        word = word[MIRROR]
 
     distance = np.sum(word != THERMOMETER, axis=1)
     nearest = np.nonzero(distance == distance.min())[0]

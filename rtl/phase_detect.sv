@@ -30,7 +30,7 @@ module phase_detect #(
     output logic               valid
 );
 
-    logic              started, have_base, base_from12;
+    logic              started, have_base, base_from12, learnt;
     logic [7:0]        base_count, offset, expected;
     logic signed [7:0] base_cycles;
     logic [4:0]        base_fraction;
@@ -63,7 +63,11 @@ module phase_detect #(
     // Plausibility
     // ---------------------------------------------------------------------------------------------
 
-    logic              usable, plausible;
+    // Until the offset is learnt, a sample on the other counter than its base carries the
+    // provisional offset's error, a whole DCO cycle or more, so it is dropped unless it teaches
+    // the offset itself. A fast acquisition can step over a learning zone in one cycle.
+
+    logic              usable, plausible, switched;
     logic [7:0]        count_step;
     logic signed [9:0] deviation, tolerance;
 
@@ -71,7 +75,9 @@ module phase_detect #(
     assign count_step = count - base;
     assign deviation  = $signed({2'b00, count_step}) - 10'sd24 * $signed({8'd0, gap});
     assign tolerance  = track ? 10'(TOL_TRACK) : 10'(TOL_ACQ);
-    assign plausible  = have_base && (deviation >= -tolerance) && (deviation <= tolerance);
+    assign switched   = base_from12 == use_cnt0;
+    assign plausible  = have_base && (deviation >= -tolerance) && (deviation <= tolerance) &&
+                        (learnt || learn || !switched);
     assign valid      = usable && started && plausible;
 
     // ---------------------------------------------------------------------------------------------
@@ -122,6 +128,7 @@ module phase_detect #(
             started       <= 1'b0;
             have_base     <= 1'b0;
             base_from12   <= 1'b0;
+            learnt        <= 1'b0;
             base_count    <= '0;
             base_cycles   <= '0;
             base_fraction <= '0;
@@ -131,6 +138,7 @@ module phase_detect #(
         end else if (!enable) begin
             started       <= 1'b0;
             have_base     <= 1'b0;
+            learnt        <= 1'b0;
             gap           <= 2'd1;
             offset        <= '0;
         end else if (garbled) begin
@@ -146,7 +154,10 @@ module phase_detect #(
             base_fraction <= fraction;
             expected      <= count - 8'(cycles) + 8'd24;
             gap           <= 2'd1;
-            if (learn) offset <= learnt_offset;
+            if (learn) begin
+                offset    <= learnt_offset;
+                learnt    <= 1'b1;
+            end
         end
     end
 

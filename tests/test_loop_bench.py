@@ -224,3 +224,200 @@ def test_transistor_count_flattens():
 def test_transistor_count_fails_on_missing_cell():
     with pytest.raises(bench_loop.LoopError):
         bench_loop.transistor_count([NETLIST.replace(".subckt inv", ".subckt other")], "top")
+
+
+# ---------------------------------------------------------------------------------------------
+# Dwell frequency
+# ---------------------------------------------------------------------------------------------
+
+def sine_waves(frequency, phase, stop=4e-9, step=PERIOD / 50):
+    time = np.arange(0.0, stop, step)
+    values = np.sin(2 * np.pi * (frequency * time + phase))
+    oscillator = bench_loop.measure.crossings(time, values, 0.0)
+    return bench_loop.Waves(time=time, oscillator=oscillator, sampling=np.array([]),
+                            ckr=np.array([]), output=np.array([]))
+
+
+def test_dwell_frequency_from_three_crossings():
+    # at 2.30 GHz a 1.5 ns window holds three rising crossings for this phase
+    waves = sine_waves(2.30e9, 0.01)
+    inside = waves.oscillator[(waves.oscillator >= 1.0e-9) & (waves.oscillator <= 2.5e-9)]
+    assert inside.size == 3
+    found = bench_loop.dwell_frequency(waves, 1.0e-9, 2.5e-9)
+    assert found == pytest.approx(2.30e9, rel=100e-6)
+
+
+def test_dwell_frequency_needs_a_whole_period():
+    waves = sine_waves(2.30e9, 0.01)
+    with pytest.raises(bench_loop.LoopError):
+        bench_loop.dwell_frequency(waves, 1.0e-9, 1.3e-9)
+
+
+# ---------------------------------------------------------------------------------------------
+# Tuning fit
+# ---------------------------------------------------------------------------------------------
+
+CODES = [(2, 0), (2, 255), (6, 255), (6, 0), (14, 0), (14, 255), (30, 255), (30, 0)]
+
+
+def law(coarse, fine):
+    """A bank law 1/f**2 = a + b c + d f with 2.4 GHz at coarse 14, fine 100."""
+    d = 2 * 140e3 / 2.4e9 ** 3
+    b = 2 * 17e6 / 2.4e9 ** 3
+    a = 1 / 2.4e9 ** 2 - b * 14 - d * 100
+    return 1 / np.sqrt(a + b * coarse + d * fine)
+
+
+def test_fit_tuning_places_the_preset_and_gains():
+    frequencies = [law(c, f) for c, f in CODES]
+    coarse, fine, kc, kf, residual = bench_loop.fit_tuning(CODES, frequencies)
+    assert residual < 1
+    assert law(coarse, fine) == pytest.approx(2.4e9, abs=0.6 * 140e3)
+    assert 0 <= fine <= 255
+    assert kf == pytest.approx(140e3, rel=0.05) and kc == pytest.approx(17e6, rel=0.05)
+
+
+def test_fit_tuning_refuses_garbled_points():
+    frequencies = [law(c, f) for c, f in CODES]
+    frequencies[3] = np.nan
+    with pytest.raises(bench_loop.LoopError):
+        bench_loop.fit_tuning(CODES, frequencies)
+    with pytest.raises(bench_loop.LoopError):
+        bench_loop.fit_tuning(CODES[:4], frequencies[:4])
+
+
+# ---------------------------------------------------------------------------------------------
+# Probe fit
+# ---------------------------------------------------------------------------------------------
+
+def test_edges_after_takes_the_latest_clock_edge():
+    clock = np.array([0.0, 1.0, 2.0, 3.0])
+    assert list(bench_loop.edges_after([0.25, 2.5, 3.75], clock)) == [0.25, 0.5, 0.75]
+    assert list(bench_loop.edges_after([0.25, 2.5, 3.75], clock, (1.0, 3.0))) == [0.5]
+    with pytest.raises(bench_loop.LoopError):
+        bench_loop.edges_after([-1.0], clock)
+
+
+def probe_record(delays, start=5e-9, stop=16e-9, step=1e-12, vdd=1.8):
+    """Synthetic probe: a 2.4 GHz ring, tap clocks, one reference edge and its retimed clocks."""
+    time = np.arange(0.0, stop, step)
+    rises = np.arange(0.3, 45) * PERIOD
+    falls = rises + PERIOD / 2
+
+    def square(edges, width=PERIOD / 2):
+        high = np.zeros_like(time, dtype=bool)
+        for edge in edges:
+            high |= (time >= edge) & (time < edge + width)
+        return np.where(high, vdd, 0.0)
+
+    ck0 = rises + delays["t_ck0"]
+    ck12 = falls + delays["t_ck12"]
+    fl0 = start + delays["t_ref"]
+    second = ck12[ck12 > fl0][1]
+    ckr12_edge = ck0[ck0 > fl0][1]
+    sync = ck0[::4] + delays["t_sync"]
+    ckr = sync[sync > fl0][2] + delays["t_ckr"]
+    columns = [square([start], 5e-9), square(ck0), square(ck12),
+               square([second + delays["t_ret"]], 2e-9),
+               square([ckr12_edge + delays["t_ret"]], 2e-9),
+               square(sync, 2 * PERIOD), square([ckr], 5e-9)]
+    values = np.column_stack(columns)
+    waves = bench_loop.Waves(time=time, oscillator=rises, sampling=np.array([fl0, fl0 + 1e-8]),
+                             ckr=np.array([ckr]), output=np.array([]))
+    return time, values, waves, falls
+
+
+def test_stand_in_delays_recover_known_delays():
+    delays = {"t_ref": 310e-12, "t_ck0": 221e-12, "t_ck12": 228e-12, "t_ret": 87e-12,
+              "t_sync": 140e-12, "t_ckr": 120e-12}
+    time, values, waves, falls = probe_record(delays)
+    found, rotation, frequency = bench_loop.stand_in_delays(time, values, waves, falls, 5e-9, 1.8)
+    for name, value in delays.items():
+        assert found[name] == pytest.approx(value, abs=1.5e-12), name
+    assert frequency == pytest.approx(2.4e9, rel=1e-6)
+    # the cnt0 retimer clock sits 12 + 228/17.36 = 25.1 steps after tap 0, so 1 in the period
+    assert rotation == 1
+
+
+def test_stand_in_delays_fail_without_a_reference_edge():
+    delays = {"t_ref": 310e-12, "t_ck0": 221e-12, "t_ck12": 228e-12, "t_ret": 87e-12,
+              "t_sync": 140e-12, "t_ckr": 120e-12}
+    time, values, waves, falls = probe_record(delays)
+    values[:, 0] = 0.0
+    with pytest.raises((bench_loop.LoopError, bench_loop.measure.MeasureError)):
+        bench_loop.stand_in_delays(time, values, waves, falls, 5e-9, 1.8)
+
+
+# ---------------------------------------------------------------------------------------------
+# Correction sign
+# ---------------------------------------------------------------------------------------------
+
+def test_correction_sign_of_a_working_loop_both_ways():
+    error = np.array([3.0, 3.0, 3.0, 2.8, 2.3, 1.8, 1.3, 0.9, 0.6, 0.4, 0.3])
+    codes = np.array([100, 100, 100, 106, 107, 107, 106, 105, 105, 104, 104])
+    assert bench_loop.correction_sign(error, codes, 100, 2.0)[0] == 1
+    assert bench_loop.correction_sign(-error, 200 - codes, 100, 2.0)[0] == 1
+
+
+def test_correction_sign_of_held_codes_with_a_residual_is_zero():
+    # half a fine LSB of 140 kHz left over drifts the phase by 0.017 steps a cycle
+    drift = 24 * 0.5 * 140e3 / 100e6
+    error = 3.0 - drift * np.arange(11)
+    codes = np.full(11, 100)
+    sign, reduction = bench_loop.correction_sign(error, codes, 100, 2.0)
+    assert sign == 0 and reduction == pytest.approx(8 * drift)
+
+
+def test_correction_sign_of_a_loop_pushing_the_wrong_way():
+    error = np.array([3.0, 3.0, 3.0, 3.2, 3.7, 4.2, 4.7, 5.1, 5.4, 5.6, 5.7])
+    codes = np.array([100, 100, 100, 94, 93, 93, 94, 95, 95, 96, 96])
+    assert bench_loop.correction_sign(error, codes, 100, 2.0)[0] == -1
+    # a wrong first move alone is enough, whatever the phase did
+    assert bench_loop.correction_sign(error[::-1].copy() * 0 + np.linspace(3, 0, 11), codes, 100,
+                                      2.0)[0] == -1
+
+
+def test_correction_sign_refuses_garbled_input():
+    with pytest.raises(bench_loop.LoopError):
+        bench_loop.correction_sign(np.array([3.0, np.nan] + [1.0] * 9), np.full(11, 100), 100, 2.0)
+    with pytest.raises(bench_loop.LoopError):
+        bench_loop.correction_sign(np.linspace(3, 0, 11), np.full(11, 100), 100, 0.0)
+
+
+def test_expected_correction_both_signs():
+    up = bench_loop.expected_correction(140e3, 43, 3.0, 128, 3, 0.6)
+    down = bench_loop.expected_correction(140e3, 43, -3.0, 128, 3, 0.6)
+    assert up > 0.5 and down > 0.5
+    assert up == pytest.approx(down, rel=0.3)
+
+
+# ---------------------------------------------------------------------------------------------
+# Operating point reuse
+# ---------------------------------------------------------------------------------------------
+
+LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd_main                               1.79958
+xpll.vbp                              0.803297
+xpll.tap0                                 1.11
+l.xpll.xring.l23#branch            -0.00862166
+
+Source	Current
+"""
+
+
+def test_nodeset_from_the_initial_solution():
+    lines = bench_loop.nodeset(LOG, held=["xpll.tap0"])
+    assert lines == [".nodeset v(vdd_main)=1.79958", ".nodeset v(xpll.vbp)=0.803297"]
+
+
+def test_nodeset_fails_without_a_solution():
+    with pytest.raises(bench_loop.LoopError):
+        bench_loop.nodeset("Doing analysis at TEMP = 27\n")
+    with pytest.raises(bench_loop.LoopError):
+        bench_loop.nodeset(LOG.replace("0.803297", "0.80x3"))

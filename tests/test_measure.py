@@ -309,9 +309,22 @@ def test_decode_forward_ring_advances_with_a_later_reference():
 def test_decode_mirror_of_a_backward_ring_advances_the_same_way():
     fractions = [measure.tdc_decode_reference(ring_bits(x, backward=True), mirror=True)
                  for x in np.arange(24) + 0.4]
-    assert fractions == [(x - 1) % 24 for x in range(24)]
+    assert fractions == list(range(24))
     plain = [measure.tdc_decode_reference(ring_bits(x, backward=True)) for x in (3.4, 4.4)]
     assert (plain[1] - plain[0]) % 24 == 23
+
+
+def test_decode_mirror_matches_the_logic_reference():
+    """One mirror definition: the logic's reference decoder gives the same fraction, both ways."""
+    sys.path.insert(0, str(Path(__file__).resolve().parent / "logic"))
+    import reference
+    for x in np.arange(24) + 0.6:
+        for backward in (False, True):
+            bits = ring_bits(x, backward=backward)
+            word = int(sum(int(bit) << j for j, bit in enumerate(bits)))
+            for mirror in (False, True):
+                assert measure.tdc_decode_reference(bits, mirror=mirror) \
+                    == reference.decode(word, mirror=mirror)
 
 
 def test_decode_corrects_one_bubble_and_a_boundary_pair():

@@ -199,6 +199,35 @@ async def dropped_samples(dut):
 
 
 @cocotb.test()
+async def unlearnt_counter_switch(dut):
+    """Before the counters' offset is learnt, a sample that jumps onto the other counter without
+    teaching the offset is dropped, and the next errors keep their fraction against the target."""
+    # counters one count apart, so the provisional offset passes the count-step check
+    target = 12
+    await start(dut, target, track=False)
+    cases = ((50 * TAPS + 1.5, 8.3, 41), (50 * TAPS + 21.0, -9.6, 39), (50 * TAPS + 11.0, 10.0, 41))
+    for first, jump, offset12 in cases:
+        ring = Ring(2.4e9, 0.0, offset0=40, offset12=offset12)
+        model = PhaseDetector()
+        await restart(dut, model)
+        phase = first
+        before = None
+        for index in range(12):
+            error, valid = await present_phase(dut, model, ring, phase, target, False)
+            label = f"start {first % TAPS} jump {jump} sample {index}"
+            if index == 1:
+                before = error
+            if index == 2:
+                assert not valid, f"{label}: the switch was taken with the provisional offset"
+            elif index > 2:
+                assert valid, f"{label}: dropped"
+                assert (error - 1) // 2 % TAPS == (math.floor(phase) - target) % TAPS, label
+                moved = abs(jump) + 0.3 * (index - 1)
+                assert abs(error - before) <= 2 * moved + 2, f"{label}: error {error}"
+            phase += STEPS_PER_REFERENCE + (jump if index == 1 else 0.3)
+
+
+@cocotb.test()
 async def random_samples(dut):
     """Random fractions, counts, garbled flags and gears match the reference bit for bit."""
     await start(dut)

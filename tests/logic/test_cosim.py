@@ -11,6 +11,9 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 RTL = HERE.parent.parent / "rtl"
 sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent.parent / "benches"))
+
+import spice  # noqa: E402
 
 from reference import LoopFilter, PhaseDetector, Ring, decode, fine_groups  # noqa: E402
 
@@ -78,7 +81,8 @@ def test_cosim_matches_reference(tmp_path):
                    + [str(RTL / name) for name in SOURCES], check=True)
     (tmp_path / "cosim.sp").write_text(deck(samples))
     result = subprocess.run(["ngspice", "-b", "cosim.sp", "-o", "cosim.log"], cwd=tmp_path,
-                            stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=600)
+                            env=spice.environment(), stdin=subprocess.DEVNULL,
+                            capture_output=True, text=True, timeout=600)
     log = (tmp_path / "cosim.log").read_text(errors="replace")
     assert result.returncode == 0, log[-2000:]
     assert not [line for line in log.splitlines() if line.lower().startswith("error")], log[-2000:]

@@ -81,11 +81,20 @@ Each note records a failure met while building the design, its cause and the fix
 | Every ckr edge clocked the logic twice. | adc_bridge with two thresholds passes an unknown state between them, so 0 to x to 1 is two rising edges. | One threshold at half the supply. |
 | Behavioural samplers stuck at 0. | Internal digital nets named like the ports (q0 and Q0), and SPICE names are case-blind. | Distinct internal names. |
 | The behavioural loop at 8.3 ps steps did not lock in 0.7 us. | A bridge sees a crossing only at the next time point, so samplers read up to half a step late, and the gear shift came at 3 half steps and left 10 LSB in the integrator. | 2 ps maximum step for the behavioural level (lock in 0.51 us). |
+| The settling run from half a DCO period stepped its phase from fraction 2 to 9 in one acquisition cycle, railed the fine code and had not locked after 0.7 us. | The counters powered up one count apart, so the sample that moved from cnt12 to cnt0 before the offset was learnt passed the count-step check with the provisional offset and carried an error of a whole DCO cycle. | phase_detect drops a sample that changes counter before the offset is learnt unless it teaches the offset; cocotb case `unlearnt_counter_switch`. |
 | A loop with behavioural ring and TDC and transistor counter and retimers never locked, with 24-step phase jumps. | The retimers sample fref about 150 ps (8.6 TDC steps) after the tap crossing, so the counts change inside the phase detector's fixed count windows. | The bench measures the retimer delay in its tuning run and turns the sampler word by that many taps. Calibrated windows in the logic come with the sequencer. |
 | The full deck spent 140 to 190 s in subcircuit expansion. | The supply node was named vdd like the header's parameter vdd. | Supply node vdd_main, expansion about 20 s. |
 | The full deck's operating point failed with every stepping method. | The TSPC counter, retimers and divider are clocked by tap buffers that sit on the DC-shorted ring. | Counter and output supplies held at 0 V for the operating point and ramped in 0.2 to 0.7 ns. |
 | A whole-supply ramp left VBP at 1.72 V after 8 ns and the ring died. | The bias start-up charges its 2 pF slowly. | Start from the operating point. |
-| The ring frequency depended on the time step by 0.13 % (about 24 fine LSBs) at 50 steps a cycle. | Trapezoidal integration warps the period. | The run in lock moves the fine code by the period its 200-step probe shows. |
+| The ring frequency depended on the time step by 0.13 % (about 24 fine LSBs) at 50 steps a cycle. | Trapezoidal integration warps the period. | Every transistor run of the loop bench takes 50 steps a cycle under one time-step control, so the tuning, probe and ten-cycle runs share the warp. |
 | Tuning points lay 3500 ppm off the 1/f^2 law. | A coarse bit switched off leaves its plate floating, and it took more than 4 ns to settle. | Coarse points 2, 6, 14 and 30, each switching one more bit on, with 6 ns dwells after coarse steps and 3 ns after fine steps (residual 750 ppm). |
-| The run started in lock stopped at 2.5 ns with a time step too small at a sampler node, while its probe ran the same deck for 6.5 ns. | Not found yet. | Open. |
-| The full deck (2812 transistors, 390 of them in the 65 kit buffers of the code pins) took about 95 ms a time step on the loaded machine, about 130 CPU minutes for the settling run and 80 for the run in lock at tt. | Deck size against the 30-minute budget. | Open. The bench falls back to the behavioural settling run that the specification allows, and the run in lock needs a shorter probe or fewer buffered code pins. |
+| The run started in lock stopped with a time step too small, at 2.5 ns, 3.1 ns or 10 ps and at a different node each time (a sampler's buffer, a retimer flop, the reference pin), while the same deck without the logic ran. | KLU refactors on the pivot order of its last full factorisation, and with the default pivrel of 1e-3 that order went bad when the logic's bridges switched. The same decks with ngspice's sparse solver ran through every one of those points, at 1.5 times the time an iteration. | KLU with pivrel 0.1; the probe deck then ran through and its tap crossings matched the sparse solver's within 0.3 fs. |
+| With the logic under d_cosim the probe run took 9.6 CPU minutes for 13 ns, four times the tuning run's rate, and ran the ring 1100 ppm faster than the tuning run at the same codes. | XSPICE lowers trtol to 1 for the whole deck, which halves the time step, and trapezoidal integration slows a line oscillator by the square of the step. | `set xtrtol=7` in every transistor run, so that the tuning, probe and lock runs share one time-step control. |
+| The operating point of the whole deck took 60 to 220 CPU seconds of gmin stepping in every run. | The first Newton attempt from zero does not converge on the DC-shorted ring. | The tuning run's initial solution is written as a .nodeset file that the probe and lock runs include; their operating points take 9 to 15 Newton iterations and stay within 0.5 ppm of the ring's frequency. |
+| The full deck (2812 transistors, 390 of them in the 65 kit buffers of the code pins) took about 95 ms a time step on the loaded machine, about 130 CPU minutes for the settling run and 80 for the run in lock at tt. | Deck size against the 30-minute budget. | The settling run uses the specification's two runs: a behavioural level fitted by the probe run, and ten reference cycles of the whole transistor deck at 50 steps a DCO cycle. |
+| The behavioural settling level retimed cnt0 on ck0 and then ck12 and took its tap clocks at the tap crossing, so the 24-step count jumps met on transistor retimers could not appear in its lock time. | Its structure was not the transistor level's. | The settling level copies the transistor structure: cnt0 retimed twice on ck12 and cnt12 twice on ck0, the logic clock from three flops on CK0 divided by four, tap clocks late by the tap buffers' delay, and every delay fitted by the probe run on transistors at the same corner. |
+| The probe's frequency before its reference edge put the settling run's lock code 25 LSB from the transistors' (about 1500 ppm). | While fref is high the samplers load the taps more, and the ring runs 2500 to 3000 ppm slower than with fref low. | The probe runs one whole reference cycle and the settling level takes the mean frequency between two sampling edges. |
+| At ss the run started in lock showed no correction (-0.18 step against 0.98 expected), although the first code change had the right sign. | The ring at the start codes sped up by 360 ppm over the first two reference cycles. At tt the mean frequency settles by 180 and then 80 ppm a cycle from 5 ns on, and a run with the twelve header nodes preset to their settled voltage drifted the same, so the header is not the cause. | Open (`ring_drift` in the pending list). |
+| Probe runs at the same codes differed by 2100 ppm at 3 ns. | The logic's bridges apply the preset codes about 10 ps into the run, after an operating point at code 0, and the ring takes about 5 ns to settle from it. | The first reference edge comes 10 ns into every probe and lock run. |
+| The tuning run stopped at tt in CI when a dwell held three rising crossings in its 1.5 ns window. | The frequency needed four crossings. | Frequency over every whole period in the dwell's last 2 ns. |
+| correction_sign could read +1 from codes that never moved. | A fixed 0.1-step threshold against a drift of up to 0.12 step from the fine code's residual. | The threshold is half the reduction that the model predicts from the same start, and the first code change must have the sign of the phase error. |

@@ -19,3 +19,19 @@ gives the runs made so far.
 
 The mismatch failure points to a sampler offset or memory effect and is open. ss and ff were not run.
 The tdc_step and tdc_dnl rows stay in `signoff/pending` until the bench is robust enough for CI.
+
+## 2. Loop bench by hand (signoff sim)
+
+The loop bench was run outside the sign-off run with `signoff sim` at each corner while it was built,
+at most three benches side by side. The table gives the last run of each corner. In these runs the
+settling run started from the tuning run's preset fine code (151 at tt, 76 at ss, 90 at ff), before
+the bench moved its start to the probe's estimate of the lock code.
+
+| Corner | Settling run (behavioural level) | Run in lock (whole transistor deck, 11 cycles) | CPU minutes |
+|---|---|---|---|
+| tt | lock in 0.26 us from +12.0 steps, codes 14/124 | count errors 0, sign +1 (0.76 step against 1.01 expected), det. jitter 6.8 ps, 23.5 mW | 24.8, run in lock 16.5 |
+| ss | lock in 0.41 us from +12.1 steps, codes 8/57 | count errors 0, sign 0 (-0.18 step against 0.98 expected), det. jitter 7.3 ps, 23.5 mW | 25.6, run in lock 16.9 |
+| ff | lock in 0.26 us from +12.1 steps, codes 25/52 | count errors 0, sign +1 (1.68 steps against 1.00 expected), det. jitter 6.0 ps, 24.5 mW | 30.1, run in lock 20.1 |
+
+A settling run from the probe's lock-code estimate (14/123) at tt, by the same bench code, locked in
+0.24 us.

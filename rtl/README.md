@@ -45,8 +45,12 @@ modulo 256 and the phase folded to -3072 to 3071 steps. The lock point is the co
 between target - 1 and target, and e is never 0. The first sample after reset places the
 reference within half a DCO cycle of the target.
 
-A sample is dropped (valid low, both filter paths held) when its word is garbled or its count
-step is not 24 ± 1 in track (24 ± 4 in acquisition). After a garbled word the next step is
+A sample is dropped (valid low, both filter paths held) when its word is garbled, when its count
+step is not 24 ± 1 in track (24 ± 4 in acquisition), or when it uses the other counter than the
+sample before it while the offset has not been learnt and it does not teach the offset itself.
+Counters that power up one count apart pass the count-step check with the provisional offset, so
+without that rule a fast acquisition that steps over a learning zone takes an error of a whole DCO
+cycle. After a garbled word the next step is
 judged against 48 ± tolerance. A dropped sample that is not garbled becomes the base for the next
 step, and the reference moves by whole DCO cycles to the phase nearest the last one.
 
