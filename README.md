@@ -17,9 +17,10 @@ ref_in ─ refbuf ─ fref tree ─┬─ 24 saff ◄── tap[23:0] ◄──�
 
 ## 1. Results
 
-The table gives every row of the specification as the sign-off run of commit 414ec0b measured it
-(`.ci/run` on a clean clone, 8 cores, 2026-12-20). Figures are from schematics with estimated wire
-loads; no block is drawn yet. Rows not met or not measured stand in `signoff/pending` with their reason.
+The table gives every row of the specification as the sign-off run of commit ed3b8a6 measured it
+(`.ci/run` on a clean clone, 8 cores, 2026-12-21, 38 minutes). Figures are from schematics with
+estimated wire loads; no block is drawn yet. Rows not met or not measured stand in `signoff/pending`
+with their reason.
 
 | Row | Limit | Worst (corner) | Status |
 |---|---|---|---|
@@ -31,16 +32,31 @@ loads; no block is drawn yet. Rows not met or not measured stand in `signoff/pen
 | capture_margin | at least 50 ps | 149.9 ps (ss) | met, schematic |
 | capture_errors | 0 | 0 | met, schematic |
 | ckr_mtbf | at least 10 years | 2.8e16 years (ss) | met, schematic |
+| lock_typical, closed loop from half a DCO period | at most 1 us | 0.24 us (tt) | met, settling run |
+| transistor_lock | at most 1 us | 0.35 us (ss) | met, settling run |
+| transistor_count | 0 | 0 | met, transistors |
+| transistor_sign | +1 | 0 (ss), +1 at tt and ff | pending |
+| det_jitter | at most 4 ps | 7.29 ps (ss), at 50 steps a DCO cycle | pending |
+| power | at most 30 mW | 23.5 mW (tt) | met, transistors |
 | out_modes, out_duty, out_glitch | 4, at most 5 %, 0 | 4, 1.24 % (ff), 0 | met, schematic |
 | logic_failures, logic_tests, logic_reset | 0, at least 18, 0 | 0, 31, 0 | met, RTL |
 | tdc_step, tdc_dnl | at most 20 ps, 0.5 LSB | 18.70 ps at tt by hand (`make tdc`) | pending |
-| lock_typical, transistor_lock, transistor_count, transistor_sign, det_jitter, power | | | pending, the closed loop on transistors has not locked yet |
-| cold_lock, relock, bandwidth, peaking, jitter, counter_margin, model_phase_step, model_freq_step | | | pending, model bench not built |
+| model_phase_step, model_freq_step | at most 20 % | | pending, comparison not built |
+| cold_lock, relock, bandwidth, peaking, jitter, counter_margin | | | pending, model bench not built |
 | logic_setup, logic_hold, logic_drc, logic_antenna, logic_power | | | pending, flow not built |
 
-The ring draws 13.3 mW at tt (ring bench, own supply only), the counter and retimers 2.2 mW (retime
-bench), the output path 5.5 mW (outdiv bench), the TDC 1.0 mW and the bias 0.3 mW (block decks run by
-hand). The closed-loop power row waits for the loop bench.
+The loop rows come from two runs, as the specification allows where the whole transistor settling run
+would take over 30 minutes (about 130 CPU minutes at tt). The settling run uses a behavioural oscillator
+and counters, and copies the structure of the samplers, tree, tap buffers and retimers with delays that
+a probe run of the whole transistor deck fits at the same corner. It starts from the lock code that the
+tuning and probe runs estimate, half a DCO period from the lock point, and locks in 0.24 us at tt, 0.35
+us at ss and 0.24 us at ff (`doc/lock_transient.png`, tt). The run in lock is eleven reference cycles of
+the whole transistor deck with the logic under d_cosim, at 50 steps a DCO cycle, started 3.2 steps from
+the lock point.
+
+At lock the analog level draws 23.5 mW at tt: ring 13.2 mW, output divider and driver 5.6 mW, counter
+and retimers 2.2 mW, tap buffers 1.2 mW, TDC 1.0 mW, bias 0.3 mW and input buffer 0.04 mW (run in lock,
+each block's supply current).
 
 ## 2. Use
 
@@ -73,15 +89,15 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 ## 4. Bench cost
 
 Each bench prints its own CPU minutes. The table gives them from the same sign-off run, where up to
-eight benches ran side by side.
+eight benches ran side by side. The loop bench's run in lock takes 17 to 20 of its minutes.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| ring | 10.4 | 10.6 | 10.6 |
-| retime | 8.7 | 7.3 | 11.1 |
-| outdiv | 3.7 | 3.3 | 4.1 |
-| logic (no corner) | 0.5 | | |
-| loop | stops in its tuning run | | |
+| ring | 9.3 | 9.5 | 9.1 |
+| retime | 7.6 | 6.7 | 10.8 |
+| outdiv | 4.1 | 3.9 | 4.3 |
+| logic (no corner) | 0.6 | | |
+| loop | 26.7 | 25.8 | 30.3 |
 | tdc (`make tdc`, outside CI) | 19.4 | | |
 
 ## 5. Package notes
