@@ -36,6 +36,8 @@
 .model capture d_dff clk_delay={t_ret-1p} set_delay=5p reset_delay=5p ic=0 rise_delay=1p fall_delay=1p
 .model toggle  d_tff clk_delay=3p set_delay=3p reset_delay=3p ic=0 rise_delay=3p fall_delay=3p
 .model flip    d_inverter rise_delay=1p fall_delay=1p
+* Each fitted delay is shortened by the bridges, flops and output edges already in its path,
+* so the node crosses at the time the transistor run measured.
 .model late    d_buffer rise_delay={t_ref-2p} fall_delay={t_ref-2p}
 .model late0   d_buffer rise_delay={t_ck0-1p} fall_delay={t_ck0-1p}
 .model late12  d_buffer rise_delay={t_ck12-1p} fall_delay={t_ck12-1p}

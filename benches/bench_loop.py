@@ -483,6 +483,7 @@ class Waves:
     sampling: np.ndarray             # rising FL0 crossings, the samplers' instant
     ckr: np.ndarray
     output: np.ndarray               # rising clk_out crossings
+    tap12: np.ndarray = field(default_factory=lambda: np.array([]))   # TAP12 - TAP0 rising
 
 
 def edges_or_none(time, values, level):
@@ -502,7 +503,8 @@ def read_waves(workdir, name, vdd):
                  oscillator=edges_or_none(time, values[:, 0], 0.0),
                  sampling=edges_or_none(time, values[:, 1], vdd / 2),
                  ckr=edges_or_none(time, values[:, 2], vdd / 2),
-                 output=edges_or_none(time, values[:, 3], vdd / 2))
+                 output=edges_or_none(time, values[:, 3], vdd / 2),
+                 tap12=edges_or_none(time, -values[:, 0], 0.0))
 
 
 def dwell_frequency(waves, start, stop):
@@ -641,7 +643,7 @@ def tune(context, workdir, cells, initial):
 
 @dataclass
 class Probe:
-    frequency: float                 # ring at the preset codes before the reference edge, Hz
+    frequency: float                 # ring at the preset codes over a reference cycle, Hz
     rotation: int                    # whole steps from the tap-0 crossing to the cnt0 retimer clock
     behaviour: dict                  # delays of the settling level, s
     waves: object                    # Waves of the probe run, for placing a reference edge
@@ -662,11 +664,10 @@ def edges_after(edges, clock, window=None):
     return edges[keep] - clock[index[keep]]
 
 
-def stand_in_delays(time, values, waves, falls, start, vdd):
+def stand_in_delays(time, values, waves, start, vdd):
     """Delays of the settling level and the ring's mean frequency from one probe run.
 
-    values holds the PROBED nodes, waves the tap-0 crossings and falls the tap-12 crossings.
-    The tap buffers are timed over the settled end of the quiet start, the tree and the
+    values holds the PROBED nodes, and waves the tap crossings and sampling edges. The tap buffers are timed over the settled end of the quiet start, the tree and the
     retimers on the first reference edge. The frequency is the ring's over the first reference
     cycle, between two sampling edges, because the samplers load the taps differently while
     fref is high and the loop settles on the mean."""
@@ -684,7 +685,7 @@ def stand_in_delays(time, values, waves, falls, start, vdd):
 
     ck0, ck12 = rising("xpll.ck0"), rising("xpll.ck12")
     t_ck0 = np.mean(edges_after(ck0, rises, window))
-    t_ck12 = np.mean(edges_after(ck12, falls, window))
+    t_ck12 = np.mean(edges_after(ck12, waves.tap12, window))
     rotation = int(np.round(STEPS * np.mean(edges_after(ck12, rises, window)) / period)) % STEPS
 
     reference = rising("ref_in")
@@ -727,10 +728,7 @@ def probe(context, workdir, cells, coarse, fine, initial, nodeset_file):
     time, values = measure.unique_times(time, values)
     if values.shape[1] != len(PROBED):
         raise LoopError(f"probe_probe.dat holds {values.shape[1]} columns, not {len(PROBED)}")
-    wave_time, wave_values = spice.read_wrdata(Path(workdir) / f"{run.name}_wave.dat")
-    wave_time, wave_values = measure.unique_times(wave_time, wave_values)
-    falls = measure.crossings(wave_time, -wave_values[:, 0], 0.0)
-    delays, rotation, frequency = stand_in_delays(time, values, waves, falls, START, context.vdd)
+    delays, rotation, frequency = stand_in_delays(time, values, waves, START, context.vdd)
     return Probe(frequency=frequency, rotation=rotation, behaviour=delays, waves=waves, run=run,
                  minutes=minutes)
 

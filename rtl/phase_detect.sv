@@ -30,7 +30,7 @@ module phase_detect #(
     output logic               valid
 );
 
-    logic              started, have_base, base_from12, learnt;
+    logic              started, have_base, base_from12, offset_known;
     logic [7:0]        base_count, offset, expected;
     logic signed [7:0] base_cycles;
     logic [4:0]        base_fraction;
@@ -77,7 +77,7 @@ module phase_detect #(
     assign tolerance  = track ? 10'(TOL_TRACK) : 10'(TOL_ACQ);
     assign switched   = base_from12 == use_cnt0;
     assign plausible  = have_base && (deviation >= -tolerance) && (deviation <= tolerance) &&
-                        (learnt || learn || !switched);
+                        (offset_known || learn || !switched);
     assign valid      = usable && started && plausible;
 
     // ---------------------------------------------------------------------------------------------
@@ -128,7 +128,7 @@ module phase_detect #(
             started       <= 1'b0;
             have_base     <= 1'b0;
             base_from12   <= 1'b0;
-            learnt        <= 1'b0;
+            offset_known  <= 1'b0;
             base_count    <= '0;
             base_cycles   <= '0;
             base_fraction <= '0;
@@ -138,7 +138,7 @@ module phase_detect #(
         end else if (!enable) begin
             started       <= 1'b0;
             have_base     <= 1'b0;
-            learnt        <= 1'b0;
+            offset_known  <= 1'b0;
             gap           <= 2'd1;
             offset        <= '0;
         end else if (garbled) begin
@@ -156,7 +156,7 @@ module phase_detect #(
             gap           <= 2'd1;
             if (learn) begin
                 offset    <= learnt_offset;
-                learnt    <= 1'b1;
+                offset_known <= 1'b1;
             end
         end
     end

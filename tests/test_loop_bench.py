@@ -323,15 +323,15 @@ def probe_record(delays, start=5e-9, stop=16e-9, step=1e-12, vdd=1.8):
                square(sync, 2 * PERIOD), square([ckr], 5e-9)]
     values = np.column_stack(columns)
     waves = bench_loop.Waves(time=time, oscillator=rises, sampling=np.array([fl0, fl0 + 1e-8]),
-                             ckr=np.array([ckr]), output=np.array([]))
-    return time, values, waves, falls
+                             ckr=np.array([ckr]), output=np.array([]), tap12=falls)
+    return time, values, waves
 
 
 def test_stand_in_delays_recover_known_delays():
     delays = {"t_ref": 310e-12, "t_ck0": 221e-12, "t_ck12": 228e-12, "t_ret": 87e-12,
               "t_sync": 140e-12, "t_ckr": 120e-12}
-    time, values, waves, falls = probe_record(delays)
-    found, rotation, frequency = bench_loop.stand_in_delays(time, values, waves, falls, 5e-9, 1.8)
+    time, values, waves = probe_record(delays)
+    found, rotation, frequency = bench_loop.stand_in_delays(time, values, waves, 5e-9, 1.8)
     for name, value in delays.items():
         assert found[name] == pytest.approx(value, abs=1.5e-12), name
     assert frequency == pytest.approx(2.4e9, rel=1e-6)
@@ -342,10 +342,10 @@ def test_stand_in_delays_recover_known_delays():
 def test_stand_in_delays_fail_without_a_reference_edge():
     delays = {"t_ref": 310e-12, "t_ck0": 221e-12, "t_ck12": 228e-12, "t_ret": 87e-12,
               "t_sync": 140e-12, "t_ckr": 120e-12}
-    time, values, waves, falls = probe_record(delays)
+    time, values, waves = probe_record(delays)
     values[:, 0] = 0.0
     with pytest.raises((bench_loop.LoopError, bench_loop.measure.MeasureError)):
-        bench_loop.stand_in_delays(time, values, waves, falls, 5e-9, 1.8)
+        bench_loop.stand_in_delays(time, values, waves, 5e-9, 1.8)
 
 
 # ---------------------------------------------------------------------------------------------

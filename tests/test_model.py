@@ -125,6 +125,16 @@ def test_a_bank_of_the_wrong_polarity_never_locks():
         loop.lock_time(record)
 
 
+def test_idle_samples_hold_the_code():
+    curve = loop.linear_curve(140e3, code_centre=100)
+    held = loop.simulate(curve, 10, shift=0, phase_error=3.0, code=100, idle=3)
+    moved = loop.simulate(curve, 10, shift=0, phase_error=3.0, code=100)
+    assert list(held.code[:3]) == [100, 100, 100] and held.code[3] > 100
+    assert moved.code[0] > 100
+    with pytest.raises(ModelError):
+        loop.simulate(curve, 10, idle=-1)
+
+
 def test_kdco_of_a_tuning_curve():
     assert loop.curve_kdco(loop.linear_curve(131e3)) == pytest.approx(131e3)
     assert loop.curve_kdco(loop.linear_curve(131e3, code_centre=40.0)) == pytest.approx(131e3)

@@ -118,7 +118,7 @@ class PhaseDetector:
         self.expected = 0
         self.gap = 1
         self.offset = 0
-        self.learnt = False
+        self.offset_known = False
 
     def sample(self, fraction, garbled, cnt0, cnt12, target, track):
         """(error, valid) for one sample; error is None when the sample is dropped."""
@@ -142,7 +142,7 @@ class PhaseDetector:
         deviation = (count - base) % 256 - 24 * self.gap
         switched = self.base_from12 == use_cnt0
         plausible = (self.have_base and abs(deviation) <= tolerance
-                     and (self.learnt or learn or not switched))
+                     and (self.offset_known or learn or not switched))
 
         if not self.started:
             offset = fraction - target
@@ -168,7 +168,7 @@ class PhaseDetector:
         self.gap = 1
         if learn:
             self.offset = learnt
-            self.learnt = True
+            self.offset_known = True
         return (2 * phase_error + 1 if valid else None), valid
 
 
