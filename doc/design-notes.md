@@ -98,3 +98,33 @@ Each note records a failure met while building the design, its cause and the fix
 | Probe runs at the same codes differed by 2100 ppm at 3 ns. | The logic's bridges apply the preset codes about 10 ps into the run, after an operating point at code 0, and the ring takes about 5 ns to settle from it. | The first reference edge comes 10 ns into every probe and lock run. |
 | The tuning run stopped at tt in CI when a dwell held three rising crossings in its 1.5 ns window. | The frequency needed four crossings. | Frequency over every whole period in the dwell's last 2 ns. |
 | correction_sign could read +1 from codes that never moved. | A fixed 0.1-step threshold against a drift of up to 0.12 step from the fine code's residual. | The threshold is half the reduction that the model predicts from the same start, and the first code change must have the sign of the phase error. |
+
+## 8. Logic
+
+| Failure | Cause | Fix |
+|---|---|---|
+
+## 9. TDC bench
+
+| Failure | Cause | Fix |
+|---|---|---|
+
+## 10. Model bench
+
+| Failure | Cause | Fix |
+|---|---|---|
+
+## 11. Ring repairs
+
+| Failure | Cause | Fix |
+|---|---|---|
+
+## 12. Loop bench repairs
+
+| Failure | Cause | Fix |
+|---|---|---|
+
+## 13. Sizing under the kit's start-up settings
+
+| Failure | Cause | Fix |
+|---|---|---|

@@ -35,3 +35,19 @@ the bench moved its start to the probe's estimate of the lock code.
 
 A settling run from the probe's lock-code estimate (14/123) at tt, by the same bench code, locked in
 0.24 us.
+
+## 3. Settling run with transistor samplers, tree, tap buffers and retimers (make settle_transistor)
+
+Not run yet.
+
+## 4. Ten cycles in lock at 200 steps a DCO cycle (make lock_200)
+
+Not run yet.
+
+## 5. Crossing corners (make crossings)
+
+Not run yet.
+
+## 6. Sizing tables under the kit's start-up settings (make sizing)
+
+Not run yet.
