@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "sizing"))
 
 import spice  # noqa: E402
-from gmid import CORNERS, corner_header  # noqa: E402
+from gmid import CORNERS, STARTUP_ECHO, corner_header, simulate  # noqa: E402
 
 WORKDIR = ROOT / "build" / "sizing"
 
@@ -101,10 +101,10 @@ def characterise(corner, workdir):
     stop = CYCLES / F_TARGET
     step = 1 / (200 * F_TARGET)
     vectors = [f"i(vn{index}a)" for index in range(len(cases))]
-    lines += [f".tran {step:.4e} {stop:.4e} 0 {step:.4e}", ".control", "set num_threads=1",
-              "run", f"wrdata {workdir}/bank_{corner}.dat " + " ".join(vectors),
+    lines += [f".tran {step:.4e} {stop:.4e} 0 {step:.4e}", ".control", STARTUP_ECHO,
+              "set num_threads=1", "run", f"wrdata {workdir}/bank_{corner}.dat " + " ".join(vectors),
               "quit", ".endc", ".end"]
-    spice.run("\n".join(lines) + "\n", workdir, f"bank_{corner}")
+    simulate("\n".join(lines) + "\n", workdir, f"bank_{corner}")
 
     time, values = spice.read_wrdata(workdir / f"bank_{corner}.dat")
     keep = time >= stop / 2

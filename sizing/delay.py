@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "sizing"))
 
 import spice  # noqa: E402
-from gmid import CORNERS, corner_header, header_line  # noqa: E402
+from gmid import CORNERS, STARTUP_ECHO, corner_header, header_line, simulate  # noqa: E402
 
 TABLES = ROOT / "sizing" / "tables"
 WORKDIR = ROOT / "build" / "sizing"
@@ -64,7 +64,7 @@ def delay_deck(corner, workdir):
         lines += inverter(f"u{index}", f"in{index}", f"out{index}", width)
         lines.append(f"cload{index} out{index} 0 {load}f")
         nodes += [f"v(in{index})", f"v(out{index})", f"i(vsense{index})"]
-    lines += [".control", "set num_threads=1", "option numdgt=7",
+    lines += [".control", STARTUP_ECHO, "set num_threads=1", "option numdgt=7",
               f"tran {STEP} {stop} 0 {STEP}",
               f"wrdata {workdir}/delay_{corner}.dat " + " ".join(nodes),
               "quit", ".endc", ".end"]
@@ -114,7 +114,7 @@ def measure(time, values, vdd):
 
 def write_table(path, rows, command, corner):
     _, _, vdd, temp = CORNERS[corner]
-    text = header_line(command)
+    text = header_line(command, "delay.py")
     text += (f"# inverter nfet_01v8/pfet_01v8 L {LENGTH} um, wp = {RATIO:g} wn, driven by an equal "
              f"inverter, corner {corner} {vdd} V {temp} C; rise and fall name the output edge\n")
     text += "wn_um,wp_um,load_ff,rise_ps,fall_ps,mean_ps,tr_ps,tf_ps,cin_ff\n"
@@ -123,19 +123,19 @@ def write_table(path, rows, command, corner):
     path.write_text(text)
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser(description="inverter delay tables at L 0.15 um")
     parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
     parser.add_argument("--out", type=Path, default=TABLES)
     parser.add_argument("--workdir", type=Path, default=WORKDIR)
-    args = parser.parse_args()
+    args = parser.parse_args(argv)
     command = "python3 sizing/delay.py" + ("" if args.corners == list(CORNERS)
                                            else " --corners " + " ".join(args.corners))
     args.out.mkdir(parents=True, exist_ok=True)
     workdir = args.workdir.resolve()
 
     for corner in args.corners:
-        spice.run(delay_deck(corner, workdir), workdir, f"delay_{corner}")
+        simulate(delay_deck(corner, workdir), workdir, f"delay_{corner}")
         time, values = spice.read_wrdata(workdir / f"delay_{corner}.dat")
         if values.shape[1] != 3 * len(points()):
             raise spice.SimulationError(f"delay data for {corner} has {values.shape[1]} columns")

@@ -5,6 +5,12 @@ The tables in `tables/` are built from ngspice sweeps of the kit transistors at 
 `$PDK_ROOT/sky130A/libs.tech/combined` (default `/opt/pdk`) and runs from a clean clone with `make sizing`.
 Every CSV begins with a comment line that names its generator and the command that wrote it.
 
+Every sizing deck runs through the project's runner (`benches/spice.py`) under the kit's start-up
+settings: `benches/spiceinit/.spiceinit`, or signoff's own file when signoff has set one. Each deck echoes
+`ngbehavior` and `ng_nomodcheck`, and a run that does not show `hsa` and both set stops before it writes
+a table, because without `ngbehavior=hsa` a multi-finger device takes the model bin of its whole width.
+`tests/test_sizing_settings.py` checks this and compares a fresh ss run with the committed ss tables.
+
 ## 1. gm/ID tables
 
 `gmid.py` writes `gmid_DEVICE_lL_CORNER.csv` for sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 at
