@@ -10,7 +10,7 @@
 
 .subckt retimer_dff D CK Q VDD VSS
 * local clock
-xp0  ckb  CK   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 33 ps into 5 fF at wn 0.64, delay_inv ss
+xp0  ckb  CK   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 67 ps into 5 fF at wn 0.42, delay_inv ss
 xn0  ckb  CK   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 * master, transparent while CK is low
 xn1  D    ckb  m    VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86  $ transmission gate, as the 0.64 inverter

@@ -10,10 +10,10 @@ XMEP  enb     EN      VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0
 
 * reference core
 XM1   ngate   ngate   VSS   VSS  sky130_fd_pr__nfet_01v8 w=5    l=0.5  nf=1 ad=1.45   as=1.45   pd=10.58 ps=10.58 $ gm/ID 15.8 at 2.1 uA/um, nfet L 0.5, tt
-XM2   pgate   ngate   rtop  VSS  sky130_fd_pr__nfet_01v8 w=20   l=0.5  nf=4 ad=2.9    as=4.35   pd=21.16 ps=31.74 $ gm/ID 19.9 at 0.53 uA/um, nfet L 0.5, tt; four times XM1
-XR1   rtop    VSS     VSS        sky130_fd_pr__res_high_po w=1.41 l=24.5                                         $ 5.9 kohm sets 10.6 uA at tt
-XM3   pgate   pgate   VDD   VDD  sky130_fd_pr__pfet_01v8 w=10   l=0.5  nf=2 ad=1.45   as=2.9    pd=10.58 ps=21.16 $ gm/ID 12.4 at 1.06 uA/um, pfet L 0.5, tt
-XM4   ngate   pgate   VDD   VDD  sky130_fd_pr__pfet_01v8 w=10   l=0.5  nf=2 ad=1.45   as=2.9    pd=10.58 ps=21.16 $ gm/ID 12.4 at 1.06 uA/um, pfet L 0.5, tt
+XM2   pgate   ngate   rtop  VSS  sky130_fd_pr__nfet_01v8 w=20   l=0.5  nf=4 ad=2.9    as=4.35   pd=21.16 ps=31.74 $ gm/ID 20.0 at 0.52 uA/um, nfet L 0.5, tt; four times XM1
+XR1   rtop    VSS     VSS        sky130_fd_pr__res_high_po w=1.41 l=24.5                                         $ 5.9 kohm sets 10.4 uA at tt
+XM3   pgate   pgate   VDD   VDD  sky130_fd_pr__pfet_01v8 w=10   l=0.5  nf=2 ad=1.45   as=2.9    pd=10.58 ps=21.16 $ gm/ID 12.5 at 1.03 uA/um, pfet L 0.5, tt
+XM4   ngate   pgate   VDD   VDD  sky130_fd_pr__pfet_01v8 w=10   l=0.5  nf=2 ad=1.45   as=2.9    pd=10.58 ps=21.16 $ gm/ID 12.5 at 1.03 uA/um, pfet L 0.5, tt
 
 * start-up
 * The core also rests at zero current. start rises through XMS1 and XMS3 pulls pgate down until
@@ -44,8 +44,8 @@ XML2  leg2    ngate   VSS   VSS  sky130_fd_pr__nfet_01v8 w=20   l=0.5  nf=4 ad=2
 * Each header finger (5 um, L 0.15) mirrors one replica finger, so a 50 um header carries five
 * times the replica current. XR2 lifts the replica's drain 0.4 V above its gate to match the header's
 * lower drain-source voltage, because the short header has an intrinsic gain of only 8.
-XMR   replica VBP     VDD   VDD  sky130_fd_pr__pfet_01v8 w=10   l=0.15 nf=2 ad=1.45   as=2.9    pd=10.58 ps=21.16 $ gm/ID 6.0 at 14.5 uA/um, pfet L 0.15, tt; header fingers
-XR2   replica VBP     VSS        sky130_fd_pr__res_high_po w=1.41 l=11                                           $ 2.8 kohm, 0.4 V at 145 uA
+XMR   replica VBP     VDD   VDD  sky130_fd_pr__pfet_01v8 w=10   l=0.15 nf=2 ad=1.45   as=2.9    pd=10.58 ps=21.16 $ gm/ID 6.2 at 13.6 uA/um, pfet L 0.15, tt; header fingers
+XR2   replica VBP     VSS        sky130_fd_pr__res_high_po w=1.41 l=11                                           $ 2.8 kohm, 0.38 V at 136 uA
 XC1   VBP     VDD                sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                            $ 2 pF to VDD against header gate kickback
 
 * wire-load estimates

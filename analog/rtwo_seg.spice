@@ -5,7 +5,7 @@
 .subckt rtwo_seg A B AU BU VDD VSS VBP C0 C1 C2 C3 C4 F0 F1 F2 F3 F4
 
 * header and local supply
-XMH     VL    VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=5     l=0.15 nf=1  ad=1.45   as=1.45   pd=10.58 ps=10.58 $ one 5 um replica finger, 72 uA at tt; gm/ID 5.1 at 20 uA/um, pfet L 0.15, tt
+XMH     VL    VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=5     l=0.15 nf=1  ad=1.45   as=1.45   pd=10.58 ps=10.58 $ one 5 um replica finger, 68 uA at tt; gm/ID 5.1 at 20 uA/um, pfet L 0.15, tt
 XCL     VL    VSS              sky130_fd_pr__cap_mim_m3_1 w=14 l=14                                             $ 0.40 pF holds VL over the 4.8 GHz supply ripple of the pair
 
 * cross-coupled pair
@@ -21,7 +21,7 @@ XMP2    A     B     VL    VL   sky130_fd_pr__pfet_01v8 w=6     l=0.15 nf=2  ad=0
 * line section, which leads the line voltage by 90 degrees forward and lags it backward; the
 * load pole on P and Q turns it back toward the line phase, so P falls while A is high only when
 * the wave turns forward.
-XMT1    SA    VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=5     l=0.15 nf=1  ad=1.45   as=1.45   pd=10.58 ps=10.58 $ one replica finger, 72 uA at tt
+XMT1    SA    VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=5     l=0.15 nf=1  ad=1.45   as=1.45   pd=10.58 ps=10.58 $ one replica finger, 68 uA at tt
 XMT2    SB    VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=5     l=0.15 nf=1  ad=1.45   as=1.45   pd=10.58 ps=10.58 $ XMT1
 XMS1    P     AU    SA    VDD  sky130_fd_pr__pfet_01v8 w=6     l=0.15 nf=2  ad=0.87   as=1.74   pd=3.58  ps=7.16  $ gm/ID 9.1 at 5.4 uA/um near the crossing, pfet L 0.15, tt
 XMS2    Q     A     SA    VDD  sky130_fd_pr__pfet_01v8 w=6     l=0.15 nf=2  ad=0.87   as=1.74   pd=3.58  ps=7.16  $ XMS1
@@ -31,8 +31,8 @@ XRP     P     VSS   VSS        sky130_fd_pr__res_high_po  w=0.35 l=6            
 XRQ     Q     VSS   VSS        sky130_fd_pr__res_high_po  w=0.35 l=6                                               $ XRP
 
 * direction injector
-XMT3    SI    VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=40    l=0.15 nf=8  ad=5.8    as=7.25   pd=22.32 ps=27.9  $ 8 replica fingers, 0.58 mA at tt, eight times the header
-XMI1    A     P     SI    VDD  sky130_fd_pr__pfet_01v8 w=16    l=0.15 nf=2  ad=2.32   as=4.64   pd=8.58  ps=17.16 $ steers 0.58 mA at |Vgs| 1.15 V (37 uA/um, gm/ID 3.7), pfet L 0.15, tt
+XMT3    SI    VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=40    l=0.15 nf=8  ad=5.8    as=7.25   pd=22.32 ps=27.9  $ 8 replica fingers, 0.55 mA at tt, eight times the header
+XMI1    A     P     SI    VDD  sky130_fd_pr__pfet_01v8 w=16    l=0.15 nf=2  ad=2.32   as=4.64   pd=8.58  ps=17.16 $ steers 0.55 mA at |Vgs| 1.14 V (36 uA/um, gm/ID 3.7), pfet L 0.15, tt
 XMI2    B     Q     SI    VDD  sky130_fd_pr__pfet_01v8 w=16    l=0.15 nf=2  ad=2.32   as=4.64   pd=8.58  ps=17.16 $ XMI1
 
 * coarse bank

@@ -56,15 +56,23 @@ def test_sizing_path_gives_sign_off_current(tmp_path, plain_environment):
     assert 120e-6 < current < 145e-6
 
 
-def test_sizing_run_without_settings_fails(tmp_path, monkeypatch):
-    """A start-up file without the kit's settings stops the sizing run before it writes a table."""
-    bare = tmp_path / "bare"
-    bare.mkdir()
-    (bare / ".spiceinit").write_text("set num_threads=1\n")
-    monkeypatch.setenv("SPICE_USERINIT_DIR", str(bare))
+@pytest.mark.parametrize("echo", ["start-up settings: ngbehavior= ng_nomodcheck=0",
+                                  "start-up settings: ngbehavior=kicad ng_nomodcheck=1",
+                                  "start-up settings: ngbehavior=hsa ng_nomodcheck=0",
+                                  ""])
+def test_sizing_run_without_settings_fails(tmp_path, monkeypatch, echo):
+    """A log that does not show the kit's settings stops the sizing run before it writes a table.
+
+    The runner is replaced by one that returns such a log, so no ngspice runs without them."""
+    def runner(deck_text, workdir, name):
+        return f"Circuit: {name}\n{echo}\n"
+
+    monkeypatch.setattr(spice, "run", runner)
     out = tmp_path / "tables"
-    with pytest.raises(spice.SimulationError):
+    with pytest.raises(spice.SimulationError, match="start-up settings"):
         gmid.main(["--corners", "tt", "--out", str(out), "--workdir", str(tmp_path / "work")])
+    with pytest.raises(spice.SimulationError, match="start-up settings"):
+        delay.main(["--corners", "tt", "--out", str(out), "--workdir", str(tmp_path / "work")])
     assert not list(out.glob("*.csv"))
 
 
