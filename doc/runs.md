@@ -50,4 +50,98 @@ Not run yet.
 
 ## 6. Sizing tables under the kit's start-up settings (make sizing)
 
-Not run yet.
+The tables in `sizing/tables` were regenerated on branch sizing (commit 85888ec) by `make sizing`, which
+runs `sizing/gmid.py` and `sizing/delay.py` through the project's runner with
+`benches/spiceinit/.spiceinit`. Each deck echoes `ngbehavior` and `ng_nomodcheck`, and the run stops
+unless they read `hsa` and set. The three corners took 0.21 CPU minutes (12.0 s user, 0.8 s system).
+The previous tables (commit 37f9bc5) came from runs without these settings.
+
+The tables hold one finger of W = 1 um, which the settings do not change at tt: current within 0.1 %,
+gm/ID and delays within rounding. At ss and ff the 1 um finger moves. Subthreshold current changes by up
+to 14 % (nfet L 0.15, ss, below 0.3 V), current between 0.6 and 1.2 V by up to 8 % (pfet L 0.30, ff),
+gm/ID by at most 3.1 %, and inverter delays by at most 0.5 % at ss and 0.8 % at ff. Input capacitances
+are unchanged. Where the settings do matter is a device of several fingers: with them a w=W nf=N device
+is exactly N single fingers of W/N (w=12 nf=4 at VGS = VDS = 0.9 V, tt: 521.1 uA against 4 x 130.3 uA,
+`python3 sizing/recheck.py devices --corner tt`), so a size that repeats a table finger now scales as its
+comment reckons.
+
+The next table gives every table point that a size comment in `analog/` cites, with the figure cited,
+the old and the new table value (delays as rise / fall / mean, ps). Where the comment's figure was
+updated, the point it now cites is given in brackets.
+
+| Table point | Figure cited | Old table | New table | Cited by |
+|---|---|---|---|---|
+| delay_inv ss, wn 0.42, 2 fF | 38 ps | 38.4 / 46.5 / 42.4 | 38.4 / 46.5 / 42.4 | counter xn1, counter xp6, counter xp7 |
+| delay_inv ss, wn 0.64, 5 fF | 46 / 49 ps | 46.8 / 52.1 / 49.4 | 46.8 / 52.1 / 49.4 | counter xn7, counter xp3, counter xp4 and 1 more |
+| delay_inv ss, wn 1.5, 5 fF | 32 ps | 30.5 / 33.3 / 31.9 | 30.5 / 33.3 / 31.9 | counter xp4, counter xp5 |
+| delay_inv ss, wn 1, 10 fF | 54 ps | 52.4 / 55.7 / 54.0 | 52.3 / 55.9 / 54.1 | counter xn1, counter xn6, counter xp1 and 3 more |
+| delay_inv ss, wn 1, 5 fF | 38 ps | 36.5 / 40.5 / 38.5 | 36.5 / 40.7 / 38.6 | counter xn7, counter xp6, retimer xn1 and 1 more |
+| delay_inv ss, wn 1.5, 20 fF | 62 ps | 62.3 / 62.3 / 62.3 | 62.3 / 62.3 / 62.3 | counter xn1, counter xn2, counter xn6 and 1 more |
+| delay_inv ss, wn 0.42, 5 fF | 61 / 67 ps | 61.3 / 71.8 / 66.6 | 61.3 / 71.8 / 66.6 | counter xp1, counter xp2, retimer xp0 |
+| delay_inv ss, wn 2, 20 fF | 51 ps | 51.3 / 51.7 / 51.5 | 51.3 / 51.7 / 51.5 | counter xn1, counter xp1, retimer xn1 and 1 more |
+| delay_inv ss, wn 3, 10 fF | 30 ps | 29.6 / 31.3 / 30.4 | 29.6 / 31.3 / 30.5 | counter xn1, counter xp1 |
+| delay_inv tt, wn 1, cin | 3.8 fF | 3.79 fF | 3.79 fF | outdiv XI1N, outdiv XI1P, outdiv XI2N and 1 more |
+| delay_inv tt, wn 2, 10 fF | 28 ps | 28.9 / 27.2 / 28.1 | 28.9 / 27.2 / 28.1 | outdiv XI3N, outdiv XI3P, outdiv XI4N and 1 more |
+| delay_inv tt, wn 1, 5 fF | 29.2 ps | 29.5 / 28.9 / 29.2 | 29.5 / 28.9 / 29.2 | outdiv XQ2N, outdiv XQ2P |
+| delay_inv tt, wn 1.5, 10 fF | 32.8 ps | 34.0 / 31.5 / 32.8 | 34.0 / 31.5 / 32.8 | outdiv XC2BN, outdiv XC2BP, outdiv XC2N and 3 more |
+| delay_inv tt, wn 0.64, 5 fF | 37.6 ps | 38.4 / 36.8 / 37.6 | 38.4 / 36.8 / 37.6 | outdiv XF1N, outdiv XF1P, outdiv XF2N and 5 more |
+| delay_inv tt, wn 1, 10 fF | 41.7 / 42 ps | 43.6 / 39.8 / 41.7 | 43.6 / 39.8 / 41.7 | outdiv XC4BN, outdiv XC4BP, outdiv XC4N and 9 more |
+| delay_inv tt, wn 0.42, 2 fF | 30 / 30.3 ps | 30.0 / 30.7 / 30.3 | 30.0 / 30.7 / 30.3 | outdiv XM0N, outdiv XM0P, outdiv XM1N and 23 more |
+| delay_inv tt, wn 0.64, 10 fF | 57 ps | 60.1 / 53.9 / 57.0 | 60.1 / 53.9 / 57.0 | outdiv XE2N, outdiv XE2P, outdiv XE4N and 15 more |
+| delay_inv tt, wn 3, 10 fF | 23.4 ps | 23.9 / 22.9 / 23.4 | 23.9 / 22.9 / 23.4 | outdrv XD2N, outdrv XD2P |
+| delay_inv tt, wn 4, 20 fF | 27.3 ps | 28.4 / 26.2 / 27.3 | 28.4 / 26.2 / 27.3 | outdrv XD3N, outdrv XD3P |
+| delay_inv tt, wn 1.5, 20 fF | 49 ps | 52.6 / 45.3 / 48.9 | 52.6 / 45.3 / 48.9 | refbuf XMN1, refbuf XMP1 |
+| delay_inv tt, wn 4, 50 fF | 45 ps | 48.6 / 41.4 / 45.0 | 48.6 / 41.4 / 45.0 | refbuf XMN2, refbuf XMP2 |
+| delay_inv ss, wn 0.64, 2 fF | 31 / 33 ps | 31.3 / 36.3 / 33.8 | 31.3 / 36.3 / 33.8 | retimer xn2, retimer xp2 |
+| gmid pfet L 0.15 tt, 20 uA/um | gm/ID 5.1 | 5.13 | 5.13 | rtwo_seg XMH |
+| gmid pfet L 0.15 tt, 5.4 uA/um | gm/ID 9.1 | 9.12 | 9.12 | rtwo_seg XMS1 |
+| gmid nfet L 0.15 tt, VGS 1.8 V | 426 uA/um | 425.6 | 425.6 | rtwo_seg XSA1, rtwo_seg XSA2, rtwo_seg XSA3 and 5 more |
+| gmid nfet L 0.15 tt, VGS 0.9 V | gm/ID 8.4 | 8.42 | 8.42 | saff XMIN, saff XMIP |
+| delay_inv tt, wn 0.42, 5 fF | 49 ps | 49.9 / 47.3 / 48.6 | 49.9 / 47.3 / 48.6 | saff XMBN2, saff XMBN4, saff XMBP2 and 1 more |
+| delay_inv tt, wn 3, 50 fF | 55 / 55.0 ps | 59.8 / 50.1 / 55.0 | 59.8 / 50.1 / 55.0 | tapbuf XMN4, tapbuf XMP4, treebuf XMN and 1 more |
+| gmid nfet L 0.5 tt, 2.1 uA/um | gm/ID 15.8 | 15.82 | 15.82 | rtwo_bias XM1 |
+| gmid nfet L 0.5 tt, 0.53 uA/um (now 0.52) | gm/ID 19.9 (now 20.0) | 19.92 | 19.92 (19.96 at 0.52) | rtwo_bias XM2 |
+| gmid pfet L 0.5 tt, 1.06 uA/um (now 1.03) | gm/ID 12.4 (now 12.5) | 12.36 | 12.36 (12.46 at 1.03) | rtwo_bias XM3, XM4 |
+| gmid pfet L 0.15 tt, 14.5 uA/um (now 13.6) | gm/ID 6.0 (now 6.2) | 6.01 | 6.01 (6.19 at 13.6) | rtwo_bias XMR |
+| gmid nfet L 0.15 tt, 2.8 uA/um | gm/ID 17 | 17.23 | 17.23 | rtwo_seg XMN1 |
+| gmid pfet L 0.15 tt, VGS 1.0 V | 20 uA/um, gm/ID 5.1 | 20.4, 5.08 | 20.4, 5.08 | rtwo_seg XMP1 |
+| gmid pfet L 0.15 tt, VGS 1.15 V (now 1.14 V) | 37 uA/um, gm/ID 3.7 (now 36, 3.7) | 37.8, 3.65 | 37.8, 3.65 (36.5, 3.73 at 1.14 V) | rtwo_seg XMI1 |
+| delay_inv tt, cin at wn 0.55 from wn 0.42 and 0.64 | 2.1 fF | 2.10 fF | 2.10 fF | tapbuf XMN1, XMP1 |
+| delay_inv tt, 10 fF at wn 1.2 from wn 1 and 1.5 | 38 ps | 38.1 ps | 38.1 ps | tapbuf XMN3, XMP3 |
+| delay_inv ss, wn 4, 50 fF | 56 ps | 57.1 / 55.3 / 56.2 | 57.1 / 55.3 / 56.2 | outdrv XD4N, XD4P |
+
+The following table gives the figures of device currents and bias points that size comments state,
+re-checked by `sizing/recheck.py` on branch sizing (commit 3ba838d) under the kit's settings. The old
+figure is the comment's, from runs without the settings. Each check took under 0.05 CPU minutes.
+
+| Device | Comment's figure | Re-checked figure | Command and corner | Comment now |
+|---|---|---|---|---|
+| rtwo_bias XR1 | core 10.6 uA | 10.38 uA | `recheck.py bias --corner tt` | 10.4 uA |
+| rtwo_bias XM2, XM3, XM4 | 0.53 and 1.06 uA/um | 0.52 and 1.03 uA/um | `recheck.py bias --corner tt` | updated |
+| rtwo_bias XMR, XR2 | 145 uA, 14.5 uA/um, 0.4 V | 136.4 uA, 13.6 uA/um, 0.384 V | `recheck.py bias --corner tt` | updated |
+| rtwo_bias XMS1 | 1.4 uA at tt, 1.0 uA at ss | 1.396 uA, 1.015 uA | `recheck.py bias`, tt and ss | unchanged |
+| rtwo_bias XMT9, XMT0, XMT1, XMT2 | under 10 mV drop | 31.7 and 33.9 mV (XMT9, XMT2) at tt, 56.0 and 60.8 mV at ss | `recheck.py bias`, tt and ss | unchanged, does not hold |
+| rtwo_seg XMH, XMT1 | 72 uA | 68.2 uA at the replica's drain voltage | `recheck.py bias --corner tt` | 68 uA |
+| rtwo_seg XMT3 | 0.58 mA | 0.546 mA at the replica's drain voltage, 0.403 mA at 0.3 V | `recheck.py bias --corner tt` | 0.55 mA |
+| rtwo_seg XMI1 | 0.58 mA at 1.15 V | 0.555 mA at 1.14 V | `recheck.py devices --corner tt` | 0.55 mA at 1.14 V |
+| rtwo_seg XMN1 | 2.8 uA/um (34 uA) at the crossing, 1 mA at 1.05 V | 41.2 to 54.0 uA at VGS 0.7 V (VDS 0.7 to 1.05 V), gm/ID 17.3 to 16.8; 1.13 to 1.26 mA at VGS 1.05 V | `recheck.py devices --corner tt` | unchanged, current at the crossing does not hold |
+| rtwo_seg XMP1 | 0.12 mA at 1.0 V | 0.110 mA | `recheck.py devices --corner tt` | unchanged |
+| rtwo_seg XUA0_0 | 0.47 fF a unit | 0.466 fF | `python3 sizing/bank.py --corner tt` (0.03 CPU minutes) | unchanged |
+| retimer xp0, xn0 | 33 ps into 5 fF at wn 0.64, ss | 49.4 ps at wn 0.64, 66.6 ps at its own wn 0.42 | table | 67 ps at wn 0.42, does not hold |
+
+Figures that earlier runs without the settings gave for whole blocks were re-run at one corner each. The
+table gives them.
+
+| Figure | Earlier | Re-run | Command and corner | CPU minutes |
+|---|---|---|---|---|
+| counter counts at 3.1 GHz | counted, counter-only deck | one counter half on an ideal 3.1 GHz clock, ten captures 31 periods apart: all nine steps 31, counts 1 to 24 through the wrap, 0 errors | `python3 sizing/recheck.py counter --corner ss` | 2.44 |
+| TDC power | 1.0 mW, block deck by hand | 0.998 mW over one reference cycle, samplers on ideal 2.4 GHz taps, fref through refbuf | `python3 sizing/recheck.py tdc --corner tt` | 5.47 |
+| bias power | 0.3 mW, block deck by hand | 0.285 mW (0.288 mW at ss) | `python3 sizing/recheck.py bias --corner tt` | 0.01 |
+| fref tree, leaves FL0 and FL12 | within 0.3 ps of CK, dummies within 0.1 ps of FL0 | tree 270.5 ps rising, 277.4 ps falling; FL0 +3.3 and +4.1 ps, FL12 +2.2 and +2.3 ps from CK0; dummies 3.5 and 2.5 ps ahead of FL0 | the same TDC run, with the retimer and the 5 fF FL wires of `pll_analog` | (above) |
+
+The same TDC run puts the twelve sampler clocks within 0.05 ps of each other. The leaf offsets depend on
+the retimer's transmission gates, so they were measured at one phase of CK0 against fref (CK0 rising at
+whole periods of 416.7 ps from 0 ns, fref rising at 5 ns at the refbuf input). Figures from the sign-off
+run of ed3b8a6 were made under signoff's own start-up file and were not re-run here. The ring, retime,
+outdiv and TDC benches, and the clk-to-Q, precharge and duty figures that the sampler, counter, retimer
+and divider comments quote "by simulation", were not re-run.
