@@ -10,6 +10,8 @@ settings: `benches/spiceinit/.spiceinit`, or signoff's own file when signoff has
 `ngbehavior` and `ng_nomodcheck`, and a run that does not show `hsa` and both set stops before it writes
 a table, because without `ngbehavior=hsa` a multi-finger device takes the model bin of its whole width.
 `tests/test_sizing_settings.py` checks this and compares a fresh ss run with the committed ss tables.
+A deck that a script leaves in `build/sizing` runs by hand under the same settings with
+`SPICE_USERINIT_DIR=benches/spiceinit ngspice -b build/sizing/gmid_tt.sp` from the repository's root.
 
 ## 1. gm/ID tables
 
@@ -49,3 +51,12 @@ The columns are listed below.
 
 A device line cites its point by device, length, corner and coordinate, for example
 `$ gm/ID 13 at 10 uA/um, nfet L 0.15, tt` or `$ 42 ps into 10 fF at wn 1, delay_inv tt`.
+
+## 4. Re-checks of size comments
+
+`recheck.py` re-runs the figures that size comments state beyond the tables, through the same checked
+path: `bias` (rtwo_bias operating point at AMP code 100, with a header finger and the injector tail on
+VBP), `devices` (the segment's multi-finger devices at their stated bias), `counter` (one counter half on
+an ideal clock, 3.1 GHz by default, captured every 31 periods) and `tdc` (samplers and fref tree on ideal
+taps, with the retimer's inputs on FL0 and FL12). Each takes `--corner` and prints its CPU minutes. The
+results are recorded in `doc/runs.md`, section 6.
