@@ -41,10 +41,10 @@ XMT2  VBP     AMP2    leg2  VSS  sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1 ad=1
 XML2  leg2    ngate   VSS   VSS  sky130_fd_pr__nfet_01v8 w=20   l=0.5  nf=4 ad=2.9    as=4.35   pd=21.16 ps=31.74 $ four units
 
 * header replica
-* Each header finger (5 um, L 0.15) mirrors one replica finger, so a 50 um header carries five
-* times the replica current. XR2 lifts the replica's drain 0.4 V above its gate to match the header's
+* Each header finger (5 um, L 0.15) mirrors one replica finger, so a header of two fingers carries
+* half the replica current. XR2 lifts the replica's drain 0.4 V above its gate to match the header's
 * lower drain-source voltage, because the short header has an intrinsic gain of only 8.
-XMR   replica VBP     VDD   VDD  sky130_fd_pr__pfet_01v8 w=10   l=0.15 nf=2 ad=1.45   as=2.9    pd=10.58 ps=21.16 $ gm/ID 6.0 at 14.5 uA/um, pfet L 0.15, tt; header fingers
+XMR   replica VBP     VDD   VDD  sky130_fd_pr__pfet_01v8 w=20   l=0.15 nf=4 ad=2.9    as=4.35   pd=21.16 ps=31.74 $ gm/ID 8.4 at 7.3 uA/um, pfet L 0.15, tt; header fingers
 XR2   replica VBP     VSS        sky130_fd_pr__res_high_po w=1.41 l=11                                           $ 2.8 kohm, 0.4 V at 145 uA
 XC1   VBP     VDD                sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                            $ 2 pF to VDD against header gate kickback
 

@@ -8,6 +8,12 @@
 + F30 F31 F32 F33 F34 F35 F36 F37 F38 F39 F40 F41 F42 F43 F44 F45 F46 F47 F48 F49 F50 F51 F52 F53
 + F54 F55 F56 F57 F58 F59
 
+* line geometry
+* Each line is met5, 3 um wide and 80 um from the other, 1.05 mm a segment (model/rotary.py,
+* line_section). The pair inductance of the rotary VCO thesis (equation 3.14) gives 863 pH a line in
+* the odd mode, and the kit's area and edge capacitance with the doubled coupling give 150 fF, so Z0
+* is 75.9 ohm unloaded. At 2.4 GHz that strip has 13.5 ohm of series resistance a segment (Q 0.97),
+* where line_q sets 1.1 to 1.3 ohm, so the Q of the corners has no geometry behind it yet.
 .param lseg  = 863p
 .param cline = 150f
 .param rseg  = {6.2831853*2.4e9*lseg/line_q}

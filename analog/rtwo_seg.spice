@@ -5,7 +5,7 @@
 .subckt rtwo_seg A B AU BU VDD VSS VBP C0 C1 C2 C3 C4 F0 F1 F2 F3 F4
 
 * header and local supply
-XMH     VL    VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=5     l=0.15 nf=1  ad=1.45   as=1.45   pd=10.58 ps=10.58 $ one 5 um replica finger, 72 uA at tt; gm/ID 5.1 at 20 uA/um, pfet L 0.15, tt
+XMH     VL    VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=10    l=0.15 nf=2  ad=1.45   as=2.9    pd=10.58 ps=21.16 $ two 5 um replica fingers, 72 uA at tt; gm/ID 7.2 at 10 uA/um, pfet L 0.15, tt
 XCL     VL    VSS              sky130_fd_pr__cap_mim_m3_1 w=14 l=14                                             $ 0.40 pF holds VL over the 4.8 GHz supply ripple of the pair
 
 * cross-coupled pair
@@ -21,8 +21,8 @@ XMP2    A     B     VL    VL   sky130_fd_pr__pfet_01v8 w=6     l=0.15 nf=2  ad=0
 * line section, which leads the line voltage by 90 degrees forward and lags it backward; the
 * load pole on P and Q turns it back toward the line phase, so P falls while A is high only when
 * the wave turns forward.
-XMT1    SA    VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=5     l=0.15 nf=1  ad=1.45   as=1.45   pd=10.58 ps=10.58 $ one replica finger, 72 uA at tt
-XMT2    SB    VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=5     l=0.15 nf=1  ad=1.45   as=1.45   pd=10.58 ps=10.58 $ XMT1
+XMT1    SA    VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=10    l=0.15 nf=2  ad=1.45   as=2.9    pd=10.58 ps=21.16 $ two replica fingers, 72 uA at tt
+XMT2    SB    VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=10    l=0.15 nf=2  ad=1.45   as=2.9    pd=10.58 ps=21.16 $ XMT1
 XMS1    P     AU    SA    VDD  sky130_fd_pr__pfet_01v8 w=6     l=0.15 nf=2  ad=0.87   as=1.74   pd=3.58  ps=7.16  $ gm/ID 9.1 at 5.4 uA/um near the crossing, pfet L 0.15, tt
 XMS2    Q     A     SA    VDD  sky130_fd_pr__pfet_01v8 w=6     l=0.15 nf=2  ad=0.87   as=1.74   pd=3.58  ps=7.16  $ XMS1
 XMS3    Q     BU    SB    VDD  sky130_fd_pr__pfet_01v8 w=6     l=0.15 nf=2  ad=0.87   as=1.74   pd=3.58  ps=7.16  $ XMS1
@@ -31,7 +31,9 @@ XRP     P     VSS   VSS        sky130_fd_pr__res_high_po  w=0.35 l=6            
 XRQ     Q     VSS   VSS        sky130_fd_pr__res_high_po  w=0.35 l=6                                               $ XRP
 
 * direction injector
-XMT3    SI    VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=40    l=0.15 nf=8  ad=5.8    as=7.25   pd=22.32 ps=27.9  $ 8 replica fingers, 0.58 mA at tt, eight times the header
+* The line's crest rises until the tail runs out of drain voltage, so the tail's vdsat sets the swing
+* at ss. Every finger on VBP runs at 7 uA/um at tt, which keeps that vdsat at 0.23 V at ss.
+XMT3    SI    VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=80    l=0.15 nf=16 ad=11.6   as=13.05  pd=44.64 ps=50.22 $ 16 replica fingers, 0.58 mA at tt, eight times the header; vdsat 0.23 V at ss
 XMI1    A     P     SI    VDD  sky130_fd_pr__pfet_01v8 w=16    l=0.15 nf=2  ad=2.32   as=4.64   pd=8.58  ps=17.16 $ steers 0.58 mA at |Vgs| 1.15 V (37 uA/um, gm/ID 3.7), pfet L 0.15, tt
 XMI2    B     Q     SI    VDD  sky130_fd_pr__pfet_01v8 w=16    l=0.15 nf=2  ad=2.32   as=4.64   pd=8.58  ps=17.16 $ XMI1
 
@@ -112,6 +114,23 @@ XCB4_13 B     DB4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67         
 XCB4_14 B     DB4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 4 unit
 XCB4_15 B     DB4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 4 unit
 XSB4    DB4   C4    VSS   VSS  sky130_fd_pr__nfet_01v8 w=32    l=0.15 nf=16 ad=4.64   as=5.22   pd=20.64 ps=23.22 $ 2 um a unit, 426 uA/um at 1.8 V gate; nfet L 0.15, tt
+
+* plate keepers
+* A coarse bit at 0 left its bottom plate floating, and the plate pumped up through its switch's
+* drain junction over tens of nanoseconds. Each keeper is on only while its bit is 0 and ties the
+* plate to its own line, so the plate rests near the line's mean and no junction conducts. The
+* line sits on the inner diffusion to keep the fixed load small.
+XKA0    A     C0    DA0   VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ 0.42 um a unit, minimum pfet; on near the line's crest, the plate settles within 7 ns after the bit turns off, ss
+XKA1    A     C1    DA1   VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ 0.42 um a unit
+XKA2    A     C2    DA2   VDD  sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 nf=2  ad=0.2436 as=0.4872 pd=1.42  ps=2.84  $ 0.42 um a unit
+XKA3    A     C3    DA3   VDD  sky130_fd_pr__pfet_01v8 w=3.36  l=0.15 nf=2  ad=0.4872 as=0.9744 pd=2.26  ps=4.52  $ 0.42 um a unit
+XKA4    A     C4    DA4   VDD  sky130_fd_pr__pfet_01v8 w=6.72  l=0.15 nf=4  ad=0.9744 as=1.4616 pd=4.52  ps=6.78  $ 0.42 um a unit
+
+XKB0    B     C0    DB0   VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ XKA0
+XKB1    B     C1    DB1   VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ XKA1
+XKB2    B     C2    DB2   VDD  sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 nf=2  ad=0.2436 as=0.4872 pd=1.42  ps=2.84  $ XKA2
+XKB3    B     C3    DB3   VDD  sky130_fd_pr__pfet_01v8 w=3.36  l=0.15 nf=2  ad=0.4872 as=0.9744 pd=2.26  ps=4.52  $ XKA3
+XKB4    B     C4    DB4   VDD  sky130_fd_pr__pfet_01v8 w=6.72  l=0.15 nf=4  ad=0.9744 as=1.4616 pd=4.52  ps=6.78  $ XKA4
 
 * fine bank
 * Unit pairs of gate capacitance in groups of 1, 2, 4, 8 and 7. An F bit at 1 drives the group's

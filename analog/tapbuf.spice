@@ -21,8 +21,8 @@ XMN2  n2    n1    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 nf=1 ad=0.159
 XMP2  n2    n1    VDD   VDD  sky130_fd_pr__pfet_01v8 w=1.4  l=0.15 nf=1 ad=0.406  as=0.406  pd=3.38  ps=3.38  $ XMP1, equal trip point
 XMN3  n3    n2    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.2  l=0.15 nf=1 ad=0.348  as=0.348  pd=2.98  ps=2.98  $ 38 ps into 10 fF at wn 1.2 (wn 1, 1.5), delay_inv tt
 XMP3  n3    n2    VDD   VDD  sky130_fd_pr__pfet_01v8 w=3    l=0.15 nf=1 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ 38 ps into 10 fF at wn 1.2 (wn 1, 1.5), delay_inv tt
-XMN4  OUT   n3    VSS   VSS  sky130_fd_pr__nfet_01v8 w=3    l=0.15 nf=1 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ 55.0 ps into 50 fF at wn 3, delay_inv tt; drives 30 fF
-XMP4  OUT   n3    VDD   VDD  sky130_fd_pr__pfet_01v8 w=6.5  l=0.15 nf=1 ad=1.885  as=1.885  pd=13.58 ps=13.58 $ 55.0 ps into 50 fF at wn 3, delay_inv tt; drives 30 fF
+XMN4  OUT   n3    VSS   VSS  sky130_fd_pr__nfet_01v8 w=3    l=0.15 nf=1 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ 55.0 ps into 50 fF at wn 3, delay_inv tt; CK0 carries 41 fF in pll_analog
+XMP4  OUT   n3    VDD   VDD  sky130_fd_pr__pfet_01v8 w=6.5  l=0.15 nf=1 ad=1.885  as=1.885  pd=13.58 ps=13.58 $ 55.0 ps into 50 fF at wn 3, delay_inv tt; CK0 carries 41 fF in pll_analog
 
 * wire-load estimates
 CW1   IN    VSS   0.5f
