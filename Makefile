@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/tolringclock.toml
 STAMP   := build/.deps
 
-.PHONY: all deps test unit logic signoff pending lock sizing tdc clean
+.PHONY: all deps test unit logic signoff pending lock sizing tdc ring_drift clean
 
 all: test
 
@@ -43,6 +43,14 @@ tdc: deps
 	mkdir -p build
 	{ cat $(CONFIG); printf '\n$(TDC_BENCH)'; } > build/tdc.toml
 	signoff sim build/tdc.toml tdc --corner tt --samples 0 -j 1
+
+# Ring frequency over 40 ns after a forward start, at each corner
+DRIFT_BENCH := [[bench]]\nname    = "ring_drift"\ncommand = "python3 benches/pllbench.py ring_drift"\ncell    = ["rtwo_seg", "rtwo_bias", "tapbuf", "tapload"]\nminutes = 10\n
+
+ring_drift: deps
+	mkdir -p build
+	{ cat $(CONFIG); printf '\n$(DRIFT_BENCH)'; } > build/ring_drift.toml
+	for corner in tt ss ff; do signoff sim build/ring_drift.toml ring_drift --corner $$corner --samples 0 -j 1 || exit 1; done
 
 # Sizing tables (committed, regenerated here)
 sizing: deps

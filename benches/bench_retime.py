@@ -17,7 +17,10 @@ TAP_AMPLITUDE = 0.6          # single-ended, 1.2 V differential peak at the taps
 TAP_OHMS = 50
 SOURCE_OHMS = 50
 REF_EDGE = 200e-12
-CLOCK_LOAD = "10f"           # output divider clock input, estimate
+# CK0 and CK12 as pll_analog loads them beyond the counter and retimer: the output divider's clock
+# pin (4.1 fF from its charge per edge at tt) and the 10 fF wire estimates cwck0 and cwck12
+CLOCK_LOAD = "14f"
+RESOLUTION_CLOCK_LOAD = "22f"  # the same with the counter's clock pins (7.6 fF), where no counter is placed
 LEAF_LOAD = "64f"            # tdc retimer leaf: 53.4 fF of route and its pad
 
 # The sweep runs fref at three DCO periods plus 2 ps, so 212 fref cycles walk its phase over 1.02
@@ -284,8 +287,8 @@ def resolution_deck(context, offsets, edge, stop):
             f"rtap12_{copy} ts12_{copy} t12_{copy} {TAP_OHMS}",
             f"xtb0_{copy}  t0_{copy}  c0_{copy}  vdd 0 tapbuf",
             f"xtb12_{copy} t12_{copy} c12_{copy} vdd 0 tapbuf",
-            f"cd0_{copy}  c0_{copy}  0 {CLOCK_LOAD}",
-            f"cd12_{copy} c12_{copy} 0 {CLOCK_LOAD}",
+            f"cd0_{copy}  c0_{copy}  0 {RESOLUTION_CLOCK_LOAD}",
+            f"cd12_{copy} c12_{copy} 0 {RESOLUTION_CLOCK_LOAD}",
             f"vref{copy} rs{copy} 0 pwl(0 {{vdd}} {start:.15e} {{vdd}} {start + REF_EDGE:.15e} 0)",
             f"rref{copy} rs{copy} ri{copy} {SOURCE_OHMS}",
             f"xleaf{copy} ri{copy} fl{copy} vdd 0 treebuf",

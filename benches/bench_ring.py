@@ -12,17 +12,21 @@ from model import measure
 # ---------------------------------------------------------------------------------------------
 
 F_TARGET = 2.4e9
+BAND = (2.34e9, 2.46e9)        # the specification's output range
 MAX_STEP = 1.0 / (50 * F_TARGET)
 EDGE = 50e-12                  # code and enable edges at the buffer inputs
 COARSE_CODES = 32
 FINE_CODES = (0, 255)
+MAPPING_CODES = (64, 180, 181, 192, 255)   # normalisation points, the 15 to 16 group change, top
 
-# Each code holds for one window: a settling time, longer after a heavy bit has moved, then
-# MEASURE for the crossings. The coarse codes run in Gray order, so each step moves one bit.
-# The first window also carries the start-up from rest.
+# Each code holds for one window: a settling time, longer after a heavy bit has moved and longer
+# still after a bit has turned off, while its keepers lift the plate, then MEASURE for the
+# crossings. The coarse codes run in Gray order, so each step moves one bit. The first window
+# also carries the start-up from rest.
 START = 8e-9
 SETTLE = 1.0e-9
 SETTLE_EXTRA = {1: 0.2e-9, 2: 0.6e-9, 3: 1.2e-9, 4: 2.5e-9, "fine": 1.0e-9}
+SETTLE_OFF = {0: 2.0e-9, 1: 3.0e-9, 2: 4.0e-9, 3: 5.0e-9, 4: 5.0e-9}
 MEASURE = 1.8e-9
 RELTOL = 3e-3                  # frequency within 1e-5 of reltol 1e-3 at a third less CPU
 
@@ -45,6 +49,15 @@ HEAVY_BUFFER = "sky130_fd_sc_hd__buf_4"   # coarse bits 2 to 4 drive 0.3 to 1.2 
 HEAVY_BITS = (2, 3, 4)
 AMP_CODE = (0, 0, 1)           # AMP0 AMP1 AMP2, nominal 100
 MIN_SWING = 0.2                # differential peak below which a run counts as stopped
+
+# direction injector tail of segment 0, read from the device
+TAIL = "m.xring.xs0.xmt3.msky130_fd_pr__pfet_01v8"
+TAIL_VECTORS = [f"@{TAIL}[id]", f"@{TAIL}[vds]", f"@{TAIL}[vdsat]"]
+
+# CK0 and CK12 loads of pll_analog: the clock pins of the counter, retimer and output divider
+# (31 and 27 fF from their charge per edge at tt) and the 10 fF wire estimates cwck0 and cwck12
+CK0_LOAD = "41f"
+CK12_LOAD = "37f"
 
 
 # ---------------------------------------------------------------------------------------------
@@ -90,6 +103,8 @@ def schedule():
             for bit in range(5):
                 if (moved >> bit) & 1:
                     settle += SETTLE_EXTRA.get(bit, 0.0)
+            turned_off = [bit for bit in range(5) if (previous & ~coarse) >> bit & 1]
+            settle += max((SETTLE_OFF[bit] for bit in turned_off), default=0.0)
             if fine != previous_fine:
                 settle += SETTLE_EXTRA["fine"]
         windows.append((coarse, fine, time, time + settle + MEASURE))
@@ -132,7 +147,7 @@ def ring_instance(fine_nodes):
 
 def tap_loads():
     lines = ["xbuf0  tap0  ck0  vtap 0 tapbuf", "xbuf12 tap12 ck12 vtap 0 tapbuf",
-             "cck0   ck0  0 30f", "cck12  ck12 0 30f"]
+             f"cck0   ck0  0 {CK0_LOAD}", f"cck12  ck12 0 {CK12_LOAD}"]
     lines += [f"xload{index} tap{index} vtap 0 tapload" for index in range(24) if index not in (0, 12)]
     return "\n".join(lines)
 
@@ -158,6 +173,7 @@ def kick(name, tap, pulses, width):
 
 def control_block(workdir, name, stop, step, vectors):
     return "\n".join([
+        ".save " + " ".join(vectors),
         f".option reltol={RELTOL}",
         f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
         ".control", "set num_threads=1", "run",
@@ -192,7 +208,7 @@ def sweep_deck(context, cells):
 
     stop = windows[-1][3]
     lines.append(control_block(context.workdir, "ring_sweep", stop, MAX_STEP,
-                               ["v(tap0)", "v(tap12)", "i(vring)"]))
+                               ["v(tap0)", "v(tap12)", "i(vring)"] + TAIL_VECTORS))
     return "\n".join(lines) + "\n", stop
 
 
@@ -214,20 +230,32 @@ def fitted_frequency(time, volts):
     return 1.0 / slope
 
 
+def tail_state(values):
+    """Mean current, and the mean drain-source voltage above saturation, of the injector tail."""
+    current, vds, vdsat = (np.abs(values[:, column]) for column in range(3))
+    if not (np.all(np.isfinite(current)) and np.all(np.isfinite(vds)) and np.all(np.isfinite(vdsat))):
+        raise spice.SimulationError("injector tail vectors hold no values")
+    return float(np.mean(current)), float(np.mean(vds - vdsat))
+
+
 def sweep_results(context):
     time, values = spice.read_wrdata(context.workdir / "ring_sweep.dat")
+    if values.shape[1] != 3 + len(TAIL_VECTORS):
+        raise spice.SimulationError("ring sweep data lacks columns")
     differential = values[:, 0] - values[:, 1]
     ring_current = -values[:, 2]
-    freq, power = {}, {}
+    freq, power, swing, tail = {}, {}, {}, {}
     for coarse, fine, _, end in schedule():
         inside = (time >= end - MEASURE) & (time <= end)
-        swing = np.ptp(differential[inside]) / 2
-        if swing < MIN_SWING:
+        peak = np.ptp(differential[inside]) / 2
+        if peak < MIN_SWING:
             raise spice.SimulationError(f"ring stopped at coarse {coarse} fine {fine} "
-                                        f"(swing {swing:.3f} V)")
+                                        f"(swing {peak:.3f} V)")
         freq[coarse, fine] = fitted_frequency(time[inside], differential[inside])
         power[coarse, fine] = context.vdd * float(np.mean(ring_current[inside]))
-    return freq, power
+        swing[coarse, fine] = float(peak)
+        tail[coarse, fine] = tail_state(values[inside, 3:])
+    return freq, power, swing, tail
 
 
 def tuning_figures(freq):
@@ -257,6 +285,56 @@ def tuning_figures(freq):
         "lock_coarse": lock_coarse,
         "lock_fine": lock_fine,
     }
+
+
+# ---------------------------------------------------------------------------------------------
+# Fine mapping
+# ---------------------------------------------------------------------------------------------
+
+def mapping_schedule():
+    """(fine, start, end) of each window at the lock coarse code."""
+    windows, time = [], 0.0
+    for index, fine in enumerate(MAPPING_CODES):
+        settle = START if index == 0 else SETTLE + SETTLE_EXTRA["fine"]
+        windows.append((fine, time, time + settle + MEASURE))
+        time += settle + MEASURE
+    return windows
+
+
+def mapping_deck(context, cells, lock_coarse):
+    windows = mapping_schedule()
+    times = [start for _, start, _ in windows]
+    lines = ["ring fine mapping", context.includes("rtwo_ring.spice"), f".include {cells}",
+             supplies()]
+    for bit in range(5):
+        lines.append(buffered(f"c{bit}", f"c{bit}", "0 {vdd}" if (lock_coarse >> bit) & 1 else "0 0",
+                              HEAVY_BUFFER if bit in HEAVY_BITS else BUFFER))
+    patterns, fine_nodes = {}, []
+    for index in range(60):
+        levels = tuple(fine_bits(fine)[index] for fine, _, _ in windows)
+        if levels not in patterns:
+            node = f"f{len(patterns)}"
+            patterns[levels] = node
+            lines.append(buffered(node, node, pwl(list(levels), times)))
+        fine_nodes.append(patterns[levels])
+    lines += [static_controls(), ring_instance(fine_nodes), tap_loads()]
+    lines.append(kick("ks", 0, [0.3e-9], 0.1e-9))
+    lines.append(control_block(context.workdir, "ring_mapping", windows[-1][2], MAX_STEP,
+                               ["v(tap0)", "v(tap12)"]))
+    return "\n".join(lines) + "\n"
+
+
+def mapping_results(context):
+    time, values = spice.read_wrdata(context.workdir / "ring_mapping.dat")
+    differential = values[:, 0] - values[:, 1]
+    freq = {}
+    for fine, _, end in mapping_schedule():
+        inside = (time >= end - MEASURE) & (time <= end)
+        peak = np.ptp(differential[inside]) / 2
+        if peak < MIN_SWING:
+            raise spice.SimulationError(f"ring stopped at fine {fine} (swing {peak:.3f} V)")
+        freq[fine] = fitted_frequency(time[inside], differential[inside])
+    return freq
 
 
 # ---------------------------------------------------------------------------------------------
@@ -391,11 +469,18 @@ def run(context):
 
     deck, _ = sweep_deck(context, cells)
     spice.run(deck, context.workdir, "ring_sweep")
-    freq, power = sweep_results(context)
+    freq, power, swing, tail = sweep_results(context)
     figures = tuning_figures(freq)
     for (coarse, fine), value in sorted(freq.items()):
         spice.note(f"coarse {coarse:2d} fine {fine:3d}: {value / 1e9:.4f} GHz, "
-                   f"ring {power[coarse, fine] * 1e3:.2f} mW")
+                   f"ring {power[coarse, fine] * 1e3:.2f} mW, swing {swing[coarse, fine]:.3f} V, "
+                   f"injector {tail[coarse, fine][0] * 1e6:.0f} uA, "
+                   f"tail headroom {tail[coarse, fine][1] * 1e3:.0f} mV")
+
+    lock = figures["lock_coarse"]
+    spice.run(mapping_deck(context, cells, lock), context.workdir, "ring_mapping")
+    mapping = mapping_results(context)
+    lsb = (freq[lock, FINE_CODES[0]] - freq[lock, FINE_CODES[1]]) / 255
 
     spice.run(direction_deck(context, cells, figures["lock_coarse"], figures["lock_fine"]),
               context.workdir, "ring_direction")
@@ -404,7 +489,6 @@ def run(context):
     spice.run(bias_deck(context, cells), context.workdir, "ring_bias")
     settle = bias_settle_ns(context)
 
-    lock = figures["lock_coarse"]
     for name in ("f_low_ghz", "f_high_ghz", "fine_over_coarse", "fine_lsb_khz"):
         spice.figure(name, figures[name])
     spice.figure("backward_runs", backward)
@@ -412,3 +496,18 @@ def run(context):
     spice.figure("lock_coarse", lock)
     spice.figure("lock_fine", figures["lock_fine"])
     spice.figure("ring_power_mw", 1e3 * (power[lock, FINE_CODES[0]] + power[lock, FINE_CODES[1]]) / 2)
+
+    # swing and injector, least over the windows inside the output range
+    in_band = [code for code, value in freq.items() if BAND[0] <= value <= BAND[1]]
+    if not in_band:
+        raise spice.SimulationError("no tuning window inside the output range")
+    spice.figure("swing_min_v", min(swing[code] for code in in_band))
+    spice.figure("swing_lock_v", (swing[lock, FINE_CODES[0]] + swing[lock, FINE_CODES[1]]) / 2)
+    spice.figure("injector_ua", 1e6 * (tail[lock, FINE_CODES[0]][0] + tail[lock, FINE_CODES[1]][0]) / 2)
+    spice.figure("injector_min_ua", 1e6 * min(tail[code][0] for code in in_band))
+    spice.figure("tail_headroom_mv", 1e3 * min(tail[code][1] for code in in_band))
+
+    # fine mapping at the lock coarse code
+    for fine in MAPPING_CODES:
+        spice.figure(f"f_fine{fine}_ghz", mapping[fine] / 1e9)
+    spice.figure("step_180_181_lsb", (mapping[180] - mapping[181]) / lsb)

@@ -189,3 +189,72 @@ def test_rotary_phase_noise_rejects_missing_values():
         rotary.analytical_phase_noise(25.0, 12, 0.0, 10.0, 1e-21, 2.4e9, 1e6)
     with pytest.raises(ValueError):
         rotary.analytical_phase_noise(None, 12, 15e-3, 10.0, 1e-21, 2.4e9, 1e6)
+
+
+# ---------------------------------------------------------------------------------------------
+# Line geometry
+# ---------------------------------------------------------------------------------------------
+
+def test_pair_inductance_known_answer():
+    # 4e-7*ln(pi*80/4.2 + 1) = 1.6433e-6 H/m
+    assert rotary.pair_inductance(80e-6, 3e-6, 1.2e-6) == pytest.approx(1.6433e-6, rel=1e-3)
+    assert rotary.pair_inductance(160e-6, 3e-6, 1.2e-6) > rotary.pair_inductance(80e-6, 3e-6, 1.2e-6)
+
+
+def test_strip_coupling_at_unit_modulus_ratio():
+    # k = 1/sqrt(2) gives K(k') = K(k), so C = eps0*er
+    width = 1e-6
+    spacing = width * 2 / (np.sqrt(2) - 1)
+    assert rotary.strip_coupling(spacing, width, 3.9) == pytest.approx(3.9 * 8.8541878128e-12,
+                                                                       rel=1e-6)
+    assert rotary.strip_coupling(spacing / 2, width, 3.9) > rotary.strip_coupling(spacing, width, 3.9)
+
+
+def test_skin_depth_of_copper():
+    # thesis, appendix F.2: 0.66 um at 10 GHz
+    assert rotary.skin_depth(1.72e-8, 10e9) == pytest.approx(0.66e-6, rel=0.01)
+
+
+def test_line_resistance_limits():
+    thin = rotary.Metal("thin", rotary.MET5.resistivity / 1e-9, 1e-9, 0.0, 0.0)
+    assert rotary.line_resistance(thin, 3e-6, 2.4e9) == pytest.approx(thin.sheet_resistance / 3e-6,
+                                                                       rel=1e-3)
+    delta = rotary.skin_depth(rotary.MET5.resistivity, 2.4e9)
+    deep = rotary.Metal("deep", rotary.MET5.resistivity / delta, delta, 0.0, 0.0)
+    factor = rotary.line_resistance(deep, 3e-6, 2.4e9) / (deep.sheet_resistance / 3e-6)
+    assert factor == pytest.approx(1 / (1 - np.exp(-1)), rel=1e-6)
+
+
+def test_thesis_loaded_impedance_and_q():
+    # thesis, equations 3.21 and 3.22: 9.32 ohm, and 11.08*(1-(pi/8)**2) = 9.3713, which the thesis
+    # prints as 9.3778 from an unrounded Ql
+    inductance = 2e-4 * 305.38e-9
+    capacitance = 2e-4 * 127.48e-12 + 285.7e-15 + 391.8e-15
+    assert rotary.characteristic_impedance(inductance, capacitance) == pytest.approx(9.32, abs=0.01)
+    assert rotary.loaded_q(11.08, 4) == pytest.approx(9.3713, abs=1e-3)
+    assert rotary.loaded_q(11.08, 4) == pytest.approx(9.3778, abs=0.01)
+
+
+def test_loaded_impedance_from_frequency():
+    # 2*12*2.4e9*863e-12 = 49.71 ohm
+    assert rotary.loaded_impedance(863e-12, 2.4e9, 12) == pytest.approx(49.71, abs=0.01)
+    assert rotary.line_q(863e-12, 1.183, 2.4e9) == pytest.approx(11.0, abs=0.01)
+
+
+def test_ring_line_section():
+    # the geometry named in rtwo_ring.spice gives its lseg and cline
+    section = rotary.line_section(rotary.MET5, 3e-6, 80e-6, 1.05e-3, 2.4e9)
+    assert section.inductance == pytest.approx(863e-12, rel=0.01)
+    assert section.capacitance == pytest.approx(150e-15, rel=0.01)
+    assert section.z0 == pytest.approx(75.9, abs=0.5)
+    assert section.resistance == pytest.approx(13.46, abs=0.1)
+    assert section.q == pytest.approx(0.97, abs=0.02)
+
+
+def test_line_geometry_rejects_missing_values():
+    with pytest.raises(ValueError):
+        rotary.pair_inductance(80e-6, 0.0, 1.2e-6)
+    with pytest.raises(ValueError):
+        rotary.line_section(rotary.MET5, 3e-6, None, 1e-3, 2.4e9)
+    with pytest.raises(ValueError):
+        rotary.skin_depth(float("nan"), 2.4e9)
