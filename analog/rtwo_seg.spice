@@ -5,7 +5,7 @@
 .subckt rtwo_seg A B AU BU VDD VSS VBP C0 C1 C2 C3 C4 F0 F1 F2 F3 F4
 
 * header and local supply
-XMH     VL    VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=10    l=0.15 nf=2  ad=1.45   as=2.9    pd=10.58 ps=21.16 $ two 5 um replica fingers, 72 uA at tt; gm/ID 7.2 at 10 uA/um, pfet L 0.15, tt
+XMH     VL    VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=10    l=0.15 nf=2  ad=1.45   as=2.9    pd=10.58 ps=21.16 $ two 5 um replica fingers, 66 uA at tt; gm/ID 8.4 at 6.6 uA/um, pfet L 0.15, tt
 XCL     VL    VSS              sky130_fd_pr__cap_mim_m3_1 w=14 l=14                                             $ 0.40 pF holds VL over the 4.8 GHz supply ripple of the pair
 
 * cross-coupled pair
@@ -21,7 +21,7 @@ XMP2    A     B     VL    VL   sky130_fd_pr__pfet_01v8 w=6     l=0.15 nf=2  ad=0
 * line section, which leads the line voltage by 90 degrees forward and lags it backward; the
 * load pole on P and Q turns it back toward the line phase, so P falls while A is high only when
 * the wave turns forward.
-XMT1    SA    VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=10    l=0.15 nf=2  ad=1.45   as=2.9    pd=10.58 ps=21.16 $ two replica fingers, 72 uA at tt
+XMT1    SA    VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=10    l=0.15 nf=2  ad=1.45   as=2.9    pd=10.58 ps=21.16 $ two replica fingers, as the header
 XMT2    SB    VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=10    l=0.15 nf=2  ad=1.45   as=2.9    pd=10.58 ps=21.16 $ XMT1
 XMS1    P     AU    SA    VDD  sky130_fd_pr__pfet_01v8 w=6     l=0.15 nf=2  ad=0.87   as=1.74   pd=3.58  ps=7.16  $ gm/ID 9.1 at 5.4 uA/um near the crossing, pfet L 0.15, tt
 XMS2    Q     A     SA    VDD  sky130_fd_pr__pfet_01v8 w=6     l=0.15 nf=2  ad=0.87   as=1.74   pd=3.58  ps=7.16  $ XMS1
@@ -32,8 +32,8 @@ XRQ     Q     VSS   VSS        sky130_fd_pr__res_high_po  w=0.35 l=6            
 
 * direction injector
 * The line's crest rises until the tail runs out of drain voltage, so the tail's vdsat sets the swing
-* at ss. Every finger on VBP runs at 7 uA/um at tt, which keeps that vdsat at 0.23 V at ss.
-XMT3    SI    VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=80    l=0.15 nf=16 ad=11.6   as=13.05  pd=44.64 ps=50.22 $ 16 replica fingers, 0.58 mA at tt, eight times the header; vdsat 0.23 V at ss
+* at ss. Every finger on VBP runs near 6 uA/um at tt, which keeps that vdsat at 0.23 V at ss.
+XMT3    SI    VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=80    l=0.15 nf=16 ad=11.6   as=13.05  pd=44.64 ps=50.22 $ 16 replica fingers, 0.46 mA at tt, eight times the header; vdsat 0.23 V at ss
 XMI1    A     P     SI    VDD  sky130_fd_pr__pfet_01v8 w=16    l=0.15 nf=2  ad=2.32   as=4.64   pd=8.58  ps=17.16 $ steers 0.58 mA at |Vgs| 1.15 V (37 uA/um, gm/ID 3.7), pfet L 0.15, tt
 XMI2    B     Q     SI    VDD  sky130_fd_pr__pfet_01v8 w=16    l=0.15 nf=2  ad=2.32   as=4.64   pd=8.58  ps=17.16 $ XMI1
 
