@@ -233,18 +233,25 @@ The table gives the fix made so far and what stays open, each open part with its
    * - FL9
      - The direction injector's tail has little headroom at ss and no figure shows it.
      - medium
-     - Open.
-     - Pending (``ring_swing``).
+     - The tail ran in triode at ss, and the line's crest stops where the tail runs out of drain
+       voltage. Every finger on VBP now runs at half the former current density (vdsat 0.30 to
+       0.23 V at ss), and the ring bench prints the swing inside the output range, the injector
+       current and the tail's headroom at every corner.
+     - Ring bench at tt, ss and ff (``swing_min_v``, ``injector_ua``, ``tail_headroom_mv``).
    * - FL10
      - The line model's L and C have no geometry behind them.
      - low
-     - Open.
-     - Pending (``line_geometry``).
+     - A met5 pair, 3 um wide and 80 um apart, 1.05 mm a segment, gives lseg and cline by the
+       functions of ``model/rotary.py``. Its series-loss Q at 2.4 GHz is 0.97, not the 10 to 12 of
+       ``line_q``, so the line's Q is still open.
+     - ``test_ring_line_section``. The Q is pending (``line_q``).
    * - FL11
      - Tap buffer and retime bench loads differ from the analog level's.
      - low
-     - The loop bench runs the analog level itself. The ring and retime benches are open.
-     - Pending (``bench_loads``).
+     - The loop bench runs the analog level itself. The ring and retime benches take CK0 and CK12
+       loads from ``pll_analog``: the clock pins of the counter, retimer and divider, measured by
+       their charge per edge at tt, and the 10 fF wires.
+     - Ring bench at every corner.
    * - FL12
      - ngspice outside signoff ran without the kit's start-up settings.
      - high

@@ -118,6 +118,22 @@ Each note records a failure met while building the design, its cause and the fix
 
 | Failure | Cause | Fix |
 |---|---|---|
+| After a forward start the ring's frequency moved by 762 ppm between 10 and 40 ns at ss and 580 ppm at tt (the ring_drift bench of 0e24e4f on the cells of 7a95258, coarse 8, fine 128). | A coarse bit at 0 left its bottom plate floating. The line took the plate 0.4 V below ground on every cycle, so the switch's drain junction conducted and the plate climbed from 0.05 to 0.2 V in 40 ns at ss, which lowered the off bits' capacitance. | A PMOS keeper from each plate to its own line, gated by the bit, so the plate rests near the line's mean (0.75 to 0.8 V) and no junction conducts. `make ring_drift` at 0e24e4f gives 24 ppm at tt, 28 ppm at ss and 12 ppm at ff. |
+| With one minimum keeper a bit, the ring bench at ss gave fine_overlap 1.31, with the steps into codes 8, 16 and 20 up to 1.5 times the others. | A bit that turns off must lift its plate from 0 to about 0.8 V through its keeper, and the minimum keeper of the 16-unit bit took far longer than the window's settling time. | Keepers scaled at 0.42 um a unit, and the ring bench settles 2 to 5 ns longer after a bit turns off. After all five bits turn off at once the frequency is within 410 ppm after 5.4 ns and 40 ppm after 7 ns at ss, so band search and coarse re-centring must allow about 7 ns. |
+| At ss the direction injector's tail ran in triode (10 to 29 mV below vdsat over the codes) and the swing fell to 1.16 V at 2.36 GHz, against the budget of 1.2 V. | The line's crest rises until the injector runs out of drain voltage, so the tail ends at the edge of saturation and its vdsat (0.30 V at ss) limits the swing. | The bias replica, headers, sense tails and injector tail doubled in width at equal current, so vdsat falls to 0.23 V. At ss the swing inside the output range is at least 1.216 V, the tail has 12 mV of headroom and carries 533 to 540 uA, and the ring draws 0.8 mW more. |
+| A 32 um injector pair lowered the swing at ss from 1.21 to 1.14 V and the frequency by 0.9 %, although the tail gained 85 mV of headroom. Tying the pair's body to its source gained 40 mV and no swing. | The wide pair's gate capacitance lowered the sense pole, so the pair steered less. | Not kept. |
+| lseg and cline had no geometry behind them, and the geometry that gives them has a series-loss Q of 0.97 at 2.4 GHz, against 10 to 12 in line_q. | Z0 of 75.9 ohm needs a narrow, widely spaced strip (met5, 3 um wide, 80 um apart, 1.05 mm a segment), which has 13.5 ohm a segment at 2.4 GHz. A met5 pair of Q 11 (40 um wide, 400 um apart) has a Z0 of 42 ohm, and at 2.4 GHz a segment of it would hold 576 pH and 324 fF (0.83 mm), which lowers the loaded Z0 from 49.7 to 33 ohm. | Open (`line_q`). The formulas are in `model/rotary.py` and the geometry is named in `rtwo_ring.spice`. |
+| The ring bench loaded CK0 and CK12 with 30 fF, the retime bench gave the divider's clock pin 10 fF with no wire, and the tap buffer's comment named 30 fF. | The loads were estimates, not the analog level's. | Loads copied from `pll_analog`: clock pins by their charge per edge at tt (counter 7.6 fF, retimer 19.4 and 15.5 fF, divider 4.1 fF) and the 10 fF wires, so CK0 carries 41 fF and CK12 37 fF. |
+
+The phase-noise expression of the rotary VCO thesis (section 4.3.1, equation 4.20) takes these line
+figures. They come from the line model, whose Q has no geometry behind it yet (`line_q`).
+
+| Quantity | tt | ss | ff | Source |
+|---|---|---|---|---|
+| Loaded Z0 at 2.4 GHz (2 N f lseg) | 49.7 ohm | 49.7 ohm | 49.7 ohm | `rotary.loaded_impedance` |
+| Stages N | 12 | 12 | 12 | |
+| Loaded Q (line_q by equation 3.22) | 10.8 | 9.8 | 11.8 | `rotary.loaded_q` |
+| Pdiss, ring at the lock code | 13.7 mW | 14.9 mW | 13.7 mW | ring bench, `ring_power_mw` |
 
 ## 12. Loop bench repairs
 
