@@ -251,7 +251,7 @@ The table gives the fix made so far and what stays open, each open part with its
      - The loop bench runs the analog level itself. The ring and retime benches take CK0 and CK12
        loads from ``pll_analog``: the clock pins of the counter, retimer and divider, measured by
        their charge per edge at tt, and the 10 fF wires.
-     - Ring bench at every corner.
+     - Ring bench at every corner, retime bench at ss (``doc/runs.md``).
    * - FL12
      - ngspice outside signoff ran without the kit's start-up settings.
      - high

@@ -123,6 +123,7 @@ Each note records a failure met while building the design, its cause and the fix
 | At ss the direction injector's tail ran in triode (10 to 29 mV below vdsat over the codes) and the swing fell to 1.16 V at 2.36 GHz, against the budget of 1.2 V. | The line's crest rises until the injector runs out of drain voltage, so the tail ends at the edge of saturation and its vdsat (0.30 V at ss) limits the swing. | The bias replica, headers, sense tails and injector tail doubled in width at equal current, so vdsat falls to 0.23 V. At ss the swing inside the output range is at least 1.216 V, the tail has 12 mV of headroom and carries 533 to 540 uA, and the ring draws 0.8 mW more. |
 | A 32 um injector pair lowered the swing at ss from 1.21 to 1.14 V and the frequency by 0.9 %, although the tail gained 85 mV of headroom. Tying the pair's body to its source gained 40 mV and no swing. | The wide pair's gate capacitance lowered the sense pole, so the pair steered less. | Not kept. |
 | lseg and cline had no geometry behind them, and the geometry that gives them has a series-loss Q of 0.97 at 2.4 GHz, against 10 to 12 in line_q. | Z0 of 75.9 ohm needs a narrow, widely spaced strip (met5, 3 um wide, 80 um apart, 1.05 mm a segment), which has 13.5 ohm a segment at 2.4 GHz. A met5 pair of Q 11 (40 um wide, 400 um apart) has a Z0 of 42 ohm, and at 2.4 GHz a segment of it would hold 576 pH and 324 fF (0.83 mm), which lowers the loaded Z0 from 49.7 to 33 ohm. | Open (`line_q`). The formulas are in `model/rotary.py` and the geometry is named in `rtwo_ring.spice`. |
+| After the repairs the fine LSB at tt is 148.0 kHz (ring bench at 0e24e4f, lock code 13/140), above the budget of 110 to 140 kHz and 1.3 % inside the specification's 150 kHz. The sign-off run of ed3b8a6 gave 135.4 kHz. | The keepers and the half-density bias moved the fine range at the lock code, and the earlier sweep measured fine 255 after fine 0 while the off plates were still drifting upward, which shrank its fine range. The two shares were not separated. | None yet. The row holds. |
 | The ring bench loaded CK0 and CK12 with 30 fF, the retime bench gave the divider's clock pin 10 fF with no wire, and the tap buffer's comment named 30 fF. | The loads were estimates, not the analog level's. | Loads copied from `pll_analog`: clock pins by their charge per edge at tt (counter 7.6 fF, retimer 19.4 and 15.5 fF, divider 4.1 fF) and the 10 fF wires, so CK0 carries 41 fF and CK12 37 fF. |
 
 The phase-noise expression of the rotary VCO thesis (section 4.3.1, equation 4.20) takes these line

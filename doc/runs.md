@@ -66,6 +66,7 @@ The table gives the runs that the ring's repairs rest on.
 | ring bench, one minimum keeper a bit, first-cut VBP fingers (branch ring before 3ec371d) | ss | fine_over_coarse 1.315, fine_lsb 177.6 kHz, swing 0.97 V over all codes and 1.16 V at 2.36 GHz, tail headroom -10 to -29 mV, injector 499 to 517 uA | 14.2 |
 | `make ring_drift` at 0e24e4f (coarse 8, fine 128, drift after 10 ns) | tt, ss, ff | 23.6, 27.6 and 11.8 ppm | 2.1, 2.0, 1.8 |
 | the ring_drift bench of 0e24e4f on the cells of 7a95258 | tt, ss | 580 and 762 ppm | 1.5, 1.4 |
+| retime bench at 0e24e4f, CK0 and CK12 loads of pll_analog | ss | capture_margin 148.1 ps, count_errors 0, mtbf 2.2e16 years (149.9 ps and 2.8e16 years in the sign-off run of ed3b8a6) | 4.3 |
 
 Scratch decks of the ring bench's parts gave the figures behind the choices: at ss and coarse 8, fine
 57 the first-cut ring rose 1390 ppm from 4 to 38 ns, with the tail at 510 uA and 0.28 V against a
