@@ -124,7 +124,7 @@ Each note records a failure met while building the design, its cause and the fix
 | A 32 um injector pair lowered the swing at ss from 1.21 to 1.14 V and the frequency by 0.9 %, although the tail gained 85 mV of headroom. Tying the pair's body to its source gained 40 mV and no swing. | The wide pair's gate capacitance lowered the sense pole, so the pair steered less. | Not kept. |
 | lseg and cline had no geometry behind them, and the geometry that gives them has a series-loss Q of 0.97 at 2.4 GHz, against 10 to 12 in line_q. | Z0 of 75.9 ohm needs a narrow, widely spaced strip (met5, 3 um wide, 80 um apart, 1.05 mm a segment), which has 13.5 ohm a segment at 2.4 GHz. A met5 pair of Q 11 (40 um wide, 400 um apart) has a Z0 of 42 ohm, and at 2.4 GHz a segment of it would hold 576 pH and 324 fF (0.83 mm), which lowers the loaded Z0 from 49.7 to 33 ohm. | Open (`line_q`). The formulas are in `model/rotary.py` and the geometry is named in `rtwo_ring.spice`. |
 | After the repairs the fine LSB at tt is 148.0 kHz (ring bench at 0e24e4f, lock code 13/140), above the budget of 110 to 140 kHz and 1.3 % inside the specification's 150 kHz. The sign-off run of ed3b8a6 gave 135.4 kHz. | The keepers and the half-density bias moved the fine range at the lock code, and the earlier sweep measured fine 255 after fine 0 while the off plates were still drifting upward, which shrank its fine range. The two shares were not separated. | None yet. The row holds. |
-| fine_over_coarse at ss is 1.548 after the repairs (ring bench at 0e24e4f), under the budget of 1.7 and 3 % above the specification's 1.5. Its least values fall at codes 15 and 16 (1.55 to 1.61) and 7 and 8 (1.77 to 1.80). | The steps into codes 8 and 16 (21.9 and 20.6 MHz at ss) exceed their neighbours by up to 25 %, so the binary bank's off-state capacitance a unit differs between bits. The share of each bit's wiring, switch junctions and keeper was not separated. | None yet. The row holds at every corner (1.757 at tt, 2.056 at ff). |
+| fine_over_coarse at ss is 1.548 after the repairs (ring bench at 0e24e4f), under the budget of 1.7 and 3 % above the specification's 1.5. Its least values fall at codes 16 (1.55), 25 (1.60) and 15 (1.61). | The steps into codes 8 and 16 (21.9 and 20.6 MHz at ss) exceed their neighbours by up to 25 %, so the binary bank's off-state capacitance a unit differs between bits. The share of each bit's wiring, switch junctions and keeper was not separated. | None yet. The row holds at every corner (1.757 at tt, 2.056 at ff). |
 | The ring bench loaded CK0 and CK12 with 30 fF, the retime bench gave the divider's clock pin 10 fF with no wire, and the tap buffer's comment named 30 fF. | The loads were estimates, not the analog level's. | Loads copied from `pll_analog`: clock pins by their charge per edge at tt (counter 7.6 fF, retimer 19.4 and 15.5 fF, divider 4.1 fF) and the 10 fF wires, so CK0 carries 41 fF and CK12 37 fF. |
 
 The phase-noise expression of the rotary VCO thesis (section 4.3.1, equation 4.20) takes these line
