@@ -19,7 +19,7 @@ FRACTION   = 10                # integrator fraction bits
 NORM_UNITY = 64                # norm for a gain of 1
 NORM_MAX   = 127               # largest norm the register holds
 SYNC       = 4 / 24            # code lands this far into the cycle (CKR's synchroniser)
-LATENCY    = 1                 # whole reference cycles from sample to code
+LATENCY    = 2                 # whole reference cycles from sample to code (two ckr edges)
 SHIFT      = 24                # acquisition samples before the track gear
 JITTER_LOW, JITTER_HIGH = 10e3, 50e6
 

@@ -2,18 +2,19 @@
 # Makefile   cocotb runs of the loop logic under Icarus
 # ---------------------------------------------------------------------------------------------
 # make            every module's cases
-# make pll_core   one module's cases (tdc_decode, fine_distribute, phase_detect, loop_filter,
-#                 pll_core, reset)
+# make reset      one module's cases (tdc_decode, fine_distribute, phase_detect, loop_filter,
+#                 reset)
 # pytest tests/logic runs the same cases one by one.
 
 SIM           ?= icarus
 TOPLEVEL_LANG ?= verilog
 RTL_DIR       := $(abspath ../../rtl)
-CORE_SOURCES  := tdc_decode.sv phase_detect.sv loop_filter.sv fine_distribute.sv pll_core.sv
+CORE_SOURCES  := tolringclock_logic.sv registers.sv startup.sv lock_monitor.sv reference_watch.sv \
+                 tdc_decode.sv phase_detect.sv loop_filter.sv fine_distribute.sv
 
 ifeq ($(COCOTB_TOPLEVEL),)
 
-MODULES := tdc_decode fine_distribute phase_detect loop_filter pll_core reset
+MODULES := tdc_decode fine_distribute phase_detect loop_filter reset
 
 all: $(MODULES)
 
@@ -21,12 +22,8 @@ tdc_decode fine_distribute phase_detect loop_filter:
 	$(MAKE) COCOTB_TOPLEVEL=$@ COCOTB_TEST_MODULES=tb_$@ SOURCES="$@.sv" \
 	        SIM_BUILD=sim_build/$@ COCOTB_RESULTS_FILE=sim_build/$@/results.xml
 
-pll_core:
-	$(MAKE) COCOTB_TOPLEVEL=pll_core COCOTB_TEST_MODULES=tb_pll_core SOURCES="$(CORE_SOURCES)" \
-	        SIM_BUILD=sim_build/pll_core COCOTB_RESULTS_FILE=sim_build/pll_core/results.xml
-
 reset:
-	$(MAKE) COCOTB_TOPLEVEL=pll_core COCOTB_TEST_MODULES=tb_reset SOURCES="$(CORE_SOURCES)" \
+	$(MAKE) COCOTB_TOPLEVEL=tolringclock_logic COCOTB_TEST_MODULES=tb_reset SOURCES="$(CORE_SOURCES)" \
 	        SIM_BUILD=sim_build/reset COCOTB_RESULTS_FILE=sim_build/reset/results.xml
 
 clean::

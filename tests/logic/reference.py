@@ -177,6 +177,7 @@ class PhaseDetector:
 # ---------------------------------------------------------------------------------------------
 
 I_MAX = (1 << 18) - 1
+ERROR_LIMIT = 511
 
 
 def clamp(value, low, high):
@@ -202,7 +203,7 @@ class LoopFilter:
         """Code after this sample (the RTL registers it at the next edge)."""
         if not valid:
             return self.code
-        scaled = error * norm
+        scaled = clamp(error, -ERROR_LIMIT, ERROR_LIMIT) * norm
         kp = self.kp_track if self.track else self.kp_acq
         ki = self.ki_track if self.track else self.ki_acq
         self.code = clamp((self.integrator + kp * scaled + 512) >> 10, 0, 255)

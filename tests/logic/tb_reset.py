@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------------------------
-# tb_reset.py   Icarus reset test of pll_core outputs
+# tb_reset.py   Icarus reset test of the tolringclock_logic outputs
 # ---------------------------------------------------------------------------------------------
 
 import json
@@ -9,7 +9,8 @@ import random
 import cocotb
 from cocotb.triggers import Timer
 
-OUTPUTS = ("coarse", "fine_groups", "fine", "valid", "garbled")
+OUTPUTS = ("reg_rdata", "lock", "coarse", "fine_groups", "out_mode", "out_enable", "amp_trim",
+           "bias_enable", "fine", "state")
 
 
 def unknown_bits(dut):
@@ -25,8 +26,9 @@ def unknown_bits(dut):
 
 @cocotb.test()
 async def reset_no_unknowns(dut):
-    """No output bit is x or z from reset on: during reset without a clock, through release, over
-    garbled and random samples, and when reset is asserted again without a clock."""
+    """No output bit is x or z from reset on: during reset without any clock, through release,
+    over register writes, garbled and random samples and every address read, and when reset is
+    asserted again without a clock."""
     rng = random.Random(2)
     unknown = set()
     checks = 0
@@ -40,14 +42,11 @@ async def reset_no_unknowns(dut):
             dut._log.error("%s: %s[%d] unknown", label, *bit)
         unknown.update(found)
 
+    for name in ("ckr", "ckdiv", "ref_in", "reg_we"):
+        getattr(dut, name).value = 0
     dut.rst_n.value = 0
-    dut.ckr.value = 0
-    dut.preset_coarse.value = 21
-    dut.preset_fine.value = 143
-    dut.start_in_track.value = 0
-    dut.mirror.value = 0
-    dut.target.value = 9
-    dut.norm.value = 64
+    dut.reg_addr.value = 0
+    dut.reg_wdata.value = 0
     dut.q.value = 0
     dut.cnt0.value = 0
     dut.cnt12.value = 0
@@ -55,23 +54,37 @@ async def reset_no_unknowns(dut):
 
     for _ in range(3):
         dut.ckr.value = 1
-        await check("reset, ckr high")
+        dut.ref_in.value = 1
+        dut.ckdiv.value = 1
+        await check("reset, clocks high")
         dut.ckr.value = 0
-        await check("reset, ckr low")
+        dut.ref_in.value = 0
+        dut.ckdiv.value = 0
+        await check("reset, clocks low")
 
     dut.rst_n.value = 1
     count = 0
+    writes = [(0, 0x01), (1, 0x25), (3, 77)]
     for cycle in range(400):
         word = rng.getrandbits(24) if rng.random() < 0.3 else 0x000FFF << rng.randrange(12)
         count = (count + rng.choice((24, 24, 24, 25, 23, 48, 7))) % 256
+        if cycle % 20 == 5 and writes:
+            address, data = writes.pop(0)
+            dut.reg_addr.value, dut.reg_wdata.value, dut.reg_we.value = address, data, 1
+        else:
+            dut.reg_we.value = 0
+            dut.reg_addr.value = cycle % 16
         dut.q.value = word & 0xFFFFFF
         dut.cnt0.value = count
         dut.cnt12.value = (count + 3) % 256
+        dut.ref_in.value = 1
         await Timer(1600, unit="ps")
         dut.ckr.value = 1
+        dut.ckdiv.value = cycle % 2
         await check(f"cycle {cycle}, ckr high")
         await Timer(3000, unit="ps")
         dut.ckr.value = 0
+        dut.ref_in.value = 0
         await check(f"cycle {cycle}, ckr low")
         if cycle == 300:
             dut.rst_n.value = 0

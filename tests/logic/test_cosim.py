@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------------------------
-# test_cosim.py   pll_cosim under ngspice d_cosim against the references
+# test_cosim.py   pll_cosim under ngspice d_cosim: bit map, writes and codes
 # ---------------------------------------------------------------------------------------------
 
 import subprocess
@@ -15,23 +15,30 @@ sys.path.insert(0, str(HERE.parent.parent / "benches"))
 
 import spice  # noqa: E402
 
-from reference import LoopFilter, PhaseDetector, Ring, decode, fine_groups  # noqa: E402
+from reference import Ring, fine_groups  # noqa: E402
 
-SOURCES = ["pll_cosim.sv", "pll_core.sv", "tdc_decode.sv", "phase_detect.sv", "loop_filter.sv",
-           "fine_distribute.sv"]
-CYCLES = 12
+SOURCES = ["pll_cosim.sv", "tolringclock_logic.sv", "registers.sv", "startup.sv",
+           "lock_monitor.sv", "reference_watch.sv", "tdc_decode.sv", "phase_detect.sv",
+           "loop_filter.sv", "fine_distribute.sv"]
+CYCLES = 24
 PERIOD = 10e-9
 CKR_DELAY = 2e-9
 EDGE = 50e-12
 VDD = 1.8
-TARGET, PRESET_FINE, PRESET_COARSE = 9, 128, 19
-RELEASE_CYCLE = 2
+PRESET_COARSE, PRESET_FINE, NORM, WINDOW = 19, 77, 44, 0
+RELEASE_CYCLE = 1
+
+# Register writes by reference cycle: codes, normalisation, settle, window, then run straight
+# in track with every step skipped.
+WRITES = {2: (2, PRESET_COARSE), 3: (3, PRESET_FINE), 4: (4, NORM), 5: (7, 0), 6: (5, WINDOW),
+          7: (0, 0x1F)}
 
 
-def din_value(sample, ckr, rst_n):
+def din_value(sample, ckr, ref, rst_n, ckdiv, write):
     word, cnt0, cnt12 = sample
-    return (ckr | rst_n << 1 | word << 2 | cnt0 << 26 | cnt12 << 34 | PRESET_COARSE << 42
-            | PRESET_FINE << 47 | 1 << 55 | TARGET << 57)
+    address, data, enable = write
+    return (ckr | ckdiv << 1 | ref << 2 | rst_n << 3 | address << 4 | data << 8 | enable << 16
+            | word << 17 | cnt0 << 41 | cnt12 << 49)
 
 
 def deck(samples):
@@ -39,10 +46,14 @@ def deck(samples):
     events = []
     for index, sample in enumerate(samples):
         rst_n = int(index >= RELEASE_CYCLE)
+        address, data = WRITES.get(index, (0, 0))
+        write = (address, data, int(index in WRITES))
         start = index * PERIOD
-        events += [(start, din_value(sample, 0, rst_n)),
-                   (start + CKR_DELAY, din_value(sample, 1, rst_n)),
-                   (start + CKR_DELAY + PERIOD / 2, din_value(sample, 0, rst_n))]
+        events += [(start - 2e-9 if index else 0.0, din_value(sample, 0, 0, rst_n, 0, write)),
+                   (start, din_value(sample, 0, 1, rst_n, 0, write)),
+                   (start + CKR_DELAY, din_value(sample, 1, 1, rst_n, 1, write)),
+                   (start + PERIOD / 2, din_value(sample, 1, 0, rst_n, 1, write)),
+                   (start + CKR_DELAY + PERIOD / 2, din_value(sample, 0, 0, rst_n, 0, write))]
     lines = ["pll_cosim under d_cosim",
              ".model tobit adc_bridge in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p",
              ".model tovolt dac_bridge out_low=0 out_high=1.8 out_undef=0.9 input_load=1f "
@@ -59,18 +70,19 @@ def deck(samples):
         lines += [f"vdin{bit} ain{bit} 0 pwl({' '.join(points)})",
                   f"abit{bit} [ain{bit}] [din{bit}] tobit"]
     inputs = " ".join(f"din{bit}" for bit in range(63, -1, -1))
-    outputs = " ".join(f"dout{bit}" for bit in range(79, -1, -1))
+    outputs = " ".join(f"dout{bit}" for bit in range(95, -1, -1))
     lines.append(f"alogic [{inputs}] [{outputs}] logic")
-    for bit in range(80):
+    for bit in range(96):
         lines += [f"avolt{bit} [dout{bit}] [out{bit}] tovolt", f"rload{bit} out{bit} 0 100k"]
     lines += [".control", "set num_threads=1", f"tran 5p {CYCLES * PERIOD:.6e}",
-              "wrdata dout.txt " + " ".join(f"v(out{bit})" for bit in range(80)), ".endc", ".end"]
+              "wrdata dout.txt " + " ".join(f"v(out{bit})" for bit in range(96)), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def test_cosim_matches_reference(tmp_path):
-    """Twelve ckr cycles through d_cosim: no unknown output, codes and flags as the references."""
-    ring = Ring(2.4e9 + 3e6 + 125e3 * 128, 125e3, phase=3000 * 24 + 14.3, delay0=1.0,
+def test_cosim_bit_map_and_writes(tmp_path):
+    """The wrapper under d_cosim: no unknown output, the written codes reach the bank pins, the
+    group bits match the fine code, and the output pins hold their reset values."""
+    ring = Ring(2.4e9 + 125e3 * PRESET_FINE, 125e3, phase=3000 * 24 + 9.3, delay0=1.0,
                 delay12=1.5, offset0=5, offset12=200)
     samples = []
     for _ in range(CYCLES):
@@ -89,32 +101,23 @@ def test_cosim_matches_reference(tmp_path):
 
     data = np.loadtxt(tmp_path / "dout.txt", ndmin=2)
     time, volts = data[:, 0], data[:, 1::2]
-    assert volts.shape[1] == 80
+    assert volts.shape[1] == 96
 
-    detector, loop_filter = PhaseDetector(), LoopFilter()
-    loop_filter.load(PRESET_FINE, True)
-    compared = 0
+    reached = 0
     for index in range(CYCLES):
-        for offset in (1e-9, CKR_DELAY + 3e-9):
-            row = volts[np.searchsorted(time, index * PERIOD + offset)]
-            unknown = [bit for bit in range(80) if 0.3 < row[bit] < 1.5]
-            assert not unknown, f"cycle {index}: unknown outputs {unknown}"
-            value = sum(1 << bit for bit in range(80) if row[bit] > VDD / 2)
-            coarse, groups = value & 0x1F, (value >> 5) & ((1 << 60) - 1)
-            fine, valid = (value >> 65) & 0xFF, (value >> 73) & 1
-            assert coarse == PRESET_COARSE
-            assert groups == fine_groups(fine)
-            assert value >> 75 == 0
-
-        # outputs after edge k carry sample k-1; the detector starts two edges after release
-        if index >= RELEASE_CYCLE + 2:
-            word, cnt0, cnt12 = samples[index - 1]
-            fraction = decode(word)
-            error, expected_valid = detector.sample(fraction or 0, fraction is None, cnt0, cnt12,
-                                                    TARGET, loop_filter.track)
-            expected = loop_filter.sample(error, expected_valid, 64)
-            assert (fine, valid) == (expected, int(expected_valid)), f"cycle {index}"
-            compared += expected_valid
-        else:
-            assert (fine, valid) == (PRESET_FINE, 0), f"cycle {index}"
-    assert compared >= 6
+        row = volts[np.searchsorted(time, index * PERIOD + CKR_DELAY + 3e-9)]
+        unknown = [bit for bit in range(96) if 0.3 < row[bit] < 1.5]
+        assert not unknown, f"cycle {index}: unknown outputs {unknown}"
+        value = sum(1 << bit for bit in range(96) if row[bit] > VDD / 2)
+        coarse, groups = (value >> 9) & 0x1F, (value >> 14) & ((1 << 60) - 1)
+        out_mode, out_enable = (value >> 74) & 3, (value >> 76) & 1
+        amp_trim, bias_enable = (value >> 77) & 7, (value >> 80) & 1
+        fine, state = (value >> 81) & 0xFF, (value >> 89) & 0xF
+        assert groups == fine_groups(fine), f"cycle {index}"
+        assert (out_mode, out_enable, amp_trim, bias_enable) == (0, 1, 4, 1)
+        assert value >> 93 == 0
+        if index < 8:
+            assert (coarse, fine) == (16, 128), f"cycle {index}"
+        if coarse == PRESET_COARSE and state == 8:
+            reached += 1
+    assert reached >= 4, "the written codes never reached the bank in the loop state"

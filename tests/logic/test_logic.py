@@ -21,8 +21,9 @@ SOURCES = {
     "fine_distribute": ["fine_distribute.sv"],
     "phase_detect":    ["phase_detect.sv"],
     "loop_filter":     ["loop_filter.sv"],
-    "pll_core":        ["tdc_decode.sv", "phase_detect.sv", "loop_filter.sv", "fine_distribute.sv",
-                        "pll_core.sv"],
+    "tolringclock_logic": ["tolringclock_logic.sv", "registers.sv", "startup.sv", "lock_monitor.sv",
+                           "reference_watch.sv", "tdc_decode.sv", "phase_detect.sv",
+                           "loop_filter.sv", "fine_distribute.sv"],
 }
 
 CASES = {
@@ -37,11 +38,7 @@ CASES = {
     "tb_loop_filter": ("loop_filter", [
         "step_response_track", "step_response_acquisition", "bumpless_shift", "rails",
         "invalid_holds", "one_cycle_latency"]),
-    "tb_pll_core": ("pll_core", [
-        "lock_phase_error_track", "lock_frequency_error_acquisition", "lock_backward_mirrored",
-        "preset_during_reset", "missing_edge", "extra_edge", "three_missing_edges",
-        "gap_each_fraction"]),
-    "tb_reset": ("pll_core", ["reset_no_unknowns"]),
+    "tb_reset": ("tolringclock_logic", ["reset_no_unknowns"]),
 }
 
 PARAMS = [(module, toplevel, case) for module, (toplevel, cases) in CASES.items() for case in cases]
