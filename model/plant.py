@@ -47,6 +47,10 @@ class PlantError(ValueError):
     pass
 
 
+# The plant that drives ckdiv now; an earlier plant's clock stops when a new one resets.
+_DRIVING = {}
+
+
 # ---------------------------------------------------------------------------------------------
 # Parameters
 # ---------------------------------------------------------------------------------------------
@@ -114,7 +118,8 @@ class Plant:
     steps later, each from its own power-up value."""
 
     def __init__(self, dut, params, *, seed=1, backward=None, shift=1.0, drift_per_us=0.0,
-                 retimer_delay_steps=None, offsets=(5, 200), metastable=0.3, phase=None):
+                 retimer_delay_steps=None, offsets=(5, 200), metastable=0.3, phase=None,
+                 dead=False):
         self.dut = dut
         self.params = check_params(params)
         law = params["inv_f2"]
@@ -123,6 +128,8 @@ class Plant:
         self.backward = (params["direction"] == -1) if backward is None else backward
         self.shift = shift
         self.drift_per_us = drift_per_us
+        self.drift_from_ps = 0
+        self.dead = dead
         retimer = params["retimer_delay_steps"] if retimer_delay_steps is None \
             else retimer_delay_steps
         self.boundary0 = (12 + params["tapbuf_delay_steps"] + retimer) % TAPS
@@ -140,7 +147,6 @@ class Plant:
         self.cycle = 0
         self.edges_time, self.edges_phase, self.codes = [], [], []
         self.states = []
-        self.ckdiv_running = False
 
     # -----------------------------------------------------------------------------------------
     # Oscillator
@@ -149,7 +155,8 @@ class Plant:
     def dco_frequency(self):
         inverse = self.a + self.b * self.coarse + self.g * self.pairs
         f = 1.0 / math.sqrt(inverse) * (1 + 1e-6 * self.resid[self.coarse])
-        return f * self.shift * (1 + self.drift_per_us * self.time_ps * 1e-6)
+        drift = self.drift_per_us * max(0, self.time_ps - self.drift_from_ps) * 1e-6
+        return f * self.shift * (1 + drift)
 
     def advance(self):
         from cocotb.utils import get_sim_time
@@ -180,6 +187,19 @@ class Plant:
         jitter = self.rng.uniform(-self.metastable, self.metastable) if self.metastable else 0.0
         return (math.floor((steps - boundary + jitter) / TAPS) + offset) % 256
 
+    def start_drift(self, per_us):
+        """Frequency drifting from now on by per_us (fraction) every microsecond."""
+        self.advance()
+        self.drift_from_ps = self.time_ps
+        self.drift_per_us = per_us
+
+    def hold_drift(self):
+        """The drift stops where it has brought the frequency."""
+        self.advance()
+        self.shift *= 1 + self.drift_per_us * max(0, self.time_ps - self.drift_from_ps) * 1e-6
+        self.drift_per_us = 0.0
+        self.frequency = self.dco_frequency()
+
     def present(self):
         self.advance()
         steps = self.phase * TAPS
@@ -199,10 +219,12 @@ class Plant:
     async def ckdiv(self):
         from cocotb.triggers import Timer
         level = 0
-        while True:
+        while _DRIVING.get("ckdiv") is self:
             half = max(1, int(round(16e12 / self.frequency)))
             await Timer(half, unit="ps")
-            level ^= 1
+            if _DRIVING.get("ckdiv") is not self:
+                break
+            level = 0 if self.dead else level ^ 1
             self.dut.ckdiv.value = level
 
     async def reset(self, cycles=3):
@@ -218,9 +240,9 @@ class Plant:
         dut.reg_addr.value = 0
         dut.reg_wdata.value = 0
         self.present()
-        if not self.ckdiv_running:
+        if _DRIVING.get("ckdiv") is not self:
+            _DRIVING["ckdiv"] = self
             cocotb.start_soon(self.ckdiv())
-            self.ckdiv_running = True
         await Timer(REFERENCE_PS * cycles - WRITE_SETUP_PS, unit="ps")
         self.read_codes()
         dut.rst_n.value = 1
@@ -245,7 +267,7 @@ class Plant:
             dut.ref_in.value = 1
             self.present()
             await Timer(CKR_DELAY_PS, unit="ps")
-            dut.ckr.value = 1
+            dut.ckr.value = 0 if self.dead else 1
             await Timer(1, unit="ps")
             self.read_codes()
             await Timer(CKR_HIGH_PS - 1, unit="ps")

@@ -38,6 +38,9 @@ module lock_monitor #(
 
     localparam int HISTORY = 5;
 
+    logic [7:0] oldest_fine;
+    logic [4:0] oldest_coarse;
+
     logic signed [12:0] phase_error, first_error, spread;
     logic               near, far;
 
@@ -56,8 +59,24 @@ module lock_monitor #(
     logic [7:0] fine_history   [HISTORY];
     logic [4:0] coarse_history [HISTORY];
 
-    assign held_fine   = fine_history[HISTORY-1];
-    assign held_coarse = coarse_history[HISTORY-1];
+    // A held fine code near a rail is re-centred as it is reloaded, so the relock does not
+    // start by waiting out the rail count.
+
+    assign oldest_fine   = fine_history[HISTORY-1];
+    assign oldest_coarse = coarse_history[HISTORY-1];
+
+    always_comb begin
+        held_fine   = oldest_fine;
+        held_coarse = oldest_coarse;
+        if (oldest_fine >= 8'(256 - RAIL_MARGIN) && oldest_coarse != 5'd31 && oldest_fine >= step) begin
+            held_fine   = oldest_fine - step;
+            held_coarse = oldest_coarse + 5'd1;
+        end else if (oldest_fine < 8'(RAIL_MARGIN) && oldest_coarse != 5'd0 &&
+                     {1'b0, oldest_fine} + {1'b0, step} < 9'd256) begin
+            held_fine   = oldest_fine + step;
+            held_coarse = oldest_coarse - 5'd1;
+        end
+    end
 
     // ---------------------------------------------------------------------------------------------
     // Lock and relock

@@ -11,7 +11,7 @@ module startup #(
     parameter int WAIT_CYCLES      = 4,
     parameter int SEARCH_CYCLES    = 8,
     parameter int NORM_CYCLES      = 32,
-    parameter int WINDOW_CYCLES    = 24,
+    parameter int WINDOW_CYCLES    = 16,
     parameter int DIRECTION_CYCLES = 16,
     parameter int NORM_K           = 5407,
     parameter int FAIL_DEVIATION   = 32
@@ -145,11 +145,13 @@ module startup #(
     logic               reference_low, reference_known;
     logic [4:0]         candidate, best, best_score;
 
-    // direction hypotheses
-    logic [12:0]        forward_previous, backward_previous;
-    logic signed [13:0] forward_advance, backward_advance;
-    logic [11:0]        forward_sum, backward_sum;
-    logic [1:0]         history;
+    // direction hypotheses, 0 forward and 1 backward
+    logic [7:0]         hypothesis_offset   [2];
+    logic               hypothesis_known    [2];
+    logic [12:0]        hypothesis_previous [2];
+    logic signed [13:0] hypothesis_advance  [2];
+    logic [1:0]         hypothesis_history  [2];
+    logic [4:0]         hypothesis_jumps    [2];
 
     // band search
     logic [2:0]         bit_index;
@@ -191,42 +193,49 @@ module startup #(
     end
 
     // ---------------------------------------------------------------------------------------------
-    // Direction hypotheses on cnt0 alone
+    // Direction hypotheses
     // ---------------------------------------------------------------------------------------------
 
     // Forward, the fraction runs with the phase and r = fraction - window. Backward (read without
-    // the mirror) it runs against it and r = window + 11 - fraction. The true hypothesis gives a
-    // phase whose second difference stays near zero.
+    // the mirror) it runs against it and r = window + 11 - fraction. Each hypothesis forms the
+    // phase as a measurement does, with its own counter offset, so a window a step or two off
+    // costs nothing. The true one advances evenly; the other jumps by many steps.
 
-    logic [12:0] forward_phase, backward_phase;
+    logic [4:0]         hypothesis_r       [2];
+    logic               hypothesis_ok      [2];
+    logic               hypothesis_learn   [2];
+    logic [12:0]        hypothesis_phase   [2];
+    logic signed [13:0] hypothesis_now     [2];
+    logic signed [13:0] hypothesis_bend    [2];
 
-    assign forward_phase  = 13'(cnt0) * 13'd24 +
-                            13'(modulo24($signed({2'b00, fraction}) - $signed({2'b00, window})));
-    assign backward_phase = 13'(cnt0) * 13'd24 +
-                            13'(modulo24($signed({2'b00, window}) + 7'sd11 -
-                                         $signed({2'b00, fraction})));
-
-    function automatic logic [11:0] magnitude(input logic signed [13:0] x);
-        logic signed [13:0] y;
-        y = (x < 0) ? -x : x;
-        return (y > 14'sd2047) ? 12'd2047 : 12'(y);
-    endfunction
-
-    logic signed [13:0] forward_now, backward_now;
-
-    assign forward_now  = folded(forward_phase, forward_previous);
-    assign backward_now = folded(backward_phase, backward_previous);
+    always_comb begin
+        hypothesis_r[0] = modulo24($signed({2'b00, fraction}) - $signed({2'b00, window}));
+        hypothesis_r[1] = modulo24($signed({2'b00, window}) + 7'sd11 - $signed({2'b00, fraction}));
+        for (int h = 0; h < 2; h++) begin
+            logic       safe;
+            logic [7:0] chosen;
+            safe   = (hypothesis_r[h] >= 5'd6) && (hypothesis_r[h] <= 5'd18);
+            chosen = safe ? cnt0 : cnt12 + hypothesis_offset[h] + 8'(hypothesis_r[h] < 5'd6);
+            hypothesis_learn[h] = !garbled &&
+                                  (((hypothesis_r[h] >= 5'd4) && (hypothesis_r[h] <= 5'd8)) ||
+                                   ((hypothesis_r[h] >= 5'd16) && (hypothesis_r[h] <= 5'd20)));
+            hypothesis_ok[h]    = !garbled && (safe || hypothesis_known[h]);
+            hypothesis_phase[h] = 13'(chosen) * 13'd24 + 13'(hypothesis_r[h]);
+            hypothesis_now[h]   = folded(hypothesis_phase[h], hypothesis_previous[h]);
+            hypothesis_bend[h]  = hypothesis_now[h] - hypothesis_advance[h];
+        end
+    end
 
     // ---------------------------------------------------------------------------------------------
     // Codes for the next measurement
     // ---------------------------------------------------------------------------------------------
 
-    // The fine code moves away from the centre by 48 and then 96 LSB, so the fraction sweeps
+    // The fine code moves away from the centre by 64 and then 128 LSB, so the fraction sweeps
     // even where the oscillator sits at a multiple of fref/24 from the target.
 
     function automatic logic [7:0] dithered(input logic [7:0] centre, input logic far);
         logic [7:0] offset_value;
-        offset_value = far ? 8'd96 : 8'd48;
+        offset_value = far ? 8'd128 : 8'd64;
         return centre[7] ? centre - offset_value : centre + offset_value;
     endfunction
 
@@ -265,13 +274,14 @@ module startup #(
             candidate            <= '0;
             best                 <= '0;
             best_score           <= '0;
-            forward_previous     <= '0;
-            backward_previous    <= '0;
-            forward_advance      <= '0;
-            backward_advance     <= '0;
-            forward_sum          <= '0;
-            backward_sum         <= '0;
-            history              <= '0;
+            for (int h = 0; h < 2; h++) begin
+                hypothesis_offset[h]   <= '0;
+                hypothesis_known[h]    <= 1'b0;
+                hypothesis_previous[h] <= '0;
+                hypothesis_advance[h]  <= '0;
+                hypothesis_history[h]  <= '0;
+                hypothesis_jumps[h]    <= '0;
+            end
             bit_index            <= '0;
             code                 <= '0;
             trial                <= '0;
@@ -432,9 +442,11 @@ module startup #(
                                 offset_known <= 1'b0;
                                 if (!cfg_code_override && !direction_done) begin
                                     state        <= DIRECTION;
-                                    forward_sum  <= '0;
-                                    backward_sum <= '0;
-                                    history      <= '0;
+                                    for (int h = 0; h < 2; h++) begin
+                                        hypothesis_known[h]   <= 1'b0;
+                                        hypothesis_history[h] <= '0;
+                                        hypothesis_jumps[h]   <= '0;
+                                    end
                                 end else begin
                                     state         <= cfg_code_override
                                                    ? (cfg_norm_override ? LOOP : NORMALISE)
@@ -459,24 +471,28 @@ module startup #(
                     DIRECTION: begin
                         fine_value <= dithered(base, cycle >= 6'(DIRECTION_CYCLES / 2));
                         cycle      <= cycle + 6'd1;
-                        if (!garbled) begin
-                            forward_previous  <= forward_phase;
-                            backward_previous <= backward_phase;
-                            forward_advance   <= forward_now;
-                            backward_advance  <= backward_now;
-                            history           <= {history[0], 1'b1};
-                            if (history == 2'b11) begin
-                                forward_sum  <= forward_sum + magnitude(forward_now - forward_advance);
-                                backward_sum <= backward_sum + magnitude(backward_now - backward_advance);
+                        for (int h = 0; h < 2; h++) begin
+                            if (hypothesis_learn[h]) begin
+                                hypothesis_offset[h] <= cnt0 - cnt12 - 8'(hypothesis_r[h] < 5'd12);
+                                hypothesis_known[h]  <= 1'b1;
                             end
-                        end else begin
-                            history <= '0;
+                            if (hypothesis_ok[h]) begin
+                                hypothesis_previous[h] <= hypothesis_phase[h];
+                                hypothesis_advance[h]  <= hypothesis_now[h];
+                                hypothesis_history[h]  <= {hypothesis_history[h][0], 1'b1};
+                                if (hypothesis_history[h] == 2'b11 &&
+                                    (hypothesis_bend[h] > 14'sd4 || hypothesis_bend[h] < -14'sd4) &&
+                                    hypothesis_jumps[h] != 5'd31)
+                                    hypothesis_jumps[h] <= hypothesis_jumps[h] + 5'd1;
+                            end else begin
+                                hypothesis_history[h] <= '0;
+                            end
                         end
                         if (cycle == 6'(DIRECTION_CYCLES - 1)) begin
                             direction_done <= 1'b1;
                             cycle          <= '0;
                             fine_value     <= base;
-                            if (backward_sum < forward_sum) begin
+                            if (hypothesis_jumps[1] < hypothesis_jumps[0]) begin
                                 mirror <= !mirror;
                                 state  <= WINDOW;
                                 seen   <= '0;

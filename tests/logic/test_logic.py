@@ -13,8 +13,9 @@ HERE = Path(__file__).resolve().parent
 RTL = HERE.parent.parent / "rtl"
 
 # The runner hands this process's sys.path to the simulator as its PYTHONPATH.
-if str(HERE) not in sys.path:
-    sys.path.insert(0, str(HERE))
+for path in (str(HERE), str(HERE.parent.parent)):
+    if path not in sys.path:
+        sys.path.insert(0, path)
 
 SOURCES = {
     "tdc_decode":      ["tdc_decode.sv"],
@@ -39,6 +40,12 @@ CASES = {
         "step_response_track", "step_response_acquisition", "bumpless_shift", "rails",
         "invalid_holds", "one_cycle_latency"]),
     "tb_reset": ("tolringclock_logic", ["reset_no_unknowns"]),
+    "tb_top": ("tolringclock_logic", [
+        "cold_lock_tt", "cold_lock_ss", "cold_lock_ff", "band_fail_out_of_reach",
+        "backward_rotation", "missing_edge", "extra_edge", "three_missing_edges",
+        "gap_each_fraction", "target_across_coarse_step", "drift_one_percent",
+        "relock_fine_at_rail", "retimer_delay_sweep", "preset_half_period",
+        "track_with_restored_windows", "registers_while_locked", "oscillator_dead"]),
 }
 
 PARAMS = [(module, toplevel, case) for module, (toplevel, cases) in CASES.items() for case in cases]

@@ -160,7 +160,9 @@ run. Lock is lost after three valid samples in a row more than 4 steps away. The
 a five-deep history only while locked, so the held pair is at least four cycles old.
 
 On loss of lock, or when the reference is declared lost, the filter and the coarse code take the
-held pair, the detector restarts, and the loop relocks in the track gear. A relock that has not
+held pair, the detector restarts, and the loop relocks in the track gear. A held fine code within
+16 LSB of a rail is re-centred as it is reloaded (coarse one code toward the centre, fine moved by
+the coarse step). A relock that has not
 locked after 100 cycles is tried once more from the held pair, and a second failure, or a first
 acquisition without lock after 400 cycles, sends the sequencer back to band search.
 
