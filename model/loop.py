@@ -19,7 +19,7 @@ FRACTION   = 10                # integrator fraction bits
 NORM_UNITY = 64                # norm for a gain of 1
 NORM_MAX   = 127               # largest norm the register holds
 SYNC       = 4 / 24            # code lands this far into the cycle (CKR's synchroniser)
-LATENCY    = 2                 # whole reference cycles from sample to code (two ckr edges)
+LATENCY    = 4                 # whole reference cycles from sample to code (four ckr edges)
 SHIFT      = 24                # acquisition samples before the track gear
 JITTER_LOW, JITTER_HIGH = 10e3, 50e6
 
@@ -34,9 +34,9 @@ class Gear:
     ki_num: int
 
 
-TRACK       = Gear(kp_num=24, ki_num=24)
-ACQUIRE     = Gear(kp_num=96, ki_num=512)
-RECOMMENDED = Gear(kp_num=24, ki_num=24)
+TRACK       = Gear(kp_num=24, ki_num=12)
+ACQUIRE     = Gear(kp_num=48, ki_num=96)
+RECOMMENDED = Gear(kp_num=24, ki_num=12)
 
 
 @dataclass(frozen=True)

@@ -19,7 +19,7 @@ module lock_monitor #(
     input  logic               rst_n,
     input  logic               active,
     input  logic               track,
-    input  logic signed [13:0] error,
+    input  logic signed [9:0]  error,
     input  logic               valid,
     input  logic [7:0]         fine,
     input  logic [4:0]         coarse,
@@ -41,12 +41,12 @@ module lock_monitor #(
     logic [7:0] oldest_fine;
     logic [4:0] oldest_coarse;
 
-    logic signed [12:0] phase_error, first_error, spread;
+    logic signed [8:0]  phase_error, first_error, spread;
     logic               near, far;
 
     assign phase_error = error >>> 1;
-    assign near      = (phase_error >= -13'sd2) && (phase_error <= 13'sd2);
-    assign far         = (phase_error < -13'sd4) || (phase_error > 13'sd4);
+    assign near      = (phase_error >= -9'sd2) && (phase_error <= 9'sd2);
+    assign far         = (phase_error < -9'sd4) || (phase_error > 9'sd4);
     assign spread      = phase_error - first_error;
 
     // ---------------------------------------------------------------------------------------------
@@ -161,7 +161,7 @@ module lock_monitor #(
                         first_error <= phase_error;
                         run_length  <= 5'd1;
                     end else if (run_length == 5'(LOCK_CYCLES - 1)) begin
-                        if (spread >= -13'sd1 && spread <= 13'sd1 && !lock) begin
+                        if (spread >= -9'sd1 && spread <= 9'sd1 && !lock) begin
                             lock      <= 1'b1;
                             failures  <= '0;
                             lost_seen <= 1'b0;

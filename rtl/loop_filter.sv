@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------------------------
-// loop_filter.sv   proportional-integral filter with two gears
+// loop_filter.sv   proportional-integral filter with two gears, two stages
 // ---------------------------------------------------------------------------------------------
 
 // Fixed point: the integrator holds fine LSB with 10 fractional bits, g = norm/64,
@@ -7,87 +7,126 @@
 // the sample's update,
 //   code = clamp(floor((i + kp*norm*e + 512) / 1024), 0, 255)
 //   i    = clamp(i + round(ki*norm*e / 64), 0, 2^18 - 1)    (halves rounded away from zero)
-// and both hold on an invalid one. The code register takes the sample's result at the next clock
-// edge. The error is saturated at +-511 half-steps first, which keeps the multipliers
-// short; a larger error only slows the acquisition slew. The shift to track comes on the ACQ_CYCLES-th valid sample: that sample still sets the
-// code with the acquisition Kp, and the integrator also takes (kp_acq - kp_track)*norm*e, so
-// the code does not jump when the gain drops.
+// and both hold on an invalid one. Stage one registers the two products, with the gear's gains
+// kept as registered products of norm; stage two updates the integrator and the code. A sample's
+// code therefore leaves two clock edges after its error arrives.
+// The shift to track comes on the ACQ_CYCLES-th valid sample: that sample still uses the
+// acquisition gains, and the integrator also takes (kp_acq - kp_track)*norm*e, half of its
+// proportional product because KP_ACQ is twice KP_TRACK, so the code does not jump.
 
 module loop_filter #(
     parameter int KP_TRACK   = 24,
-    parameter int KI_TRACK   = 24,
-    parameter int KP_ACQ     = 96,
-    parameter int KI_ACQ     = 512,
+    parameter int KI_TRACK   = 12,
+    parameter int KP_ACQ     = 48,
+    parameter int KI_ACQ     = 96,
     parameter int ACQ_CYCLES = 24
 ) (
-    input  logic               clk,
-    input  logic               rst_n,
-    input  logic               load,
-    input  logic [7:0]         preset,
-    input  logic               start_in_track,
-    input  logic signed [13:0] error,
-    input  logic               valid,
-    input  logic [7:0]         norm,
-    input  logic               adjust_en,
-    input  logic signed [9:0]  adjust,
-    output logic [7:0]         code,
-    output logic [7:0]         code_next,
-    output logic [17:0]        integrator,
-    output logic               track
+    input  logic              clk,
+    input  logic              rst_n,
+    input  logic              load,
+    input  logic [7:0]        preset,
+    input  logic              start_in_track,
+    input  logic signed [9:0] error,
+    input  logic              valid,
+    input  logic [7:0]        norm,
+    input  logic              adjust_en,
+    input  logic signed [9:0] adjust,
+    output logic [7:0]        code,
+    output logic [7:0]        code_next,
+    output logic [17:0]       integrator,
+    output logic              track
 );
 
     localparam int COUNT_BITS = $clog2(ACQ_CYCLES + 1);
     localparam int I_MAX      = (1 << 18) - 1;
 
-    logic [COUNT_BITS-1:0] acq_count;
-
-    // ---------------------------------------------------------------------------------------------
-    // Gain products
-    // ---------------------------------------------------------------------------------------------
-
-    logic signed [9:0]  limited;
-    logic signed [18:0] scaled;
-    logic signed [31:0] proportional, integral_raw, integral, bump;
-    logic               shift;
-
-    always_comb begin
-        if (error > 14'sd511)        limited = 10'sd511;
-        else if (error < -14'sd511)  limited = -10'sd511;
-        else                         limited = 10'(error);
+    if (KP_ACQ != 2 * KP_TRACK) begin : gear_check
+        $error("loop_filter: the bumpless shift needs KP_ACQ = 2 * KP_TRACK");
     end
 
-    assign scaled       = limited * $signed({1'b0, norm});
-    assign shift        = !track && valid && !adjust_en &&
-                          (acq_count == COUNT_BITS'(ACQ_CYCLES - 1));
-    assign proportional = track ? 32'(KP_TRACK * scaled) : 32'(KP_ACQ * scaled);
-    assign integral_raw = track ? 32'(KI_TRACK * scaled) : 32'(KI_ACQ * scaled);
-    assign integral     = (integral_raw + (integral_raw < 0 ? 32'sd31 : 32'sd32)) >>> 6;
-    assign bump         = shift ? 32'((KP_ACQ - KP_TRACK) * scaled) : 32'sd0;
-
     // ---------------------------------------------------------------------------------------------
-    // Next code and integrator
+    // Gains
     // ---------------------------------------------------------------------------------------------
 
-    logic signed [31:0] code_sum, code_round, i_sum;
+    logic [14:0] p_track, p_acq, i_track, i_acq;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            p_track <= '0;
+            p_acq   <= '0;
+            i_track <= '0;
+            i_acq   <= '0;
+        end else begin
+            p_track <= 15'(KP_TRACK) * 15'(norm);
+            p_acq   <= 15'(KP_ACQ) * 15'(norm);
+            i_track <= 15'(KI_TRACK) * 15'(norm);
+            i_acq   <= 15'(KI_ACQ) * 15'(norm);
+        end
+    end
+
+    // ---------------------------------------------------------------------------------------------
+    // Stage one: products
+    // ---------------------------------------------------------------------------------------------
+
+    logic [COUNT_BITS-1:0] acq_count;
+    logic                  shift;
+    logic signed [24:0]    proportional, integral_raw;
+    logic                  valid_1, shift_1;
+
+    assign shift = !track && valid && !load && (acq_count == COUNT_BITS'(ACQ_CYCLES - 1));
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            proportional <= '0;
+            integral_raw <= '0;
+            valid_1      <= 1'b0;
+            shift_1      <= 1'b0;
+            track        <= 1'b0;
+            acq_count    <= '0;
+        end else begin
+            proportional <= error * $signed({1'b0, track ? p_track : p_acq});
+            integral_raw <= error * $signed({1'b0, track ? i_track : i_acq});
+            valid_1      <= valid && !load;
+            shift_1      <= shift;
+            if (load) begin
+                track     <= start_in_track;
+                acq_count <= '0;
+            end else if (shift) begin
+                track     <= 1'b1;
+            end else if (!track && valid) begin
+                acq_count <= acq_count + 1'b1;
+            end
+        end
+    end
+
+    // ---------------------------------------------------------------------------------------------
+    // Stage two: integrator and code
+    // ---------------------------------------------------------------------------------------------
+
+    logic signed [25:0] code_sum, i_sum, integral, bump;
+    logic signed [25:0] code_round;
     logic [17:0]        integrator_next;
 
+    assign integral = (26'(integral_raw) + (integral_raw < 0 ? 26'sd31 : 26'sd32)) >>> 6;
+    assign bump     = shift_1 ? 26'(proportional >>> 1) : 26'sd0;
+
     always_comb begin
-        code_sum   = $signed({14'd0, integrator}) + proportional;
-        code_round = (code_sum + 32'sd512) >>> 10;
-        i_sum      = $signed({14'd0, integrator}) + integral + bump;
+        code_sum   = $signed({8'd0, integrator}) + 26'(proportional);
+        code_round = (code_sum + 26'sd512) >>> 10;
+        i_sum      = $signed({8'd0, integrator}) + integral + bump;
 
         if (load) begin
             code_next       = preset;
             integrator_next = {preset, 10'd0};
         end else if (adjust_en) begin
             // coarse re-centring: the integrator takes the coarse step, the sample is skipped
-            i_sum = $signed({14'd0, integrator}) + 32'(adjust) * 32'sd1024;
+            i_sum = $signed({8'd0, integrator}) + 26'(adjust) * 26'sd1024;
             if (i_sum < 0)               integrator_next = '0;
             else if (i_sum > I_MAX)      integrator_next = 18'(I_MAX);
             else                         integrator_next = 18'(i_sum);
             code_next = (integrator_next >= 18'(I_MAX - 511)) ? 8'd255
                                                                : 8'((integrator_next + 18'd512) >> 10);
-        end else if (valid) begin
+        end else if (valid_1) begin
             if (code_round < 0)          code_next = 8'd0;
             else if (code_round > 255)   code_next = 8'd255;
             else                         code_next = 8'(code_round);
@@ -100,27 +139,13 @@ module loop_filter #(
         end
     end
 
-    // ---------------------------------------------------------------------------------------------
-    // Registers
-    // ---------------------------------------------------------------------------------------------
-
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             code       <= 8'd128;
             integrator <= 18'(128 << 10);
-            track      <= 1'b0;
-            acq_count  <= '0;
         end else begin
             code       <= code_next;
             integrator <= integrator_next;
-            if (load) begin
-                track     <= start_in_track;
-                acq_count <= '0;
-            end else if (shift) begin
-                track     <= 1'b1;
-            end else if (!track && valid && !adjust_en) begin
-                acq_count <= acq_count + 1'b1;
-            end
         end
     end
 

@@ -97,7 +97,7 @@ module registers (
             output_reg     <= 8'h24;
             coarse_reg     <= 5'd16;
             fine_reg       <= 8'd128;
-            norm_reg       <= 7'd44;
+            norm_reg       <= 7'd41;
             window_reg     <= 8'h00;
             step_reg       <= 8'd136;
             settle_reg     <= 8'd30;
@@ -132,7 +132,7 @@ module registers (
 
     always_ff @(posedge ckref or negedge rst_n) begin
         if (!rst_n) begin
-            snapshot <= {5'b00000, 1'b0, 5'd16, 8'd128, 7'd44, 5'd0, 8'd136, 8'd30, 5'd9, 3'd0};
+            snapshot <= {5'b00000, 1'b0, 5'd16, 8'd128, 7'd41, 5'd0, 8'd136, 8'd30, 5'd9, 3'd0};
             dirty    <= 1'b0;
             request  <= 1'b0;
         end else begin
@@ -152,7 +152,7 @@ module registers (
         if (!rst_n) begin
             request_sync <= '0;
             acknowledge  <= 1'b0;
-            copy         <= {5'b00000, 1'b0, 5'd16, 8'd128, 7'd44, 5'd0, 8'd136, 8'd30, 5'd9, 3'd0};
+            copy         <= {5'b00000, 1'b0, 5'd16, 8'd128, 7'd41, 5'd0, 8'd136, 8'd30, 5'd9, 3'd0};
         end else begin
             request_sync <= {request_sync[1:0], request};
             if (request_sync[1] != acknowledge) begin

@@ -13,7 +13,7 @@ module startup #(
     parameter int NORM_CYCLES      = 32,
     parameter int WINDOW_CYCLES    = 16,
     parameter int DIRECTION_CYCLES = 16,
-    parameter int NORM_K           = 5407,
+    parameter int NORM_K           = 5038,
     parameter int FAIL_DEVIATION   = 32
 ) (
     input  logic              clk,
@@ -308,7 +308,7 @@ module startup #(
             fine_hold            <= 1'b1;
             fine_value           <= 8'd128;
             loop_on              <= 1'b0;
-            norm                 <= 7'd44;
+            norm                 <= 7'd41;
             step                 <= 8'd136;
             band_fail            <= 1'b0;
         end else begin
@@ -367,7 +367,7 @@ module startup #(
                             fine_value <= cfg_code_override ? cfg_fine : 8'd128;
                             fine_hold  <= 1'b1;
                             mirror     <= cfg_mirror;
-                            norm       <= cfg_norm_override ? cfg_norm : 7'd44;
+                            norm       <= cfg_norm_override ? cfg_norm : 7'd41;
                             step       <= cfg_step;
                             if (cfg_window_restore) begin
                                 window       <= cfg_window;

@@ -2,10 +2,11 @@
 // tolringclock_logic.sv   logic top of the tolringclock PLL
 // ---------------------------------------------------------------------------------------------
 
-// Sample to code takes two ckr edges. Edge k registers the sample (q, cnt0, cnt12). Decode,
-// window rotation and the phase detector fill the cycle to edge k+1, which registers the error.
-// The filter and the distributor fill the next cycle, and edge k+2 registers the fine code and
-// the group bits that drive the bank.
+// Sample to code takes four ckr edges. Edge k registers the sample (q, cnt0, cnt12). Decode,
+// window rotation and count selection fill the cycle to edge k+1, the phase detector's
+// alignment and error the cycle to k+2, the filter's products the cycle to k+3, and the
+// integrator, code and distributor the cycle to k+4, which registers the fine code and the group
+// bits that drive the bank.
 
 module tolringclock_logic (
     // IP ports
@@ -137,8 +138,8 @@ module tolringclock_logic (
     // windows (cnt0 for r 6 to 18) sit wherever calibration put the counters' boundary.
 
     logic [4:0]         fraction, rotated, rotated_target;
-    logic               sample_garbled, detect_valid, detect_enable, track, reload;
-    logic signed [13:0] detect_error;
+    logic               sample_garbled, valid, detect_enable, track, reload;
+    logic signed [9:0]  error;
     logic               loop_on;
 
     function automatic logic [4:0] modulo24(input logic [4:0] a, input logic [4:0] b);
@@ -167,29 +168,23 @@ module tolringclock_logic (
         .cnt0     (cnt0_sample),
         .cnt12    (cnt12_sample),
         .target   (rotated_target),
-        .sel_low  (5'd6),
-        .sel_high (5'd18),
         .track    (track),
-        .error    (detect_error),
-        .valid    (detect_valid)
+        .error    (error),
+        .valid    (valid)
     );
 
-    logic signed [13:0] error;
-    logic               valid, garbled;
-    logic [4:0]         fraction_held;
-    logic [7:0]         cnt0_held, cnt12_held;
+    // the sequencer's copy of the sample, one edge later
+    logic       garbled;
+    logic [4:0] fraction_held;
+    logic [7:0] cnt0_held, cnt12_held;
 
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin
-            error         <= '0;
-            valid         <= 1'b0;
             garbled       <= 1'b0;
             fraction_held <= '0;
             cnt0_held     <= '0;
             cnt12_held    <= '0;
         end else begin
-            error         <= detect_error;
-            valid         <= detect_valid && detect_enable;
             garbled       <= sample_garbled;
             fraction_held <= fraction;
             cnt0_held     <= cnt0_sample;

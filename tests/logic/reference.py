@@ -101,11 +101,13 @@ def pairs_in_segments(groups):
 # ---------------------------------------------------------------------------------------------
 
 class PhaseDetector:
-    """The detector's algorithm, sample by sample, as the RTL states it."""
+    """The detector's algorithm, sample by sample, as the RTL states it (both stages)."""
 
-    def __init__(self, tol_track=1, tol_acq=4, learn_gap=4, sel_low=6, sel_high=18):
-        self.tol_track, self.tol_acq, self.learn_gap = tol_track, tol_acq, learn_gap
-        self.sel_low, self.sel_high = sel_low, sel_high
+    ERROR_STEPS = 255
+
+    def __init__(self, tol_track=1, tol_acq=4):
+        self.tol_track, self.tol_acq = tol_track, tol_acq
+        self.offset = 0
         self.reset()
 
     def reset(self):
@@ -117,11 +119,19 @@ class PhaseDetector:
         self.base_fraction = 0
         self.expected = 0
         self.gap = 1
-        self.offset = 0
         self.offset_known = False
 
     def sample(self, fraction, garbled, cnt0, cnt12, target, track):
         """(error, valid) for one sample; error is None when the sample is dropped."""
+        cnt0_safe = 6 <= fraction <= 18
+        learn = not garbled and (6 <= fraction <= 8 or 16 <= fraction <= 18)
+        count = cnt0 if cnt0_safe else (cnt12 + self.offset + (1 if fraction < 6 else 0)) % 256
+        trusted = self.offset_known or learn
+        from12 = not cnt0_safe
+        if learn:
+            self.offset = (cnt0 - cnt12 - (1 if fraction < 12 else 0)) % 256
+            self.offset_known = True
+
         if garbled:
             self.expected = (self.expected + 24) % 256
             if self.gap == 3:
@@ -130,45 +140,38 @@ class PhaseDetector:
                 self.gap += 1
             return None, False
 
-        use_cnt0 = self.sel_low <= fraction <= self.sel_high
-        learn = use_cnt0 and (fraction <= 12 - self.learn_gap or fraction >= 12 + self.learn_gap)
-        learnt = (cnt0 - cnt12 - (1 if fraction < 12 else 0)) % 256
-        count = cnt0 if use_cnt0 else (cnt12 + self.offset + (1 if fraction < self.sel_low else 0)) % 256
-        fix = (learnt - self.offset) % 256 if (learn and self.base_from12) else 0
-        base = (self.base_count + fix) % 256
-        reference = (self.expected + fix) % 256
-
         tolerance = self.tol_track if track else self.tol_acq
-        deviation = (count - base) % 256 - 24 * self.gap
-        switched = self.base_from12 == use_cnt0
+        deviation = (count - self.base_count) % 256 - 24 * self.gap
         plausible = (self.have_base and abs(deviation) <= tolerance
-                     and (self.offset_known or learn or not switched))
+                     and (trusted or from12 == self.base_from12))
 
         if not self.started:
             offset = fraction - target
             cycles = -1 if offset >= 12 else (1 if offset < -12 else 0)
         elif plausible:
-            cycles = wrap(count - reference, 256)
+            cycles = wrap(count - self.expected, 256)
         else:
             change = self.base_fraction - fraction
-            cycles = wrap(self.base_cycles + (1 if change > 12 else (-1 if change < -12 else 0)), 256)
+            cycles = wrap(self.base_cycles + (1 if change > 12 else (-1 if change < -12 else 0)),
+                          256)
 
-        phase_error = 24 * cycles + fraction - target
-        if phase_error < -3072:
-            phase_error += MODULUS
+        if cycles > 10:
+            phase_error = self.ERROR_STEPS
+        elif cycles < -10:
+            phase_error = -self.ERROR_STEPS
+        else:
+            phase_error = max(-self.ERROR_STEPS,
+                              min(self.ERROR_STEPS, 24 * cycles + fraction - target))
         valid = self.started and plausible
 
         self.started = True
         self.have_base = True
-        self.base_from12 = not use_cnt0
+        self.base_from12 = from12
         self.base_count = count
         self.base_cycles = cycles
         self.base_fraction = fraction
         self.expected = (count - cycles + 24) % 256
         self.gap = 1
-        if learn:
-            self.offset = learnt
-            self.offset_known = True
         return (2 * phase_error + 1 if valid else None), valid
 
 
@@ -187,7 +190,7 @@ def clamp(value, low, high):
 class LoopFilter:
     """Fixed-point PI filter with acquisition and track gears, as the RTL states it."""
 
-    def __init__(self, kp_track=24, ki_track=24, kp_acq=96, ki_acq=512, acq_cycles=24):
+    def __init__(self, kp_track=24, ki_track=12, kp_acq=48, ki_acq=96, acq_cycles=24):
         self.kp_track, self.ki_track = kp_track, ki_track
         self.kp_acq, self.ki_acq = kp_acq, ki_acq
         self.acq_cycles = acq_cycles

@@ -36,11 +36,20 @@ async def start(dut, preset, start_in_track, norm=64):
 
 
 async def sample(dut, model, error, valid=True, norm=64):
-    """One sample in, compared with the model after the next edge; returns the code."""
+    """One sample in, compared with the model once it has passed both stages; returns the code.
+
+    The gains are registered products of norm, so norm is set one edge ahead of the sample, and
+    an invalid cycle follows the sample so that each result is read on its own."""
+    dut.valid.value = 0
+    dut.norm.value = norm
+    await RisingEdge(dut.clk)
+    await FallingEdge(dut.clk)
     dut.error.value = error
     dut.valid.value = int(valid)
-    dut.norm.value = norm
     expected = model.sample(error, valid, norm)
+    await RisingEdge(dut.clk)
+    await FallingEdge(dut.clk)
+    dut.valid.value = 0
     await RisingEdge(dut.clk)
     await FallingEdge(dut.clk)
     code = int(dut.code.value)
@@ -78,8 +87,8 @@ async def bumpless_shift(dut):
     for _ in range(30):
         codes.append(await sample(dut, model, -7))
     steps = [abs(after - before) for before, after in zip(codes, codes[1:])]
-    integral_step = 512 * 7 / 1024
-    proportional_jump = (96 - 24) / 16 * 7
+    integral_step = 96 * 7 / 1024
+    proportional_jump = (48 - 24) / 16 * 7
     assert max(steps[1:]) <= integral_step + 1, f"steps {steps}"
     assert proportional_jump > 2 * (integral_step + 1)
 
@@ -89,10 +98,10 @@ async def rails(dut):
     """Large errors drive the code and the integrator to their rails and back, exactly."""
     rng = random.Random(4)
     model = await start(dut, 20, False, 255)
-    for error in [6143] * 8 + [-6143] * 8 + [rng.randint(-6143, 6143) for _ in range(40)]:
+    for error in [511] * 8 + [-511] * 8 + [rng.randint(-511, 511) for _ in range(40)]:
         await sample(dut, model, error, norm=255)
     model = await start(dut, 250, True, 1)
-    for error in [-8191] * 3 + [8191] * 3 + [rng.randint(-300, 300) for _ in range(40)]:
+    for error in [-511] * 3 + [511] * 3 + [rng.randint(-300, 300) for _ in range(40)]:
         await sample(dut, model, error, norm=rng.randint(1, 255))
 
 
@@ -105,7 +114,7 @@ async def invalid_holds(dut):
     for index in range(40):
         valid = index % 3 != 1
         code, integrator = int(dut.code.value), int(dut.integrator.value)
-        await sample(dut, model, 2 if valid else 3000, valid)
+        await sample(dut, model, 2 if valid else 300, valid)
         if not valid:
             assert (int(dut.code.value), int(dut.integrator.value)) == (code, integrator)
         valid_samples += valid
@@ -113,12 +122,16 @@ async def invalid_holds(dut):
 
 
 @cocotb.test()
-async def one_cycle_latency(dut):
-    """The code takes a sample's result at the first edge after the sample, not before."""
+async def two_cycle_latency(dut):
+    """The code takes a sample's result at the second edge after the sample, not before."""
     model = await start(dut, 128, True)
+    await RisingEdge(dut.clk)
+    await FallingEdge(dut.clk)
     dut.error.value = 41
     dut.valid.value = 1
-    await Timer(4, unit="ns")
+    await RisingEdge(dut.clk)
+    await FallingEdge(dut.clk)
+    dut.valid.value = 0
     assert int(dut.code.value) == 128
     await RisingEdge(dut.clk)
     await Timer(1, unit="ns")

@@ -281,7 +281,7 @@ async def retimer_delay_sweep(dut):
     for delay in range(TAPS):
         plant = Plant(dut, params, retimer_delay_steps=float(delay), seed=30 + delay)
         await plant.reset()
-        preset_writes(plant, coarse=code["coarse"], fine=code["fine"], norm=44)
+        preset_writes(plant, coarse=code["coarse"], fine=code["fine"], norm=41)
         first = len(plant.edges_time)
         await plant.run(200)
         window = int(dut.sequencer.window.value)
@@ -307,7 +307,7 @@ async def preset_half_period(dut):
     plant = Plant(dut, params, seed=40)
     await plant.reset()
     plant.phase = math.floor(plant.phase) + (plant.lock_point() + 12) / TAPS
-    preset_writes(plant, coarse=code["coarse"], fine=code["fine"], norm=44)
+    preset_writes(plant, coarse=code["coarse"], fine=code["fine"], norm=41)
     first = len(plant.edges_time)
     await plant.run(120)
     lock = plant.lock_time(first)
@@ -325,7 +325,7 @@ async def track_with_restored_windows(dut):
     window = await read_register(plant, WINDOW)
     plant = Plant(dut, params, seed=42)
     await plant.reset()
-    preset_writes(plant, coarse=code["coarse"], fine=code["fine"], norm=44, track=True,
+    preset_writes(plant, coarse=code["coarse"], fine=code["fine"], norm=41, track=True,
                   window=window & 0x1F, mirror=bool(window & 0x80))
     first = len(plant.edges_time)
     await plant.run(130)

@@ -35,10 +35,11 @@ CASES = {
     "tb_fine_distribute": ("fine_distribute", [
         "every_code", "one_pair_per_step"]),
     "tb_phase_detect": ("phase_detect", [
-        "follows_dco_phase", "error_wraps", "count_tolerance", "dropped_samples", "random_samples"]),
+        "follows_dco_phase", "error_saturates", "count_tolerance", "dropped_samples",
+        "unlearnt_counter_switch", "random_samples"]),
     "tb_loop_filter": ("loop_filter", [
         "step_response_track", "step_response_acquisition", "bumpless_shift", "rails",
-        "invalid_holds", "one_cycle_latency"]),
+        "invalid_holds", "two_cycle_latency"]),
     "tb_reset": ("tolringclock_logic", ["reset_no_unknowns"]),
     "tb_top": ("tolringclock_logic", [
         "cold_lock_tt", "cold_lock_ss", "cold_lock_ff", "band_fail_out_of_reach",
