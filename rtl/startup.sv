@@ -3,16 +3,17 @@
 // ---------------------------------------------------------------------------------------------
 
 // Phase unit: a sample's phase is 24*count + r TDC steps, r = fraction - window (mod 24). cnt0
-// steps at r = 0 and is read for r 6..18; elsewhere cnt12 + D + (r < 6) stands in, with D learnt
-// where both counters are safe. A measurement sums the phase advance of every good sample over
-// a span of reference cycles and returns its deviation from 576 steps a cycle.
+// steps at r = 0 and is read for r 6 to 18; elsewhere cnt12 + D + (r < 6) stands in, with D
+// learnt where both counters are safe. A measurement sums the phase advance of every good sample
+// over a span of reference cycles and returns its deviation from 576 steps a cycle. Rotation,
+// phase and advance each take one register stage, so the advance of a sample is ready three
+// edges after it reaches this block; WAIT_CYCLES covers that and the bank's settling.
 
 module startup #(
-    parameter int WAIT_CYCLES      = 4,
+    parameter int WAIT_CYCLES      = 7,
     parameter int SEARCH_CYCLES    = 8,
     parameter int NORM_CYCLES      = 32,
     parameter int WINDOW_CYCLES    = 16,
-    parameter int DIRECTION_CYCLES = 16,
     parameter int NORM_K           = 5038,
     parameter int FAIL_DEVIATION   = 32
 ) (
@@ -59,7 +60,6 @@ module startup #(
                            SETTLE    = 4'd1,
                            WINDOW    = 4'd2,
                            SCORE     = 4'd3,
-                           DIRECTION = 4'd4,
                            SEARCH    = 4'd5,
                            NORMALISE = 4'd6,
                            DIVIDE    = 4'd7,
@@ -108,131 +108,8 @@ module startup #(
         return 14'(difference);
     endfunction
 
-    // ---------------------------------------------------------------------------------------------
-    // Sample phase
-    // ---------------------------------------------------------------------------------------------
-
-    logic [4:0]  r;
-    logic        cnt0_safe, both_safe, phase_ok, good;
-    logic [7:0]  offset, count;
-    logic        offset_known;
-    logic [12:0] phase;
-
-    assign r         = modulo24($signed({2'b00, fraction}) - $signed({2'b00, window}));
-    assign cnt0_safe = (r >= 5'd6) && (r <= 5'd18);
-    assign both_safe = ((r >= 5'd4) && (r <= 5'd8)) || ((r >= 5'd16) && (r <= 5'd20));
-    assign count     = cnt0_safe ? cnt0 : cnt12 + offset + 8'(r < 5'd6);
-    assign phase_ok  = cnt0_safe || offset_known;
-    assign good      = !garbled && phase_ok;
-    assign phase     = 13'(count) * 13'd24 + 13'(r);
-
-    // ---------------------------------------------------------------------------------------------
-    // Sequencer state
-    // ---------------------------------------------------------------------------------------------
-
-    logic [7:0]         settle_count;
-    logic [5:0]         cycle;
-    logic               measuring, have_previous;
-    logic [5:0]         span;
-    logic [12:0]        previous;
-    logic signed [17:0] deviation;
-    logic               direction_done, searched;
-    logic [7:0]         base;
-
-    // window table
-    logic [23:0]        seen, other;
-    logic [7:0]         reference_difference;
-    logic               reference_low, reference_known;
-    logic [4:0]         candidate, best, best_score;
-
-    // direction hypotheses, 0 forward and 1 backward
-    logic [7:0]         hypothesis_offset   [2];
-    logic               hypothesis_known    [2];
-    logic [12:0]        hypothesis_previous [2];
-    logic signed [13:0] hypothesis_advance  [2];
-    logic [1:0]         hypothesis_history  [2];
-    logic [4:0]         hypothesis_jumps    [2];
-
-    // band search
-    logic [2:0]         bit_index;
-    logic [4:0]         code, trial, rejected;
-    logic               kept_any, sixth;
-    logic signed [17:0] deviation_high, deviation_low;
-    logic [1:0]         sixth_kind;
-
-    // normalisation and division
-    logic               second_half;
-    logic signed [17:0] deviation_64;
-    logic [17:0]        numerator;
-    logic [11:0]        denominator;
-    logic [7:0]         quotient;
-    logic [3:0]         divide_step;
-    logic               divide_norm;
-    logic [11:0]        slope;
-    logic [7:0]         coarse_step;
-
-    // ---------------------------------------------------------------------------------------------
-    // Window scoring, four candidates a cycle
-    // ---------------------------------------------------------------------------------------------
-
-    logic [23:0] high;
-    logic [4:0]  scores [4];
-    logic [4:0]  round_best, round_score;
-
-    always_comb begin
-        high = reference_low ? other : ~other;
-        round_best  = best;
-        round_score = best_score;
-        for (int k = 0; k < 4; k++) begin
-            scores[k] = popcount(seen & ~(high ^ run_mask(candidate + 5'(k))));
-            if (scores[k] > round_score) begin
-                round_score = scores[k];
-                round_best  = candidate + 5'(k);
-            end
-        end
-    end
-
-    // ---------------------------------------------------------------------------------------------
-    // Direction hypotheses
-    // ---------------------------------------------------------------------------------------------
-
-    // Forward, the fraction runs with the phase and r = fraction - window. Backward (read without
-    // the mirror) it runs against it and r = window + 11 - fraction. Each hypothesis forms the
-    // phase as a measurement does, with its own counter offset, so a window a step or two off
-    // costs nothing. The true one advances evenly; the other jumps by many steps.
-
-    logic [4:0]         hypothesis_r       [2];
-    logic               hypothesis_ok      [2];
-    logic               hypothesis_learn   [2];
-    logic [12:0]        hypothesis_phase   [2];
-    logic signed [13:0] hypothesis_now     [2];
-    logic signed [13:0] hypothesis_bend    [2];
-
-    always_comb begin
-        hypothesis_r[0] = modulo24($signed({2'b00, fraction}) - $signed({2'b00, window}));
-        hypothesis_r[1] = modulo24($signed({2'b00, window}) + 7'sd11 - $signed({2'b00, fraction}));
-        for (int h = 0; h < 2; h++) begin
-            logic       safe;
-            logic [7:0] chosen;
-            safe   = (hypothesis_r[h] >= 5'd6) && (hypothesis_r[h] <= 5'd18);
-            chosen = safe ? cnt0 : cnt12 + hypothesis_offset[h] + 8'(hypothesis_r[h] < 5'd6);
-            hypothesis_learn[h] = !garbled &&
-                                  (((hypothesis_r[h] >= 5'd4) && (hypothesis_r[h] <= 5'd8)) ||
-                                   ((hypothesis_r[h] >= 5'd16) && (hypothesis_r[h] <= 5'd20)));
-            hypothesis_ok[h]    = !garbled && (safe || hypothesis_known[h]);
-            hypothesis_phase[h] = 13'(chosen) * 13'd24 + 13'(hypothesis_r[h]);
-            hypothesis_now[h]   = folded(hypothesis_phase[h], hypothesis_previous[h]);
-            hypothesis_bend[h]  = hypothesis_now[h] - hypothesis_advance[h];
-        end
-    end
-
-    // ---------------------------------------------------------------------------------------------
-    // Codes for the next measurement
-    // ---------------------------------------------------------------------------------------------
-
     // The fine code moves away from the centre by 64 and then 128 LSB, so the fraction sweeps
     // even where the oscillator sits at a multiple of fref/24 from the target.
-
     function automatic logic [7:0] dithered(input logic [7:0] centre, input logic far);
         logic [7:0] offset_value;
         offset_value = far ? 8'd128 : 8'd64;
@@ -240,103 +117,301 @@ module startup #(
     endfunction
 
     // ---------------------------------------------------------------------------------------------
-    // Sequencer
+    // Sample stages: rotation, phase, advance
     // ---------------------------------------------------------------------------------------------
 
-    logic        measure_done;
-    logic [5:0]  measure_cycles;
+    // A new window blanks the phase stages for three edges, so that no phase mixes two windows.
 
-    assign measure_cycles = (state == NORMALISE) ? 6'(NORM_CYCLES) : 6'(SEARCH_CYCLES);
-    assign measure_done   = measuring && have_previous && good && (span + 6'd1 >= measure_cycles);
-
-    logic signed [17:0] deviation_next;
-
-    assign deviation_next = deviation + 18'(advance(phase, previous)) - 18'sd576;
+    logic [4:0]  fraction_p, r_p;
+    logic        garbled_p;
+    logic [7:0]  cnt0_p, cnt12_p, difference_p;
+    logic [4:0]  window_seen;
+    logic [1:0]  blank;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state                <= IDLE;
-            settle_count         <= '0;
-            cycle                <= '0;
-            measuring            <= 1'b0;
-            have_previous        <= 1'b0;
-            span                 <= '0;
-            previous             <= '0;
-            deviation            <= '0;
-            direction_done       <= 1'b0;
-            searched             <= 1'b0;
-            base                 <= 8'd128;
-            seen                 <= '0;
-            other                <= '0;
-            reference_difference <= '0;
-            reference_low        <= 1'b0;
-            reference_known      <= 1'b0;
-            candidate            <= '0;
-            best                 <= '0;
-            best_score           <= '0;
-            for (int h = 0; h < 2; h++) begin
-                hypothesis_offset[h]   <= '0;
-                hypothesis_known[h]    <= 1'b0;
-                hypothesis_previous[h] <= '0;
-                hypothesis_advance[h]  <= '0;
-                hypothesis_history[h]  <= '0;
-                hypothesis_jumps[h]    <= '0;
-            end
-            bit_index            <= '0;
-            code                 <= '0;
-            trial                <= '0;
-            rejected             <= '1;
-            kept_any             <= 1'b0;
-            sixth                <= 1'b0;
-            sixth_kind           <= '0;
-            deviation_high       <= '0;
-            deviation_low        <= '0;
-            second_half          <= 1'b0;
-            deviation_64         <= '0;
-            numerator            <= '0;
-            denominator          <= '0;
-            quotient             <= '0;
-            divide_step          <= '0;
-            divide_norm          <= 1'b0;
-            slope                <= '0;
-            coarse_step          <= 8'd136;
-            offset               <= '0;
-            offset_known         <= 1'b0;
-            mirror               <= 1'b0;
-            window               <= '0;
-            coarse               <= 5'd16;
-            fine_hold            <= 1'b1;
-            fine_value           <= 8'd128;
-            loop_on              <= 1'b0;
-            norm                 <= 7'd41;
-            step                 <= 8'd136;
-            band_fail            <= 1'b0;
+            fraction_p   <= '0;
+            r_p          <= '0;
+            garbled_p    <= 1'b1;
+            cnt0_p       <= '0;
+            cnt12_p      <= '0;
+            difference_p <= '0;
+            window_seen  <= '0;
+            blank        <= 2'd3;
         end else begin
-            if (settle_count != 8'hFF) settle_count <= settle_count + 8'd1;
+            fraction_p   <= fraction;
+            r_p          <= modulo24($signed({2'b00, fraction}) - $signed({2'b00, window}));
+            garbled_p    <= garbled;
+            cnt0_p       <= cnt0;
+            cnt12_p      <= cnt12;
+            difference_p <= cnt0 - cnt12;
+            window_seen  <= window;
+            if (window != window_seen) blank <= 2'd3;
+            else if (blank != 2'd0)    blank <= blank - 2'd1;
+        end
+    end
 
-            // counter offset, wherever both counters are safe
-            if (!garbled && both_safe) begin
-                offset       <= cnt0 - cnt12 - 8'(r < 5'd12);
+    logic       cnt0_safe, both_safe, offset_known, good_p;
+    logic [7:0] offset, count_p;
+
+    assign cnt0_safe = (r_p >= 5'd6) && (r_p <= 5'd18);
+    assign both_safe = ((r_p >= 5'd4) && (r_p <= 5'd8)) || ((r_p >= 5'd16) && (r_p <= 5'd20));
+    assign count_p   = cnt0_safe ? cnt0_p : cnt12_p + offset + 8'(r_p < 5'd6);
+    assign good_p    = !garbled_p && (cnt0_safe || offset_known) && (blank == 2'd0);
+
+    logic [12:0] phase_q, previous;
+    logic        good_q, have_previous;
+    logic [12:0] advance_r;
+    logic        advance_ok;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            offset        <= '0;
+            offset_known  <= 1'b0;
+            phase_q       <= '0;
+            good_q        <= 1'b0;
+            previous      <= '0;
+            have_previous <= 1'b0;
+            advance_r     <= '0;
+            advance_ok    <= 1'b0;
+        end else begin
+            if (blank != 2'd0) begin
+                offset_known <= 1'b0;
+            end else if (!garbled_p && both_safe) begin
+                offset       <= difference_p - 8'(r_p < 5'd12);
                 offset_known <= 1'b1;
             end
 
+            phase_q <= 13'(count_p) * 13'd24 + 13'(r_p);
+            good_q  <= good_p;
+
+            advance_r  <= advance(phase_q, previous);
+            advance_ok <= good_q && have_previous && (blank == 2'd0);
+            if (blank != 2'd0) begin
+                have_previous <= 1'b0;
+            end else if (good_q) begin
+                previous      <= phase_q;
+                have_previous <= 1'b1;
+            end
+        end
+    end
+
+    // ---------------------------------------------------------------------------------------------
+    // Window table
+    // ---------------------------------------------------------------------------------------------
+
+    // Each sample marks whether cnt0 - cnt12 at its fraction is the first value seen or one
+    // count away from it. The run of 12 highs that fits the marks best gives the boundary.
+
+    logic        table_clear, table_on;
+    logic [23:0] seen, other;
+    logic [7:0]  reference_difference, reference_plus, reference_minus;
+    logic        reference_set, reference_low, reference_known;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            seen                 <= '0;
+            other                <= '0;
+            reference_difference <= '0;
+            reference_plus       <= '0;
+            reference_minus      <= '0;
+            reference_set        <= 1'b0;
+            reference_low        <= 1'b0;
+            reference_known      <= 1'b0;
+        end else if (table_clear) begin
+            seen            <= '0;
+            reference_set   <= 1'b0;
+            reference_known <= 1'b0;
+        end else if (table_on && !garbled_p) begin
+            if (!reference_set) begin
+                reference_difference <= difference_p;
+                reference_plus       <= difference_p + 8'd1;
+                reference_minus      <= difference_p - 8'd1;
+                reference_set        <= 1'b1;
+                seen[fraction_p]     <= 1'b1;
+                other[fraction_p]    <= 1'b0;
+            end else if (difference_p == reference_difference) begin
+                seen[fraction_p]     <= 1'b1;
+                other[fraction_p]    <= 1'b0;
+            end else if (difference_p == reference_plus) begin
+                seen[fraction_p]     <= 1'b1;
+                other[fraction_p]    <= 1'b1;
+                reference_low        <= 1'b1;
+                reference_known      <= 1'b1;
+            end else if (difference_p == reference_minus) begin
+                seen[fraction_p]     <= 1'b1;
+                other[fraction_p]    <= 1'b1;
+                reference_low        <= 1'b0;
+                reference_known      <= 1'b1;
+            end
+        end
+    end
+
+    // Scores of four candidates a cycle are registered, and compared with the best the next
+    // cycle.
+
+    logic [23:0] high;
+    logic [4:0]  candidate, scored, best, best_score;
+    logic [4:0]  scores [4];
+    logic        scores_valid;
+    logic [4:0]  round_best, round_score;
+
+    assign high = reference_low ? other : ~other;
+
+    always_comb begin
+        round_best  = best;
+        round_score = best_score;
+        for (int k = 0; k < 4; k++) begin
+            if (scores[k] > round_score) begin
+                round_score = scores[k];
+                round_best  = scored + 5'(k);
+            end
+        end
+    end
+
+    // ---------------------------------------------------------------------------------------------
+    // Fraction advance
+    // ---------------------------------------------------------------------------------------------
+
+    // Near the target the fraction moves by less than half a period a cycle, so the wrapped
+    // change of the fraction alone gives the phase advance, with the sign of the rotation.
+    // Normalisation sums it at fine 64 and 192: a forward reading falls as the fine code rises.
+    // It is delayed to line up with the advance.
+
+    logic signed [5:0] turn_p, turn_q, turn_r;
+
+    function automatic logic signed [5:0] wrapped(input logic [4:0] now, input logic [4:0] earlier);
+        logic signed [5:0] difference;
+        difference = $signed({1'b0, now}) - $signed({1'b0, earlier});
+        if (difference >= 6'sd12)       difference = difference - 6'sd24;
+        else if (difference < -6'sd12)  difference = difference + 6'sd24;
+        return difference;
+    endfunction
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            turn_p <= '0;
+            turn_q <= '0;
+            turn_r <= '0;
+        end else begin
+            turn_p <= (garbled || garbled_p) ? 6'sd0 : wrapped(fraction, fraction_p);
+            turn_q <= turn_p;
+            turn_r <= turn_q;
+        end
+    end
+
+    // ---------------------------------------------------------------------------------------------
+    // Sequencer state
+    // ---------------------------------------------------------------------------------------------
+
+    logic [7:0]         settle_count;
+    logic [5:0]         cycle;
+    logic               measuring, started;
+    logic [5:0]         span;
+    logic signed [17:0] deviation, deviation_next;
+    logic               searched, window_then_divide;
+    logic signed [10:0] turn_sum, turn_64, turn_difference;
+    logic [7:0]         base;
+
+    // band search
+    logic [2:0]         bit_index;
+    logic [4:0]         code, trial;
+    logic               kept_any, sixth;
+    logic [1:0]         sixth_kind;
+    logic signed [17:0] deviation_high, deviation_low;
+
+    // normalisation and division
+    logic               second_half;
+    logic [19:0]        numerator, divisor;
+    logic [11:0]        denominator;
+    logic [8:0]         quotient;
+    logic [3:0]         divide_step;
+    logic               divide_norm;
+    logic [11:0]        slope;
+
+    logic               measure_done;
+    logic [5:0]         measure_cycles;
+
+    assign measure_cycles = (state == NORMALISE) ? 6'(NORM_CYCLES) : 6'(SEARCH_CYCLES);
+    assign measure_done   = measuring && started && advance_ok && (span + 6'd1 >= measure_cycles);
+    assign deviation_next  = deviation + 18'(advance_r) - 18'sd576;
+    assign turn_difference = turn_64 - (turn_sum + 11'(turn_r));
+
+    assign table_on = (state == WINDOW);
+
+    // the pair kept by band search and its error, for the fail check
+    logic [4:0]         nearer;
+    logic signed [17:0] nearer_error, high_magnitude;
+    logic               pair_high;
+
+    assign pair_high      = deviation_high < -deviation_low;
+    assign nearer         = pair_high ? code : code + 5'd1;
+    assign nearer_error   = pair_high ? deviation_high : -deviation_low;
+    assign high_magnitude = (deviation_high < 0) ? -deviation_high : deviation_high;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state            <= IDLE;
+            settle_count     <= '0;
+            cycle            <= '0;
+            measuring        <= 1'b0;
+            started          <= 1'b0;
+            span             <= '0;
+            deviation        <= '0;
+            searched         <= 1'b0;
+            window_then_divide <= 1'b0;
+            turn_sum         <= '0;
+            turn_64          <= '0;
+            base             <= 8'd128;
+            table_clear      <= 1'b1;
+            candidate        <= '0;
+            scored           <= '0;
+            scores_valid     <= 1'b0;
+            best             <= '0;
+            best_score       <= '0;
+            for (int k = 0; k < 4; k++) scores[k] <= '0;
+            bit_index        <= '0;
+            code             <= '0;
+            trial            <= '0;
+            kept_any         <= 1'b0;
+            sixth            <= 1'b0;
+            sixth_kind       <= '0;
+            deviation_high   <= '0;
+            deviation_low    <= '0;
+            second_half      <= 1'b0;
+            numerator        <= '0;
+            divisor          <= '0;
+            denominator      <= '0;
+            quotient         <= '0;
+            divide_step      <= '0;
+            divide_norm      <= 1'b0;
+            slope            <= '0;
+            mirror           <= 1'b0;
+            window           <= '0;
+            coarse           <= 5'd16;
+            fine_hold        <= 1'b1;
+            fine_value       <= 8'd128;
+            loop_on          <= 1'b0;
+            norm             <= 7'd41;
+            step             <= 8'd136;
+            band_fail        <= 1'b0;
+        end else begin
+            if (settle_count != 8'hFF) settle_count <= settle_count + 8'd1;
+            table_clear      <= 1'b0;
+
             // measurement span
             if (measuring) begin
-                if (!have_previous) begin
-                    if (good) begin
-                        have_previous <= 1'b1;
-                        previous      <= phase;
-                        span          <= '0;
-                        deviation     <= '0;
+                if (!started) begin
+                    if (advance_ok) begin
+                        started   <= 1'b1;
+                        span      <= '0;
+                        deviation <= '0;
+                        turn_sum  <= '0;
                     end
                 end else begin
-                    span <= span + 6'd1;
-                    if (good) begin
-                        previous  <= phase;
-                        deviation <= deviation + 18'(advance(phase, previous)) - 18'sd576;
-                    end else begin
-                        deviation <= deviation - 18'sd576;
-                    end
+                    span      <= span + 6'd1;
+                    deviation <= advance_ok ? deviation_next : deviation - 18'sd576;
+                    turn_sum  <= turn_sum + 11'(turn_r);
                 end
             end
 
@@ -344,15 +419,16 @@ module startup #(
                 state     <= IDLE;
                 fine_hold <= 1'b1;
                 loop_on   <= 1'b0;
+                measuring <= 1'b0;
             end else begin
                 case (state)
 
                     IDLE: begin
                         band_fail <= 1'b0;
                         if (run) begin
-                            state          <= SETTLE;
-                            direction_done <= 1'b0;
-                            searched       <= 1'b0;
+                            state              <= SETTLE;
+                            searched           <= 1'b0;
+                            window_then_divide <= 1'b0;
                         end
                     end
 
@@ -369,24 +445,20 @@ module startup #(
                             mirror     <= cfg_mirror;
                             norm       <= cfg_norm_override ? cfg_norm : 7'd41;
                             step       <= cfg_step;
+                            cycle      <= '0;
                             if (cfg_window_restore) begin
-                                window       <= cfg_window;
-                                offset_known <= 1'b0;
-                                state        <= !cfg_code_override ? SEARCH
-                                              : (cfg_norm_override ? LOOP : NORMALISE);
-                                measuring     <= 1'b0;
-                                cycle         <= '0;
-                                bit_index     <= 3'd4;
-                                code          <= '0;
-                                kept_any      <= 1'b0;
-                                sixth         <= 1'b0;
-                                rejected      <= '1;
-                                second_half   <= 1'b0;
+                                window      <= cfg_window;
+                                state       <= !cfg_code_override ? SEARCH
+                                             : (cfg_norm_override ? LOOP : NORMALISE);
+                                measuring   <= 1'b0;
+                                bit_index   <= 3'd4;
+                                code        <= '0;
+                                kept_any    <= 1'b0;
+                                sixth       <= 1'b0;
+                                second_half <= 1'b0;
                             end else begin
-                                state <= WINDOW;
-                                cycle <= '0;
-                                seen  <= '0;
-                                reference_known <= 1'b0;
+                                state       <= WINDOW;
+                                table_clear <= 1'b1;
                             end
                         end
                     end
@@ -398,113 +470,50 @@ module startup #(
                     WINDOW: begin
                         fine_value <= dithered(base, cycle >= 6'(WINDOW_CYCLES / 2));
                         cycle      <= cycle + 6'd1;
-                        if (!garbled) begin
-                            if (!reference_known && seen == '0) begin
-                                reference_difference <= cnt0 - cnt12;
-                                seen[fraction]       <= 1'b1;
-                                other[fraction]      <= 1'b0;
-                            end else if (cnt0 - cnt12 == reference_difference) begin
-                                seen[fraction]       <= 1'b1;
-                                other[fraction]      <= 1'b0;
-                            end else if (cnt0 - cnt12 == reference_difference + 8'd1) begin
-                                seen[fraction]       <= 1'b1;
-                                other[fraction]      <= 1'b1;
-                                reference_low        <= 1'b1;
-                                reference_known      <= 1'b1;
-                            end else if (cnt0 - cnt12 == reference_difference - 8'd1) begin
-                                seen[fraction]       <= 1'b1;
-                                other[fraction]      <= 1'b1;
-                                reference_low        <= 1'b0;
-                                reference_known      <= 1'b1;
-                            end
-                        end
                         if (cycle == 6'(WINDOW_CYCLES - 1)) begin
-                            state      <= SCORE;
-                            candidate  <= '0;
-                            best_score <= '0;
-                            best       <= '0;
+                            state        <= SCORE;
+                            cycle        <= '0;
+                            candidate    <= '0;
+                            scores_valid <= 1'b0;
+                            best_score   <= '0;
+                            best         <= '0;
                         end
                     end
 
                     SCORE: begin
                         fine_value <= base;
-                        best       <= round_best;
-                        best_score <= round_score;
-                        candidate  <= candidate + 5'd4;
-                        if (candidate == 5'd20) begin
+                        for (int k = 0; k < 4; k++)
+                            scores[k] <= popcount(seen & ~(high ^ run_mask(candidate + 5'(k))));
+                        scored       <= candidate;
+                        scores_valid <= candidate != 5'd24;
+                        if (candidate != 5'd24) candidate <= candidate + 5'd4;
+                        if (scores_valid) begin
+                            best       <= round_best;
+                            best_score <= round_score;
+                        end
+                        if (candidate == 5'd24 && scores_valid) begin
                             cycle <= '0;
                             if (!reference_known) begin
-                                state <= WINDOW;
-                                seen  <= '0;
-                                base  <= base + 8'd24;
+                                state       <= WINDOW;
+                                table_clear <= 1'b1;
+                                base        <= base + 8'd24;
                             end else begin
-                                window       <= round_best;
-                                offset_known <= 1'b0;
-                                if (!cfg_code_override && !direction_done) begin
-                                    state        <= DIRECTION;
-                                    for (int h = 0; h < 2; h++) begin
-                                        hypothesis_known[h]   <= 1'b0;
-                                        hypothesis_history[h] <= '0;
-                                        hypothesis_jumps[h]   <= '0;
-                                    end
+                                window <= round_best;
+                                if (window_then_divide) begin
+                                    state       <= DIVIDE;
+                                    divide_norm <= 1'b1;
+                                    divide_step <= 4'd15;
                                 end else begin
-                                    state         <= cfg_code_override
-                                                   ? (cfg_norm_override ? LOOP : NORMALISE)
-                                                   : SEARCH;
-                                    measuring     <= 1'b0;
-                                    bit_index     <= 3'd4;
-                                    code          <= '0;
-                                    kept_any      <= 1'b0;
-                                    sixth         <= 1'b0;
-                                    rejected      <= '1;
-                                    second_half   <= 1'b0;
-                                    cycle         <= '0;
+                                    state       <= cfg_code_override
+                                                 ? (cfg_norm_override ? LOOP : NORMALISE)
+                                                 : SEARCH;
+                                    measuring   <= 1'b0;
+                                    bit_index   <= 3'd4;
+                                    code        <= '0;
+                                    kept_any    <= 1'b0;
+                                    sixth       <= 1'b0;
+                                    second_half <= 1'b0;
                                 end
-                            end
-                        end
-                    end
-
-                    // -------------------------------------------------------------------------
-                    // Direction: which reading of the fraction keeps the phase smooth
-                    // -------------------------------------------------------------------------
-
-                    DIRECTION: begin
-                        fine_value <= dithered(base, cycle >= 6'(DIRECTION_CYCLES / 2));
-                        cycle      <= cycle + 6'd1;
-                        for (int h = 0; h < 2; h++) begin
-                            if (hypothesis_learn[h]) begin
-                                hypothesis_offset[h] <= cnt0 - cnt12 - 8'(hypothesis_r[h] < 5'd12);
-                                hypothesis_known[h]  <= 1'b1;
-                            end
-                            if (hypothesis_ok[h]) begin
-                                hypothesis_previous[h] <= hypothesis_phase[h];
-                                hypothesis_advance[h]  <= hypothesis_now[h];
-                                hypothesis_history[h]  <= {hypothesis_history[h][0], 1'b1};
-                                if (hypothesis_history[h] == 2'b11 &&
-                                    (hypothesis_bend[h] > 14'sd4 || hypothesis_bend[h] < -14'sd4) &&
-                                    hypothesis_jumps[h] != 5'd31)
-                                    hypothesis_jumps[h] <= hypothesis_jumps[h] + 5'd1;
-                            end else begin
-                                hypothesis_history[h] <= '0;
-                            end
-                        end
-                        if (cycle == 6'(DIRECTION_CYCLES - 1)) begin
-                            direction_done <= 1'b1;
-                            cycle          <= '0;
-                            fine_value     <= base;
-                            if (hypothesis_jumps[1] < hypothesis_jumps[0]) begin
-                                mirror <= !mirror;
-                                state  <= WINDOW;
-                                seen   <= '0;
-                                reference_known <= 1'b0;
-                            end else begin
-                                state       <= SEARCH;
-                                measuring   <= 1'b0;
-                                bit_index   <= 3'd4;
-                                code        <= '0;
-                                kept_any    <= 1'b0;
-                                sixth       <= 1'b0;
-                                rejected    <= '1;
                             end
                         end
                     end
@@ -515,8 +524,33 @@ module startup #(
 
                     SEARCH: begin
                         fine_value <= 8'd128;
-                        if (!measuring && cycle == '0) begin
-                            // choose the code to measure
+                        if (sixth && sixth_kind == 2'd0 && !measuring) begin
+                            // nearer of code and code + 1
+                            searched    <= 1'b1;
+                            cycle       <= '0;
+                            second_half <= 1'b0;
+                            base        <= 8'd128;
+                            if (code == 5'd31 || (!kept_any && deviation_high <= 0)) begin
+                                coarse <= code;
+                                slope  <= '0;
+                                if (high_magnitude > 18'sd0 + 18'(FAIL_DEVIATION)) begin
+                                    state     <= FAIL;
+                                    band_fail <= 1'b1;
+                                end else begin
+                                    state <= cfg_norm_override ? LOOP : NORMALISE;
+                                end
+                            end else begin
+                                coarse <= nearer;
+                                slope  <= 12'(deviation_high - deviation_low);
+                                if (nearer_error > 18'sd0 + 18'(FAIL_DEVIATION)) begin
+                                    state     <= FAIL;
+                                    band_fail <= 1'b1;
+                                end else begin
+                                    state <= cfg_norm_override ? LOOP : NORMALISE;
+                                end
+                            end
+                        end else if (!measuring && cycle == '0) begin
+                            // the code to measure
                             if (!sixth) begin
                                 trial  <= code | (5'd1 << bit_index);
                                 coarse <= code | (5'd1 << bit_index);
@@ -529,8 +563,8 @@ module startup #(
                         end else if (!measuring) begin
                             cycle <= cycle + 6'd1;
                             if (cycle == 6'(WAIT_CYCLES)) begin
-                                measuring     <= 1'b1;
-                                have_previous <= 1'b0;
+                                measuring <= 1'b1;
+                                started   <= 1'b0;
                             end
                         end else if (measure_done) begin
                             measuring <= 1'b0;
@@ -541,18 +575,13 @@ module startup #(
                                     kept_any       <= 1'b1;
                                     deviation_high <= deviation_next;
                                 end else begin
-                                    rejected       <= trial;
                                     deviation_low  <= deviation_next;
                                 end
                                 if (bit_index == 3'd0) begin
+                                    // the pair is code and code + 1; measure the one missing
                                     sixth <= 1'b1;
-                                    // the neighbour pair: code and code + 1
-                                    if (deviation_next > 0) begin
-                                        // trial kept: code + 1 still to measure
-                                        sixth_kind <= (trial == 5'd31) ? 2'd0 : 2'd2;
-                                    end else begin
-                                        sixth_kind <= kept_any ? 2'd0 : 2'd1;
-                                    end
+                                    if (deviation_next > 0) sixth_kind <= (trial == 5'd31) ? 2'd0 : 2'd2;
+                                    else                    sixth_kind <= kept_any ? 2'd0 : 2'd1;
                                 end else begin
                                     bit_index <= bit_index - 3'd1;
                                 end
@@ -561,35 +590,6 @@ module startup #(
                                 else                    deviation_low  <= deviation_next;
                                 sixth_kind <= 2'd0;
                             end
-                        end
-                        if (sixth && sixth_kind == 2'd0 && !measuring) begin
-                            // nearer of code and code + 1
-                            searched <= 1'b1;
-                            if (code == 5'd31 || (!kept_any && deviation_high <= 0)) begin
-                                coarse <= code;
-                                if ((deviation_high < 0 ? -deviation_high : deviation_high)
-                                        > 18'sd0 + 18'(FAIL_DEVIATION)) begin
-                                    state     <= FAIL;
-                                    band_fail <= 1'b1;
-                                end else begin
-                                    state <= cfg_norm_override ? LOOP : NORMALISE;
-                                end
-                                slope <= '0;
-                            end else begin
-                                coarse <= (deviation_high < -deviation_low) ? code : code + 5'd1;
-                                slope  <= 12'(deviation_high - deviation_low);
-                                if (((deviation_high < -deviation_low) ? deviation_high : -deviation_low)
-                                        > 18'sd0 + 18'(FAIL_DEVIATION)) begin
-                                    state     <= FAIL;
-                                    band_fail <= 1'b1;
-                                end else begin
-                                    state <= cfg_norm_override ? LOOP : NORMALISE;
-                                end
-                            end
-                            cycle       <= '0;
-                            second_half <= 1'b0;
-                            fine_value  <= 8'd128;
-                            base        <= 8'd128;
                         end
                     end
 
@@ -602,64 +602,81 @@ module startup #(
                         if (!measuring) begin
                             cycle <= cycle + 6'd1;
                             if (cycle == 6'(WAIT_CYCLES)) begin
-                                measuring     <= 1'b1;
-                                have_previous <= 1'b0;
+                                measuring <= 1'b1;
+                                started   <= 1'b0;
                             end
                         end else if (measure_done) begin
                             measuring <= 1'b0;
                             cycle     <= '0;
                             if (!second_half) begin
                                 second_half  <= 1'b1;
-                                deviation_64 <= deviation_next;
+                                turn_64      <= turn_sum + 11'(turn_r);
                             end else begin
-                                state       <= DIVIDE;
+                                // the fraction ran against the phase: flip the mirror and
+                                // calibrate the windows again before dividing
                                 divide_norm <= 1'b1;
-                                divide_step <= '0;
-                                quotient    <= '0;
-                                // norm = NORM_K / (deviation at 64 - deviation at 192), rounded
-                                denominator <= 12'(deviation_64 - deviation_next);
-                                numerator   <= 18'(NORM_K) + 18'((deviation_64 - deviation_next) >>> 1);
+                                divide_step <= 4'd15;
+                                if (turn_difference < 0) begin
+                                    denominator        <= 12'(-turn_difference);
+                                    mirror             <= !mirror;
+                                    window_then_divide <= 1'b1;
+                                    state              <= WINDOW;
+                                    table_clear        <= 1'b1;
+                                    fine_value         <= base;
+                                end else begin
+                                    denominator <= 12'(turn_difference);
+                                    state       <= DIVIDE;
+                                end
                             end
                         end
                     end
 
                     // -------------------------------------------------------------------------
-                    // Restoring division, eight quotient bits
+                    // Restoring division, nine quotient bits, saturated to eight
                     // -------------------------------------------------------------------------
+
+                    // norm = NORM_K / denominator, then the coarse step in LSB =
+                    // 512 * search step / denominator, each rounded to nearest.
 
                     DIVIDE: begin
                         fine_value <= base;
-                        if (divide_step == 4'd0 && (denominator == '0 || denominator[11])) begin
-                            // no tuning slope: the fine bank does not move the oscillator
-                            state     <= FAIL;
-                            band_fail <= 1'b1;
-                        end else if (divide_step == 4'd0 &&
-                                     {2'b00, numerator} >= {denominator, 8'd0}) begin
-                            quotient    <= 8'd255;
-                            divide_step <= 4'd8;
-                        end else if (divide_step < 4'd8) begin
-                            if (numerator >= (18'(denominator) << (3'd7 - 3'(divide_step)))) begin
-                                numerator <= numerator - (18'(denominator) << (3'd7 - 3'(divide_step)));
-                                quotient  <= quotient | (8'd1 << (3'd7 - 3'(divide_step)));
+                        if (divide_step == 4'd15) begin
+                            if (denominator == '0 || denominator[11]) begin
+                                // no tuning slope: the fine bank does not move the oscillator
+                                state     <= FAIL;
+                                band_fail <= 1'b1;
+                            end else begin
+                                numerator <= divide_norm
+                                           ? 20'(NORM_K) + 20'(denominator >> 1)
+                                           : ((slope > 12'd511) ? 20'(511 << 9) : 20'({slope[8:0], 9'd0}))
+                                             + 20'(denominator >> 1);
+                                divisor     <= 20'({denominator[10:0], 8'd0});
+                                quotient    <= '0;
+                                divide_step <= '0;
                             end
+                        end else if (divide_step < 4'd9) begin
+                            if (numerator >= divisor) begin
+                                numerator <= numerator - divisor;
+                                quotient  <= {quotient[7:0], 1'b1};
+                            end else begin
+                                quotient  <= {quotient[7:0], 1'b0};
+                            end
+                            divisor     <= divisor >> 1;
                             divide_step <= divide_step + 4'd1;
                         end else begin
                             if (divide_norm) begin
                                 if (!cfg_norm_override)
-                                    norm <= (quotient == 8'd0) ? 7'd1
-                                          : (quotient > 8'd127) ? 7'd127 : 7'(quotient);
+                                    norm <= (quotient == '0) ? 7'd1
+                                          : (quotient > 9'd127) ? 7'd127 : 7'(quotient);
                                 divide_norm <= 1'b0;
-                                divide_step <= '0;
-                                quotient    <= '0;
-                                numerator   <= ((slope > 12'd511) ? 18'(511 << 9)
-                                                                  : {slope[8:0], 9'd0})
-                                               + 18'(denominator >> 1);
+                                divide_step <= 4'd15;
                                 if (!searched) begin
                                     state      <= LOOP;
                                     fine_value <= base;
                                 end
                             end else begin
-                                if (quotient != 8'd0) step <= quotient;
+                                if (quotient != '0)
+                                    step <= (quotient > 9'd255) ? 8'd255 : 8'(quotient);
                                 state      <= LOOP;
                                 fine_value <= base;
                             end
@@ -692,7 +709,6 @@ module startup #(
                             code       <= '0;
                             kept_any   <= 1'b0;
                             sixth      <= 1'b0;
-                            rejected   <= '1;
                         end
                     end
 
