@@ -48,19 +48,23 @@ module loop_filter #(
     // Gains
     // ---------------------------------------------------------------------------------------------
 
-    logic [14:0] p_track, p_acq, i_track, i_acq;
+    // The gains of the gear that the next sample will use are registered, so the products need
+    // no selection.
+
+    logic [COUNT_BITS-1:0] acq_count;
+    logic                  shift, track_next;
+    logic [14:0]           gain_p, gain_i;
+
+    assign shift      = !track && valid && !load && (acq_count == COUNT_BITS'(ACQ_CYCLES - 1));
+    assign track_next = load ? start_in_track : (shift || track);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            p_track <= '0;
-            p_acq   <= '0;
-            i_track <= '0;
-            i_acq   <= '0;
+            gain_p <= '0;
+            gain_i <= '0;
         end else begin
-            p_track <= 15'(KP_TRACK) * 15'(norm);
-            p_acq   <= 15'(KP_ACQ) * 15'(norm);
-            i_track <= 15'(KI_TRACK) * 15'(norm);
-            i_acq   <= 15'(KI_ACQ) * 15'(norm);
+            gain_p <= track_next ? 15'(KP_TRACK) * 15'(norm) : 15'(KP_ACQ) * 15'(norm);
+            gain_i <= track_next ? 15'(KI_TRACK) * 15'(norm) : 15'(KI_ACQ) * 15'(norm);
         end
     end
 
@@ -68,12 +72,8 @@ module loop_filter #(
     // Stage one: products
     // ---------------------------------------------------------------------------------------------
 
-    logic [COUNT_BITS-1:0] acq_count;
-    logic                  shift;
-    logic signed [24:0]    proportional, integral_raw;
-    logic                  valid_1, shift_1;
-
-    assign shift = !track && valid && !load && (acq_count == COUNT_BITS'(ACQ_CYCLES - 1));
+    logic signed [24:0] proportional, integral_raw;
+    logic               valid_1, shift_1;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -84,18 +84,13 @@ module loop_filter #(
             track        <= 1'b0;
             acq_count    <= '0;
         end else begin
-            proportional <= error * $signed({1'b0, track ? p_track : p_acq});
-            integral_raw <= error * $signed({1'b0, track ? i_track : i_acq});
+            proportional <= error * $signed({1'b0, gain_p});
+            integral_raw <= error * $signed({1'b0, gain_i});
             valid_1      <= valid && !load;
             shift_1      <= shift;
-            if (load) begin
-                track     <= start_in_track;
-                acq_count <= '0;
-            end else if (shift) begin
-                track     <= 1'b1;
-            end else if (!track && valid) begin
-                acq_count <= acq_count + 1'b1;
-            end
+            track        <= track_next;
+            if (load)                     acq_count <= '0;
+            else if (!track && valid)     acq_count <= acq_count + 1'b1;
         end
     end
 
@@ -103,27 +98,30 @@ module loop_filter #(
     // Stage two: integrator and code
     // ---------------------------------------------------------------------------------------------
 
-    logic signed [25:0] code_sum, i_sum, integral, bump;
-    logic signed [25:0] code_round;
+    // Each sum is one multi-operand addition. The integrator's is formed in 2^-16 LSB, where the
+    // rounding of the integral step is a constant: floor((64 i + raw + 31 or 32) / 64) equals
+    // i + round(raw / 64), halves away from zero.
+
+    logic signed [31:0] code_sum, i_sum, adjusted;
+    logic signed [24:0] code_round;
     logic [17:0]        integrator_next;
 
-    assign integral = (26'(integral_raw) + (integral_raw < 0 ? 26'sd31 : 26'sd32)) >>> 6;
-    assign bump     = shift_1 ? 26'(proportional >>> 1) : 26'sd0;
-
     always_comb begin
-        code_sum   = $signed({8'd0, integrator}) + 26'(proportional);
-        code_round = (code_sum + 26'sd512) >>> 10;
-        i_sum      = $signed({8'd0, integrator}) + integral + bump;
+        code_sum   = $signed({14'd0, integrator}) + 32'(proportional) + 32'sd512;
+        code_round = 25'(code_sum >>> 10);
+        i_sum      = ($signed({8'd0, integrator, 6'd0}) + 32'(integral_raw)
+                      + (integral_raw < 0 ? 32'sd31 : 32'sd32)
+                      + (shift_1 ? 32'(proportional) * 32'sd32 : 32'sd0)) >>> 6;
+        adjusted   = $signed({14'd0, integrator}) + 32'(adjust) * 32'sd1024;
 
         if (load) begin
             code_next       = preset;
             integrator_next = {preset, 10'd0};
         end else if (adjust_en) begin
             // coarse re-centring: the integrator takes the coarse step, the sample is skipped
-            i_sum = $signed({8'd0, integrator}) + 26'(adjust) * 26'sd1024;
-            if (i_sum < 0)               integrator_next = '0;
-            else if (i_sum > I_MAX)      integrator_next = 18'(I_MAX);
-            else                         integrator_next = 18'(i_sum);
+            if (adjusted < 0)            integrator_next = '0;
+            else if (adjusted > I_MAX)   integrator_next = 18'(I_MAX);
+            else                         integrator_next = 18'(adjusted);
             code_next = (integrator_next >= 18'(I_MAX - 511)) ? 8'd255
                                                                : 8'((integrator_next + 18'd512) >> 10);
         end else if (valid_1) begin

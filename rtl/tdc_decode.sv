@@ -15,6 +15,7 @@ module tdc_decode (
     input  logic [23:0] q,
     input  logic        mirror,
     output logic [4:0]  fraction,
+    output logic [23:0] marker,
     output logic        garbled
 );
 
@@ -92,5 +93,6 @@ module tdc_decode (
     assign garbled  = !(|boundary) || several(boundary) || several({12'd0, bad_pair})
                       || (|(flip[11:0] & flip[23:12]));
     assign fraction = position(boundary);
+    assign marker   = boundary;
 
 endmodule

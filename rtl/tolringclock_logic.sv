@@ -134,10 +134,11 @@ module tolringclock_logic (
     // Decode, window rotation and phase detector
     // ---------------------------------------------------------------------------------------------
 
-    // The detector works on r = fraction - window, so cnt0 steps at r = 0 and its fixed count
-    // windows (cnt0 for r 6 to 18) sit wherever calibration put the counters' boundary.
+    // The detector works on r = fraction - window, so cnt0 steps at r = 0 and its count windows
+    // (cnt0 for r 6 to 18) sit wherever calibration put the counters' boundary.
 
-    logic [4:0]         fraction, rotated, rotated_target;
+    logic [4:0]         fraction, rotated_target;
+    logic [23:0]        marker;
     logic               sample_garbled, valid, detect_enable, track, reload;
     logic signed [9:0]  error;
     logic               loop_on;
@@ -152,10 +153,10 @@ module tolringclock_logic (
         .q        (q_sample),
         .mirror   (mirror),
         .fraction (fraction),
+        .marker   (marker),
         .garbled  (sample_garbled)
     );
 
-    assign rotated        = modulo24(fraction, window);
     assign rotated_target = modulo24(cfg_target, window);
     assign detect_enable  = running && loop_on && !reload;
 
@@ -163,7 +164,9 @@ module tolringclock_logic (
         .clk      (ckr),
         .rst_n    (rst_n),
         .enable   (detect_enable),
-        .fraction (rotated),
+        .fraction (fraction),
+        .marker   (marker),
+        .window   (window),
         .garbled  (sample_garbled),
         .cnt0     (cnt0_sample),
         .cnt12    (cnt12_sample),

@@ -19,6 +19,8 @@ async def start(dut):
     dut.rst_n.value = 0
     dut.enable.value = 0
     dut.fraction.value = 0
+    dut.marker.value = 1
+    dut.window.value = 0
     dut.garbled.value = 0
     dut.cnt0.value = 0
     dut.cnt12.value = 0
@@ -55,6 +57,7 @@ async def run(dut, samples):
         if index < len(samples):
             fraction, garbled, cnt0, cnt12, target, track = samples[index]
             dut.fraction.value = fraction
+            dut.marker.value = 0 if garbled else 1 << fraction
             dut.garbled.value = int(garbled)
             dut.cnt0.value = cnt0
             dut.cnt12.value = cnt12
