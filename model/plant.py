@@ -39,6 +39,7 @@ REQUIRED = ("inv_f2", "coarse_resid_ppm", "direction", "tdc_step_ps", "tapbuf_de
 CONTROL, OUTPUT, COARSE, FINE, NORM, WINDOW, STEP, SETTLE, TARGET, STATUS = \
     0, 1, 2, 3, 4, 5, 6, 7, 8, 12
 RUN, TRACK, CODE_OVERRIDE, NORM_OVERRIDE, WINDOW_RESTORE = 1, 2, 4, 8, 16
+LOOP = 8
 STATE_NAMES = {0: "idle", 1: "settle", 2: "window", 3: "score", 4: "direction", 5: "search",
                6: "normalise", 7: "divide", 8: "loop", 9: "fail"}
 
@@ -392,15 +393,20 @@ def preset_writes(plant, coarse, fine, norm, track=False, window=None, mirror=Fa
 async def cold_lock(plant, mode=0, limit=600):
     """Reset, the start writes and cycles until the model's lock measurement finds lock.
 
-    Returns the lock time from reset release in us, or None."""
+    The measurement starts where the sequencer closes the loop: while it calibrates, the codes
+    step by design and a chance 16 cycles near the lock point are no lock. Returns the lock time
+    from reset release in us, or None."""
     await plant.reset()
     cold_start_writes(plant, mode)
     first = len(plant.edges_time)
     for _ in range(limit // 50):
         await plant.run(50)
-        lock = plant.lock_time(first)
-        if lock is not None and len(plant.edges_time) - first > lock * F_REF + 40:
-            return (plant.edges_time[first] - plant.release_ps) * 1e-6 + lock * 1e6
+        closed = [index for index in range(first, len(plant.states)) if plant.states[index] == LOOP]
+        if not closed:
+            continue
+        lock = plant.lock_time(closed[0])
+        if lock is not None and len(plant.edges_time) - closed[0] > lock * F_REF + 40:
+            return (plant.edges_time[closed[0]] - plant.release_ps) * 1e-6 + lock * 1e6
     return None
 
 

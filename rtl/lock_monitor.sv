@@ -19,7 +19,7 @@ module lock_monitor #(
     input  logic               rst_n,
     input  logic               active,
     input  logic               track,
-    input  logic signed [9:0]  error,
+    input  logic signed [8:0]  error,
     input  logic               valid,
     input  logic [7:0]         fine,
     input  logic [4:0]         coarse,

@@ -26,7 +26,7 @@ module loop_filter #(
     input  logic              load,
     input  logic [7:0]        preset,
     input  logic              start_in_track,
-    input  logic signed [9:0] error,
+    input  logic signed [8:0] error,
     input  logic              valid,
     input  logic [7:0]        norm,
     input  logic              adjust_en,
@@ -72,7 +72,7 @@ module loop_filter #(
     // Stage one: products
     // ---------------------------------------------------------------------------------------------
 
-    logic signed [24:0] proportional, integral_raw;
+    logic signed [23:0] proportional, integral_raw;
     logic               valid_1, shift_1;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -102,12 +102,15 @@ module loop_filter #(
     // rounding of the integral step is a constant: floor((64 i + raw + 31 or 32) / 64) equals
     // i + round(raw / 64), halves away from zero.
 
+    // integrator_plus is the integrator + 512, kept beside it, so the code is one addition.
+
     logic signed [31:0] code_sum, i_sum, adjusted;
     logic signed [24:0] code_round;
     logic [17:0]        integrator_next;
+    logic [18:0]        integrator_plus;
 
     always_comb begin
-        code_sum   = $signed({14'd0, integrator}) + 32'(proportional) + 32'sd512;
+        code_sum   = $signed({13'd0, integrator_plus}) + 32'(proportional);
         code_round = 25'(code_sum >>> 10);
         i_sum      = ($signed({8'd0, integrator, 6'd0}) + 32'(integral_raw)
                       + (integral_raw < 0 ? 32'sd31 : 32'sd32)
@@ -139,11 +142,13 @@ module loop_filter #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            code       <= 8'd128;
-            integrator <= 18'(128 << 10);
+            code            <= 8'd128;
+            integrator      <= 18'(128 << 10);
+            integrator_plus <= 19'((128 << 10) + 512);
         end else begin
-            code       <= code_next;
-            integrator <= integrator_next;
+            code            <= code_next;
+            integrator      <= integrator_next;
+            integrator_plus <= {1'b0, integrator_next} + 19'd512;
         end
     end
 

@@ -6,7 +6,7 @@
 // in r.
 // The count names the last cnt0 step at or before the reference edge, and 24*count + r is the
 // DCO phase in TDC steps. The reference is a count that advances 24 a reference cycle, and the
-// error is 2*pe + 1 half-steps with pe = 24*(count - reference) + r - target, held to +-255 steps.
+// error is 2*pe + 1 half-steps with pe = 24*(count - reference) + r - target, held to +-127 steps.
 // Stage one selects the count; stage two forms the error; each ends in a register, so the error
 // of a sample leaves two clock edges after the sample arrives.
 
@@ -25,7 +25,7 @@ module phase_detect #(
     input  logic [7:0]        cnt12,
     input  logic [4:0]        target,
     input  logic              track,
-    output logic signed [9:0] error,
+    output logic signed [8:0] error,
     output logic              valid
 );
 
@@ -174,18 +174,18 @@ module phase_detect #(
     end
 
     // ---------------------------------------------------------------------------------------------
-    // Error, held to +-255 steps
+    // Error, held to +-127 steps
     // ---------------------------------------------------------------------------------------------
 
     logic signed [9:0] phase_error;
 
     always_comb begin
-        if (cycles > 8'sd10)        phase_error = 10'sd255;
-        else if (cycles < -8'sd10)  phase_error = -10'sd255;
+        if (cycles > 8'sd6)        phase_error = 10'sd127;
+        else if (cycles < -8'sd6)  phase_error = -10'sd127;
         else begin
             phase_error = 10'sd24 * 10'(cycles) + 10'(offset_1);
-            if (phase_error > 10'sd255)        phase_error = 10'sd255;
-            else if (phase_error < -10'sd255)  phase_error = -10'sd255;
+            if (phase_error > 10'sd127)        phase_error = 10'sd127;
+            else if (phase_error < -10'sd127)  phase_error = -10'sd127;
         end
     end
 
@@ -204,7 +204,7 @@ module phase_detect #(
             valid         <= 1'b0;
         end else begin
             running <= enable;
-            error   <= 10'(2 * phase_error + 10'sd1);
+            error   <= 9'(2 * phase_error + 10'sd1);
             valid   <= running && enable && usable_1 && aligned;
             if (!running || !enable) begin
                 started       <= 1'b0;

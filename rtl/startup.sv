@@ -247,13 +247,14 @@ module startup #(
         end
     end
 
-    // Scores of four candidates a cycle are registered, and compared with the best the next
-    // cycle.
+    // Scores of four candidates a cycle are registered, the better of each pair is registered
+    // the next cycle, and the better of the two is compared with the best the cycle after.
 
     logic [23:0] high;
     logic [4:0]  candidate, scored, best, best_score;
     logic [4:0]  scores [4];
-    logic        scores_valid;
+    logic [4:0]  pair_score [2], pair_index [2];
+    logic [1:0]  scores_valid;
     logic [4:0]  round_best, round_score;
 
     assign high = reference_low ? other : ~other;
@@ -261,10 +262,32 @@ module startup #(
     always_comb begin
         round_best  = best;
         round_score = best_score;
-        for (int k = 0; k < 4; k++) begin
-            if (scores[k] > round_score) begin
-                round_score = scores[k];
-                round_best  = scored + 5'(k);
+        if (pair_score[0] > round_score || pair_score[1] > round_score) begin
+            if (pair_score[1] > pair_score[0]) begin
+                round_score = pair_score[1];
+                round_best  = pair_index[1];
+            end else begin
+                round_score = pair_score[0];
+                round_best  = pair_index[0];
+            end
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            for (int k = 0; k < 2; k++) begin
+                pair_score[k] <= '0;
+                pair_index[k] <= '0;
+            end
+        end else begin
+            for (int k = 0; k < 2; k++) begin
+                if (scores[2*k+1] > scores[2*k]) begin
+                    pair_score[k] <= scores[2*k+1];
+                    pair_index[k] <= scored + 5'(2*k+1);
+                end else begin
+                    pair_score[k] <= scores[2*k];
+                    pair_index[k] <= scored + 5'(2*k);
+                end
             end
         end
     end
@@ -366,7 +389,7 @@ module startup #(
             table_clear      <= 1'b1;
             candidate        <= '0;
             scored           <= '0;
-            scores_valid     <= 1'b0;
+            scores_valid     <= 2'b00;
             best             <= '0;
             best_score       <= '0;
             for (int k = 0; k < 4; k++) scores[k] <= '0;
@@ -474,7 +497,7 @@ module startup #(
                             state        <= SCORE;
                             cycle        <= '0;
                             candidate    <= '0;
-                            scores_valid <= 1'b0;
+                            scores_valid <= 2'b00;
                             best_score   <= '0;
                             best         <= '0;
                         end
@@ -485,13 +508,13 @@ module startup #(
                         for (int k = 0; k < 4; k++)
                             scores[k] <= popcount(seen & ~(high ^ run_mask(candidate + 5'(k))));
                         scored       <= candidate;
-                        scores_valid <= candidate != 5'd24;
+                        scores_valid <= {scores_valid[0], candidate != 5'd24};
                         if (candidate != 5'd24) candidate <= candidate + 5'd4;
-                        if (scores_valid) begin
+                        if (scores_valid[1]) begin
                             best       <= round_best;
                             best_score <= round_score;
                         end
-                        if (candidate == 5'd24 && scores_valid) begin
+                        if (candidate == 5'd24 && scores_valid == 2'b10) begin
                             cycle <= '0;
                             if (!reference_known) begin
                                 state       <= WINDOW;

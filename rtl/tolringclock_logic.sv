@@ -140,7 +140,7 @@ module tolringclock_logic (
     logic [4:0]         fraction, rotated_target;
     logic [23:0]        marker;
     logic               sample_garbled, valid, detect_enable, track, reload;
-    logic signed [9:0]  error;
+    logic signed [8:0]  error;
     logic               loop_on;
 
     function automatic logic [4:0] modulo24(input logic [4:0] a, input logic [4:0] b);

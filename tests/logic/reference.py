@@ -103,7 +103,7 @@ def pairs_in_segments(groups):
 class PhaseDetector:
     """The detector's algorithm, sample by sample, as the RTL states it (both stages)."""
 
-    ERROR_STEPS = 255
+    ERROR_STEPS = 127
 
     def __init__(self, tol_track=1, tol_acq=4):
         self.tol_track, self.tol_acq = tol_track, tol_acq
@@ -155,9 +155,9 @@ class PhaseDetector:
             cycles = wrap(self.base_cycles + (1 if change > 12 else (-1 if change < -12 else 0)),
                           256)
 
-        if cycles > 10:
+        if cycles > 6:
             phase_error = self.ERROR_STEPS
-        elif cycles < -10:
+        elif cycles < -6:
             phase_error = -self.ERROR_STEPS
         else:
             phase_error = max(-self.ERROR_STEPS,
@@ -180,7 +180,7 @@ class PhaseDetector:
 # ---------------------------------------------------------------------------------------------
 
 I_MAX = (1 << 18) - 1
-ERROR_LIMIT = 511
+ERROR_LIMIT = 255
 
 
 def clamp(value, low, high):

@@ -98,10 +98,10 @@ async def rails(dut):
     """Large errors drive the code and the integrator to their rails and back, exactly."""
     rng = random.Random(4)
     model = await start(dut, 20, False, 255)
-    for error in [511] * 8 + [-511] * 8 + [rng.randint(-511, 511) for _ in range(40)]:
+    for error in [255] * 8 + [-255] * 8 + [rng.randint(-255, 255) for _ in range(40)]:
         await sample(dut, model, error, norm=255)
     model = await start(dut, 250, True, 1)
-    for error in [-511] * 3 + [511] * 3 + [rng.randint(-300, 300) for _ in range(40)]:
+    for error in [-255] * 3 + [255] * 3 + [rng.randint(-255, 255) for _ in range(40)]:
         await sample(dut, model, error, norm=rng.randint(1, 255))
 
 
@@ -114,7 +114,7 @@ async def invalid_holds(dut):
     for index in range(40):
         valid = index % 3 != 1
         code, integrator = int(dut.code.value), int(dut.integrator.value)
-        await sample(dut, model, 2 if valid else 300, valid)
+        await sample(dut, model, 2 if valid else 200, valid)
         if not valid:
             assert (int(dut.code.value), int(dut.integrator.value)) == (code, integrator)
         valid_samples += valid

@@ -77,7 +77,7 @@ def ring_sample(ring, phase, target, track):
 
 
 def physical_error(phase, first_phase, index, target):
-    """2*(phase - reference - target) + 1 held to +-255 steps, the reference set by the first
+    """2*(phase - reference - target) + 1 held to +-127 steps, the reference set by the first
     sample."""
     first_fraction = math.floor(first_phase) % TAPS
     first_error = wrap(first_fraction - target, TAPS)
@@ -123,7 +123,7 @@ async def follows_dco_phase(dut):
 
 @cocotb.test()
 async def error_saturates(dut):
-    """A frequency error of 10.5 steps a cycle carries the error to +-255 steps and holds it
+    """A frequency error of 10.5 steps a cycle carries the error to +-127 steps and holds it
     there, with the sign of the phase, while every sample stays valid."""
     target = 3
     await start(dut)
