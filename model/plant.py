@@ -40,7 +40,7 @@ CONTROL, OUTPUT, COARSE, FINE, NORM, WINDOW, STEP, SETTLE, TARGET, STATUS = \
     0, 1, 2, 3, 4, 5, 6, 7, 8, 12
 RUN, TRACK, CODE_OVERRIDE, NORM_OVERRIDE, WINDOW_RESTORE = 1, 2, 4, 8, 16
 LOOP = 8
-STATE_NAMES = {0: "idle", 1: "settle", 2: "window", 3: "score", 4: "direction", 5: "search",
+STATE_NAMES = {0: "idle", 1: "settle", 2: "window", 3: "score", 5: "search",
                6: "normalise", 7: "divide", 8: "loop", 9: "fail"}
 
 

@@ -104,10 +104,10 @@ module loop_filter #(
 
     // integrator_plus is the integrator + 512, kept beside it, so the code is one addition.
 
-    logic signed [31:0] code_sum, i_sum, adjusted;
+    logic signed [31:0] code_sum, i_sum, i_sum_plus, adjusted;
     logic signed [24:0] code_round;
     logic [17:0]        integrator_next;
-    logic [18:0]        integrator_plus;
+    logic [18:0]        integrator_plus, plus_next;
 
     always_comb begin
         code_sum   = $signed({13'd0, integrator_plus}) + 32'(proportional);
@@ -115,28 +115,46 @@ module loop_filter #(
         i_sum      = ($signed({8'd0, integrator, 6'd0}) + 32'(integral_raw)
                       + (integral_raw < 0 ? 32'sd31 : 32'sd32)
                       + (shift_1 ? 32'(proportional) * 32'sd32 : 32'sd0)) >>> 6;
+        i_sum_plus = ($signed({8'd0, integrator, 6'd0}) + 32'(integral_raw)
+                      + (integral_raw < 0 ? 32'sd32799 : 32'sd32800)
+                      + (shift_1 ? 32'(proportional) * 32'sd32 : 32'sd0)) >>> 6;
         adjusted   = $signed({14'd0, integrator}) + 32'(adjust) * 32'sd1024;
 
         if (load) begin
             code_next       = preset;
             integrator_next = {preset, 10'd0};
+            plus_next       = {1'b0, preset, 10'd512};
         end else if (adjust_en) begin
             // coarse re-centring: the integrator takes the coarse step, the sample is skipped
-            if (adjusted < 0)            integrator_next = '0;
-            else if (adjusted > I_MAX)   integrator_next = 18'(I_MAX);
-            else                         integrator_next = 18'(adjusted);
-            code_next = (integrator_next >= 18'(I_MAX - 511)) ? 8'd255
-                                                               : 8'((integrator_next + 18'd512) >> 10);
+            if (adjusted < 0) begin
+                integrator_next = '0;
+                plus_next       = 19'd512;
+            end else if (adjusted > I_MAX) begin
+                integrator_next = 18'(I_MAX);
+                plus_next       = 19'(I_MAX + 512);
+            end else begin
+                integrator_next = 18'(adjusted);
+                plus_next       = 19'(adjusted + 32'sd512);
+            end
+            code_next = (integrator_next >= 18'(I_MAX - 511)) ? 8'd255 : 8'(plus_next >> 10);
         end else if (valid_1) begin
             if (code_round < 0)          code_next = 8'd0;
             else if (code_round > 255)   code_next = 8'd255;
             else                         code_next = 8'(code_round);
-            if (i_sum < 0)               integrator_next = '0;
-            else if (i_sum > I_MAX)      integrator_next = 18'(I_MAX);
-            else                         integrator_next = 18'(i_sum);
+            if (i_sum < 0) begin
+                integrator_next = '0;
+                plus_next       = 19'd512;
+            end else if (i_sum > I_MAX) begin
+                integrator_next = 18'(I_MAX);
+                plus_next       = 19'(I_MAX + 512);
+            end else begin
+                integrator_next = 18'(i_sum);
+                plus_next       = 19'(i_sum_plus);
+            end
         end else begin
             code_next       = code;
             integrator_next = integrator;
+            plus_next       = integrator_plus;
         end
     end
 
@@ -148,7 +166,7 @@ module loop_filter #(
         end else begin
             code            <= code_next;
             integrator      <= integrator_next;
-            integrator_plus <= {1'b0, integrator_next} + 19'd512;
+            integrator_plus <= plus_next;
         end
     end
 
