@@ -5,10 +5,13 @@
 The logic closes the loop once a reference cycle on the logic clock ckr (the reference retimed by
 the oscillator, 100 MHz) and calibrates the oscillator and the sampling path at start-up. A
 sample is the 24-bit sampler word q and the two captured counts cnt0 and cnt12. Edge k of ckr
-registers the sample. Decode, window rotation and the phase detector fill the cycle to edge k+1,
-which registers the phase error. The filter and the distributor fill the next cycle, and edge k+2
-registers the fine code and the 60 group bits that drive the bank. The code therefore lands two
-ckr edges after its sample, and the model's `LATENCY` is 2.
+registers the sample. Decode and count selection fill the cycle to edge k+1, the phase
+detector's alignment and error the cycle to edge k+2, the filter's two products the cycle to
+edge k+3, and the integrator, the code and the distributor the cycle to edge k+4, which registers
+the fine code and the 60 group bits that drive the bank. The code therefore lands four ckr edges
+after its sample, and the model's `LATENCY` is 4. The track gear (kp 24, ki 12) and the
+acquisition gear (kp 48, ki 96) are chosen for that latency: the model gives 1.48 MHz and 0.92 dB
+peaking in track at a fine LSB of 125 kHz with norm 41.
 
 Writes arrive on ckref (`ref_in`), the reference watchdog runs on DCO/32 (`ckdiv`), and every
 other register runs on ckr. All registers reset asynchronously on `rst_n`. Every module is
@@ -24,8 +27,8 @@ The modules are listed below.
 | lock_monitor | lock_monitor.sv | lock, loss of lock, code history, relock, coarse re-centring, return to band search |
 | reference_watch | reference_watch.sv | reference loss on DCO/32 with a sticky status |
 | tdc_decode | tdc_decode.sv | fraction 0 to 23 and a garbled flag from q, with the mirror for backward rotation |
-| phase_detect | phase_detect.sv | count selection, plausibility check and phase error in half TDC steps |
-| loop_filter | loop_filter.sv | PI filter with acquisition and track gears, bumpless shift, re-centring step |
+| phase_detect | phase_detect.sv | count selection, plausibility check and phase error in half TDC steps, two stages |
+| loop_filter | loop_filter.sv | PI filter with acquisition and track gears, bumpless shift, re-centring step, two stages |
 | fine_distribute | fine_distribute.sv | fine code to the twelve segments' group bits |
 | pll_cosim | pll_cosim.sv | the top behind one input and one output vector for ngspice d_cosim (simulation only) |
 
@@ -73,9 +76,9 @@ loop runs can mix two updates, so a code is read twice.
 |---|---|---|---|---|
 | 0 | CONTROL | 0 run | 0 | 0 to 1 starts the sequence, 0 parks the sequencer in idle |
 | | | 1 track | 0 | the loop starts in the track gear, without acquisition |
-| | | 2 code_override | 0 | COARSE and FINE are the loop's start codes, band search and direction check are skipped |
-| | | 3 norm_override | 0 | NORM is used, gain normalisation is skipped |
-| | | 4 window_restore | 0 | WINDOW (boundary and mirror) is used, window calibration and direction check are skipped |
+| | | 2 code_override | 0 | COARSE and FINE are the loop's start codes, band search is skipped |
+| | | 3 norm_override | 0 | NORM is used, gain normalisation and its direction check are skipped |
+| | | 4 window_restore | 0 | WINDOW (boundary and mirror) is used, window calibration is skipped |
 | | | 6:5 | 0 | reserved |
 | | | 7 power_down | 0 | bias_enable low |
 | 1 | OUTPUT | 1:0 mode | 0 | out_mode, divide-by-1 at reset |
@@ -83,9 +86,9 @@ loop runs can mix two updates, so a code is read twice.
 | | | 5:3 amp_trim | 4 | amp_trim |
 | 2 | COARSE | 4:0 | 16 | start coarse code with code_override; reads the code in use |
 | 3 | FINE | 7:0 | 128 | start fine code with code_override; reads the code in use |
-| 4 | NORM | 6:0 | 44 | gain normalisation (64 is unity) with norm_override, 0 is taken as 1; reads the one in use |
+| 4 | NORM | 6:0 | 41 | gain normalisation (64 is unity) with norm_override, 0 is taken as 1; reads the one in use |
 | 5 | WINDOW | 4:0 boundary | 0 | fraction where cnt0 steps, 0 to 23 (larger values are taken as 23), with window_restore |
-| | | 7 mirror | 0 | decode mirrored for a backward ring, used unless calibration runs the direction check |
+| | | 7 mirror | 0 | decode mirrored for a backward ring; normalisation corrects it when it runs |
 | 6 | STEP | 7:0 | 136 | coarse step in fine LSB for re-centring when band search and normalisation are skipped; reads the measured step |
 | 7 | SETTLE | 7:0 | 30 | bias settle time in ckr cycles from reset release (0.3 us for the bias's 300 ns) |
 | 8 | TARGET | 4:0 | 9 | fraction of the lock point: the loop locks where the fraction steps from TARGET - 1 to TARGET |
@@ -97,42 +100,49 @@ loop runs can mix two updates, so a code is read twice.
 
 ## 4. Start-up
 
-The sequencer runs on ckr. Its states, in order, are listed below with the cycles each takes.
-The times were read from `model.plant.run_rtl(load_params("tt"), "cold_lock", ...)` on the
-hand-written tt parameters of `tests/cases/model_tt.json` (branch rtl, section 6).
+The sequencer runs on ckr. Its states, in order, are listed below with the reference cycles each
+takes. The times in the last column are the entry times read from
+`model.plant.run_rtl(load_params(corner), "relock", ...)` on branch rtl at commit 05f6c47, with
+the hand-written starting parameters of `tests/cases/model_<corner>.json` (entry times at tt).
+The same runs gave a cold lock of 3.14 us at tt, 3.21 us at ss and 3.10 us at ff, and a relock of
+0.50, 0.52 and 0.54 us after 2 us without reference, the reference returning half a DCO period
+from the lock point.
 
-| State | Code | Function | Reference cycles |
-|---|---|---|---|
-| idle | 0 | waits for run | |
-| settle | 1 | bias settle, SETTLE ckr cycles counted from reset release | up to 30 |
-| window | 2 | fine code moved 48 then 96 LSB from its start so the fraction sweeps; each sample marks whether cnt0 - cnt12 is high or low at its fraction | 24 |
-| score | 3 | the 12-wide run of highs that fits the marks best, four candidates a cycle, gives the boundary where cnt0 steps | 6 |
-| direction | 4 | cold start only: which reading of the fraction against cnt0 keeps the phase's second difference small; a backward ring sets the mirror and repeats window | 16 |
-| search | 5 | five binary steps over coarse 0 to 31 at fine 128, then the missing neighbour, each a measurement of 8 cycles after 4 to settle; the nearer of the pair is kept | 6 x 13 |
-| normalise | 6 | phase advance at fine 64 and 192, 32 cycles each after 4 to settle | 74 |
-| divide | 7 | norm = 5407 / (advance at 64 - advance at 192) and the coarse step in LSB = 512 x search step / the same difference, eight quotient bits each | 18 |
-| loop | 8 | acquisition gear for 24 valid samples (unless track), then track, under the lock monitor | |
-| fail | 9 | band_fail: codes parked at the chosen coarse code and fine 128, lock low, until run is cleared | |
+| State | Code | Function | Reference cycles | Entry at tt (us) |
+|---|---|---|---|---|
+| idle | 0 | waits for run | | 0.00 |
+| settle | 1 | bias settle, SETTLE ckr cycles counted from reset release | up to 30 | 0.07 |
+| window | 2 | fine code moved 64 then 128 LSB from its start so the fraction sweeps; each sample marks whether cnt0 - cnt12 is high or low at its fraction | 16 | 0.31 |
+| score | 3 | the 12-wide run of highs that fits the marks best, four candidates a cycle, gives the boundary where cnt0 steps | 8 | 0.47 |
+| search | 5 | five binary steps over coarse 0 to 31 at fine 128, then the missing neighbour, each a measurement of 8 cycles after 7 to settle; the nearer of the pair is kept | 6 x 17 | 0.55 |
+| normalise | 6 | fraction advance at fine 64 and 192, 32 cycles each after 7 to settle; a reading that rises with the fine code means the ring turns backward, which flips the mirror and repeats window and score | 82 | 1.58 |
+| divide | 7 | norm = 5038 / (advance at 64 - advance at 192) and the coarse step in LSB = 512 x search step / the same difference, nine quotient bits each | 22 | 2.40 |
+| loop | 8 | acquisition gear for 24 valid samples (unless track), then track, under the lock monitor | | 2.62 |
+| fail | 9 | band_fail: codes parked at the chosen coarse code and fine 128, lock low, until run is cleared | | |
 
-A measurement sums the phase advance 24 x count + r of every good sample, with r = fraction -
-boundary (mod 24), cnt0 for r from 6 to 18 and cnt12 plus the learnt offset elsewhere. Its
-deviation from 576 steps a cycle is the frequency error (8 cycles: 217 ppm a step). The norm
-constant 5407 is 44 x 122.88, the difference of the two normalisation advances for a fine LSB of
-125 kHz, where the model gives 44 for a track bandwidth of 1.5 MHz at a latency of two cycles.
-Band search fails when the nearer code is still more than 32 steps (about 16.7 MHz) from the
-target over its 8 cycles, or the fine bank shows no slope.
+A search measurement sums the phase advance 24 x count + r of every good sample, with r =
+fraction - boundary (mod 24), cnt0 for r from 6 to 18 and cnt12 plus the learnt offset
+elsewhere. Its deviation from 576 steps a cycle is the frequency error (8 cycles: 217 ppm a
+step). Normalisation sums the wrapped change of the fraction alone, which needs no count and
+shows the direction of rotation, because near the target the phase moves by less than half a
+period a cycle. The norm constant 5038 is 41 x 122.88, the difference of the two normalisation
+sums for a fine LSB of 125 kHz, where the model gives 41 for a track bandwidth of 1.5 MHz at a
+latency of four cycles. Band search fails when the nearer code is still more than 32 steps (about
+16.7 MHz) from the target over its 8 cycles, or the fine bank shows no slope. A backward ring is
+measured by band search before its mirror is known, so its search decisions carry up to one
+count of error at each end of a measurement (about 1 %).
 
 The overrides skip steps as listed below.
 
 | Setting | Steps that run |
 |---|---|
-| run alone | settle, window, direction, search, normalise, divide, loop |
-| code_override | settle, window, normalise, divide, loop (mirror from WINDOW bit 7) |
-| code_override, norm_override | settle, window, loop |
+| run alone | settle, window, score, search, normalise, divide, loop |
+| code_override | settle, window, score, normalise, divide, loop |
+| code_override, norm_override | settle, window, score, loop (mirror from WINDOW bit 7) |
 | code_override, norm_override, window_restore | settle, loop |
 | window_restore alone | settle, search, normalise, divide, loop |
 
-With code_override the window step still runs, 30 cycles, so that a loop started from preset
+With code_override the window step still runs, 24 cycles, so that a loop started from preset
 codes calibrates its own count windows. The coarse step for re-centring is then STEP.
 
 ### 4.1 Start from preset codes
@@ -140,8 +150,9 @@ codes calibrates its own count windows. The coarse step for re-centring is then 
 A bench that starts the closed loop from preset codes writes these registers, one on each rising
 edge of ref_in from reset release on: COARSE, FINE, NORM, SETTLE = 0, CONTROL = 0x0D (run,
 code_override, norm_override; 0x0F to skip acquisition). The snapshot reaches ckr about three
-reference cycles after the CONTROL write, the window step takes 30 cycles from there, and the
-loop closes from the preset fine code.
+reference cycles after the CONTROL write, the window and score steps take 24 cycles from there,
+and the loop closes from the preset fine code. From the tt lock codes with half a DCO period of
+phase error this locks 0.85 us after reset release (cocotb case `preset_half_period`).
 
 ### 4.2 Start straight in track with restored windows
 
@@ -153,7 +164,8 @@ that sets the detector's reference.
 
 ## 5. Lock, hold and relock
 
-The lock monitor reads the registered phase error pe = e >>> 1 TDC steps. Lock is asserted after
+The lock monitor reads the registered phase error pe = e >>> 1 TDC steps (e is held to
++-255 half-steps, pe to +-127 steps). Lock is asserted after
 16 valid samples in a row within 2 steps whose first and last differ by at most one step, which
 bounds the mean frequency over them to about 100 ppm. Dropped samples neither count nor break the
 run. Lock is lost after three valid samples in a row more than 4 steps away. The codes shift into
@@ -174,7 +186,9 @@ The reference watchdog counts DCO/32 edges that see no move of a two-bit Gray co
 ckr. Four such edges (53 ns at 2.4 GHz, four to five missing reference periods) declare the
 reference lost: lock falls, the bank shows the held codes, and ref_lost is set. The phase detector
 drops a sample whose count step is not 24 ± 1 in track (± 4 in acquisition) or whose word is
-garbled, so a missing or extra edge moves the integrator by at most one LSB.
+garbled, so a missing or extra edge moves the integrator by at most one LSB. Before the
+counters' offset is learnt, a sample that moves onto the other counter is dropped unless it
+teaches the offset.
 
 ## 6. Cosimulation
 
@@ -241,8 +255,61 @@ cnt12 at the rising edge of ckr.
 
 ## 7. Verification
 
-`python3 -m pytest -q tests/logic` runs every cocotb case under Icarus, one pytest case each, and
-the cosimulation above under ngspice. `python3 benches/bench_logic.py` runs the same set and
-prints logic.failures, logic.tests and logic.reset_unknowns. The closed-loop cases run the top
-around `model/plant.py`, the sampled oscillator, TDC and counters with the fitted parameters of
-`tests/cases/model_<corner>.json`.
+`python3 -m pytest -q tests/logic` runs every cocotb case under Icarus, one pytest case each, the
+known-answer tests of the lock-time and jitter measurements, and the cosimulation above under
+ngspice. `python3 benches/bench_logic.py` runs the same set and prints logic.failures,
+logic.tests and logic.reset_unknowns.
+
+The closed-loop cases (`tests/logic/tb_top.py`) run the top around `model/plant.py`, the sampled
+oscillator, TDC and counters with the parameters of `tests/cases/model_<corner>.json`: the DCO
+law 1/f^2 = a + b coarse + g fine from the bank pins, the measured TDC steps, cnt0 stepping at
+tap-0 phase 12 + tap-buffer delay + retimer delay and cnt12 twelve steps later, ckr 1.6 ns after
+each reference edge, and DCO/32 on ckdiv. They are listed below.
+
+| Case | Checks |
+|---|---|
+| cold_lock_tt, cold_lock_ss, cold_lock_ff | cold lock in each output mode within 4 us, fine code 32 to 223, mirror clear |
+| band_fail_out_of_reach | range 25 % up and 15 % down: band_fail, lock low, codes parked |
+| backward_rotation | backward ring at each corner from three starts: mirror set, lock within 4 us |
+| missing_edge, extra_edge, three_missing_edges | integrator within 1 LSB, phase within 2 steps, no loss declared |
+| gap_each_fraction | 2 us gap returning at each of the 24 fractions: lock low and ref_lost set in the gap, relock within 1 us |
+| target_across_coarse_step | 2.4 GHz at 16 positions across one coarse step: lock within 4 us, fine code 32 to 223 |
+| drift_one_percent | 1 % over 200 us: coarse re-centred, lock held, phase within 2 steps |
+| relock_fine_at_rail | held fine code within 16 LSB of the rail, 2 us gap: relock within 1 us, coarse re-centred |
+| retimer_delay_sweep | retimer delay 0 to 23 steps from preset codes: window within 2.5 steps of the boundary, lock within 1.2 us, no count error after |
+| preset_half_period | preset tt codes, half a DCO period of error: lock within 1 us of reset release |
+| track_with_restored_windows | windows read back and restored, started in track: no window step, lock within 1 us |
+| registers_while_locked | mode and trim writes follow on the pins, read-back matches, lock held |
+| oscillator_dead | no ckr: osc_dead in STATUS, lock low, mid codes |
+
+## 8. Timing
+
+Each ckr stage must fit 10 ns at the slow corner with a 5 % derate. The estimate below is a
+synthesis without placement, so it has no wire load and is a lower bound on each stage. It was
+run on commit 05f6c47 from the repository root:
+
+```
+yosys -q -l build/timing/synth.log rtl/timing/estimate.ys
+sta -exit rtl/timing/estimate.tcl
+```
+
+`estimate.ys` reads the RTL with read_slang, maps adders to Kogge-Stone prefix trees and
+multipliers to Booth form, and maps to sky130_fd_sc_hd at ss_100C_1v60 with ABC's buffering and
+sizing toward 9.5 ns; it asserts that no latch is left. `estimate.tcl` times the netlist in
+OpenSTA with the three clocks asynchronous and a 5 % late derate.
+
+The result misses the budget. The worst ckr stage arrives at 11.62 ns against a required 9.80 ns
+(slack -1.82 ns, total negative slack -155 ns over 180 endpoints). The worst stages are listed
+below. The ckref and ckdiv paths meet with at least 6.3 ns to spare.
+
+| Stage | Worst arrival |
+|---|---|
+| filter stage two: code and distributor to the group bits | 11.6 ns |
+| filter stage one: products of the error and the gains | 11.5 ns |
+| filter stage two: integrator | 11.0 ns |
+| phase detector stage two: alignment and error | 11.0 ns |
+| count selection: decoder to the phase detector's first registers | 10.9 ns |
+| sequencer paths | 10.5 ns |
+
+The single-cycle logic that this replaces took 42 ns after placement in a trial of the stock
+flow. The records of the attempts are in the design notes.
