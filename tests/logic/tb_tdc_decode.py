@@ -12,11 +12,17 @@ from reference import TAPS, decode, ideal_word, reflect, tap_word
 
 
 async def apply(dut, word, mirror):
+    """Fraction of a word, or None when garbled; the one-hot marker must name the same tap."""
     dut.q.value = word
     dut.mirror.value = int(mirror)
     await Timer(1, unit="ns")
     garbled = int(dut.garbled.value)
-    return None if garbled else int(dut.fraction.value)
+    if garbled:
+        return None
+    fraction = int(dut.fraction.value)
+    marker = int(dut.marker.value)
+    assert marker == 1 << fraction, f"word {word:06x}: marker {marker:06x} for fraction {fraction}"
+    return fraction
 
 
 async def check(dut, word, mirror, expected, label):

@@ -266,6 +266,26 @@ async def relock_fine_at_rail(dut):
     assert worst <= 2.0, f"phase error {worst:.2f} steps after re-centring"
 
 
+@cocotb.test()
+async def band_search_after_failed_relocks(dut):
+    """A frequency step of three coarse steps after lock: the relocks from the held codes fail,
+    the sequencer goes back to band search, and the loop locks again at the new coarse code."""
+    plant, _ = await locked(dut, seed=11)
+    coarse = int(dut.coarse.value)
+    plant.advance()
+    plant.shift *= 1.021
+    first = len(plant.edges_time)
+    await plant.run(900)
+    states = plant.states[first:]
+    searched = states.index(5) if 5 in states else None
+    dut._log.info("step of 2.1 %%: band search %s cycles after it, coarse %d to %d, lock %d",
+                  searched, coarse, int(dut.coarse.value), int(dut.lock.value))
+    assert searched is not None, "no return to band search"
+    assert int(dut.lock.value) == 1
+    assert int(dut.coarse.value) - coarse >= 2
+    assert plant.lock_time(len(plant.edges_time) - 100) is not None
+
+
 # ---------------------------------------------------------------------------------------------
 # Count windows
 # ---------------------------------------------------------------------------------------------

@@ -276,6 +276,7 @@ each reference edge, and DCO/32 on ckdiv. They are listed below.
 | target_across_coarse_step | 2.4 GHz at 16 positions across one coarse step: lock within 4 us, fine code 32 to 223 |
 | drift_one_percent | 1 % over 200 us: coarse re-centred, lock held, phase within 2 steps |
 | relock_fine_at_rail | held fine code within 16 LSB of the rail, 2 us gap: relock within 1 us, coarse re-centred |
+| band_search_after_failed_relocks | a step of three coarse steps: two relocks fail, band search runs again, lock at the new coarse code |
 | retimer_delay_sweep | retimer delay 0 to 23 steps from preset codes: window within 2.5 steps of the boundary, lock within 1.2 us, no count error after |
 | preset_half_period | preset tt codes, half a DCO period of error: lock within 1 us of reset release |
 | track_with_restored_windows | windows read back and restored, started in track: no window step, lock within 1 us |
