@@ -33,6 +33,7 @@ module loop_filter #(
     input  logic signed [9:0] adjust,
     output logic [7:0]        code,
     output logic [7:0]        code_next,
+    output logic [59:0]       groups_next,
     output logic [17:0]       integrator,
     output logic              track
 );
@@ -156,6 +157,41 @@ module loop_filter #(
             integrator_next = integrator;
             plus_next       = integrator_plus;
         end
+    end
+
+    // ---------------------------------------------------------------------------------------------
+    // Group bits of the next code
+    // ---------------------------------------------------------------------------------------------
+
+    // The sample's code is distributed from the low bits of its rounded sum while the clamp is
+    // decided beside it; the other sources of the code (preset, re-centring, hold) arrive early
+    // and have their own table.
+
+    localparam logic [59:0] GROUPS_LOW  = '0;                          // code 0
+    localparam logic [59:0] GROUPS_HIGH = {{9{5'd30}}, {3{5'd31}}};   // code 255
+
+    logic        sample_path;
+    logic [7:0]  other_code;
+    logic [59:0] groups_sample, groups_other;
+
+    assign sample_path = !load && !adjust_en && valid_1;
+    assign other_code  = load ? preset : (adjust_en ? code_next : code);
+
+    fine_distribute distribute_sample (
+        .code   (code_round[7:0]),
+        .groups (groups_sample)
+    );
+
+    fine_distribute distribute_other (
+        .code   (other_code),
+        .groups (groups_other)
+    );
+
+    always_comb begin
+        if (!sample_path)           groups_next = groups_other;
+        else if (code_round < 0)    groups_next = GROUPS_LOW;
+        else if (code_round > 255)  groups_next = GROUPS_HIGH;
+        else                        groups_next = groups_sample;
     end
 
     always_ff @(posedge clk or negedge rst_n) begin

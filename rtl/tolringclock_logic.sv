@@ -285,7 +285,8 @@ module tolringclock_logic (
     // Filter
     // ---------------------------------------------------------------------------------------------
 
-    logic [7:0] code_next;
+    logic [7:0]  code_next;
+    logic [59:0] groups_next, groups, groups_held;
 
     loop_filter filter (
         .clk            (ckr),
@@ -300,6 +301,7 @@ module tolringclock_logic (
         .adjust         (adjust),
         .code           (code),
         .code_next      (code_next),
+        .groups_next    (groups_next),
         .integrator     (),
         .track          (track)
     );
@@ -308,15 +310,9 @@ module tolringclock_logic (
     // Bank outputs
     // ---------------------------------------------------------------------------------------------
 
-    // While the reference is declared lost the bank shows the held codes. ckr has stopped then,
+    // The filter forms the group bits of its next code. While the reference is declared lost
+    // the bank shows the held codes. ckr has stopped then,
     // so both sides of the multiplexer are static when it switches.
-
-    logic [59:0] groups_next, groups, groups_held;
-
-    fine_distribute distribute (
-        .code   (code_next),
-        .groups (groups_next)
-    );
 
     fine_distribute distribute_held (
         .code   (held_fine),

@@ -18,8 +18,12 @@ MODULES := tdc_decode fine_distribute phase_detect loop_filter reset
 
 all: $(MODULES)
 
-tdc_decode fine_distribute phase_detect loop_filter:
+tdc_decode fine_distribute phase_detect:
 	$(MAKE) COCOTB_TOPLEVEL=$@ COCOTB_TEST_MODULES=tb_$@ SOURCES="$@.sv" \
+	        SIM_BUILD=sim_build/$@ COCOTB_RESULTS_FILE=sim_build/$@/results.xml
+
+loop_filter:
+	$(MAKE) COCOTB_TOPLEVEL=$@ COCOTB_TEST_MODULES=tb_$@ SOURCES="$@.sv fine_distribute.sv" \
 	        SIM_BUILD=sim_build/$@ COCOTB_RESULTS_FILE=sim_build/$@/results.xml
 
 reset:

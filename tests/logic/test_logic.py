@@ -21,7 +21,7 @@ SOURCES = {
     "tdc_decode":      ["tdc_decode.sv"],
     "fine_distribute": ["fine_distribute.sv"],
     "phase_detect":    ["phase_detect.sv"],
-    "loop_filter":     ["loop_filter.sv"],
+    "loop_filter":     ["loop_filter.sv", "fine_distribute.sv"],
     "tolringclock_logic": ["tolringclock_logic.sv", "registers.sv", "startup.sv", "lock_monitor.sv",
                            "reference_watch.sv", "tdc_decode.sv", "phase_detect.sv",
                            "loop_filter.sv", "fine_distribute.sv"],
