@@ -105,7 +105,7 @@ Each note records a failure met while building the design, its cause and the fix
 |---|---|---|
 | With the sample-to-code path in two ckr stages (decode and detector, then filter and distributor) the estimate of `rtl/timing` gave 30.9 ns for the filter stage at ss_100C_1v60 with 5 % derate. | Yosys maps adders to ripple carry (0.9 ns a bit in maj3 cells at that corner), and the filter chained a multiplier, a constant multiplier, two wide adders and clamps. | First of three recorded attempts. Prefix adders and Booth multipliers in the estimate: 22.3 ns for the filter, 27.5 ns for the decode and detector stage. |
 | Four stages (count selection, detector, products, integrator and code) still took 15.9 ns, and the sequencer's measurement and search paths 25 ns. | Decode, rotation and a counter sum in series, an 8-bit reference recursion with two adders, and a measurement that formed, folded and accumulated a phase in one cycle. | Second attempt. The sequencer's rotation, phase and advance each registered, window scores compared through registered pairs, division with a shifting divisor. |
-| The four stages after the second attempt still missed 9.5 ns (slack -1.82 ns, worst 11.62 ns at the code and distributor, commit 05f6c47, `rtl/timing`). | A 9 by 15 bit product and a 25-bit sum with clamp and a 256-entry table remain in one stage each. | Third attempt kept: counts selected by window masks on the decoder's one-hot marker, precomputed counter sums, the detector's reference moved by 24 without a chained adder, registered gear gains, one multi-operand integrator sum, integrator + 512 kept beside it, error held to 9 bits, table distributor. The row stays pending with this figure. |
+| The four stages after the second attempt still missed 9.5 ns (slack -1.82 ns, worst 11.62 ns at the code and distributor, commit 05f6c47, `rtl/timing`). | A 9 by 15 bit product and a 25-bit sum with clamp and a 256-entry table remain in one stage each. | Third attempt kept: counts selected by window masks on the decoder's one-hot marker, precomputed counter sums, the detector's reference moved by 24 without a chained adder, registered gear gains, one multi-operand integrator sum, integrator + 512 kept beside it, error held to 9 bits, table distributor. A further step (the sample's code distributed beside its clamp) gave slack -1.56 ns, worst 11.26 ns at the integrator (commit b1d39d1). The row stays pending with that figure. |
 | Acquisition at 96/512 peaked 16.6 dB and the track gear 24/24 1.82 dB once the code landed four cycles after its sample. | The two extra cycles of latency. | Track 24/12 (1.48 MHz, 0.92 dB at 125 kHz with norm 41 in the model) and acquisition 48/96 (4.3 MHz); the model's LATENCY, TRACK and ACQUIRE follow. |
 | A loop from preset codes with the phase parked outside cnt0's window never locked. | With the counter offset unknown every sample that needed cnt12 was dropped, and the phase never moved into the learning zone. | cnt12 runs on the last offset held, and only a sample that changes counter before the offset is learnt is dropped (case `unlearnt_counter_switch`). |
 | The direction check at mid codes read a forward ring at ss as backward and a backward ring at ff as forward. | The test compared the second differences of the phase under both readings; where the oscillator sat near 12 steps a cycle from the target both readings advanced evenly. | The direction comes from normalisation: near the target the wrapped change of the fraction alone gives the advance, which must fall from fine 64 to fine 192. |
