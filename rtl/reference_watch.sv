@@ -3,12 +3,13 @@
 // ---------------------------------------------------------------------------------------------
 
 // ckr advances a two-bit Gray count every edge. DCO/32 (13.3 ns at 2.4 GHz) sees it move on
-// every edge while the reference runs, so QUIET edges without a move are 40 to 53 ns without a
-// ckr edge: four to five missing reference periods. A gap of three stays below it.
+// every edge while the reference runs. QUIET + 1 edges in a row without a move (three) need at
+// least 40 ns without a ckr edge: five missing reference periods always declare the loss, four
+// can, and three never do.
 // lost falls only after the ckr domain has acknowledged it, so the loss is never missed there.
 
 module reference_watch #(
-    parameter int QUIET = 4
+    parameter int QUIET = 2
 ) (
     input  logic       ckdiv,
     input  logic       rst_n,

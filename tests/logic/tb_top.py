@@ -128,7 +128,7 @@ async def backward_rotation(dut):
 # Bad reference edges
 # ---------------------------------------------------------------------------------------------
 
-async def bad_edges(dut, label, events):
+async def bad_edges(dut, label, events, declared=False):
     plant, _ = await locked(dut, seed=3)
     before = integrator(dut)
     for event in events:
@@ -142,7 +142,7 @@ async def bad_edges(dut, label, events):
                   moved, worst, int(dut.watch.sticky.value))
     assert abs(moved) <= 1.0, f"{label}: integrator moved {moved} LSB"
     assert worst <= 2.0, f"{label}: phase error reached {worst:.2f} steps"
-    assert int(dut.watch.sticky.value) == 0, f"{label}: reference declared lost"
+    assert int(dut.watch.sticky.value) == int(declared), f"{label}: loss declared {not declared}"
     assert int(dut.lock.value) == 1
 
 
@@ -162,6 +162,13 @@ async def extra_edge(dut):
 async def three_missing_edges(dut):
     """Three missing reference edges: not declared lost, integrator within 1 LSB, lock held."""
     await bad_edges(dut, "three missing edges", [dict(missing=True)] * 3)
+
+
+@cocotb.test()
+async def five_missing_edges(dut):
+    """Five missing reference edges: the loss is declared and sticky, the integrator moves at
+    most 1 LSB, and lock returns with the phase within 2 steps."""
+    await bad_edges(dut, "five missing edges", [dict(missing=True)] * 5, declared=True)
 
 
 @cocotb.test()

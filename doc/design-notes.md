@@ -109,6 +109,7 @@ Each note records a failure met while building the design, its cause and the fix
 | Acquisition at 96/512 peaked 16.6 dB and the track gear 24/24 1.82 dB once the code landed four cycles after its sample. | The two extra cycles of latency. | Track 24/12 (1.48 MHz, 0.92 dB at 125 kHz with norm 41 in the model) and acquisition 48/96 (4.3 MHz); the model's LATENCY, TRACK and ACQUIRE follow. |
 | A loop from preset codes with the phase parked outside cnt0's window never locked. | With the counter offset unknown every sample that needed cnt12 was dropped, and the phase never moved into the learning zone. | cnt12 runs on the last offset held, and only a sample that changes counter before the offset is learnt is dropped (case `unlearnt_counter_switch`). |
 | The direction check at mid codes read a forward ring at ss as backward and a backward ring at ff as forward. | The test compared the second differences of the phase under both readings; where the oscillator sat near 12 steps a cycle from the target both readings advanced evenly. | The direction comes from normalisation: near the target the wrapped change of the fraction alone gives the advance, which must fall from fine 64 to fine 192. |
+| Reference loss needed six missing reference periods. | The watchdog declared on the fifth DCO/32 edge in a row without a ckr edge, 67 ns at 2.4 GHz. | Declared on the third such edge (at least 40 ns): five missing periods always declare, three never (cases `three_missing_edges` and `five_missing_edges`). |
 | Reference loss was declared while the reference ran, and the codes jumped to the held pair. | The bench started a new DCO/32 clock for every plant in one simulation, so several drivers toggled ckdiv. | One ckdiv driver, handed over when a plant resets. |
 | A relock with the held fine code at its rail took 1.24 us. | The re-centring waited 64 cycles at the rail while the code dithered in and out of the rail margin. | A held code within 16 LSB of a rail is re-centred as it is reloaded; the case relocks in 0.47 us (commit 2b86e5e). |
 | The cold-lock measurement found lock 2.0 us from reset while the sequencer was still dividing. | At fine 192 during normalisation the ss oscillator sat within 2 LSB of the lock code and within 2 steps of the lock point for 16 cycles. | The bench measures lock from the cycle where the loop closes; the time still counts from reset release. |

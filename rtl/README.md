@@ -183,12 +183,14 @@ toward the centre and the integrator takes the coarse step in fine LSB on the sa
 the sample of that cycle is skipped.
 
 The reference watchdog counts DCO/32 edges that see no move of a two-bit Gray count advanced by
-ckr. Four such edges (53 ns at 2.4 GHz, four to five missing reference periods) declare the
-reference lost: lock falls, the bank shows the held codes, and ref_lost is set. The phase detector
-drops a sample whose count step is not 24 ± 1 in track (± 4 in acquisition) or whose word is
-garbled, so a missing or extra edge moves the integrator by at most one LSB. Before the
-counters' offset is learnt, a sample that moves onto the other counter is dropped unless it
-teaches the offset.
+ckr. Three such edges in a row need at least 40 ns without a ckr edge, so five missing reference
+periods always declare the reference lost, four can, and three never do (DCO/32 is 13.3 ns at
+2.4 GHz). On a declared loss lock falls, the bank shows the held codes, and ref_lost is set.
+
+The phase detector drops a sample whose count step is not 24 ± 1 in track (± 4 in
+acquisition) or whose word is garbled, so a missing or extra edge moves the integrator by at
+most one LSB. Before the counters' offset is learnt, a sample that moves onto the other counter
+is dropped unless it teaches the offset.
 
 ## 6. Cosimulation
 
@@ -272,6 +274,7 @@ each reference edge, and DCO/32 on ckdiv. They are listed below.
 | band_fail_out_of_reach | range 25 % up and 15 % down: band_fail, lock low, codes parked |
 | backward_rotation | backward ring at each corner from three starts: mirror set, lock within 4 us |
 | missing_edge, extra_edge, three_missing_edges | integrator within 1 LSB, phase within 2 steps, no loss declared |
+| five_missing_edges | loss declared and sticky, integrator within 1 LSB, lock back with the phase within 2 steps |
 | gap_each_fraction | 2 us gap returning at each of the 24 fractions: lock low and ref_lost set in the gap, relock within 1 us |
 | target_across_coarse_step | 2.4 GHz at 16 positions across one coarse step: lock within 4 us, fine code 32 to 223 |
 | drift_one_percent | 1 % over 200 us: coarse re-centred, lock held, phase within 2 steps |
