@@ -144,7 +144,7 @@ module registers (
         end
     end
 
-    logic [2:0] request_sync;
+    logic [1:0] request_sync;
     logic       acknowledge;
     logic [SNAPSHOT_BITS-1:0] copy;
 
@@ -154,7 +154,7 @@ module registers (
             acknowledge  <= 1'b0;
             copy         <= {5'b00000, 1'b0, 5'd16, 8'd128, 7'd41, 5'd0, 8'd136, 8'd30, 5'd9, 3'd0};
         end else begin
-            request_sync <= {request_sync[1:0], request};
+            request_sync <= {request_sync[0], request};
             if (request_sync[1] != acknowledge) begin
                 copy        <= snapshot;
                 acknowledge <= request_sync[1];

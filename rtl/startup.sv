@@ -21,7 +21,6 @@ module startup #(
     input  logic              rst_n,
 
     input  logic              run,
-    input  logic              cfg_track,
     input  logic              cfg_code_override,
     input  logic              cfg_norm_override,
     input  logic              cfg_window_restore,

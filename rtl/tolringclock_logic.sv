@@ -208,7 +208,6 @@ module tolringclock_logic (
         .clk                (ckr),
         .rst_n              (rst_n),
         .run                (cfg_run && running),
-        .cfg_track          (cfg_track),
         .cfg_code_override  (cfg_code_override),
         .cfg_norm_override  (cfg_norm_override),
         .cfg_window_restore (cfg_window_restore),
@@ -285,7 +284,6 @@ module tolringclock_logic (
     // Filter
     // ---------------------------------------------------------------------------------------------
 
-    logic [7:0]  code_next;
     logic [59:0] groups_next, groups, groups_held;
 
     loop_filter filter (
@@ -300,7 +298,7 @@ module tolringclock_logic (
         .adjust_en      (recentre_up || recentre_down),
         .adjust         (adjust),
         .code           (code),
-        .code_next      (code_next),
+        .code_next      (),
         .groups_next    (groups_next),
         .integrator     (),
         .track          (track)
