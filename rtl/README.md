@@ -148,19 +148,23 @@ codes calibrates its own count windows. The coarse step for re-centring is then 
 ### 4.1 Start from preset codes
 
 A bench that starts the closed loop from preset codes writes these registers, one on each rising
-edge of ref_in from reset release on: COARSE, FINE, NORM, SETTLE = 0, CONTROL = 0x0D (run,
-code_override, norm_override; 0x0F to skip acquisition). The snapshot reaches ckr about three
-reference cycles after the CONTROL write, the window and score steps take 24 cycles from there,
-and the loop closes from the preset fine code. From the tt lock codes with half a DCO period of
-phase error this locks 0.85 us after reset release (cocotb case `preset_half_period`).
+edge of ref_in from the first edge after reset release on: COARSE, FINE, NORM, SETTLE = 0,
+CONTROL = 0x0D (run, code_override, norm_override; 0x0F to skip acquisition). Writes that arrive
+while a transfer is open go in the next snapshot, so the five writes reach ckr in two or three
+transfers. With the writes on edges 1 to 5, the sequencer leaves idle at edge 11, the preset
+codes reach the bank at edge 13, the window and score steps follow, and the loop closes at edge
+36 (plant at tt, commit 90f4faf). From the tt lock codes with half a DCO period of phase error
+this locks 0.86 us after reset release (cocotb case `preset_half_period`).
 
 ### 4.2 Start straight in track with restored windows
 
 A bench that starts in lock writes COARSE, FINE, NORM, SETTLE = 0, WINDOW = boundary + 128 x
 mirror (as read back from a calibrated run at the same corner) and then CONTROL = 0x1F (run,
-track, code_override, norm_override, window_restore). The loop closes in the track gear from the
-preset fine code about three reference cycles after the CONTROL write, and the first sample after
-that sets the detector's reference.
+track, code_override, norm_override, window_restore). With the writes on edges 1 to 6, the
+sequencer leaves idle at edge 11, the loop closes in the track gear at edge 12 and the preset codes
+reach the bank at edge 13 (plant at tt, commit 90f4faf). Until then the bank holds coarse 16 and
+fine 128. The first sample after the loop closes sets the detector's reference, and the first
+code change follows four edges later.
 
 ## 5. Lock, hold and relock
 
