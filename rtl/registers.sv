@@ -3,8 +3,9 @@
 // ---------------------------------------------------------------------------------------------
 
 // Writes land on ckref (ref_in). The loop's fields cross to ckr as one snapshot under a
-// request-acknowledge handshake: the snapshot is loaded only while no transfer is open and ckr
-// copies it when the synchronised request toggles, so a multi-bit field never arrives torn. The
+// request-acknowledge handshake: the snapshot is loaded only while no transfer is open and no
+// write is being made, and ckr copies it when the synchronised request toggles, so a multi-bit
+// field never arrives torn. The
 // analog pins (output mode, enable, AMP trim, bias enable) stay on ckref. Read-back of ckr values
 // passes two flops on ckref; a code read while the loop runs can mix two updates, so read twice.
 
@@ -136,11 +137,12 @@ module registers (
             dirty    <= 1'b0;
             request  <= 1'b0;
         end else begin
-            if (idle && dirty) begin
+            // a burst of writes travels as one snapshot, launched on the first edge without one
+            if (idle && dirty && !we) begin
                 snapshot <= file;
                 request  <= !request;
             end
-            dirty <= written || (dirty && !idle);
+            dirty <= written || (dirty && !(idle && !we));
         end
     end
 

@@ -445,8 +445,11 @@ module startup #(
             end else begin
                 case (state)
 
+                    // the bank shows the COARSE and FINE registers until the sequence starts
                     IDLE: begin
-                        band_fail <= 1'b0;
+                        band_fail  <= 1'b0;
+                        coarse     <= cfg_coarse;
+                        fine_value <= cfg_fine;
                         if (run) begin
                             state              <= SETTLE;
                             searched           <= 1'b0;

@@ -74,7 +74,7 @@ loop runs can mix two updates, so a code is read twice.
 
 | Address | Name | Bits | Reset | Function |
 |---|---|---|---|---|
-| 0 | CONTROL | 0 run | 0 | 0 to 1 starts the sequence, 0 parks the sequencer in idle |
+| 0 | CONTROL | 0 run | 0 | 0 to 1 starts the sequence; with 0 the sequencer idles and the bank shows COARSE and FINE |
 | | | 1 track | 0 | the loop starts in the track gear, without acquisition |
 | | | 2 code_override | 0 | COARSE and FINE are the loop's start codes, band search is skipped |
 | | | 3 norm_override | 0 | NORM is used, gain normalisation and its direction check are skipped |
@@ -84,8 +84,8 @@ loop runs can mix two updates, so a code is read twice.
 | 1 | OUTPUT | 1:0 mode | 0 | out_mode, divide-by-1 at reset |
 | | | 2 enable | 1 | out_enable |
 | | | 5:3 amp_trim | 4 | amp_trim |
-| 2 | COARSE | 4:0 | 16 | start coarse code with code_override; reads the code in use |
-| 3 | FINE | 7:0 | 128 | start fine code with code_override; reads the code in use |
+| 2 | COARSE | 4:0 | 16 | coarse code in idle and start code with code_override; reads the code in use |
+| 3 | FINE | 7:0 | 128 | fine code in idle and start code with code_override; reads the code in use |
 | 4 | NORM | 6:0 | 41 | gain normalisation (64 is unity) with norm_override, 0 is taken as 1; reads the one in use |
 | 5 | WINDOW | 4:0 boundary | 0 | fraction where cnt0 steps, 0 to 23 (larger values are taken as 23), with window_restore |
 | | | 7 mirror | 0 | decode mirrored for a backward ring; normalisation corrects it when it runs |
@@ -149,11 +149,10 @@ codes calibrates its own count windows. The coarse step for re-centring is then 
 
 A bench that starts the closed loop from preset codes writes these registers, one on each rising
 edge of ref_in from the first edge after reset release on: COARSE, FINE, NORM, SETTLE = 0,
-CONTROL = 0x0D (run, code_override, norm_override; 0x0F to skip acquisition). Writes that arrive
-while a transfer is open go in the next snapshot, so the five writes reach ckr in two or three
-transfers. With the writes on edges 1 to 5, the sequencer leaves idle at edge 11, the preset
-codes reach the bank at edge 13, the window and score steps follow, and the loop closes at edge
-36 (plant at tt, commit 90f4faf). From the tt lock codes with half a DCO period of phase error
+CONTROL = 0x0D (run, code_override, norm_override; 0x0F to skip acquisition). A burst of writes
+on consecutive edges travels as one snapshot after its last write. With the writes on edges 1 to
+5, the preset codes reach the bank at edge 11, the sequencer leaves idle at edge 10, the window
+and score steps follow, and the loop closes at edge 35 (plant at tt). From the tt lock codes with half a DCO period of phase error
 this locks 0.86 us after reset release (cocotb case `preset_half_period`).
 
 ### 4.2 Start straight in track with restored windows
@@ -162,8 +161,8 @@ A bench that starts in lock writes COARSE, FINE, NORM, SETTLE = 0, WINDOW = boun
 mirror (as read back from a calibrated run at the same corner) and then CONTROL = 0x1F (run,
 track, code_override, norm_override, window_restore). With the writes on edges 1 to 6, the
 sequencer leaves idle at edge 11, the loop closes in the track gear at edge 12 and the preset codes
-reach the bank at edge 13 (plant at tt, commit 90f4faf). Until then the bank holds coarse 16 and
-fine 128. The first sample after the loop closes sets the detector's reference, and the first
+reach the bank at edge 12 (plant at tt). Until then the bank holds the COARSE and FINE registers,
+16 and 128 from reset. The first sample after the loop closes sets the detector's reference, and the first
 code change follows four edges later.
 
 ## 5. Lock, hold and relock
