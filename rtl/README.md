@@ -65,8 +65,8 @@ A write takes effect on ckref. The loop's fields (every field except OUTPUT) rea
 snapshot: the block loads the snapshot when no transfer is open and toggles a request, ckr copies
 it two ckr edges after the toggle and returns an acknowledge, which ckref sees two edges later.
 Writes made while a transfer is open are collected and sent in the next snapshot, so fields
-written in one burst are seen together or in the order written. A write reaches ckr about three
-reference cycles after its edge.
+written in one burst are seen together or in the order written. A snapshot is launched on the
+first ref_in edge without a write and reaches ckr about three reference cycles later.
 
 The register map is listed below. Reads of COARSE, FINE, NORM, WINDOW and STEP return the values
 in use (the calibrated ones after start-up), through two flops on ckref. A code read while the
