@@ -293,7 +293,7 @@ each reference edge, and DCO/32 on ckdiv. They are listed below.
 
 Each ckr stage must fit 10 ns at the slow corner with a 5 % derate. The estimate below is a
 synthesis without placement, so it has no wire load and is a lower bound on each stage. It was
-run on commit b1d39d1 from the repository root:
+run on commit f2c306c from the repository root:
 
 ```
 yosys -q -l build/timing/synth.log rtl/timing/estimate.ys
@@ -304,20 +304,21 @@ sta -exit rtl/timing/estimate.tcl
 multipliers to Booth form, and maps to sky130_fd_sc_hd at ss_100C_1v60 with ABC's buffering and
 sizing toward 9.5 ns; it asserts that no latch is left. `estimate.tcl` times the netlist in
 OpenSTA with the three clocks asynchronous and a 5 % late derate. The netlist has an area of
-94,100 um2, 35 % of it in flip-flops.
+94,000 um2, 35 % of it in flip-flops.
 
-The result misses the budget. The worst ckr stage arrives at 11.26 ns against a required 9.70 ns
-(slack -1.56 ns, total negative slack -120 ns over 141 endpoints). The worst stages are listed
-below. The ckref and ckdiv paths meet with at least 6.3 ns to spare.
+The result misses the budget. The worst ckr stage arrives at 11.32 ns against a required 9.65 ns
+(slack -1.67 ns, total negative slack -103 ns over 131 endpoints). ABC's result moves by about
+0.2 ns between runs of nearly the same RTL (-1.56 ns at commit b1d39d1). The worst stages are
+listed below. The ckref and ckdiv paths meet with at least 6.3 ns to spare.
 
 | Stage | Worst arrival |
 |---|---|
-| filter stage two: integrator and integrator + 512 | 11.26 ns |
-| filter stage two: group bits of the next code | 11.21 ns |
-| filter stage one: products of the error and the gains | 11.20 ns |
-| phase detector stage two: alignment and error | 11.12 ns |
-| sequencer paths | 10.72 ns |
-| count selection: decoder to the phase detector's first registers | 10.47 ns |
+| phase detector stage two: alignment and error | 11.32 ns |
+| filter stage two: integrator and integrator + 512 | 10.98 ns |
+| filter stage two: group bits of the next code | 10.90 ns |
+| filter stage one: products of the error and the gains | 10.79 ns |
+| sequencer paths | 10.21 ns |
+| count selection: decoder to the phase detector's first registers | 9.48 ns |
 
 The single-cycle logic that this replaces took 42 ns after placement in a trial of the stock
 flow. The records of the attempts are in the design notes.
