@@ -33,8 +33,8 @@ part named and stands in ``signoff/pending``.
        a backward wave turns forward. A weak stage was tried and could not reverse an established
        wave. The sequencer checks the direction and mirrors the decode.
      - Row ``ring_direction`` (forward, backward and symmetric starts, every corner). Mirror decode in
-       the cocotb tests. The cocotb backward-model case and the reversed ten-cycle run are pending with
-       the sequencer.
+       the cocotb tests, and cocotb case ``backward_rotation`` (a backward plant at every corner sets
+       the mirror during normalisation and locks). The reversed ten-cycle run is pending.
    * - DR2
      - Tap 0 clocks both the counter and the capture, so a 0111 to 1000 step is captured as a mix of
        old and new bits.
@@ -49,7 +49,8 @@ part named and stands in ``signoff/pending``.
      - Retimers take fref from tree leaves beside samplers 0 and 12 with matched buffering. The
        selection boundaries are calibrated from where the two counts disagree.
      - Retime bench (least distance from the used retimer edge to fref). Count selection in the
-       phase detector tests.
+       phase detector tests, and cocotb case ``retimer_delay_sweep`` (window calibration over a
+       retimer delay of 0 to 23 steps).
    * - DR4
      - The first synchroniser stage of CKR goes metastable with 0.3 to 0.7 ns to resolve, a bad
        logic edge every few minutes.
@@ -63,8 +64,9 @@ part named and stands in ``signoff/pending``.
      - high
      - Samples whose count step is not 24 +-1 in track, or whose TDC word is garbled, are dropped and
        both filter paths hold. Codes at least four cycles old are restored after two bad samples.
-     - Dropped-sample cocotb test. The model cases and the 24-fraction return sweep are pending with
-       the lock monitor and the model.
+     - Cocotb cases ``missing_edge``, ``extra_edge``, ``three_missing_edges``, ``five_missing_edges``
+       and ``gap_each_fraction`` (2 us gap returning at each of the 24 fractions, relock within 1 us).
+       The model cases are pending with the model bench.
    * - DR6
      - Coarse steps and fine ranges grow as f cubed, so dividing the worst of each gives an overlap
        near 1.05.
@@ -78,13 +80,15 @@ part named and stands in ``signoff/pending``.
        rail the fine code.
      - high
      - A sixth measurement of the nearer neighbour keeps the residual within half a step.
-     - Pending with the sequencer (16-position target sweep in the model and cocotb).
+     - Cocotb case ``target_across_coarse_step`` (16 positions, lock within 4 us, fine code 32 to
+       223). The model sweep is pending with the model bench.
    * - DR8
      - A drift of 0.2 % after a cold lock rails the fine code, and relock repeats it.
      - medium
      - Coarse re-centring in track with the measured coarse step in fine LSBs. Two failed relocks
        return to band search.
-     - Pending with the lock monitor (1 % drift over 200 us, relock from a railed code).
+     - Cocotb cases ``drift_one_percent`` (1 % over 200 us), ``relock_fine_at_rail`` and
+       ``band_search_after_failed_relocks``. The model cases are pending with the model bench.
    * - DR9
      - A buffer on every tap costs 14 mW and breaks the power row.
      - high
@@ -106,8 +110,9 @@ part named and stands in ``signoff/pending``.
      - The TDC and fine terms of the jitter budget were set below what the bandwidth allows.
      - medium
      - Budget TDC 1.3, DCO 1.0 and fine 0.5 ps. Track bandwidth aimed at 1.3 to 1.5 MHz.
-     - Model known-answer test (white 17.36 ps quantisation through 1.5 MHz reads 1.09 ps). Row
-       ``jitter`` pending with the model bench.
+     - Known-answer test in the logic bench (white 17.36 ps quantisation through a first-order
+       1.5 MHz response reads the closed-form 1.075 ps within 2 %). Row ``jitter`` pending with the
+       model bench.
 
 2. Second review
 ================
@@ -194,8 +199,10 @@ The table gives the fix made so far and what stays open, each open part with its
    * - FL2
      - The bench, not the logic, sets the count windows by turning the sampler word.
      - high
-     - Open: the windows follow the retimer position that the probe run measures.
-     - Pending with the sequencer (``count_window``).
+     - The logic calibrates its own windows where cnt0 - cnt12 steps as the fraction sweeps, at
+       start-up and from preset codes; the loop bench still turns the sampler word until it starts
+       the logic through its registers.
+     - Cocotb case ``retimer_delay_sweep``. The loop bench's part is pending (``count_window``).
    * - FL3
      - The tuning run needed four crossings in a 1.5 ns window and stopped at 2.33 GHz.
      - high
