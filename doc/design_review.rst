@@ -64,8 +64,8 @@ part named and stands in ``signoff/pending``.
      - high
      - Samples whose count step is not 24 +-1 in track, or whose TDC word is garbled, are dropped and
        both filter paths hold. Codes at least four cycles old are restored after two bad samples.
-     - Cocotb cases ``missing_edge``, ``extra_edge``, ``three_missing_edges``, ``five_missing_edges``
-       and ``gap_each_fraction`` (2 us gap returning at each of the 24 fractions, relock within 1 us).
+     - Cocotb cases ``missing_edge``, ``extra_edge``, ``three_missing_edges``, ``five_missing_edges``,
+       ``two_garbled_words`` and ``gap_each_fraction`` (2 us gap returning at each of the 24 fractions, relock within 1 us).
        The model cases are pending with the model bench.
    * - DR6
      - Coarse steps and fine ranges grow as f cubed, so dividing the worst of each gives an overlap

@@ -254,8 +254,9 @@ class Plant:
     def write(self, address, data):
         self.writes.append((address, data))
 
-    async def cycle_once(self, missing=False, extra=False):
-        """One reference period from its rising edge; a write in the queue goes with the edge."""
+    async def cycle_once(self, missing=False, extra=False, garbled=False):
+        """One reference period from its rising edge; a write in the queue goes with the edge.
+        garbled replaces the sampler word by one with two boundaries."""
         from cocotb.triggers import Timer
         dut = self.dut
         self.advance()
@@ -267,6 +268,8 @@ class Plant:
         if not missing:
             dut.ref_in.value = 1
             self.present()
+            if garbled:
+                dut.q.value = 0x0F0F0F
             await Timer(CKR_DELAY_PS, unit="ps")
             dut.ckr.value = 0 if self.dead else 1
             await Timer(1, unit="ps")

@@ -27,6 +27,7 @@ module lock_monitor #(
     input  logic               lost,
     output logic               lock,
     output logic               reload,
+    output logic               restore,
     output logic [7:0]         held_fine,
     output logic [4:0]         held_coarse,
     output logic               recentre_up,
@@ -83,6 +84,7 @@ module lock_monitor #(
     // ---------------------------------------------------------------------------------------------
 
     logic       was_active, lost_seen, relocking;
+    logic [1:0] dropped;
     logic [4:0] run_length;
     logic [1:0] misses, failures;
     logic [8:0] timer;
@@ -96,6 +98,8 @@ module lock_monitor #(
         if (!rst_n) begin
             lock          <= 1'b0;
             reload        <= 1'b0;
+            restore       <= 1'b0;
+            dropped       <= '0;
             recentre_up   <= 1'b0;
             recentre_down <= 1'b0;
             adjust        <= '0;
@@ -116,6 +120,7 @@ module lock_monitor #(
             end
         end else begin
             reload        <= 1'b0;
+            restore       <= 1'b0;
             research      <= 1'b0;
             recentre_up   <= 1'b0;
             recentre_down <= 1'b0;
@@ -173,6 +178,15 @@ module lock_monitor #(
                     end else if (run_length != 5'(LOCK_CYCLES)) begin
                         run_length <= run_length + 5'd1;
                     end
+                end
+
+                // two dropped samples in a row while locked: the codes return to the held pair,
+                // and the detector carries on
+                if (!lock || valid) begin
+                    dropped <= '0;
+                end else if (dropped != 2'd2) begin
+                    dropped <= dropped + 2'd1;
+                    if (dropped == 2'd1) restore <= 1'b1;
                 end
 
                 // loss of lock

@@ -139,7 +139,7 @@ module tolringclock_logic (
 
     logic [4:0]         fraction, rotated_target;
     logic [23:0]        marker;
-    logic               sample_garbled, valid, detect_enable, track, reload;
+    logic               sample_garbled, valid, detect_enable, track, reload, restore;
     logic signed [8:0]  error;
     logic               loop_on;
 
@@ -223,7 +223,7 @@ module tolringclock_logic (
         .cnt0               (cnt0_held),
         .cnt12              (cnt12_held),
         .research           (research),
-        .coarse_load        (reload),
+        .coarse_load        (reload || restore),
         .coarse_held        (held_coarse),
         .recentre_up        (recentre_up),
         .recentre_down      (recentre_down),
@@ -259,6 +259,7 @@ module tolringclock_logic (
         .lost          (lost_sync[1]),
         .lock          (monitor_lock),
         .reload        (reload),
+        .restore       (restore),
         .held_fine     (held_fine),
         .held_coarse   (held_coarse),
         .recentre_up   (recentre_up),
@@ -289,9 +290,9 @@ module tolringclock_logic (
     loop_filter filter (
         .clk            (ckr),
         .rst_n          (rst_n),
-        .load           (!running || fine_hold || reload),
-        .preset         (reload ? held_fine : fine_value),
-        .start_in_track (reload || cfg_track),
+        .load           (!running || fine_hold || reload || restore),
+        .preset         ((reload || restore) ? held_fine : fine_value),
+        .start_in_track (reload || restore || cfg_track),
         .error          (error),
         .valid          (valid && loop_on),
         .norm           ({1'b0, norm}),

@@ -172,6 +172,31 @@ async def five_missing_edges(dut):
 
 
 @cocotb.test()
+async def two_garbled_words(dut):
+    """Two garbled sampler words in a row while locked: both dropped, the codes return to the
+    held pair once, the integrator moves at most 1 LSB and lock holds."""
+    plant, _ = await locked(dut, seed=4)
+    before = integrator(dut)
+    restores = 0
+    for _ in range(2):
+        await plant.cycle_once(garbled=True)
+        restores += int(dut.monitor.restore.value)
+    for _ in range(3):
+        await plant.cycle_once()
+        restores += int(dut.monitor.restore.value)
+    moved = (integrator(dut) - before) / 1024
+    first = len(plant.edges_time)
+    await plant.run(60)
+    worst = max(abs(e) for e in phase_errors(plant, first - 8))
+    dut._log.info("two garbled words: %d restore, integrator moved %.3f LSB, phase within %.2f steps",
+                  restores, moved, worst)
+    assert restores == 1
+    assert abs(moved) <= 1.0
+    assert worst <= 2.0
+    assert int(dut.lock.value) == 1
+
+
+@cocotb.test()
 async def gap_each_fraction(dut):
     """A 2 us gap returning at each of the 24 fractions: lock falls and ref_lost is set during
     the gap, and the loop relocks within 1 us from the held codes."""

@@ -44,7 +44,7 @@ CASES = {
     "tb_top": ("tolringclock_logic", [
         "cold_lock_tt", "cold_lock_ss", "cold_lock_ff", "band_fail_out_of_reach",
         "backward_rotation", "missing_edge", "extra_edge", "three_missing_edges",
-        "five_missing_edges",
+        "five_missing_edges", "two_garbled_words",
         "gap_each_fraction", "target_across_coarse_step", "drift_one_percent",
         "relock_fine_at_rail", "band_search_after_failed_relocks", "retimer_delay_sweep", "preset_half_period",
         "track_with_restored_windows", "registers_while_locked", "oscillator_dead"]),

@@ -174,8 +174,10 @@ bounds the mean frequency over them to about 100 ppm. Dropped samples neither co
 run. Lock is lost after three valid samples in a row more than 4 steps away. The codes shift into
 a five-deep history only while locked, so the held pair is at least four cycles old.
 
-On loss of lock, or when the reference is declared lost, the filter and the coarse code take the
-held pair, the detector restarts, and the loop relocks in the track gear. A held fine code within
+Two dropped samples in a row while locked return the filter and the coarse code to the held pair,
+and the detector carries on. On loss of lock, or when the reference is declared lost, the filter
+and the coarse code take the held pair, the detector restarts, and the loop relocks in the track
+gear. A held fine code within
 16 LSB of a rail is re-centred as it is reloaded (coarse one code toward the centre, fine moved by
 the coarse step). A relock that has not
 locked after 100 cycles is tried once more from the held pair, and a second failure, or a first
@@ -278,6 +280,7 @@ each reference edge, and DCO/32 on ckdiv. They are listed below.
 | backward_rotation | backward ring at each corner from three starts: mirror set, lock within 4 us |
 | missing_edge, extra_edge, three_missing_edges | integrator within 1 LSB, phase within 2 steps, no loss declared |
 | five_missing_edges | loss declared and sticky, integrator within 1 LSB, lock back with the phase within 2 steps |
+| two_garbled_words | both dropped, one return to the held codes, integrator within 1 LSB, lock held |
 | gap_each_fraction | 2 us gap returning at each of the 24 fractions: lock low and ref_lost set in the gap, relock within 1 us |
 | target_across_coarse_step | 2.4 GHz at 16 positions across one coarse step: lock within 4 us, fine code 32 to 223 |
 | drift_one_percent | 1 % over 200 us: coarse re-centred, lock held, phase within 2 steps |
