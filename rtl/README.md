@@ -310,9 +310,10 @@ OpenSTA with the three clocks asynchronous and a 5 % late derate. The netlist ha
 94,000 um2, 35 % of it in flip-flops.
 
 The result misses the budget. The worst ckr stage arrives at 11.32 ns against a required 9.65 ns
-(slack -1.67 ns, total negative slack -103 ns over 131 endpoints). ABC's result moves by about
-0.2 ns between runs of nearly the same RTL (-1.56 ns at commit b1d39d1). The worst stages are
-listed below. The ckref and ckdiv paths meet with at least 6.3 ns to spare.
+(slack -1.67 ns, total negative slack -103 ns over 131 endpoints). ABC's result moves between
+runs of nearly the same RTL: -1.56 ns at commit b1d39d1, and -2.37 ns at commit e3d4638, where the
+integral product alone arrived at 12.06 ns against 10.79 ns here. The worst stages of the run of
+f2c306c are listed below. The ckref and ckdiv paths meet with at least 6.3 ns to spare.
 
 | Stage | Worst arrival |
 |---|---|
