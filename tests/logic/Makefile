@@ -2,8 +2,8 @@
 # Makefile   cocotb runs of the loop logic under Icarus
 # ---------------------------------------------------------------------------------------------
 # make            every module's cases
-# make reset      one module's cases (tdc_decode, fine_distribute, phase_detect, loop_filter,
-#                 reset)
+# make top        one module's cases (tdc_decode, fine_distribute, phase_detect, loop_filter,
+#                 reset, top)
 # pytest tests/logic runs the same cases one by one.
 
 SIM           ?= icarus
@@ -14,7 +14,7 @@ CORE_SOURCES  := tolringclock_logic.sv registers.sv startup.sv lock_monitor.sv r
 
 ifeq ($(COCOTB_TOPLEVEL),)
 
-MODULES := tdc_decode fine_distribute phase_detect loop_filter reset
+MODULES := tdc_decode fine_distribute phase_detect loop_filter reset top
 
 all: $(MODULES)
 
@@ -29,6 +29,12 @@ loop_filter:
 reset:
 	$(MAKE) COCOTB_TOPLEVEL=tolringclock_logic COCOTB_TEST_MODULES=tb_reset SOURCES="$(CORE_SOURCES)" \
 	        SIM_BUILD=sim_build/reset COCOTB_RESULTS_FILE=sim_build/reset/results.xml
+
+# the closed-loop cases import model.plant from the repository root
+top:
+	PYTHONPATH=$(abspath ../..):$$PYTHONPATH $(MAKE) COCOTB_TOPLEVEL=tolringclock_logic \
+	        COCOTB_TEST_MODULES=tb_top SOURCES="$(CORE_SOURCES)" COCOTB_HDL_TIMEUNIT=1ns \
+	        SIM_BUILD=sim_build/top COCOTB_RESULTS_FILE=sim_build/top/results.xml
 
 clean::
 	rm -rf sim_build
