@@ -23,7 +23,7 @@ The modules are listed below.
 |---|---|---|
 | tolringclock_logic | tolringclock_logic.sv | top: sample registers, pipeline, bank outputs, clock-domain crossings |
 | registers | registers.sv | register file on ckref, snapshot handshake to ckr, read-back, oscillator watchdog |
-| startup | startup.sv | bias settle, count windows, direction, band search, gain normalisation, loop start |
+| startup | startup.sv | bias settle, count windows, band search, gain normalisation with the direction check, loop start |
 | lock_monitor | lock_monitor.sv | lock, loss of lock, code history, relock, coarse re-centring, return to band search |
 | reference_watch | reference_watch.sv | reference loss on DCO/32 with a sticky status |
 | tdc_decode | tdc_decode.sv | fraction 0 to 23 and a garbled flag from q, with the mirror for backward rotation |
