@@ -188,9 +188,17 @@ def recommended_gains(kdco, track=RECOMMENDED, **timing):
 # Jitter by analysis
 # ---------------------------------------------------------------------------------------------
 
-def tdc_quantisation_psd(f, f_out=F_OUT, f_ref=F_REF):
-    """White TDC quantisation, (T/24)**2/12 over fref/2, in s**2/Hz."""
-    return np.full_like(np.asarray(f, dtype=float), tdc_step(f_out) ** 2 / 12 / (f_ref / 2))
+def tdc_quantisation_psd(f, f_out=F_OUT, f_ref=F_REF, steps=None):
+    """White TDC quantisation over fref/2, in s**2/Hz: (T/24)**2/12, or with measured steps
+    (s) the mean of step**2/12 weighted by each step's share of the period."""
+    if steps is None:
+        variance = tdc_step(f_out) ** 2 / 12
+    else:
+        steps = np.asarray(steps, dtype=float)
+        if steps.shape != (STEPS,) or not np.all(np.isfinite(steps)) or np.any(steps <= 0):
+            raise ModelError(f"TDC steps must be {STEPS} positive widths")
+        variance = np.sum(steps ** 3) / (12 * np.sum(steps))
+    return np.full_like(np.asarray(f, dtype=float), variance / (f_ref / 2))
 
 
 def dco_psd(f, noise, f_out=F_OUT):
@@ -222,13 +230,13 @@ def integrated_jitter(f, psd, low=JITTER_LOW, high=JITTER_HIGH):
 
 
 def jitter_terms(kdco, noise, kp_num=TRACK.kp_num, ki_num=TRACK.ki_num, norm=NORM_UNITY,
-                 points=4000, **timing):
+                 points=4000, tdc_steps=None, **timing):
     """TDC (low-pass), DCO and fine-bank (high-pass) jitter in s, and their sum in quadrature."""
     f = np.geomspace(JITTER_LOW, JITTER_HIGH, points)
     low_pass = np.abs(response(closed_loop(kdco, kp_num, ki_num, norm, **timing), f)) ** 2
     high_pass = np.abs(response(error_transfer(kdco, kp_num, ki_num, norm, **timing), f)) ** 2
     terms = {
-        "tdc":  integrated_jitter(f, tdc_quantisation_psd(f) * low_pass),
+        "tdc":  integrated_jitter(f, tdc_quantisation_psd(f, steps=tdc_steps) * low_pass),
         "dco":  integrated_jitter(f, dco_psd(f, noise) * high_pass),
         "fine": integrated_jitter(f, fine_quantisation_psd(f, kdco) * high_pass),
     }

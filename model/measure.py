@@ -329,3 +329,242 @@ def worst(values, key=max):
     if not all(np.isfinite(values)):
         raise MeasureError("values hold NaN or infinity")
     return key(values)
+
+
+# ---------------------------------------------------------------------------------------------
+# Oscillator frequency and tuning law
+# ---------------------------------------------------------------------------------------------
+
+def fitted_frequency(t, v, level=0.0):
+    """Frequency from a straight-line fit to every crossing of level, rising and falling.
+
+    Rising crossings count whole cycles and falling ones half cycles, so a window of a few
+    periods gives the period to a fraction of the time step."""
+    rising = crossings(t, v, level, rising=True)
+    falling = crossings(t, v, level, rising=False)
+    if rising.size < 3:
+        raise MeasureError("fewer than three rising crossings in the window")
+    period = (rising[-1] - rising[0]) / (rising.size - 1)
+    edges = np.concatenate([rising, falling])
+    cycles = np.round(2 * (edges - rising[0]) / period) / 2
+    if np.unique(cycles).size != edges.size:
+        raise MeasureError("crossings do not alternate")
+    return float(1.0 / np.polyfit(cycles, edges, 1)[0])
+
+
+def delays_after(edges, clock, window=None):
+    """For each edge in the window, the time since the latest clock edge at or before it."""
+    edges = np.asarray(edges, dtype=float)
+    clock = np.asarray(clock, dtype=float)
+    if clock.size == 0 or edges.size == 0:
+        raise MeasureError("no edges or no clock edges")
+    index = np.searchsorted(clock, edges, side="right") - 1
+    keep = index >= 0
+    if window is not None:
+        keep &= (edges >= window[0]) & (edges <= window[1])
+    if not np.any(keep):
+        raise MeasureError("no edge follows a clock edge in the window")
+    return edges[keep] - clock[index[keep]]
+
+
+# ---------------------------------------------------------------------------------------------
+# Impulse sensitivity and phase noise
+# ---------------------------------------------------------------------------------------------
+
+def kick_phase_steps(rising, falling, kicks, period, skip=1.0):
+    """Time shift of the oscillation caused by each kick, s, and the kick's phase, rad.
+
+    rising and falling are the crossings of the oscillator's differential output. One least-
+    squares fit gives a common period, a slow frequency drift and one step in the crossing
+    times at each kick; crossings within skip periods after a kick are left out while the swing
+    recovers. The phase is measured from the rising crossing before the kick."""
+    rising = _edges(rising, "rising crossings")
+    falling = _edges(falling, "falling crossings")
+    kicks = _edges(kicks, "kicks") if np.size(kicks) > 1 else np.asarray(kicks, dtype=float)
+    if not (np.isfinite(period) and period > 0):
+        raise MeasureError("period must be positive")
+    if kicks.size < 1 or kicks[0] < rising[0] + period or kicks[-1] > rising[-1] - 2 * period:
+        raise MeasureError("kicks must lie inside the record with a period before the first")
+    edges = np.concatenate([rising, falling])
+    fall = np.concatenate([np.zeros(rising.size), np.ones(falling.size)])
+    order = np.argsort(edges)
+    edges, fall = edges[order], fall[order]
+    half = np.round(2 * (edges - rising[0]) / period)
+    if np.unique(half).size != half.size or np.any(np.diff(half) != 1):
+        raise MeasureError("crossings do not alternate once a half period")
+    since = edges[:, None] - kicks[None, :]
+    quiet = ~np.any((since > 0) & (since < skip * period), axis=1)
+    if np.count_nonzero(quiet) < 2 * kicks.size + 6:
+        raise MeasureError("too few quiet crossings between the kicks")
+    scale = half / half[-1]
+    terms = np.column_stack([np.ones(edges.size), half, scale ** 2, fall,
+                             (since > 0).astype(float)])
+    fit, *_ = np.linalg.lstsq(terms[quiet], edges[quiet], rcond=None)
+    residual = edges[quiet] - terms[quiet] @ fit
+    before = np.searchsorted(rising, kicks, side="right") - 1
+    phase = 2 * np.pi * ((kicks - rising[before]) / period % 1.0)
+    return fit[4:], phase, float(np.std(residual))
+
+
+def periodic_interpolate(theta, values, grid):
+    """Values sampled at phases theta (rad), linearly interpolated onto grid, period 2*pi."""
+    theta = np.mod(np.asarray(theta, dtype=float), 2 * np.pi)
+    values = np.asarray(values, dtype=float)
+    if theta.shape != values.shape or theta.size < 4 or not np.all(np.isfinite(values)):
+        raise MeasureError("need at least four finite samples, one a phase")
+    order = np.argsort(theta)
+    return np.interp(np.mod(grid, 2 * np.pi), theta[order], values[order], period=2 * np.pi)
+
+
+def isf_phase_noise(sources, offset):
+    """Phase noise L(offset) in dBc/Hz and the 1/f**3 corner in Hz from noise sources.
+
+    Each source is (isf, white, flicker) over a common grid of phases through one period: the
+    sensitivity in rad/C, the white current noise in A**2/Hz and the flicker coefficient K in
+    A**2 (density K/f). White noise adds as the mean of isf**2*white over the cycle; flicker,
+    which moves slowly, adds as the square of the mean of isf*sqrt(K)."""
+    if not sources:
+        raise MeasureError("no noise sources")
+    white, flicker = 0.0, 0.0
+    for isf, density, coefficient in sources:
+        isf, density, coefficient = (np.asarray(x, dtype=float) for x in (isf, density, coefficient))
+        if not (isf.shape == density.shape == coefficient.shape) or isf.size < 4:
+            raise MeasureError("each source needs isf, white and flicker on one phase grid")
+        if not (np.all(np.isfinite(isf)) and np.all(density >= 0) and np.all(coefficient >= 0)):
+            raise MeasureError("noise densities must be finite and not negative")
+        white += np.mean(isf ** 2 * density)
+        flicker += np.mean(isf * np.sqrt(coefficient)) ** 2
+    if not (np.isfinite(offset) and offset > 0) or white <= 0:
+        raise MeasureError("offset must be positive and some white noise present")
+    omega = 2 * np.pi * offset
+    level = (white + flicker / offset) / (2 * omega ** 2)
+    return float(10 * np.log10(level)), float(flicker / white)
+
+
+def white_and_flicker(frequencies, density):
+    """White density W and flicker coefficient K of density = W + K/f by least squares in
+    relative error, both at least zero."""
+    f = np.asarray(frequencies, dtype=float)
+    s = np.asarray(density, dtype=float)
+    if f.shape != s.shape or f.size < 2 or np.any(f <= 0) or not np.all(np.isfinite(s)) \
+            or np.any(s <= 0):
+        raise MeasureError("need at least two positive densities, one a frequency")
+    terms = np.column_stack([np.ones_like(f), 1 / f]) / s[:, None]
+    fit, *_ = np.linalg.lstsq(terms, np.ones_like(f), rcond=None)
+    return max(float(fit[0]), 0.0), max(float(fit[1]), 0.0)
+
+
+# ---------------------------------------------------------------------------------------------
+# Counter
+# ---------------------------------------------------------------------------------------------
+
+def counter_value(bits):
+    """Count from a counter half's state: Johnson low bits j0, j1 then six binary high bits."""
+    bits = [int(bit) for bit in bits]
+    if len(bits) != 8 or any(bit not in (0, 1) for bit in bits):
+        raise MeasureError("a counter state holds eight bits of 0 or 1")
+    low = 2 * bits[1] + (bits[0] ^ bits[1])
+    return low + 4 * sum(bit << k for k, bit in enumerate(bits[2:]))
+
+
+def counting_limit(counts, frequency, skip=0, modulus=256):
+    """Highest clock frequency up to which every count follows the one before by one.
+
+    counts[k] is the state read before clock edge k + 1 and frequency[k] the clock rate over
+    the cycle that ends there, rising along the record. The first skip counts are the counter
+    leaving its power-up state. Returns the frequency of the last good count before the first
+    error, or the last frequency when none erred."""
+    counts = np.asarray(counts, dtype=int)
+    frequency = np.asarray(frequency, dtype=float)
+    if counts.shape != frequency.shape or counts.size < skip + 3:
+        raise MeasureError("need one frequency a count and more counts than skipped")
+    if not np.all(np.isfinite(frequency)) or np.any(frequency <= 0):
+        raise MeasureError("frequencies must be positive")
+    steps = np.mod(np.diff(counts[skip:]), modulus)
+    bad = np.nonzero(steps != 1)[0]
+    if bad.size == 0:
+        return float(frequency[-1])
+    if bad[0] == 0:
+        raise MeasureError("the counter erred at the start of the record")
+    return float(frequency[skip + bad[0]])
+
+
+# ---------------------------------------------------------------------------------------------
+# Tuning law 1/f**2 = a + b*coarse + g*fine
+# ---------------------------------------------------------------------------------------------
+
+def coarse_curve(codes, frequencies):
+    """Coefficients (q0, q1, q2) of 1/f**2 = q0 + q1*c + q2*c**2 through coarse codes at one
+    fine code, and the largest residual of the fit in ppm of frequency."""
+    codes = np.asarray(codes, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if codes.shape != frequencies.shape or codes.size < 4 or np.unique(codes).size != codes.size:
+        raise MeasureError("need at least four distinct coarse codes, one frequency each")
+    if not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
+        raise MeasureError("frequencies must be positive")
+    q2, q1, q0 = np.polyfit(codes, 1 / frequencies ** 2, 2)
+    fitted = q0 + q1 * codes + q2 * codes ** 2
+    residual = np.max(np.abs(np.sqrt(fitted) * frequencies - 1)) * 1e6
+    return (float(q0), float(q1), float(q2)), float(residual)
+
+
+def fine_slope(times, codes, frequencies):
+    """g in 1/f**2 per fine code from dwells at two or more fine codes, with a drift of 1/f**2
+    linear in time fitted alongside, so dwells in the order A B B A cancel a steady drift."""
+    times, codes, frequencies = (np.asarray(x, dtype=float) for x in (times, codes, frequencies))
+    if not (times.shape == codes.shape == frequencies.shape) or times.size < 4:
+        raise MeasureError("need at least four dwells, one time, code and frequency each")
+    if np.unique(codes).size < 2 or not np.all(np.isfinite(frequencies)) \
+            or np.any(frequencies <= 0):
+        raise MeasureError("need two fine codes and positive frequencies")
+    span = times - times.mean()
+    terms = np.column_stack([np.ones_like(codes), codes, span])
+    fit, *_ = np.linalg.lstsq(terms, 1 / frequencies ** 2, rcond=None)
+    return float(fit[1]), float(fit[2])
+
+
+def law_frequency(law, coarse, fine):
+    """Frequency of the law {"a", "b", "g"} at the codes."""
+    value = law["a"] + law["b"] * np.asarray(coarse, dtype=float) \
+        + law["g"] * np.asarray(fine, dtype=float)
+    if np.any(value <= 0):
+        raise MeasureError("the law gives no frequency at these codes")
+    return 1 / np.sqrt(value)
+
+
+def lock_code(at_fine0, g, f_target, codes=256, margin=32):
+    """Coarse and fine code nearest f_target, given 1/f**2 at fine code 0 for each coarse code
+    and g per fine code: among the coarse codes whose fine code falls within margin of neither
+    rail, the one nearest mid-range, otherwise the nearest to the range overall."""
+    at_fine0 = np.asarray(at_fine0, dtype=float)
+    if g <= 0 or at_fine0.ndim != 1 or at_fine0.size < 2 or not np.all(np.diff(at_fine0) > 0):
+        raise MeasureError("a set bit must lower the frequency on both banks")
+    fine = (1 / f_target ** 2 - at_fine0) / g
+    middle = (codes - 1) / 2
+    inside = np.nonzero((fine >= margin) & (fine <= codes - 1 - margin))[0]
+    if inside.size == 0:
+        inside = np.arange(at_fine0.size)
+    coarse = int(inside[np.argmin(np.abs(fine[inside] - middle))])
+    if not 0 <= fine[coarse] <= codes - 1:
+        raise MeasureError(f"{f_target:g} Hz lies outside the tuning range")
+    return coarse, int(np.round(fine[coarse]))
+
+
+def rotation(reference, quarter, period):
+    """+1 when a tap a quarter of the ring downstream lags the reference tap by a quarter
+    period (forward rotation), -1 when it lags by three quarters (backward)."""
+    reference = _edges(reference, "reference tap")
+    quarter = _edges(quarter, "quarter tap")
+    if not (np.isfinite(period) and period > 0):
+        raise MeasureError("period must be positive")
+    after = np.searchsorted(quarter, reference, side="right")
+    keep = after < quarter.size
+    if not np.any(keep):
+        raise MeasureError("no quarter-tap crossing follows a reference crossing")
+    lag = np.mod((quarter[after[keep]] - reference[keep]) / period, 1.0)
+    middle = float(np.median(lag))
+    if abs(middle - 0.25) < 0.125:
+        return 1
+    if abs(middle - 0.75) < 0.125:
+        return -1
+    raise MeasureError(f"quarter tap lags by {middle:.3f} of a period, neither way round")
