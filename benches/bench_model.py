@@ -10,8 +10,8 @@ from pathlib import Path
 import numpy as np
 
 import spice
-from bench_ring import (BUFFER, HEAVY_BITS, HEAVY_BUFFER, bias_deck, bias_settle_ns, buffered,
-                        fine_bits, ring_instance, static_controls, supplies, tap_loads)
+from bench_ring import (BUFFER, HEAVY_BITS, HEAVY_BUFFER, buffered, fine_bits, ring_instance,
+                        static_controls, supplies, tap_loads)
 from model import loop as model_loop
 from model import measure
 
@@ -70,7 +70,7 @@ READ_BEFORE = 5e-12            # state read this long before the next rising clo
 # swing recovers.
 KICKS = 20
 KICK_SPACING = 3
-KICK_CHARGE = 3e-15
+KICK_CHARGE = 15e-15
 KICK_WIDTH = 6e-12
 KICK_SETTLE = 2.0e-9
 KICK_SKIP = 1.2
@@ -81,6 +81,12 @@ NOISE_FREQUENCIES = (1e3, 1e4, 1e5, 1e6, 1e7)
 BOLTZMANN = 1.380649e-23
 
 LOCK_CODE_MARGIN = 32          # preferred distance of the lock fine code from either rail
+
+# Bias enable with the supply up: VBP settles within BIAS_BAND of its end value
+ENABLE_AT = 5e-9
+BIAS_STOP = 1.0e-6
+BIAS_STEP = 1e-9
+BIAS_BAND = 0.01
 
 
 class BenchError(RuntimeError):
@@ -489,6 +495,45 @@ def counter_results(context, rising, stop):
 
 
 # ---------------------------------------------------------------------------------------------
+# Bias settling from enable
+# ---------------------------------------------------------------------------------------------
+
+def enable_deck(context, cells):
+    """Bias enabled at ENABLE_AT with the supply up, loaded by the twelve segments at rest."""
+    lines = ["model bench bias enable", context.includes(), f".include {cells}",
+             "vsup vsup 0 {vdd}",
+             f"ven en_in 0 pwl(0 0 {ENABLE_AT:.4e} 0 {ENABLE_AT + EDGE:.4e} {{vdd}})",
+             f"xben en_in 0 0 vsup vsup en {BUFFER}",
+             f"xbamp2 vsup 0 0 vsup vsup amp2 {BUFFER}",
+             f"xbamp0 0 0 0 vsup vsup amp0 {BUFFER}",
+             f"xbamp1 0 0 0 vsup vsup amp1 {BUFFER}",
+             "xbias vsup 0 en amp0 amp1 amp2 vbp rtwo_bias",
+             "cline line 0 5p"]
+    for segment in range(12):
+        lines.append(f"xs{segment} line line line line vsup 0 vbp 0 0 0 0 0 0 0 0 0 0 rtwo_seg")
+    lines += [".control", "set num_threads=1",
+              f"tran {BIAS_STEP:.4e} {BIAS_STOP:.4e} 0 {BIAS_STEP:.4e}",
+              "wrdata bias_enable.dat v(vbp) v(en)", "rusage all", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def enable_settle_ns(context):
+    """Time from the enable edge until VBP stays within BIAS_BAND of its end value, ns."""
+    time, values = spice.read_wrdata(context.workdir / "bias_enable.dat")
+    time, values = measure.unique_times(time, values)
+    vbp = values[:, 0]
+    final = vbp[-1]
+    if not np.isfinite(final) or final <= 0 or time[-1] < 0.999 * BIAS_STOP:
+        raise BenchError(f"bias run ended at {time[-1]:.3g} s with VBP {final} V")
+    outside = np.flatnonzero(np.abs(vbp - final) > BIAS_BAND * final)
+    if outside.size == 0 or time[outside[0]] > ENABLE_AT + 50e-9:
+        raise BenchError("VBP did not move after the enable edge")
+    if time[outside[-1]] > BIAS_STOP - 0.2e-6:
+        raise BenchError("VBP still moving at the end of the bias run")
+    return (time[outside[-1] + 1] - ENABLE_AT) * 1e9
+
+
+# ---------------------------------------------------------------------------------------------
 # Fitted parameters
 # ---------------------------------------------------------------------------------------------
 
@@ -601,9 +646,9 @@ def run(context):
     lock = measure.lock_code(a + b * coarse_axis, g, F_TARGET, margin=LOCK_CODE_MARGIN)
     kdco = F_TARGET ** 3 / 2 * g
     coarse_step = F_TARGET ** 3 / 2 * b
-    spice.note("fine steps at coarse {}: {}; drift {:+.0f} ppm a microsecond".format(
+    spice.note("fine steps at coarse {}: {}; ring drift {:+.1f} ppm a nanosecond".format(
         coarse, ", ".join(f"{fine} {value / 1e9:.5f} GHz" for (_, fine), value
-                          in zip(codes, dwell)), -drift / 2 * F_TARGET ** 2 * 1e6 * 1e-6))
+                          in zip(codes, dwell)), -drift / 2 * F_TARGET ** 2 * 1e6 * 1e-9))
 
     settled = (time > windows[-1][1] - MEASURE) & (time < windows[-1][1])
     reference = measure.crossings(time[settled], values[settled, 0] - values[settled, 1], 0.0)
@@ -644,11 +689,19 @@ def run(context):
 
     # (6) bias settling
     before = spice.cpu_minutes()
-    spice.run(bias_deck(context, cells), workdir, "ring_bias")
-    settle = bias_settle_ns(context)
+    spice.run(enable_deck(context, cells), workdir, "bias_enable")
+    settle = enable_settle_ns(context)
     spent("bias", before)
     for name, minutes in cost.items():
         spice.note(f"{name}: {minutes:.2f} CPU minutes")
+
+    # The steps keep their measured shares of the period and add up to the law's period at
+    # the lock code, which the analog level's run missed by the ring's start-up drift.
+    law_period = 1 / float(measure.law_frequency(law, *lock))
+    tdc_steps = level["tdc_step_ps"] * law_period * 1e12 / np.sum(level["tdc_step_ps"])
+    spice.note(f"analog level at {lock[0]}/{lock[1]}: {1e-9 / level['period']:.5f} GHz, "
+               f"{(level['period'] / law_period - 1) * 1e6:+.0f} ppm in period from the law; "
+               "TDC steps ps " + " ".join(f"{step:.2f}" for step in tdc_steps))
 
     params = {
         "generated_by": f"benches/bench_model.py (python3 benches/pllbench.py model) at corner "
@@ -659,7 +712,7 @@ def run(context):
         "coarse_resid_source": "quadratic fit of 1/f^2 through coarse codes "
                                + " ".join(str(c) for c, _ in at_zero) + " at fine 0",
         "direction": direction,
-        "tdc_step_ps": [float(step) for step in level["tdc_step_ps"]],
+        "tdc_step_ps": [float(step) for step in tdc_steps],
         "tapbuf_delay_steps": level["tapbuf_delay_steps"],
         "retimer_delay_steps": level["retimer_delay_steps"],
         "counter_fmax_hz": counter_fmax,
@@ -669,7 +722,6 @@ def run(context):
         "f_max_hz": float(sweep[0]),
     }
     write_case(context, params)
-    model_figures(context, params, kdco, level["tdc_step_ps"])
 
     spice.figure("f_max_ghz", sweep[0] / 1e9)
     spice.figure("counter_fmax_ghz", counter_fmax / 1e9)
@@ -679,13 +731,14 @@ def run(context):
     spice.figure("lock_coarse", lock[0])
     spice.figure("lock_fine", lock[1])
     spice.figure("direction", direction)
-    spice.figure("tdc_step_max_ps", max(level["tdc_step_ps"]))
-    spice.figure("tdc_step_min_ps", min(level["tdc_step_ps"]))
+    spice.figure("tdc_step_max_ps", max(tdc_steps))
+    spice.figure("tdc_step_min_ps", min(tdc_steps))
     spice.figure("tapbuf_delay_steps", level["tapbuf_delay_steps"])
     spice.figure("retimer_delay_steps", level["retimer_delay_steps"])
     spice.figure("bias_settle_ns", settle)
     spice.figure("l_1mhz_dbc", l_1mhz)
     spice.figure("flicker_corner_khz", corner / 1e3)
+    model_figures(context, params, kdco, tdc_steps)
 
 
 def model_figures(context, params, kdco, tdc_steps):
@@ -704,7 +757,7 @@ def model_figures(context, params, kdco, tdc_steps):
                    f"{model_loop.bandwidth(kdco, norm=reference) / 1e6:.3f} MHz and "
                    f"{model_loop.peaking_db(kdco, norm=reference):.2f} dB")
         return
-    workdir = Path(context.workdir)
+    workdir = Path(context.workdir).resolve()
     cold = runner(params, "cold_lock", workdir / "rtl_cold_lock")
     relock = runner(params, "relock", workdir / "rtl_relock")
     norm = int(cold["norm"])
