@@ -641,9 +641,7 @@ def run(context):
     b = curve[1] + 2 * curve[2] * coarse
     a = dwell[4] ** -2 - b * coarse - g * centre
     law = {"a": float(a), "b": float(b), "g": float(g)}
-    offset = (a + b * coarse) - at_fine0[coarse]
-    residual_ppm = 1e6 * (np.sqrt((a + b * coarse_axis) / (at_fine0 + offset)) - 1)
-    lock = measure.lock_code(a + b * coarse_axis, g, F_TARGET, margin=LOCK_CODE_MARGIN)
+    ring_lock = measure.lock_code(a + b * coarse_axis, g, F_TARGET, margin=LOCK_CODE_MARGIN)
     kdco = F_TARGET ** 3 / 2 * g
     coarse_step = F_TARGET ** 3 / 2 * b
     spice.note("fine steps at coarse {}: {}; ring drift {:+.1f} ppm a nanosecond".format(
@@ -674,10 +672,23 @@ def run(context):
 
     # (4) analog level at the lock code: TDC steps, tap buffer and retimer delays
     before = spice.cpu_minutes()
-    text, stop = level_deck(context, cells, "level", *lock)
+    text, stop = level_deck(context, cells, "level", *ring_lock)
     spice.run(text, workdir, "level")
     level = level_results(context, "level", stop)
     spent("analog level", before)
+
+    # The samplers, tree and tap buffers of the analog level load the taps more than the ring
+    # bench's loads, which adds capacitance at every code, so the law's constant term takes the
+    # analog level's frequency at the ring's lock code.
+    ring_period = 1 / float(measure.law_frequency(law, *ring_lock))
+    law["a"] = float(a + level["period"] ** 2 - ring_period ** 2)
+    a = law["a"]
+    spice.note(f"analog level at {ring_lock[0]}/{ring_lock[1]}: {1e-9 / level['period']:.5f} "
+               f"GHz, {(ring_period / level['period'] - 1) * 1e6:+.0f} ppm from the ring with "
+               "its tap loads; the law's constant term moved to match")
+    offset = (a + b * coarse) - at_fine0[coarse]
+    residual_ppm = 1e6 * (np.sqrt((a + b * coarse_axis) / (at_fine0 + offset)) - 1)
+    lock = measure.lock_code(a + b * coarse_axis, g, F_TARGET, margin=LOCK_CODE_MARGIN)
 
     # (5) counter
     before = spice.cpu_minutes()
@@ -696,12 +707,11 @@ def run(context):
         spice.note(f"{name}: {minutes:.2f} CPU minutes")
 
     # The steps keep their measured shares of the period and add up to the law's period at
-    # the lock code, which the analog level's run missed by the ring's start-up drift.
+    # the lock code.
     law_period = 1 / float(measure.law_frequency(law, *lock))
     tdc_steps = level["tdc_step_ps"] * law_period * 1e12 / np.sum(level["tdc_step_ps"])
-    spice.note(f"analog level at {lock[0]}/{lock[1]}: {1e-9 / level['period']:.5f} GHz, "
-               f"{(level['period'] / law_period - 1) * 1e6:+.0f} ppm in period from the law; "
-               "TDC steps ps " + " ".join(f"{step:.2f}" for step in tdc_steps))
+    spice.note(f"lock code {lock[0]}/{lock[1]}; TDC steps ps "
+               + " ".join(f"{step:.2f}" for step in tdc_steps))
 
     params = {
         "generated_by": f"benches/bench_model.py (python3 benches/pllbench.py model) at corner "
