@@ -13,7 +13,7 @@ import spice
 from bench_ring import (BUFFER, HEAVY_BITS, HEAVY_BUFFER, buffered, fine_bits, ring_instance,
                         static_controls, supplies, tap_loads)
 from model import loop as model_loop
-from model import measure
+from model import measure, rotary
 
 # ---------------------------------------------------------------------------------------------
 # Conditions
@@ -169,7 +169,7 @@ def kick_source(times):
 
 
 PROBES = ["v(tap0)", "v(tap12)", "v(tap6)", "v(tap18)", "v(tap23)", "v(tap11)", "v(vbp)",
-          "v(xring.xs0.vl)"]
+          "v(xring.xs0.vl)", "i(vring)"]
 
 
 def tuning_deck(context, cells, name, codes, kicks=None):
@@ -534,6 +534,22 @@ def enable_settle_ns(context):
 
 
 # ---------------------------------------------------------------------------------------------
+# Phase noise by analysis
+# ---------------------------------------------------------------------------------------------
+
+def analytical_noise(context, time, values, settled, period, white):
+    """L at 1 MHz by the thesis' equation 4.20, from the loaded line impedance (a wave takes one
+    period over the 24 sections), twelve stages, the ring's supply power, the line's Q and the
+    stages' differential noise current, the mean over the cycle of (S_A + S_B)/4 each."""
+    z0 = STEPS * line_inductance() / period
+    power = context.vdd * float(np.mean(-values[settled, PROBES.index("i(vring)")]))
+    density = 12 * float(np.mean(white[:, 0] + white[:, 1])) / 4
+    level = rotary.analytical_phase_noise(z0, 12, power, context.params["line_q"], density,
+                                          1 / period, 1e6)
+    return {"z0": z0, "power": power, "density": density, "l_1mhz_dbc": level}
+
+
+# ---------------------------------------------------------------------------------------------
 # Fitted parameters
 # ---------------------------------------------------------------------------------------------
 
@@ -664,6 +680,7 @@ def run(context):
     spent("noise", before)
     sources, section = noise_sources(phase, isf, theta, white, flicker, context, 1 / period)
     l_1mhz, corner = measure.isf_phase_noise(sources, 1e6)
+    analysis = analytical_noise(context, time, values, settled, period, white)
     spice.note(f"impulse sensitivity from {KICKS} kicks of {KICK_CHARGE * 1e15:.1f} fC: rms "
                f"{np.sqrt(np.mean(isf ** 2)):.4g} rad/C, mean {np.mean(isf):.4g} rad/C, fit "
                f"residual {fit_residual * 1e15:.1f} fs; device noise at A "
@@ -748,6 +765,12 @@ def run(context):
     spice.figure("bias_settle_ns", settle)
     spice.figure("l_1mhz_dbc", l_1mhz)
     spice.figure("flicker_corner_khz", corner / 1e3)
+    spice.figure("l_1mhz_analysis_dbc", analysis["l_1mhz_dbc"])
+    spice.note(f"phase noise at 1 MHz: simulation (sensitivity from kicks, .noise at the bias "
+               f"points) {l_1mhz:.1f} dBc/Hz; analysis (equation 4.20 of the rotary thesis, "
+               f"Z0 {analysis['z0']:.1f} ohm, N 12, Pdiss {analysis['power'] * 1e3:.2f} mW, "
+               f"QL {context.params['line_q']:g}, iT^2/df {analysis['density']:.3g} A^2/Hz) "
+               f"{analysis['l_1mhz_dbc']:.1f} dBc/Hz")
     model_figures(context, params, kdco, tdc_steps)
 
 
