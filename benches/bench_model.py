@@ -586,11 +586,13 @@ def noise_sources(phase, isf, theta, white, flicker, context, frequency):
 
 
 def git_state():
-    """Short commit of the project and whether its tree differs from it."""
+    """Short commit of the project and whether its tree differs from it, outside the case
+    files that the bench itself writes."""
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                                 capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--",
+                                ".", ":(exclude)tests/cases"],
                                cwd=ROOT, capture_output=True, text=True, check=True).stdout
     except (OSError, subprocess.CalledProcessError):
         return "an unknown commit"
