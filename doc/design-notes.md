@@ -113,6 +113,14 @@ Each note records a failure met while building the design, its cause and the fix
 
 | Failure | Cause | Fix |
 |---|---|---|
+| In the coarse sweep bit 4 weighed less than bit 3, and the fine range at coarse 31 came to 3.7 coarse steps (tt). | The dwell after bit 4 switched on (1.2 ns) ended before its switch gates and plates had settled. | The ring bench's settling per bit (0.2 to 2.5 ns) and 1 ns after a fine step. The bit weights then rise smoothly from 105 to 118 fine LSBs a coarse LSB, and a quadratic in the code through coarse 0, 1, 3, 7, 15 and 31 fits within 245 to 686 ppm. |
+| Repeated dwells at one fine code differed by up to 390 ppm at tt. | The ring's slow settling after start-up (26 to 59 ppm a nanosecond over the bench's first 30 ns). | Dwells in the order A B B A, with a drift term in the fit of the fine slope. |
+| Single-ended kicks of 3 fC at tap 0 gave sensitivities that jumped by a factor of three between adjacent phases, nearly all of one sign. | The phase step of a kick (about 60 fs) was only three times the fit residual (17 fs), and a single-ended kick also moves the lines' common mode, which settles over several periods. | Differential kicks of 15 fC, into tap 0 and out of tap 12. The sensitivity's mean is then 5 to 19 % of its rms and the residual 18 to 36 fs. |
+| A counter chirp over both halves, 640 cycles up to 7 GHz at 2.9 ps steps, had used 6.7 CPU minutes when it was stopped (tt). | 560 transistors over 55,000 time steps. | One counter half, since the two are equal, and 192 cycles from 2.5 to 6.0 GHz at 40 steps a cycle of the top frequency (0.7 to 1.2 CPU minutes). |
+| The segment's .noise stopped with no ac input, and then no noise spectrum could be written. | The input source had no ac value, and after a noise analysis the current plot holds the integrated noise. | ac 1 on the input source, and setplot previous before wrdata. |
+| The analog level's run stopped on an unknown subcircuit outdiv. | The bench's cell list in the sign-off configuration lacked outdiv and outdrv. | Both added to the model bench's cells. |
+| The first bias settling figure was 997 ns at tt. | The ring bench's bias deck ramps the supply over 1 us and counts the ramp. | The model bench enables the bias with the supply up and times VBP from the enable edge (36 ns at tt, 45 ns at ss). |
+| At the lock code of the law fitted on the ring with its tap loads, the analog level ran at 2.3866 GHz (TDC steps adding up to 419.0 ps) at tt, 5600 ppm from the law. | The analog level's samplers, fref tree and tap buffers load the taps more than the ring bench's tap loads (5380 to 5900 ppm over the corners). | The law's constant term takes the analog level's frequency at the ring's lock code, and the lock code comes from the corrected law. The ring's start-up drift still leaves a few hundred ppm between runs. |
 
 ## 11. Ring repairs
 
