@@ -51,3 +51,39 @@ Not run yet.
 ## 6. Sizing tables under the kit's start-up settings (make sizing)
 
 Not run yet.
+
+## 7. Model bench by hand (signoff sim)
+
+The model bench (`python3 benches/pllbench.py model`) was run with `signoff sim` on a copy of the
+sign-off configuration, one corner at a time, at the merge commit 1bba3d4 of branch model (bench code of
+33b45c3, the logic with its four-cycle sample-to-code pipeline). Each run measures the ring, the analog
+level, one counter half and the bias on schematics, writes `tests/cases/model_<corner>.json`, and closes
+the RTL around the fitted plant under Icarus. The table gives the figures of the rows.
+
+| Corner | cold_lock_us | relock_us | bw_mhz | peaking_db | jitter_rms_ps (TDC, DCO, fine) | counter_margin_pct | norm | CPU minutes |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3.18 | 0.50 | 1.499 | 0.91 | 1.21 (1.04, 0.23, 0.57) | 63.1 | 37 | 5.6 |
+| ss | 3.34 | 0.44 | 1.467 | 0.92 | 1.23 (1.03, 0.22, 0.64) | 29.3 | 33 | 5.5 |
+| ff | 3.08 | 0.50 | 1.441 | 0.93 | 1.21 (1.02, 0.30, 0.56) | 104.5 | 37 | 5.8 |
+
+The measured inputs behind them are given in the next table. The frequencies are those of the ring with
+its tap loads. The lock code comes from the law after its constant term is moved to the analog level's
+frequency (5380 to 5900 ppm lower than the ring with its tap loads at the same codes).
+
+| Corner | Highest ring frequency | Counter limit | Fine LSB at 2.4 GHz | Coarse step | Lock code | TDC steps | Tap buffer, retimer delay | Bias settling | L(1 MHz) simulation, analysis | 1/f^3 corner |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.7224 GHz | 4.44 GHz | 140.1 kHz | 17.16 MHz | 14/128 | 17.29 to 17.44 ps | 12.22, 6.04 steps | 36 ns | -115.9, -129.2 dBc/Hz | 141 kHz |
+| ss | 2.6116 GHz | 3.38 GHz | 154.6 kHz | 21.00 MHz | 7/189 | 17.21 to 17.51 ps | 15.23, 7.85 steps | 45 ns | -116.6, -127.7 dBc/Hz | 111 kHz |
+| ff | 2.8551 GHz | 5.84 GHz | 136.0 kHz | 13.47 MHz | 24/150 | 17.31 to 17.48 ps | 9.60, 4.75 steps | 27 ns | -113.9, -130.3 dBc/Hz | 220 kHz |
+
+The counter limit re-checks the 3.1 GHz at ss that an earlier counter-only deck gave without the kit's
+start-up settings. Under those settings one counter half, clocked by a square wave behind 50 ohm whose
+period shrinks over 192 cycles from 2.5 to 6.0 GHz, counted every edge up to 3.38 GHz at ss (state read
+5 ps before the next clock edge). The chirp passes every path of one and four clock periods many times,
+but the carry into the top bits only where the count rolls over. The TDC steps are a short estimate,
+the spacing of the tap-pair crossings less the skew of the fref tree's leaves over three reference edges,
+without the samplers' own offsets; the TDC bench's bisection judges the TDC rows. The phase noise is an estimate: the
+sensitivity comes from 20 differential kicks of 15 fC between taps 0 and 12, and the noise from `.noise`
+of one segment at 24 bias points of the cycle plus the line's series loss. It leaves out the bias
+generator's noise and the common-mode path from a single-ended current to phase. A repeat of the
+kick run at tt with kicks of 30 fC gave an rms sensitivity within 0.1 % of the 15 fC run's.
