@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------------------------
 
 import json
-import os
 import subprocess
 from pathlib import Path
 
@@ -22,7 +21,6 @@ from model import measure, rotary
 ROOT = spice.ROOT
 CASES = ROOT / "tests" / "cases"
 F_TARGET = 2.4e9
-F_REF = 100e6
 STEPS = 24
 CODES = 256
 COARSE_CODES = 32
@@ -40,8 +38,8 @@ MEASURE = 1.5e-9               # window of the frequency fit at the end of each 
 # plates floating for several nanoseconds. The fine code stays at 0 until the last dwell.
 COARSE_SWEEP = [(0, 0), (1, 0), (3, 0), (7, 0), (15, 0), (31, 0), (31, 255)]
 
-# Fine sweep at the lock coarse code, each pair of codes twice so that a linear drift of the
-# ring's frequency cancels from the slope.
+# Fine steps at the lock coarse code, FINE_SPAN each side, in the order A B B A so that a
+# linear drift of the ring's frequency cancels from the slope.
 FINE_SPAN = 24
 
 # Tap buffer and TDC run on the analog level
@@ -64,8 +62,9 @@ CLOCK_EDGE = 25e-12
 CLOCK_OHMS = 50.0
 READ_BEFORE = 5e-12            # state read this long before the next rising clock edge
 
-# Impulse sensitivity: KICKS charge kicks of KICK_CHARGE into tap 0 after the fine sweep,
-# KICK_SPACING DCO periods plus 1/KICKS apart so that their phases step once through the cycle.
+# Impulse sensitivity: KICKS charge kicks of KICK_CHARGE into tap 0 and out of tap 12 after the
+# fine steps, KICK_SPACING DCO periods plus 1/KICKS apart so that their phases step once through
+# the cycle.
 # Crossings within KICK_SKIP periods after a kick are left out of the phase fit while the
 # swing recovers.
 KICKS = 20
@@ -600,11 +599,17 @@ def git_state():
 
 
 def write_case(context, params):
-    """The corner's model parameters, in the run folder and in tests/cases."""
+    """The corner's model parameters, in the run folder and in tests/cases.
+
+    The case file is replaced in one step, because the logic bench may read it at the same
+    time."""
     text = json.dumps(params, indent=2) + "\n"
     (Path(context.workdir) / f"model_{context.corner}.json").write_text(text)
     CASES.mkdir(parents=True, exist_ok=True)
-    (CASES / f"model_{context.corner}.json").write_text(text)
+    target = CASES / f"model_{context.corner}.json"
+    partial = target.with_name(f".{target.name}.{context.corner}.partial")
+    partial.write_text(text)
+    partial.replace(target)
 
 
 def plant_runner():

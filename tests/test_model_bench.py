@@ -82,3 +82,16 @@ def test_noise_sources_cover_both_nodes_and_every_section():
     first, density, _ = sources[0]
     assert np.max(np.abs(first)) == pytest.approx(0.5e12, rel=0.02)
     assert density == pytest.approx(np.full(24, 12e-22))
+
+
+def test_case_file_written_whole(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench_model, "CASES", tmp_path / "cases")
+
+    class Context:
+        workdir = tmp_path
+        corner = "tt"
+
+    bench_model.write_case(Context(), {"corner": "tt"})
+    assert (tmp_path / "cases" / "model_tt.json").read_text() == '{\n  "corner": "tt"\n}\n'
+    assert (tmp_path / "model_tt.json").is_file()
+    assert [path.name for path in (tmp_path / "cases").iterdir()] == ["model_tt.json"]
