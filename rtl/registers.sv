@@ -3,8 +3,9 @@
 // ---------------------------------------------------------------------------------------------
 
 // Writes land on ckref (ref_in). The loop's fields cross to ckr as one snapshot under a
-// request-acknowledge handshake: the snapshot is loaded only while no transfer is open and ckr
-// copies it when the synchronised request toggles, so a multi-bit field never arrives torn. The
+// request-acknowledge handshake: the snapshot is loaded only while no transfer is open and no
+// write is being made, and ckr copies it when the synchronised request toggles, so a multi-bit
+// field never arrives torn. The
 // analog pins (output mode, enable, AMP trim, bias enable) stay on ckref. Read-back of ckr values
 // passes two flops on ckref; a code read while the loop runs can mix two updates, so read twice.
 
@@ -136,15 +137,16 @@ module registers (
             dirty    <= 1'b0;
             request  <= 1'b0;
         end else begin
-            if (idle && dirty) begin
+            // a burst of writes travels as one snapshot, launched on the first edge without one
+            if (idle && dirty && !we) begin
                 snapshot <= file;
                 request  <= !request;
             end
-            dirty <= written || (dirty && !idle);
+            dirty <= written || (dirty && !(idle && !we));
         end
     end
 
-    logic [2:0] request_sync;
+    logic [1:0] request_sync;
     logic       acknowledge;
     logic [SNAPSHOT_BITS-1:0] copy;
 
@@ -154,7 +156,7 @@ module registers (
             acknowledge  <= 1'b0;
             copy         <= {5'b00000, 1'b0, 5'd16, 8'd128, 7'd41, 5'd0, 8'd136, 8'd30, 5'd9, 3'd0};
         end else begin
-            request_sync <= {request_sync[1:0], request};
+            request_sync <= {request_sync[0], request};
             if (request_sync[1] != acknowledge) begin
                 copy        <= snapshot;
                 acknowledge <= request_sync[1];

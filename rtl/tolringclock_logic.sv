@@ -139,7 +139,7 @@ module tolringclock_logic (
 
     logic [4:0]         fraction, rotated_target;
     logic [23:0]        marker;
-    logic               sample_garbled, valid, detect_enable, track, reload;
+    logic               sample_garbled, valid, detect_enable, track, reload, restore;
     logic signed [8:0]  error;
     logic               loop_on;
 
@@ -208,7 +208,6 @@ module tolringclock_logic (
         .clk                (ckr),
         .rst_n              (rst_n),
         .run                (cfg_run && running),
-        .cfg_track          (cfg_track),
         .cfg_code_override  (cfg_code_override),
         .cfg_norm_override  (cfg_norm_override),
         .cfg_window_restore (cfg_window_restore),
@@ -224,7 +223,7 @@ module tolringclock_logic (
         .cnt0               (cnt0_held),
         .cnt12              (cnt12_held),
         .research           (research),
-        .coarse_load        (reload),
+        .coarse_load        (reload || restore),
         .coarse_held        (held_coarse),
         .recentre_up        (recentre_up),
         .recentre_down      (recentre_down),
@@ -260,6 +259,7 @@ module tolringclock_logic (
         .lost          (lost_sync[1]),
         .lock          (monitor_lock),
         .reload        (reload),
+        .restore       (restore),
         .held_fine     (held_fine),
         .held_coarse   (held_coarse),
         .recentre_up   (recentre_up),
@@ -285,21 +285,22 @@ module tolringclock_logic (
     // Filter
     // ---------------------------------------------------------------------------------------------
 
-    logic [7:0] code_next;
+    logic [59:0] groups_next, groups, groups_held;
 
     loop_filter filter (
         .clk            (ckr),
         .rst_n          (rst_n),
-        .load           (!running || fine_hold || reload),
-        .preset         (reload ? held_fine : fine_value),
-        .start_in_track (reload || cfg_track),
+        .load           (!running || fine_hold || reload || restore),
+        .preset         ((reload || restore) ? held_fine : fine_value),
+        .start_in_track (reload || restore || cfg_track),
         .error          (error),
         .valid          (valid && loop_on),
         .norm           ({1'b0, norm}),
         .adjust_en      (recentre_up || recentre_down),
         .adjust         (adjust),
         .code           (code),
-        .code_next      (code_next),
+        .code_next      (),
+        .groups_next    (groups_next),
         .integrator     (),
         .track          (track)
     );
@@ -308,15 +309,9 @@ module tolringclock_logic (
     // Bank outputs
     // ---------------------------------------------------------------------------------------------
 
-    // While the reference is declared lost the bank shows the held codes. ckr has stopped then,
+    // The filter forms the group bits of its next code. While the reference is declared lost
+    // the bank shows the held codes. ckr has stopped then,
     // so both sides of the multiplexer are static when it switches.
-
-    logic [59:0] groups_next, groups, groups_held;
-
-    fine_distribute distribute (
-        .code   (code_next),
-        .groups (groups_next)
-    );
 
     fine_distribute distribute_held (
         .code   (held_fine),

@@ -128,7 +128,7 @@ async def backward_rotation(dut):
 # Bad reference edges
 # ---------------------------------------------------------------------------------------------
 
-async def bad_edges(dut, label, events):
+async def bad_edges(dut, label, events, declared=False):
     plant, _ = await locked(dut, seed=3)
     before = integrator(dut)
     for event in events:
@@ -142,7 +142,7 @@ async def bad_edges(dut, label, events):
                   moved, worst, int(dut.watch.sticky.value))
     assert abs(moved) <= 1.0, f"{label}: integrator moved {moved} LSB"
     assert worst <= 2.0, f"{label}: phase error reached {worst:.2f} steps"
-    assert int(dut.watch.sticky.value) == 0, f"{label}: reference declared lost"
+    assert int(dut.watch.sticky.value) == int(declared), f"{label}: loss declared {not declared}"
     assert int(dut.lock.value) == 1
 
 
@@ -162,6 +162,38 @@ async def extra_edge(dut):
 async def three_missing_edges(dut):
     """Three missing reference edges: not declared lost, integrator within 1 LSB, lock held."""
     await bad_edges(dut, "three missing edges", [dict(missing=True)] * 3)
+
+
+@cocotb.test()
+async def five_missing_edges(dut):
+    """Five missing reference edges: the loss is declared and sticky, the integrator moves at
+    most 1 LSB, and lock returns with the phase within 2 steps."""
+    await bad_edges(dut, "five missing edges", [dict(missing=True)] * 5, declared=True)
+
+
+@cocotb.test()
+async def two_garbled_words(dut):
+    """Two garbled sampler words in a row while locked: both dropped, the codes return to the
+    held pair once, the integrator moves at most 1 LSB and lock holds."""
+    plant, _ = await locked(dut, seed=4)
+    before = integrator(dut)
+    restores = 0
+    for _ in range(2):
+        await plant.cycle_once(garbled=True)
+        restores += int(dut.monitor.restore.value)
+    for _ in range(3):
+        await plant.cycle_once()
+        restores += int(dut.monitor.restore.value)
+    moved = (integrator(dut) - before) / 1024
+    first = len(plant.edges_time)
+    await plant.run(60)
+    worst = max(abs(e) for e in phase_errors(plant, first - 8))
+    dut._log.info("two garbled words: %d restore, integrator moved %.3f LSB, phase within %.2f steps",
+                  restores, moved, worst)
+    assert restores == 1
+    assert abs(moved) <= 1.0
+    assert worst <= 2.0
+    assert int(dut.lock.value) == 1
 
 
 @cocotb.test()

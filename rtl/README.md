@@ -65,8 +65,8 @@ A write takes effect on ckref. The loop's fields (every field except OUTPUT) rea
 snapshot: the block loads the snapshot when no transfer is open and toggles a request, ckr copies
 it two ckr edges after the toggle and returns an acknowledge, which ckref sees two edges later.
 Writes made while a transfer is open are collected and sent in the next snapshot, so fields
-written in one burst are seen together or in the order written. A write reaches ckr about three
-reference cycles after its edge.
+written in one burst are seen together or in the order written. A snapshot is launched on the
+first ref_in edge without a write and reaches ckr about three reference cycles later.
 
 The register map is listed below. Reads of COARSE, FINE, NORM, WINDOW and STEP return the values
 in use (the calibrated ones after start-up), through two flops on ckref. A code read while the
@@ -74,7 +74,7 @@ loop runs can mix two updates, so a code is read twice.
 
 | Address | Name | Bits | Reset | Function |
 |---|---|---|---|---|
-| 0 | CONTROL | 0 run | 0 | 0 to 1 starts the sequence, 0 parks the sequencer in idle |
+| 0 | CONTROL | 0 run | 0 | 0 to 1 starts the sequence; with 0 the sequencer idles and the bank shows COARSE and FINE |
 | | | 1 track | 0 | the loop starts in the track gear, without acquisition |
 | | | 2 code_override | 0 | COARSE and FINE are the loop's start codes, band search is skipped |
 | | | 3 norm_override | 0 | NORM is used, gain normalisation and its direction check are skipped |
@@ -84,8 +84,8 @@ loop runs can mix two updates, so a code is read twice.
 | 1 | OUTPUT | 1:0 mode | 0 | out_mode, divide-by-1 at reset |
 | | | 2 enable | 1 | out_enable |
 | | | 5:3 amp_trim | 4 | amp_trim |
-| 2 | COARSE | 4:0 | 16 | start coarse code with code_override; reads the code in use |
-| 3 | FINE | 7:0 | 128 | start fine code with code_override; reads the code in use |
+| 2 | COARSE | 4:0 | 16 | coarse code in idle and start code with code_override; reads the code in use |
+| 3 | FINE | 7:0 | 128 | fine code in idle and start code with code_override; reads the code in use |
 | 4 | NORM | 6:0 | 41 | gain normalisation (64 is unity) with norm_override, 0 is taken as 1; reads the one in use |
 | 5 | WINDOW | 4:0 boundary | 0 | fraction where cnt0 steps, 0 to 23 (larger values are taken as 23), with window_restore |
 | | | 7 mirror | 0 | decode mirrored for a backward ring; normalisation corrects it when it runs |
@@ -148,19 +148,22 @@ codes calibrates its own count windows. The coarse step for re-centring is then 
 ### 4.1 Start from preset codes
 
 A bench that starts the closed loop from preset codes writes these registers, one on each rising
-edge of ref_in from reset release on: COARSE, FINE, NORM, SETTLE = 0, CONTROL = 0x0D (run,
-code_override, norm_override; 0x0F to skip acquisition). The snapshot reaches ckr about three
-reference cycles after the CONTROL write, the window and score steps take 24 cycles from there,
-and the loop closes from the preset fine code. From the tt lock codes with half a DCO period of
-phase error this locks 0.85 us after reset release (cocotb case `preset_half_period`).
+edge of ref_in from the first edge after reset release on: COARSE, FINE, NORM, SETTLE = 0,
+CONTROL = 0x0D (run, code_override, norm_override; 0x0F to skip acquisition). A burst of writes
+on consecutive edges travels as one snapshot after its last write. With the writes on edges 1 to
+5, the preset codes reach the bank at edge 11, the sequencer leaves idle at edge 10, the window
+and score steps follow, and the loop closes at edge 35 (plant at tt). From the tt lock codes with half a DCO period of phase error
+this locks 0.86 us after reset release (cocotb case `preset_half_period`).
 
 ### 4.2 Start straight in track with restored windows
 
 A bench that starts in lock writes COARSE, FINE, NORM, SETTLE = 0, WINDOW = boundary + 128 x
 mirror (as read back from a calibrated run at the same corner) and then CONTROL = 0x1F (run,
-track, code_override, norm_override, window_restore). The loop closes in the track gear from the
-preset fine code about three reference cycles after the CONTROL write, and the first sample after
-that sets the detector's reference.
+track, code_override, norm_override, window_restore). With the writes on edges 1 to 6, the
+sequencer leaves idle at edge 11, the loop closes in the track gear at edge 12 and the preset codes
+reach the bank at edge 12 (plant at tt). Until then the bank holds the COARSE and FINE registers,
+16 and 128 from reset. The first sample after the loop closes sets the detector's reference, and the first
+code change follows four edges later.
 
 ## 5. Lock, hold and relock
 
@@ -171,8 +174,10 @@ bounds the mean frequency over them to about 100 ppm. Dropped samples neither co
 run. Lock is lost after three valid samples in a row more than 4 steps away. The codes shift into
 a five-deep history only while locked, so the held pair is at least four cycles old.
 
-On loss of lock, or when the reference is declared lost, the filter and the coarse code take the
-held pair, the detector restarts, and the loop relocks in the track gear. A held fine code within
+Two dropped samples in a row while locked return the filter and the coarse code to the held pair,
+and the detector carries on. On loss of lock, or when the reference is declared lost, the filter
+and the coarse code take the held pair, the detector restarts, and the loop relocks in the track
+gear. A held fine code within
 16 LSB of a rail is re-centred as it is reloaded (coarse one code toward the centre, fine moved by
 the coarse step). A relock that has not
 locked after 100 cycles is tried once more from the held pair, and a second failure, or a first
@@ -183,12 +188,14 @@ toward the centre and the integrator takes the coarse step in fine LSB on the sa
 the sample of that cycle is skipped.
 
 The reference watchdog counts DCO/32 edges that see no move of a two-bit Gray count advanced by
-ckr. Four such edges (53 ns at 2.4 GHz, four to five missing reference periods) declare the
-reference lost: lock falls, the bank shows the held codes, and ref_lost is set. The phase detector
-drops a sample whose count step is not 24 ± 1 in track (± 4 in acquisition) or whose word is
-garbled, so a missing or extra edge moves the integrator by at most one LSB. Before the
-counters' offset is learnt, a sample that moves onto the other counter is dropped unless it
-teaches the offset.
+ckr. Three such edges in a row need at least 40 ns without a ckr edge, so five missing reference
+periods always declare the reference lost, four can, and three never do (DCO/32 is 13.3 ns at
+2.4 GHz). On a declared loss lock falls, the bank shows the held codes, and ref_lost is set.
+
+The phase detector drops a sample whose count step is not 24 ± 1 in track (± 4 in
+acquisition) or whose word is garbled, so a missing or extra edge moves the integrator by at
+most one LSB. Before the counters' offset is learnt, a sample that moves onto the other counter
+is dropped unless it teaches the offset.
 
 ## 6. Cosimulation
 
@@ -272,6 +279,8 @@ each reference edge, and DCO/32 on ckdiv. They are listed below.
 | band_fail_out_of_reach | range 25 % up and 15 % down: band_fail, lock low, codes parked |
 | backward_rotation | backward ring at each corner from three starts: mirror set, lock within 4 us |
 | missing_edge, extra_edge, three_missing_edges | integrator within 1 LSB, phase within 2 steps, no loss declared |
+| five_missing_edges | loss declared and sticky, integrator within 1 LSB, lock back with the phase within 2 steps |
+| two_garbled_words | both dropped, one return to the held codes, integrator within 1 LSB, lock held |
 | gap_each_fraction | 2 us gap returning at each of the 24 fractions: lock low and ref_lost set in the gap, relock within 1 us |
 | target_across_coarse_step | 2.4 GHz at 16 positions across one coarse step: lock within 4 us, fine code 32 to 223 |
 | drift_one_percent | 1 % over 200 us: coarse re-centred, lock held, phase within 2 steps |
@@ -287,7 +296,7 @@ each reference edge, and DCO/32 on ckdiv. They are listed below.
 
 Each ckr stage must fit 10 ns at the slow corner with a 5 % derate. The estimate below is a
 synthesis without placement, so it has no wire load and is a lower bound on each stage. It was
-run on commit 05f6c47 from the repository root:
+run on commit f2c306c from the repository root:
 
 ```
 yosys -q -l build/timing/synth.log rtl/timing/estimate.ys
@@ -297,20 +306,22 @@ sta -exit rtl/timing/estimate.tcl
 `estimate.ys` reads the RTL with read_slang, maps adders to Kogge-Stone prefix trees and
 multipliers to Booth form, and maps to sky130_fd_sc_hd at ss_100C_1v60 with ABC's buffering and
 sizing toward 9.5 ns; it asserts that no latch is left. `estimate.tcl` times the netlist in
-OpenSTA with the three clocks asynchronous and a 5 % late derate.
+OpenSTA with the three clocks asynchronous and a 5 % late derate. The netlist has an area of
+94,000 um2, 35 % of it in flip-flops.
 
-The result misses the budget. The worst ckr stage arrives at 11.62 ns against a required 9.80 ns
-(slack -1.82 ns, total negative slack -155 ns over 180 endpoints). The worst stages are listed
-below. The ckref and ckdiv paths meet with at least 6.3 ns to spare.
+The result misses the budget. The worst ckr stage arrives at 11.32 ns against a required 9.65 ns
+(slack -1.67 ns, total negative slack -103 ns over 131 endpoints). ABC's result moves by about
+0.2 ns between runs of nearly the same RTL (-1.56 ns at commit b1d39d1). The worst stages are
+listed below. The ckref and ckdiv paths meet with at least 6.3 ns to spare.
 
 | Stage | Worst arrival |
 |---|---|
-| filter stage two: code and distributor to the group bits | 11.6 ns |
-| filter stage one: products of the error and the gains | 11.5 ns |
-| filter stage two: integrator | 11.0 ns |
-| phase detector stage two: alignment and error | 11.0 ns |
-| count selection: decoder to the phase detector's first registers | 10.9 ns |
-| sequencer paths | 10.5 ns |
+| phase detector stage two: alignment and error | 11.32 ns |
+| filter stage two: integrator and integrator + 512 | 10.98 ns |
+| filter stage two: group bits of the next code | 10.90 ns |
+| filter stage one: products of the error and the gains | 10.79 ns |
+| sequencer paths | 10.21 ns |
+| count selection: decoder to the phase detector's first registers | 9.48 ns |
 
 The single-cycle logic that this replaces took 42 ns after placement in a trial of the stock
 flow. The records of the attempts are in the design notes.
