@@ -55,16 +55,17 @@ Not run yet.
 ## 7. Model bench by hand (signoff sim)
 
 The model bench (`python3 benches/pllbench.py model`) was run with `signoff sim` on a copy of the
-sign-off configuration, one corner at a time, at the merge commit 1bba3d4 of branch model (bench code of
-33b45c3, the logic with its four-cycle sample-to-code pipeline). Each run measures the ring, the analog
+sign-off configuration, one corner at a time, at commit d95ef2a of branch model (the logic with its
+four-cycle sample-to-code pipeline). The same bench at commit 1bba3d4 gave the same figures, with CPU
+minutes of 5.5 to 5.8 while more benches ran beside it. Each run measures the ring, the analog
 level, one counter half and the bias on schematics, writes `tests/cases/model_<corner>.json`, and closes
 the RTL around the fitted plant under Icarus. The table gives the figures of the rows.
 
 | Corner | cold_lock_us | relock_us | bw_mhz | peaking_db | jitter_rms_ps (TDC, DCO, fine) | counter_margin_pct | norm | CPU minutes |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3.18 | 0.50 | 1.499 | 0.91 | 1.21 (1.04, 0.23, 0.57) | 63.1 | 37 | 5.6 |
-| ss | 3.34 | 0.44 | 1.467 | 0.92 | 1.23 (1.03, 0.22, 0.64) | 29.3 | 33 | 5.5 |
-| ff | 3.08 | 0.50 | 1.441 | 0.93 | 1.21 (1.02, 0.30, 0.56) | 104.5 | 37 | 5.8 |
+| tt | 3.18 | 0.50 | 1.499 | 0.91 | 1.21 (1.04, 0.23, 0.57) | 63.1 | 37 | 4.7 |
+| ss | 3.34 | 0.44 | 1.467 | 0.92 | 1.23 (1.03, 0.22, 0.64) | 29.3 | 33 | 4.6 |
+| ff | 3.08 | 0.50 | 1.441 | 0.93 | 1.21 (1.02, 0.30, 0.56) | 104.5 | 37 | 4.6 |
 
 The measured inputs behind them are given in the next table. The frequencies are those of the ring with
 its tap loads. The lock code comes from the law after its constant term is moved to the analog level's
