@@ -39,7 +39,8 @@ MEASURE = 1.5e-9               # window of the frequency fit at the end of each 
 COARSE_SWEEP = [(0, 0), (1, 0), (3, 0), (7, 0), (15, 0), (31, 0), (31, 255)]
 
 # Fine steps at the lock coarse code, FINE_SPAN each side, in the order A B B A so that a
-# linear drift of the ring's frequency cancels from the slope.
+# linear drift of the ring's frequency cancels from the slope; then the two adjacent coarse
+# codes, whose step is corrected by the drift that the fine steps show.
 FINE_SPAN = 24
 
 # Tap buffer and TDC run on the analog level
@@ -653,23 +654,32 @@ def run(context):
     coarse, centre = guess
     low = int(np.clip(centre - FINE_SPAN, 0, CODES - 1))
     high = int(np.clip(centre + FINE_SPAN, 0, CODES - 1))
-    codes = [(coarse, low), (coarse, high), (coarse, high), (coarse, low), (coarse, centre)]
+    neighbours = [code for code in (coarse + 1, coarse - 1) if 0 <= code < COARSE_CODES]
+    codes = [(coarse, low), (coarse, high), (coarse, high), (coarse, low)]
+    codes += [(code, centre) for code in neighbours] + [(coarse, centre)]
     windows = dwell_plan(codes)
     kicks = kick_times(1 / F_TARGET, windows[-1][1] + KICK_SETTLE)
     before = spice.cpu_minutes()
     dwell, time, values = tuning_run(context, cells, "lock", codes, kicks)
-    spent("fine steps and kicks", before)
-    g, drift = measure.fine_slope([end for _, end in windows[:4]],
-                                  [fine for _, fine in codes[:4]], dwell[:4])
-    b = curve[1] + 2 * curve[2] * coarse
-    a = dwell[4] ** -2 - b * coarse - g * centre
+    spent("fine and coarse steps and kicks", before)
+    ends = [end for _, end in windows]
+    g, drift = measure.fine_slope(ends[:4], [fine for _, fine in codes[:4]], dwell[:4])
+
+    # coarse step across the lock code: the two neighbours, or one neighbour and the lock code
+    pair = [4, 5] if len(neighbours) == 2 else [4, len(codes) - 1]
+    b = measure.local_step([codes[k][0] for k in pair], [ends[k] for k in pair],
+                           [dwell[k] for k in pair], drift)
+    spice.note(f"coarse step at {coarse}: {F_TARGET ** 3 / 2 * b / 1e6:.2f} MHz measured, "
+               f"{F_TARGET ** 3 / 2 * (curve[1] + 2 * curve[2] * coarse) / 1e6:.2f} MHz by the "
+               "quadratic through the coarse sweep")
+    a = dwell[-1] ** -2 - b * coarse - g * centre
     law = {"a": float(a), "b": float(b), "g": float(g)}
     ring_lock = measure.lock_code(a + b * coarse_axis, g, F_TARGET, margin=LOCK_CODE_MARGIN)
     kdco = F_TARGET ** 3 / 2 * g
     coarse_step = F_TARGET ** 3 / 2 * b
-    spice.note("fine steps at coarse {}: {}; ring drift {:+.1f} ppm a nanosecond".format(
-        coarse, ", ".join(f"{fine} {value / 1e9:.5f} GHz" for (_, fine), value
-                          in zip(codes, dwell)), -drift / 2 * F_TARGET ** 2 * 1e6 * 1e-9))
+    spice.note("steps at the lock code: {}; ring drift {:+.1f} ppm a nanosecond".format(
+        ", ".join(f"({c}, {fine}) {value / 1e9:.5f} GHz" for (c, fine), value
+                  in zip(codes, dwell)), -drift / 2 * F_TARGET ** 2 * 1e6 * 1e-9))
 
     settled = (time > windows[-1][1] - MEASURE) & (time < windows[-1][1])
     reference = measure.crossings(time[settled], values[settled, 0] - values[settled, 1], 0.0)

@@ -568,3 +568,15 @@ def rotation(reference, quarter, period):
     if abs(middle - 0.75) < 0.125:
         return -1
     raise MeasureError(f"quarter tap lags by {middle:.3f} of a period, neither way round")
+
+
+def local_step(codes, times, frequencies, drift=0.0):
+    """Change of 1/f**2 per code between two dwells, after taking off a drift of 1/f**2 that is
+    linear in time (per second)."""
+    codes, times, frequencies = (np.asarray(x, dtype=float) for x in (codes, times, frequencies))
+    if not (codes.shape == times.shape == frequencies.shape == (2,)) or codes[0] == codes[1]:
+        raise MeasureError("need two dwells at different codes")
+    if not (np.all(np.isfinite(frequencies)) and np.all(frequencies > 0) and np.isfinite(drift)):
+        raise MeasureError("frequencies must be positive and the drift finite")
+    corrected = 1 / frequencies ** 2 - drift * times
+    return float((corrected[1] - corrected[0]) / (codes[1] - codes[0]))

@@ -221,3 +221,14 @@ def test_tdc_quantisation_weights_long_steps():
     assert psd == pytest.approx(700e-24 / 12 / 50e6)
     with pytest.raises(loop.ModelError):
         loop.tdc_quantisation_psd(np.array([1e6]), steps=steps[:23])
+
+
+def test_local_step_takes_off_the_drift_in_both_orders():
+    times = np.array([10e-9, 14e-9])
+    inverse = np.array([1.70e-19, 1.75e-19]) + 2e-13 * times
+    step = measure.local_step([16, 14], times, 1 / np.sqrt(inverse), drift=2e-13)
+    assert step == pytest.approx(-0.05e-19 / 2, rel=1e-6)
+    step = measure.local_step([14, 16], times[::-1], 1 / np.sqrt(inverse[::-1]), drift=2e-13)
+    assert step == pytest.approx(-0.05e-19 / 2, rel=1e-6)
+    with pytest.raises(MeasureError):
+        measure.local_step([15, 15], times, [2.4e9, 2.4e9])
