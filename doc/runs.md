@@ -55,27 +55,27 @@ Not run yet.
 ## 7. Model bench by hand (signoff sim)
 
 The model bench (`python3 benches/pllbench.py model`) was run with `signoff sim` on a copy of the
-sign-off configuration, one corner at a time, at commit d95ef2a of branch model (the logic with its
-four-cycle sample-to-code pipeline). The same bench at commit 1bba3d4 gave the same figures, with CPU
-minutes of 5.5 to 5.8 while more benches ran beside it. Each run measures the ring, the analog
-level, one counter half and the bias on schematics, writes `tests/cases/model_<corner>.json`, and closes
-the RTL around the fitted plant under Icarus. The table gives the figures of the rows.
+sign-off configuration, one corner at a time, at commit 42422cd of branch model (the logic with its
+four-cycle sample-to-code pipeline). Each run measures the ring, the analog level, one counter half and
+the bias on schematics, writes `tests/cases/model_<corner>.json`, and closes the RTL around the fitted
+plant under Icarus. The table gives the figures of the rows.
 
 | Corner | cold_lock_us | relock_us | bw_mhz | peaking_db | jitter_rms_ps (TDC, DCO, fine) | counter_margin_pct | norm | CPU minutes |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3.18 | 0.50 | 1.499 | 0.91 | 1.21 (1.04, 0.23, 0.57) | 63.1 | 37 | 4.7 |
-| ss | 3.34 | 0.44 | 1.467 | 0.92 | 1.23 (1.03, 0.22, 0.64) | 29.3 | 33 | 4.6 |
-| ff | 3.08 | 0.50 | 1.441 | 0.93 | 1.21 (1.02, 0.30, 0.56) | 104.5 | 37 | 4.6 |
+| tt | 2.62 | 0.47 | 1.444 | 0.93 | 1.20 (1.02, 0.24, 0.58) | 63.1 | 36 | 5.5 |
+| ss | 3.63 | 0.47 | 1.467 | 0.92 | 1.23 (1.03, 0.21, 0.64) | 29.3 | 33 | 5.3 |
+| ff | 3.05 | 0.62 | 1.441 | 0.93 | 1.21 (1.02, 0.30, 0.56) | 104.5 | 37 | 5.7 |
 
 The measured inputs behind them are given in the next table. The frequencies are those of the ring with
-its tap loads. The lock code comes from the law after its constant term is moved to the analog level's
-frequency (5380 to 5900 ppm lower than the ring with its tap loads at the same codes).
+its tap loads, and the coarse step is measured across the lock code. The lock code comes from the law
+after its constant term is moved to the analog level's frequency (5380 to 5900 ppm lower than the ring
+with its tap loads at the same codes).
 
 | Corner | Highest ring frequency | Counter limit | Fine LSB at 2.4 GHz | Coarse step | Lock code | TDC steps | Tap buffer, retimer delay | Bias settling | L(1 MHz) simulation, analysis | 1/f^3 corner |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.7224 GHz | 4.44 GHz | 140.1 kHz | 17.16 MHz | 14/128 | 17.29 to 17.44 ps | 12.22, 6.04 steps | 36 ns | -115.9, -129.2 dBc/Hz | 141 kHz |
-| ss | 2.6116 GHz | 3.38 GHz | 154.6 kHz | 21.00 MHz | 7/189 | 17.21 to 17.51 ps | 15.23, 7.85 steps | 45 ns | -116.6, -127.7 dBc/Hz | 111 kHz |
-| ff | 2.8551 GHz | 5.84 GHz | 136.0 kHz | 13.47 MHz | 24/150 | 17.31 to 17.48 ps | 9.60, 4.75 steps | 27 ns | -113.9, -130.3 dBc/Hz | 220 kHz |
+| tt | 2.7224 GHz | 4.44 GHz | 140.1 kHz | 17.73 MHz | 14/131 | 17.27 to 17.46 ps | 12.21, 6.03 steps | 36 ns | -116.0, -129.2 dBc/Hz | 166 kHz |
+| ss | 2.6116 GHz | 3.38 GHz | 154.6 kHz | 22.23 MHz | 7/197 | 17.20 to 17.49 ps | 15.23, 7.84 steps | 45 ns | -116.7, -127.7 dBc/Hz | 117 kHz |
+| ff | 2.8551 GHz | 5.84 GHz | 136.0 kHz | 13.18 MHz | 24/148 | 17.31 to 17.50 ps | 9.60, 4.75 steps | 27 ns | -113.9, -130.3 dBc/Hz | 219 kHz |
 
 The counter limit re-checks the 3.1 GHz at ss that an earlier counter-only deck gave without the kit's
 start-up settings. Under those settings one counter half, clocked by a square wave behind 50 ohm whose
