@@ -720,8 +720,10 @@ def run(context):
     spice.note(f"analog level at {ring_lock[0]}/{ring_lock[1]}: {1e-9 / level['period']:.5f} "
                f"GHz, {(ring_period / level['period'] - 1) * 1e6:+.0f} ppm from the ring with "
                "its tap loads; the law's constant term moved to match")
-    offset = (a + b * coarse) - at_fine0[coarse]
-    residual_ppm = 1e6 * (np.sqrt((a + b * coarse_axis) / (at_fine0 + offset)) - 1)
+    # The law's coarse term is the step measured across the lock code, so only the coarse
+    # sweep's curvature about that code is left to the residuals.
+    bow = curve[2] * (coarse_axis - coarse) ** 2
+    residual_ppm = 1e6 * (np.sqrt((a + b * coarse_axis) / (a + b * coarse_axis + bow)) - 1)
     lock = measure.lock_code(a + b * coarse_axis, g, F_TARGET, margin=LOCK_CODE_MARGIN)
 
     # (5) counter
@@ -753,7 +755,8 @@ def run(context):
         "corner": context.corner,
         "inv_f2": law,
         "coarse_resid_ppm": [float(value) for value in residual_ppm],
-        "coarse_resid_source": "quadratic fit of 1/f^2 through coarse codes "
+        "coarse_resid_source": "square term, about coarse code " + str(coarse) + ", of the "
+                               "quadratic fit of 1/f^2 through coarse codes "
                                + " ".join(str(c) for c, _ in at_zero) + " at fine 0",
         "direction": direction,
         "tdc_step_ps": [float(step) for step in tdc_steps],
