@@ -135,6 +135,7 @@ Each note records a failure met while building the design, its cause and the fix
 | At the lock code of the law fitted on the ring with its tap loads, the analog level ran at 2.3866 GHz (TDC steps adding up to 419.0 ps) at tt, 5600 ppm from the law. | The analog level's samplers, fref tree and tap buffers load the taps more than the ring bench's tap loads (5380 to 5900 ppm over the corners). | The law's constant term takes the analog level's frequency at the ring's lock code, and the lock code comes from the corrected law. The ring's start-up drift still leaves a few hundred ppm between runs. |
 | The RTL run around the plant failed at once with the parameters file not found. | model.plant.run_rtl runs the cocotb test in its own folder, so a relative output folder does not resolve there. | The bench passes the run folder as an absolute path. |
 | The coarse step at the lock code taken from the quadratic through the coarse sweep was 3 % (tt) and 6 % (ss) below the step measured across the lock code, and 2 % above it at ff. | Six codes that each switch one more bit on do not carry the weight of every code's own bits. | The lock-code run adds a dwell at each adjacent coarse code, and their step, less the drift that the fine steps show, is the law's coarse term. |
+| With the measured coarse step in the law, the coarse residuals still followed the coarse sweep's own slope, about 220 ppm a code near the lock code at tt. | The residuals were taken against the whole quadratic, so they undid the measured step. | The residuals carry only the quadratic's square term about the lock-code run's coarse code, zero and flat there. |
 
 ## 11. Ring repairs
 

@@ -55,16 +55,16 @@ Not run yet.
 ## 7. Model bench by hand (signoff sim)
 
 The model bench (`python3 benches/pllbench.py model`) was run with `signoff sim` on a copy of the
-sign-off configuration, one corner at a time, at commit 42422cd of branch model (the logic with its
+sign-off configuration, one corner at a time, at commit 21ce8d5 of branch model (the logic with its
 four-cycle sample-to-code pipeline). Each run measures the ring, the analog level, one counter half and
 the bias on schematics, writes `tests/cases/model_<corner>.json`, and closes the RTL around the fitted
 plant under Icarus. The table gives the figures of the rows.
 
 | Corner | cold_lock_us | relock_us | bw_mhz | peaking_db | jitter_rms_ps (TDC, DCO, fine) | counter_margin_pct | norm | CPU minutes |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.62 | 0.47 | 1.444 | 0.93 | 1.20 (1.02, 0.24, 0.58) | 63.1 | 36 | 5.5 |
-| ss | 3.63 | 0.47 | 1.467 | 0.92 | 1.23 (1.03, 0.21, 0.64) | 29.3 | 33 | 5.3 |
-| ff | 3.05 | 0.62 | 1.441 | 0.93 | 1.21 (1.02, 0.30, 0.56) | 104.5 | 37 | 5.7 |
+| tt | 3.05 | 0.45 | 1.499 | 0.91 | 1.21 (1.04, 0.23, 0.57) | 63.1 | 37 | 5.1 |
+| ss | 3.31 | 0.39 | 1.467 | 0.92 | 1.23 (1.03, 0.21, 0.64) | 29.3 | 33 | 4.7 |
+| ff | 2.98 | 0.49 | 1.494 | 0.91 | 1.22 (1.04, 0.30, 0.56) | 104.5 | 38 | 5.0 |
 
 The measured inputs behind them are given in the next table. The frequencies are those of the ring with
 its tap loads, and the coarse step is measured across the lock code. The lock code comes from the law
