@@ -36,13 +36,9 @@ lock: deps
 	signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) benches/plot_lock.py build/signoff/tolringclock.sim.loop/spec/loop/tt --out doc/lock_transient.png
 
-# TDC steps and DNL by bisection, outside CI until its mismatch runs are robust
-TDC_BENCH := [[bench]]\nname    = "tdc"\ncommand = "python3 benches/pllbench.py tdc"\ncell    = ["rtwo_seg", "rtwo_bias", "tapbuf", "tapload", "saff", "treebuf", "refbuf"]\nminutes = 30\n
-
+# TDC steps at the three corners, without the mismatch samples that the sign-off run adds
 tdc: deps
-	mkdir -p build
-	{ cat $(CONFIG); printf '\n$(TDC_BENCH)'; } > build/tdc.toml
-	signoff sim build/tdc.toml tdc --corner tt --samples 0 -j 1
+	signoff sim $(CONFIG) tdc --corner tt,ss,ff --samples 0 -j 3
 
 # Sizing tables (committed, regenerated here)
 sizing: deps
