@@ -15,13 +15,15 @@ from model import measure
 # Conditions
 # ---------------------------------------------------------------------------------------------
 
-# The steps are largest at the bottom of the tuning range, so every corner is tuned there.
+# The steps are largest at the bottom of the tuning range, so every corner is tuned there. A
+# ring below F_TARGET only overstates the steps and leaves the DNL unchanged, so the band
+# reaches further down than up (mismatch sample 1 of tt ran 0.37 % slow at the tt code).
 F_TARGET = 2.34e9
-F_TOLERANCE = 3e-3
+F_BAND = (-1e-2, 3e-3)
 MAX_STEP = 1.0 / (50 * 2.4e9)  # 50 steps a cycle, as the ring bench
 
 # Starting codes near 2.34 GHz. The bench measures the frequency before the first reference
-# edge and tunes again from there when it is off by more than F_TOLERANCE.
+# edge and tunes again from there when it lies outside F_BAND.
 GUESS = {"tt": (17, 77), "ss": (10, 55), "ff": (27, 210)}
 TUNE_ATTEMPTS = 4
 FINE_SETTLE = 2e-9
@@ -43,9 +45,13 @@ SOURCE_OHMS = 50
 ROUNDS = 4                     # bisection runs after the bracketing run
 
 # One reference edge a slot, about 1.5 ns, since the samplers precharge within 0.2 ns. A slot
-# of 3 13/24 periods moves an unaimed edge by about 13 TDC steps, so the first run's 24 edges
-# spread over the period. Later edges are aimed within the first DCO period of their slot.
-SLOT = (3 + 13 / 24) / F_TARGET
+# of 3 13/24 periods moves an unaimed edge by 13 TDC steps, so the first run's 24 edges spread
+# over the period. Phases adjacent in the period are 13 slots apart, so the slot is counted in
+# periods of the ring while the samplers work, which run LOADING longer than 1/F_TARGET (tt and
+# ff). Later edges are aimed within the first DCO period of their slot.
+LOADING = 8e-4
+SLOT = (3 + 13 / 24) * (1 + LOADING) / F_TARGET
+SAME_CIRCUIT = 0.05e-12        # crossings of every run before its first edge agree this well
 READ_BEFORE = 50e-12           # Q is read this long before the next sampler clock edge
 
 # Loads of the analog level (pll_analog). The counter, retimer and output divider are
@@ -89,13 +95,17 @@ def forward_start():
 
 
 def code_lines(coarse, fine, fine_switch=None):
-    """Code pins through kit buffers; with fine_switch the fine code moves from 0 to 255 then."""
+    """Code pins through kit buffers; with fine_switch the fine code moves from 0 to 255 then.
+
+    Every deck holds the same instances in the same order, because the kit draws each
+    device's mismatch in turn: one more buffer in the tuning deck made it another sample."""
     lines = []
     for bit in range(5):
         lines.append(buffered(f"c{bit}", f"c{bit}", "0 {vdd}" if (coarse >> bit) & 1 else "0 0",
                               HEAVY_BUFFER if bit in HEAVY_BITS else BUFFER))
     lines += [buffered("f0", "f0", "0 0"), buffered("f1", "f1", "0 {vdd}")]
     if fine_switch is None:
+        lines.append(buffered("fs", "fs", "0 0"))
         nodes = [f"f{bit}" for bit in fine_bits(fine)]
     else:
         lines.append(buffered("fs", "fs", f"0 0 {fine_switch:.6e} 0 {fine_switch + 50e-12:.6e} {{vdd}}"))
@@ -279,8 +289,12 @@ def simulate(context, cells, code, edges, name):
                 f"{taken[number] * 1e12:.2f} ps: word {''.join(map(str, word))}: {error}") from error
     during = crossings[crossings > edges[0]]
     period = float(np.mean(np.diff(during)))
+
+    # Every run is the same circuit up to its first edge, which no aim moves before FIRST_EDGE
+    # less one period, so the crossings before then fingerprint the run's devices.
+    early = crossings[crossings < FIRST_EDGE - 1.0 / F_TARGET - MAX_STEP]
     return {"frequency": frequency, "swing": swing, "period": period, "crossings": crossings,
-            "taken": taken, "words": words}
+            "taken": taken, "words": words, "fingerprint": early[-8:]}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -314,13 +328,13 @@ def run(context):
     unaimed = FIRST_EDGE + SLOT * np.arange(STEPS)
     for attempt in range(2):
         first = simulate(context, cells, code, unaimed, f"tdc_bracket{attempt}")
-        if abs(first["frequency"] / F_TARGET - 1) <= F_TOLERANCE:
+        if F_BAND[0] <= first["frequency"] / F_TARGET - 1 <= F_BAND[1]:
             break
         spice.note(f"code {code[0]}/{code[1]}: {first['frequency'] / 1e9:.4f} GHz, tuning again")
         code = tune(context, cells, code[0])
     else:
         raise spice.SimulationError(f"code {code[0]}/{code[1]} gives {first['frequency'] / 1e9:.4f} "
-                                    f"GHz, not within {F_TOLERANCE:.1%} of {F_TARGET / 1e9:.2f} GHz")
+                                    f"GHz, outside {F_BAND[0]:+.1%} to {F_BAND[1]:+.1%} of {F_TARGET / 1e9:.2f} GHz")
     period = first["period"]
     spice.note(f"code {code[0]}/{code[1]}, settled swing {first['swing']:.3f} V")
     spice.note(f"DCO period {period * 1e12:.2f} ps over the edges")
@@ -343,6 +357,14 @@ def run(context):
         runs.append(len(runs) + 1)
         result = simulate(context, cells, code, aim(crossings, np.mod(points - miss, period)),
                           f"tdc_bisect{runs[-1]}")
+        if result["fingerprint"].size != first["fingerprint"].size:
+            raise spice.SimulationError(f"tdc_bisect{runs[-1]}: fewer ring crossings before the "
+                                        "first edge than in the bracketing run")
+        moved = np.max(np.abs(result["fingerprint"] - first["fingerprint"]))
+        if moved > SAME_CIRCUIT:
+            raise spice.SimulationError(f"tdc_bisect{runs[-1]}: the ring's crossings before the "
+                                        f"first edge moved by {moved * 1e12:.3f} ps from the "
+                                        "bracketing run's, so the runs are not the same circuit")
         taken = result["taken"] + period * np.round((points - result["taken"]) / period)
         miss[:] = taken - points + miss
         decisions = result["words"][np.arange(STEPS), np.arange(STEPS)]
