@@ -109,3 +109,22 @@ def test_brackets_fail_on_a_sampler_that_turns_twice():
     words[order[15], 9] = 1 - words[order[15], 9]
     with pytest.raises(spice.SimulationError, match="sampler 9"):
         bench_tdc.brackets(phases, words, PERIOD)
+
+
+# ---------------------------------------------------------------------------------------------
+# One circuit in every deck
+# ---------------------------------------------------------------------------------------------
+
+def instances(text):
+    return [(line.split()[0], line.split()[-1]) for line in text.splitlines()
+            if line[:1].lower() == "x"]
+
+
+def test_tuning_and_measuring_decks_hold_the_same_instances_in_order():
+    context = spice.Context(header=Path("header.spice"), netlist=Path("cells.spice"),
+                            workdir=Path("run"), corner="tt", vdd=1.8, temp=27.0)
+    measuring = bench_tdc.deck(context, "kit.spice", (17, 77), [10e-9, 11.5e-9], "a", 13e-9)
+    other = bench_tdc.deck(context, "kit.spice", (3, 200), [10.2e-9], "b", 12e-9)
+    tuning = bench_tdc.deck(context, "kit.spice", (17, 0), [], "c", 14e-9, fine_switch=10e-9)
+    assert len(instances(measuring)) > 80
+    assert instances(measuring) == instances(other) == instances(tuning)

@@ -108,6 +108,13 @@ Each note records a failure met while building the design, its cause and the fix
 
 | Failure | Cause | Fix |
 |---|---|---|
+| The first word of the first mismatch sample held 14 ones. | One tap was kicked, which launches waves both ways, and sampling began at 4 ns while a backward wave takes about 6 ns to turn at ff. | The ring bench's forward start (every tap pulled low in forward order for two cycles). The first reference edge comes at 10 ns, after a check that the swing and frequency of the last two 1.5 ns windows agree within 3 % and 0.1 % and that tap 6 lags tap 0 by a quarter period. A failed check stops the bench as a ring start-up failure. |
+| Every corner ran coarse 16 and fine 144, so the steps were judged 2.5 % away from the bottom of the range at ss. | One fixed code. | Each corner starts at a code near 2.34 GHz (tt 17/77, ss 10/55, ff 27/210, from tuning runs of this bench), measures the frequency before the first edge, and tunes again by whole fine ranges outside -1 % to +0.3 %. The bench prints the frequency. A lower frequency only overstates the steps and leaves the DNL unchanged. |
+| The tap clocks carried 30 fF and fl0 and fl12 a kit inverter each, unlike the analog level. | Loads were estimates. | The analog level's wire estimates, and the counter, retimer and divider as their input charge for one edge over the supply, measured on those blocks at tt: 29.9 and 26.1 fF on ck0 and ck12, 12.1 and 6.5 fF on fl0 and fl12, 3.2 fF on fref. |
+| In mismatch sample 1 of tt the tuning run put 2.34 GHz at fine 101 of coarse 17, where the measuring deck then ran at 2.3284 GHz (commit e22011d). | The tuning deck held one more kit buffer. The kit draws every device's mismatch in turn, so the extra instance made the tuning deck another sample. | Every deck holds the same instances in the same order, and a unit test compares them. Each bisection run's ring crossings before its first edge must agree with the bracketing run's within 0.05 ps (they agree exactly), or the bench fails. |
+| The 24 unaimed edges of the bracketing run fell in 12 pairs, so every starting bracket was 28 to 32 ps wide and four bisection runs left 2 ps (tt and ff, commit e22011d). | The slot was counted in periods of 2.34 GHz, while the ring ran 0.06 to 0.08 % slower with the samplers working. The phase then drifted 1.25 ps a slot, and phases adjacent in the period are 13 slots apart. | Slots are counted in the loaded period (0.08 % longer). |
+| Mismatch sample 1 of tt stopped in its bracketing run on the word 010000000000011111111111 at 307 ps (commit 6672f6f). | The samplers' own offsets. The taps and leaf clocks of that sample are regular within 0.1 and 2.1 ps, while sampler 1 turns at least 14 ps early and sampler 0 at least 4.5 ps late. A deck of 16 samplers with mismatch put 10 thresholds beyond 150 mV (8.5 ps) at the tap crossing's common mode, against 2 mV without mismatch. | Open. The bench fails the sample and names the edge, its phase and the word, and the sampler needs resizing (`sampler_offset` in the pending list). |
+| A bench run costs 20 to 22 CPU minutes, so the ten mismatch samples at tt take about 220. | Five transients of 46 ns with 1,450 devices at about 5 CPU seconds a nanosecond. Bisection gains one bit an edge, so about 120 edges are needed for 1 ps. | Open (`tdc_cpu` in the pending list). |
 
 ## 10. Model bench
 

@@ -6,19 +6,51 @@
 
 Sweeps that take longer than CI allows are make targets. Their results are recorded here, failures too.
 
-## 1. TDC bisection (make tdc)
+## 1. TDC bench (tdc, in the sign-off configuration)
 
-The TDC bench runs the ring at a fixed code near 2.4 GHz with the schematic samplers and finds each of
-the 24 transitions by one bracketing run and four bisection runs of 24 aimed reference edges. The table
-gives the runs made so far.
+The TDC bench starts the ring forward at a code near 2.34 GHz, checks before the first reference edge
+that the wave runs forward at a settled swing and frequency, and finds each sampler's 0 to 1 transition
+with one bracketing run and four bisection runs of 24 reference edges about 1.5 ns apart. The table
+gives every run of the bench made on this branch, with the bench's commit. Runs by hand used
+`python3 benches/pllbench.py tdc` with the corner's header from a sign-off run and the kit's start-up
+settings. The machine carried 8 to 12 other ngspice runs, so CPU minutes are under load.
 
-| Run | Corner | Result | CPU minutes |
-|---|---|---|---|
-| `signoff sim` of the tdc bench, no mismatch | tt | step_max_ps 18.70, dnl_max_lsb 0.083, steps 16.03 to 18.70 ps, DCO at 2.4137 GHz, resolution 1.66 ps | 19.4 |
-| the same bench by hand with the first mismatch sample's header (seed 1) | tt | failed: garbled sampler words, first on the edge after start-up (14 ones), then at a ring phase near 262 ps where sampler 11 read 1 one step late on three edges | 3.6 |
+| Run | Corner | Commit | Result | CPU minutes |
+|---|---|---|---|---|
+| by hand | ff | e22011d | 2.3399 GHz at code 27/210, step_max_ps 19.47, dnl_max_lsb 0.092, resolution 2.12 ps | 22.4 |
+| by hand | tt | e22011d | 2.3397 GHz at code 17/77, step_max_ps 19.52, dnl_max_lsb 0.095, resolution 2.00 ps | 22.0 |
+| `signoff sim build/tdc_ss.toml tdc --corner ss --samples 0` | ss | e22011d | 2.3398 GHz at code 10/55, step_max_ps 19.23, dnl_max_lsb 0.092, resolution 1.72 ps | 20.3 |
+| by hand, mismatch sample 1 (seed 1) | tt | e22011d | stopped: its tuning deck held one more instance than its measuring deck and was another sample (2.3314 GHz at 17/77, then 2.3284 GHz at the 17/101 that tuning gave) | 11.2 |
+| by hand, mismatch sample 1 (seed 1) | tt | 6672f6f | failed in the bracketing run: word 010000000000011111111111 at a ring phase of 307.28 ps, samplers 0 and 1 both wrong | 4.4 |
+| `signoff sim build/tdc_tt.toml tdc --corner tt --samples 0` | tt | 6672f6f | 2.3397 GHz at code 17/77, step_max_ps 18.71, dnl_max_lsb 0.051, resolution 1.32 ps, widest starting bracket 20.6 ps | 18.0 |
 
-The mismatch failure points to a sampler offset or memory effect and is open. ss and ff were not run.
-The tdc_step and tdc_dnl rows stay in `signoff/pending` until the bench is robust enough for CI.
+In the e22011d runs the unaimed edges fell in pairs (starting brackets of 28 to 32 ps), so the steps
+alternate by about 2 ps around their mean; commit 6672f6f counts the slots in the loaded period. The
+tuning runs that set the starting codes (coarse 27 at ff, 13 and 10 at ss, 19 and 17 at tt, each from
+fine 0 to 255) took 2.5 CPU minutes each.
+
+### 1.1 Mismatch sample 1
+
+In sample 1 the taps and the sampler clocks are as regular as without mismatch: the 24 tap-pair
+crossings are 17.71 to 17.83 ps apart (17.78 to 17.88 ps without mismatch) and the 12 leaf clocks
+arrive within 2.1 ps of each other (0.05 ps without mismatch). The samplers are not: in the bracketing run sampler
+1 turns at least 14 ps early and sampler 0 at least 4.5 ps late, so at 307 ps both read wrong, and
+samplers 3, 8 and 16 turn 8 to 18 ps early. A deck of 16 samplers on one clock leaf each, with a DC
+differential input stepped by 2 mV around the tap crossing's common mode (0.69 V), found the
+thresholds below (first mismatch seed, tt).
+
+| Samplers | Thresholds |
+|---|---|
+| no mismatch | 0 to 2 mV, all 16 |
+| mismatch | 10, 34, 46, 60, 134 and -34 mV; the other 10 beyond +-150 mV |
+| mismatch, XMGP and XMGN taken out | -148 mV; the other 15 beyond +-150 mV |
+
+At a tap slope of 17.6 mV/ps, 150 mV is 8.5 ps, about half a TDC step, so the sampler's own offset
+breaks tdc_dnl and garbles words. The offset is the circuit's, not the bench's, and it does not come
+from the clocked discharge devices alone. The input pair's 9 mV rms in the sampler's size comments
+leaves out the latch and precharge devices, whose mismatch the input pair's gain at 0.69 V does not
+cover. These offset decks were run by hand (16 samplers, ideal DC inputs, a kit-free clock through
+a pulse source through treebuf as each clock) and are not part of the project.
 
 ## 2. Loop bench by hand (signoff sim)
 
