@@ -47,10 +47,10 @@ thresholds below (first mismatch seed, tt).
 
 At a tap slope of 17.6 mV/ps, 150 mV is 8.5 ps, about half a TDC step, so the sampler's own offset
 breaks tdc_dnl and garbles words. The offset is the circuit's, not the bench's, and it does not come
-from the clocked discharge devices alone. The input pair's 9 mV rms in the sampler's size comments
-leaves out the latch and precharge devices, whose mismatch the input pair's gain at 0.69 V does not
-cover. These offset decks were run by hand (16 samplers, ideal DC inputs, a kit-free clock through
-a pulse source through treebuf as each clock) and are not part of the project.
+from the clocked discharge devices alone. The sampler's size comments give 9 mV rms for the input
+pair alone, and which of the other devices sets the offset was not found. These offset decks were run
+by hand (16 samplers, ideal DC inputs, a pulse source through treebuf as each clock) and are not part
+of the project.
 
 ## 2. Loop bench by hand (signoff sim)
 
