@@ -40,7 +40,7 @@ with their reason.
 | power | at most 30 mW | 23.5 mW (tt) | met, transistors |
 | out_modes, out_duty, out_glitch | 4, at most 5 %, 0 | 4, 1.24 % (ff), 0 | met, schematic |
 | logic_failures, logic_tests, logic_reset | 0, at least 18, 0 | 0, 31, 0 | met, RTL |
-| tdc_step, tdc_dnl | at most 20 ps, 0.5 LSB | 18.70 ps at tt by hand (`make tdc`) | pending |
+| tdc_step, tdc_dnl | at most 20 ps, 0.5 LSB | 18.94 ps (ss), at 2.34 GHz; DNL 0.07 LSB (ss) without mismatch, mismatch sample 1 garbles a word | tdc_step met, schematic samplers; tdc_dnl pending |
 | model_phase_step, model_freq_step | at most 20 % | | pending, comparison not built |
 | cold_lock, relock, bandwidth, peaking, jitter, counter_margin | | | pending, model bench not built |
 | logic_setup, logic_hold, logic_drc, logic_antenna, logic_power | | | pending, flow not built |
@@ -98,7 +98,7 @@ eight benches ran side by side. The loop bench's run in lock takes 17 to 20 of i
 | outdiv | 4.1 | 3.9 | 4.3 |
 | logic (no corner) | 0.6 | | |
 | loop | 26.7 | 25.8 | 30.3 |
-| tdc (`make tdc`, outside CI) | 19.4 | | |
+| tdc (`signoff sim` of 6672f6f, one run a corner; tt adds ten mismatch samples) | 18.0 | 18.5 | 18.5 |
 
 ## 5. Package notes
 
