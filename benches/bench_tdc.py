@@ -62,7 +62,7 @@ BLOCKS = {"ck0": "29.9f", "ck12": "26.1f", "fl0": "12.1f", "fl12": "6.5f", "fref
 WIRES = {"ck0": "10f", "ck12": "10f", "fref": "15f", "fl0": "5f", "fl12": "5f", "vbp": "30f"}
 Q_WIRE = "10f"
 
-KIT = [BUFFER, HEAVY_BUFFER, "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2"]
+KIT = [BUFFER, HEAVY_BUFFER, "sky130_fd_sc_hd__inv_1"]
 STEPS = measure.STEPS
 WAVES = ["v(tap0)", "v(tap12)", "v(tap6)", "v(tap18)", "v(xtdc.ck0)"]
 

@@ -23,6 +23,7 @@ settings. The machine carried 8 to 12 other ngspice runs, so CPU minutes are und
 | by hand, mismatch sample 1 (seed 1) | tt | e22011d | stopped: its tuning deck held one more instance than its measuring deck and was another sample (2.3314 GHz at 17/77, then 2.3284 GHz at the 17/101 that tuning gave) | 11.2 |
 | by hand, mismatch sample 1 (seed 1) | tt | 6672f6f | failed in the bracketing run: word 010000000000011111111111 at a ring phase of 307.28 ps, samplers 0 and 1 both wrong | 4.4 |
 | `signoff sim build/tdc_tt.toml tdc --corner tt --samples 0` | tt | 6672f6f | 2.3397 GHz at code 17/77, step_max_ps 18.71, dnl_max_lsb 0.051, resolution 1.32 ps, widest starting bracket 20.6 ps | 18.0 |
+| by hand, mismatch seed 2 | tt | 6672f6f | failed in the bracketing run: word 000000000001111111111101 at 286.49 ps (sampler 22 or 11 wrong), and at 374.23 ps samplers 15 and 16 read out of order | 3.8 |
 | `signoff sim build/tdc_ss.toml tdc --corner ss --samples 0` | ss | 6672f6f | 2.3398 GHz at code 10/55, step_max_ps 18.94, dnl_max_lsb 0.072, resolution 1.93 ps, widest starting bracket 30.1 ps | 18.5 |
 | `signoff sim build/tdc_ff.toml tdc --corner ff --samples 0` | ff | 6672f6f | 2.3399 GHz at code 27/210, step_max_ps 18.72, dnl_max_lsb 0.057, resolution 1.20 ps, widest starting bracket 18.5 ps | 18.5 |
 
@@ -33,6 +34,9 @@ the samplers slow the ring by 0.03 % instead of 0.08 %, so its brackets still pa
 The tdc_step row is met at every corner by commit 6672f6f. The
 tuning runs that set the starting codes (coarse 27 at ff, 13 and 10 at ss, 19 and 17 at tt, each from
 fine 0 to 255) took 2.5 CPU minutes each.
+
+Samples 2 and 3 were run by hand with the header of sample 1 and the seed set to 2 and 3, which is
+assumed, not checked, to be how `signoff` draws them.
 
 ### 1.1 Mismatch sample 1
 
