@@ -13,7 +13,9 @@ that the wave runs forward at a settled swing and frequency, and finds each samp
 with one bracketing run and four bisection runs of 24 reference edges about 1.5 ns apart. The table
 gives every run of the bench made on this branch, with the bench's commit. Runs by hand used
 `python3 benches/pllbench.py tdc` with the corner's header from a sign-off run and the kit's start-up
-settings. The machine carried 8 to 12 other ngspice runs, so CPU minutes are under load.
+settings. The two first runs by hand ran the bench of e22011d before its decision record was added.
+The machine's load average was 5 to 12 on 8 cores, so CPU minutes are under load. Commit 5dbf4c5 only
+drops an unused kit inverter from the bench's cell file after these runs.
 
 | Run | Corner | Commit | Result | CPU minutes |
 |---|---|---|---|---|
@@ -31,9 +33,9 @@ In the e22011d runs the unaimed edges fell in pairs (starting brackets of 28 to 
 alternate by about 2 ps around their mean; commit 6672f6f counts the slots in the loaded period. At ss
 the samplers slow the ring by 0.03 % instead of 0.08 %, so its brackets still pair. At ff the steps of
 6672f6f still alternate between about 18.5 and 17.0 ps with 1.2 ps resolution; the cause was not found.
-The tdc_step row is met at every corner by commit 6672f6f. The
-tuning runs that set the starting codes (coarse 27 at ff, 13 and 10 at ss, 19 and 17 at tt, each from
-fine 0 to 255) took 2.5 CPU minutes each.
+The tdc_step row is met at every corner by commit 6672f6f. The tuning runs that set the starting
+codes (coarse 27 at ff, 13 and 10 at ss, 19 and 17 at tt, each from fine 0 to 255) took 2.5 CPU
+minutes each.
 
 Samples 2 and 3 were run by hand with the header of sample 1 and the seed set to 2 and 3, which is
 assumed, not checked, to be how `signoff` draws them.
