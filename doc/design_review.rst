@@ -212,8 +212,11 @@ The table gives the fix made so far and what stays open, each open part with its
    * - FL5
      - The TDC bench samples before the ring turns cleanly forward.
      - high
-     - Open.
-     - Pending with the TDC bench (``tdc_step``, ``tdc_dnl``).
+     - The ring bench's forward 24-tap start, the first reference edge at 10 ns after a check of
+       direction, swing and frequency that fails the bench as a ring start-up failure, and edges
+       about 1.5 ns apart.
+     - ``tdc_step`` at every corner (met); ``tdc_dnl`` pending on the samplers' offsets
+       (``sampler_offset``); ``test_tdc_bench.py``.
    * - FL6
      - correction_sign could read +1 from a loop that never corrects.
      - medium
@@ -228,8 +231,8 @@ The table gives the fix made so far and what stays open, each open part with its
    * - FL8
      - The TDC bench runs one fixed code at every corner.
      - medium
-     - Open.
-     - Pending with the TDC bench.
+     - Each corner is tuned to 2.34 GHz (from -1 % to +0.3 %) before the first edge.
+     - The bench prints ``freq_ghz`` (2.3397 to 2.3399 GHz at the three corners).
    * - FL9
      - The direction injector's tail has little headroom at ss and no figure shows it.
      - medium
@@ -243,7 +246,9 @@ The table gives the fix made so far and what stays open, each open part with its
    * - FL11
      - Tap buffer and retime bench loads differ from the analog level's.
      - low
-     - The loop bench runs the analog level itself. The ring and retime benches are open.
+     - The loop bench runs the analog level itself. The TDC bench copies its loads (wire estimates,
+       and the counter, retimer and divider as their measured input charge). The ring and retime
+       benches are open.
      - Pending (``bench_loads``).
    * - FL12
      - ngspice outside signoff ran without the kit's start-up settings.
