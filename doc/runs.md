@@ -26,6 +26,7 @@ drops an unused kit inverter from the bench's cell file after these runs.
 | by hand, mismatch sample 1 (seed 1) | tt | 6672f6f | failed in the bracketing run: word 010000000000011111111111 at a ring phase of 307.28 ps, samplers 0 and 1 both wrong | 4.4 |
 | `signoff sim build/tdc_tt.toml tdc --corner tt --samples 0` | tt | 6672f6f | 2.3397 GHz at code 17/77, step_max_ps 18.71, dnl_max_lsb 0.051, resolution 1.32 ps, widest starting bracket 20.6 ps | 18.0 |
 | by hand, mismatch seed 2 | tt | 6672f6f | failed in the bracketing run: word 000000000001111111111101 at 286.49 ps (sampler 22 or 11 wrong), and at 374.23 ps samplers 15 and 16 read out of order | 3.8 |
+| by hand, mismatch seed 3 | tt | 6672f6f | code 17/77, period 427.86 ps over the edges; failed in bisection run 2: word 101000000000001111111111 at 326.02 ps, samplers 1 and 2 read out of order | 11.3 |
 | `signoff sim build/tdc_ss.toml tdc --corner ss --samples 0` | ss | 6672f6f | 2.3398 GHz at code 10/55, step_max_ps 18.94, dnl_max_lsb 0.072, resolution 1.93 ps, widest starting bracket 30.1 ps | 18.5 |
 | `signoff sim build/tdc_ff.toml tdc --corner ff --samples 0` | ff | 6672f6f | 2.3399 GHz at code 27/210, step_max_ps 18.72, dnl_max_lsb 0.057, resolution 1.20 ps, widest starting bracket 18.5 ps | 18.5 |
 
