@@ -30,6 +30,7 @@ module lock_monitor #(
     output logic               restore,
     output logic [7:0]         held_fine,
     output logic [4:0]         held_coarse,
+    output logic               held_moved,
     output logic               recentre_up,
     output logic               recentre_down,
     output logic signed [9:0]  adjust,
@@ -61,7 +62,10 @@ module lock_monitor #(
     logic [4:0] coarse_history [HISTORY];
 
     // A held fine code near a rail is re-centred as it is reloaded, so the relock does not
-    // start by waiting out the rail count.
+    // start by waiting out the rail count. The re-centred pair is off by the error of the
+    // measured coarse step (3 % of about 115 LSB from an 8-cycle search measurement, 200 ppm),
+    // which the track gear's integrator takes over 1 us to remove: held_moved makes such a
+    // relock start in the acquisition gear.
 
     assign oldest_fine   = fine_history[HISTORY-1];
     assign oldest_coarse = coarse_history[HISTORY-1];
@@ -69,13 +73,16 @@ module lock_monitor #(
     always_comb begin
         held_fine   = oldest_fine;
         held_coarse = oldest_coarse;
+        held_moved  = 1'b0;
         if (oldest_fine >= 8'(256 - RAIL_MARGIN) && oldest_coarse != 5'd31 && oldest_fine >= step) begin
             held_fine   = oldest_fine - step;
             held_coarse = oldest_coarse + 5'd1;
+            held_moved  = 1'b1;
         end else if (oldest_fine < 8'(RAIL_MARGIN) && oldest_coarse != 5'd0 &&
                      {1'b0, oldest_fine} + {1'b0, step} < 9'd256) begin
             held_fine   = oldest_fine + step;
             held_coarse = oldest_coarse - 5'd1;
+            held_moved  = 1'b1;
         end
     end
 

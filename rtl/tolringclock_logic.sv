@@ -202,6 +202,7 @@ module tolringclock_logic (
     logic              fine_hold, research, recentre_up, recentre_down, lost_ack, lost;
     logic [7:0]        fine_value, held_fine;
     logic [4:0]        held_coarse;
+    logic              held_moved;
     logic signed [9:0] adjust;
 
     startup sequencer (
@@ -262,6 +263,7 @@ module tolringclock_logic (
         .restore       (restore),
         .held_fine     (held_fine),
         .held_coarse   (held_coarse),
+        .held_moved    (held_moved),
         .recentre_up   (recentre_up),
         .recentre_down (recentre_down),
         .adjust        (adjust),
@@ -292,7 +294,7 @@ module tolringclock_logic (
         .rst_n          (rst_n),
         .load           (!running || fine_hold || reload || restore),
         .preset         ((reload || restore) ? held_fine : fine_value),
-        .start_in_track (reload || restore || cfg_track),
+        .start_in_track ((reload || restore) ? !held_moved : cfg_track),
         .error          (error),
         .valid          (valid && loop_on),
         .norm           ({1'b0, norm}),
