@@ -434,7 +434,9 @@ def run_rtl(params, case, out_dir):
     from cocotb_tools.runner import get_results
     if case not in ("cold_lock", "relock"):
         raise PlantError(f"unknown case {case!r}")
-    out_dir = Path(out_dir)
+    # absolute, because the simulator runs in its own folder under out_dir and reads the
+    # parameter and result paths from there
+    out_dir = Path(out_dir).resolve()
     out_dir.mkdir(parents=True, exist_ok=True)
     check_params(params)
     (out_dir / "params.json").write_text(json.dumps(params))

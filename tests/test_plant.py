@@ -67,3 +67,12 @@ def test_counters_step_at_their_boundaries():
     assert ring.count(24 * 10 + boundary + 0.1, boundary, 0) == 10
     assert ring.count(24 * 10 + boundary - 0.1, boundary, 0) == 9
     assert ring.count(24 * 10 + boundary + 12.1, boundary + 12, 0) == 10
+
+
+def test_run_rtl_takes_a_relative_out_dir(tmp_path, monkeypatch):
+    # the simulator runs in a folder of its own under out_dir, so a relative out_dir must be
+    # resolved before its paths are handed on
+    monkeypatch.chdir(tmp_path)
+    values = plant.run_rtl(plant.load_params("tt"), "cold_lock", Path("relative_run"))
+    assert values["cold_lock_us"] > 0
+    assert (tmp_path / "relative_run" / "cold_lock.json").is_file()
