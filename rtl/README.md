@@ -179,7 +179,9 @@ and the detector carries on. On loss of lock, or when the reference is declared 
 and the coarse code take the held pair, the detector restarts, and the loop relocks in the track
 gear. A held fine code within
 16 LSB of a rail is re-centred as it is reloaded (coarse one code toward the centre, fine moved by
-the coarse step). A relock that has not
+the coarse step), and that relock starts in the acquisition gear instead: the measured step
+carries the error of the band search's 8-cycle measurement, about 3 % of the step, which the
+track gear's integrator takes over 1 us to remove. A relock that has not
 locked after 100 cycles is tried once more from the held pair, and a second failure, or a first
 acquisition without lock after 400 cycles, sends the sequencer back to band search.
 
