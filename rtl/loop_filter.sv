@@ -13,6 +13,10 @@
 // The shift to track comes on the ACQ_CYCLES-th valid sample: that sample still uses the
 // acquisition gains, and the integrator also takes (kp_acq - kp_track)*norm*e, half of its
 // proportional product because KP_ACQ is twice KP_TRACK, so the code does not jump.
+// A coarse re-centring (adjust_en) moves the integrator by the coarse step and returns the
+// filter to the acquisition gear for ACQ_CYCLES valid samples: the measured step carries about
+// 3 % of error, and the acquisition gear's integrator removes the frequency hit eight times as
+// fast as the track gear's.
 
 module loop_filter #(
     parameter int KP_TRACK   = 24,
@@ -57,7 +61,7 @@ module loop_filter #(
     logic [14:0]           gain_p, gain_i;
 
     assign shift      = !track && valid && !load && (acq_count == COUNT_BITS'(ACQ_CYCLES - 1));
-    assign track_next = load ? start_in_track : (shift || track);
+    assign track_next = load ? start_in_track : (adjust_en ? 1'b0 : (shift || track));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -90,7 +94,7 @@ module loop_filter #(
             valid_1      <= valid && !load;
             shift_1      <= shift;
             track        <= track_next;
-            if (load)                     acq_count <= '0;
+            if (load || adjust_en)        acq_count <= '0;
             else if (!track && valid)     acq_count <= acq_count + 1'b1;
         end
     end

@@ -187,7 +187,9 @@ acquisition without lock after 400 cycles, sends the sequencer back to band sear
 
 In track, when the fine code stays within 16 LSB of a rail for 64 cycles, the coarse code steps
 toward the centre and the integrator takes the coarse step in fine LSB on the same ckr edge, and
-the sample of that cycle is skipped.
+the sample of that cycle is skipped. The filter then runs the acquisition gear for 24 valid
+samples and shifts back to track without a jump, as after a start, so the error of the measured
+step is removed quickly.
 
 The reference watchdog counts DCO/32 edges that see no move of a two-bit Gray count advanced by
 ckr. Three such edges in a row need at least 40 ns without a ckr edge, so five missing reference
