@@ -116,7 +116,7 @@ Each note records a failure met while building the design, its cause and the fix
 | The window calibration missed the counters' boundary by 1.6 steps at a retimer delay of 5 steps. | With 16 samples some fractions are not seen, and equal scores take the lowest candidate. | None in the logic: the count selection keeps cnt0 at least 6 steps from the calibrated boundary, so 2.5 steps of error leave 3.5. The sweep checks 2.5 steps and that no count error follows lock. |
 | From preset codes the loop locked 0.65 to 1.27 us after reset release over the retimer sweep. | Five register writes, the transfer and 30 cycles of window calibration come first, and the proportional dither leaves 104 ppm cycles that restart the 16-cycle window. | Window calibration in 16 samples with 64 and 128 LSB of dither and 8 scoring cycles: 0.52 to 1.01 us over the sweep (commit 2b86e5e). The case holds 1.2 us over the sweep; the preset start with half a DCO period holds 1 us (0.86 us). |
 | With the model bench's parameters (tests/cases/model_tt.json of commit 635d812) the case `relock_fine_at_rail` found no relock within 1.5 us: the held pair 12/242 was re-centred to 13/131, and the loop then sat 2.5 steps from the lock point (error -5 half-steps) with the code at 127 until the 100-cycle relock timer reloaded the pair (branch rtlfix at 635d812, `python3 -m pytest -q -k relock_fine_at_rail` in tests/logic, tt). With the parameters of 0b092ae the same case went from 14/240 to 15/113 and failed the same way. | The re-centred pair moves by the measured coarse step, 111 LSB at tt, against 114.5 LSB that the law gives from 12/242 to code 13: band search measures each code over 8 cycles to one TDC step, about 3 % of a step of 34 TDC steps. The 3.5 LSB (200 ppm) left is held by the proportional path at a standing phase error outside the 2-step lock window, and the track gear's integrator (ki 12, norm 36) removes it at 0.03 LSB a cycle, over 1 us. | A relock from a re-centred held pair starts in the acquisition gear (lock_monitor's held_moved) and shifts to track after 24 valid samples, bumplessly; a relock from held codes that are not moved stays in track. The case relocks in 0.65 us at tt (commit 69132c4, same command). Runs of the case's body with the other corners' parameters, not committed: 0.63 us at ff, 0.52 us at ss with the drift run to 9000 cycles (within 4000 cycles the ss code reaches 216, not the rail), and 0.54 us with the tt parameters of 0b092ae. |
-| The case `drift_one_percent` gave 2.17 steps of phase error at the coarse re-centring against its 2 steps, with the tt parameters of 0b092ae (measured step 129 LSB; branch rtlfix at 69132c4, a run of the case's body with those parameters, not committed). With the parameters of 635d812 it passed (1.03 steps at tt), 1.56 steps at ss over 400 us and 1.34 at ff in such runs. | The re-centring moves the integrator by the measured step on one ckr edge; 129 LSB against the law's 126.4 LSB from 14/240 leaves the code 2.6 LSB low, about 150 ppm fast, and the drift pushes the same way. The track gear's integrator takes that frequency error out slowly, so the phase runs on while it does: the case's margin rested on the sign of the step's error. | A re-centring also returns the filter to the acquisition gear for 24 valid samples, with the bumpless shift back to track (loop_filter). At commit of this row, in runs of the case's body: 1.14 steps with the tt parameters of 0b092ae (0.96 to 1.10 with seeds 1 to 3), and with those of 635d812 1.05 steps at tt (1.00 to 1.06 with seeds 1 to 3), 1.12 at ss over 400 us (its code reaches the rail only after 200 us) and 1.31 at ff; the case itself passes at tt. A finer step measurement (the search's final pair over more cycles) would cost cold-lock time and was not made. |
+| The case `drift_one_percent` gave 2.17 steps of phase error at the coarse re-centring against its 2 steps, with the tt parameters of 0b092ae (measured step 129 LSB; branch rtlfix at 69132c4, a run of the case's body with those parameters, not committed). With the parameters of 635d812 it passed (1.03 steps at tt), 1.56 steps at ss over 400 us and 1.34 at ff in such runs. | The re-centring moves the integrator by the measured step on one ckr edge; 129 LSB against the law's 126.4 LSB from 14/240 leaves the code 2.6 LSB low, about 150 ppm fast, and the drift pushes the same way. The track gear's integrator takes that frequency error out slowly, so the phase runs on while it does: the case's margin rested on the sign of the step's error. | A re-centring also returns the filter to the acquisition gear for 24 valid samples, with the bumpless shift back to track (loop_filter, commit 0a6f5f1). At that commit, in runs of the case's body: 1.14 steps with the tt parameters of 0b092ae (0.96 to 1.10 with seeds 1 to 3), and with those of 635d812 1.05 steps at tt (1.00 to 1.06 with seeds 1 to 3), 1.12 at ss over 400 us (its code reaches the rail only after 200 us) and 1.31 at ff; the case itself passes at tt. A finer step measurement (the search's final pair over more cycles) would cost cold-lock time and was not made. |
 | `model.plant.run_rtl` failed with a relative out_dir (FileNotFoundError on params.json). | The simulator runs in its own folder under out_dir and reads the parameter and result paths, given relative to the caller's folder, from there. | out_dir is resolved to an absolute path first; tests/test_plant.py runs it from a relative folder (commit 28b007a). |
 
 ## 9. TDC bench
