@@ -179,13 +179,17 @@ and the detector carries on. On loss of lock, or when the reference is declared 
 and the coarse code take the held pair, the detector restarts, and the loop relocks in the track
 gear. A held fine code within
 16 LSB of a rail is re-centred as it is reloaded (coarse one code toward the centre, fine moved by
-the coarse step). A relock that has not
+the coarse step), and that relock starts in the acquisition gear instead: the measured step
+carries the error of the band search's 8-cycle measurement, about 3 % of the step, which the
+track gear's integrator takes over 1 us to remove. A relock that has not
 locked after 100 cycles is tried once more from the held pair, and a second failure, or a first
 acquisition without lock after 400 cycles, sends the sequencer back to band search.
 
 In track, when the fine code stays within 16 LSB of a rail for 64 cycles, the coarse code steps
 toward the centre and the integrator takes the coarse step in fine LSB on the same ckr edge, and
-the sample of that cycle is skipped.
+the sample of that cycle is skipped. The filter then runs the acquisition gear for 24 valid
+samples and shifts back to track without a jump, as after a start, so the error of the measured
+step is removed quickly.
 
 The reference watchdog counts DCO/32 edges that see no move of a two-bit Gray count advanced by
 ckr. Three such edges in a row need at least 40 ns without a ckr edge, so five missing reference
