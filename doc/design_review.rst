@@ -267,5 +267,7 @@ The table gives the fix made so far and what stays open, each open part with its
      - ngspice outside signoff ran without the kit's start-up settings.
      - high
      - One committed start-up file, used by the project's runner whenever signoff has not set one.
-       Sizes and figures from earlier runs without it are not re-checked yet.
-     - ``test_runner_gives_sign_off_current``. Re-check pending (``sizing_recheck``).
+       The sizing tables were regenerated under it and every size comment that cites them was
+       re-checked (``doc/runs.md`` section 6); the bias switch drops, the injector tail and the TDC
+       pads' skew that no longer match their comments are rows of ``doc/design-notes.md`` section 13.
+     - ``test_runner_gives_sign_off_current`` and ``tests/test_sizing_settings.py``.
