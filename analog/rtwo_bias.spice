@@ -31,13 +31,13 @@ XMD3  VBP     EN      VDD   VDD  sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad=1
 * trim legs, nominal AMP code 100
 * Legs of 9 + 1, 2 and 4 units, so codes 000 to 111 give 9 to 16 units against 13 at 100
 * (-31 % to +23 %).
-XMT9  VBP     EN      leg9  VSS  sky130_fd_pr__nfet_01v8 w=9    l=0.15 nf=1 ad=2.61   as=2.61   pd=18.58 ps=18.58 $ switch, under 10 mV drop, scaled with its leg
+XMT9  VBP     EN      leg9  VSS  sky130_fd_pr__nfet_01v8 w=9    l=0.15 nf=1 ad=2.61   as=2.61   pd=18.58 ps=18.58 $ switch scaled with its leg; drops 32 to 34 mV at tt and up to 61 mV at ss, the leg stays saturated (sizing/recheck.py bias)
 XML9  leg9    ngate   VSS   VSS  sky130_fd_pr__nfet_01v8 w=45   l=0.5  nf=9 ad=7.25   as=7.25   pd=52.9  ps=52.9  $ nine units, a unit is XM1
-XMT0  VBP     AMP0    leg0  VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ switch, under 10 mV drop, scaled with its leg
+XMT0  VBP     AMP0    leg0  VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ switch scaled with its leg; drops 32 to 34 mV at tt and up to 61 mV at ss, the leg stays saturated (sizing/recheck.py bias)
 XML0  leg0    ngate   VSS   VSS  sky130_fd_pr__nfet_01v8 w=5    l=0.5  nf=1 ad=1.45   as=1.45   pd=10.58 ps=10.58 $ one unit
-XMT1  VBP     AMP1    leg1  VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ switch, under 10 mV drop, scaled with its leg
+XMT1  VBP     AMP1    leg1  VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ switch scaled with its leg; drops 32 to 34 mV at tt and up to 61 mV at ss, the leg stays saturated (sizing/recheck.py bias)
 XML1  leg1    ngate   VSS   VSS  sky130_fd_pr__nfet_01v8 w=10   l=0.5  nf=2 ad=1.45   as=2.9    pd=10.58 ps=21.16 $ two units
-XMT2  VBP     AMP2    leg2  VSS  sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ switch, under 10 mV drop, scaled with its leg
+XMT2  VBP     AMP2    leg2  VSS  sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ switch scaled with its leg; drops 32 to 34 mV at tt and up to 61 mV at ss, the leg stays saturated (sizing/recheck.py bias)
 XML2  leg2    ngate   VSS   VSS  sky130_fd_pr__nfet_01v8 w=20   l=0.5  nf=4 ad=2.9    as=4.35   pd=21.16 ps=31.74 $ four units
 
 * header replica

@@ -181,8 +181,8 @@ figures. They come from the line model, whose Q has no geometry behind it yet (`
 |---|---|---|
 | The sizing tables and the bias, header and injector currents in the size comments came from ngspice runs without the kit's start-up settings. | The tables were made before the project's runner gave ngspice `benches/spiceinit`. Without `ngbehavior=hsa` a w=W nf=N device takes the model bin of its whole width, while with it the device is exactly N fingers of W/N (w=12 nf=4: 521.1 uA against 4 x 130.3 uA at 0.9 V, tt). | Every sizing deck runs through `gmid.simulate`, which fails unless the deck's echo shows `ngbehavior=hsa` and `ng_nomodcheck`, with a unit test. Tables regenerated (tt unchanged, ss and ff 1 um fingers up to 14 % in subthreshold, delays within 0.8 %); bias and segment comments updated (doc/runs.md section 6). |
 | With the settings the bias core carries 10.4 uA and the replica 136 uA at tt, not 10.6 and 145 uA, and a header finger 68 uA, not 72 uA. | The replica (w=10 nf=2) and the core's multi-finger devices ran on the bin of their whole width before. | Comments updated; the mirror ratios now hold as drawn, because each multi-finger leg is its unit fingers. Bias power 0.285 mW. No size changed. |
-| The bias leg switches XMT9 and XMT2, the legs on at AMP 100, drop 32 and 34 mV at tt and 56 and 61 mV at ss, not under 10 mV; XMT0 and XMT1 are scaled alike. | The switches are single fingers, so the settings do not cause it. Their sources sit at the leg voltage (0.77 V at tt), and body effect leaves them little overdrive. | Open for the bias owner. The legs stay saturated, so the mirror current is kept. |
+| The bias leg switches XMT9 and XMT2, the legs on at AMP 100, drop 32 and 34 mV at tt and 56 and 61 mV at ss, not under 10 mV; XMT0 and XMT1 are scaled alike. | The switches are single fingers, so the settings do not cause it. Their sources sit at the leg voltage (0.77 V at tt), and body effect leaves them little overdrive. | The switch comments now give the measured drops; no size changed, since the legs stay saturated and the mirror current is kept. |
 | The injector tail XMT3 gives 0.55 mA at the replica's drain voltage but 0.40 mA at the 0.3 V of headroom that FL9 finds at tt, so XMI1 steers less than its comment's 0.55 mA in the running ring. | The tail's headroom (FL9), not the settings. Twelve segments at about 68 + 68 + 68 + 403 uA make 7.3 mA, close to the ring's 13.2 mW at tt in the sign-off run of ed3b8a6. | Open for the ring owner (FL9). |
 | XMN1's cited table point, 2.8 uA/um at the 0.7 V crossing, gives 34 uA, while the device carries 41 to 54 uA there. | The table holds a 1 um finger, and XMN1's fingers are 3 um wide with their own bin. gm/ID (16.8 to 17.3) and the 1 mA at 1.05 V hold. | Open for the ring owner; the comment is unchanged. |
 | The retimer's local clock inverter (xp0, xn0) cited 33 ps into 5 fF at wn 0.64, ss, while that point reads 49 ps and its own width 0.42 reads 67 ps. | A wrong table point, in the old tables as in the new. | The comment cites wn 0.42 (67 ps). Open for the retimer owner whether 67 ps is enough. |
-| In the analog level's context at tt, FL0 and FL12 reach the retimer 3.3 and 2.2 ps after CK0 on a rising fref, and the dummy leaves lead FL0 by 3.5 ps, against the TDC comments' 0.3 and 0.1 ps. | FL0 carries the retimer's two input gates and the 5 fF wire of `pll_analog`, FL12 one gate and 5 fF, which the pads do not copy. | Open for the TDC owner; the comments are unchanged. |
+| In the analog level's context at tt, FL0 and FL12 reach the retimer 3.3 and 2.2 ps after CK0 on a rising fref, and the dummy leaves lead FL0 by 3.5 ps, against the TDC comments' 0.3 and 0.1 ps. | FL0 carries the retimer's two input gates and the 5 fF wire of `pll_analog`, FL12 one gate and 5 fF, which the pads do not copy. | The pad and dummy comments now give the measured skews; no size changed. The TDC bench loads its taps as the analog level does, so its steps and DNL include this skew. |
