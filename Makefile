@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/tolringclock.toml
 STAMP   := build/.deps
 
-.PHONY: all deps test unit logic signoff pending lock sizing tdc clean
+.PHONY: all deps test unit logic signoff pending lock sizing tdc crossings clean
 
 all: test
 
@@ -43,6 +43,44 @@ tdc: deps
 	mkdir -p build
 	{ cat $(CONFIG); printf '\n$(TDC_BENCH)'; } > build/tdc.toml
 	signoff sim build/tdc.toml tdc --corner tt --samples 0 -j 1
+
+# Crossing corners, outside CI: slow and cold, fast and hot at low supply. The configuration
+# includes the sign-off one and adds the two corners, and each bench runs at both, one at a time.
+CROSSINGS        := ss_cold,ff_hot
+CROSSING_BENCHES := ring retime outdiv
+
+define CROSSING_CONFIG
+# build/crossings.toml, written by make crossings from the Makefile
+include = "signoff/tolringclock.toml"
+name    = "crossings"
+
+[[corner]]
+name    = "ss_cold"
+process = "ss"
+vdd     = 1.71
+temp    = -40
+res     = "high"
+cap     = "high"
+params  = { line_q = 10.0, line_c = 1.1 }
+
+[[corner]]
+name    = "ff_hot"
+process = "ff"
+vdd     = 1.71
+temp    = 125
+res     = "low"
+cap     = "low"
+params  = { line_q = 12.0, line_c = 0.9 }
+endef
+export CROSSING_CONFIG
+
+build/crossings.toml: Makefile
+	mkdir -p build
+	printf '%s\n' "$$CROSSING_CONFIG" > $@
+
+crossings: deps build/crossings.toml
+	signoff validate build/crossings.toml
+	signoff sim build/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 1
 
 # Sizing tables (committed, regenerated here)
 sizing: deps
