@@ -46,7 +46,63 @@ Not run yet.
 
 ## 5. Crossing corners (make crossings)
 
-Not run yet.
+`make crossings` writes `build/crossings.toml`, which includes the sign-off configuration and adds the
+two crossing corners below, and runs `signoff sim build/crossings.toml ring retime outdiv --corner
+ss_cold,ff_hot -j 1`, so the six runs go one at a time. The passives and the line follow the process
+as in the locked corners. The table gives the corners.
+
+| Corner | Process | Supply | Temperature | Res and cap | line_q, line_c |
+|---|---|---|---|---|---|
+| ss_cold | ss | 1.71 V | -40 C | high | 10, 1.1 |
+| ff_hot | ff | 1.71 V | 125 C | low | 12, 0.9 |
+
+The run was made once on branch faults at 828871e, whose analog netlists and benches are those of
+7a95258, on 2026-12-21. The table gives every figure that the three benches printed, schematics with
+estimated wire loads, judged against the specification's limits.
+
+| Bench | Figure | Limit | ss_cold | ff_hot |
+|---|---|---|---|---|
+| ring | f_low_ghz (range_low) | at most 2.34 | 1.991, met | 2.262, met |
+| ring | f_high_ghz (range_high) | at least 2.46 | 2.670, met | 2.779, met |
+| ring | fine_over_coarse (fine_overlap) | at least 1.5 | 0.0046, **missed** | 2.606, met |
+| ring | fine_lsb_khz (fine_lsb, set at tt) | at most 150 at tt | 115.1, not judged | 168.0, not judged |
+| ring | backward_runs (ring_direction) | 0 | 0, met | 1, **missed** |
+| ring | bias_settle_ns, lock_coarse, lock_fine, ring_power_mw | no row | 998, 10, 6, 6.96 | 996, 21, 165, 19.18 |
+| retime | capture_margin_ps (capture_margin) | at least 50 | 135.1, met | 166.5, met |
+| retime | count_errors (capture_errors) | 0 | 0, met | 0, met |
+| retime | mtbf_years (ckr_mtbf) | at least 10 | 3.3e5, met | 7.3e36, met |
+| outdiv | modes_ok (out_modes) | 4 | 4, met | 4, met |
+| outdiv | duty_err_pct (out_duty) | at most 5 | 0.69, met | 1.15, met |
+| outdiv | runt_pulses (out_glitch) | 0 | 0, met | 0, met |
+| outdiv | en_low_edges, outdiv_power_mw | no row | 0, 4.77 | 0, 5.25 |
+
+The CPU minutes that each bench printed are given below. The six runs took 37.9 CPU minutes in all
+(38.1 minutes of wall time).
+
+| Bench | ss_cold | ff_hot |
+|---|---|---|
+| ring | 8.2 | 9.8 |
+| retime | 7.2 | 6.7 |
+| outdiv | 2.8 | 3.1 |
+
+At ss and -40 C the ring does not settle into a clean forward wave. It draws 6.7 to 7.1 mW at every
+code, its three starts end forward with tap 6 behind tap 0 by 0.154, 0.316 and 0.235 of a period
+(0.25 in a clean forward wave) at swings of 0.76 to 1.13 V, and its tuning table is irregular. Coarse
+steps at fine code 0 run from 2.8 to 55.1 MHz, and at coarse code 12 fine codes 0 and 255 give 2.3321
+and 2.3318 GHz, which sets the fine_overlap figure. The cause is not found.
+
+At ff, 125 C and 1.71 V the backward start is still turning backward at the end of its 16 ns run
+(tap 6 behind tap 0 by 0.750 of a period, swing 1.09 V), so the direction stage did not reverse an
+established backward wave within the run. The symmetric and forward starts end forward at 1.36 V.
+
+The fine LSB row is set at the typical corner, so its figures here are printed and not judged.
+signoff sim prints that row as missed at ff_hot only because `--corner` replaces each row's corners.
+At ss_cold the retimer's logic clock was high for only 1.74 ns in the first 100 MHz cycle. CKR rose at
+3.37 ns from its power-up state, fell at 5.11 ns and rose again with the retimed reference edge at
+6.70 ns. No row judges that first cycle.
+
+The TDC and model benches were left out of this run, and the third crossing that the specification
+names (passives against transistors, res and cap low at ss and high at ff) was not run.
 
 ## 6. Sizing tables under the kit's start-up settings (make sizing)
 
