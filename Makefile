@@ -45,7 +45,9 @@ tdc: deps
 	signoff sim build/tdc.toml tdc --corner tt --samples 0 -j 1
 
 # Crossing corners, outside CI: slow and cold, fast and hot at low supply. The configuration
-# includes the sign-off one and adds the two corners, and each bench runs at both, one at a time.
+# includes the sign-off one and adds the corners, and each bench runs at each, one at a time.
+# ss_rc_low and ff_rc_high cross the passives against the transistors
+# (make crossings CROSSINGS=ss_rc_low,ff_rc_high).
 CROSSINGS        := ss_cold,ff_hot
 CROSSING_BENCHES := ring retime outdiv
 
@@ -71,6 +73,24 @@ temp    = 125
 res     = "low"
 cap     = "low"
 params  = { line_q = 12.0, line_c = 0.9 }
+
+[[corner]]
+name    = "ss_rc_low"
+process = "ss"
+vdd     = 1.71
+temp    = 125
+res     = "low"
+cap     = "low"
+params  = { line_q = 12.0, line_c = 0.9 }
+
+[[corner]]
+name    = "ff_rc_high"
+process = "ff"
+vdd     = 1.89
+temp    = -40
+res     = "high"
+cap     = "high"
+params  = { line_q = 10.0, line_c = 1.1 }
 endef
 export CROSSING_CONFIG
 

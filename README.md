@@ -67,7 +67,7 @@ SKY130 under `$PDK_ROOT`).
 | Command | What it does |
 |---|---|
 | `make lock` | The closed loop at typical, about 25 CPU minutes: tuning run and probe run on the whole transistor deck, settling from preset codes with half a DCO period of phase error on the behavioural level that the probe run fits, and eleven reference cycles of the whole transistor deck started in lock. Writes `doc/lock_transient.png`. |
-| `make crossings` | The ring, retime and output-divider benches at the crossing corners outside CI, one run at a time: ss at 1.71 V and -40 C, and ff at 1.71 V and 125 C. Results are in `doc/runs.md`. |
+| `make crossings` | The ring, retime and output-divider benches at the crossing corners outside CI, one run at a time: ss at 1.71 V and -40 C, and ff at 1.71 V and 125 C. `CROSSINGS=ss_rc_low,ff_rc_high` crosses the passives against the transistors instead. Results are in `doc/runs.md`. |
 | `make test` | Unit, logic and measurement tests, then `signoff run signoff/tolringclock.toml`, then prints `signoff/pending`. |
 
 The project needs the sign-off command `signoff` on the machine. Its last line is the verdict, and only

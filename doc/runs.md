@@ -101,8 +101,41 @@ At ss_cold the retimer's logic clock was high for only 1.74 ns in the first 100 
 3.37 ns from its power-up state, fell at 5.11 ns and rose again with the retimed reference edge at
 6.70 ns. No row judges that first cycle.
 
-The TDC and model benches were left out of this run, and the third crossing that the specification
-names (passives against transistors, res and cap low at ss and high at ff) was not run.
+The third crossing that the specification names, passives against transistors, was run for the ring
+bench alone with `make crossings CROSSINGS=ss_rc_low,ff_rc_high CROSSING_BENCHES=ring` on branch
+faults at 3389102 with the Makefile of the commit after it (ring netlists and bench as at 7a95258, and
+model/measure.py only grown by new functions). The corners keep the supply and
+temperature of the locked ss and ff corners and take the other passives, as the next table gives.
+
+| Corner | Process | Supply | Temperature | Res and cap | line_q, line_c |
+|---|---|---|---|---|---|
+| ss_rc_low | ss | 1.71 V | 125 C | low | 12, 0.9 |
+| ff_rc_high | ff | 1.89 V | -40 C | high | 10, 1.1 |
+
+The ring bench printed the figures below. The two runs took 19.1 CPU minutes.
+
+| Figure | Limit | ss_rc_low | ff_rc_high |
+|---|---|---|---|
+| f_low_ghz (range_low) | at most 2.34 | 2.262, met | 2.022, met |
+| f_high_ghz (range_high) | at least 2.46 | 2.756, met | 2.708, met |
+| fine_over_coarse (fine_overlap) | at least 1.5 | 2.475, met | 0.799, **missed** |
+| fine_lsb_khz (fine_lsb, set at tt) | at most 150 at tt | 165.8, not judged | 135.2, not judged |
+| backward_runs (ring_direction) | 0 | 1, **missed** | 0, met |
+| bias_settle_ns, lock_coarse, lock_fine, ring_power_mw | no row | 997, 21, 145, 17.45 | 996, 11, 85, 10.20 |
+| CPU minutes | | 8.3 | 10.8 |
+
+At ss_rc_low the backward start again ends backward (swing 1.07 V), as at ff_hot. At ff_rc_high the
+three starts end forward at about 0.98 V and the ring draws 10.0 to 10.2 mW. Its coarse steps at fine
+code 0 run from 6.8 to 29.7 MHz, and at coarse code 20 the fine range of 21.5 MHz is 0.80 of the
+26.9 MHz step beside it.
+
+Both fine-overlap misses (ss_cold, ff_rc_high) came with res high at -40 C and a ring power of 7 to
+10 mW, and both direction misses (ff_hot, ss_rc_low) with res low at 125 C and 1.71 V and a ring power
+of 17 to 19 mW. A ring current that follows the bias resistors across the res corner and temperature
+would fit both, but that is suspected and not checked.
+
+The TDC and model benches were left out of these runs, and the retime and output-divider benches
+were not run at the passives crossing.
 
 ## 6. Sizing tables under the kit's start-up settings (make sizing)
 
