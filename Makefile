@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/tolringclock.toml
 STAMP   := build/.deps
 
-.PHONY: all deps test unit logic signoff pending lock sizing tdc ring_drift clean
+.PHONY: all deps test unit logic signoff pending lock sizing tdc ring_drift crossings clean
 
 all: test
 
@@ -47,6 +47,64 @@ ring_drift: deps
 	mkdir -p build
 	{ cat $(CONFIG); printf '\n$(DRIFT_BENCH)'; } > build/ring_drift.toml
 	for corner in tt ss ff; do signoff sim build/ring_drift.toml ring_drift --corner $$corner --samples 0 -j 1 || exit 1; done
+
+# Crossing corners, outside CI: slow and cold, fast and hot at low supply. The configuration
+# includes the sign-off one and adds the corners, and each bench runs at each, one at a time.
+# ss_rc_low and ff_rc_high cross the passives against the transistors
+# (make crossings CROSSINGS=ss_rc_low,ff_rc_high).
+CROSSINGS        := ss_cold,ff_hot
+CROSSING_BENCHES := ring retime outdiv
+
+define CROSSING_CONFIG
+# build/crossings.toml, written by make crossings from the Makefile
+include = "signoff/tolringclock.toml"
+name    = "crossings"
+
+[[corner]]
+name    = "ss_cold"
+process = "ss"
+vdd     = 1.71
+temp    = -40
+res     = "high"
+cap     = "high"
+params  = { line_q = 10.0, line_c = 1.1 }
+
+[[corner]]
+name    = "ff_hot"
+process = "ff"
+vdd     = 1.71
+temp    = 125
+res     = "low"
+cap     = "low"
+params  = { line_q = 12.0, line_c = 0.9 }
+
+[[corner]]
+name    = "ss_rc_low"
+process = "ss"
+vdd     = 1.71
+temp    = 125
+res     = "low"
+cap     = "low"
+params  = { line_q = 12.0, line_c = 0.9 }
+
+[[corner]]
+name    = "ff_rc_high"
+process = "ff"
+vdd     = 1.89
+temp    = -40
+res     = "high"
+cap     = "high"
+params  = { line_q = 10.0, line_c = 1.1 }
+endef
+export CROSSING_CONFIG
+
+build/crossings.toml: Makefile
+	mkdir -p build
+	printf '%s\n' "$$CROSSING_CONFIG" > $@
+
+crossings: deps build/crossings.toml
+	signoff validate build/crossings.toml
+	signoff sim build/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 1
 
 # Sizing tables (committed, regenerated here)
 sizing: deps
