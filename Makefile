@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/tolringclock.toml
 STAMP   := build/.deps
 
-.PHONY: all deps test unit logic signoff pending lock sizing tdc clean
+.PHONY: all deps test unit logic signoff pending lock lock_200 settle_transistor sizing tdc clean
 
 all: test
 
@@ -43,6 +43,28 @@ tdc: deps
 	mkdir -p build
 	{ cat $(CONFIG); printf '\n$(TDC_BENCH)'; } > build/tdc.toml
 	signoff sim build/tdc.toml tdc --corner tt --samples 0 -j 1
+
+# Loop bench modes outside CI, one configuration and run folder a corner:
+# build/signoff/<mode>_<corner>.sim.<mode>/spec/<mode>/<corner>/command.log
+LOOP_CORNERS ?= tt ss ff
+LOOP_CELLS   := ["rtwo_seg", "rtwo_bias", "tapbuf", "tapload", "saff", "treebuf", "refbuf", "counter", "retimer", "outdiv", "outdrv"]
+loop_bench    = [[bench]]\nname    = "$(1)"\ncommand = "python3 benches/bench_loop.py $(1)"\ncell    = $(LOOP_CELLS)\nminutes = $(2)\n
+loop_corners  = status=0; for corner in $(3); do \
+	{ cat $(CONFIG); printf '\n$(call loop_bench,$(1),$(2))'; } > build/$(1)_$$corner.toml; \
+	signoff sim build/$(1)_$$corner.toml $(1) --corner $$corner -j 1 || status=1; \
+	done; exit $$status
+
+# Ten cycles in lock (and their probe) at 200 steps a DCO cycle
+lock_200: deps
+	mkdir -p build
+	$(call loop_corners,lock_200,400,$(LOOP_CORNERS))
+
+# Settling run with transistor samplers, tree, tap buffers and retimers at every corner, and
+# the whole transistor loop at typical
+settle_transistor: deps
+	mkdir -p build
+	$(call loop_corners,loop_transistor,600,tt)
+	$(call loop_corners,settle_transistor,400,$(LOOP_CORNERS))
 
 # Sizing tables (committed, regenerated here)
 sizing: deps

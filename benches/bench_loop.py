@@ -4,14 +4,19 @@
 
 import json
 import subprocess
+import sys
+import traceback
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 
-import spice
-from model import loop as model_loop
-from model import measure
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import spice  # noqa: E402
+from model import loop as model_loop  # noqa: E402
+from model import measure  # noqa: E402
 
 ROOT = spice.ROOT
 ANALOG = spice.ANALOG
@@ -50,8 +55,12 @@ TARGET = 12                    # lock fraction, in the middle of the cnt0 window
 SETTLE_OFFSET = 12.0           # half a DCO period, TDC steps
 SETTLE_CYCLES = 70
 SETTLE_TRACK = 0               # start in the acquisition gear
-LOCK_OFFSET = 3.0              # phase offset of the run started in lock, TDC steps
+LOCK_OFFSET = 6.0              # phase step of the run started in lock, TDC steps
 LOCK_CYCLES = 10
+COMPARE_CYCLES = 64            # model comparison runs on the settling level
+PHASE_STEP = 6.0               # reference phase step, TDC steps
+FREQUENCY_STEP = 800e-6        # reference frequency step, relative
+FREQUENCY_START = 0.5          # phase of the frequency step run's first sample, TDC steps
 # The logic's bridges apply the preset codes some 10 ps into a run, after an operating point
 # at code 0, and the ring's frequency then takes about 5 ns to come within 200 ppm of its
 # steady value, so the first reference edge waits for it.
@@ -60,7 +69,13 @@ TUNE_START = 5e-9              # first dwell of the tuning run
 PROBE_TAIL = 1e-9              # probe run after its second reference edge
 FIT_WINDOW = 2.5e-9            # settled end of the quiet start, where the probe is measured
 STEP_FREQUENCY = 1 / F_NOM / 50
-STEP_BEHAVIOURAL = 2e-12       # the XSPICE samplers see a crossing only at the next time point
+STEP_JITTER = 1 / F_NOM / 200
+# The behavioural level's bridges see a crossing only at the next time point, so time points
+# every GRID_STEP are forced where the reference pin crosses and where the samplers decide; the
+# rest of the run takes 50 steps a cycle.
+STEP_BEHAVIOURAL = STEP_FREQUENCY
+GRID_STEP = 2e-12
+GRID_WINDOWS = ((60e-12, 140e-12), (-40e-12, 40e-12))   # after the edge, around the sampling
 DWELL_FINE, DWELL_COARSE = 3e-9, 6e-9   # tuning dwells after a fine and a coarse step
 MEASURE = 2e-9                 # end of each dwell over which the frequency is taken
 
@@ -162,11 +177,12 @@ PROBED = ("ref_in", "xpll.ck0", "xpll.ck12", "xpll.ckr0", "xpll.ckr12", "xpll.xr
 class Run:
     """One transient of the loop deck."""
     name: str
-    level: str                       # transistor or behavioural
+    level: str                       # transistor, ring, hybrid or behavioural
     coarse: int
     fine: int
     ref_first: float = None          # first rising reference edge, None holds it low
     ref_cycles: int = 0              # reference cycles after the first edge
+    ref_period: float = 1 / F_REF
     tail: float = 2e-9               # run on after the last reference edge
     stop: float = None               # end of a run without reference
     target: int = TARGET
@@ -182,12 +198,12 @@ class Run:
     def end(self):
         if self.ref_first is None:
             return self.stop
-        return self.ref_first + self.ref_cycles / F_REF + self.tail
+        return self.ref_first + self.ref_cycles * self.ref_period + self.tail
 
 
-def reference_pwl(first, cycles, vdd):
-    """100 MHz reference, 50 % duty, 200 ps edges, low before first."""
-    period = 1 / F_REF
+def reference_pwl(first, cycles, vdd, period=1 / F_REF):
+    """Reference of the period given (100 MHz unless stepped), 50 % duty, 200 ps edges, low
+    before first."""
     points = [(0.0, 0.0)]
     for k in range(cycles + 1):
         start = first + k * period
@@ -224,6 +240,22 @@ def code_bits(coarse, fine):
     bits = {f"c{b}": (coarse >> b) & 1 for b in range(5)}
     bits.update({f"f{b}": bit for b, bit in enumerate(fine_groups(fine))})
     return bits
+
+
+def grid_source(run):
+    """PWL source whose corners force time points near every reference crossing and sampling
+    instant of a behavioural run."""
+    if run.ref_first is None or run.level != "behavioural":
+        return []
+    sampling = REF_EDGE / 2 + run.behaviour["t_ref"]
+    times = []
+    for k in range(run.ref_cycles + 1):
+        edge = run.ref_first + k * run.ref_period
+        for (start, stop), origin in zip(GRID_WINDOWS, (edge, edge + sampling)):
+            times.extend(origin + np.arange(start, stop, GRID_STEP))
+    points = ["pwl(0", "0"] + [f"{t:.6e} {k % 2}" for k, t in enumerate(sorted(times))]
+    points[-1] += ")"
+    return ["", "* time-point grid", wrap(["vgrid", "grid", "0"] + points), "rgrid grid 0 1k"]
 
 
 def schedule_sources(schedule, vdd):
@@ -265,15 +297,53 @@ def logic_section(run, vdd):
                         + [f"l_{pin}" for pin in driven] + watched + ["]", "logic_out"]))
         out += [f"cw_{name} {name} 0 1f" for name in watched]
 
-    # The behavioural level reads its code pins without loading them, so there the kit
-    # buffers, which would cost most of its run time, are left out.
+    # The behavioural and hybrid levels read their code pins without loading them, and the
+    # ring level's tuning points need no logic edges, so the kit buffers, which would cost most
+    # of their run time, serve the whole transistor level only.
     out += ["", "* kit buffers to the code pins"]
     for pin in driven:
         if run.level == "transistor":
             out.append(f"xbuf_{pin} l_{pin} 0 0 vdd_logic vdd_logic {pin} sky130_fd_sc_hd__buf_2")
+        elif run.level == "ring":
+            out.append(f"rbuf_{pin} l_{pin} {pin} {REF_IMPEDANCE}")
         else:
             out.append(f"rbuf_{pin} l_{pin} {pin} 1")
     return out
+
+
+# Supplies of the ring level
+RING_SUPPLIES = ("VDD_RING", "VDD_BIAS", "VDD_TAP", "VDD_REF", "VDD_TDC")
+
+
+def ring_level():
+    """Ring, bias, tap buffers and loads, reference buffer and TDC of pll_analog, with their
+    wire loads, under the analog level's node names, for tuning runs with fref held low.
+
+    The samplers are the taps' largest load: a ring level without them ran 5300 ppm faster
+    than the whole deck at the same codes."""
+    taps = [f"TAP{j}" for j in range(STEPS)]
+    codes = [f"C{b}" for b in range(5)] + [f"F{b}" for b in range(60)]
+    ports = ["REF_IN"] + codes + ["EN", "AMP0", "AMP1", "AMP2"] + list(RING_SUPPLIES) + ["VSS"]
+    out = [wrap([".subckt", "loop_ring_level"] + ports),
+           wrap(["xring"] + taps + ["VDD_RING", "VSS", "VBP"] + codes + ["rtwo_ring"]),
+           "xbias VDD_BIAS VSS EN AMP0 AMP1 AMP2 VBP rtwo_bias",
+           "xbuf0 TAP0 CK0 VDD_TAP VSS tapbuf",
+           "xbuf12 TAP12 CK12 VDD_TAP VSS tapbuf"]
+    out += [f"xload{j} TAP{j} VDD_TAP VSS tapload" for j in range(STEPS) if j % 12]
+    out += ["xref REF_IN FREF VDD_REF VSS refbuf",
+            wrap(["xtdc"] + taps + ["FREF"] + [f"Q{j}" for j in range(STEPS)]
+                 + ["FL0", "FL12", "VDD_TDC", "VSS", "tdc"])]
+    out += [f"cwq{j} Q{j} VSS 10f" for j in range(STEPS)]
+    out += ["cwck0 CK0 VSS 10f", "cwck12 CK12 VSS 10f", "cwvbp VBP VSS 30f",
+            "cwfref FREF VSS 15f", "cwfl0 FL0 VSS 5f", "cwfl12 FL12 VSS 5f",
+            ".ends loop_ring_level"]
+    return ports, out
+
+
+def ring_pins():
+    pins = ["ref_in"] + [f"c{b}" for b in range(5)] + [f"f{b}" for b in range(60)]
+    pins += ["vdd_main" if TIES[name] else "0" for name in ("EN", "AMP0", "AMP1", "AMP2")]
+    return pins + [pin.lower() for pin in RING_SUPPLIES] + ["0"]
 
 
 def loop_deck(context, run, cells_file, initial=None):
@@ -281,6 +351,12 @@ def loop_deck(context, run, cells_file, initial=None):
     out = [f"tolringclock loop {run.name}"]
     if run.level == "transistor":
         out.append(context.includes(*LEVELS))
+    elif run.level == "ring":
+        out.append(context.includes(*LEVELS[:2]))
+        out += ring_level()[1]
+    elif run.level == "hybrid":
+        out.append(context.includes(LEVELS[1]))
+        out.append(f".include {BEHAVIOURAL}")
     else:
         out.append(f".include {context.header}")
         out.append(f".include {BEHAVIOURAL}")
@@ -295,6 +371,8 @@ def loop_deck(context, run, cells_file, initial=None):
     # divider sit on the DC-shorted ring, so those two supplies are held off for it and come up
     # in the first nanosecond; the ring and its bias start from their operating point.
     for pin, _ in SUPPLIES:
+        if run.level == "ring" and pin not in RING_SUPPLIES:
+            continue
         if pin in SEQUENCED and run.level == "transistor":
             out.append(f"vi_{pin.lower()} vdd_main {pin.lower()} "
                        f"pwl(0 {vdd} {RAMP_START:.3e} {vdd} {RAMP_END:.3e} 0)")
@@ -307,17 +385,23 @@ def loop_deck(context, run, cells_file, initial=None):
     if run.ref_first is None:
         out.append("vref ref_source 0 0")
     else:
-        out.append(f"vref ref_source 0 pwl({reference_pwl(run.ref_first, run.ref_cycles, vdd)})")
+        pwl = reference_pwl(run.ref_first, run.ref_cycles, vdd, run.ref_period)
+        out.append(f"vref ref_source 0 pwl({pwl})")
     out.append(f"rref ref_source ref_in {REF_IMPEDANCE}")
+    out += grid_source(run)
 
     # analog level and its load
     out += ["", "* analog level"]
     if run.level == "transistor":
         out.append(wrap(["xpll"] + level_pins() + ["pll_analog"]))
+    elif run.level == "ring":
+        out.append(wrap(["xpll"] + ring_pins() + ["loop_ring_level"]))
     else:
         params = [f"{key}={value:.9g}" for key, value in run.behaviour.items()]
-        out.append(wrap(["xpll"] + level_pins() + ["pll_behavioural"] + params))
-    out.append(f"cload clk_out 0 {LOAD:.3e}")
+        cell = "pll_hybrid" if run.level == "hybrid" else "pll_behavioural"
+        out.append(wrap(["xpll"] + level_pins() + [cell] + params))
+    if run.level != "ring":
+        out.append(f"cload clk_out 0 {LOAD:.3e}")
     if initial:
         out.append(wrap([".ic"] + [f"v(xpll.{node})={value:.4f}"
                                    for node, value in initial.items()]))
@@ -326,6 +410,8 @@ def loop_deck(context, run, cells_file, initial=None):
 
     # transient and waveforms
     waves = ["v(xpll.tap0)-v(xpll.tap12)", "v(xpll.fl0)", "v(ckr)", "v(clk_out)"]
+    if run.level == "ring":
+        waves = waves[:1]
     # KLU refactors on the pivot order of its last full factorisation. With the default pivrel
     # of 1e-3 that order went bad when the logic's bridges switched, and the time step collapsed
     # at random points (10 ps, 3.1 ns, 3.7 ns); pivrel 0.1 picks pivots that hold. XSPICE also
@@ -333,7 +419,7 @@ def loop_deck(context, run, cells_file, initial=None):
     # frequency by about 1100 ppm against a run without the logic; xtrtol keeps the default 7.
     # Without an earlier solution the first Newton attempt never converges, so it is skipped.
     control = ["set num_threads=1", "set numdgt=12"]
-    if run.level == "transistor":
+    if run.level in ("transistor", "ring", "hybrid"):
         if run.nodeset is not None:
             out += [".options klu pivrel=0.1", f".include {run.nodeset}"]
         else:
@@ -348,6 +434,7 @@ def loop_deck(context, run, cells_file, initial=None):
         out.append(f"eprvcd {' '.join(logic_nets)} > {run.name}_logic.vcd")
     if run.probes:
         out.append(f"wrdata {run.name}_probe.dat " + " ".join(f"v({node})" for node in PROBED))
+        out.append(f"wrdata {run.name}_tap.dat v(xpll.tap0)")
     if run.supply_waves:
         out.append(f"wrdata {run.name}_supply.dat v(vdd_source) i(vsupply) "
                    + " ".join(f"i(vi_{pin.lower()})" for pin, _ in SUPPLIES))
@@ -497,6 +584,11 @@ def read_waves(workdir, name, vdd):
     time, values = spice.read_wrdata(Path(workdir) / f"{name}_wave.dat")
     keep = np.concatenate(([True], np.diff(time) > 0))
     time, values = time[keep], values[keep]
+    if values.shape[1] == 1:
+        empty = np.array([])
+        return Waves(time=time, oscillator=edges_or_none(time, values[:, 0], 0.0),
+                     sampling=empty, ckr=empty, output=empty,
+                     tap12=edges_or_none(time, -values[:, 0], 0.0))
     if values.shape[1] != 4:
         raise LoopError(f"{name}_wave.dat holds {values.shape[1]} columns, not 4")
     return Waves(time=time,
@@ -567,7 +659,7 @@ class Tuning:
 
 
 def tuning_run(context, workdir, cells, name, codes, initial):
-    """Frequencies at a list of (coarse, fine) codes from one transient on transistors.
+    """Frequencies at a list of (coarse, fine) codes from one transient of the ring level.
 
     A coarse step leaves the bank's switched plates settling for a few nanoseconds, so it gets
     a longer dwell than a fine step."""
@@ -577,7 +669,7 @@ def tuning_run(context, workdir, cells, name, codes, initial):
             time += DWELL_COARSE if coarse != codes[k - 1][0] else DWELL_FINE
         schedule.append((0.0 if k == 0 else ends[-1], coarse, fine))
         ends.append(time)
-    run = Run(name=name, level="transistor", coarse=codes[0][0], fine=codes[0][1],
+    run = Run(name=name, level="ring", coarse=codes[0][0], fine=codes[0][1],
               schedule=schedule, stop=ends[-1] + 0.5e-9)
     minutes = simulate(context, run, workdir, cells, initial)
     waves = read_waves(workdir, name, context.vdd)
@@ -632,7 +724,9 @@ def tune(context, workdir, cells, initial):
         raise LoopError(f"tuning points leave the 1/f**2 law by {residual:.0f} ppm")
     held = [f"xpll.{node}" for node in initial]
     path = Path(workdir) / "tune_nodeset.spice"
-    path.write_text("\n".join(nodeset((Path(workdir) / "tune.log").read_text(), held)) + "\n")
+    texts = [Path(context.netlist).read_text()] + [(ANALOG / level).read_text() for level in LEVELS]
+    lines = deck_nodeset(nodeset((Path(workdir) / "tune.log").read_text(), held), texts)
+    path.write_text("\n".join(lines) + "\n")
     return Tuning(coarse=coarse, fine=fine, kc=kc, kf=kf, norm=model_loop.pick_norm(kf),
                   residual_ppm=residual, minutes=minutes, nodeset=path)
 
@@ -649,6 +743,7 @@ class Probe:
     waves: object                    # Waves of the probe run, for placing a reference edge
     run: object                      # the probe's Run
     minutes: float
+    tap: dict = field(default_factory=dict)   # tap 0's mid level and swing before fref, V
 
 
 def edges_after(edges, clock, window=None):
@@ -712,7 +807,18 @@ def stand_in_delays(time, values, waves, start, vdd):
     return delays, rotation, (cycles[1] - cycles[0]) / (fl0[1] - fl0[0])
 
 
-def probe(context, workdir, cells, coarse, fine, initial, nodeset_file):
+def tap_level(time, tap, start):
+    """Mid level and single-ended swing of a tap over the settled end of the quiet start."""
+    inside = (time >= start - FIT_WINDOW) & (time <= start)
+    if np.count_nonzero(inside) < 20:
+        raise LoopError("probe run: too few tap points before the reference edge")
+    high, low = np.max(tap[inside]), np.min(tap[inside])
+    if not high - low > 0.1:
+        raise LoopError(f"probe run: tap 0 swings {high - low:.3f} V before the reference edge")
+    return {"tap_mid": (high + low) / 2, "swing": (high - low) / 2}
+
+
+def probe(context, workdir, cells, coarse, fine, initial, nodeset_file, max_step=STEP_FREQUENCY):
     """The whole transistor deck at the preset codes over one reference cycle.
 
     It gives the ring's mean frequency at the preset, the delays that the settling level copies,
@@ -721,7 +827,7 @@ def probe(context, workdir, cells, coarse, fine, initial, nodeset_file):
     edge, so it holds the preset codes throughout."""
     run = Run(name="probe", level="transistor", coarse=coarse, fine=fine, ref_first=START,
               ref_cycles=1, tail=PROBE_TAIL, start_in_track=1, probes=True,
-              nodeset=nodeset_file)
+              nodeset=nodeset_file, max_step=max_step)
     minutes = simulate(context, run, workdir, cells, initial)
     waves = read_waves(workdir, run.name, context.vdd)
     time, values = spice.read_wrdata(Path(workdir) / f"{run.name}_probe.dat")
@@ -729,8 +835,9 @@ def probe(context, workdir, cells, coarse, fine, initial, nodeset_file):
     if values.shape[1] != len(PROBED):
         raise LoopError(f"probe_probe.dat holds {values.shape[1]} columns, not {len(PROBED)}")
     delays, rotation, frequency = stand_in_delays(time, values, waves, START, context.vdd)
+    tap_time, tap = spice.read_wrdata(Path(workdir) / f"{run.name}_tap.dat")
     return Probe(frequency=frequency, rotation=rotation, behaviour=delays, waves=waves, run=run,
-                 minutes=minutes)
+                 minutes=minutes, tap=tap_level(tap_time, tap[:, 0], START))
 
 
 # ---------------------------------------------------------------------------------------------
@@ -747,27 +854,33 @@ class Settle:
     minutes: float
 
 
-def settling_level(tuning, probe):
-    """Parameters of the behavioural level: the ring's law through the probe's frequency at
-    the preset codes with the tuning run's gains, and the probe's delays."""
+def settling_level(tuning, probe, level="behavioural"):
+    """Parameters of the behavioural or hybrid level: the ring's law through the probe's
+    frequency at the preset codes with the tuning run's gains, and the probe's delays (the
+    behavioural level) or tap levels (the hybrid level, whose tree, samplers, tap buffers and
+    retimers are transistors)."""
     f_top = probe.frequency + tuning.kc * tuning.coarse + tuning.kf * tuning.fine
-    return {"f_top": f_top, "kc": tuning.kc, "kf": tuning.kf, **probe.behaviour}
+    law = {"f_top": f_top, "kc": tuning.kc, "kf": tuning.kf}
+    if level == "hybrid":
+        return {**law, **probe.tap}
+    return {**law, **probe.behaviour}
 
 
-def settle(context, workdir, cells, coarse, fine, behaviour, rotation):
-    """Closed loop on the behavioural level from preset codes and half a DCO period of phase
-    error; a short run of the same level places its first reference edge."""
-    probe_run = Run(name="settle_probe", level="behavioural", coarse=coarse, fine=fine,
+def settle(context, workdir, cells, coarse, fine, behaviour, rotation, level="behavioural",
+           max_step=STEP_BEHAVIOURAL, initial=None, nodeset_file=None, name="settle"):
+    """Closed loop from preset codes and half a DCO period of phase error; a short run of the
+    same level places its first reference edge."""
+    probe_run = Run(name=f"{name}_probe", level=level, coarse=coarse, fine=fine,
                     ref_first=START, ref_cycles=0, tail=1.5e-9, start_in_track=SETTLE_TRACK,
-                    max_step=STEP_BEHAVIOURAL, behaviour=behaviour)
-    minutes = simulate(context, probe_run, workdir, cells)
+                    max_step=max_step, behaviour=behaviour, nodeset=nodeset_file)
+    minutes = simulate(context, probe_run, workdir, cells, initial)
     waves = read_waves(workdir, probe_run.name, context.vdd)
     lock_point = TARGET + rotation
     first, _, _ = place_reference(waves, START, lock_point, SETTLE_OFFSET)
-    run = replace(probe_run, name="settle", ref_first=first, ref_cycles=SETTLE_CYCLES, tail=2e-9)
-    minutes += simulate(context, run, workdir, cells)
-    result = settle_figures(workdir, "settle", context.vdd, SETTLE_CYCLES,
-                            {"level": "behavioural", "corner": context.corner,
+    run = replace(probe_run, name=name, ref_first=first, ref_cycles=SETTLE_CYCLES, tail=2e-9)
+    minutes += simulate(context, run, workdir, cells, initial)
+    result = settle_figures(workdir, name, context.vdd, SETTLE_CYCLES,
+                            {"level": level, "corner": context.corner,
                              "vdd": context.vdd, "lock_point": lock_point})
     return Settle(minutes=minutes, **result)
 
@@ -797,6 +910,103 @@ def settle_figures(workdir, name, vdd, cycles=SETTLE_CYCLES, facts=None):
             "fine": int(np.round(np.median(logic["fine"][held]))),
             "initial_steps": float(phase[0] - target),
             "offset_steps": float(np.mean(phase[-16:]) - target)}
+
+
+# ---------------------------------------------------------------------------------------------
+# Model comparison
+# ---------------------------------------------------------------------------------------------
+
+def held_codes(logic, sampling, cycles, start_code):
+    """Fine code held after each of cycles + 1 samplings, the samples before the first code
+    change (the filter idles until its reference is set) and the logic clock's place in the
+    cycle, where the code lands."""
+    owner = np.searchsorted(sampling, logic["ckr"]) - 1
+    codes = np.full(cycles + 1, float(start_code))
+    for k in range(cycles + 1):
+        held = logic["fine"][(owner == k) & (logic["fine"] >= 0)]
+        codes[k] = held[-1] if held.size else (codes[k - 1] if k else start_code)
+    changed = np.nonzero(codes != start_code)[0]
+    idle = int(changed[0]) if changed.size else cycles
+    inside = (owner >= 0) & (owner < cycles)
+    if not np.any(inside):
+        raise LoopError("no logic clock edge inside the run")
+    delay = logic["ckr"][inside] - sampling[owner[inside]]
+    sync = float(np.clip(np.mean(delay) * F_REF, 0.0, 0.99))
+    return codes, idle, sync
+
+
+def model_response(kf, norm, f_start, code, error0, cycles, idle, sync, step=0.0):
+    """Phase error of the model in the track gear from error0 at code, whose frequency is
+    f_start, with the reference stepped up by step (relative) from the first edge."""
+    curve = model_loop.linear_curve(kf, f_centre=f_start, code_centre=code) / (1 + step)
+    record = model_loop.simulate(curve, cycles, norm=norm, shift=0, phase_error=error0,
+                                 target=0, code=int(code), idle=idle, sync=sync)
+    return record.phase_error
+
+
+def deviation_pct(measured, modelled):
+    """Largest difference of two phase-error records as a percentage of the model's peak."""
+    measured = np.asarray(measured, dtype=float)
+    modelled = np.asarray(modelled, dtype=float)
+    if measured.shape != modelled.shape or measured.size < 2:
+        raise LoopError("phase records of unequal length")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(modelled))):
+        raise LoopError("phase record holds NaN")
+    peak = np.max(np.abs(modelled))
+    if not peak > 0:
+        raise LoopError("the model's response has no phase error")
+    return float(100 * np.max(np.abs(measured - modelled)) / peak)
+
+
+@dataclass
+class Step:
+    deviation_pct: float
+    peak_steps: float                # the model's largest phase error
+    minutes: float
+
+
+def step_run(context, workdir, cells, placing, run, lock_point, kf, norm, f_start, step):
+    """One step response on the settling level against the model from the same start."""
+    minutes = simulate(context, run, workdir, cells)
+    waves = read_waves(workdir, run.name, context.vdd)
+    sampling = waves.sampling
+    if sampling.size < COMPARE_CYCLES + 1:
+        raise LoopError(f"{run.name}: {sampling.size} sampling edges, not {COMPARE_CYCLES + 1}")
+    phase = phase_steps(waves)[:COMPARE_CYCLES + 1]
+    target = nearest_target(phase[:1], lock_point)
+    error = phase - target
+    logic = logic_samples(read_vcd(Path(workdir) / f"{run.name}_logic.vcd"))
+    codes, idle, sync = held_codes(logic, sampling, COMPARE_CYCLES, run.fine)
+    modelled = model_response(kf, norm, f_start, run.fine, float(error[0]), COMPARE_CYCLES,
+                              idle, sync, step)
+    record = {"error": error.tolist(), "model": modelled.tolist(), "codes": codes.tolist(),
+              "idle": idle, "sync": sync, "step": step, "placed_from": placing}
+    (Path(workdir) / f"{run.name}.json").write_text(json.dumps(record))
+    return Step(deviation_pct=deviation_pct(error, modelled),
+                peak_steps=float(np.max(np.abs(modelled))), minutes=minutes)
+
+
+def compare(context, workdir, cells, coarse, fine, behaviour, rotation, kf, norm):
+    """Reference phase step and frequency step of the loop on the settling level, each over
+    COMPARE_CYCLES from lock codes in the track gear, against the model fitted by the same
+    tuning run; a short run of the level at those codes places both reference edges."""
+    probe_run = Run(name="compare_probe", level="behavioural", coarse=coarse, fine=fine,
+                    ref_first=START, ref_cycles=0, tail=1.5e-9, start_in_track=1,
+                    max_step=STEP_BEHAVIOURAL, behaviour=behaviour)
+    minutes = simulate(context, probe_run, workdir, cells)
+    waves = read_waves(workdir, probe_run.name, context.vdd)
+    lock_point = TARGET + rotation
+    f_start = behaviour["f_top"] - behaviour["kc"] * coarse - behaviour["kf"] * fine
+    results = {}
+    for name, offset, step in (("phase_step", PHASE_STEP, 0.0),
+                               ("freq_step", FREQUENCY_START, FREQUENCY_STEP)):
+        first, _, _ = place_reference(waves, START, lock_point, offset)
+        run = replace(probe_run, name=name, ref_first=first, ref_cycles=COMPARE_CYCLES,
+                      ref_period=1 / (F_REF * (1 + step)), tail=1e-9)
+        results[name] = step_run(context, workdir, cells, probe_run.name, run, lock_point, kf,
+                                 norm, f_start, step)
+        minutes += results[name].minutes
+    return results, minutes
 
 
 # ---------------------------------------------------------------------------------------------
@@ -865,7 +1075,7 @@ def expected_correction(kf, norm, offset, code, idle, sync):
     return float(np.sign(offset) * (np.mean(error[:3]) - np.mean(error[-3:])))
 
 
-def in_lock_figures(workdir, name, vdd, rotation, kf, norm, start_code):
+def in_lock_figures(workdir, name, vdd, rotation, kf, norm, start_code, f_start=F_NOM):
     """Count check, correction sign, period jitter, power and block currents."""
     workdir = Path(workdir)
     waves = read_waves(workdir, name, vdd)
@@ -910,17 +1120,14 @@ def in_lock_figures(workdir, name, vdd, rotation, kf, norm, start_code):
     # the filter idles until the logic's first code change, which lands sync into a cycle
     target = nearest_target(phase[:1], TARGET + rotation)
     error = phase[window] - target
-    codes = np.full(LOCK_CYCLES + 1, float(start_code))
-    for k in range(LOCK_CYCLES + 1):
-        held = logic["fine"][(owner == k) & (logic["fine"] >= 0)]
-        codes[k] = held[-1] if held.size else (codes[k - 1] if k else start_code)
-    changed = np.nonzero(codes != start_code)[0]
-    idle = int(changed[0]) if changed.size else LOCK_CYCLES
-    inside_run = (owner >= 0) & (owner < LOCK_CYCLES)
-    delay = logic["ckr"][inside_run] - sampling[owner[inside_run]]
-    sync = float(np.clip(np.mean(delay) * F_REF, 0.0, 0.99))
+    codes, idle, sync = held_codes(logic, sampling, LOCK_CYCLES, start_code)
     expected = expected_correction(kf, norm, float(error[0]), start_code, idle, sync)
     sign, reduction = correction_sign(error, codes, start_code, expected)
+
+    # the same phase record from the model, with the ring's estimated frequency at the codes
+    modelled = model_response(kf, norm, f_start, start_code, float(error[0]), LOCK_CYCLES, idle,
+                              sync)
+    phase_dev = deviation_pct(error, modelled)
 
     # Output period jitter at divide by 1, and power, over the ten cycles after the first: the
     # output multiplexer clears an enable left high at power-up only on a reference edge.
@@ -938,20 +1145,22 @@ def in_lock_figures(workdir, name, vdd, rotation, kf, norm, start_code):
     def mean(column):
         return np.trapezoid(column[inside], time[inside]) / span
 
-    figures = {"count_errors": errors, "correction_sign": sign,
+    figures = {"count_errors": errors, "correction_sign": sign, "lock_phase_dev_pct": phase_dev,
                "det_jitter_pp_ps": jitter * 1e12,
                "power_mw": mean(-values[:, 0] * values[:, 1]) * 1e3}
     for column, (_, figure) in enumerate(SUPPLIES, start=2):
         figures[figure] = mean(values[:, column]) * 1e3
     record = {"phase": phase.tolist(), "target": float(target), "fractions": fractions,
               "difference": difference.tolist(), "codes": codes.tolist(),
-              "reduction": float(reduction), "expected": expected, "idle": idle, "sync": sync}
+              "reduction": float(reduction), "expected": expected, "idle": idle, "sync": sync,
+              "model": modelled.tolist()}
     (workdir / f"{name}.json").write_text(json.dumps(record))
-    details = {"offset": float(error[0]), "reduction": float(reduction), "expected": expected}
+    details = {"offset": float(error[0]), "reduction": float(reduction), "expected": expected,
+               "phase_dev_pct": phase_dev}
     return figures, details
 
 
-def in_lock(context, workdir, cells, probe, coarse, fine, kf, norm, initial):
+def in_lock(context, workdir, cells, probe, coarse, fine, kc, kf, norm, initial):
     """Ten reference cycles of the whole transistor deck from lock codes with a phase offset,
     and one more for the output's start.
 
@@ -963,8 +1172,9 @@ def in_lock(context, workdir, cells, probe, coarse, fine, kf, norm, initial):
     run = replace(probe.run, name="lock", coarse=coarse, fine=fine, ref_first=first,
                   ref_cycles=LOCK_CYCLES + 1, tail=1e-9, supply_waves=True, probes=False)
     minutes = simulate(context, run, workdir, cells, initial)
+    f_start = probe.frequency - kc * (coarse - probe.run.coarse) - kf * (fine - probe.run.fine)
     figures, details = in_lock_figures(workdir, "lock", context.vdd, probe.rotation, kf, norm,
-                                       fine)
+                                       fine, f_start)
     return figures, details, minutes
 
 
@@ -985,11 +1195,23 @@ def ring_start(vdd, swing=0.3):
 # Bench
 # ---------------------------------------------------------------------------------------------
 
-def run(context):
+MODES = ("ci", "lock_200", "settle_transistor", "loop_transistor")
+
+
+def run(context, mode="ci"):
+    """The loop bench.
+
+    ci: tuning, probe, settling run and model comparison, then ten cycles on transistors at
+    50 steps a DCO cycle. lock_200: the ten cycles (and their probe) at 200 steps a DCO cycle.
+    settle_transistor: the settling run with transistor samplers, tree, tap buffers and
+    retimers. loop_transistor: the settling run on the whole transistor deck."""
+    if mode not in MODES:
+        raise LoopError(f"unknown mode {mode}")
     workdir = Path(context.workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     cells = spice.kit_cells(["sky130_fd_sc_hd__buf_2"], workdir / "kit_cells.spice")
     initial = ring_start(context.vdd)
+    start_minutes = spice.cpu_minutes()
 
     texts = [Path(context.netlist).read_text(), Path(cells).read_text()]
     texts += [(ANALOG / level).read_text() for level in LEVELS]
@@ -998,39 +1220,69 @@ def run(context):
     spice.note(f"deck: {transistors} transistors in the analog level and {logic_buffers} in "
                "the kit buffers of the code pins")
 
-    # (a) tuning run and probe run on transistors
+    # (a) tuning run on the ring level, probe run on the whole transistor deck
     tuning = tune(context, workdir, cells, initial)
-    spice.note(f"tuning: preset coarse {tuning.coarse} fine {tuning.fine}, "
+    spice.note(f"tuning (ring level): preset coarse {tuning.coarse} fine {tuning.fine}, "
                f"{tuning.kc / 1e6:.2f} MHz a coarse LSB, {tuning.kf / 1e3:.1f} kHz a fine LSB, "
                f"norm {tuning.norm}, {tuning.minutes:.2f} CPU minutes")
     # the probe's single reference edge gives one logic clock edge, so its logic holds the preset
     compile_logic(workdir, tuning.norm)
-    found = probe(context, workdir, cells, tuning.coarse, tuning.fine, initial, tuning.nodeset)
+    steps = STEP_JITTER if mode == "lock_200" else STEP_FREQUENCY
+    found = probe(context, workdir, cells, tuning.coarse, tuning.fine, initial, tuning.nodeset,
+                  steps)
     delays = ", ".join(f"{name} {value * 1e12:.1f} ps" for name, value in found.behaviour.items())
-    spice.note(f"probe at the preset: {found.frequency / 1e9:.5f} GHz "
+    spice.note(f"probe at the preset ({1 / F_NOM / steps:.0f} steps a DCO cycle): "
+               f"{found.frequency / 1e9:.5f} GHz "
                f"({(found.frequency / F_NOM - 1) * 1e6:+.0f} ppm), cnt0 retimer clock "
-               f"{found.rotation} steps after tap 0, {delays}, {found.minutes:.2f} CPU minutes")
+               f"{found.rotation} steps after tap 0, {delays}, tap 0 at "
+               f"{found.tap['tap_mid']:.3f} V +- {found.tap['swing']:.3f} V, "
+               f"{found.minutes:.2f} CPU minutes")
 
-    # (b) settling run on the behavioural level fitted by (a), from the fine code that the probe
-    # puts at 2.4 GHz
+    # (b) settling run from the fine code that the probe puts at 2.4 GHz
     compile_logic(workdir, tuning.norm, found.rotation)
     start_fine = int(np.clip(np.round(tuning.fine + (found.frequency - F_NOM) / tuning.kf), 0,
                              CODES - 1))
-    settled = settle(context, workdir, cells, tuning.coarse, start_fine,
-                     settling_level(tuning, found), found.rotation)
+    if mode == "settle_transistor":
+        hybrid_settle(context, workdir, cells, tuning, found, start_fine, start_minutes)
+        return
+    if mode == "loop_transistor":
+        transistor_settle(context, workdir, cells, tuning, found, start_fine, initial,
+                          start_minutes)
+        return
+    behaviour = settling_level(tuning, found)
+    settled = settle(context, workdir, cells, tuning.coarse, start_fine, behaviour,
+                     found.rotation)
     spice.note(f"settling run: behavioural oscillator and counters, tree, tap buffers, samplers "
-               f"and retimers as delays fitted by the probe run; from codes "
-               f"{tuning.coarse}/{start_fine}, first sampling "
+               f"and retimers as delays fitted by the probe run, samplers deciding at the ideal "
+               f"tap crossings; from codes {tuning.coarse}/{start_fine}, first sampling "
                f"{settled.initial_steps:+.2f} steps from the lock point, lock in "
                f"{settled.lock_us:.3f} us, settled at {settled.offset_steps:+.2f}, codes "
                f"{settled.coarse}/{settled.fine}, {settled.minutes:.2f} CPU minutes")
 
-    # (c) ten reference cycles on transistors started in lock
+    # (c) model comparison on the settling level
+    steps_compared = None
+    if mode == "ci":
+        steps_compared, compare_minutes = compare(context, workdir, cells, settled.coarse,
+                                                  settled.fine, behaviour, found.rotation,
+                                                  tuning.kf, tuning.norm)
+        for name, result in steps_compared.items():
+            spice.note(f"{name} run (settling level, {COMPARE_CYCLES} cycles from codes "
+                       f"{settled.coarse}/{settled.fine}): deviation from the model "
+                       f"{result.deviation_pct:.1f} % of its peak of {result.peak_steps:.2f} "
+                       f"steps")
+        spice.note(f"model comparison runs: {compare_minutes:.2f} CPU minutes")
+    before_lock = spice.cpu_minutes() - start_minutes
+    spice.note(f"CPU minutes before the ten cycles on transistors: {before_lock:.2f}")
+
+    # (d) ten reference cycles on transistors started in lock
     figures, details, lock_minutes = in_lock(context, workdir, cells, found, settled.coarse,
-                                             settled.fine, tuning.kf, tuning.norm, initial)
-    spice.note(f"run in lock: codes {settled.coarse}/{settled.fine}, first sampling "
+                                             settled.fine, tuning.kc, tuning.kf, tuning.norm,
+                                             initial)
+    spice.note(f"run in lock ({1 / F_NOM / steps:.0f} steps a DCO cycle): codes "
+               f"{settled.coarse}/{settled.fine}, first sampling "
                f"{details['offset']:+.2f} steps from the lock point, reduced by "
                f"{details['reduction']:.2f} against {details['expected']:.2f} expected, "
+               f"deviation from the model {details['phase_dev_pct']:.1f} %, "
                f"{lock_minutes:.2f} CPU minutes")
 
     spice.figure("lock_us", settled.lock_us)
@@ -1043,10 +1295,59 @@ def run(context):
         spice.figure(name, figures[name])
     for _, name in SUPPLIES:
         spice.figure(name, figures[name])
-    spice.note("lock_us, lock_coarse and lock_fine from the settling run on the behavioural "
-               "level; count_errors, correction_sign, det_jitter_pp_ps (50 steps a DCO cycle), "
-               "power_mw and the block currents from ten reference cycles of the whole "
-               "transistor deck started in lock; the steps from the tuning run on transistors")
+    spice.figure("setup_cpu_minutes", before_lock)
+    spice.figure("lock_cpu_minutes", lock_minutes)
+    if steps_compared is not None:
+        spice.figure("phase_step_dev_pct", max(steps_compared["phase_step"].deviation_pct,
+                                               figures["lock_phase_dev_pct"]))
+        spice.figure("freq_step_dev_pct", steps_compared["freq_step"].deviation_pct)
+        spice.note("phase_step_dev_pct is the larger of the phase step run on the settling "
+                   "level and the ten cycles on transistors, each against the model from the "
+                   "same start; freq_step_dev_pct from the frequency step run on the settling "
+                   "level; the model takes kf and norm from the tuning run on the ring level")
+    spice.note(f"lock_us, lock_coarse and lock_fine from the settling run on the behavioural "
+               f"level; count_errors, correction_sign, det_jitter_pp_ps "
+               f"({1 / F_NOM / steps:.0f} steps a DCO cycle), power_mw and the block currents "
+               f"from ten reference cycles of the whole transistor deck started in lock "
+               f"{LOCK_OFFSET:g} steps from the lock point; the steps from the tuning run on "
+               f"the ring level")
+
+
+def hybrid_settle(context, workdir, cells, tuning, found, start_fine, start_minutes):
+    """Settling run with transistor samplers, tree, tap buffers and retimers around the
+    behavioural oscillator and counters."""
+    behaviour = settling_level(tuning, found, "hybrid")
+    settled = settle(context, workdir, cells, tuning.coarse, start_fine, behaviour,
+                     found.rotation, level="hybrid", max_step=STEP_FREQUENCY,
+                     name="settle_hybrid")
+    spice.note(f"settling run: behavioural oscillator and counters, transistor samplers, tree, "
+               f"tap buffers and retimers; from codes {tuning.coarse}/{start_fine}, first "
+               f"sampling {settled.initial_steps:+.2f} steps from the lock point, lock in "
+               f"{settled.lock_us:.3f} us, settled at {settled.offset_steps:+.2f}, codes "
+               f"{settled.coarse}/{settled.fine}, {settled.minutes:.2f} CPU minutes")
+    spice.figure("lock_us", settled.lock_us)
+    spice.figure("lock_coarse", settled.coarse)
+    spice.figure("lock_fine", settled.fine)
+    spice.figure("settle_cpu_minutes", settled.minutes)
+    spice.figure("bench_cpu_minutes", spice.cpu_minutes() - start_minutes)
+
+
+def transistor_settle(context, workdir, cells, tuning, found, start_fine, initial,
+                      start_minutes):
+    """Settling run on the whole transistor deck from preset codes and half a DCO period."""
+    settled = settle(context, workdir, cells, tuning.coarse, start_fine, {}, found.rotation,
+                     level="transistor", max_step=STEP_FREQUENCY, initial=initial,
+                     nodeset_file=tuning.nodeset, name="settle_transistor")
+    spice.note(f"settling run on the whole transistor deck: from codes "
+               f"{tuning.coarse}/{start_fine}, first sampling {settled.initial_steps:+.2f} "
+               f"steps from the lock point, lock in {settled.lock_us:.3f} us, settled at "
+               f"{settled.offset_steps:+.2f}, codes {settled.coarse}/{settled.fine}, "
+               f"{settled.minutes:.2f} CPU minutes")
+    spice.figure("lock_us", settled.lock_us)
+    spice.figure("lock_coarse", settled.coarse)
+    spice.figure("lock_fine", settled.fine)
+    spice.figure("settle_cpu_minutes", settled.minutes)
+    spice.figure("bench_cpu_minutes", spice.cpu_minutes() - start_minutes)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -1079,6 +1380,82 @@ def subcircuits(texts):
     return cells
 
 
+def netlist_lines(texts):
+    """Logical lines of netlist texts, continuations joined and comments dropped."""
+    out = []
+    for text in texts:
+        lines = []
+        for line in text.splitlines():
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+        for line in lines:
+            words = line.split("$")[0].split()
+            if words and not words[0].startswith("*"):
+                out.append(words)
+    return out
+
+
+def internal_nodes(texts, cell, prefix):
+    """Hierarchical names of the nodes inside one subcircuit instance, kit devices excepted."""
+    definitions, current = {}, None
+    for words in netlist_lines(texts):
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = words[1].lower()
+            ports = [word.lower() for word in words[2:] if "=" not in word]
+            definitions[current] = (ports, [])
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and not keyword.startswith("."):
+            definitions[current][1].append(words)
+
+    def walk(name, path):
+        if name not in definitions:
+            raise LoopError(f"subcircuit {name} not found")
+        ports, elements = definitions[name]
+        found = []
+        for words in elements:
+            kind = words[0][0].lower()
+            if kind == "x":
+                names = [word.lower() for word in words[1:] if "=" not in word]
+                nodes, child = names[:-1], names[-1]
+                if not child.startswith("sky130_fd_pr__"):
+                    found += walk(child, f"{path}{words[0].lower()}.")
+            else:
+                nodes = [word.lower() for word in words[1:5 if kind == "m" else 3]]
+            found += [f"{path}{node}" for node in nodes
+                      if node not in ports and node not in ("0", "gnd")]
+        return found
+
+    return sorted(set(walk(cell.lower(), prefix)))
+
+
+# Blocks whose supply the whole deck holds off during its operating point, and the level's
+# nodes that only they drive
+HELD_OFF = (("xcnt", "counter"), ("xret", "retimer"), ("xdiv", "outdiv"), ("xdrv", "outdrv"))
+HELD_OFF_NODES = ["xpll.ckr0", "xpll.ckr12", "xpll.divo", "ckr", "clk_out", "vdd_cnt", "vdd_out"] \
+    + [f"cnt{counter}_{b}" for counter in (0, 12) for b in range(8)]
+
+
+def deck_nodeset(tuning_lines, texts):
+    """.nodeset lines for the whole deck from the tuning run's solution on the ring level.
+
+    The sampler outputs are internal to the ring level and pins of the whole level. Every node of
+    the counter, retimer and output path sits at 0 V while their supply is held off."""
+    out = []
+    for line in tuning_lines:
+        node = line.split("v(", 1)[1].split(")", 1)[0]
+        if node.startswith("xpll.q") and node[6:].isdigit():
+            line = line.replace(f"v({node})", f"v({node[5:]})")
+        out.append(line)
+    zero = list(HELD_OFF_NODES)
+    for instance, cell in HELD_OFF:
+        zero += internal_nodes(texts, cell, f"xpll.{instance}.")
+    return out + [f".nodeset v({node})=0" for node in zero]
+
+
 def transistor_count(texts, top):
     """Kit transistors under one subcircuit, every level flattened."""
     cells = subcircuits(texts)
@@ -1097,3 +1474,25 @@ def transistor_count(texts, top):
         return total
 
     return count(top.lower())
+
+
+# ---------------------------------------------------------------------------------------------
+# Runs outside CI
+# ---------------------------------------------------------------------------------------------
+
+def main(argv):
+    """Entry of the make targets: one mode of the bench under signoff sim."""
+    if len(argv) != 2 or argv[1] not in MODES:
+        print("usage: bench_loop.py " + "|".join(MODES), file=sys.stderr)
+        return 2
+    try:
+        run(spice.Context.from_env(), argv[1])
+    except Exception:
+        traceback.print_exc()
+        return 1
+    spice.figure("cpu_minutes", spice.cpu_minutes())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -421,3 +421,107 @@ def test_nodeset_fails_without_a_solution():
         bench_loop.nodeset("Doing analysis at TEMP = 27\n")
     with pytest.raises(bench_loop.LoopError):
         bench_loop.nodeset(LOG.replace("0.803297", "0.80x3"))
+
+
+# ---------------------------------------------------------------------------------------------
+# Model comparison
+# ---------------------------------------------------------------------------------------------
+
+def test_deviation_pct_known_answer_both_orders():
+    model = np.array([6.0, 5.0, 3.0, 1.0])
+    measured = np.array([6.0, 5.6, 3.1, 0.9])
+    assert bench_loop.deviation_pct(measured, model) == pytest.approx(10.0)
+    # the model's own peak is the scale, so swapping the records changes the figure
+    assert bench_loop.deviation_pct(model, measured) == pytest.approx(100 * 0.6 / 6.0)
+    assert bench_loop.deviation_pct(-measured, -model) == pytest.approx(10.0)
+
+
+def test_deviation_pct_refuses_garbled_records():
+    with pytest.raises(bench_loop.LoopError):
+        bench_loop.deviation_pct(np.array([1.0, 2.0]), np.array([1.0, 2.0, 3.0]))
+    with pytest.raises(bench_loop.LoopError):
+        bench_loop.deviation_pct(np.array([1.0, np.nan]), np.array([1.0, 2.0]))
+    with pytest.raises(bench_loop.LoopError):
+        bench_loop.deviation_pct(np.array([1.0, 2.0]), np.zeros(2))
+
+
+def test_model_response_phase_step_decays():
+    error = bench_loop.model_response(145e3, 41, 2.4e9, 124, 6.0, 64, 3, 0.2)
+    assert error.size == 65 and error[0] == pytest.approx(6.0)
+    # the quantised loop settles into a cycle of about one step around the lock point
+    assert np.all(np.abs(error[30:]) < 1.5) and error[20] < 2.0
+    assert np.max(np.abs(error)) == pytest.approx(6.0, abs=0.5)
+
+
+def test_model_response_frequency_step_sign():
+    # a faster reference leaves the ring behind, so the phase error goes negative, and a
+    # slower one positive; held codes (idle the whole run) drift by 24 * 24 * step a cycle
+    fast = bench_loop.model_response(145e3, 41, 2.4e9, 124, 0.5, 64, 3, 0.2, 800e-6)
+    slow = bench_loop.model_response(145e3, 41, 2.4e9, 124, 0.5, 64, 3, 0.2, -800e-6)
+    assert np.min(fast) < -3 and np.max(slow) > 4
+    held = bench_loop.model_response(145e3, 41, 2.4e9, 124, 0.0, 8, 8, 0.2, 800e-6)
+    assert held[8] == pytest.approx(-8 * 576 * 800e-6 / (1 + 800e-6), rel=1e-3)
+
+
+def test_held_codes_idle_and_sync():
+    sampling = np.arange(6) * 1e-8
+    logic = {"ckr": sampling[:5] + 2e-9,
+             "fine": np.array([100, 100, 103, 104, 104])}
+    codes, idle, sync = bench_loop.held_codes(logic, sampling, 4, 100)
+    assert codes.tolist() == [100, 100, 103, 104, 104]
+    assert idle == 2 and sync == pytest.approx(0.2)
+
+
+def test_held_codes_needs_a_logic_clock():
+    with pytest.raises(bench_loop.LoopError):
+        bench_loop.held_codes({"ckr": np.array([]), "fine": np.array([], dtype=int)},
+                              np.arange(4) * 1e-8, 3, 100)
+
+
+# ---------------------------------------------------------------------------------------------
+# Deck pieces
+# ---------------------------------------------------------------------------------------------
+
+def test_reference_pwl_with_a_stepped_period():
+    text = bench_loop.reference_pwl(1e-8, 2, 1.8, period=1e-8 / 1.0008)
+    values = [float(word) for word in text.split()]
+    times = np.array(values[0::2])
+    levels = np.array(values[1::2])
+    rises = times[1:][(levels[1:] == 1.8) & (levels[:-1] == 0.0)]
+    assert np.diff(rises) == pytest.approx(1e-8 / 1.0008, rel=1e-6)
+
+
+def test_tap_level():
+    time = np.linspace(0, 10e-9, 5000)
+    tap = 0.8 + 0.35 * np.sin(2 * np.pi * 2.4e9 * time)
+    level = bench_loop.tap_level(time, tap, 10e-9)
+    assert level["tap_mid"] == pytest.approx(0.8, abs=2e-3)
+    assert level["swing"] == pytest.approx(0.35, abs=2e-3)
+    with pytest.raises(bench_loop.LoopError):
+        bench_loop.tap_level(time, np.full_like(time, 0.8), 10e-9)
+
+
+def test_ring_level_pins_match_its_ports():
+    ports, lines = bench_loop.ring_level()
+    assert len(ports) == len(bench_loop.ring_pins())
+    text = "\n".join(lines)
+    assert "rtwo_ring" in text and "tapbuf" in text
+    assert text.count("tapload") == 22
+
+
+def test_grid_source_covers_the_reference_and_sampling_instants():
+    run = bench_loop.Run(name="x", level="behavioural", coarse=14, fine=128, ref_first=10e-9,
+                         ref_cycles=2, behaviour={"t_ref": 420e-12})
+    lines = bench_loop.grid_source(run)
+    assert lines[-1] == "rgrid grid 0 1k"
+    words = lines[2].replace("+", " ").replace("pwl(", " ").replace(")", " ").split()
+    assert words[:5] == ["vgrid", "grid", "0", "0", "0"]
+    times = np.array([float(w) for w in words[5::2]])
+    assert np.all(np.diff(times) > 0)
+    for k in range(3):
+        edge = 10e-9 + k * 1e-8
+        for instant in (edge + 100e-12, edge + 100e-12 + 420e-12):
+            near = times[np.abs(times - instant) < 30e-12]
+            assert near.size >= 25 and np.max(np.diff(near)) <= 2.01e-12
+    assert bench_loop.grid_source(bench_loop.Run(name="y", level="transistor", coarse=1,
+                                                 fine=1, ref_first=1e-8, ref_cycles=1)) == []
