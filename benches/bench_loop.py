@@ -51,10 +51,10 @@ LOGIC_IN_DELAY = 50e-12
 LOGIC_OUT_EDGE = 80e-12
 
 # Run plan
-TARGET = 12                    # lock fraction, in the middle of the cnt0 window
 SETTLE_OFFSET = 12.0           # half a DCO period, TDC steps
-SETTLE_CYCLES = 70
-SETTLE_TRACK = 0               # start in the acquisition gear
+SETTLE_CYCLES = 70             # from the loop's first sample
+WINDOW_CYCLES = 45             # writes, start-up handshake and the logic's window step
+START_CYCLES = 14              # writes and start-up handshake of a start with restored windows
 LOCK_OFFSET = 6.0              # phase step of the run started in lock, TDC steps
 LOCK_CYCLES = 10
 COMPARE_CYCLES = 64            # model comparison runs on the settling level
@@ -100,65 +100,69 @@ def fine_groups(code):
     return bits
 
 
-def din_sources(preset_coarse, preset_fine, target, start_in_track, mirror=0):
+# Registers of the logic (address, and the CONTROL bits a run sets)
+REG_CONTROL, REG_COARSE, REG_FINE, REG_NORM, REG_WINDOW, REG_SETTLE = 0, 2, 3, 4, 5, 7
+RUN, TRACK_BIT, CODE_OVERRIDE, NORM_OVERRIDE, WINDOW_RESTORE = 1, 2, 4, 8, 16
+LOCK_TARGET = 9                # TARGET at reset: the loop locks where the fraction steps to 9
+RESET_CODES = (16, 128)        # bank codes while the sequencer has not started
+STATE_LOOP = 8
+
+
+def din_sources():
     """Net for each bit of din[63:0], index 0 first."""
-    tie = {0: "0", 1: "vdd_logic"}
-    nets = ["ckr", "rst_n"]
+    nets = ["ckr", "0", "ref_in", "rst_n"]
+    nets += [f"reg_addr{b}" for b in range(4)] + [f"reg_wdata{b}" for b in range(8)]
+    nets += ["reg_we"]
     nets += [f"q{j}" for j in range(24)]
     nets += [f"cnt0_{b}" for b in range(8)]
     nets += [f"cnt12_{b}" for b in range(8)]
-    nets += [tie[(preset_coarse >> b) & 1] for b in range(5)]
-    nets += [tie[(preset_fine >> b) & 1] for b in range(8)]
-    nets += [tie[start_in_track], tie[mirror]]
-    nets += [tie[(target >> b) & 1] for b in range(5)]
-    nets += ["0", "0"]
-    return nets
+    return nets + ["0"] * 7
+
+
+# Logic outputs that the bench records, with the analog level's tie each must equal
+WATCHED = ([f"rdata{b}" for b in range(8)] + ["lock"] + [f"fine{b}" for b in range(8)]
+           + [f"state{b}" for b in range(4)] + ["mode0", "mode1", "outen", "amp0", "amp1", "amp2",
+                                                "biasen"])
+TIED = {"mode0": "MODE0", "mode1": "MODE1", "outen": "OUT_EN", "amp0": "AMP0", "amp1": "AMP1",
+        "amp2": "AMP2", "biasen": "EN"}
 
 
 def dout_nets():
-    """Digital net for each bit of dout[79:0], index 0 first."""
-    nets = [f"d_c{b}" for b in range(5)]
+    """Digital net for each bit of dout[95:0], index 0 first."""
+    nets = [f"d_rdata{b}" for b in range(8)] + ["d_lock"]
+    nets += [f"d_c{b}" for b in range(5)]
     nets += [f"d_f{b}" for b in range(60)]
+    nets += ["d_mode0", "d_mode1", "d_outen", "d_amp0", "d_amp1", "d_amp2", "d_biasen"]
     nets += [f"d_fine{b}" for b in range(8)]
-    nets += ["d_valid", "d_garbled"]
-    nets += [f"d_spare{b}" for b in range(5)]
-    return nets
+    nets += [f"d_state{b}" for b in range(4)]
+    return nets + [f"d_spare{b}" for b in range(3)]
 
 
-def compile_logic(workdir, norm, rotation=0):
-    """Compile the RTL with Icarus into workdir/pll_cosim.vvp.
+def start_writes(coarse, fine, norm, window=None, track=False):
+    """Register writes that start the loop from preset codes and norm, in order, one a
+    reference edge; with a window the calibrated boundary is restored and the loop starts at
+    once, without the window step."""
+    control = RUN | CODE_OVERRIDE | NORM_OVERRIDE | (TRACK_BIT if track else 0)
+    writes = [(REG_COARSE, coarse), (REG_FINE, fine), (REG_NORM, norm), (REG_SETTLE, 0)]
+    if window is not None:
+        writes.append((REG_WINDOW, window))
+        control |= WINDOW_RESTORE
+    for address, value in writes:
+        if not 0 <= value < 256:
+            raise LoopError(f"register {address} value {value} outside 0..255")
+    return writes + [(REG_CONTROL, control)]
 
-    The root is a generated wrapper with pll_cosim's ports that sets the gain normalisation and
-    turns the sampler word by rotation taps. pll_core trusts cnt0 for fractions 6 to 18, as if
-    the clock that retimes fref for the cnt0 capture rose at the tap-0 crossing; the rotation
-    moves those windows to where that clock really rises."""
+
+def compile_logic(workdir):
+    """Compile the RTL with Icarus into workdir/pll_cosim.vvp, the wrapper first so that
+    every module takes its time unit."""
     order = ["pll_cosim.sv"] + sorted(path.name for path in RTL.glob("*.sv")
                                       if path.name != "pll_cosim.sv")
     sources = [RTL / name for name in order]
     if not sources[0].is_file():
         raise LoopError("rtl/pll_cosim.sv not found")
-    rotation %= STEPS
-    turned = ", ".join(f"din_31_0[{2 + (j + rotation) % STEPS}]" for j in range(STEPS - 1, -1, -1))
-    wrapper = Path(workdir) / "pll_cosim_bench.sv"
-    wrapper.write_text(
-        "`timescale 1ps/1ps\n"
-        "module pll_cosim_bench (\n"
-        "    input  logic [63:32] din_63_32,\n"
-        "    input  logic [31:0]  din_31_0,\n"
-        "    output logic [79:64] dout_79_64,\n"
-        "    output logic [63:32] dout_63_32,\n"
-        "    output logic [31:0]  dout_31_0\n"
-        ");\n"
-        f"    pll_cosim #(.NORM({int(norm)})) logic_core (\n"
-        "        .din_63_32  (din_63_32),\n"
-        f"        .din_31_0   ({{din_31_0[31:26], {turned}, din_31_0[1:0]}}),\n"
-        "        .dout_79_64 (dout_79_64),\n"
-        "        .dout_63_32 (dout_63_32),\n"
-        "        .dout_31_0  (dout_31_0)\n"
-        "    );\n"
-        "endmodule\n")
-    command = ["iverilog", "-g2012", "-s", "pll_cosim_bench", "-o", "pll_cosim.vvp"] \
-        + [str(source) for source in sources] + [wrapper.name]
+    command = ["iverilog", "-g2012", "-s", "pll_cosim", "-o", "pll_cosim.vvp"] \
+        + [str(source) for source in sources]
     result = subprocess.run(command, cwd=workdir, capture_output=True, text=True)
     if result.returncode != 0:
         raise LoopError("iverilog failed:\n" + result.stderr[-2000:])
@@ -185,8 +189,9 @@ class Run:
     ref_period: float = 1 / F_REF
     tail: float = 2e-9               # run on after the last reference edge
     stop: float = None               # end of a run without reference
-    target: int = TARGET
-    start_in_track: int = 0
+    pre_edges: tuple = ()            # reference edges before ref_first (writes and start-up)
+    writes: tuple = ()               # (address, value) written on the first edges
+    read_address: int = REG_WINDOW   # register on reg_addr after the writes
     max_step: float = STEP_FREQUENCY
     behaviour: dict = field(default_factory=dict)
     schedule: list = None            # (time, coarse, fine) steps that replace the logic
@@ -195,20 +200,31 @@ class Run:
     nodeset: Path = None             # .nodeset file from an earlier run of the transistor deck
 
     @property
-    def end(self):
+    def edges(self):
+        """Every rising reference edge of the run."""
         if self.ref_first is None:
+            return list(self.pre_edges)
+        return list(self.pre_edges) + [self.ref_first + k * self.ref_period
+                                       for k in range(self.ref_cycles + 1)]
+
+    @property
+    def end(self):
+        if self.ref_first is None and not self.pre_edges:
             return self.stop
-        return self.ref_first + self.ref_cycles * self.ref_period + self.tail
+        return self.edges[-1] + self.tail
 
 
-def reference_pwl(first, cycles, vdd, period=1 / F_REF):
-    """Reference of the period given (100 MHz unless stepped), 50 % duty, 200 ps edges, low
-    before first."""
+def reference_pwl(edges, vdd):
+    """Reference with rising edges at the times given, high for half of each interval (half of
+    10 ns after the last), 200 ps edges, low before the first."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0 or np.any(np.diff(edges) < 1e-9):
+        raise LoopError("reference edges must be at least 1 ns apart")
+    high = np.append(np.diff(edges), 1 / F_REF) / 2
     points = [(0.0, 0.0)]
-    for k in range(cycles + 1):
-        start = first + k * period
+    for start, width in zip(edges, high):
         points += [(start, 0.0), (start + REF_EDGE, vdd),
-                   (start + period / 2, vdd), (start + period / 2 + REF_EDGE, 0.0)]
+                   (start + width, vdd), (start + width + REF_EDGE, 0.0)]
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
@@ -245,17 +261,43 @@ def code_bits(coarse, fine):
 def grid_source(run):
     """PWL source whose corners force time points near every reference crossing and sampling
     instant of a behavioural run."""
-    if run.ref_first is None or run.level != "behavioural":
+    if not run.edges or run.level != "behavioural":
         return []
     sampling = REF_EDGE / 2 + run.behaviour["t_ref"]
     times = []
-    for k in range(run.ref_cycles + 1):
-        edge = run.ref_first + k * run.ref_period
+    for edge in run.edges:
         for (start, stop), origin in zip(GRID_WINDOWS, (edge, edge + sampling)):
             times.extend(origin + np.arange(start, stop, GRID_STEP))
     points = ["pwl(0", "0"] + [f"{t:.6e} {k % 2}" for k, t in enumerate(sorted(times))]
     points[-1] += ")"
     return ["", "* time-point grid", wrap(["vgrid", "grid", "0"] + points), "rgrid grid 0 1k"]
+
+
+WRITE_SETUP, WRITE_HOLD = 3e-9, 2e-9    # register pins around the reference edge
+
+
+def write_sources(run, vdd):
+    """PWL sources on reg_addr, reg_wdata and reg_we: one write on each of the first reference
+    edges, then reg_we low and reg_addr at the register read back."""
+    edges = run.edges
+    if len(run.writes) > len(edges):
+        raise LoopError(f"{len(run.writes)} register writes need as many reference edges")
+    states = [(0.0, 0, 0, 0)]
+    for edge, (address, value) in zip(edges, run.writes):
+        states.append((edge - WRITE_SETUP, address, value, 1))
+    if run.writes:
+        states.append((edges[len(run.writes) - 1] + WRITE_HOLD, run.read_address, 0, 0))
+    lines = []
+    for name, field, bits in (("reg_addr", 1, 4), ("reg_wdata", 2, 8), ("reg_we", 3, 1)):
+        for b in range(bits):
+            pin = name if bits == 1 else f"{name}{b}"
+            points = [(0.0, 0.0)]
+            for start, *fields in states[1:]:
+                level = ((fields[field - 1] >> b) & 1) * vdd
+                points += [(start, points[-1][1]), (start + LOGIC_OUT_EDGE, level)]
+            text = " ".join(f"{t:.5e} {v:g}" for t, v in points)
+            lines.append(f"v_{pin} {pin} 0 pwl({text})")
+    return lines
 
 
 def schedule_sources(schedule, vdd):
@@ -279,7 +321,7 @@ def logic_section(run, vdd):
         out += ["* code schedule in place of the logic"]
         out += schedule_sources(run.schedule, vdd)
     else:
-        din = din_sources(run.coarse, run.fine, run.target, run.start_in_track)
+        din = din_sources()
         dout = dout_nets()
         out += ["* logic under d_cosim",
                 '.model logic d_cosim simulation="ivlng" sim_args=["pll_cosim.vvp"] delay=10p',
@@ -288,14 +330,14 @@ def logic_section(run, vdd):
                 f".model logic_out dac_bridge out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} "
                 f"input_load=1e-15 t_rise={LOGIC_OUT_EDGE:.3e} t_fall={LOGIC_OUT_EDGE:.3e}",
                 f"vrst rst_n 0 pwl(0 0 1e-9 0 1.1e-9 {vdd})"]
+        out += write_sources(run, vdd)
         inputs = [f"i_{k}" for k in range(63, -1, -1)]
         out.append(wrap(["alogic_in", "["] + din[::-1] + ["]", "["] + inputs + ["]", "logic_in"]))
         out.append(wrap(["alogic", "["] + inputs + ["]", "["] + dout[::-1] + ["]", "logic"]))
-        watched = [f"fine{b}" for b in range(8)] + ["valid", "garbled"]
         out.append(wrap(["alogic_out", "["] + [f"d_{pin}" for pin in driven]
-                        + [f"d_{name}" for name in watched] + ["]", "["]
-                        + [f"l_{pin}" for pin in driven] + watched + ["]", "logic_out"]))
-        out += [f"cw_{name} {name} 0 1f" for name in watched]
+                        + [f"d_{name}" for name in WATCHED] + ["]", "["]
+                        + [f"l_{pin}" for pin in driven] + WATCHED + ["]", "logic_out"]))
+        out += [f"cw_{name} {name} 0 1f" for name in WATCHED]
 
     # The behavioural and hybrid levels read their code pins without loading them, and the
     # ring level's tuning points need no logic edges, so the kit buffers, which would cost most
@@ -382,11 +424,10 @@ def loop_deck(context, run, cells_file, initial=None):
 
     # reference behind 50 ohm
     out += ["", "* reference"]
-    if run.ref_first is None:
+    if not run.edges:
         out.append("vref ref_source 0 0")
     else:
-        pwl = reference_pwl(run.ref_first, run.ref_cycles, vdd, run.ref_period)
-        out.append(f"vref ref_source 0 pwl({pwl})")
+        out.append(f"vref ref_source 0 pwl({reference_pwl(run.edges, vdd)})")
     out.append(f"rref ref_source ref_in {REF_IMPEDANCE}")
     out += grid_source(run)
 
@@ -429,8 +470,8 @@ def loop_deck(context, run, cells_file, initial=None):
             f"tran {run.max_step / 4:.4e} {run.end:.6e} 0 {run.max_step:.4e}",
             f"wrdata {run.name}_wave.dat {' '.join(waves)}"]
     if run.schedule is None:
-        logic_nets = [f"i_{k}" for k in range(42)] + [f"d_c{b}" for b in range(5)]
-        logic_nets += [f"d_fine{b}" for b in range(8)] + ["d_valid", "d_garbled"]
+        logic_nets = [f"i_{k}" for k in range(57)] + [f"d_c{b}" for b in range(5)]
+        logic_nets += [f"d_{name}" for name in WATCHED]
         out.append(f"eprvcd {' '.join(logic_nets)} > {run.name}_logic.vcd")
     if run.probes:
         out.append(f"wrdata {run.name}_probe.dat " + " ".join(f"v({node})" for node in PROBED))
@@ -541,7 +582,8 @@ def word(signals, names, instants):
 
 
 def logic_samples(signals):
-    """What the logic takes at each rising ckr edge, and the codes it holds after it."""
+    """What the logic takes at each rising ckr edge, and what it shows after it: codes, state
+    (read just before the edge), lock and the read-back register."""
     times, values = signals["i_0"]
     rising = times[1:][(values[1:] == 1) & (values[:-1] == 0)]
     if rising.size == 0:
@@ -549,14 +591,34 @@ def logic_samples(signals):
     after = np.append(rising[1:], rising[-1] + 1 / F_REF) - 1e-12
     return {
         "ckr": rising,
-        "q": np.array([value_before(signals[f"i_{2 + j}"], rising) for j in range(24)]).T,
-        "cnt0": word(signals, [f"i_{26 + b}" for b in range(8)], rising),
-        "cnt12": word(signals, [f"i_{34 + b}" for b in range(8)], rising),
+        "q": np.array([value_before(signals[f"i_{17 + j}"], rising) for j in range(24)]).T,
+        "cnt0": word(signals, [f"i_{41 + b}" for b in range(8)], rising),
+        "cnt12": word(signals, [f"i_{49 + b}" for b in range(8)], rising),
         "coarse": word(signals, [f"d_c{b}" for b in range(5)], after),
         "fine": word(signals, [f"d_fine{b}" for b in range(8)], after),
-        "valid": value_before(signals["d_valid"], after),
-        "garbled": value_before(signals["d_garbled"], after),
+        "state": word(signals, [f"d_state{b}" for b in range(4)], rising),
+        "lock": value_before(signals["d_lock"], after),
+        "rdata": word(signals, [f"d_rdata{b}" for b in range(8)], after),
+        "ties": {name: value_before(signals[f"d_{name}"], after) for name in TIED},
     }
+
+
+def check_ties(logic):
+    """The analog level's static pins are tied at the reset values of the logic's outputs; a
+    run in which the logic drives another value fails."""
+    for name, pin in TIED.items():
+        wrong = logic["ties"][name] != TIES[pin]
+        if np.any(wrong):
+            raise LoopError(f"the logic drives {name} to {logic['ties'][name][wrong][0]}, the "
+                            f"bench ties {pin} to {TIES[pin]}")
+
+
+def loop_start(logic):
+    """Index of the first logic sample taken in the loop state."""
+    inside = np.nonzero(logic["state"] == STATE_LOOP)[0]
+    if inside.size == 0:
+        raise LoopError("the sequencer never reached the loop state")
+    return int(inside[0])
 
 
 # ---------------------------------------------------------------------------------------------
@@ -823,11 +885,11 @@ def probe(context, workdir, cells, coarse, fine, initial, nodeset_file, max_step
 
     It gives the ring's mean frequency at the preset, the delays that the settling level copies,
     the retimer clock's place in the period and the phase record that places the reference of
-    the run started in lock. The logic takes its first sample only on the third logic clock
-    edge, so it holds the preset codes throughout."""
+    the run started in lock. The codes come from sources in place of the logic, so the ring
+    runs at the preset from the start."""
     run = Run(name="probe", level="transistor", coarse=coarse, fine=fine, ref_first=START,
-              ref_cycles=1, tail=PROBE_TAIL, start_in_track=1, probes=True,
-              nodeset=nodeset_file, max_step=max_step)
+              ref_cycles=1, tail=PROBE_TAIL, probes=True, nodeset=nodeset_file,
+              max_step=max_step, schedule=[(0.0, coarse, fine)])
     minutes = simulate(context, run, workdir, cells, initial)
     waves = read_waves(workdir, run.name, context.vdd)
     time, values = spice.read_wrdata(Path(workdir) / f"{run.name}_probe.dat")
@@ -852,6 +914,7 @@ class Settle:
     initial_steps: float             # phase at the first sampling against the lock point
     offset_steps: float              # settled phase against the lock point
     minutes: float
+    window: int = 0                  # WINDOW as read back: boundary + 128 x mirror
 
 
 def settling_level(tuning, probe, level="behavioural"):
@@ -866,50 +929,87 @@ def settling_level(tuning, probe, level="behavioural"):
     return {**law, **probe.behaviour}
 
 
-def settle(context, workdir, cells, coarse, fine, behaviour, rotation, level="behavioural",
-           max_step=STEP_BEHAVIOURAL, initial=None, nodeset_file=None, name="settle"):
-    """Closed loop from preset codes and half a DCO period of phase error; a short run of the
-    same level places its first reference edge."""
-    probe_run = Run(name=f"{name}_probe", level=level, coarse=coarse, fine=fine,
-                    ref_first=START, ref_cycles=0, tail=1.5e-9, start_in_track=SETTLE_TRACK,
-                    max_step=max_step, behaviour=behaviour, nodeset=nodeset_file)
-    minutes = simulate(context, probe_run, workdir, cells, initial)
-    waves = read_waves(workdir, probe_run.name, context.vdd)
-    lock_point = TARGET + rotation
-    first, _, _ = place_reference(waves, START, lock_point, SETTLE_OFFSET)
-    run = replace(probe_run, name=name, ref_first=first, ref_cycles=SETTLE_CYCLES, tail=2e-9)
+def sample_index(sampling, logic, index):
+    """Sampling edge that logic sample index belongs to."""
+    owner = np.searchsorted(sampling, logic["ckr"][index]) - 1
+    if owner < 0:
+        raise LoopError("a logic sample precedes every sampling edge")
+    return int(owner)
+
+
+def shift_to(phase, wanted):
+    """Time shift, in DCO periods, that moves a sampling from phase to the nearest phase equal
+    to wanted modulo a period (both in TDC steps)."""
+    return float(wrap_steps(wanted - phase, STEPS)) / STEPS
+
+
+def settle_shift(context, workdir, cells, coarse, fine, norm, behaviour):
+    """Shift of the settling run's reference, and the loop's first sample.
+
+    The phase at the loop's first sample follows from the window step, so a run of the settling
+    level through the writes and the window step finds it, and the reference is moved by the
+    fraction of a DCO period that puts that sample half a period from the lock point."""
+    run = Run(name="settle_probe", level="behavioural", coarse=coarse, fine=fine,
+              ref_first=START, ref_cycles=WINDOW_CYCLES, tail=1e-9,
+              writes=start_writes(coarse, fine, norm), max_step=STEP_BEHAVIOURAL,
+              behaviour=behaviour)
+    minutes = simulate(context, run, workdir, cells)
+    waves = read_waves(workdir, run.name, context.vdd)
+    logic = logic_samples(read_vcd(Path(workdir) / f"{run.name}_logic.vcd"))
+    start = sample_index(waves.sampling, logic, loop_start(logic))
+    shift = shift_to(phase_steps(waves)[start], LOCK_TARGET + SETTLE_OFFSET) / F_NOM
+    return (shift if shift >= 0 else shift + 1 / F_NOM), start, minutes
+
+
+def settle(context, workdir, cells, coarse, fine, norm, behaviour, placing,
+           level="behavioural", max_step=STEP_BEHAVIOURAL, initial=None, nodeset_file=None,
+           name="settle"):
+    """Closed loop from preset codes, norm and half a DCO period of phase error, with the
+    logic's own window step before the loop closes; placing is settle_shift's answer."""
+    shift, start, minutes = placing
+    run = Run(name=name, level=level, coarse=coarse, fine=fine, ref_first=START + shift,
+              ref_cycles=start + SETTLE_CYCLES, tail=2e-9,
+              writes=start_writes(coarse, fine, norm), max_step=max_step, behaviour=behaviour,
+              nodeset=nodeset_file)
     minutes += simulate(context, run, workdir, cells, initial)
     result = settle_figures(workdir, name, context.vdd, SETTLE_CYCLES,
-                            {"level": level, "corner": context.corner,
-                             "vdd": context.vdd, "lock_point": lock_point})
+                            {"level": level, "corner": context.corner, "vdd": context.vdd,
+                             "lock_point": LOCK_TARGET})
     return Settle(minutes=minutes, **result)
 
 
 def settle_figures(workdir, name, vdd, cycles=SETTLE_CYCLES, facts=None):
-    """Lock time, lock codes and phase record of a settling run."""
+    """Lock time from the loop's first sample, lock codes, the window the logic calibrated
+    (read back through the register port) and the phase record of a settling run."""
     waves = read_waves(workdir, name, vdd)
-    sampling = waves.sampling
-    if sampling.size < cycles + 1:
-        raise LoopError(f"{name}: {sampling.size} sampling edges, not {cycles + 1}")
-    frequency = measure.cycle_frequency(sampling, waves.oscillator)
-    phase = phase_steps(waves)
-    target = nearest_target(phase[-16:], (facts or {}).get("lock_point", TARGET))
-    lock = measure.lock_time(sampling, frequency, phase, f_target=F_NOM, phase_target=target)
     logic = logic_samples(read_vcd(Path(workdir) / f"{name}_logic.vcd"))
+    check_ties(logic)
+    start = sample_index(waves.sampling, logic, loop_start(logic))
+    sampling = waves.sampling[start:]
+    if sampling.size < cycles + 1:
+        raise LoopError(f"{name}: {sampling.size} sampling edges in the loop, not {cycles + 1}")
+    frequency = measure.cycle_frequency(sampling, waves.oscillator)
+    phase = phase_steps(waves)[start:]
+    target = nearest_target(phase[-16:], (facts or {}).get("lock_point", LOCK_TARGET))
+    lock = measure.lock_time(sampling, frequency, phase, f_target=F_NOM, phase_target=target)
     held = logic["ckr"] > lock
     if not np.any(held):
         raise LoopError(f"{name}: no logic sample inside the lock window")
+    window = int(logic["rdata"][-1])
+    if window < 0:
+        raise LoopError(f"{name}: the window read back holds unknown bits")
     record = dict(facts or {})
     record.update({"sampling": sampling.tolist(), "frequency": frequency.tolist(),
-              "phase": phase.tolist(), "target": float(target), "lock": lock,
-              "ckr": logic["ckr"].tolist(), "fine": logic["fine"].tolist(),
-              "coarse": logic["coarse"].tolist()})
+                   "phase": phase.tolist(), "target": float(target), "lock": lock,
+                   "ckr": logic["ckr"].tolist(), "fine": logic["fine"].tolist(),
+                   "coarse": logic["coarse"].tolist(), "window": window})
     (Path(workdir) / f"{name}.json").write_text(json.dumps(record))
     return {"lock_us": (lock - sampling[0]) * 1e6,
             "coarse": int(logic["coarse"][held][-1]),
             "fine": int(np.round(np.median(logic["fine"][held]))),
             "initial_steps": float(phase[0] - target),
-            "offset_steps": float(np.mean(phase[-16:]) - target)}
+            "offset_steps": float(np.mean(phase[-16:]) - target),
+            "window": window}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -917,16 +1017,18 @@ def settle_figures(workdir, name, vdd, cycles=SETTLE_CYCLES, facts=None):
 # ---------------------------------------------------------------------------------------------
 
 def held_codes(logic, sampling, cycles, start_code):
-    """Fine code held after each of cycles + 1 samplings, the samples before the first code
-    change (the filter idles until its reference is set) and the logic clock's place in the
-    cycle, where the code lands."""
+    """Fine code held after each of cycles + 1 samplings, the samples that the filter let pass
+    before its first update (it idles until its reference is set) and the logic clock's place
+    in the cycle, where the code lands."""
     owner = np.searchsorted(sampling, logic["ckr"]) - 1
     codes = np.full(cycles + 1, float(start_code))
     for k in range(cycles + 1):
         held = logic["fine"][(owner == k) & (logic["fine"] >= 0)]
         codes[k] = held[-1] if held.size else (codes[k - 1] if k else start_code)
+    # The first code change shows the result of a sample LATENCY cycles older, so the model's
+    # filter starts that many samples before it.
     changed = np.nonzero(codes != start_code)[0]
-    idle = int(changed[0]) if changed.size else cycles
+    idle = max(int(changed[0]) - model_loop.LATENCY, 0) if changed.size else cycles
     inside = (owner >= 0) & (owner < cycles)
     if not np.any(inside):
         raise LoopError("no logic clock edge inside the run")
@@ -965,46 +1067,80 @@ class Step:
     minutes: float
 
 
-def step_run(context, workdir, cells, placing, run, lock_point, kf, norm, f_start, step):
+def step_run(context, workdir, cells, placing, run, kf, norm, f_start, step):
     """One step response on the settling level against the model from the same start."""
     minutes = simulate(context, run, workdir, cells)
     waves = read_waves(workdir, run.name, context.vdd)
-    sampling = waves.sampling
+    logic = logic_samples(read_vcd(Path(workdir) / f"{run.name}_logic.vcd"))
+    check_ties(logic)
+    start = sample_index(waves.sampling, logic, loop_start(logic))
+    sampling = waves.sampling[start:]
     if sampling.size < COMPARE_CYCLES + 1:
         raise LoopError(f"{run.name}: {sampling.size} sampling edges, not {COMPARE_CYCLES + 1}")
-    phase = phase_steps(waves)[:COMPARE_CYCLES + 1]
-    target = nearest_target(phase[:1], lock_point)
+    phase = phase_steps(waves)[start:start + COMPARE_CYCLES + 1]
+    target = nearest_target(phase[:1], LOCK_TARGET)
     error = phase - target
-    logic = logic_samples(read_vcd(Path(workdir) / f"{run.name}_logic.vcd"))
     codes, idle, sync = held_codes(logic, sampling, COMPARE_CYCLES, run.fine)
     modelled = model_response(kf, norm, f_start, run.fine, float(error[0]), COMPARE_CYCLES,
                               idle, sync, step)
     record = {"error": error.tolist(), "model": modelled.tolist(), "codes": codes.tolist(),
-              "idle": idle, "sync": sync, "step": step, "placed_from": placing}
+              "idle": idle, "sync": sync, "step": step, "placed_from": placing,
+              "first_loop_sample": start}
     (Path(workdir) / f"{run.name}.json").write_text(json.dumps(record))
     return Step(deviation_pct=deviation_pct(error, modelled),
                 peak_steps=float(np.max(np.abs(modelled))), minutes=minutes)
 
 
-def compare(context, workdir, cells, coarse, fine, behaviour, rotation, kf, norm):
+@dataclass
+class Start:
+    """The logic's start in lock with restored windows, from a run of the settling level."""
+    edges: list                      # reference edges up to the loop's first sample
+    landing: float                   # when the bank took the preset codes, s
+    phase: float                     # phase at the loop's first sample, TDC steps
+    window: int                      # WINDOW restored
+    minutes: float
+
+
+def restored_start(context, workdir, cells, coarse, fine, norm, window, behaviour):
+    """Writes that restore codes, norm and the calibrated window and start the loop in the
+    track gear, on the settling level: how many reference edges pass before the loop's first
+    sample, and when the preset codes reach the bank."""
+    run = Run(name="start_probe", level="behavioural", coarse=coarse, fine=fine,
+              ref_first=START, ref_cycles=START_CYCLES, tail=1e-9,
+              writes=start_writes(coarse, fine, norm, window, track=True),
+              max_step=STEP_BEHAVIOURAL, behaviour=behaviour)
+    minutes = simulate(context, run, workdir, cells)
+    waves = read_waves(workdir, run.name, context.vdd)
+    logic = logic_samples(read_vcd(Path(workdir) / f"{run.name}_logic.vcd"))
+    start = sample_index(waves.sampling, logic, loop_start(logic))
+    preset = np.nonzero((logic["coarse"] == coarse) & (logic["fine"] == fine))[0]
+    if preset.size == 0:
+        raise LoopError("start_probe: the bank never took the preset codes")
+    return Start(edges=run.edges[:start + 1], landing=float(logic["ckr"][preset[0]]),
+                 phase=float(phase_steps(waves)[start]), window=window, minutes=minutes)
+
+
+def compare(context, workdir, cells, coarse, fine, norm, behaviour, kf, started):
     """Reference phase step and frequency step of the loop on the settling level, each over
-    COMPARE_CYCLES from lock codes in the track gear, against the model fitted by the same
-    tuning run; a short run of the level at those codes places both reference edges."""
-    probe_run = Run(name="compare_probe", level="behavioural", coarse=coarse, fine=fine,
-                    ref_first=START, ref_cycles=0, tail=1.5e-9, start_in_track=1,
-                    max_step=STEP_BEHAVIOURAL, behaviour=behaviour)
-    minutes = simulate(context, probe_run, workdir, cells)
-    waves = read_waves(workdir, probe_run.name, context.vdd)
-    lock_point = TARGET + rotation
+    COMPARE_CYCLES from lock codes and restored windows in the track gear, against the model
+    fitted by the same tuning run.
+
+    The reference keeps the edges of the start run up to the loop's first sample, which is
+    moved to the phase asked; from there on the reference runs at 100 MHz (phase step) or
+    steps to 100 MHz x (1 + FREQUENCY_STEP)."""
     f_start = behaviour["f_top"] - behaviour["kc"] * coarse - behaviour["kf"] * fine
-    results = {}
+    base = Run(name="compare", level="behavioural", coarse=coarse, fine=fine,
+               pre_edges=tuple(started.edges[:-1]), tail=1e-9,
+               writes=start_writes(coarse, fine, norm, started.window, track=True),
+               max_step=STEP_BEHAVIOURAL, behaviour=behaviour)
+    results, minutes = {}, 0.0
     for name, offset, step in (("phase_step", PHASE_STEP, 0.0),
                                ("freq_step", FREQUENCY_START, FREQUENCY_STEP)):
-        first, _, _ = place_reference(waves, START, lock_point, offset)
-        run = replace(probe_run, name=name, ref_first=first, ref_cycles=COMPARE_CYCLES,
-                      ref_period=1 / (F_REF * (1 + step)), tail=1e-9)
-        results[name] = step_run(context, workdir, cells, probe_run.name, run, lock_point, kf,
-                                 norm, f_start, step)
+        first = started.edges[-1] + shift_to(started.phase, LOCK_TARGET + offset) / F_NOM
+        run = replace(base, name=name, ref_first=first, ref_cycles=COMPARE_CYCLES,
+                      ref_period=1 / (F_REF * (1 + step)))
+        results[name] = step_run(context, workdir, cells, "start_probe", run, kf, norm,
+                                 f_start, step)
         minutes += results[name].minutes
     return results, minutes
 
@@ -1075,18 +1211,21 @@ def expected_correction(kf, norm, offset, code, idle, sync):
     return float(np.sign(offset) * (np.mean(error[:3]) - np.mean(error[-3:])))
 
 
-def in_lock_figures(workdir, name, vdd, rotation, kf, norm, start_code, f_start=F_NOM):
-    """Count check, correction sign, period jitter, power and block currents."""
+def in_lock_figures(workdir, name, vdd, boundary, kf, norm, start_code, f_start=F_NOM):
+    """Count check, correction sign, period jitter, power and block currents, from the loop's
+    first sample on."""
     workdir = Path(workdir)
     waves = read_waves(workdir, name, vdd)
-    sampling = waves.sampling
+    logic = logic_samples(read_vcd(workdir / f"{name}_logic.vcd"))
+    check_ties(logic)
+    first = sample_index(waves.sampling, logic, loop_start(logic))
+    sampling = waves.sampling[first:]
     if sampling.size < LOCK_CYCLES + 2:
-        raise LoopError(f"{name}: {sampling.size} sampling edges, too few")
+        raise LoopError(f"{name}: {sampling.size} sampling edges in the loop, too few")
     window = slice(0, LOCK_CYCLES + 1)
 
     # count and fraction against the waveform phase, one sample a reference edge
-    phase = phase_steps(waves)
-    logic = logic_samples(read_vcd(workdir / f"{name}_logic.vcd"))
+    phase = phase_steps(waves)[first:]
     owner = np.searchsorted(sampling, logic["ckr"]) - 1
     errors, fractions, logic_rows = 0, [], []
     for k in range(LOCK_CYCLES):
@@ -1107,7 +1246,7 @@ def in_lock_figures(workdir, name, vdd, rotation, kf, norm, start_code, f_start=
     if len(good) < LOCK_CYCLES // 2:
         raise LoopError(f"{name}: only {len(good)} readable samples of {LOCK_CYCLES}")
     rows = [logic_rows[i] for i in good]
-    turned = [(fractions[i] - rotation) % STEPS for i in good]
+    turned = [(fractions[i] - boundary) % STEPS for i in good]
     read = logic_phase(turned, logic["cnt0"][rows], logic["cnt12"][rows])
     cycles = np.interp(sampling[good], waves.oscillator,
                        np.arange(waves.oscillator.size, dtype=float))
@@ -1118,7 +1257,7 @@ def in_lock_figures(workdir, name, vdd, rotation, kf, norm, start_code, f_start=
 
     # correction of the initial offset, against what the model expects from the same start:
     # the filter idles until the logic's first code change, which lands sync into a cycle
-    target = nearest_target(phase[:1], TARGET + rotation)
+    target = nearest_target(phase[:1], LOCK_TARGET)
     error = phase[window] - target
     codes, idle, sync = held_codes(logic, sampling, LOCK_CYCLES, start_code)
     expected = expected_correction(kf, norm, float(error[0]), start_code, idle, sync)
@@ -1153,28 +1292,53 @@ def in_lock_figures(workdir, name, vdd, rotation, kf, norm, start_code, f_start=
     record = {"phase": phase.tolist(), "target": float(target), "fractions": fractions,
               "difference": difference.tolist(), "codes": codes.tolist(),
               "reduction": float(reduction), "expected": expected, "idle": idle, "sync": sync,
-              "model": modelled.tolist()}
+              "model": modelled.tolist(), "first_loop_sample": first}
     (workdir / f"{name}.json").write_text(json.dumps(record))
     details = {"offset": float(error[0]), "reduction": float(reduction), "expected": expected,
                "phase_dev_pct": phase_dev}
     return figures, details
 
 
-def in_lock(context, workdir, cells, probe, coarse, fine, kc, kf, norm, initial):
-    """Ten reference cycles of the whole transistor deck from lock codes with a phase offset,
-    and one more for the output's start.
+def ring_phase(probe, behaviour, coarse, fine, landing, time):
+    """Ring phase in DCO cycles at time in a run that starts at the reset codes, takes coarse
+    and fine at landing and has 100 MHz reference edges from START, predicted from the probe.
 
-    The reference is placed from the probe's phase record. The probe ran at the preset fine
-    code, so the phase that the lock code gains over the quiet start is taken off the offset."""
-    gained = STEPS * kf * (probe.run.fine - fine) * START
-    first, _, _ = place_reference(probe.waves, START, TARGET + probe.rotation,
-                                  LOCK_OFFSET - gained)
-    run = replace(probe.run, name="lock", coarse=coarse, fine=fine, ref_first=first,
-                  ref_cycles=LOCK_CYCLES + 1, tail=1e-9, supply_waves=True, probes=False)
+    The probe ran at its preset codes from the start, with the reference low until START. Its
+    quiet crossings give the line that is extended; the reference edges slow the ring to the
+    probe's mean frequency over a cycle, and the codes differ by the settling level's law."""
+    before = probe.waves.oscillator[probe.waves.oscillator < START]
+    if before.size < 8:
+        raise LoopError("probe run shows no oscillation before its reference edge")
+    period, origin = np.polyfit(np.arange(8), before[-8:], 1)
+    law = lambda c, f: behaviour["f_top"] - behaviour["kc"] * c - behaviour["kf"] * f  # noqa: E731
+    reference = law(probe.run.coarse, probe.run.fine)
+    cycles = (time - origin) / period + (probe.frequency - 1 / period) * (time - START)
+    cycles += (law(*RESET_CODES) - reference) * landing
+    cycles += (law(coarse, fine) - reference) * (time - landing)
+    return cycles
+
+
+def in_lock(context, workdir, cells, probe, behaviour, coarse, fine, kc, kf, norm, started,
+            initial, max_step=STEP_FREQUENCY):
+    """Ten reference cycles of the whole transistor deck from lock codes, norm and the window
+    that the logic calibrated in the settling run, restored through the register port, with a
+    phase step of LOCK_OFFSET at the loop's first sample, and one more cycle for the output.
+
+    The reference keeps the start run's edges up to the loop's first sample, which is placed
+    from the ring phase that the probe predicts."""
+    delay = probe.waves.sampling[0] - (START + REF_EDGE / 2)
+    nominal = started.edges[-1] + REF_EDGE / 2 + delay
+    phase = STEPS * ring_phase(probe, behaviour, coarse, fine, started.landing, nominal)
+    first = started.edges[-1] + shift_to(phase, LOCK_TARGET + LOCK_OFFSET) / F_NOM
+    run = Run(name="lock", level="transistor", coarse=coarse, fine=fine,
+              pre_edges=tuple(started.edges[:-1]), ref_first=first,
+              ref_cycles=LOCK_CYCLES + 1, tail=1e-9, supply_waves=True,
+              writes=start_writes(coarse, fine, norm, started.window, track=True),
+              nodeset=probe.run.nodeset, max_step=max_step)
     minutes = simulate(context, run, workdir, cells, initial)
     f_start = probe.frequency - kc * (coarse - probe.run.coarse) - kf * (fine - probe.run.fine)
-    figures, details = in_lock_figures(workdir, "lock", context.vdd, probe.rotation, kf, norm,
-                                       fine, f_start)
+    figures, details = in_lock_figures(workdir, "lock", context.vdd, started.window & 31, kf,
+                                       norm, fine, f_start)
     return figures, details, minutes
 
 
@@ -1225,62 +1389,73 @@ def run(context, mode="ci"):
     spice.note(f"tuning (ring level): preset coarse {tuning.coarse} fine {tuning.fine}, "
                f"{tuning.kc / 1e6:.2f} MHz a coarse LSB, {tuning.kf / 1e3:.1f} kHz a fine LSB, "
                f"norm {tuning.norm}, {tuning.minutes:.2f} CPU minutes")
-    # the probe's single reference edge gives one logic clock edge, so its logic holds the preset
-    compile_logic(workdir, tuning.norm)
+    compile_logic(workdir)
     steps = STEP_JITTER if mode == "lock_200" else STEP_FREQUENCY
     found = probe(context, workdir, cells, tuning.coarse, tuning.fine, initial, tuning.nodeset,
                   steps)
     delays = ", ".join(f"{name} {value * 1e12:.1f} ps" for name, value in found.behaviour.items())
     spice.note(f"probe at the preset ({1 / F_NOM / steps:.0f} steps a DCO cycle): "
                f"{found.frequency / 1e9:.5f} GHz "
-               f"({(found.frequency / F_NOM - 1) * 1e6:+.0f} ppm), cnt0 retimer clock "
+               f"({(found.frequency / F_NOM - 1) * 1e6:+.0f} ppm), cnt12 retimer clock "
                f"{found.rotation} steps after tap 0, {delays}, tap 0 at "
                f"{found.tap['tap_mid']:.3f} V +- {found.tap['swing']:.3f} V, "
                f"{found.minutes:.2f} CPU minutes")
 
-    # (b) settling run from the fine code that the probe puts at 2.4 GHz
-    compile_logic(workdir, tuning.norm, found.rotation)
+    # (b) settling run from the fine code that the probe puts at 2.4 GHz, with the logic's own
+    # window step
     start_fine = int(np.clip(np.round(tuning.fine + (found.frequency - F_NOM) / tuning.kf), 0,
                              CODES - 1))
+    behaviour = settling_level(tuning, found)
+    placing = settle_shift(context, workdir, cells, tuning.coarse, start_fine, tuning.norm,
+                           behaviour)
     if mode == "settle_transistor":
-        hybrid_settle(context, workdir, cells, tuning, found, start_fine, start_minutes)
+        hybrid_settle(context, workdir, cells, tuning, found, start_fine, placing,
+                      start_minutes)
         return
     if mode == "loop_transistor":
-        transistor_settle(context, workdir, cells, tuning, found, start_fine, initial,
+        transistor_settle(context, workdir, cells, tuning, found, start_fine, placing, initial,
                           start_minutes)
         return
-    behaviour = settling_level(tuning, found)
-    settled = settle(context, workdir, cells, tuning.coarse, start_fine, behaviour,
-                     found.rotation)
+    settled = settle(context, workdir, cells, tuning.coarse, start_fine, tuning.norm, behaviour,
+                     placing)
     spice.note(f"settling run: behavioural oscillator and counters, tree, tap buffers, samplers "
                f"and retimers as delays fitted by the probe run, samplers deciding at the ideal "
-               f"tap crossings; from codes {tuning.coarse}/{start_fine}, first sampling "
-               f"{settled.initial_steps:+.2f} steps from the lock point, lock in "
-               f"{settled.lock_us:.3f} us, settled at {settled.offset_steps:+.2f}, codes "
-               f"{settled.coarse}/{settled.fine}, {settled.minutes:.2f} CPU minutes")
+               f"tap crossings; from codes {tuning.coarse}/{start_fine} and norm {tuning.norm} "
+               f"written to the registers, window step by the logic (WINDOW read back "
+               f"{settled.window}), first loop sample {settled.initial_steps:+.2f} steps from "
+               f"the lock point, lock in {settled.lock_us:.3f} us, settled at "
+               f"{settled.offset_steps:+.2f}, codes {settled.coarse}/{settled.fine}, "
+               f"{settled.minutes:.2f} CPU minutes")
+    if settled.window & 128:
+        raise LoopError("the logic calibrated a mirrored decode on a forward ring")
 
-    # (c) model comparison on the settling level
+    # (c) start with restored windows, and the model comparison on the settling level
+    started = restored_start(context, workdir, cells, settled.coarse, settled.fine, tuning.norm,
+                             settled.window, behaviour)
+    spice.note(f"start with restored windows: loop's first sample on reference edge "
+               f"{len(started.edges) - 1}, preset codes at the bank from "
+               f"{started.landing * 1e9:.2f} ns, {started.minutes:.2f} CPU minutes")
     steps_compared = None
     if mode == "ci":
         steps_compared, compare_minutes = compare(context, workdir, cells, settled.coarse,
-                                                  settled.fine, behaviour, found.rotation,
-                                                  tuning.kf, tuning.norm)
+                                                  settled.fine, tuning.norm, behaviour,
+                                                  tuning.kf, started)
         for name, result in steps_compared.items():
             spice.note(f"{name} run (settling level, {COMPARE_CYCLES} cycles from codes "
-                       f"{settled.coarse}/{settled.fine}): deviation from the model "
-                       f"{result.deviation_pct:.1f} % of its peak of {result.peak_steps:.2f} "
-                       f"steps")
+                       f"{settled.coarse}/{settled.fine} and the restored window): deviation "
+                       f"from the model {result.deviation_pct:.1f} % of its peak of "
+                       f"{result.peak_steps:.2f} steps")
         spice.note(f"model comparison runs: {compare_minutes:.2f} CPU minutes")
     before_lock = spice.cpu_minutes() - start_minutes
     spice.note(f"CPU minutes before the ten cycles on transistors: {before_lock:.2f}")
 
     # (d) ten reference cycles on transistors started in lock
-    figures, details, lock_minutes = in_lock(context, workdir, cells, found, settled.coarse,
-                                             settled.fine, tuning.kc, tuning.kf, tuning.norm,
-                                             initial)
+    figures, details, lock_minutes = in_lock(context, workdir, cells, found, behaviour,
+                                             settled.coarse, settled.fine, tuning.kc, tuning.kf,
+                                             tuning.norm, started, initial, steps)
     spice.note(f"run in lock ({1 / F_NOM / steps:.0f} steps a DCO cycle): codes "
-               f"{settled.coarse}/{settled.fine}, first sampling "
-               f"{details['offset']:+.2f} steps from the lock point, reduced by "
+               f"{settled.coarse}/{settled.fine}, window {settled.window} restored, first loop "
+               f"sample {details['offset']:+.2f} steps from the lock point, reduced by "
                f"{details['reduction']:.2f} against {details['expected']:.2f} expected, "
                f"deviation from the model {details['phase_dev_pct']:.1f} %, "
                f"{lock_minutes:.2f} CPU minutes")
@@ -1288,6 +1463,7 @@ def run(context, mode="ci"):
     spice.figure("lock_us", settled.lock_us)
     spice.figure("lock_coarse", settled.coarse)
     spice.figure("lock_fine", settled.fine)
+    spice.figure("window", settled.window)
     spice.figure("fine_step_khz", tuning.kf / 1e3)
     spice.figure("coarse_step_mhz", tuning.kc / 1e6)
     spice.figure("preset_error_ppm", (found.frequency / F_NOM - 1) * 1e6)
@@ -1305,47 +1481,54 @@ def run(context, mode="ci"):
                    "level and the ten cycles on transistors, each against the model from the "
                    "same start; freq_step_dev_pct from the frequency step run on the settling "
                    "level; the model takes kf and norm from the tuning run on the ring level")
-    spice.note(f"lock_us, lock_coarse and lock_fine from the settling run on the behavioural "
-               f"level; count_errors, correction_sign, det_jitter_pp_ps "
-               f"({1 / F_NOM / steps:.0f} steps a DCO cycle), power_mw and the block currents "
-               f"from ten reference cycles of the whole transistor deck started in lock "
-               f"{LOCK_OFFSET:g} steps from the lock point; the steps from the tuning run on "
-               f"the ring level")
+    spice.note(f"lock_us, lock_coarse, lock_fine and window from the settling run on the "
+               f"behavioural level, in which the logic calibrated its own count windows; "
+               f"count_errors, correction_sign, det_jitter_pp_ps ({1 / F_NOM / steps:.0f} steps "
+               f"a DCO cycle), power_mw and the block currents from ten reference cycles of the "
+               f"whole transistor deck started in lock with a {LOCK_OFFSET:g}-step phase step, "
+               f"its codes, norm and that window written through the register port as a chip "
+               f"restores its saved calibration; the steps from the tuning run on the ring and "
+               f"TDC level")
 
 
-def hybrid_settle(context, workdir, cells, tuning, found, start_fine, start_minutes):
+def hybrid_settle(context, workdir, cells, tuning, found, start_fine, placing, start_minutes):
     """Settling run with transistor samplers, tree, tap buffers and retimers around the
-    behavioural oscillator and counters."""
+    behavioural oscillator and counters, its reference placed by the behavioural level."""
     behaviour = settling_level(tuning, found, "hybrid")
-    settled = settle(context, workdir, cells, tuning.coarse, start_fine, behaviour,
-                     found.rotation, level="hybrid", max_step=STEP_FREQUENCY,
+    settled = settle(context, workdir, cells, tuning.coarse, start_fine, tuning.norm,
+                     behaviour, placing, level="hybrid", max_step=STEP_FREQUENCY,
                      name="settle_hybrid")
     spice.note(f"settling run: behavioural oscillator and counters, transistor samplers, tree, "
-               f"tap buffers and retimers; from codes {tuning.coarse}/{start_fine}, first "
-               f"sampling {settled.initial_steps:+.2f} steps from the lock point, lock in "
+               f"tap buffers and retimers; from codes {tuning.coarse}/{start_fine}, window step "
+               f"by the logic (WINDOW read back {settled.window}), first loop sample "
+               f"{settled.initial_steps:+.2f} steps from the lock point, lock in "
                f"{settled.lock_us:.3f} us, settled at {settled.offset_steps:+.2f}, codes "
                f"{settled.coarse}/{settled.fine}, {settled.minutes:.2f} CPU minutes")
     spice.figure("lock_us", settled.lock_us)
     spice.figure("lock_coarse", settled.coarse)
     spice.figure("lock_fine", settled.fine)
+    spice.figure("window", settled.window)
     spice.figure("settle_cpu_minutes", settled.minutes)
     spice.figure("bench_cpu_minutes", spice.cpu_minutes() - start_minutes)
 
 
-def transistor_settle(context, workdir, cells, tuning, found, start_fine, initial,
+def transistor_settle(context, workdir, cells, tuning, found, start_fine, placing, initial,
                       start_minutes):
-    """Settling run on the whole transistor deck from preset codes and half a DCO period."""
-    settled = settle(context, workdir, cells, tuning.coarse, start_fine, {}, found.rotation,
-                     level="transistor", max_step=STEP_FREQUENCY, initial=initial,
+    """Settling run on the whole transistor deck from preset codes and half a DCO period, its
+    reference placed by the behavioural level."""
+    settled = settle(context, workdir, cells, tuning.coarse, start_fine, tuning.norm, {},
+                     placing, level="transistor", max_step=STEP_FREQUENCY, initial=initial,
                      nodeset_file=tuning.nodeset, name="settle_transistor")
     spice.note(f"settling run on the whole transistor deck: from codes "
-               f"{tuning.coarse}/{start_fine}, first sampling {settled.initial_steps:+.2f} "
-               f"steps from the lock point, lock in {settled.lock_us:.3f} us, settled at "
+               f"{tuning.coarse}/{start_fine}, window step by the logic (WINDOW read back "
+               f"{settled.window}), first loop sample {settled.initial_steps:+.2f} steps from "
+               f"the lock point, lock in {settled.lock_us:.3f} us, settled at "
                f"{settled.offset_steps:+.2f}, codes {settled.coarse}/{settled.fine}, "
                f"{settled.minutes:.2f} CPU minutes")
     spice.figure("lock_us", settled.lock_us)
     spice.figure("lock_coarse", settled.coarse)
     spice.figure("lock_fine", settled.fine)
+    spice.figure("window", settled.window)
     spice.figure("settle_cpu_minutes", settled.minutes)
     spice.figure("bench_cpu_minutes", spice.cpu_minutes() - start_minutes)
 

@@ -29,13 +29,16 @@ def lock_record(folder, name="settle"):
     facts = json.loads((folder / f"{name}.json").read_text())
     vdd = facts["vdd"]
     waves = bench_loop.read_waves(folder, name, vdd)
-    frequency = measure.cycle_frequency(waves.sampling, waves.oscillator)
-    phase = bench_loop.phase_steps(waves)
+    # the record starts at the loop's first sample, after the logic's window step
+    first = int(np.searchsorted(waves.sampling, facts["sampling"][0] - 1e-12))
+    sampling = waves.sampling[first:]
+    frequency = measure.cycle_frequency(sampling, waves.oscillator)
+    phase = bench_loop.phase_steps(waves)[first:]
     target = bench_loop.nearest_target(phase[-16:], facts["lock_point"])
-    lock = measure.lock_time(waves.sampling, frequency, phase, f_target=bench_loop.F_NOM,
+    lock = measure.lock_time(sampling, frequency, phase, f_target=bench_loop.F_NOM,
                              phase_target=target)
-    start = waves.sampling[0]
-    return {"time": (waves.sampling - start) * 1e6, "frequency": frequency,
+    start = sampling[0]
+    return {"time": (sampling - start) * 1e6, "frequency": frequency,
             "phase": phase - target, "lock": (lock - start) * 1e6, "level": facts["level"],
             "corner": facts["corner"]}
 
@@ -54,7 +57,7 @@ def plot(record, target):
     bottom.plot(time, record["phase"], ".-", color="tab:red", markersize=3, linewidth=0.8)
     bottom.axhspan(-2, 2, color="tab:green", alpha=0.15, linewidth=0)
     bottom.set_ylabel("phase error (TDC steps)")
-    bottom.set_xlabel("time from the first reference edge (us)")
+    bottom.set_xlabel("time from the loop's first sample (us)")
     for axis in (top, bottom):
         axis.axvspan(*window, color="tab:gray", alpha=0.25, linewidth=0)
         axis.axvline(record["lock"], color="black", linewidth=0.8)

@@ -50,26 +50,68 @@ def test_fine_groups_refuses_out_of_range():
 
 
 def test_din_fields():
-    nets = bench_loop.din_sources(preset_coarse=0b10011, preset_fine=0b10000001, target=12,
-                                  start_in_track=1)
-    high, low = "vdd_logic", "0"
+    nets = bench_loop.din_sources()
     assert len(nets) == 64
-    assert nets[0] == "ckr" and nets[1] == "rst_n"
-    assert nets[2] == "q0" and nets[25] == "q23"
-    assert nets[26] == "cnt0_0" and nets[41] == "cnt12_7"
-    assert nets[42:47] == [high, high, low, low, high]
-    assert nets[47:55] == [high] + [low] * 6 + [high]
-    assert nets[55] == high and nets[56] == low
-    assert nets[57:62] == [low, low, high, high, low]
-    assert nets[62:] == [low, low]
+    assert nets[:4] == ["ckr", "0", "ref_in", "rst_n"]
+    assert nets[4] == "reg_addr0" and nets[7] == "reg_addr3"
+    assert nets[8] == "reg_wdata0" and nets[15] == "reg_wdata7" and nets[16] == "reg_we"
+    assert nets[17] == "q0" and nets[40] == "q23"
+    assert nets[41] == "cnt0_0" and nets[56] == "cnt12_7"
+    assert nets[57:] == ["0"] * 7
 
 
 def test_dout_fields():
     nets = bench_loop.dout_nets()
-    assert len(nets) == 80
-    assert nets[4] == "d_c4" and nets[5] == "d_f0" and nets[64] == "d_f59"
-    assert nets[65] == "d_fine0" and nets[72] == "d_fine7"
-    assert nets[73] == "d_valid" and nets[74] == "d_garbled"
+    assert len(nets) == 96
+    assert nets[7] == "d_rdata7" and nets[8] == "d_lock"
+    assert nets[9] == "d_c0" and nets[13] == "d_c4"
+    assert nets[14] == "d_f0" and nets[73] == "d_f59"
+    assert nets[74:81] == ["d_mode0", "d_mode1", "d_outen", "d_amp0", "d_amp1", "d_amp2",
+                           "d_biasen"]
+    assert nets[81] == "d_fine0" and nets[88] == "d_fine7"
+    assert nets[89] == "d_state0" and nets[92] == "d_state3"
+
+
+def test_start_writes_from_preset_and_restored():
+    writes = bench_loop.start_writes(14, 123, 36)
+    assert writes == [(2, 14), (3, 123), (4, 36), (7, 0), (0, 0x0D)]
+    writes = bench_loop.start_writes(14, 123, 36, window=5, track=True)
+    assert writes == [(2, 14), (3, 123), (4, 36), (7, 0), (5, 5), (0, 0x1F)]
+    with pytest.raises(bench_loop.LoopError):
+        bench_loop.start_writes(14, 300, 36)
+
+
+def test_write_sources_hold_each_write_over_its_edge():
+    run = bench_loop.Run(name="x", level="behavioural", coarse=14, fine=123, ref_first=10e-9,
+                         ref_cycles=8, writes=((2, 14), (3, 123)), read_address=5)
+    lines = {line.split()[0]: line for line in bench_loop.write_sources(run, 1.8)}
+
+    def level(pin, time):
+        words = lines[f"v_{pin}"].split("pwl(")[1].rstrip(")").split()
+        times, values = np.array(words[0::2], float), np.array(words[1::2], float)
+        return np.interp(time, times, values)
+
+    addr = lambda t: sum(int(level(f"reg_addr{b}", t) > 0.9) << b for b in range(4))  # noqa: E731
+    data = lambda t: sum(int(level(f"reg_wdata{b}", t) > 0.9) << b for b in range(8))  # noqa: E731
+    assert (addr(10e-9), data(10e-9), level("reg_we", 10e-9)) == (2, 14, 1.8)
+    assert (addr(20e-9), data(20e-9), level("reg_we", 20e-9)) == (3, 123, 1.8)
+    assert addr(30e-9) == 5 and level("reg_we", 30e-9) == 0.0
+    assert level("reg_we", 5e-9) == 0.0
+
+
+def test_shift_to_both_ways():
+    assert bench_loop.shift_to(3.0, 9.0) == pytest.approx(0.25)
+    assert bench_loop.shift_to(15.0, 9.0) == pytest.approx(-0.25)
+    assert bench_loop.shift_to(-65.8, 15.0) == pytest.approx(8.8 / 24)
+
+
+def test_check_ties():
+    good = {"ties": {name: np.array([bench_loop.TIES[pin]] * 3)
+                     for name, pin in bench_loop.TIED.items()}}
+    bench_loop.check_ties(good)
+    good["ties"]["biasen"] = np.array([1, 0, 1])
+    with pytest.raises(bench_loop.LoopError):
+        bench_loop.check_ties(good)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -385,8 +427,8 @@ def test_correction_sign_refuses_garbled_input():
 
 
 def test_expected_correction_both_signs():
-    up = bench_loop.expected_correction(140e3, 43, 3.0, 128, 3, 0.6)
-    down = bench_loop.expected_correction(140e3, 43, -3.0, 128, 3, 0.6)
+    up = bench_loop.expected_correction(140e3, 36, 6.0, 128, 1, 0.4)
+    down = bench_loop.expected_correction(140e3, 36, -6.0, 128, 1, 0.4)
     assert up > 0.5 and down > 0.5
     assert up == pytest.approx(down, rel=0.3)
 
@@ -464,12 +506,13 @@ def test_model_response_frequency_step_sign():
 
 
 def test_held_codes_idle_and_sync():
-    sampling = np.arange(6) * 1e-8
-    logic = {"ckr": sampling[:5] + 2e-9,
-             "fine": np.array([100, 100, 103, 104, 104])}
-    codes, idle, sync = bench_loop.held_codes(logic, sampling, 4, 100)
-    assert codes.tolist() == [100, 100, 103, 104, 104]
-    assert idle == 2 and sync == pytest.approx(0.2)
+    # the first change at sample 6 is the answer to sample 6 - LATENCY
+    sampling = np.arange(10) * 1e-8
+    logic = {"ckr": sampling[:9] + 2e-9,
+             "fine": np.array([100, 100, 100, 100, 100, 100, 103, 104, 104])}
+    codes, idle, sync = bench_loop.held_codes(logic, sampling, 8, 100)
+    assert codes.tolist() == [100] * 6 + [103, 104, 104]
+    assert idle == 6 - bench_loop.model_loop.LATENCY and sync == pytest.approx(0.2)
 
 
 def test_held_codes_needs_a_logic_clock():
@@ -483,12 +526,14 @@ def test_held_codes_needs_a_logic_clock():
 # ---------------------------------------------------------------------------------------------
 
 def test_reference_pwl_with_a_stepped_period():
-    text = bench_loop.reference_pwl(1e-8, 2, 1.8, period=1e-8 / 1.0008)
+    text = bench_loop.reference_pwl(1e-8 + np.arange(3) * 1e-8 / 1.0008, 1.8)
     values = [float(word) for word in text.split()]
     times = np.array(values[0::2])
     levels = np.array(values[1::2])
     rises = times[1:][(levels[1:] == 1.8) & (levels[:-1] == 0.0)]
     assert np.diff(rises) == pytest.approx(1e-8 / 1.0008, rel=1e-6)
+    with pytest.raises(bench_loop.LoopError):
+        bench_loop.reference_pwl([1e-8, 1.05e-8], 1.8)
 
 
 def test_tap_level():
