@@ -1154,17 +1154,23 @@ SEL_LOW, SEL_HIGH = 6, 18
 
 
 def logic_phase(fraction, cnt0, cnt12):
-    """24*count + fraction as the logic forms it, cnt12 standing in outside the cnt0 window."""
+    """24*count + fraction as the logic forms it, cnt12 standing in outside the cnt0 window.
+
+    Both counters count the same ring, so their offset is one number for the whole record; it is
+    taken from the record's first sample that teaches it, wherever that sample lies, so that a
+    record that starts outside the cnt0 window can still be checked."""
     offset = None
+    for frac, zero, twelve in zip(fraction, cnt0, cnt12):
+        if SEL_LOW <= frac <= SEL_HIGH and (frac <= 8 or frac >= 16):
+            offset = (zero - twelve - (1 if frac < 12 else 0)) % 256
+            break
     phases = []
     for frac, zero, twelve in zip(fraction, cnt0, cnt12):
-        use_zero = SEL_LOW <= frac <= SEL_HIGH
-        if use_zero and (frac <= 8 or frac >= 16):
-            offset = (zero - twelve - (1 if frac < 12 else 0)) % 256
-        if use_zero:
+        if SEL_LOW <= frac <= SEL_HIGH:
             count = zero
         elif offset is None:
-            raise LoopError("cnt12 needed before the counters' offset could be learnt")
+            raise LoopError("cnt12 needed and no sample of the record teaches the counters' "
+                            "offset")
         else:
             count = (twelve + offset + (1 if frac < SEL_LOW else 0)) % 256
         phases.append((STEPS * count + frac) % (STEPS * 256))

@@ -570,3 +570,12 @@ def test_grid_source_covers_the_reference_and_sampling_instants():
             assert near.size >= 25 and np.max(np.diff(near)) <= 2.01e-12
     assert bench_loop.grid_source(bench_loop.Run(name="y", level="transistor", coarse=1,
                                                  fine=1, ref_first=1e-8, ref_cycles=1)) == []
+
+
+def test_logic_phase_learns_the_offset_from_a_later_sample():
+    # the first sample needs cnt12 (fraction 19), the second teaches the offset (fraction 17,
+    # cnt0 = cnt12 + 5); the counts then agree with cnt0 = 40 + 5 at fraction 19
+    phases = bench_loop.logic_phase([19, 17], [45, 69], [40, 64])
+    assert phases.tolist() == [24 * 45 + 19, 24 * 69 + 17]
+    phases = bench_loop.logic_phase([17, 19], [69, 45], [64, 40])
+    assert phases.tolist() == [24 * 69 + 17, 24 * 45 + 19]

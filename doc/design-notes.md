@@ -121,8 +121,17 @@ Each note records a failure met while building the design, its cause and the fix
 
 ## 12. Loop bench repairs
 
+The rows below were met while the loop bench was cut to its CPU budget, given the model comparison
+and moved onto the top with registers. The time-step collapse of the run in lock had been traced
+before (KLU pivot order, pivrel 0.1, section 7) and did not recur.
+
 | Failure | Cause | Fix |
 |---|---|---|
+| A tuning run on the ring alone (ring, bias, tap buffers and loads) put the preset at 15/97, where the whole deck ran 5300 ppm slow, so the settling run started at fine 9 and its frequency step railed the fine code. | The samplers are the taps' largest load. | The tuning level also carries the reference buffer and the TDC, with fref held low: preset 14/145, 1302 ppm slow at tt, 2.1 to 2.4 CPU minutes against 3.7 for the whole deck. |
+| The probe's operating point on the whole deck still took dynamic gmin stepping (about 1.5 CPU minutes) with the tuning level's solution as .nodeset. | The counter, retimer and output path had no starting values. | Their nodes are set to 0 V, where their held-off supplies put them, and the sampler outputs take their names in the whole level. The probe took 3.6 CPU minutes without gmin stepping and gave the same frequency. |
+| A run in lock that included the probe's own initial solution as .nodeset stopped at its operating point ("KLU mode cannot create a new element", then out of memory), which lost one 200-step run at tt. | The probe's solution lists nodes that the tuning-based set does not (rst_n and the logic outputs that only XSPICE bridges drive), and KLU builds no matrix element for at least one of them. Which one was not isolated. | Every transistor run takes the set built from the tuning run. |
+| With the two model comparison runs added, everything but the ten cycles on transistors took about 10.4 CPU minutes at tt. | The behavioural level ran at a 2 ps maximum step from end to end, and it evaluated 24 tap sources and a 65-term code expression at every iteration. | A PWL source forces time points every 2 ps around each reference pin crossing and each sampling instant only, and the rest of the run takes 50 steps a DCO cycle. Twelve differential tap sources and linear code sums replace the expressions. A 300 ns settling run took 15 CPU seconds instead of 32, and its phase record agreed within 0.3 step. |
+| On the new top the phase step deviated from the model by 21 %. | The bench took the first code change as the end of the filter's idle samples, but that change answers a sample LATENCY (4) cycles older. | The model's filter starts LATENCY samples before the first code change (4.2 % in the same run). |
 
 ## 13. Sizing under the kit's start-up settings
 
