@@ -1073,7 +1073,7 @@ def step_run(context, workdir, cells, placing, run, kf, norm, f_start, step):
     waves = read_waves(workdir, run.name, context.vdd)
     logic = logic_samples(read_vcd(Path(workdir) / f"{run.name}_logic.vcd"))
     check_ties(logic)
-    start = sample_index(waves.sampling, logic, loop_start(logic))
+    start = sample_index(waves.sampling, logic, loop_start(logic)) + 1
     sampling = waves.sampling[start:]
     if sampling.size < COMPARE_CYCLES + 1:
         raise LoopError(f"{run.name}: {sampling.size} sampling edges, not {COMPARE_CYCLES + 1}")
@@ -1096,15 +1096,37 @@ class Start:
     """The logic's start in lock with restored windows, from a run of the settling level."""
     edges: list                      # reference edges up to the loop's first sample
     landing: float                   # when the bank took the preset codes, s
-    phase: float                     # phase at the loop's first sample, TDC steps
     window: int                      # WINDOW restored
+    predict: object                  # ring phase in cycles at a time, for a landing moved by a shift
     minutes: float
+
+
+def law(behaviour, coarse, fine):
+    """The settling level's oscillator frequency at a pair of codes, Hz."""
+    return behaviour["f_top"] - behaviour["kc"] * coarse - behaviour["kf"] * fine
+
+
+def place_start(started, delay, f_reset, f_preset, offset):
+    """Reference edges up to the loop's first sample, moved so that this sample falls half a
+    step past the lock point, and the next edge, placed offset steps past it.
+
+    The preset codes reach the bank on the logic clock edge of the loop's first sample, so the
+    step is applied on the second sample: the first one finds the loop in lock, and the ring has
+    taken the preset codes by the second. Moving the first sample by a shift moves the landing
+    with it, which the prediction takes into account."""
+    edges = list(started.edges)
+    first = edges[-1] + delay
+    shift = shift_to(STEPS * started.predict(first, 0.0), LOCK_TARGET + 0.5) / f_reset
+    second = edges[-1] + 1 / F_REF + delay
+    phase = STEPS * started.predict(second, shift)
+    step = shift_to(phase, LOCK_TARGET + offset) / f_preset
+    return edges[:-1] + [edges[-1] + shift], edges[-1] + 1 / F_REF + step
 
 
 def restored_start(context, workdir, cells, coarse, fine, norm, window, behaviour):
     """Writes that restore codes, norm and the calibrated window and start the loop in the
     track gear, on the settling level: how many reference edges pass before the loop's first
-    sample, and when the preset codes reach the bank."""
+    sample, when the preset codes reach the bank, and the ring's phase after that."""
     run = Run(name="start_probe", level="behavioural", coarse=coarse, fine=fine,
               ref_first=START, ref_cycles=START_CYCLES, tail=1e-9,
               writes=start_writes(coarse, fine, norm, window, track=True),
@@ -1116,8 +1138,22 @@ def restored_start(context, workdir, cells, coarse, fine, norm, window, behaviou
     preset = np.nonzero((logic["coarse"] == coarse) & (logic["fine"] == fine))[0]
     if preset.size == 0:
         raise LoopError("start_probe: the bank never took the preset codes")
-    return Start(edges=run.edges[:start + 1], landing=float(logic["ckr"][preset[0]]),
-                 phase=float(phase_steps(waves)[start]), window=window, minutes=minutes)
+    landing = float(logic["ckr"][preset[0]])
+    crossings = waves.oscillator
+    count = np.arange(crossings.size, dtype=float)
+    after = crossings > landing + 1e-9
+    if np.count_nonzero(after) < 8:
+        raise LoopError("start_probe: too few ring periods after the preset codes landed")
+    slope, origin = np.polyfit(crossings[after], count[after], 1)
+    extra = law(behaviour, *RESET_CODES) - law(behaviour, coarse, fine)
+
+    def predict(time, shift):
+        if time < landing + shift:
+            return float(np.interp(time, crossings, count))
+        return slope * time + origin + extra * shift
+
+    return Start(edges=run.edges[:start + 1], landing=landing, window=window, predict=predict,
+                 minutes=minutes)
 
 
 def compare(context, workdir, cells, coarse, fine, norm, behaviour, kf, started):
@@ -1125,20 +1161,21 @@ def compare(context, workdir, cells, coarse, fine, norm, behaviour, kf, started)
     COMPARE_CYCLES from lock codes and restored windows in the track gear, against the model
     fitted by the same tuning run.
 
-    The reference keeps the edges of the start run up to the loop's first sample, which is
-    moved to the phase asked; from there on the reference runs at 100 MHz (phase step) or
-    steps to 100 MHz x (1 + FREQUENCY_STEP)."""
-    f_start = behaviour["f_top"] - behaviour["kc"] * coarse - behaviour["kf"] * fine
-    base = Run(name="compare", level="behavioural", coarse=coarse, fine=fine,
-               pre_edges=tuple(started.edges[:-1]), tail=1e-9,
+    The loop's first sample is placed at the lock point and the step comes on the second
+    (place_start); from there on the reference runs at 100 MHz (phase step) or steps to
+    100 MHz x (1 + FREQUENCY_STEP)."""
+    f_start = law(behaviour, coarse, fine)
+    delay = REF_EDGE / 2 + behaviour["t_ref"]
+    base = Run(name="compare", level="behavioural", coarse=coarse, fine=fine, tail=1e-9,
                writes=start_writes(coarse, fine, norm, started.window, track=True),
                max_step=STEP_BEHAVIOURAL, behaviour=behaviour)
     results, minutes = {}, 0.0
     for name, offset, step in (("phase_step", PHASE_STEP, 0.0),
                                ("freq_step", FREQUENCY_START, FREQUENCY_STEP)):
-        first = started.edges[-1] + shift_to(started.phase, LOCK_TARGET + offset) / F_NOM
-        run = replace(base, name=name, ref_first=first, ref_cycles=COMPARE_CYCLES,
-                      ref_period=1 / (F_REF * (1 + step)))
+        edges, first = place_start(started, delay, law(behaviour, *RESET_CODES), f_start,
+                                   offset)
+        run = replace(base, name=name, pre_edges=tuple(edges), ref_first=first,
+                      ref_cycles=COMPARE_CYCLES, ref_period=1 / (F_REF * (1 + step)))
         results[name] = step_run(context, workdir, cells, "start_probe", run, kf, norm,
                                  f_start, step)
         minutes += results[name].minutes
@@ -1224,7 +1261,7 @@ def in_lock_figures(workdir, name, vdd, boundary, kf, norm, start_code, f_start=
     waves = read_waves(workdir, name, vdd)
     logic = logic_samples(read_vcd(workdir / f"{name}_logic.vcd"))
     check_ties(logic)
-    first = sample_index(waves.sampling, logic, loop_start(logic))
+    first = sample_index(waves.sampling, logic, loop_start(logic)) + 1
     sampling = waves.sampling[first:]
     if sampling.size < LOCK_CYCLES + 2:
         raise LoopError(f"{name}: {sampling.size} sampling edges in the loop, too few")
@@ -1316,11 +1353,10 @@ def ring_phase(probe, behaviour, coarse, fine, landing, time):
     if before.size < 8:
         raise LoopError("probe run shows no oscillation before its reference edge")
     period, origin = np.polyfit(np.arange(8), before[-8:], 1)
-    law = lambda c, f: behaviour["f_top"] - behaviour["kc"] * c - behaviour["kf"] * f  # noqa: E731
-    reference = law(probe.run.coarse, probe.run.fine)
+    reference = law(behaviour, probe.run.coarse, probe.run.fine)
     cycles = (time - origin) / period + (probe.frequency - 1 / period) * (time - START)
-    cycles += (law(*RESET_CODES) - reference) * landing
-    cycles += (law(coarse, fine) - reference) * (time - landing)
+    cycles += (law(behaviour, *RESET_CODES) - reference) * min(time, landing)
+    cycles += (law(behaviour, coarse, fine) - reference) * max(time - landing, 0.0)
     return cycles
 
 
@@ -1332,12 +1368,13 @@ def in_lock(context, workdir, cells, probe, behaviour, coarse, fine, kc, kf, nor
 
     The reference keeps the start run's edges up to the loop's first sample, which is placed
     from the ring phase that the probe predicts."""
-    delay = probe.waves.sampling[0] - (START + REF_EDGE / 2)
-    nominal = started.edges[-1] + REF_EDGE / 2 + delay
-    phase = STEPS * ring_phase(probe, behaviour, coarse, fine, started.landing, nominal)
-    first = started.edges[-1] + shift_to(phase, LOCK_TARGET + LOCK_OFFSET) / F_NOM
+    delay = probe.waves.sampling[0] - START
+    on_transistors = replace(started, predict=lambda time, shift: ring_phase(
+        probe, behaviour, coarse, fine, started.landing + shift, time))
+    edges, first = place_start(on_transistors, delay, law(behaviour, *RESET_CODES),
+                               law(behaviour, coarse, fine), LOCK_OFFSET)
     run = Run(name="lock", level="transistor", coarse=coarse, fine=fine,
-              pre_edges=tuple(started.edges[:-1]), ref_first=first,
+              pre_edges=tuple(edges), ref_first=first,
               ref_cycles=LOCK_CYCLES + 1, tail=1e-9, supply_waves=True,
               writes=start_writes(coarse, fine, norm, started.window, track=True),
               nodeset=probe.run.nodeset, max_step=max_step)
@@ -1460,8 +1497,8 @@ def run(context, mode="ci"):
                                              settled.coarse, settled.fine, tuning.kc, tuning.kf,
                                              tuning.norm, started, initial, steps)
     spice.note(f"run in lock ({1 / F_NOM / steps:.0f} steps a DCO cycle): codes "
-               f"{settled.coarse}/{settled.fine}, window {settled.window} restored, first loop "
-               f"sample {details['offset']:+.2f} steps from the lock point, reduced by "
+               f"{settled.coarse}/{settled.fine}, window {settled.window} restored, sample "
+               f"after the step {details['offset']:+.2f} steps from the lock point, reduced by "
                f"{details['reduction']:.2f} against {details['expected']:.2f} expected, "
                f"deviation from the model {details['phase_dev_pct']:.1f} %, "
                f"{lock_minutes:.2f} CPU minutes")

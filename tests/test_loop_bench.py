@@ -579,3 +579,21 @@ def test_logic_phase_learns_the_offset_from_a_later_sample():
     assert phases.tolist() == [24 * 45 + 19, 24 * 69 + 17]
     phases = bench_loop.logic_phase([17, 19], [69, 45], [64, 40])
     assert phases.tolist() == [24 * 69 + 17, 24 * 45 + 19]
+
+
+def test_place_start_lands_both_samples():
+    # a ring at 2.3 GHz before the codes land at 124 ns and 2.4 GHz after
+    f_reset, f_preset, landing, delay = 2.3e9, 2.4e9, 124e-9, 0.5e-9
+
+    def predict(time, shift):
+        moved = landing + shift
+        return f_reset * min(time, moved) + f_preset * max(time - moved, 0.0) + 0.37
+
+    started = bench_loop.Start(edges=[10e-9 + k * 1e-8 for k in range(12)], landing=landing,
+                               window=0, predict=predict, minutes=0.0)
+    edges, second = bench_loop.place_start(started, delay, f_reset, f_preset, 6.0)
+    assert len(edges) == 12 and edges[:11] == started.edges[:11]
+    first_phase = 24 * predict(edges[-1] + delay, edges[-1] - started.edges[-1]) % 24
+    second_phase = 24 * predict(second + delay, edges[-1] - started.edges[-1]) % 24
+    assert first_phase == pytest.approx(9.5, abs=1e-6)
+    assert second_phase == pytest.approx(15.0, abs=1e-6)
