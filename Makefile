@@ -44,27 +44,27 @@ tdc: deps
 	{ cat $(CONFIG); printf '\n$(TDC_BENCH)'; } > build/tdc.toml
 	signoff sim build/tdc.toml tdc --corner tt --samples 0 -j 1
 
-# Loop bench modes outside CI, one configuration and run folder a corner:
+# Loop bench modes outside CI, each MODE:CORNER in its own configuration and run folder:
 # build/signoff/<mode>_<corner>.sim.<mode>/spec/<mode>/<corner>/command.log
 LOOP_CORNERS ?= tt ss ff
 LOOP_CELLS   := ["rtwo_seg", "rtwo_bias", "tapbuf", "tapload", "saff", "treebuf", "refbuf", "counter", "retimer", "outdiv", "outdrv"]
-loop_bench    = [[bench]]\nname    = "$(1)"\ncommand = "python3 benches/bench_loop.py $(1)"\ncell    = $(LOOP_CELLS)\nminutes = $(2)\n
-loop_corners  = status=0; for corner in $(3); do \
-	{ cat $(CONFIG); printf '\n$(call loop_bench,$(1),$(2))'; } > build/$(1)_$$corner.toml; \
-	signoff sim build/$(1)_$$corner.toml $(1) --corner $$corner -j 1 || status=1; \
+LOOP_BENCH   := [[bench]]\nname    = "%s"\ncommand = "python3 benches/bench_loop.py %s"\ncell    = $(LOOP_CELLS)\nminutes = 600\n
+loop_runs     = status=0; for item in $(1); do \
+	mode=$${item%%:*}; corner=$${item\#\#*:}; \
+	{ cat $(CONFIG); printf '\n$(LOOP_BENCH)' $$mode $$mode; } > build/$${mode}_$$corner.toml; \
+	signoff sim build/$${mode}_$$corner.toml $$mode --corner $$corner -j 1 || status=1; \
 	done; exit $$status
 
 # Ten cycles in lock (and their probe) at 200 steps a DCO cycle
 lock_200: deps
 	mkdir -p build
-	$(call loop_corners,lock_200,400,$(LOOP_CORNERS))
+	$(call loop_runs,$(foreach corner,$(LOOP_CORNERS),lock_200:$(corner)))
 
-# Settling run with transistor samplers, tree, tap buffers and retimers at every corner, and
+# Settling run with transistor samplers, tree, tap buffers and retimers at every corner, then
 # the whole transistor loop at typical
 settle_transistor: deps
 	mkdir -p build
-	$(call loop_corners,loop_transistor,600,tt)
-	$(call loop_corners,settle_transistor,400,$(LOOP_CORNERS))
+	$(call loop_runs,$(foreach corner,$(LOOP_CORNERS),settle_transistor:$(corner)) loop_transistor:tt)
 
 # Sizing tables (committed, regenerated here)
 sizing: deps

@@ -466,6 +466,18 @@ def loop_deck(context, run, cells_file, initial=None):
         else:
             out.append(".options klu pivrel=0.1 noopiter")
         control.append("set xtrtol=7")
+    # Only the vectors written out are kept: the whole deck over 240 ns otherwise holds about
+    # 4 GB of node vectors, and the kernel stopped such a run for want of memory.
+    saved = ["xpll.tap0", "xpll.tap12"]
+    if run.level != "ring":
+        saved += ["xpll.fl0", "ckr", "clk_out"]
+    if run.probes:
+        saved += list(PROBED)
+    if run.supply_waves:
+        saved += ["vdd_source", "vsupply#branch"] + [f"vi_{pin.lower()}#branch"
+                                                      for pin, _ in SUPPLIES]
+    control.append(wrap(["save"] + [name if "#" in name else f"v({name})" for name in saved],
+                        indent="+ "))
     out += ["", ".control"] + control + [
             f"tran {run.max_step / 4:.4e} {run.end:.6e} 0 {run.max_step:.4e}",
             f"wrdata {run.name}_wave.dat {' '.join(waves)}"]

@@ -132,6 +132,9 @@ before (KLU pivot order, pivrel 0.1, section 7) and did not recur.
 | A run in lock that included the probe's own initial solution as .nodeset stopped at its operating point ("KLU mode cannot create a new element", then out of memory), which lost one 200-step run at tt. | The probe's solution lists nodes that the tuning-based set does not (rst_n and the logic outputs that only XSPICE bridges drive), and KLU builds no matrix element for at least one of them. Which one was not isolated. | Every transistor run takes the set built from the tuning run. |
 | With the two model comparison runs added, everything but the ten cycles on transistors took about 10.4 CPU minutes at tt. | The behavioural level ran at a 2 ps maximum step from end to end, and it evaluated 24 tap sources and a 65-term code expression at every iteration. | A PWL source forces time points every 2 ps around each reference pin crossing and each sampling instant only, and the rest of the run takes 50 steps a DCO cycle. Twelve differential tap sources and linear code sums replace the expressions. A 300 ns settling run took 15 CPU seconds instead of 32, and its phase record agreed within 0.3 step. |
 | On the new top the phase step deviated from the model by 21 %. | The bench took the first code change as the end of the filter's idle samples, but that change answers a sample LATENCY (4) cycles older. | The model's filter starts LATENCY samples before the first code change (4.2 % in the same run). |
+| On the new top the preset codes reached the bank on the logic clock edge of the loop's first sample, so at ss the ring still ran at the reset codes (16/128, about 180 MHz from 8/57) for part of the first cycle, and the comparison deviated by 20.3 % (phase step) and 17.5 % (frequency step). | The sequencer loads the start codes as it leaves its settle state and closes the loop on the same edge. | The loop's first sample is placed half a step past the lock point, where the loop holds, and the step comes on the second sample, after the codes have landed (2.6 % and 4.3 % at ss). |
+| A count check of the run in lock stopped with "cnt12 needed before the counters' offset could be learnt" once the start moved 6 steps past the lock point. | The first sample fell outside the cnt0 window, and the bench's reference decode learnt the offset only from samples before the one that needed it. | The offset is one number for the whole record, so it is taken from the record's first sample that teaches it, wherever that sample lies. |
+| With its registers written one a reference edge, the run in lock carries 12 reference edges of writes and start-up handshake before the ten cycles, and grows from 121 to about 240 ns of the whole deck. | The register port is clocked by ref_in, and the written fields reach ckr through a snapshot handshake of about five edges. | Not mended. The bench stays within its 45 minutes (section 2 of the run records), and a preset path that loads codes and windows while the reference is still held low would save about 110 ns of the whole deck. |
 
 ## 13. Sizing under the kit's start-up settings
 

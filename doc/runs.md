@@ -22,27 +22,64 @@ The tdc_step and tdc_dnl rows stay in `signoff/pending` until the bench is robus
 
 ## 2. Loop bench by hand (signoff sim)
 
-The loop bench was run outside the sign-off run with `signoff sim` at each corner while it was built,
-at most three benches side by side. The table gives the last run of each corner. In these runs the
-settling run started from the tuning run's preset fine code (151 at tt, 76 at ss, 90 at ff), before
-the bench moved its start to the probe's estimate of the lock code.
+The loop bench was run outside the sign-off run with `signoff sim` on a copy of the configuration at
+each corner, at most three benches side by side on a machine that other runs kept at a load of 9 to 12.
+It tunes on the ring and TDC level (ring, bias, tap buffers and loads, reference buffer, tree and
+samplers, with fref held low), probes the whole transistor deck at the preset codes, and runs the
+settling level. There the logic starts from preset codes and norm written to its registers and
+calibrates its own count windows, which are read back through the register port. The same level runs
+the model comparison from lock codes and the restored windows, and the whole transistor deck then runs
+the ten cycles started in lock with those codes, norm and windows written the same way. The table gives
+the runs of commit 37ec187 (branch loop, merged with the logic's top), command
+`signoff sim build/loop_<corner>.toml loop --corner <corner> -j 1`.
 
-| Corner | Settling run (behavioural level) | Run in lock (whole transistor deck, 11 cycles) | CPU minutes |
+| Corner | Settling run (behavioural level) | Model comparison (settling level) | CPU minutes before the ten cycles |
 |---|---|---|---|
-| tt | lock in 0.26 us from +12.0 steps, codes 14/124 | count errors 0, sign +1 (0.76 step against 1.01 expected), det. jitter 6.8 ps, 23.5 mW | 24.8, run in lock 16.5 |
-| ss | lock in 0.41 us from +12.1 steps, codes 8/57 | count errors 0, sign 0 (-0.18 step against 0.98 expected), det. jitter 7.3 ps, 23.5 mW | 25.6, run in lock 16.9 |
-| ff | lock in 0.26 us from +12.1 steps, codes 25/52 | count errors 0, sign +1 (1.68 steps against 1.00 expected), det. jitter 6.0 ps, 24.5 mW | 30.1, run in lock 20.1 |
+| tt | WINDOW 0, lock in 0.50 us from +10.6 steps, codes 14/123 | phase step 4.6 % of 6.08 steps, frequency step 1.5 % of 6.89 steps | 8.00 |
+| ss | WINDOW 4, lock in 0.43 us from +11.2 steps, codes 8/57 | phase step 2.6 % of 5.39 steps, frequency step 4.3 % of 7.02 steps | 7.74 |
+| ff | WINDOW 21, lock in 0.48 us from +12.0 steps, codes 24/143 | phase step 2.7 % of 6.33 steps, frequency step 1.5 % of 6.57 steps | 8.49 |
 
-A settling run from the probe's lock-code estimate (14/123) at tt, by the same bench code, locked in
-0.24 us.
+The ten cycles on transistors of the same runs are given below.
+
+LOCK_TABLE
+
+Earlier runs of this branch are listed below, failures included.
+
+| Run | Corner | Result |
+|---|---|---|
+| commit f0344ba (logic before its top, sampler word turned by the bench), same command | tt | tuning 2.38, probe 3.62, settling run 0.56, comparison 1.02 CPU minutes (7.58 before the ten cycles); lock in 0.32 us, phase step 5.8 %, frequency step 3.5 %; the run in lock (17.98 CPU minutes) was simulated, but its count check stopped because the record started outside the cnt0 window before a sample had taught the counters' offset (mended in 1bf230f); no figure |
+| commit 1bf230f with the logic's top (start codes landing on the loop's first sample), same command | tt, ss | comparison at ss 20.3 % (phase) and 17.5 % (frequency), because the ring still ran at the reset codes for part of the first cycle; stopped by hand in the run in lock when the start was mended in 37ec187 |
+
+Before this branch the bench tuned on the whole deck and turned the sampler word (section 7 of the design
+notes). Its last runs gave count errors 0 at every corner, sign +1 at tt and ff and 0 at ss (-0.18 step
+against 0.98 expected), deterministic jitter 6.8, 7.3 and 6.0 ps and 23.5 to 24.5 mW, for 24.8 to 30.1
+CPU minutes a corner.
 
 ## 3. Settling run with transistor samplers, tree, tap buffers and retimers (make settle_transistor)
 
-Not run yet.
+`make settle_transistor` runs the bench's mode `settle_transistor` at tt, ss and ff and then
+`loop_transistor` at tt, each with `signoff sim` in its own configuration. The first is the settling
+run on a hybrid level: the behavioural oscillator and counters around transistor samplers, tree, tap
+buffers and retimers, with the taps as sines at the mid level and swing that the probe measures on
+tap 0. The second is the settling run on the whole transistor deck. Both take their first reference
+edge from the behavioural level's run through the window step. Each writes
+`build/signoff/<mode>_<corner>.sim.<mode>/spec/<mode>/<corner>/command.log`, whose figures are
+lock_us, lock_coarse, lock_fine, window and the CPU minutes.
+
+| Run | Corner | Result | CPU minutes |
+|---|---|---|---|
+| loop_transistor, working tree of 02:58 before f0344ba | tt | stopped at the operating point of its first run: the probe's own solution as .nodeset ("KLU mode cannot create a new element") | about 7, no figure |
+| settle_transistor, commit f0344ba (logic before its top) | tt | hybrid level ran at about 38 ms a time step (11.5 ns in 0.77 CPU minutes, against about 100 ms for the whole deck); stopped by hand after about 20 CPU minutes of its 70 cycles to free a core for the runs on the logic's top | no figure |
+| make settle_transistor, commit COMMIT | tt, ss, ff, then loop_transistor tt | started at START_TIME, running | |
 
 ## 4. Ten cycles in lock at 200 steps a DCO cycle (make lock_200)
 
-Not run yet.
+`make lock_200` runs the bench's mode `lock_200` at each corner: the probe and the ten cycles on the
+whole transistor deck at 200 steps a DCO cycle (2.08 ps), everything else as in CI. Each corner writes
+`build/signoff/lock_200_<corner>.sim.lock_200/spec/lock_200/<corner>/command.log`. The table sets
+its figures beside the CI figures at 50 steps a cycle.
+
+LOCK200_TABLE
 
 ## 5. Crossing corners (make crossings)
 
