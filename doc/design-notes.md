@@ -135,6 +135,7 @@ before (KLU pivot order, pivrel 0.1, section 7) and did not recur.
 | On the new top the preset codes reached the bank on the logic clock edge of the loop's first sample, so at ss the ring still ran at the reset codes (16/128, about 180 MHz from 8/57) for part of the first cycle, and the comparison deviated by 20.3 % (phase step) and 17.5 % (frequency step). | The sequencer loads the start codes as it leaves its settle state and closes the loop on the same edge. | The loop's first sample is placed half a step past the lock point, where the loop holds, and the step comes on the second sample, after the codes have landed (2.6 % and 4.3 % at ss). |
 | A count check of the run in lock stopped with "cnt12 needed before the counters' offset could be learnt" once the start moved 6 steps past the lock point. | The first sample fell outside the cnt0 window, and the bench's reference decode learnt the offset only from samples before the one that needed it. | The offset is one number for the whole record, so it is taken from the record's first sample that teaches it, wherever that sample lies. |
 | With its registers written one a reference edge, the run in lock carries 12 reference edges of writes and start-up handshake before the ten cycles, and grows from 121 to about 240 ns of the whole deck. | The register port is clocked by ref_in, and the written fields reach ckr through a snapshot handshake of about five edges. | Not mended. The bench stays within its 45 minutes (section 2 of the run records), and a preset path that loads codes and windows while the reference is still held low would save about 110 ns of the whole deck. |
+| The run in lock at ss was stopped by the kernel for want of memory 25 CPU minutes in, with two other runs in lock beside it. | ngspice kept every node vector of the whole deck, about 4 GB over 240 ns. | The transistor runs save only the vectors that they write out. |
 
 ## 13. Sizing under the kit's start-up settings
 
