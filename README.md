@@ -32,27 +32,30 @@ with their reason.
 | capture_margin | at least 50 ps | 149.9 ps (ss) | met, schematic |
 | capture_errors | 0 | 0 | met, schematic |
 | ckr_mtbf | at least 10 years | 2.8e16 years (ss) | met, schematic |
-| lock_typical, closed loop from half a DCO period | at most 1 us | 0.24 us (tt) | met, settling run |
-| transistor_lock | at most 1 us | 0.35 us (ss) | met, settling run |
-| transistor_count | 0 | 0 | met, transistors |
-| transistor_sign | +1 | 0 (ss), +1 at tt and ff | pending |
-| det_jitter | at most 4 ps | 7.29 ps (ss), at 50 steps a DCO cycle | pending |
+| lock_typical, closed loop from half a DCO period | at most 1 us | 0.50 us (tt) | met, settling run |
+| transistor_lock | at most 1 us | 0.50 us (tt) | met, settling run |
+| transistor_count | 0 | 0 at tt and ff, ss running | met at tt and ff, transistors |
+| transistor_sign | +1 | -1 at tt and ff | pending |
+| det_jitter | at most 4 ps | 6.44 ps (tt), at 50 steps a DCO cycle | pending |
 | power | at most 30 mW | 23.5 mW (tt) | met, transistors |
 | out_modes, out_duty, out_glitch | 4, at most 5 %, 0 | 4, 1.24 % (ff), 0 | met, schematic |
 | logic_failures, logic_tests, logic_reset | 0, at least 18, 0 | 0, 31, 0 | met, RTL |
 | tdc_step, tdc_dnl | at most 20 ps, 0.5 LSB | 18.70 ps at tt by hand (`make tdc`) | pending |
-| model_phase_step, model_freq_step | at most 20 % | | pending, comparison not built |
+| model_phase_step | at most 20 % | 74.0 % (tt, ten cycles on transistors), 4.6 % on the settling level | pending |
+| model_freq_step | at most 20 % | 4.3 % (ss) | met, settling level against the model |
 | cold_lock, relock, bandwidth, peaking, jitter, counter_margin | | | pending, model bench not built |
 | logic_setup, logic_hold, logic_drc, logic_antenna, logic_power | | | pending, flow not built |
 
 The loop rows come from two runs, as the specification allows where the whole transistor settling run
-would take over 30 minutes (about 130 CPU minutes at tt). The settling run uses a behavioural oscillator
-and counters, and copies the structure of the samplers, tree, tap buffers and retimers with delays that
-a probe run of the whole transistor deck fits at the same corner. It starts from the lock code that the
-tuning and probe runs estimate, half a DCO period from the lock point, and locks in 0.24 us at tt, 0.35
-us at ss and 0.24 us at ff (`doc/lock_transient.png`, tt). The run in lock is eleven reference cycles of
-the whole transistor deck with the logic under d_cosim, at 50 steps a DCO cycle, started 3.2 steps from
-the lock point.
+would take over 30 minutes. The settling run uses a behavioural oscillator and counters, and copies the
+structure of the samplers, tree, tap buffers and retimers with delays that a probe run of the whole
+transistor deck fits at the same corner. The logic starts from preset codes and norm written to its
+registers, calibrates its own count windows and locks from half a DCO period in 0.50 us at tt, 0.43 us at
+ss and 0.48 us at ff (`doc/lock_transient.png`). The run in lock is eleven reference cycles of the whole
+transistor deck with the logic under d_cosim, at 50 steps a DCO cycle, started 6 steps from the lock
+point with the codes, norm and windows of the settling run written through the register port. The
+model comparison runs a reference phase step and frequency step over 64 cycles on the settling level
+(`doc/runs.md`, section 2).
 
 At lock the analog level draws 23.5 mW at tt: ring 13.2 mW, output divider and driver 5.6 mW, counter
 and retimers 2.2 mW, tap buffers 1.2 mW, TDC 1.0 mW, bias 0.3 mW and input buffer 0.04 mW (run in lock,
@@ -66,7 +69,8 @@ SKY130 under `$PDK_ROOT`).
 
 | Command | What it does |
 |---|---|
-| `make lock` | The closed loop at typical, about 25 CPU minutes: tuning run and probe run on the whole transistor deck, settling from preset codes with half a DCO period of phase error on the behavioural level that the probe run fits, and eleven reference cycles of the whole transistor deck started in lock. Writes `doc/lock_transient.png`. |
+| `make lock` | The closed loop at typical, about 40 CPU minutes: tuning run on the ring and TDC level, probe run on the whole transistor deck, settling from preset codes with half a DCO period of phase error on the behavioural level that the probe run fits, the model comparison, and eleven reference cycles of the whole transistor deck started in lock. Writes `doc/lock_transient.png`. |
+| `make lock_200`, `make settle_transistor` | The ten cycles in lock at 200 steps a DCO cycle, and the settling run on the hybrid level at every corner and on the whole transistor deck at tt; hours each, recorded in `doc/runs.md`. |
 | `make test` | Unit, logic and measurement tests, then `signoff run signoff/tolringclock.toml`, then prints `signoff/pending`. |
 
 The project needs the sign-off command `signoff` on the machine. Its last line is the verdict, and only
@@ -89,7 +93,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 ## 4. Bench cost
 
 Each bench prints its own CPU minutes. The table gives them from the same sign-off run, where up to
-eight benches ran side by side. The loop bench's run in lock takes 17 to 20 of its minutes.
+eight benches ran side by side. The loop bench's run in lock takes 31 to 34 of its minutes, behind the
+register writes that start it.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
@@ -97,7 +102,7 @@ eight benches ran side by side. The loop bench's run in lock takes 17 to 20 of i
 | retime | 7.6 | 6.7 | 10.8 |
 | outdiv | 4.1 | 3.9 | 4.3 |
 | logic (no corner) | 0.6 | | |
-| loop | 26.7 | 25.8 | 30.3 |
+| loop (`signoff sim` of commit 1015d29, three benches side by side) | 39.4 | | 42.6 |
 | tdc (`make tdc`, outside CI) | 19.4 | | |
 
 ## 5. Package notes

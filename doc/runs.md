@@ -41,7 +41,21 @@ the runs of commit 37ec187 (branch loop, merged with the logic's top), command
 
 The ten cycles on transistors of the same runs are given below.
 
-LOCK_TABLE
+| Corner | Count errors | Correction | Deviation from the model | Det. jitter (50 steps) | Power | CPU minutes (run in lock, whole bench) |
+|---|---|---|---|---|---|---|
+| tt | 0 | -1: sample after the step +6.56 steps, phase moved 2.28 steps away against 1.74 expected | 74.0 % | 6.44 ps | 23.5 mW | 31.4, 39.4 |
+| ss | running at 05:20 (first attempt stopped by the kernel for want of memory, see the design notes) | | | | | setup 7.61 |
+| ff | 0 | -1: sample after the step +0.73 steps, moved 0.60 step away against 0.15 expected | 72.3 % | 6.20 ps | 24.4 mW | 34.1, 42.6 |
+
+The counts are right at tt and ff with the windows that the logic calibrated itself. The correction
+fails because the start is not in lock on transistors: the logic loads the start codes onto the bank
+only as the loop closes, after 16/128 since reset, and in the first 40 ns after that switch the ring at
+tt ran about 1000 ppm faster than at the same codes set from the start (1030 ppm over 130 to 160 ns,
+settling to 0 by 200 ns while the loop raised the fine code from 123 to 141). That drift is a frequency
+step, which the loop follows and the phase-step model does not carry, so the deviation from the model is
+72 to 74 %. The settling level has no such drift, and there the comparison is within 5 %. The ten cycles
+took 31 to 34 CPU minutes because of the twelve reference edges of register writes and start-up
+handshake before them, and the whole bench 39 to 43 CPU minutes against its 45.
 
 Earlier runs of this branch are listed below, failures included.
 
@@ -70,7 +84,7 @@ lock_us, lock_coarse, lock_fine, window and the CPU minutes.
 |---|---|---|---|
 | loop_transistor, working tree of 02:58 before f0344ba | tt | stopped at the operating point of its first run: the probe's own solution as .nodeset ("KLU mode cannot create a new element") | about 7, no figure |
 | settle_transistor, commit f0344ba (logic before its top) | tt | hybrid level ran at about 38 ms a time step (11.5 ns in 0.77 CPU minutes, against about 100 ms for the whole deck); stopped by hand after about 20 CPU minutes of its 70 cycles to free a core for the runs on the logic's top | no figure |
-| make settle_transistor, commit COMMIT | tt, ss, ff, then loop_transistor tt | started at START_TIME, running | |
+| make settle_transistor, commit 1015d29 | tt, ss, ff, then loop_transistor tt | started at 04:49, running at 05:20 | |
 
 ## 4. Ten cycles in lock at 200 steps a DCO cycle (make lock_200)
 
@@ -79,7 +93,14 @@ whole transistor deck at 200 steps a DCO cycle (2.08 ps), everything else as in 
 `build/signoff/lock_200_<corner>.sim.lock_200/spec/lock_200/<corner>/command.log`. The table sets
 its figures beside the CI figures at 50 steps a cycle.
 
-LOCK200_TABLE
+| Run | Corner | Result | CPU minutes |
+|---|---|---|---|
+| working tree of 02:40 (tuning on the ring and TDC level, logic before its top) | tt | probe at 200 steps: 2.40194 GHz at 14/145, +810 ppm against -1302 ppm at 50 steps (the time step moves the ring's frequency by about 2100 ppm); settling run locked at 14/159; the run in lock stopped at its operating point (the probe's solution as .nodeset, design notes); no figure | 16.9 before the run in lock |
+| commit f0344ba (logic before its top) | tt | probe and settling run again, run in lock at 200 steps started; stopped by hand after 16 CPU minutes, when it held 3.6 GB of node vectors and would have run out of memory | no figure |
+| make lock_200 LOOP_CORNERS=tt, commit 1015d29 | tt | started at 04:47, running at 05:20 (about 240 ns of the whole deck at 2.08 ps, some 3 to 4 CPU hours) | |
+
+The CI figures beside which it is to be read are those of section 2: 6.44 ps at tt and 6.20 ps at ff,
+at 50 steps a DCO cycle.
 
 ## 5. Crossing corners (make crossings)
 
