@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/tolringclock.toml
 STAMP   := build/.deps
 
-.PHONY: all deps test unit logic signoff pending lock lock_200 settle_transistor sizing tdc clean
+.PHONY: all deps test unit logic signoff pending lock lock_200 settle_transistor sizing tdc ring_drift clean
 
 all: test
 
@@ -65,6 +65,14 @@ lock_200: deps
 settle_transistor: deps
 	mkdir -p build
 	$(call loop_runs,$(foreach corner,$(LOOP_CORNERS),settle_transistor:$(corner)) loop_transistor:tt)
+
+# Ring frequency over 40 ns after a forward start, at each corner
+DRIFT_BENCH := [[bench]]\nname    = "ring_drift"\ncommand = "python3 benches/pllbench.py ring_drift"\ncell    = ["rtwo_seg", "rtwo_bias", "tapbuf", "tapload"]\nminutes = 10\n
+
+ring_drift: deps
+	mkdir -p build
+	{ cat $(CONFIG); printf '\n$(DRIFT_BENCH)'; } > build/ring_drift.toml
+	for corner in tt ss ff; do signoff sim build/ring_drift.toml ring_drift --corner $$corner --samples 0 -j 1 || exit 1; done
 
 # Sizing tables (committed, regenerated here)
 sizing: deps
