@@ -57,6 +57,11 @@ step, which the loop follows and the phase-step model does not carry, so the dev
 took 31 to 34 CPU minutes because of the twelve reference edges of register writes and start-up
 handshake before them, and the whole bench 39 to 43 CPU minutes against its 45.
 
+After the ring's coarse bits got plate keepers (commit 0b33de0, merged from the ring's branch), the
+bench was started again at ss, tt and ff in that order, one after another
+(`signoff sim build/loopring_<corner>.toml loop --corner <corner> -j 1`, run folders
+`build/signoff/loopring_<corner>.sim.loop/spec/loop/<corner>/`). The ss run had not finished at 05:20.
+
 Earlier runs of this branch are listed below, failures included.
 
 | Run | Corner | Result |
@@ -84,7 +89,8 @@ lock_us, lock_coarse, lock_fine, window and the CPU minutes.
 |---|---|---|---|
 | loop_transistor, working tree of 02:58 before f0344ba | tt | stopped at the operating point of its first run: the probe's own solution as .nodeset ("KLU mode cannot create a new element") | about 7, no figure |
 | settle_transistor, commit f0344ba (logic before its top) | tt | hybrid level ran at about 38 ms a time step (11.5 ns in 0.77 CPU minutes, against about 100 ms for the whole deck); stopped by hand after about 20 CPU minutes of its 70 cycles to free a core for the runs on the logic's top | no figure |
-| make settle_transistor, commit 1015d29 | tt, ss, ff, then loop_transistor tt | started at 04:49, running at 05:20 | |
+| make settle_transistor, commit 1015d29 | tt | started at 04:49, stopped by hand two CPU minutes in when the ring's plate keepers were merged | no figure |
+| make settle_transistor, commit 0b33de0 (with the ring's plate keepers) | tt, ss, ff, then loop_transistor tt | queued at 04:51 behind the loop bench at ss, tt and ff of the same commit | |
 
 ## 4. Ten cycles in lock at 200 steps a DCO cycle (make lock_200)
 
@@ -97,7 +103,8 @@ its figures beside the CI figures at 50 steps a cycle.
 |---|---|---|---|
 | working tree of 02:40 (tuning on the ring and TDC level, logic before its top) | tt | probe at 200 steps: 2.40194 GHz at 14/145, +810 ppm against -1302 ppm at 50 steps (the time step moves the ring's frequency by about 2100 ppm); settling run locked at 14/159; the run in lock stopped at its operating point (the probe's solution as .nodeset, design notes); no figure | 16.9 before the run in lock |
 | commit f0344ba (logic before its top) | tt | probe and settling run again, run in lock at 200 steps started; stopped by hand after 16 CPU minutes, when it held 3.6 GB of node vectors and would have run out of memory | no figure |
-| make lock_200 LOOP_CORNERS=tt, commit 1015d29 | tt | started at 04:47, running at 05:20 (about 240 ns of the whole deck at 2.08 ps, some 3 to 4 CPU hours) | |
+| make lock_200 LOOP_CORNERS=tt, commit 1015d29 | tt | started at 04:47, stopped by hand in its probe when the ring's plate keepers were merged | no figure |
+| make lock_200 LOOP_CORNERS=tt, commit 0b33de0 (with the ring's plate keepers) | tt | started at 04:51, running at 05:20 (about 240 ns of the whole deck at 2.08 ps, some 3 to 4 CPU hours) | |
 
 The CI figures beside which it is to be read are those of section 2: 6.44 ps at tt and 6.20 ps at ff,
 at 50 steps a DCO cycle.
