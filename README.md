@@ -102,7 +102,7 @@ register writes that start it.
 | retime | 7.6 | 6.7 | 10.8 |
 | outdiv | 4.1 | 3.9 | 4.3 |
 | logic (no corner) | 0.6 | | |
-| loop (`signoff sim` of commit 1015d29, three benches side by side) | 39.4 | | 42.6 |
+| loop (`signoff sim` of commit 37ec187, three benches side by side) | 39.4 | | 42.6 |
 | tdc (`make tdc`, outside CI) | 19.4 | | |
 
 ## 5. Package notes
