@@ -44,7 +44,7 @@ The ten cycles on transistors of the same runs are given below.
 | Corner | Count errors | Correction | Deviation from the model | Det. jitter (50 steps) | Power | CPU minutes (run in lock, whole bench) |
 |---|---|---|---|---|---|---|
 | tt | 0 | -1: sample after the step +6.56 steps, phase moved 2.28 steps away against 1.74 expected | 74.0 % | 6.44 ps | 23.5 mW | 31.4, 39.4 |
-| ss | running at 05:20 (first attempt stopped by the kernel for want of memory, see the design notes) | | | | | setup 7.61 |
+| ss | stopped by the kernel for want of memory in the run in lock (design notes); the rerun of commit 50bc569, which saves only the vectors it writes, was still in its run in lock at 05:20 (`build/signoff/loop_ss.sim.loop/spec/loop/ss/command.log`) | | | | | setup 7.74, rerun 7.61 |
 | ff | 0 | -1: sample after the step +0.73 steps, moved 0.60 step away against 0.15 expected | 72.3 % | 6.20 ps | 24.4 mW | 34.1, 42.6 |
 
 The counts are right at tt and ff with the windows that the logic calibrated itself. The correction
