@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/tolringclock.toml
 STAMP   := build/.deps
 
-.PHONY: all deps test unit logic signoff pending lock sizing tdc ring_drift crossings clean
+.PHONY: all deps test unit logic signoff pending lock lock_200 settle_transistor sizing tdc ring_drift crossings clean
 
 all: test
 
@@ -39,6 +39,28 @@ lock: deps
 # TDC steps at the three corners, without the mismatch samples that the sign-off run adds
 tdc: deps
 	signoff sim $(CONFIG) tdc --corner tt,ss,ff --samples 0 -j 3
+
+# Loop bench modes outside CI, each MODE:CORNER in its own configuration and run folder:
+# build/signoff/<mode>_<corner>.sim.<mode>/spec/<mode>/<corner>/command.log
+LOOP_CORNERS ?= tt ss ff
+LOOP_CELLS   := ["rtwo_seg", "rtwo_bias", "tapbuf", "tapload", "saff", "treebuf", "refbuf", "counter", "retimer", "outdiv", "outdrv"]
+LOOP_BENCH   := [[bench]]\nname    = "%s"\ncommand = "python3 benches/bench_loop.py %s"\ncell    = $(LOOP_CELLS)\nminutes = 600\n
+loop_runs     = status=0; for item in $(1); do \
+	mode=$${item%%:*}; corner=$${item\#\#*:}; \
+	{ cat $(CONFIG); printf '\n$(LOOP_BENCH)' $$mode $$mode; } > build/$${mode}_$$corner.toml; \
+	signoff sim build/$${mode}_$$corner.toml $$mode --corner $$corner -j 1 || status=1; \
+	done; exit $$status
+
+# Ten cycles in lock (and their probe) at 200 steps a DCO cycle
+lock_200: deps
+	mkdir -p build
+	$(call loop_runs,$(foreach corner,$(LOOP_CORNERS),lock_200:$(corner)))
+
+# Settling run with transistor samplers, tree, tap buffers and retimers at every corner, then
+# the whole transistor loop at typical
+settle_transistor: deps
+	mkdir -p build
+	$(call loop_runs,$(foreach corner,$(LOOP_CORNERS),settle_transistor:$(corner)) loop_transistor:tt)
 
 # Ring frequency over 40 ns after a forward start, at each corner
 DRIFT_BENCH := [[bench]]\nname    = "ring_drift"\ncommand = "python3 benches/pllbench.py ring_drift"\ncell    = ["rtwo_seg", "rtwo_bias", "tapbuf", "tapload"]\nminutes = 10\n

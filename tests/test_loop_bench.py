@@ -50,26 +50,68 @@ def test_fine_groups_refuses_out_of_range():
 
 
 def test_din_fields():
-    nets = bench_loop.din_sources(preset_coarse=0b10011, preset_fine=0b10000001, target=12,
-                                  start_in_track=1)
-    high, low = "vdd_logic", "0"
+    nets = bench_loop.din_sources()
     assert len(nets) == 64
-    assert nets[0] == "ckr" and nets[1] == "rst_n"
-    assert nets[2] == "q0" and nets[25] == "q23"
-    assert nets[26] == "cnt0_0" and nets[41] == "cnt12_7"
-    assert nets[42:47] == [high, high, low, low, high]
-    assert nets[47:55] == [high] + [low] * 6 + [high]
-    assert nets[55] == high and nets[56] == low
-    assert nets[57:62] == [low, low, high, high, low]
-    assert nets[62:] == [low, low]
+    assert nets[:4] == ["ckr", "0", "ref_in", "rst_n"]
+    assert nets[4] == "reg_addr0" and nets[7] == "reg_addr3"
+    assert nets[8] == "reg_wdata0" and nets[15] == "reg_wdata7" and nets[16] == "reg_we"
+    assert nets[17] == "q0" and nets[40] == "q23"
+    assert nets[41] == "cnt0_0" and nets[56] == "cnt12_7"
+    assert nets[57:] == ["0"] * 7
 
 
 def test_dout_fields():
     nets = bench_loop.dout_nets()
-    assert len(nets) == 80
-    assert nets[4] == "d_c4" and nets[5] == "d_f0" and nets[64] == "d_f59"
-    assert nets[65] == "d_fine0" and nets[72] == "d_fine7"
-    assert nets[73] == "d_valid" and nets[74] == "d_garbled"
+    assert len(nets) == 96
+    assert nets[7] == "d_rdata7" and nets[8] == "d_lock"
+    assert nets[9] == "d_c0" and nets[13] == "d_c4"
+    assert nets[14] == "d_f0" and nets[73] == "d_f59"
+    assert nets[74:81] == ["d_mode0", "d_mode1", "d_outen", "d_amp0", "d_amp1", "d_amp2",
+                           "d_biasen"]
+    assert nets[81] == "d_fine0" and nets[88] == "d_fine7"
+    assert nets[89] == "d_state0" and nets[92] == "d_state3"
+
+
+def test_start_writes_from_preset_and_restored():
+    writes = bench_loop.start_writes(14, 123, 36)
+    assert writes == [(2, 14), (3, 123), (4, 36), (7, 0), (0, 0x0D)]
+    writes = bench_loop.start_writes(14, 123, 36, window=5, track=True)
+    assert writes == [(2, 14), (3, 123), (4, 36), (7, 0), (5, 5), (0, 0x1F)]
+    with pytest.raises(bench_loop.LoopError):
+        bench_loop.start_writes(14, 300, 36)
+
+
+def test_write_sources_hold_each_write_over_its_edge():
+    run = bench_loop.Run(name="x", level="behavioural", coarse=14, fine=123, ref_first=10e-9,
+                         ref_cycles=8, writes=((2, 14), (3, 123)), read_address=5)
+    lines = {line.split()[0]: line for line in bench_loop.write_sources(run, 1.8)}
+
+    def level(pin, time):
+        words = lines[f"v_{pin}"].split("pwl(")[1].rstrip(")").split()
+        times, values = np.array(words[0::2], float), np.array(words[1::2], float)
+        return np.interp(time, times, values)
+
+    addr = lambda t: sum(int(level(f"reg_addr{b}", t) > 0.9) << b for b in range(4))  # noqa: E731
+    data = lambda t: sum(int(level(f"reg_wdata{b}", t) > 0.9) << b for b in range(8))  # noqa: E731
+    assert (addr(10e-9), data(10e-9), level("reg_we", 10e-9)) == (2, 14, 1.8)
+    assert (addr(20e-9), data(20e-9), level("reg_we", 20e-9)) == (3, 123, 1.8)
+    assert addr(30e-9) == 5 and level("reg_we", 30e-9) == 0.0
+    assert level("reg_we", 5e-9) == 0.0
+
+
+def test_shift_to_both_ways():
+    assert bench_loop.shift_to(3.0, 9.0) == pytest.approx(0.25)
+    assert bench_loop.shift_to(15.0, 9.0) == pytest.approx(-0.25)
+    assert bench_loop.shift_to(-65.8, 15.0) == pytest.approx(8.8 / 24)
+
+
+def test_check_ties():
+    good = {"ties": {name: np.array([bench_loop.TIES[pin]] * 3)
+                     for name, pin in bench_loop.TIED.items()}}
+    bench_loop.check_ties(good)
+    good["ties"]["biasen"] = np.array([1, 0, 1])
+    with pytest.raises(bench_loop.LoopError):
+        bench_loop.check_ties(good)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -388,8 +430,8 @@ def test_correction_sign_refuses_garbled_input():
                    "24/12 the model predicts a reduction of 0.33 step over the run's samples, below "
                    "the 0.5 that this case expects for one cycle of latency")
 def test_expected_correction_both_signs():
-    up = bench_loop.expected_correction(140e3, 43, 3.0, 128, 3, 0.6)
-    down = bench_loop.expected_correction(140e3, 43, -3.0, 128, 3, 0.6)
+    up = bench_loop.expected_correction(140e3, 36, 6.0, 128, 1, 0.4)
+    down = bench_loop.expected_correction(140e3, 36, -6.0, 128, 1, 0.4)
     assert up > 0.5 and down > 0.5
     assert up == pytest.approx(down, rel=0.3)
 
@@ -424,3 +466,137 @@ def test_nodeset_fails_without_a_solution():
         bench_loop.nodeset("Doing analysis at TEMP = 27\n")
     with pytest.raises(bench_loop.LoopError):
         bench_loop.nodeset(LOG.replace("0.803297", "0.80x3"))
+
+
+# ---------------------------------------------------------------------------------------------
+# Model comparison
+# ---------------------------------------------------------------------------------------------
+
+def test_deviation_pct_known_answer_both_orders():
+    model = np.array([6.0, 5.0, 3.0, 1.0])
+    measured = np.array([6.0, 5.6, 3.1, 0.9])
+    assert bench_loop.deviation_pct(measured, model) == pytest.approx(10.0)
+    # the model's own peak is the scale, so swapping the records changes the figure
+    assert bench_loop.deviation_pct(model, measured) == pytest.approx(100 * 0.6 / 6.0)
+    assert bench_loop.deviation_pct(-measured, -model) == pytest.approx(10.0)
+
+
+def test_deviation_pct_refuses_garbled_records():
+    with pytest.raises(bench_loop.LoopError):
+        bench_loop.deviation_pct(np.array([1.0, 2.0]), np.array([1.0, 2.0, 3.0]))
+    with pytest.raises(bench_loop.LoopError):
+        bench_loop.deviation_pct(np.array([1.0, np.nan]), np.array([1.0, 2.0]))
+    with pytest.raises(bench_loop.LoopError):
+        bench_loop.deviation_pct(np.array([1.0, 2.0]), np.zeros(2))
+
+
+def test_model_response_phase_step_decays():
+    error = bench_loop.model_response(145e3, 41, 2.4e9, 124, 6.0, 64, 3, 0.2)
+    assert error.size == 65 and error[0] == pytest.approx(6.0)
+    # the quantised loop settles into a cycle of about one step around the lock point
+    assert np.all(np.abs(error[30:]) < 1.5) and error[20] < 2.0
+    assert np.max(np.abs(error)) == pytest.approx(6.0, abs=0.5)
+
+
+def test_model_response_frequency_step_sign():
+    # a faster reference leaves the ring behind, so the phase error goes negative, and a
+    # slower one positive; held codes (idle the whole run) drift by 24 * 24 * step a cycle
+    fast = bench_loop.model_response(145e3, 41, 2.4e9, 124, 0.5, 64, 3, 0.2, 800e-6)
+    slow = bench_loop.model_response(145e3, 41, 2.4e9, 124, 0.5, 64, 3, 0.2, -800e-6)
+    assert np.min(fast) < -3 and np.max(slow) > 4
+    held = bench_loop.model_response(145e3, 41, 2.4e9, 124, 0.0, 8, 8, 0.2, 800e-6)
+    assert held[8] == pytest.approx(-8 * 576 * 800e-6 / (1 + 800e-6), rel=1e-3)
+
+
+def test_held_codes_idle_and_sync():
+    # the first change at sample 6 is the answer to sample 6 - LATENCY
+    sampling = np.arange(10) * 1e-8
+    logic = {"ckr": sampling[:9] + 2e-9,
+             "fine": np.array([100, 100, 100, 100, 100, 100, 103, 104, 104])}
+    codes, idle, sync = bench_loop.held_codes(logic, sampling, 8, 100)
+    assert codes.tolist() == [100] * 6 + [103, 104, 104]
+    assert idle == 6 - bench_loop.model_loop.LATENCY and sync == pytest.approx(0.2)
+
+
+def test_held_codes_needs_a_logic_clock():
+    with pytest.raises(bench_loop.LoopError):
+        bench_loop.held_codes({"ckr": np.array([]), "fine": np.array([], dtype=int)},
+                              np.arange(4) * 1e-8, 3, 100)
+
+
+# ---------------------------------------------------------------------------------------------
+# Deck pieces
+# ---------------------------------------------------------------------------------------------
+
+def test_reference_pwl_with_a_stepped_period():
+    text = bench_loop.reference_pwl(1e-8 + np.arange(3) * 1e-8 / 1.0008, 1.8)
+    values = [float(word) for word in text.split()]
+    times = np.array(values[0::2])
+    levels = np.array(values[1::2])
+    rises = times[1:][(levels[1:] == 1.8) & (levels[:-1] == 0.0)]
+    assert np.diff(rises) == pytest.approx(1e-8 / 1.0008, rel=1e-6)
+    with pytest.raises(bench_loop.LoopError):
+        bench_loop.reference_pwl([1e-8, 1.05e-8], 1.8)
+
+
+def test_tap_level():
+    time = np.linspace(0, 10e-9, 5000)
+    tap = 0.8 + 0.35 * np.sin(2 * np.pi * 2.4e9 * time)
+    level = bench_loop.tap_level(time, tap, 10e-9)
+    assert level["tap_mid"] == pytest.approx(0.8, abs=2e-3)
+    assert level["swing"] == pytest.approx(0.35, abs=2e-3)
+    with pytest.raises(bench_loop.LoopError):
+        bench_loop.tap_level(time, np.full_like(time, 0.8), 10e-9)
+
+
+def test_ring_level_pins_match_its_ports():
+    ports, lines = bench_loop.ring_level()
+    assert len(ports) == len(bench_loop.ring_pins())
+    text = "\n".join(lines)
+    assert "rtwo_ring" in text and "tapbuf" in text
+    assert text.count("tapload") == 22
+
+
+def test_grid_source_covers_the_reference_and_sampling_instants():
+    run = bench_loop.Run(name="x", level="behavioural", coarse=14, fine=128, ref_first=10e-9,
+                         ref_cycles=2, behaviour={"t_ref": 420e-12})
+    lines = bench_loop.grid_source(run)
+    assert lines[-1] == "rgrid grid 0 1k"
+    words = lines[2].replace("+", " ").replace("pwl(", " ").replace(")", " ").split()
+    assert words[:5] == ["vgrid", "grid", "0", "0", "0"]
+    times = np.array([float(w) for w in words[5::2]])
+    assert np.all(np.diff(times) > 0)
+    for k in range(3):
+        edge = 10e-9 + k * 1e-8
+        for instant in (edge + 100e-12, edge + 100e-12 + 420e-12):
+            near = times[np.abs(times - instant) < 30e-12]
+            assert near.size >= 25 and np.max(np.diff(near)) <= 2.01e-12
+    assert bench_loop.grid_source(bench_loop.Run(name="y", level="transistor", coarse=1,
+                                                 fine=1, ref_first=1e-8, ref_cycles=1)) == []
+
+
+def test_logic_phase_learns_the_offset_from_a_later_sample():
+    # the first sample needs cnt12 (fraction 19), the second teaches the offset (fraction 17,
+    # cnt0 = cnt12 + 5); the counts then agree with cnt0 = 40 + 5 at fraction 19
+    phases = bench_loop.logic_phase([19, 17], [45, 69], [40, 64])
+    assert phases.tolist() == [24 * 45 + 19, 24 * 69 + 17]
+    phases = bench_loop.logic_phase([17, 19], [69, 45], [64, 40])
+    assert phases.tolist() == [24 * 69 + 17, 24 * 45 + 19]
+
+
+def test_place_start_lands_both_samples():
+    # a ring at 2.3 GHz before the codes land at 124 ns and 2.4 GHz after
+    f_reset, f_preset, landing, delay = 2.3e9, 2.4e9, 124e-9, 0.5e-9
+
+    def predict(time, shift):
+        moved = landing + shift
+        return f_reset * min(time, moved) + f_preset * max(time - moved, 0.0) + 0.37
+
+    started = bench_loop.Start(edges=[10e-9 + k * 1e-8 for k in range(12)], landing=landing,
+                               window=0, predict=predict, minutes=0.0)
+    edges, second = bench_loop.place_start(started, delay, f_reset, f_preset, 6.0)
+    assert len(edges) == 12 and edges[:11] == started.edges[:11]
+    first_phase = 24 * predict(edges[-1] + delay, edges[-1] - started.edges[-1]) % 24
+    second_phase = 24 * predict(second + delay, edges[-1] - started.edges[-1]) % 24
+    assert first_phase == pytest.approx(9.5, abs=1e-6)
+    assert second_phase == pytest.approx(15.0, abs=1e-6)

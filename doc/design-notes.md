@@ -172,8 +172,22 @@ figures. They come from the line model, whose Q has no geometry behind it yet (`
 
 ## 12. Loop bench repairs
 
+The rows below were met while the loop bench was cut to its CPU budget, given the model comparison
+and moved onto the top with registers. The time-step collapse of the run in lock had been traced
+before (KLU pivot order, pivrel 0.1, section 7) and did not recur.
+
 | Failure | Cause | Fix |
 |---|---|---|
+| A tuning run on the ring alone (ring, bias, tap buffers and loads) put the preset at 15/97, where the whole deck ran 5300 ppm slow, so the settling run started at fine 9 and its frequency step railed the fine code. | The samplers are the taps' largest load. | The tuning level also carries the reference buffer and the TDC, with fref held low: preset 14/145, 1302 ppm slow at tt, 2.1 to 2.4 CPU minutes against 3.7 for the whole deck. |
+| The probe's operating point on the whole deck still took dynamic gmin stepping (about 1.5 CPU minutes) with the tuning level's solution as .nodeset. | The counter, retimer and output path had no starting values. | Their nodes are set to 0 V, where their held-off supplies put them, and the sampler outputs take their names in the whole level. The probe took 3.6 CPU minutes without gmin stepping and gave the same frequency. |
+| A run in lock that included the probe's own initial solution as .nodeset stopped at its operating point ("KLU mode cannot create a new element", then out of memory), which lost one 200-step run at tt. | The probe's solution lists nodes that the tuning-based set does not (rst_n and the logic outputs that only XSPICE bridges drive), and KLU builds no matrix element for at least one of them. Which one was not isolated. | Every transistor run takes the set built from the tuning run. |
+| With the two model comparison runs added, everything but the ten cycles on transistors took about 10.4 CPU minutes at tt. | The behavioural level ran at a 2 ps maximum step from end to end, and it evaluated 24 tap sources and a 65-term code expression at every iteration. | A PWL source forces time points every 2 ps around each reference pin crossing and each sampling instant only, and the rest of the run takes 50 steps a DCO cycle. Twelve differential tap sources and linear code sums replace the expressions. A 300 ns settling run took 15 CPU seconds instead of 32, and its phase record agreed within 0.3 step. |
+| On the new top the phase step deviated from the model by 21 %. | The bench took the first code change as the end of the filter's idle samples, but that change answers a sample LATENCY (4) cycles older. | The model's filter starts LATENCY samples before the first code change (4.2 % in the same run). |
+| On the new top the preset codes reached the bank on the logic clock edge of the loop's first sample, so at ss the ring still ran at the reset codes (16/128, about 180 MHz from 8/57) for part of the first cycle, and the comparison deviated by 20.3 % (phase step) and 17.5 % (frequency step). | The sequencer loads the start codes as it leaves its settle state and closes the loop on the same edge. | The loop's first sample is placed half a step past the lock point, where the loop holds, and the step comes on the second sample, after the codes have landed (2.6 % and 4.3 % at ss). |
+| A count check of the run in lock stopped with "cnt12 needed before the counters' offset could be learnt" once the start moved 6 steps past the lock point. | The first sample fell outside the cnt0 window, and the bench's reference decode learnt the offset only from samples before the one that needed it. | The offset is one number for the whole record, so it is taken from the record's first sample that teaches it, wherever that sample lies. |
+| With its registers written one a reference edge, the run in lock carries 12 reference edges of writes and start-up handshake before the ten cycles, and grows from 121 to about 240 ns of the whole deck. | The register port is clocked by ref_in, and the written fields reach ckr through a snapshot handshake of about five edges. | Not mended. The bench stays within its 45 minutes (section 2 of the run records), and a preset path that loads codes and windows while the reference is still held low would save about 110 ns of the whole deck. |
+| The run in lock at ss was stopped by the kernel for want of memory 25 CPU minutes in, with two other runs in lock beside it. | ngspice kept every node vector of the whole deck, about 4 GB over 240 ns. | The transistor runs save only the vectors that they write out. |
+| On the logic's top the ten cycles on transistors gave correction_sign -1 at tt and ff (the phase moved 2.28 steps away at tt against 1.74 expected back), with 72 to 74 % deviation from the model. | The logic shows 16/128 on the bank from reset and loads the start codes only as the loop closes. After that coarse switch the ring ran about 1000 ppm fast for some 40 ns (tt), which acts as a frequency step. The old bench set the codes from the start of the run, 10 ns before the first reference edge. | Open. A preset path in the logic that drives the written COARSE and FINE onto the bank while the sequencer still counts SETTLE would let the ring settle before the loop closes (SETTLE a few cycles). The ring's slow settling after a coarse bit turns off is what the plate keepers on the coarse bits (merged from the ring's branch in 0b33de0) address, and the rerun with them had not finished. |
 
 ## 13. Sizing under the kit's start-up settings
 
