@@ -40,14 +40,9 @@ with their reason.
 | power | at most 30 mW | 23.5 mW (tt) | met, transistors |
 | out_modes, out_duty, out_glitch | 4, at most 5 %, 0 | 4, 1.24 % (ff), 0 | met, schematic |
 | logic_failures, logic_tests, logic_reset | 0, at least 18, 0 | 0, 31, 0 | met, RTL |
-<<<<<<< HEAD
 | tdc_step, tdc_dnl | at most 20 ps, 0.5 LSB | 18.94 ps (ss), at 2.34 GHz; DNL 0.07 LSB (ss) without mismatch, mismatch sample 1 garbles a word | tdc_step met, schematic samplers; tdc_dnl pending |
-| model_phase_step, model_freq_step | at most 20 % | | pending, comparison not built |
-=======
-| tdc_step, tdc_dnl | at most 20 ps, 0.5 LSB | 18.70 ps at tt by hand (`make tdc`) | pending |
 | model_phase_step | at most 20 % | 74.0 % (tt, ten cycles on transistors), 4.6 % on the settling level | pending |
 | model_freq_step | at most 20 % | 4.3 % (ss) | met, settling level against the model |
->>>>>>> loop
 | cold_lock, relock, bandwidth, peaking, jitter, counter_margin | | | pending, model bench not built |
 | logic_setup, logic_hold, logic_drc, logic_antenna, logic_power | | | pending, flow not built |
 
@@ -74,13 +69,9 @@ SKY130 under `$PDK_ROOT`).
 
 | Command | What it does |
 |---|---|
-<<<<<<< HEAD
-| `make lock` | The closed loop at typical, about 25 CPU minutes: tuning run and probe run on the whole transistor deck, settling from preset codes with half a DCO period of phase error on the behavioural level that the probe run fits, and eleven reference cycles of the whole transistor deck started in lock. Writes `doc/lock_transient.png`. |
-| `make crossings` | The ring, retime and output-divider benches at the crossing corners outside CI, one run at a time: ss at 1.71 V and -40 C, and ff at 1.71 V and 125 C. `CROSSINGS=ss_rc_low,ff_rc_high` crosses the passives against the transistors instead. Results are in `doc/runs.md`. |
-=======
 | `make lock` | The closed loop at typical, about 40 CPU minutes: tuning run on the ring and TDC level, probe run on the whole transistor deck, settling from preset codes with half a DCO period of phase error on the behavioural level that the probe run fits, the model comparison, and eleven reference cycles of the whole transistor deck started in lock. Writes `doc/lock_transient.png`. |
+| `make crossings` | The ring, retime and output-divider benches at the crossing corners outside CI, one run at a time: ss at 1.71 V and -40 C, and ff at 1.71 V and 125 C. `CROSSINGS=ss_rc_low,ff_rc_high` crosses the passives against the transistors instead. Results are in `doc/runs.md`. |
 | `make lock_200`, `make settle_transistor` | The ten cycles in lock at 200 steps a DCO cycle, and the settling run on the hybrid level at every corner and on the whole transistor deck at tt; hours each, recorded in `doc/runs.md`. |
->>>>>>> loop
 | `make test` | Unit, logic and measurement tests, then `signoff run signoff/tolringclock.toml`, then prints `signoff/pending`. |
 
 The project needs the sign-off command `signoff` on the machine. Its last line is the verdict, and only
@@ -112,13 +103,8 @@ register writes that start it.
 | retime | 7.6 | 6.7 | 10.8 |
 | outdiv | 4.1 | 3.9 | 4.3 |
 | logic (no corner) | 0.6 | | |
-<<<<<<< HEAD
-| loop | 26.7 | 25.8 | 30.3 |
-| tdc (`signoff sim` of 6672f6f, one run a corner; tt adds ten mismatch samples) | 18.0 | 18.5 | 18.5 |
-=======
 | loop (`signoff sim` of commit 37ec187, three benches side by side) | 39.4 | | 42.6 |
-| tdc (`make tdc`, outside CI) | 19.4 | | |
->>>>>>> loop
+| tdc (`signoff sim` of 6672f6f, one run a corner; tt adds ten mismatch samples) | 18.0 | 18.5 | 18.5 |
 
 ## 5. Package notes
 
