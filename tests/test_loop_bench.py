@@ -426,9 +426,6 @@ def test_correction_sign_refuses_garbled_input():
         bench_loop.correction_sign(np.linspace(3, 0, 11), np.full(11, 100), 100, 0.0)
 
 
-@pytest.mark.xfail(strict=True, reason="with the logic's four cycles of latency and the track gear "
-                   "24/12 the model predicts a reduction of 0.33 step over the run's samples, below "
-                   "the 0.5 that this case expects for one cycle of latency")
 def test_expected_correction_both_signs():
     up = bench_loop.expected_correction(140e3, 36, 6.0, 128, 1, 0.4)
     down = bench_loop.expected_correction(140e3, 36, -6.0, 128, 1, 0.4)
