@@ -65,8 +65,9 @@ part named and stands in ``signoff/pending``.
      - Samples whose count step is not 24 +-1 in track, or whose TDC word is garbled, are dropped and
        both filter paths hold. Codes at least four cycles old are restored after two bad samples.
      - Cocotb cases ``missing_edge``, ``extra_edge``, ``three_missing_edges``, ``five_missing_edges``,
-       ``two_garbled_words`` and ``gap_each_fraction`` (2 us gap returning at each of the 24 fractions, relock within 1 us).
-       The model cases are pending with the model bench.
+       ``two_garbled_words`` and ``gap_each_fraction`` (2 us gap returning at each of the 24 fractions, relock within 1 us),
+       each closing the logic around ``model/plant.py`` with parameters that the model bench fitted.
+       Row ``relock`` (model bench, every corner).
    * - DR6
      - Coarse steps and fine ranges grow as f cubed, so dividing the worst of each gives an overlap
        near 1.05.
@@ -81,14 +82,14 @@ part named and stands in ``signoff/pending``.
      - high
      - A sixth measurement of the nearer neighbour keeps the residual within half a step.
      - Cocotb case ``target_across_coarse_step`` (16 positions, lock within 4 us, fine code 32 to
-       223). The model sweep is pending with the model bench.
+       223), around the plant with the model bench's parameters.
    * - DR8
      - A drift of 0.2 % after a cold lock rails the fine code, and relock repeats it.
      - medium
      - Coarse re-centring in track with the measured coarse step in fine LSBs. Two failed relocks
        return to band search.
      - Cocotb cases ``drift_one_percent`` (1 % over 200 us), ``relock_fine_at_rail`` and
-       ``band_search_after_failed_relocks``. The model cases are pending with the model bench.
+       ``band_search_after_failed_relocks``, around the plant with the model bench's tt parameters.
    * - DR9
      - A buffer on every tap costs 14 mW and breaks the power row.
      - high
@@ -105,14 +106,16 @@ part named and stands in ``signoff/pending``.
      - At 50 steps a cycle each TDC transition is known to 0.48 LSB, against a 0.5 LSB limit.
      - high
      - Each transition is found by bisection over eight runs of 24 aimed reference edges.
-     - Pending with the TDC bench (rows ``tdc_step`` and ``tdc_dnl``).
+     - TDC bench: a bracketing run and four bisection runs of 24 aimed edges a transition, 1.2 to
+       1.9 ps resolution; row ``tdc_step`` at every corner. Row ``tdc_dnl`` over ten mismatch samples
+       is pending on the samplers' offsets (``sampler_offset``).
    * - DR12
      - The TDC and fine terms of the jitter budget were set below what the bandwidth allows.
      - medium
      - Budget TDC 1.3, DCO 1.0 and fine 0.5 ps. Track bandwidth aimed at 1.3 to 1.5 MHz.
      - Known-answer test in the logic bench (white 17.36 ps quantisation through a first-order
-       1.5 MHz response reads the closed-form 1.075 ps within 2 %). Row ``jitter`` pending with the
-       model bench.
+       1.5 MHz response reads the closed-form 1.075 ps within 2 %). Row ``jitter`` (model bench at
+       ss, with its TDC, DCO and fine terms printed).
 
 2. Second review
 ================
@@ -137,7 +140,7 @@ the design as built.
      - The lock point sits on a TDC code boundary: the error is counted in half steps as
        2 (phase - target) + 1, so it is never zero. The jitter row is taken from the time-domain model
        with its real quantisers.
-     - Phase detector tests. The time-domain jitter figure is pending with the model bench.
+     - Phase detector tests. Row ``jitter`` from the model bench.
    * - R2
      - Five fine bits with 22 unit pairs cannot be binary groups of 16. A binary count of 16 would
        switch 7 pairs in, so tuning reverses above code 180.
@@ -145,28 +148,29 @@ the design as built.
      - Group weights 1, 2, 4, 8 and 7. Counts 16 to 22 set the 7-pair bit and put count - 7 on the
        binary bits.
      - ``fine_distribute`` test over all 256 codes (unit pairs switched equal the code). Ring bench
-       at intermediate codes is pending.
+       at fine codes 64, 180, 181, 192 and 255 at every corner (monotonic; ``doc/runs.md``).
    * - R3
      - The bias reference has a stable zero-current state and no bench starts it from off, so a dead
        or slow bias would still give a cold-lock figure from the budget.
      - high
      - The bias has a start-up circuit. The ring bench starts it from zero by a supply ramp, loaded
        by the 12 headers, and prints its settling time.
-     - Ring bench figure ``bias_settle_ns``. Its use in the sequencer and cold lock is pending.
+     - Ring bench figure ``bias_settle_ns``. The model bench measures the settling from the bias
+       enable and the sequencer counts it (SETTLE register) before band search; row ``cold_lock``.
    * - R4
      - Coarse re-centring during tracking with a fixed fine-code jump of 128 can be wrong by 21 LSBs,
        a phase hit of 7 TDC steps.
      - high
      - The coarse step is measured in fine LSBs at start-up over 32 cycles, and both codes change on
        the same clock edge by that ratio.
-     - Pending with the sequencer and lock monitor (slow-drift logic test through re-centring).
+     - Cocotb case ``drift_one_percent`` through re-centring, and ``relock_fine_at_rail``.
    * - R5
      - After the reference stops, the hold logic on ckr cannot load the saved codes because its clock
        has stopped, so the output runs fast through the outage.
      - high
      - The reference watchdog on DCO/32 switches the bank outputs to the saved history codes when it
        declares the loss. The filter is reloaded from them when ckr returns.
-     - Pending with the reference watchdog and lock monitor.
+     - Cocotb cases ``gap_each_fraction`` and ``three_missing_edges``; row ``relock``.
 
 3. Review of the first loop
 ===========================
@@ -193,16 +197,19 @@ The table gives the fix made so far and what stays open, each open part with its
        structure elsewhere (cnt0 retimed twice on ck12, cnt12 twice on ck0, CKR from three flops on
        CK0/4, tap clocks late by the tap buffers), with every delay fitted by a probe run of the
        whole transistor deck in the same bench. The samplers decide at the ideal tap crossings.
-     - ``lock_typical`` from the fitted settling run. Sampler thresholds from the TDC bench and the
-       make target with transistor samplers, tree, tap buffers and retimers are pending
-       (``settle_transistor``).
+     - ``lock_typical`` and ``transistor_lock`` from the fitted settling run, whose note names the
+       behavioural parts. ``make settle_transistor`` (hybrid level at every corner, then the whole
+       transistor loop at tt) is built; its runs had not finished, so it stays pending
+       (``settle_transistor``), as do sampler thresholds measured at the corner.
    * - FL2
      - The bench, not the logic, sets the count windows by turning the sampler word.
      - high
      - The logic calibrates its own windows where cnt0 - cnt12 steps as the fraction sweeps, at
-       start-up and from preset codes; the loop bench still turns the sampler word until it starts
-       the logic through its registers.
-     - Cocotb case ``retimer_delay_sweep``. The loop bench's part is pending (``count_window``).
+       start-up and from preset codes. The loop bench drives only ref_in, rst_n and register writes:
+       its settling run lets the logic calibrate the windows, and the ten cycles on transistors
+       restore the windows read back from it through the register port.
+     - Cocotb case ``retimer_delay_sweep``; row ``transistor_count`` at every corner. The row
+       ``count_window`` stays until the sign-off run shows zero count errors at ss with the new top.
    * - FL3
      - The tuning run needed four crossings in a 1.5 ns window and stopped at 2.33 GHz.
      - high
@@ -214,8 +221,12 @@ The table gives the fix made so far and what stays open, each open part with its
      - high
      - Ten cycles at 50 steps a cycle. The time-step failure came from KLU's pivot order with the
        logic's bridges (pivrel 0.1 cures it), and XSPICE's trtol of 1 doubled the step count.
-     - Loop bench at every corner within its limit. The 200-step make target is pending
-       (``lock_200``).
+       Tuning runs on the ring and TDC level; everything but the ten cycles takes 7.7 to 9.1
+       CPU-minutes. The register writes and start-up handshake of the logic's top add 12
+       reference edges before the ten cycles, which take 31 to 34 CPU-minutes, so the bench's limit
+       is 60 minutes, not the 45 asked.
+     - Loop bench at every corner within its limit, printing its CPU minutes. ``make lock_200`` is
+       built; its tt attempts stopped (operating point, memory), so it stays pending (``lock_200``).
    * - FL5
      - The TDC bench samples before the ring turns cleanly forward.
      - high
