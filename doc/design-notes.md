@@ -185,7 +185,7 @@ before (KLU pivot order, pivrel 0.1, section 7) and did not recur.
 | On the new top the phase step deviated from the model by 21 %. | The bench took the first code change as the end of the filter's idle samples, but that change answers a sample LATENCY (4) cycles older. | The model's filter starts LATENCY samples before the first code change (4.2 % in the same run). |
 | On the new top the preset codes reached the bank on the logic clock edge of the loop's first sample, so at ss the ring still ran at the reset codes (16/128, about 180 MHz from 8/57) for part of the first cycle, and the comparison deviated by 20.3 % (phase step) and 17.5 % (frequency step). | The sequencer loads the start codes as it leaves its settle state and closes the loop on the same edge. | The loop's first sample is placed half a step past the lock point, where the loop holds, and the step comes on the second sample, after the codes have landed (2.6 % and 4.3 % at ss). |
 | A count check of the run in lock stopped with "cnt12 needed before the counters' offset could be learnt" once the start moved 6 steps past the lock point. | The first sample fell outside the cnt0 window, and the bench's reference decode learnt the offset only from samples before the one that needed it. | The offset is one number for the whole record, so it is taken from the record's first sample that teaches it, wherever that sample lies. |
-| With its registers written one a reference edge, the run in lock carries 12 reference edges of writes and start-up handshake before the ten cycles, and grows from 121 to about 240 ns of the whole deck. | The register port is clocked by ref_in, and the written fields reach ckr through a snapshot handshake of about five edges. | Not mended. The bench stays within its 45 minutes (section 2 of the run records), and a preset path that loads codes and windows while the reference is still held low would save about 110 ns of the whole deck. |
+| With its registers written one a reference edge, the run in lock carries 12 reference edges of writes and start-up handshake before the ten cycles, and grows from 121 to about 240 ns of the whole deck. | The register port is clocked by ref_in, and the written fields reach ckr through a snapshot handshake of about five edges. | Not mended. The bench's whole run reached 42.6 of a 45-minute limit at ff on a loaded machine, so the limit is 60 minutes; a preset path that loads codes and windows while the reference is still held low would save about 110 ns of the whole deck. |
 | The run in lock at ss was stopped by the kernel for want of memory 25 CPU minutes in, with two other runs in lock beside it. | ngspice kept every node vector of the whole deck, about 4 GB over 240 ns. | The transistor runs save only the vectors that they write out. |
 | On the logic's top the ten cycles on transistors gave correction_sign -1 at tt and ff (the phase moved 2.28 steps away at tt against 1.74 expected back), with 72 to 74 % deviation from the model. | The logic shows 16/128 on the bank from reset and loads the start codes only as the loop closes. After that coarse switch the ring ran about 1000 ppm fast for some 40 ns (tt), which acts as a frequency step. The old bench set the codes from the start of the run, 10 ns before the first reference edge. | Open. A preset path in the logic that drives the written COARSE and FINE onto the bank while the sequencer still counts SETTLE would let the ring settle before the loop closes (SETTLE a few cycles). The ring's slow settling after a coarse bit turns off is what the plate keepers on the coarse bits (merged from the ring's branch in 0b33de0) address, and the rerun with them had not finished. |
 
