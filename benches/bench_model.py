@@ -10,7 +10,7 @@ import numpy as np
 
 import spice
 from bench_ring import (BUFFER, HEAVY_BITS, HEAVY_BUFFER, buffered, fine_bits, ring_instance,
-                        static_controls, supplies, tap_loads)
+                        pwl, static_controls, supplies, tap_loads)
 from model import loop as model_loop
 from model import measure, rotary
 
@@ -104,21 +104,12 @@ def forward_start(vdd, prefix="", swing=0.3):
                     for j in range(STEPS))
 
 
-def code_pwl(levels, times):
-    """PWL text for a logic level held from each time, with EDGE transitions."""
-    points = [(0.0, levels[0])]
-    for level, time in zip(levels[1:], times[1:]):
-        if level != points[-1][1]:
-            points += [(time, points[-1][1]), (time + EDGE, level)]
-    return " ".join(f"{time:.6e} {'{vdd}' if level else '0'}" for time, level in points)
-
-
 def code_sources(codes, times):
     """Kit-buffered code pins c0..c4 and one buffer for each distinct fine bit pattern."""
     lines = []
     for bit in range(5):
         levels = [(coarse >> bit) & 1 for coarse, _ in codes]
-        lines.append(buffered(f"c{bit}", f"c{bit}", code_pwl(levels, times),
+        lines.append(buffered(f"c{bit}", f"c{bit}", pwl(levels, times),
                               HEAVY_BUFFER if bit in HEAVY_BITS else BUFFER))
     patterns, fine_nodes = {}, []
     for index in range(60):
@@ -126,7 +117,7 @@ def code_sources(codes, times):
         if levels not in patterns:
             node = f"f{len(patterns)}"
             patterns[levels] = node
-            lines.append(buffered(node, node, code_pwl(list(levels), times)))
+            lines.append(buffered(node, node, pwl(list(levels), times)))
         fine_nodes.append(patterns[levels])
     return lines, fine_nodes
 
