@@ -246,6 +246,13 @@ would fit both, but that is suspected and not checked.
 The TDC and model benches were left out of these runs, and the retime and output-divider benches
 were not run at the passives crossing.
 
+The ring bench was run again at ss_cold and ff_hot on the merged design with the plate keepers and
+half-density VBP devices of 3ec371d (`signoff sim` of copies of `build/crossings.toml`, commit
+fb9b8b4, one run a corner, two side by side). At ss_cold fine_over_coarse is 0.315 (at least 1.5,
+missed), range 1.982 to 2.645 GHz, backward_runs 0, fine LSB 133.3 kHz. At ff_hot backward_runs is
+still 1 (missed), fine_over_coarse 2.440, range 2.248 to 2.698 GHz, fine LSB 167.8 kHz (the fine LSB
+is set at tt only). The retime and output-path benches were not run again.
+
 ## 6. Sizing tables under the kit's start-up settings (make sizing)
 
 The tables in `sizing/tables` were regenerated on branch sizing (commit 85888ec) by `make sizing`, which
