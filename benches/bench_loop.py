@@ -52,7 +52,7 @@ LOGIC_OUT_EDGE = 80e-12
 
 # Run plan
 SETTLE_OFFSET = 12.0           # half a DCO period, TDC steps
-SETTLE_CYCLES = 70             # from the loop's first sample
+SETTLE_CYCLES = 100            # from the loop's first sample
 WINDOW_CYCLES = 45             # writes, start-up handshake and the logic's window step
 START_CYCLES = 14              # writes and start-up handshake of a start with restored windows
 LOCK_OFFSET = 6.0              # phase step of the run started in lock, TDC steps

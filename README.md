@@ -7,11 +7,14 @@ are sampled by a 24-sampler TDC at the reference edge, a TSPC counter counts the
 proportional-integral filter with two gears steers a 5-bit coarse and an 8-bit fine capacitor bank.
 
 ```
-ref_in ─ refbuf ─ fref tree ─┬─ 24 saff ◄── tap[23:0] ◄─────────────────────────┐
-                             └─ leaves FL0, FL12 ─ retimer ─ ckr0, ckr12, ckr     │
- tap 0, tap 12 ─ tapbuf ─┬─ counter (captured half a DCO period after it moves)  │
-                         └─ outdiv (/1 /2 /4, bypass) ─ outdrv ─ clk_out          │
- logic on ckr: tdc_decode ─ phase_detect ─ loop_filter ─ fine_distribute ─ C, F ─┘
+ref_in ─ refbuf ─ fref tree ─┬─ 24 saff ◄── tap[23:0] ◄──────────────────────────────────┐
+                             └─ leaves FL0, FL12 ─ retimer ─ cnt0, cnt12 words, ckr        │
+ tap 0, tap 12 ─ tapbuf ─┬─ counter (captured half a DCO period after it moves)           │
+                         └─ outdiv (/1 /2 /4, bypass) ─ outdrv ─ clk_out                   │
+ tolringclock_logic on ckr:                                                                │
+   tdc_decode ─ phase_detect ─ loop_filter ─ fine_distribute ─ coarse C[4:0], fine groups ─┘
+   startup (bias settle, windows, band search, normalisation, gears) · lock_monitor ─ lock
+   reference_watch (on DCO/32) · registers (reg_addr, reg_wdata, reg_we, reg_rdata on ref_in)
  rtwo_bias ─ vbp ─ 12 segment headers
 ```
 
@@ -69,10 +72,16 @@ SKY130 under `$PDK_ROOT`).
 
 | Command | What it does |
 |---|---|
-| `make lock` | The closed loop at typical, about 40 CPU minutes: tuning run on the ring and TDC level, probe run on the whole transistor deck, settling from preset codes with half a DCO period of phase error on the behavioural level that the probe run fits, the model comparison, and eleven reference cycles of the whole transistor deck started in lock. Writes `doc/lock_transient.png`. |
-| `make crossings` | The ring, retime and output-divider benches at the crossing corners outside CI, one run at a time: ss at 1.71 V and -40 C, and ff at 1.71 V and 125 C. `CROSSINGS=ss_rc_low,ff_rc_high` crosses the passives against the transistors instead. Results are in `doc/runs.md`. |
-| `make lock_200`, `make settle_transistor` | The ten cycles in lock at 200 steps a DCO cycle, and the settling run on the hybrid level at every corner and on the whole transistor deck at tt; hours each, recorded in `doc/runs.md`. |
+| `make lock` | The closed loop at typical, about 40 CPU minutes: tuning run on the ring and TDC level, probe run on the whole transistor deck, start from preset codes written to the logic's registers with half a DCO period of phase error on the behavioural level that the probe run fits (the logic calibrates its count windows), the model comparison, and eleven reference cycles of the whole transistor deck started in lock. Writes `doc/lock_transient.png`. |
 | `make test` | Unit, logic and measurement tests, then `signoff run signoff/tolringclock.toml`, then prints `signoff/pending`. |
+
+Longer runs outside CI, each recorded in `doc/runs.md`, failures too:
+
+| Command | What it does |
+|---|---|
+| `make crossings` | The ring, retime and output-divider benches at the crossing corners, one run at a time: ss at 1.71 V and -40 C, and ff at 1.71 V and 125 C. `CROSSINGS=ss_rc_low,ff_rc_high` crosses the passives against the transistors instead. |
+| `make lock_200`, `make settle_transistor` | The ten cycles in lock at 200 steps a DCO cycle, and the settling run on the hybrid level (transistor samplers, tree, tap buffers and retimers) at every corner and on the whole transistor deck at tt; hours each. |
+| `make tdc`, `make ring_drift`, `make sizing` | The TDC bench at tt, ss and ff without mismatch; the ring's frequency drift after start-up; the gm/ID and delay tables. |
 
 The project needs the sign-off command `signoff` on the machine. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
@@ -84,10 +93,10 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 |---|---|
 | `analog/` | One block a file. Leaves are listed in `signoff/tolringclock.toml`; `rtwo_ring.spice`, `tdc.spice` and `pll_analog.spice` are levels that the benches include. |
 | `sizing/` | gm/ID and inverter delay tables from ngspice sweeps (`make sizing`), and `bank.py`, the overlap of the fine and coarse banks per code. |
-| `rtl/` | SystemVerilog of the loop logic and its d_cosim wrapper. |
-| `model/` | The sampled loop model, the measurement functions and the rotary phase-noise expression. |
-| `benches/` | `pllbench.py` and one module for each bench (ring, retime, loop, outdiv, logic). |
-| `tests/` | pytest and cocotb tests. |
+| `rtl/` | SystemVerilog of the logic, top `tolringclock_logic` (register map and start-up in `rtl/README.md`), and its d_cosim wrapper. |
+| `model/` | The sampled loop model, the plant that the logic bench closes around the RTL, the measurement functions, and the line and rotary phase-noise expressions. |
+| `benches/` | `pllbench.py` and one module for each bench (ring, retime, tdc, model, loop, outdiv, logic), and the ring drift bench. |
+| `tests/` | pytest and cocotb tests; `cases/` holds the model bench's fitted parameters, `faults/` the planted faults. |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list. |
 | `doc/` | Design review, design notes and plots. |
 

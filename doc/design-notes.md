@@ -130,6 +130,7 @@ Each note records a failure met while building the design, its cause and the fix
 | The 24 unaimed edges of the bracketing run fell in 12 pairs, so every starting bracket was 28 to 32 ps wide and four bisection runs left 2 ps (tt and ff, commit e22011d). | The slot was counted in periods of 2.34 GHz, while the ring ran 0.06 to 0.08 % slower with the samplers working. The phase then drifted 1.25 ps a slot, and phases adjacent in the period are 13 slots apart. | Slots are counted in the loaded period (0.08 % longer). |
 | Mismatch sample 1 of tt stopped in its bracketing run on the word 010000000000011111111111 at 307 ps (commit 6672f6f). | The samplers' own offsets. The taps and leaf clocks of that sample are regular within 0.1 and 2.1 ps, while sampler 1 turns at least 14 ps early and sampler 0 at least 4.5 ps late. A deck of 16 samplers with mismatch put 10 thresholds beyond 150 mV (8.5 ps) at the tap crossing's common mode, against 2 mV without mismatch. | Open. The bench fails the sample and names the edge, its phase and the word, and the sampler needs resizing (`sampler_offset` in the pending list). |
 | A bench run costs 20 to 22 CPU minutes, so the ten mismatch samples at tt take about 220. | Five transients of 46 ns with 1,450 devices at about 5 CPU seconds a nanosecond. Bisection gains one bit an edge, so about 120 edges are needed for 1 ps. | Open (`tdc_cpu` in the pending list). |
+| In the sign-off run of d4f1cb2 the largest step was 21.38 ps at tt and 20.10 ps at ff, above 20 ps, and 19.59 ps at ss. | Not found. The steps spread more than in the bench's runs at 6672f6f before the coarse plate keepers and half-density VBP devices (DNL 0.49 LSB at tt against 0.05), and the tuning settled 1 % below 2.34 GHz at tt (2.317 GHz) and 0.7 % below at ff, which lengthens every step by that much. | Open (pending row `tdc_step`). |
 
 ## 10. Model bench
 
@@ -188,6 +189,8 @@ before (KLU pivot order, pivrel 0.1, section 7) and did not recur.
 | With its registers written one a reference edge, the run in lock carries 12 reference edges of writes and start-up handshake before the ten cycles, and grows from 121 to about 240 ns of the whole deck. | The register port is clocked by ref_in, and the written fields reach ckr through a snapshot handshake of about five edges. | Not mended. The bench's whole run reached 42.6 of a 45-minute limit at ff on a loaded machine, so the limit is 60 minutes; a preset path that loads codes and windows while the reference is still held low would save about 110 ns of the whole deck. |
 | The run in lock at ss was stopped by the kernel for want of memory 25 CPU minutes in, with two other runs in lock beside it. | ngspice kept every node vector of the whole deck, about 4 GB over 240 ns. | The transistor runs save only the vectors that they write out. |
 | On the logic's top the ten cycles on transistors gave correction_sign -1 at tt and ff (the phase moved 2.28 steps away at tt against 1.74 expected back), with 72 to 74 % deviation from the model. | The logic shows 16/128 on the bank from reset and loads the start codes only as the loop closes. After that coarse switch the ring ran about 1000 ppm fast for some 40 ns (tt), which acts as a frequency step. The old bench set the codes from the start of the run, 10 ns before the first reference edge. | Open. A preset path in the logic that drives the written COARSE and FINE onto the bank while the sequencer still counts SETTLE would let the ring settle before the loop closes (SETTLE a few cycles). The ring's slow settling after a coarse bit turns off is what the plate keepers on the coarse bits (merged from the ring's branch in 0b33de0) address, and the rerun with them had not finished. |
+| In the sign-off run of d4f1cb2 the loop bench stopped at ss with "record never holds lock for the window". | The loop locked about 55 cycles after its first sample on the logic's later gears and window step, and the settling record held 70 cycles, so the 16 cycles of the lock window did not fit. | The settling record holds 100 cycles. |
+| In the same run the frequency step at tt deviated 417.5 % from the model. | The first code change after the step moved the fine code from 155 to 196 at a phase error of -1.4 steps: a whole-cycle count error at fraction 7.6, where the window that the logic calibrated in the settling run (read back as 0) and the bench restored selects the moving counter. | Open (pending rows `model_freq_step` and `count_window`). |
 
 ## 13. Sizing under the kit's start-up settings
 
