@@ -1202,13 +1202,13 @@ def compare(context, workdir, cells, coarse, fine, norm, behaviour, kf, started)
 SEL_LOW, SEL_HIGH = 6, 18
 
 
-def logic_phase(fraction, cnt0, cnt12):
+def logic_phase(fraction, cnt0, cnt12, offset=None):
     """24*count + fraction as the logic forms it, cnt12 standing in outside the cnt0 window.
 
     Both counters count the same ring, so their offset is one number for the whole record; it is
     taken from the record's first sample that teaches it, wherever that sample lies, so that a
-    record that starts outside the cnt0 window can still be checked."""
-    offset = None
+    record that starts outside the cnt0 window can still be checked. An offset given is used
+    where no sample teaches one."""
     for frac, zero, twelve in zip(fraction, cnt0, cnt12):
         if SEL_LOW <= frac <= SEL_HIGH and (frac <= 8 or frac >= 16):
             offset = (zero - twelve - (1 if frac < 12 else 0)) % 256
@@ -1224,6 +1224,15 @@ def logic_phase(fraction, cnt0, cnt12):
             count = (twelve + offset + (1 if frac < SEL_LOW else 0)) % 256
         phases.append((STEPS * count + frac) % (STEPS * 256))
     return np.array(phases, dtype=float)
+
+
+def record_phase(fraction, cnt0, cnt12):
+    """logic_phase of a run's record. A record read wholly from cnt12 is read with offset 0: the
+    count check compares it with the waveform's phase after taking out the median difference,
+    which removes any offset that is one number for the whole record."""
+    if all(not SEL_LOW <= frac <= SEL_HIGH for frac in fraction):
+        return logic_phase(fraction, cnt0, cnt12, offset=0)
+    return logic_phase(fraction, cnt0, cnt12)
 
 
 def wrap_steps(value, modulus=STEPS * 256):
@@ -1302,7 +1311,7 @@ def in_lock_figures(workdir, name, vdd, boundary, kf, norm, start_code, f_start=
         raise LoopError(f"{name}: only {len(good)} readable samples of {LOCK_CYCLES}")
     rows = [logic_rows[i] for i in good]
     turned = [(fractions[i] - boundary) % STEPS for i in good]
-    read = logic_phase(turned, logic["cnt0"][rows], logic["cnt12"][rows])
+    read = record_phase(turned, logic["cnt0"][rows], logic["cnt12"][rows])
     cycles = np.interp(sampling[good], waves.oscillator,
                        np.arange(waves.oscillator.size, dtype=float))
     measured = STEPS * cycles

@@ -572,6 +572,18 @@ def test_grid_source_covers_the_reference_and_sampling_instants():
                                                  fine=1, ref_first=1e-8, ref_cycles=1)) == []
 
 
+def test_record_phase_read_wholly_from_cnt12_keeps_its_steps():
+    # three samples outside the cnt0 window, one count apart: 24 steps between them, whatever
+    # the counters' offset, which the count check takes out with the median
+    phases = bench_loop.record_phase([3, 3, 3], [0, 0, 0], [10, 11, 12])
+    assert np.diff(phases).tolist() == [24.0, 24.0]
+
+
+def test_record_phase_mixed_without_a_teaching_sample_fails():
+    with pytest.raises(bench_loop.LoopError):
+        bench_loop.record_phase([12, 3], [10, 11], [10, 11])
+
+
 def test_logic_phase_learns_the_offset_from_a_later_sample():
     # the first sample needs cnt12 (fraction 19), the second teaches the offset (fraction 17,
     # cnt0 = cnt12 + 5); the counts then agree with cnt0 = 40 + 5 at fraction 19
