@@ -20,49 +20,59 @@ ref_in ─ refbuf ─ fref tree ─┬─ 24 saff ◄── tap[23:0] ◄──�
 
 ## 1. Results
 
-The table gives every row of the specification as the sign-off run of commit ed3b8a6 measured it
-(`.ci/run` on a clean clone, 8 cores, 2026-12-21, 38 minutes). Figures are from schematics with
-estimated wire loads; no block is drawn yet. Rows not met or not measured stand in `signoff/pending`
+The table gives every row of the specification as the sign-off run of commit d4f1cb2 measured it
+(`.ci/run` on a clean clone, 8 cores, 2026-12-21), worst over tt, ss and ff. Figures are from
+schematics with estimated wire loads; no block is drawn yet. In that run the loop bench stopped at ss
+(its 70-cycle settling record was too short for the lock window) and at ff (its count check needed the
+counters' offset in a record read wholly from cnt12); af32ef8 and a0daaef mend both, and the loop
+figures at ss and ff below come from a rerun of the ss bench at af32ef8 (`signoff sim`) and from the
+ff run's own files read again with a0daaef's count check. Rows not met stand in `signoff/pending`
 with their reason.
 
 | Row | Limit | Worst (corner) | Status |
 |---|---|---|---|
-| range_low, lowest frequency | at most 2.34 GHz | 2.310 GHz (ff) | met, schematic |
-| range_high, highest frequency | at least 2.46 GHz | 2.607 GHz (ss) | met, schematic |
-| fine_overlap, fine range over larger coarse step | at least 1.5 | 1.586 (ss) | met, schematic |
-| fine_lsb | at most 150 kHz | 135.4 kHz (tt) | met, schematic |
+| range_low, lowest frequency | at most 2.34 GHz | 2.297 GHz (ff) | met, schematic |
+| range_high, highest frequency | at least 2.46 GHz | 2.549 GHz (ss) | met, schematic |
+| fine_overlap, fine range over larger coarse step | at least 1.5 | 1.548 (ss) | met, schematic |
+| fine_lsb | at most 150 kHz | 148.0 kHz (tt) | met, schematic |
 | ring_direction, starts ending backward | 0 | 0 | met, schematic |
-| capture_margin | at least 50 ps | 149.9 ps (ss) | met, schematic |
+| capture_margin | at least 50 ps | 148.1 ps (ss) | met, schematic |
 | capture_errors | 0 | 0 | met, schematic |
-| ckr_mtbf | at least 10 years | 2.8e16 years (ss) | met, schematic |
-| lock_typical, closed loop from half a DCO period | at most 1 us | 0.50 us (tt) | met, settling run |
-| transistor_lock | at most 1 us | 0.50 us (tt) | met, settling run |
-| transistor_count | 0 | 0 at tt and ff, ss running | met at tt and ff, transistors |
-| transistor_sign | +1 | -1 at tt and ff | pending |
-| det_jitter | at most 4 ps | 6.44 ps (tt), at 50 steps a DCO cycle | pending |
-| power | at most 30 mW | 23.5 mW (tt) | met, transistors |
+| ckr_mtbf | at least 10 years | 2.2e16 years (ss) | met, schematic |
+| tdc_step | at most 20 ps | 21.38 ps (tt, 2.317 GHz), 20.10 ps (ff), 19.59 ps (ss) | pending |
+| tdc_dnl, ten mismatch samples | at most 0.5 LSB | 9 of 10 samples garble a sampler word (sampler offsets) | pending |
+| cold_lock | at most 4 us | 3.34 us (ss) | met, model around the RTL |
+| relock | at most 1 us | 0.53 us (tt) | met, model around the RTL |
+| bandwidth | 1.05 to 1.95 MHz | 1.454 to 1.468 MHz | met, model |
+| peaking | at most 1.5 dB | 0.93 dB (ff) | met, model |
+| jitter, 10 kHz to 50 MHz | at most 3 ps (ss) | 1.24 ps (TDC 1.03, DCO 0.20, fine 0.66) | met, model |
+| counter_margin | at least 10 % | 32.5 % (ss) | met, schematic |
+| lock_typical, closed loop from half a DCO period | at most 1 us | 0.48 us (tt) | met, settling run |
+| transistor_lock | at most 1 us | 0.48 (tt), 0.60 (ss), 0.49 us (ff) | met, settling run |
+| transistor_count | 0 | 0 at tt, ff (and ss, see below) | ten cycles on transistors |
+| transistor_sign | +1 | +1 at tt, -1 at ff | pending |
+| model_phase_step | at most 20 % | 8.8 % (tt), 76.6 % (ff, ten cycles on transistors) | pending |
+| model_freq_step | at most 20 % | 417.5 % (tt), 2.0 % (ff), 1.5 % (ss) | pending |
+| det_jitter | at most 4 ps | 5.90 ps (tt), 5.85 ps (ff), at 50 steps a DCO cycle | pending |
+| power | at most 30 mW | 23.99 mW (tt) | met, transistors |
 | out_modes, out_duty, out_glitch | 4, at most 5 %, 0 | 4, 1.24 % (ff), 0 | met, schematic |
-| logic_failures, logic_tests, logic_reset | 0, at least 18, 0 | 0, 31, 0 | met, RTL |
-| tdc_step, tdc_dnl | at most 20 ps, 0.5 LSB | 18.94 ps (ss), at 2.34 GHz; DNL 0.07 LSB (ss) without mismatch, mismatch sample 1 garbles a word | tdc_step met, schematic samplers; tdc_dnl pending |
-| model_phase_step | at most 20 % | 74.0 % (tt, ten cycles on transistors), 4.6 % on the settling level | pending |
-| model_freq_step | at most 20 % | 4.3 % (ss) | met, settling level against the model |
-| cold_lock, relock, bandwidth, peaking, jitter, counter_margin | | | pending, model bench not built |
+| logic_failures, logic_tests, logic_reset | 0, at least 18, 0 | 0, 56, 0 | met, RTL |
 | logic_setup, logic_hold, logic_drc, logic_antenna, logic_power | | | pending, flow not built |
 
 The loop rows come from two runs, as the specification allows where the whole transistor settling run
 would take over 30 minutes. The settling run uses a behavioural oscillator and counters, and copies the
 structure of the samplers, tree, tap buffers and retimers with delays that a probe run of the whole
-transistor deck fits at the same corner. The logic starts from preset codes and norm written to its
-registers, calibrates its own count windows and locks from half a DCO period in 0.50 us at tt, 0.43 us at
-ss and 0.48 us at ff (`doc/lock_transient.png`). The run in lock is eleven reference cycles of the whole
-transistor deck with the logic under d_cosim, at 50 steps a DCO cycle, started 6 steps from the lock
-point with the codes, norm and windows of the settling run written through the register port. The
-model comparison runs a reference phase step and frequency step over 64 cycles on the settling level
-(`doc/runs.md`, section 2).
+transistor deck fits at the same corner; its samplers decide at the ideal tap crossings. The logic
+starts from preset codes and norm written to its registers, calibrates its own count windows and
+locks from half a DCO period. The run in lock is eleven reference cycles of the whole transistor deck
+with the logic under d_cosim, at 50 steps a DCO cycle, started 6 steps from the lock point with the
+codes, norm and windows of the settling run written through the register port. The model comparison
+runs a reference phase step and frequency step over 64 cycles on the settling level
+(`doc/lock_transient.png`, `doc/runs.md`).
 
-At lock the analog level draws 23.5 mW at tt: ring 13.2 mW, output divider and driver 5.6 mW, counter
-and retimers 2.2 mW, tap buffers 1.2 mW, TDC 1.0 mW, bias 0.3 mW and input buffer 0.04 mW (run in lock,
-each block's supply current).
+At lock the analog level draws 24.0 mW at tt: ring 13.7 mW, output divider and driver 5.6 mW, counter
+and retimers 2.2 mW, tap buffers 1.2 mW, TDC 1.0 mW, bias 0.3 mW and input buffer 0.04 mW (run in lock
+of the sign-off run of d4f1cb2, each block's supply current at 1.8 V).
 
 ## 2. Use
 
@@ -102,18 +112,20 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 
 ## 4. Bench cost
 
-Each bench prints its own CPU minutes. The table gives them from the same sign-off run, where up to
-eight benches ran side by side. The loop bench's run in lock takes 31 to 34 of its minutes, behind the
-register writes that start it.
+Each bench prints its own CPU minutes. The table gives them from the sign-off run of d4f1cb2, where up
+to eight benches ran side by side. The loop bench's run in lock takes 31 to 35 of its minutes, behind
+the register writes that start it; its ss and ff runs stopped there before their last figure (section
+1). The TDC bench's mismatch samples at tt stop on their first garbled word, after 4 to 30 minutes.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| ring | 9.3 | 9.5 | 9.1 |
-| retime | 7.6 | 6.7 | 10.8 |
-| outdiv | 4.1 | 3.9 | 4.3 |
-| logic (no corner) | 0.6 | | |
-| loop (`signoff sim` of commit 37ec187, three benches side by side) | 39.4 | | 42.6 |
-| tdc (`signoff sim` of 6672f6f, one run a corner; tt adds ten mismatch samples) | 18.0 | 18.5 | 18.5 |
+| ring | 18.7 | 18.2 | 18.7 |
+| retime | 8.7 | 6.5 | 11.0 |
+| tdc (one run a corner; tt adds ten mismatch samples) | 22.5 | 30.7 | 22.9 |
+| model | 8.0 | 7.7 | 8.9 |
+| loop | 46.2 | | |
+| outdiv | 3.6 | 3.5 | 4.0 |
+| logic (no corner) | 1.5 | | |
 
 ## 5. Package notes
 

@@ -134,7 +134,7 @@ lock_us, lock_coarse, lock_fine, window and the CPU minutes.
 | loop_transistor, working tree of 02:58 before f0344ba | tt | stopped at the operating point of its first run: the probe's own solution as .nodeset ("KLU mode cannot create a new element") | about 7, no figure |
 | settle_transistor, commit f0344ba (logic before its top) | tt | hybrid level ran at about 38 ms a time step (11.5 ns in 0.77 CPU minutes, against about 100 ms for the whole deck); stopped by hand after about 20 CPU minutes of its 70 cycles to free a core for the runs on the logic's top | no figure |
 | make settle_transistor, commit 1015d29 | tt | started at 04:49, stopped by hand two CPU minutes in when the ring's plate keepers were merged | no figure |
-| make settle_transistor, commit 0b33de0 (with the ring's plate keepers) | tt, ss, ff, then loop_transistor tt | queued at 04:51 behind the loop bench at ss, tt and ff of the same commit | |
+| make settle_transistor, commit 0b33de0 (with the ring's plate keepers) | tt, ss, ff, then loop_transistor tt | queued at 04:51 behind the loop bench at ss, tt and ff of the same commit; the queue stopped when the session that started it ended, with the hybrid run at tt past its deck listing and loop_transistor at tt past its probe, and no figure | no figure |
 
 ## 4. Ten cycles in lock at 200 steps a DCO cycle (make lock_200)
 
@@ -148,10 +148,11 @@ its figures beside the CI figures at 50 steps a cycle.
 | working tree of 02:40 (tuning on the ring and TDC level, logic before its top) | tt | probe at 200 steps: 2.40194 GHz at 14/145, +810 ppm against -1302 ppm at 50 steps (the time step moves the ring's frequency by about 2100 ppm); settling run locked at 14/159; the run in lock stopped at its operating point (the probe's solution as .nodeset, design notes); no figure | 16.9 before the run in lock |
 | commit f0344ba (logic before its top) | tt | probe and settling run again, run in lock at 200 steps started; stopped by hand after 16 CPU minutes, when it held 3.6 GB of node vectors and would have run out of memory | no figure |
 | make lock_200 LOOP_CORNERS=tt, commit 1015d29 | tt | started at 04:47, stopped by hand in its probe when the ring's plate keepers were merged | no figure |
-| make lock_200 LOOP_CORNERS=tt, commit 0b33de0 (with the ring's plate keepers) | tt | started at 04:51, running at 05:20 (about 240 ns of the whole deck at 2.08 ps, some 3 to 4 CPU hours) | |
+| make lock_200 LOOP_CORNERS=tt, commit 0b33de0 (with the ring's plate keepers) | tt | stopped in its settling run with "record never holds lock for the window": the 70-cycle settling record was too short for the logic's later gears and window step (the same failure as the sign-off run of d4f1cb2 at ss; the record holds 100 cycles since af32ef8) | no figure |
 
-The CI figures beside which it is to be read are those of section 2: 6.44 ps at tt and 6.20 ps at ff,
-at 50 steps a DCO cycle.
+The CI figures beside which it is to be read are those of the sign-off run of d4f1cb2 at 50 steps a DCO
+cycle: 5.90 ps at tt and 5.85 ps at ff (the ff figure read again from that run's files with the count
+check of a0daaef).
 
 ## 5. Crossing corners (make crossings)
 
