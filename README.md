@@ -26,7 +26,7 @@ schematics with estimated wire loads; no block is drawn yet. In that run the loo
 (its 70-cycle settling record was too short for the lock window) and at ff (its count check needed the
 counters' offset in a record read wholly from cnt12); af32ef8 and a0daaef mend both, and the loop
 figures at ss and ff below come from a rerun of the ss bench at af32ef8 (`signoff sim`) and from the
-ff run's own files read again with a0daaef's count check. Rows not met stand in `signoff/pending`
+ss and ff runs' own files read again with a0daaef's count check. Rows not met stand in `signoff/pending`
 with their reason.
 
 | Row | Limit | Worst (corner) | Status |
@@ -49,11 +49,11 @@ with their reason.
 | counter_margin | at least 10 % | 32.5 % (ss) | met, schematic |
 | lock_typical, closed loop from half a DCO period | at most 1 us | 0.48 us (tt) | met, settling run |
 | transistor_lock | at most 1 us | 0.48 (tt), 0.60 (ss), 0.49 us (ff) | met, settling run |
-| transistor_count | 0 | 0 at tt, ff (and ss, see below) | ten cycles on transistors |
-| transistor_sign | +1 | +1 at tt, -1 at ff | pending |
-| model_phase_step | at most 20 % | 8.8 % (tt), 76.6 % (ff, ten cycles on transistors) | pending |
+| transistor_count | 0 | 0 at tt, ss and ff | met, ten cycles on transistors |
+| transistor_sign | +1 | +1 at tt and ss, -1 at ff | pending |
+| model_phase_step | at most 20 % | 8.8 % (tt), 8.4 % (ss), 76.6 % (ff, ten cycles on transistors) | pending |
 | model_freq_step | at most 20 % | 417.5 % (tt), 2.0 % (ff), 1.5 % (ss) | pending |
-| det_jitter | at most 4 ps | 5.90 ps (tt), 5.85 ps (ff), at 50 steps a DCO cycle | pending |
+| det_jitter | at most 4 ps | 5.90 ps (tt), 6.34 ps (ss), 5.85 ps (ff), at 50 steps a DCO cycle | pending |
 | power | at most 30 mW | 23.99 mW (tt) | met, transistors |
 | out_modes, out_duty, out_glitch | 4, at most 5 %, 0 | 4, 1.24 % (ff), 0 | met, schematic |
 | logic_failures, logic_tests, logic_reset | 0, at least 18, 0 | 0, 56, 0 | met, RTL |
