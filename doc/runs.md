@@ -118,6 +118,21 @@ notes). Its last runs gave count errors 0 at every corner, sign +1 at tt and ff 
 against 0.98 expected), deterministic jitter 6.8, 7.3 and 6.0 ps and 23.5 to 24.5 mW, for 24.8 to 30.1
 CPU minutes a corner.
 
+The sign-off run of d4f1cb2 (`.ci/run` on a clean clone) stopped the loop bench at ss, where the
+70-cycle settling record could not hold the 16-cycle lock window, and at ff, where the count check
+met a record read wholly from cnt12. After the mends (af32ef8, a0daaef) the ss bench was run again
+with `signoff sim` at af32ef8 (one corner, 9.2 CPU minutes before the ten cycles), and the ten cycles
+of ss and ff were read again from their own files with a0daaef's count check:
+
+| Corner | Settling run | Ten cycles on transistors | Source |
+|---|---|---|---|
+| tt | lock 0.48 us, codes 12/155, window 0; phase step 1.8 %, frequency step 417.5 % | count errors 0, sign +1, 8.8 % from the model, det. jitter 5.90 ps, 23.99 mW; 46.2 CPU minutes | sign-off run of d4f1cb2 |
+| ss | lock 0.60 us, codes 6/60, window 1; phase step 2.5 %, frequency step 1.5 % | count errors 0, sign +1 (1.72 steps against 2.28 expected), 8.4 %, det. jitter 6.34 ps, 24.3 mW | rerun at af32ef8, read with a0daaef |
+| ff | lock 0.49 us, codes 23/110, window 21; phase step 2.8 %, frequency step 2.0 % | count errors 0, sign -1 (started 10.8 steps below the lock point, moved 4.0 further), 76.6 %, det. jitter 5.85 ps, 24.9 mW | sign-off run of d4f1cb2, read with a0daaef |
+
+The model's start frequency in the two re-read runs was taken as 2.4 GHz rather than the probe's
+estimate, which moves only the model comparison, by a fraction of a percent.
+
 ## 3. Settling run with transistor samplers, tree, tap buffers and retimers (make settle_transistor)
 
 `make settle_transistor` runs the bench's mode `settle_transistor` at tt, ss and ff and then
