@@ -131,7 +131,7 @@ of ss and ff were read again from their own files with a0daaef's count check:
 | ff | lock 0.49 us, codes 23/110, window 21; phase step 2.8 %, frequency step 2.0 % | count errors 0, sign -1 (started 10.8 steps below the lock point, moved 4.0 further), 76.6 %, det. jitter 5.85 ps, 24.9 mW | sign-off run of d4f1cb2, read with a0daaef |
 
 The model's start frequency in the two re-read runs was taken as 2.4 GHz rather than the probe's
-estimate, which moves only the model comparison, by a fraction of a percent.
+estimate; that touches only the model comparison, and its size was not checked.
 
 ## 3. Settling run with transistor samplers, tree, tap buffers and retimers (make settle_transistor)
 
