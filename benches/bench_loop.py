@@ -1568,6 +1568,11 @@ def hybrid_settle(context, workdir, cells, tuning, found, start_fine, placing, s
                f"{settled.initial_steps:+.2f} steps from the lock point, lock in "
                f"{settled.lock_us:.3f} us, settled at {settled.offset_steps:+.2f}, codes "
                f"{settled.coarse}/{settled.fine}, {settled.minutes:.2f} CPU minutes")
+    settled_figures(settled, start_minutes)
+
+
+def settled_figures(settled, start_minutes):
+    """Figures of a settling run of the make targets."""
     spice.figure("lock_us", settled.lock_us)
     spice.figure("lock_coarse", settled.coarse)
     spice.figure("lock_fine", settled.fine)
@@ -1589,12 +1594,7 @@ def transistor_settle(context, workdir, cells, tuning, found, start_fine, placin
                f"the lock point, lock in {settled.lock_us:.3f} us, settled at "
                f"{settled.offset_steps:+.2f}, codes {settled.coarse}/{settled.fine}, "
                f"{settled.minutes:.2f} CPU minutes")
-    spice.figure("lock_us", settled.lock_us)
-    spice.figure("lock_coarse", settled.coarse)
-    spice.figure("lock_fine", settled.fine)
-    spice.figure("window", settled.window)
-    spice.figure("settle_cpu_minutes", settled.minutes)
-    spice.figure("bench_cpu_minutes", spice.cpu_minutes() - start_minutes)
+    settled_figures(settled, start_minutes)
 
 
 # ---------------------------------------------------------------------------------------------
