@@ -70,6 +70,9 @@ module registers (
                            STATUS  = 4'd12;
 
     localparam int SNAPSHOT_BITS = 55;
+    // fields at reset, in snapshot order: controls, mirror, coarse, fine, norm, window, step,
+    // settle, target and three spare bits
+    localparam logic [SNAPSHOT_BITS-1:0] SNAPSHOT_RESET = {5'b00000, 1'b0, 5'd16, 8'd128, 7'd41, 5'd0, 8'd136, 8'd30, 5'd9, 3'd0};
     localparam int DEAD_CYCLES   = 64;
 
     logic [7:0] control_reg, output_reg, fine_reg, step_reg, settle_reg, window_reg;
@@ -133,7 +136,7 @@ module registers (
 
     always_ff @(posedge ckref or negedge rst_n) begin
         if (!rst_n) begin
-            snapshot <= {5'b00000, 1'b0, 5'd16, 8'd128, 7'd41, 5'd0, 8'd136, 8'd30, 5'd9, 3'd0};
+            snapshot <= SNAPSHOT_RESET;
             dirty    <= 1'b0;
             request  <= 1'b0;
         end else begin
@@ -154,7 +157,7 @@ module registers (
         if (!rst_n) begin
             request_sync <= '0;
             acknowledge  <= 1'b0;
-            copy         <= {5'b00000, 1'b0, 5'd16, 8'd128, 7'd41, 5'd0, 8'd136, 8'd30, 5'd9, 3'd0};
+            copy         <= SNAPSHOT_RESET;
         end else begin
             request_sync <= {request_sync[0], request};
             if (request_sync[1] != acknowledge) begin
