@@ -77,46 +77,28 @@ ring_drift: deps
 CROSSINGS        := ss_cold,ff_hot
 CROSSING_BENCHES := ring retime outdiv
 
+# one corner: name, process, supply, temperature, passives and line Q and C
+define crossing_corner
+[[corner]]
+name    = "$(1)"
+process = "$(2)"
+vdd     = $(3)
+temp    = $(4)
+res     = "$(5)"
+cap     = "$(5)"
+params  = { line_q = $(6), line_c = $(7) }
+
+endef
+
 define CROSSING_CONFIG
 # build/crossings.toml, written by make crossings from the Makefile
 include = "signoff/tolringclock.toml"
 name    = "crossings"
 
-[[corner]]
-name    = "ss_cold"
-process = "ss"
-vdd     = 1.71
-temp    = -40
-res     = "high"
-cap     = "high"
-params  = { line_q = 10.0, line_c = 1.1 }
-
-[[corner]]
-name    = "ff_hot"
-process = "ff"
-vdd     = 1.71
-temp    = 125
-res     = "low"
-cap     = "low"
-params  = { line_q = 12.0, line_c = 0.9 }
-
-[[corner]]
-name    = "ss_rc_low"
-process = "ss"
-vdd     = 1.71
-temp    = 125
-res     = "low"
-cap     = "low"
-params  = { line_q = 12.0, line_c = 0.9 }
-
-[[corner]]
-name    = "ff_rc_high"
-process = "ff"
-vdd     = 1.89
-temp    = -40
-res     = "high"
-cap     = "high"
-params  = { line_q = 10.0, line_c = 1.1 }
+$(call crossing_corner,ss_cold,ss,1.71,-40,high,10.0,1.1)
+$(call crossing_corner,ff_hot,ff,1.71,125,low,12.0,0.9)
+$(call crossing_corner,ss_rc_low,ss,1.71,125,low,12.0,0.9)
+$(call crossing_corner,ff_rc_high,ff,1.89,-40,high,10.0,1.1)
 endef
 export CROSSING_CONFIG
 

@@ -92,7 +92,8 @@ def tap_word(phase, backward=False, metastable=0.0, rng=None):
     """Sampler word at tap-0 phase `phase` (uniform TDC steps).
 
     Tap j sits at phase - j forward and phase + j backward, and sampler j reads 1 while its tap is
-    in the positive half-cycle."""
+    in the positive half-cycle. A sampler within `metastable` steps of its tap's crossing resolves
+    at random, independently of its partner, which gives the boundary bubbles of a real TDC."""
     word = 0
     for j in range(TAPS):
         own = (phase + j if backward else phase - j) % TAPS

@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import measure  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
+from tests.signals import clock  # noqa: E402
 
 F_DCO = 2.4e9
 T_DCO = 1 / F_DCO
@@ -23,18 +24,6 @@ def sine(frequency, phase, cycles=20, points=50):
     """A unit sine sampled points times a cycle."""
     t = np.arange(cycles * points + 1) / (frequency * points)
     return t, np.sin(2 * np.pi * frequency * t + phase)
-
-
-def clock(edges, ramp=20e-12, step=1e-12):
-    """A 0 to 1 V clock with the given rising edges, falling half way between them."""
-    edges = np.asarray(edges)
-    falls = edges[:-1] + np.diff(edges) / 2
-    t = np.arange(edges[0] - 100e-12, edges[-1] + 100e-12, step)
-    corners = np.sort(np.concatenate((edges - ramp / 2, edges + ramp / 2,
-                                      falls - ramp / 2, falls + ramp / 2)))
-    levels = np.zeros(corners.size)
-    levels[1::4], levels[2::4] = 1.0, 1.0
-    return t, np.interp(t, corners, levels)
 
 
 def ring_bits(x, backward=False):

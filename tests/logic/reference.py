@@ -5,6 +5,8 @@
 import math
 import random
 
+from model.plant import tap_word  # noqa: F401  (stimulus words, as the plant makes them)
+
 TAPS = 24
 STEPS_PER_REFERENCE = 576
 MODULUS = 256 * TAPS
@@ -18,24 +20,6 @@ def wrap(value, modulus):
 # ---------------------------------------------------------------------------------------------
 # TDC words
 # ---------------------------------------------------------------------------------------------
-
-def tap_word(phase, backward=False, metastable=0.0, rng=None):
-    """Sampler word for tap-0 phase `phase` (T/24 units).
-
-    Tap j sits at phase - j forward and phase + j backward, and sampler j reads 1 while its tap is
-    in the positive half-cycle. A sampler within `metastable` steps of its tap's crossing resolves
-    at random, independently of its partner, which gives the boundary bubbles of a real TDC."""
-    word = 0
-    for j in range(TAPS):
-        own = (phase + j if backward else phase - j) % TAPS
-        bit = 1 if own < TAPS / 2 else 0
-        if metastable > 0:
-            distance = min(own % (TAPS / 2), TAPS / 2 - own % (TAPS / 2))
-            if distance < metastable:
-                bit = rng.randint(0, 1)
-        word |= bit << j
-    return word
-
 
 def ideal_word(fraction):
     return tap_word(fraction + 0.5)

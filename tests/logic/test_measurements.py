@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent.parent))
 
 from model import loop, measure  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
+from tests.signals import clock  # noqa: E402
 
 F_TARGET = 2.4e9
 T_REF = 10e-9
@@ -80,17 +81,6 @@ def test_lock_time_fails_on_garbled_records():
 # ---------------------------------------------------------------------------------------------
 # Period jitter
 # ---------------------------------------------------------------------------------------------
-
-def clock(edges, step=1e-12, ramp=20e-12):
-    edges = np.asarray(edges)
-    falls = edges[:-1] + np.diff(edges) / 2
-    t = np.arange(edges[0] - 100e-12, edges[-1] + 100e-12, step)
-    corners = np.sort(np.concatenate((edges - ramp / 2, edges + ramp / 2,
-                                      falls - ramp / 2, falls + ramp / 2)))
-    levels = np.zeros(corners.size)
-    levels[1::4], levels[2::4] = 1.0, 1.0
-    return t, np.interp(t, corners, levels)
-
 
 @pytest.mark.parametrize("late_first", [True, False])
 def test_period_jitter_known_answer_in_both_orders(late_first):
