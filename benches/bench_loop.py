@@ -1072,6 +1072,29 @@ def deviation_pct(measured, modelled):
     return float(100 * np.max(np.abs(measured - modelled)) / peak)
 
 
+def check_whole_cycles(waves, first, cycles):
+    """The unwrapped phase record drops whole DCO cycles, while the logic's reference moves by
+    DIVIDE cycles a reference period, so a period that holds a cycle more or less is a 24-step
+    phase step to the logic that the record does not show. A run whose ring phase, counted in
+    crossings, leaves the record by half a cycle or more from sample first on fails."""
+    sampling = waves.sampling[first:first + cycles + 1]
+    crossings = waves.oscillator
+    last = np.searchsorted(crossings, sampling) - 1
+    if np.any(last < 0) or np.any(last + 1 >= crossings.size):
+        raise LoopError("sampling instants outside the ring's crossings")
+    counted = STEPS * (last + (sampling - crossings[last])
+                       / (crossings[last + 1] - crossings[last]))
+    counted -= STEPS * DIVIDE * np.arange(sampling.size)
+    recorded = phase_steps(waves)[first:first + cycles + 1]
+    apart = (counted - counted[0]) - (recorded - recorded[0])
+    slipped = np.nonzero(np.abs(apart) >= STEPS / 2)[0]
+    if slipped.size:
+        index = int(slipped[0])
+        raise LoopError(f"the ring ran {apart[index] / STEPS:+.0f} DCO cycles against the "
+                        f"logic's reference over the {index} reference periods from sampling "
+                        f"edge {first}")
+
+
 @dataclass
 class Step:
     deviation_pct: float
@@ -1089,6 +1112,7 @@ def step_run(context, workdir, cells, placing, run, kf, norm, f_start, step):
     sampling = waves.sampling[start:]
     if sampling.size < COMPARE_CYCLES + 1:
         raise LoopError(f"{run.name}: {sampling.size} sampling edges, not {COMPARE_CYCLES + 1}")
+    check_whole_cycles(waves, start - 1, COMPARE_CYCLES + 1)
     phase = phase_steps(waves)[start:start + COMPARE_CYCLES + 1]
     target = nearest_target(phase[:1], LOCK_TARGET)
     error = phase - target
@@ -1129,10 +1153,16 @@ def place_start(started, delay, f_reset, f_preset, offset):
     edges = list(started.edges)
     first = edges[-1] + delay
     shift = shift_to(STEPS * started.predict(first, 0.0), LOCK_TARGET + 0.5) / f_reset
-    second = edges[-1] + 1 / F_REF + delay
-    phase = STEPS * started.predict(second, shift)
-    step = shift_to(phase, LOCK_TARGET + offset) / f_preset
-    return edges[:-1] + [edges[-1] + shift], edges[-1] + 1 / F_REF + step
+
+    # The logic's reference moves by DIVIDE whole DCO cycles a reference period, so the second
+    # edge is placed on the ring's unwrapped phase from the moved first sample. Placing it
+    # modulo a DCO period put a whole cycle more between the two samples whenever the first
+    # shift was near half a period (a 24-step phase step to the logic).
+    wanted = STEPS * (started.predict(first + shift, shift) + DIVIDE) + offset - 0.5
+    second = edges[-1] + shift + 1 / F_REF
+    phase = STEPS * started.predict(second + delay, shift)
+    step = (wanted - phase) / (STEPS * f_preset)
+    return edges[:-1] + [edges[-1] + shift], second + step
 
 
 def restored_start(context, workdir, cells, coarse, fine, norm, window, behaviour):

@@ -609,3 +609,24 @@ def test_place_start_lands_both_samples():
     second_phase = 24 * predict(second + delay, edges[-1] - started.edges[-1]) % 24
     assert first_phase == pytest.approx(9.5, abs=1e-6)
     assert second_phase == pytest.approx(15.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("offset", [6.0, 0.5])
+def test_place_start_keeps_whole_cycles(offset):
+    # The ring runs DIVIDE cycles and offset - 0.5 steps between the two samples from every
+    # start phase, including those half a period from the lock point, where the second edge
+    # had been placed a whole DCO cycle late.
+    f_reset, f_preset, landing, delay = 2.3e9, 2.4e9, 124e-9, 0.5e-9
+    for start in np.arange(48) / 48:
+        def predict(time, shift):
+            moved = landing + shift
+            return f_reset * min(time, moved) + f_preset * max(time - moved, 0.0) + start
+
+        started = bench_loop.Start(edges=[10e-9 + k * 1e-8 for k in range(12)], landing=landing,
+                                   window=0, predict=predict, minutes=0.0)
+        edges, second = bench_loop.place_start(started, delay, f_reset, f_preset, offset)
+        shift = edges[-1] - started.edges[-1]
+        first_phase = 24 * predict(edges[-1] + delay, shift)
+        second_phase = 24 * predict(second + delay, shift)
+        assert first_phase % 24 == pytest.approx(9.5, abs=1e-6)
+        assert second_phase - first_phase == pytest.approx(576 + offset - 0.5, abs=1e-6)
