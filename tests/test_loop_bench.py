@@ -630,3 +630,15 @@ def test_place_start_keeps_whole_cycles(offset):
         second_phase = 24 * predict(second + delay, shift)
         assert first_phase % 24 == pytest.approx(9.5, abs=1e-6)
         assert second_phase - first_phase == pytest.approx(576 + offset - 0.5, abs=1e-6)
+
+
+def test_whole_cycle_in_a_reference_period_fails():
+    period = 1 / 2.4e9
+    crossings = np.arange(0, 200e-9, period)
+    sampling = 10.3e-9 + 1e-8 * np.arange(12)
+    waves = bench_loop.Waves(time=crossings, oscillator=crossings, sampling=sampling,
+                             ckr=np.array([]), output=np.array([]))
+    bench_loop.check_whole_cycles(waves, 0, 10)
+    sampling[3:] += period
+    with pytest.raises(bench_loop.LoopError, match="DCO cycles"):
+        bench_loop.check_whole_cycles(waves, 0, 10)
