@@ -26,8 +26,9 @@ schematics with estimated wire loads; no block is drawn yet. In that run the loo
 (its 70-cycle settling record was too short for the lock window) and at ff (its count check needed the
 counters' offset in a record read wholly from cnt12); af32ef8 and a0daaef mend both, and the loop
 figures at ss and ff below come from a rerun of the ss bench at af32ef8 (`signoff sim`) and from the
-ss and ff runs' own files read again with a0daaef's count check. Rows not met stand in `signoff/pending`
-with their reason.
+ss and ff runs' own files read again with a0daaef's count check. The model_freq_step figures come from
+the settling level's comparison runs at 7053534, after the mend of the step's placement (`doc/runs.md`
+section 2). Rows not met stand in `signoff/pending` with their reason.
 
 | Row | Limit | Worst (corner) | Status |
 |---|---|---|---|
@@ -52,7 +53,7 @@ with their reason.
 | transistor_count | 0 | 0 at tt, ss and ff | met, ten cycles on transistors |
 | transistor_sign | +1 | +1 at tt and ss, -1 at ff | pending |
 | model_phase_step | at most 20 % | 8.8 % (tt), 8.4 % (ss), 76.6 % (ff, ten cycles on transistors) | pending |
-| model_freq_step | at most 20 % | 417.5 % (tt), 2.0 % (ff), 1.5 % (ss) | pending |
+| model_freq_step | at most 20 % | 2.0 % (tt), 1.5 % (ss), 4.2 % (ff) | met, settling run |
 | det_jitter | at most 4 ps | 5.90 ps (tt), 6.34 ps (ss), 5.85 ps (ff), at 50 steps a DCO cycle | pending |
 | power | at most 30 mW | 23.99 mW (tt) | met, transistors |
 | out_modes, out_duty, out_glitch | 4, at most 5 %, 0 | 4, 1.24 % (ff), 0 | met, schematic |

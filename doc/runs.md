@@ -133,6 +133,43 @@ of ss and ff were read again from their own files with a0daaef's count check:
 The model's start frequency in the two re-read runs was taken as 2.4 GHz rather than the probe's
 estimate; that touches only the model comparison, and its size was not checked.
 
+The frequency step at tt was repeated on the settling level alone with a scratch script (not committed)
+that calls the bench's functions in order up to the model comparison: tuning, probe, settling run,
+start with restored windows, and the phase step and frequency step runs. It ran under `signoff sim` on
+copies of the configuration, `build/window_<corner>.toml` before the mend and
+`build/window2_<corner>.toml` after it, one run folder a corner and at most two corners side by side,
+with other work keeping the machine's load near 7 to 8. The runs after the mend took the tuning and
+probe of the earlier run at the same corner. The table gives the runs.
+
+| Corner | Commit | Settling run | Phase step | Frequency step | CPU minutes |
+|---|---|---|---|---|---|
+| tt | 9ca8a7c | window 0, lock in 0.48 us, codes 12/157 | 1.2 % of 5.70 steps | 360.8 % of 7.31 steps, the period after the loop's first sample holding 25 DCO cycles | 11.1 |
+| ss | 9ca8a7c | window 1, lock in 0.60 us, codes 6/60 | 2.5 % | 1.5 % | 9.7 |
+| ff | 9ca8a7c | window 21, lock in 0.49 us, codes 23/110 | 2.3 % | 4.2 % | 11.5 |
+| tt | 7053534 | as before | 1.2 % of 5.70 steps | 2.0 % of 7.30 steps | 3.7 |
+| ss | 7053534 | as before | 2.5 % of 5.91 steps | 1.5 % of 7.26 steps | 3.5 |
+| ff | 7053534 | as before | 2.3 % of 5.89 steps | 4.2 % of 7.06 steps | 4.0 |
+
+At ss and ff the first edge of the comparison runs moved 19 ps earlier and 88 ps later, far from half a
+DCO period, and the mended placement wrote the same reference sources and gave the same figures.
+
+In the tt run at 9ca8a7c the probe put the tap buffers at 211.1 ps (CK0) and 207.7 ps (CK12), 12.16 and
+11.96 steps, and the retimer's capture clock 105.5 ps after its tap clock. cnt0 therefore steps where
+the sampling instant meets the CK12 edge, 23.96 steps after the tap-0 crossing plus the first flop's
+5 ps (fraction 0.25), and is captured about 6 steps before its own clock's next edge. cnt12 steps at
+12.45. In every logic sample of the five settling-level runs of the bench (345 samples) both counts
+agree with the ring's crossings counted up to the sample, except six samples that lay within 0.13 steps
+of those boundaries. At ss the level's cnt0 boundary lay between fractions 0.9 and 3.3 in the settling
+run's calibration samples (3.1 from the fitted delays). The logic found 1, 2 steps early, which leaves
+cnt0 read at least 3.9 steps from its boundary.
+
+The whole bench at tt was then run at 7053534
+(`signoff sim build/window_loop_tt.toml loop --corner tt -j 1`):
+
+| Corner | Settling run | Model comparison | Ten cycles on transistors | CPU minutes |
+|---|---|---|---|---|
+| tt | LOOP_SETTLE | LOOP_COMPARE | LOOP_LOCK | LOOP_CPU |
+
 ## 3. Settling run with transistor samplers, tree, tap buffers and retimers (make settle_transistor)
 
 `make settle_transistor` runs the bench's mode `settle_transistor` at tt, ss and ff and then
