@@ -190,7 +190,7 @@ before (KLU pivot order, pivrel 0.1, section 7) and did not recur.
 | The run in lock at ss was stopped by the kernel for want of memory 25 CPU minutes in, with two other runs in lock beside it. | ngspice kept every node vector of the whole deck, about 4 GB over 240 ns. | The transistor runs save only the vectors that they write out. |
 | On the logic's top the ten cycles on transistors gave correction_sign -1 at tt and ff (the phase moved 2.28 steps away at tt against 1.74 expected back), with 72 to 74 % deviation from the model. | The logic shows 16/128 on the bank from reset and loads the start codes only as the loop closes. After that coarse switch the ring ran about 1000 ppm fast for some 40 ns (tt), which acts as a frequency step. The old bench set the codes from the start of the run, 10 ns before the first reference edge. | Open. A preset path in the logic that drives the written COARSE and FINE onto the bank while the sequencer still counts SETTLE would let the ring settle before the loop closes (SETTLE a few cycles). The ring's slow settling after a coarse bit turns off is what the plate keepers on the coarse bits (merged from the ring's branch in 0b33de0) address, and the rerun with them had not finished. |
 | In the sign-off run of d4f1cb2 the loop bench stopped at ss with "record never holds lock for the window". | The loop locked about 55 cycles after its first sample on the logic's later gears and window step, and the settling record held 70 cycles, so the 16 cycles of the lock window did not fit. | The settling record holds 100 cycles. |
-| In the same run the frequency step at tt deviated 417.5 % from the model. The first code change after the step moved the fine code from 155 to 196 at a phase error of -1.4 steps, as a whole-cycle count error would. | The bench placed the step, not the counters or the window. `place_start` placed the second reference edge modulo a DCO period, apart from the first edge's shift. At tt the first sample fell 12 steps from its wanted phase, so the first edge moved 209 ps early and the second as much late, and that reference period held 25 DCO cycles. The logic rightly saw a 24-step phase error, which the phase record, unwrapped modulo a period, does not show. In a repeat at 9ca8a7c (360.8 % at tt) cnt0 and cnt12 stayed one constant apart from the counts of tap-0 and tap-12 crossings at every sample. The settling level's cnt0 boundary, where the sampling instant meets the ck12 edge (12 + 11.96 steps at tt), lies at fraction 0, the window that the logic found. | The second edge is placed on the ring's unwrapped phase from the moved first sample, so that the period holds DIVIDE cycles plus the step (commit 7053534, unit test `test_place_start_keeps_whole_cycles`). A comparison run whose ring phase, counted in crossings, leaves the record by half a cycle now fails (`check_whole_cycles`). The run in lock places its start with the same function. Frequency step 2.0 % at tt, 1.5 % at ss and 4.2 % at ff (doc/runs.md section 2). |
+| In the same run the frequency step at tt deviated 417.5 % from the model. The first code change after the step moved the fine code from 155 to 196 at a phase error of -1.4 steps, as a whole-cycle count error would. | The bench placed the step, not the counters or the window. `place_start` placed the second reference edge modulo a DCO period, apart from the first edge's shift. At tt the first sample fell 12 steps from its wanted phase, so the first edge moved 209 ps early and the second as much late, and that reference period held 25 DCO cycles. The logic rightly saw a 24-step phase error, which the phase record, unwrapped modulo a period, does not show. In a repeat at 9ca8a7c (360.8 % at tt) cnt0 and cnt12 agreed with the counts of tap-0 and tap-12 crossings at every sample except six within 0.13 steps of their boundaries. The settling level's cnt0 boundary, where the sampling instant meets the ck12 edge (12 + 11.96 steps at tt), lies at fraction 0, the window that the logic found. | The second edge is placed on the ring's unwrapped phase from the moved first sample, so that the period holds DIVIDE cycles plus the step (commit 7053534, unit test `test_place_start_keeps_whole_cycles`). A comparison run whose ring phase, counted in crossings, leaves the record by half a cycle now fails (`check_whole_cycles`). The run in lock places its start with the same function. Frequency step 2.0 % at tt, 1.5 % at ss and 4.2 % at ff (doc/runs.md section 2). |
 
 ## 13. Sizing under the kit's start-up settings
 
