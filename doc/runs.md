@@ -168,7 +168,13 @@ The whole bench at tt was then run at 7053534
 
 | Corner | Settling run | Model comparison | Ten cycles on transistors | CPU minutes |
 |---|---|---|---|---|
-| tt | LOOP_SETTLE | LOOP_COMPARE | LOOP_LOCK | LOOP_CPU |
+| tt | WINDOW 0, lock in 0.48 us from +11.99 steps, settled at +0.24, codes 12/157 | phase step 1.2 % of 5.70 steps, frequency step 2.0 % of 7.30 steps | count errors 0, sign 0 (sample after the step 2.26 steps below the lock point, moved back 0.18 steps against 0.48 expected), 9.5 % from the model, det. jitter 5.66 ps, 23.99 mW | 10.78 before the ten cycles, 40.18 in them, 51.0 in all |
+
+The ten cycles' start was placed as the bench of 9ca8a7c would have placed it: the first edge moved 93 ps
+earlier, and both versions of `place_start` put the second edge at 130.0025 ns. The ring's prediction
+from the probe gave the loop's first sample 9.60 steps and the sample after the step 14.98 steps, where
+they fell at 1.34 and 6.74, so the start lay 8.2 steps below its plan at both samples. At the sample
+before the loop's first the prediction was 16 steps off. The mend does not touch that prediction.
 
 ## 3. Settling run with transistor samplers, tree, tap buffers and retimers (make settle_transistor)
 
