@@ -163,8 +163,10 @@ of those boundaries. At ss the level's cnt0 boundary lay between fractions 0.9 a
 run's calibration samples (3.1 from the fitted delays). The logic found 1, 2 steps early, which leaves
 cnt0 read at least 3.9 steps from its boundary.
 
-The whole bench at tt was then run at 7053534
-(`signoff sim build/window_loop_tt.toml loop --corner tt -j 1`):
+The whole bench at tt was then run at 7053534 with
+`signoff sim build/window_loop_tt.toml loop --corner tt -j 1`, and the table gives its figures. The
+logic bench (`python3 benches/pllbench.py logic`) on the same RTL, which the mend leaves as at 9ca8a7c,
+ran 56 cases with 0 failures and 0 reset unknowns in 1.8 CPU minutes.
 
 | Corner | Settling run | Model comparison | Ten cycles on transistors | CPU minutes |
 |---|---|---|---|---|
