@@ -15,11 +15,10 @@ from model import measure
 # Conditions
 # ---------------------------------------------------------------------------------------------
 
-# The steps are largest at the bottom of the tuning range, so every corner is tuned there. A
-# ring below F_TARGET only overstates the steps and leaves the DNL unchanged, so the band
-# reaches further down than up (mismatch sample 1 of tt ran 0.37 % slow at the tt code).
+# The steps are largest at the bottom of the tuning range, so every corner is tuned there. The
+# band is where the bracketing run's unaimed edges still spread over the period (see SLOT).
 F_TARGET = 2.34e9
-F_BAND = (-1e-2, 3e-3)
+F_BAND = (-5e-3, 3e-3)
 MAX_STEP = 1.0 / (50 * 2.4e9)  # 50 steps a cycle, as the ring bench
 
 # Starting codes near 2.34 GHz. The bench measures the frequency before the first reference
@@ -49,7 +48,12 @@ ROUNDS = 4                     # bisection runs after the bracketing run
 # over the period. Phases adjacent in the period are 13 slots apart, so the slot is counted in
 # periods of the ring while the samplers work, which run LOADING longer than 1/F_TARGET (tt and
 # ff). Later edges are aimed within the first DCO period of their slot.
+# The spread needs the ring near F_TARGET, because a slot moves the edge by 3.5 periods. At 1 %
+# slow the move is 12.2 steps, the edges gather into two clusters and the widest gap is 151 ps,
+# which four bisection runs cut only to about 9 ps. From 0.5 % slow to 0.3 % fast the widest gap
+# stays under 2.1 steps, and a wider starting bracket stops the run.
 LOADING = 8e-4
+MAX_BRACKET = 2.5              # widest starting bracket, in mean steps
 SLOT = (3 + 13 / 24) * (1 + LOADING) / F_TARGET
 SAME_CIRCUIT = 0.05e-12        # crossings of every run before its first edge agree this well
 READ_BEFORE = 50e-12           # Q is read this long before the next sampler clock edge
@@ -345,6 +349,10 @@ def run(context):
         for sampler in range(STEPS):
             record.write(f"0 {sampler} {low[sampler] * 1e12:.3f} {high[sampler] * 1e12:.3f} -\n")
     spice.note(f"widest starting bracket {np.max(high - low) * 1e12:.2f} ps")
+    if np.max(high - low) > MAX_BRACKET * period / STEPS:
+        raise spice.SimulationError(f"widest starting bracket {np.max(high - low) * 1e12:.2f} ps, "
+                                    f"more than {MAX_BRACKET} steps: the unaimed edges did not "
+                                    "spread over the period")
 
     # Bisection runs. A bracket can run past the period, so each point is aimed modulo the
     # period and its taken phase is moved back into the bracket's own period. The samplers'
