@@ -128,3 +128,24 @@ def test_tuning_and_measuring_decks_hold_the_same_instances_in_order():
     tuning = bench_tdc.deck(context, "kit.spice", (17, 0), [], "c", 14e-9, fine_switch=10e-9)
     assert len(instances(measuring)) > 80
     assert instances(measuring) == instances(other) == instances(tuning)
+
+
+# ---------------------------------------------------------------------------------------------
+# Spread of the unaimed edges
+# ---------------------------------------------------------------------------------------------
+
+def widest_gap(offset):
+    """Widest gap between the bracketing run's 24 unaimed edges, in mean steps, for a ring
+    offset from F_TARGET and slowed by LOADING while the samplers work."""
+    frequency = bench_tdc.F_TARGET * (1 + offset) * (1 - bench_tdc.LOADING)
+    phases = np.sort(np.mod(np.arange(24) * bench_tdc.SLOT * frequency, 1.0))
+    return np.max(np.diff(np.append(phases, phases[0] + 1.0))) * 24
+
+
+@pytest.mark.parametrize("offset", np.linspace(*bench_tdc.F_BAND, 33))
+def test_unaimed_edges_spread_over_the_period_inside_the_band(offset):
+    assert widest_gap(offset) < bench_tdc.MAX_BRACKET
+
+
+def test_unaimed_edges_gather_one_percent_below_the_target():
+    assert widest_gap(-1e-2) > 7
