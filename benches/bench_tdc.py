@@ -21,9 +21,9 @@ F_TARGET = 2.34e9
 F_BAND = (-5e-3, 3e-3)
 MAX_STEP = 1.0 / (50 * 2.4e9)  # 50 steps a cycle, as the ring bench
 
-# Starting codes near 2.34 GHz. The bench measures the frequency before the first reference
-# edge and tunes again from there when it lies outside F_BAND.
-GUESS = {"tt": (17, 77), "ss": (10, 55), "ff": (27, 210)}
+# Starting codes near 2.34 GHz with the coarse plate keepers. The bench measures the frequency
+# before the first reference edge and tunes again from there when it lies outside F_BAND.
+GUESS = {"tt": (16, 60), "ss": (8, 89), "ff": (27, 87)}
 TUNE_ATTEMPTS = 4
 FINE_SETTLE = 2e-9
 FINE_MEASURE = 2e-9
