@@ -26,8 +26,10 @@ schematics with estimated wire loads; no block is drawn yet. In that run the loo
 (its 70-cycle settling record was too short for the lock window) and at ff (its count check needed the
 counters' offset in a record read wholly from cnt12); af32ef8 and a0daaef mend both, and the loop
 figures at ss and ff below come from a rerun of the ss bench at af32ef8 (`signoff sim`) and from the
-ss and ff runs' own files read again with a0daaef's count check. Rows not met stand in `signoff/pending`
-with their reason.
+ss and ff runs' own files read again with a0daaef's count check. The TDC step figures come from
+`signoff sim` runs at f567670 (ss, ff) and bdf7fc2 (tt), after the TDC bench's tuning band was narrowed
+(doc/runs.md section 1.2), where the sign-off run of d4f1cb2 gave 21.38 ps at tt. Rows not met stand
+in `signoff/pending` with their reason.
 
 | Row | Limit | Worst (corner) | Status |
 |---|---|---|---|
@@ -39,7 +41,7 @@ with their reason.
 | capture_margin | at least 50 ps | 148.1 ps (ss) | met, schematic |
 | capture_errors | 0 | 0 | met, schematic |
 | ckr_mtbf | at least 10 years | 2.2e16 years (ss) | met, schematic |
-| tdc_step | at most 20 ps | 21.38 ps (tt, 2.317 GHz), 20.10 ps (ff), 19.59 ps (ss) | pending |
+| tdc_step | at most 20 ps | 19.59 ps (ss), 19.29 ps (tt), 18.59 ps (ff) | met, schematic |
 | tdc_dnl, ten mismatch samples | at most 0.5 LSB | 9 of 10 samples garble a sampler word (sampler offsets) | pending |
 | cold_lock | at most 4 us | 3.34 us (ss) | met, model around the RTL |
 | relock | at most 1 us | 0.53 us (tt) | met, model around the RTL |

@@ -34,6 +34,7 @@ Each note records a failure met while building the design, its cause and the fix
 | The fref tree took 500 to 700 ps. | Quarter buffers drove five 300 um routes, and two-inverter stages were slow. | Leaf buffers clustered at each quadrant centre, each driving its own route, and treebuf is one inverter (266 ps at tt). |
 | Quarter 0 of the tree was 2 ps slower than the others. | Its dummy leaves had no load. | Dummy leaves carry the FL leaf's wire, pad and a 5 fF equivalent. |
 | Mismatch runs repeated one sample. | The header's seed option wins over a seed set after the include. | The seed option is set before the header is included. |
+| In the sign-off run of d4f1cb2 the largest TDC step was 21.38 ps at tt with a DNL of 0.49 LSB, against 18.71 ps and 0.05 LSB before the coarse plate keepers. The same bench at 9ca8a7c gave the same figures, with steps from 9.26 to 21.38 ps, a widest starting bracket of 150.8 ps and a resolution of 9.5 ps. | The keepers slowed the ring at the starting code 17/77 from 2.3379 to 2.3173 GHz, and the tuning band accepted 1 % below 2.34 GHz. A slot of 3 13/24 periods then moves an unaimed edge by 12.2 steps instead of 13, so the bracketing run's edges gathered in two clusters and the bisection kept brackets of up to 9.5 ps. The ring was not the cause, because its tap-pair crossings without reference edges lie 17.95 to 18.01 ps apart with the keepers and 17.79 to 17.86 ps without them. | The band is 0.5 % below to 0.3 % above 2.34 GHz, where the widest gap between unaimed edges stays under 2.1 steps, and a starting bracket over 2.5 steps stops the run. The starting codes at ss and ff are those that the bench tuned to with the keepers, and 16/60 at tt lands 0.25 % below 2.34 GHz. |
 
 ## 4. Output path
 

@@ -64,6 +64,44 @@ pair alone, and which of the other devices sets the offset was not found. These 
 by hand (16 samplers, ideal DC inputs, a pulse source through treebuf as each clock) and are not part
 of the project.
 
+### 1.2 With the coarse plate keepers
+
+The sign-off run of d4f1cb2, the first with the coarse plate keepers (0b33de0), gave 21.38 ps at tt and
+20.10 ps at ff. The runs below used `signoff sim build/<run>.toml tdc --corner <corner> --samples 0 -j 1`
+on copies of the sign-off configuration, three side by side beside other work at a load average of 7 to
+8 on 8 cores. Commit f567670 narrows the tuning band to 0.5 % below to 0.3 % above 2.34 GHz and stops a
+run whose widest starting bracket exceeds 2.5 steps, and bdf7fc2 changes only the starting codes. At
+bdf7fc2 the bracketing runs of ss and ff start at 8/89 and 27/87, and their decks differ from the
+tdc_bracket1 decks of f567670 only in title and data file name (compared as text, not run again).
+
+| Run | Corner | Commit | Result | CPU minutes, wall minutes |
+|---|---|---|---|---|
+| tdc2base_tt | tt | 9ca8a7c | 2.3173 GHz at code 17/77, step_max_ps 21.38, dnl_max_lsb 0.486, resolution 9.53 ps, widest starting bracket 150.83 ps | 24.0, 24 |
+| tdc2_ss | ss | f567670 | 2.3084 GHz at 10/55, so tuned again (coarse 10: 2.3163 to 2.2808 GHz, coarse 8: 2.3531 to 2.3160 GHz); 2.3398 GHz at 8/89, step_max_ps 19.59, dnl_max_lsb 0.109, resolution 1.41 ps, widest starting bracket 21.91 ps | 33.9, 34 |
+| tdc2_ff | ff | f567670 | 2.3244 GHz at 27/210, so tuned again (coarse 27: 2.3513 to 2.3188 GHz); 2.3399 GHz at 27/87, step_max_ps 18.59, dnl_max_lsb 0.065, resolution 1.40 ps, widest starting bracket 19.77 ps | 31.4, 32 |
+| tdc2_tt | tt | bdf7fc2 | 2.3341 GHz at 16/60, step_max_ps 19.29, dnl_max_lsb 0.080, resolution 1.80 ps, widest starting bracket 27.86 ps | 25.9, 26 |
+
+The steps, from sampler 0's transition to sampler 1's and on round the period, are given below in ps.
+
+| Run | Steps |
+|---|---|
+| tdc2base_tt | 21.38 17.57 18.59 19.84 18.36 17.97 17.77 18.12 18.19 18.08 18.05 15.36 17.99 17.76 18.16 17.34 18.79 19.00 18.70 19.08 18.62 19.07 9.26 18.86 |
+| tdc2_ss | 19.39 18.46 16.51 19.17 17.20 17.72 17.23 18.55 16.38 19.37 16.96 19.59 15.89 18.60 17.11 19.11 16.55 18.40 17.33 18.97 16.85 18.06 17.37 17.03 |
+| tdc2_ff | 18.30 18.49 17.15 18.23 18.07 17.22 18.05 17.18 18.09 18.41 17.19 18.08 17.19 18.32 18.23 17.14 18.29 18.03 17.29 17.99 18.54 16.66 18.59 17.01 |
+| tdc2_tt | 19.10 17.69 17.16 19.29 16.54 19.17 16.95 18.34 17.85 17.81 17.29 19.08 17.34 17.42 17.38 18.91 18.14 18.31 17.19 17.42 18.27 17.37 17.71 17.08 |
+
+The ring itself was checked with two decks run by hand, which are not part of the project. Each is the
+bench's own deck at tt and code 17/77 with no reference edges (ring, bias, tap buffers and loads,
+reference buffer and TDC with fref low), run to 18 ns, and the 24 tap-pair crossings were read from 10 to
+18 ns. With the keepers the ring ran at 2.3173 GHz and the crossings lay 17.95 to 18.01 ps apart. With
+the keeper lines taken out of the leaf netlist it ran at 2.3379 GHz and the crossings lay 17.79 to 17.86
+ps apart. Each took about 2 minutes on one thread. The ring's taps are therefore even with the keepers,
+and the uneven steps of 9ca8a7c came from the bench's resolution of 9.5 ps. In the later runs the steps
+spread over 1.9 ps (ff), 2.8 ps (tt) and 3.7 ps (ss), and each step can be off by up to its run's
+resolution either way, so the shares of the samplers, the fref tree and the bisection in that spread
+were not separated. A computation of the unaimed edges' phases over the new band found no slot of 3.30
+to 3.75 periods whose widest gap stays lower than that of 3 13/24 periods.
+
 ## 2. Loop bench by hand (signoff sim)
 
 The loop bench was run outside the sign-off run with `signoff sim` on a copy of the configuration at
