@@ -27,7 +27,7 @@ schematics with estimated wire loads; no block is drawn yet. In that run the loo
 counters' offset in a record read wholly from cnt12); af32ef8 and a0daaef mend both, and the loop
 figures at ss and ff below come from a rerun of the ss bench at af32ef8 (`signoff sim`) and from the
 ss and ff runs' own files read again with a0daaef's count check. The TDC step figures come from
-`signoff sim` runs at f567670 (ss, ff) and bdf7fc2 (tt), after the TDC bench's tuning band was narrowed
+`signoff sim` runs at b2fb876 (ss, ff) and bdf7fc2 (tt), after the TDC bench's tuning band was narrowed
 (doc/runs.md section 1.2), where the sign-off run of d4f1cb2 gave 21.38 ps at tt. Rows not met stand
 in `signoff/pending` with their reason.
 

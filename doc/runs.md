@@ -70,9 +70,8 @@ The sign-off run of d4f1cb2, the first with the coarse plate keepers (0b33de0), 
 20.10 ps at ff. The runs below used `signoff sim build/<run>.toml tdc --corner <corner> --samples 0 -j 1`
 on copies of the sign-off configuration, three side by side beside other work at a load average of 7 to
 8 on 8 cores. Commit f567670 narrows the tuning band to 0.5 % below to 0.3 % above 2.34 GHz and stops a
-run whose widest starting bracket exceeds 2.5 steps, and bdf7fc2 changes only the starting codes. At
-bdf7fc2 the bracketing runs of ss and ff start at 8/89 and 27/87, and their decks differ from the
-tdc_bracket1 decks of f567670 only in title and data file name (compared as text, not run again).
+run whose widest starting bracket exceeds 2.5 steps, and bdf7fc2 changes only the starting codes. The
+ss and ff runs were repeated at b2fb876, which changes no bench, and started in the band at the new codes.
 
 | Run | Corner | Commit | Result | CPU minutes, wall minutes |
 |---|---|---|---|---|
@@ -80,6 +79,8 @@ tdc_bracket1 decks of f567670 only in title and data file name (compared as text
 | tdc2_ss | ss | f567670 | 2.3084 GHz at 10/55, so tuned again (coarse 10: 2.3163 to 2.2808 GHz, coarse 8: 2.3531 to 2.3160 GHz); 2.3398 GHz at 8/89, step_max_ps 19.59, dnl_max_lsb 0.109, resolution 1.41 ps, widest starting bracket 21.91 ps | 33.9, 34 |
 | tdc2_ff | ff | f567670 | 2.3244 GHz at 27/210, so tuned again (coarse 27: 2.3513 to 2.3188 GHz); 2.3399 GHz at 27/87, step_max_ps 18.59, dnl_max_lsb 0.065, resolution 1.40 ps, widest starting bracket 19.77 ps | 31.4, 32 |
 | tdc2_tt | tt | bdf7fc2 | 2.3341 GHz at 16/60, step_max_ps 19.29, dnl_max_lsb 0.080, resolution 1.80 ps, widest starting bracket 27.86 ps | 25.9, 26 |
+| tdc2fin_ss | ss | b2fb876 | 2.3398 GHz at 8/89 without tuning, the same figures and steps as tdc2_ss | 26.8, 27 |
+| tdc2fin_ff | ff | b2fb876 | 2.3399 GHz at 27/87 without tuning, the same figures and steps as tdc2_ff | 26.6, 27 |
 
 The steps, from sampler 0's transition to sampler 1's and on round the period, are given below in ps.
 
