@@ -208,8 +208,9 @@ The table gives the fix made so far and what stays open, each open part with its
        start-up and from preset codes. The loop bench drives only ref_in, rst_n and register writes:
        its settling run lets the logic calibrate the windows, and the ten cycles on transistors
        restore the windows read back from it through the register port.
-     - Cocotb case ``retimer_delay_sweep``; row ``transistor_count`` at every corner. The row
-       ``count_window`` stays until the sign-off run shows zero count errors at ss with the new top.
+     - Cocotb case ``retimer_delay_sweep``; rows ``transistor_count`` and ``model_freq_step`` at
+       every corner. The comparison run checks that no reference period holds a whole DCO cycle more
+       than the logic counts (``test_whole_cycle_in_a_reference_period_fails``).
    * - FL3
      - The tuning run needed four crossings in a 1.5 ns window and stopped at 2.33 GHz.
      - high
@@ -223,8 +224,8 @@ The table gives the fix made so far and what stays open, each open part with its
        logic's bridges (pivrel 0.1 cures it), and XSPICE's trtol of 1 doubled the step count.
        Tuning runs on the ring and TDC level; everything but the ten cycles takes 7.7 to 9.1
        CPU-minutes. The register writes and start-up handshake of the logic's top add 12
-       reference edges before the ten cycles, which take 31 to 34 CPU-minutes, so the bench's limit
-       is 60 minutes, not the 45 asked.
+       reference edges before the ten cycles, which take 31 to 40 CPU-minutes, so the bench's limit
+       is 70 minutes, not the 45 asked.
      - Loop bench at every corner within its limit, printing its CPU minutes. ``make lock_200`` is
        built; its tt attempts stopped (operating point, memory), so it stays pending (``lock_200``).
    * - FL5
@@ -249,8 +250,10 @@ The table gives the fix made so far and what stays open, each open part with its
    * - FL8
      - The TDC bench runs one fixed code at every corner.
      - medium
-     - Each corner is tuned to 2.34 GHz (from -1 % to +0.3 %) before the first edge.
-     - The bench prints ``freq_ghz`` (2.3397 to 2.3399 GHz at the three corners).
+     - Each corner is tuned to 2.34 GHz (from -0.5 % to +0.3 %, where the unaimed edges of the
+       bracketing run spread over the period) before the first edge.
+     - The bench prints ``freq_ghz`` (2.3341 to 2.3399 GHz at the three corners) and stops when its
+       widest starting bracket exceeds 2.5 steps; ``test_tdc_bench.py``.
    * - FL9
      - The direction injector's tail has little headroom at ss and no figure shows it.
      - medium
