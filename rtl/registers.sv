@@ -5,7 +5,8 @@
 // Writes land on ckref (ref_in). The loop's fields cross to ckr as one snapshot under a
 // request-acknowledge handshake: the snapshot is loaded only while no transfer is open and no
 // write is being made, and ckr copies it when the synchronised request toggles, so a multi-bit
-// field never arrives torn. The
+// field never arrives torn. COARSE and FINE also cross as a pair of their own, so that the bank
+// of an idle sequencer takes written codes while the rest of a burst is still being written. The
 // analog pins (output mode, enable, AMP trim, bias enable) stay on ckref. Read-back of ckr values
 // passes two flops on ckref; a code read while the loop runs can mix two updates, so read twice.
 
@@ -37,6 +38,8 @@ module registers (
     output logic [7:0] cfg_step,
     output logic [7:0] cfg_settle,
     output logic [4:0] cfg_target,
+    output logic [4:0] idle_coarse,
+    output logic [7:0] idle_fine,
 
     input  logic [4:0] coarse,
     input  logic [7:0] fine,
@@ -175,6 +178,56 @@ module registers (
     assign {cfg_window_restore, cfg_norm_override, cfg_code_override, cfg_track, cfg_run,
             cfg_mirror, cfg_coarse, cfg_fine, cfg_norm, cfg_window, cfg_step, cfg_settle,
             cfg_target} = copy[SNAPSHOT_BITS-1:3];
+
+    // ---------------------------------------------------------------------------------------------
+    // Code pair handshake
+    // ---------------------------------------------------------------------------------------------
+
+    // The pair is launched on the first edge without a write to COARSE or FINE, so writes to
+    // the other fields of a burst do not hold it back. The sequencer shows it only in idle and
+    // takes its start codes from the main snapshot, which carries the same fields.
+
+    logic [12:0] codes_snapshot, codes_copy;
+    logic        codes_dirty, codes_request, codes_acknowledge, codes_idle, codes_written;
+    logic [1:0]  codes_request_sync, codes_acknowledge_sync;
+
+    assign codes_idle    = codes_request == codes_acknowledge_sync[1];
+    assign codes_written = we && (addr == COARSE || addr == FINE);
+
+    always_ff @(posedge ckref or negedge rst_n) begin
+        if (!rst_n) begin
+            codes_snapshot <= {5'd16, 8'd128};
+            codes_dirty    <= 1'b0;
+            codes_request  <= 1'b0;
+        end else begin
+            if (codes_idle && codes_dirty && !codes_written) begin
+                codes_snapshot <= {coarse_reg, fine_reg};
+                codes_request  <= !codes_request;
+            end
+            codes_dirty <= codes_written || (codes_dirty && !(codes_idle && !codes_written));
+        end
+    end
+
+    always_ff @(posedge ckr or negedge rst_n) begin
+        if (!rst_n) begin
+            codes_request_sync <= '0;
+            codes_acknowledge  <= 1'b0;
+            codes_copy         <= {5'd16, 8'd128};
+        end else begin
+            codes_request_sync <= {codes_request_sync[0], codes_request};
+            if (codes_request_sync[1] != codes_acknowledge) begin
+                codes_copy        <= codes_snapshot;
+                codes_acknowledge <= codes_request_sync[1];
+            end
+        end
+    end
+
+    always_ff @(posedge ckref or negedge rst_n) begin
+        if (!rst_n) codes_acknowledge_sync <= '0;
+        else        codes_acknowledge_sync <= {codes_acknowledge_sync[0], codes_acknowledge};
+    end
+
+    assign {idle_coarse, idle_fine} = codes_copy;
 
     // ---------------------------------------------------------------------------------------------
     // Oscillator watchdog

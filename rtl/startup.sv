@@ -27,6 +27,8 @@ module startup #(
     input  logic              cfg_mirror,
     input  logic [4:0]        cfg_coarse,
     input  logic [7:0]        cfg_fine,
+    input  logic [4:0]        idle_coarse,
+    input  logic [7:0]        idle_fine,
     input  logic [6:0]        cfg_norm,
     input  logic [4:0]        cfg_window,
     input  logic [7:0]        cfg_step,
@@ -448,8 +450,8 @@ module startup #(
                     // the bank shows the COARSE and FINE registers until the sequence starts
                     IDLE: begin
                         band_fail  <= 1'b0;
-                        coarse     <= cfg_coarse;
-                        fine_value <= cfg_fine;
+                        coarse     <= idle_coarse;
+                        fine_value <= idle_fine;
                         if (run) begin
                             state              <= SETTLE;
                             searched           <= 1'b0;

@@ -62,8 +62,8 @@ module tolringclock_logic (
 
     logic       cfg_run, cfg_track, cfg_code_override, cfg_norm_override, cfg_window_restore;
     logic       cfg_mirror;
-    logic [4:0] cfg_coarse, cfg_window, cfg_target;
-    logic [7:0] cfg_fine, cfg_step, cfg_settle;
+    logic [4:0] cfg_coarse, cfg_window, cfg_target, idle_coarse;
+    logic [7:0] cfg_fine, cfg_step, cfg_settle, idle_fine;
     logic [6:0] cfg_norm;
     logic       osc_dead, ref_lost_clear, ref_lost_sticky, band_fail, monitor_lock;
     logic       mirror;
@@ -96,6 +96,8 @@ module tolringclock_logic (
         .cfg_step           (cfg_step),
         .cfg_settle         (cfg_settle),
         .cfg_target         (cfg_target),
+        .idle_coarse        (idle_coarse),
+        .idle_fine          (idle_fine),
         .coarse             (loop_coarse),
         .fine               (code),
         .norm               (norm),
@@ -215,6 +217,8 @@ module tolringclock_logic (
         .cfg_mirror         (cfg_mirror),
         .cfg_coarse         (cfg_coarse),
         .cfg_fine           (cfg_fine),
+        .idle_coarse        (idle_coarse),
+        .idle_fine          (idle_fine),
         .cfg_norm           (cfg_norm),
         .cfg_window         (cfg_window),
         .cfg_step           (cfg_step),

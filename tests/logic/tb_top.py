@@ -365,6 +365,11 @@ async def preset_half_period(dut):
     lock = plant.lock_time(first)
     dut._log.info("preset codes, half a period: lock %s us", None if lock is None else lock * 1e6)
     assert lock is not None and lock * 1e6 <= 1.0
+    landed = plant.codes.index((code["coarse"], code["fine"]), first)
+    started = next(k for k in range(first, len(plant.states)) if plant.states[k] != 0)
+    dut._log.info("preset start: codes at the bank on edge %d, sequencer left idle on %d",
+                  landed - first, started - first)
+    assert landed < started
 
 
 @cocotb.test()
@@ -384,6 +389,13 @@ async def track_with_restored_windows(dut):
     assert 2 not in plant.states[first:], "window step ran"
     lock = plant.lock_time(first)
     assert lock is not None and lock * 1e6 <= 1.0, f"lock {lock}"
+
+    # the bank takes the written codes in idle, while the later writes still travel
+    landed = plant.codes.index((code["coarse"], code["fine"]), first)
+    started = next(k for k in range(first, len(plant.states)) if plant.states[k] != 0)
+    dut._log.info("restored start: codes at the bank on edge %d, sequencer left idle on %d",
+                  landed - first, started - first)
+    assert started - landed >= 3, f"codes on edge {landed - first}, start on {started - first}"
 
 
 # ---------------------------------------------------------------------------------------------

@@ -68,6 +68,12 @@ Writes made while a transfer is open are collected and sent in the next snapshot
 written in one burst are seen together or in the order written. A snapshot is launched on the
 first ref_in edge without a write and reaches ckr about three reference cycles later.
 
+COARSE and FINE also cross as a pair of their own under a second handshake, launched on the first
+ref_in edge without a write to either of them. An idle sequencer shows that pair on the bank, so
+the oscillator takes written start codes while the other writes of a burst and the main snapshot
+are still on their way, and settles at them before the loop closes. The sequencer takes its start
+codes from the main snapshot, which carries the same two fields.
+
 The register map is listed below. Reads of COARSE, FINE, NORM, WINDOW and STEP return the values
 in use (the calibrated ones after start-up), through two flops on ckref. A code read while the
 loop runs can mix two updates, so a code is read twice.
@@ -151,19 +157,22 @@ A bench that starts the closed loop from preset codes writes these registers, on
 edge of ref_in from the first edge after reset release on: COARSE, FINE, NORM, SETTLE = 0,
 CONTROL = 0x0D (run, code_override, norm_override; 0x0F to skip acquisition). A burst of writes
 on consecutive edges travels as one snapshot after its last write. With the writes on edges 1 to
-5, the preset codes reach the bank at edge 11, the sequencer leaves idle at edge 10, the window
-and score steps follow, and the loop closes at edge 35 (plant at tt). From the tt lock codes with half a DCO period of phase error
-this locks 0.86 us after reset release (cocotb case `preset_half_period`).
+5, the preset codes reach the bank at edge 8, the sequencer leaves idle at edge 10, the window
+and score steps follow, and the loop closes at edge 35 (plant at tt). From the tt lock codes with
+half a DCO period of phase error this locks 0.75 us after reset release (cocotb case
+`preset_half_period`), against 0.85 us when the codes reached the bank only at edge 11.
 
 ### 4.2 Start straight in track with restored windows
 
 A bench that starts in lock writes COARSE, FINE, NORM, SETTLE = 0, WINDOW = boundary + 128 x
 mirror (as read back from a calibrated run at the same corner) and then CONTROL = 0x1F (run,
 track, code_override, norm_override, window_restore). With the writes on edges 1 to 6, the
-sequencer leaves idle at edge 11, the loop closes in the track gear at edge 12 and the preset codes
-reach the bank at edge 12 (plant at tt). Until then the bank holds the COARSE and FINE registers,
-16 and 128 from reset. The first sample after the loop closes sets the detector's reference, and the first
-code change follows four edges later.
+preset codes reach the bank at edge 8, through the code pair's own handshake, the sequencer leaves
+idle at edge 11 and the loop closes in the track gear at edge 12 (plant at tt, cocotb cases
+`track_with_restored_windows` and `preset_half_period`, which check that the codes land before
+the sequencer leaves idle). Before edge 8 the bank shows 16 and 128 from reset. The first sample
+after the loop closes sets the detector's reference, and the first code change follows four edges
+later.
 
 ## 5. Lock, hold and relock
 
