@@ -730,6 +730,7 @@ class Tuning:
     residual_ppm: float              # largest distance of a tuning point from the fitted law
     minutes: float
     nodeset: Path                    # the tuning run's operating point, for the later runs
+    law: tuple = ()                  # coefficients of the fitted 1/f**2 law, inverse_square_terms
 
 
 def tuning_run(context, workdir, cells, name, codes, initial):
@@ -750,22 +751,38 @@ def tuning_run(context, workdir, cells, name, codes, initial):
     return np.array([dwell_frequency(waves, end - MEASURE, end) for end in ends]), minutes
 
 
-def fit_tuning(codes, frequencies):
-    """Preset codes and local gains from tuning points.
+def inverse_square_terms(coarse, fine):
+    """Terms of the tuning law 1/f**2 = a + b c + b2 c**2 + d f + e c f."""
+    coarse = np.asarray(coarse, dtype=float)
+    fine = np.asarray(fine, dtype=float)
+    return np.stack([np.ones_like(coarse), coarse, coarse ** 2, fine, coarse * fine], axis=-1)
 
-    Both banks add capacitance to the line, so 1/f**2 is near linear in the two codes; a fit
-    with a square and a cross term over three coarse codes at fine 0 and 255 places 2.4 GHz."""
+
+def law_frequency(law, coarse, fine):
+    """Frequency of the fitted tuning law at a pair of codes, Hz."""
+    return float(1 / np.sqrt(inverse_square_terms(coarse, fine) @ np.asarray(law)))
+
+
+def tuning_law(codes, frequencies):
+    """Coefficients of the 1/f**2 law through tuning points, and its largest residual."""
     codes = np.asarray(codes, dtype=float)
     frequencies = np.asarray(frequencies, dtype=float)
     if codes.shape != (frequencies.size, 2) or frequencies.size < 6:
         raise LoopError("need at least six tuning points, one frequency each")
     if not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
         raise LoopError("tuning frequencies hold NaN or a non-positive value")
-    coarse_codes, fine_codes = codes[:, 0], codes[:, 1]
-    terms = np.column_stack([np.ones(len(codes)), coarse_codes, coarse_codes ** 2, fine_codes,
-                             coarse_codes * fine_codes])
+    terms = inverse_square_terms(codes[:, 0], codes[:, 1])
     fit, *_ = np.linalg.lstsq(terms, 1 / np.square(frequencies), rcond=None)
     residual = np.max(np.abs(1 / np.sqrt(terms @ fit) / frequencies - 1))
+    return fit, residual
+
+
+def fit_tuning(codes, frequencies):
+    """Preset codes and local gains from tuning points.
+
+    Both banks add capacitance to the line, so 1/f**2 is near linear in the two codes; a fit
+    with a square and a cross term over three coarse codes at fine 0 and 255 places 2.4 GHz."""
+    fit, residual = tuning_law(codes, frequencies)
     a, b, b2, d, e = fit
 
     def preset_fine(coarse):
@@ -802,7 +819,8 @@ def tune(context, workdir, cells, initial):
     lines = deck_nodeset(nodeset((Path(workdir) / "tune.log").read_text(), held), texts)
     path.write_text("\n".join(lines) + "\n")
     return Tuning(coarse=coarse, fine=fine, kc=kc, kf=kf, norm=model_loop.pick_norm(kf),
-                  residual_ppm=residual, minutes=minutes, nodeset=path)
+                  residual_ppm=residual, minutes=minutes, nodeset=path,
+                  law=tuple(tuning_law(codes, frequencies)[0]))
 
 
 # ---------------------------------------------------------------------------------------------
@@ -1122,15 +1140,18 @@ def place_start(started, delay, f_reset, f_preset, offset):
     """Reference edges up to the loop's first sample, moved so that this sample falls half a
     step past the lock point, and the next edge, placed offset steps past it.
 
-    The preset codes reach the bank on the logic clock edge of the loop's first sample, so the
-    step is applied on the second sample: the first one finds the loop in lock, and the ring has
-    taken the preset codes by the second. Moving the first sample by a shift moves the landing
-    with it, which the prediction takes into account."""
+    The step is applied on the second sample: the first one finds the loop in lock. The logic
+    puts written codes on the bank while the start-up writes go on, so the ring normally runs
+    at the preset codes well before the loop's first sample. Where the codes land only on the
+    logic clock edge of that sample, moving the sample moves the landing with it, which the
+    prediction takes into account."""
     edges = list(started.edges)
+    moves = started.landing > edges[-1]
     first = edges[-1] + delay
-    shift = shift_to(STEPS * started.predict(first, 0.0), LOCK_TARGET + 0.5) / f_reset
+    shift = shift_to(STEPS * started.predict(first, 0.0), LOCK_TARGET + 0.5)
+    shift /= f_reset if moves else f_preset
     second = edges[-1] + 1 / F_REF + delay
-    phase = STEPS * started.predict(second, shift)
+    phase = STEPS * started.predict(second, shift if moves else 0.0)
     step = shift_to(phase, LOCK_TARGET + offset) / f_preset
     return edges[:-1] + [edges[-1] + shift], edges[-1] + 1 / F_REF + step
 
@@ -1363,26 +1384,32 @@ def in_lock_figures(workdir, name, vdd, boundary, kf, norm, start_code, f_start=
     return figures, details
 
 
-def ring_phase(probe, behaviour, coarse, fine, landing, time):
+def ring_phase(probe, tuning_fit, coarse, fine, landing, time):
     """Ring phase in DCO cycles at time in a run that starts at the reset codes, takes coarse
     and fine at landing and has 100 MHz reference edges from START, predicted from the probe.
 
     The probe ran at its preset codes from the start, with the reference low until START. Its
-    quiet crossings give the line that is extended; the reference edges slow the ring to the
-    probe's mean frequency over a cycle, and the codes differ by the settling level's law."""
+    quiet crossings give the line that is extended, and the reference edges slow the ring to
+    the probe's mean frequency over a cycle. Other codes scale the quiet frequency by the
+    tuning run's 1/f**2 law, because the reset codes lie up to ten coarse codes from the preset,
+    where its local gains miss the curvature."""
     before = probe.waves.oscillator[probe.waves.oscillator < START]
     if before.size < 8:
         raise LoopError("probe run shows no oscillation before its reference edge")
     period, origin = np.polyfit(np.arange(8), before[-8:], 1)
-    reference = law(behaviour, probe.run.coarse, probe.run.fine)
+    reference = law_frequency(tuning_fit, probe.run.coarse, probe.run.fine)
+
+    def offset(codes):
+        return (law_frequency(tuning_fit, *codes) / reference - 1) / period
+
     cycles = (time - origin) / period + (probe.frequency - 1 / period) * (time - START)
-    cycles += (law(behaviour, *RESET_CODES) - reference) * min(time, landing)
-    cycles += (law(behaviour, coarse, fine) - reference) * max(time - landing, 0.0)
+    cycles += offset(RESET_CODES) * min(time, landing)
+    cycles += offset((coarse, fine)) * max(time - landing, 0.0)
     return cycles
 
 
-def in_lock(context, workdir, cells, probe, behaviour, coarse, fine, kc, kf, norm, started,
-            initial, max_step=STEP_FREQUENCY):
+def in_lock(context, workdir, cells, probe, behaviour, tuning_fit, coarse, fine, kc, kf, norm,
+            started, initial, max_step=STEP_FREQUENCY):
     """Ten reference cycles of the whole transistor deck from lock codes, norm and the window
     that the logic calibrated in the settling run, restored through the register port, with a
     phase step of LOCK_OFFSET at the loop's first sample, and one more cycle for the output.
@@ -1391,7 +1418,7 @@ def in_lock(context, workdir, cells, probe, behaviour, coarse, fine, kc, kf, nor
     from the ring phase that the probe predicts."""
     delay = probe.waves.sampling[0] - START
     on_transistors = replace(started, predict=lambda time, shift: ring_phase(
-        probe, behaviour, coarse, fine, started.landing + shift, time))
+        probe, tuning_fit, coarse, fine, started.landing + shift, time))
     edges, first = place_start(on_transistors, delay, law(behaviour, *RESET_CODES),
                                law(behaviour, coarse, fine), LOCK_OFFSET)
     run = Run(name="lock", level="transistor", coarse=coarse, fine=fine,
@@ -1515,8 +1542,8 @@ def run(context, mode="ci"):
 
     # (d) ten reference cycles on transistors started in lock
     figures, details, lock_minutes = in_lock(context, workdir, cells, found, behaviour,
-                                             settled.coarse, settled.fine, tuning.kc, tuning.kf,
-                                             tuning.norm, started, initial, steps)
+                                             tuning.law, settled.coarse, settled.fine, tuning.kc,
+                                             tuning.kf, tuning.norm, started, initial, steps)
     spice.note(f"run in lock ({1 / F_NOM / steps:.0f} steps a DCO cycle): codes "
                f"{settled.coarse}/{settled.fine}, window {settled.window} restored, sample "
                f"after the step {details['offset']:+.2f} steps from the lock point, reduced by "
