@@ -730,7 +730,6 @@ class Tuning:
     residual_ppm: float              # largest distance of a tuning point from the fitted law
     minutes: float
     nodeset: Path                    # the tuning run's operating point, for the later runs
-    law: tuple = ()                  # coefficients of the fitted 1/f**2 law, inverse_square_terms
 
 
 def tuning_run(context, workdir, cells, name, codes, initial):
@@ -751,38 +750,22 @@ def tuning_run(context, workdir, cells, name, codes, initial):
     return np.array([dwell_frequency(waves, end - MEASURE, end) for end in ends]), minutes
 
 
-def inverse_square_terms(coarse, fine):
-    """Terms of the tuning law 1/f**2 = a + b c + b2 c**2 + d f + e c f."""
-    coarse = np.asarray(coarse, dtype=float)
-    fine = np.asarray(fine, dtype=float)
-    return np.stack([np.ones_like(coarse), coarse, coarse ** 2, fine, coarse * fine], axis=-1)
+def fit_tuning(codes, frequencies):
+    """Preset codes and local gains from tuning points.
 
-
-def law_frequency(law, coarse, fine):
-    """Frequency of the fitted tuning law at a pair of codes, Hz."""
-    return float(1 / np.sqrt(inverse_square_terms(coarse, fine) @ np.asarray(law)))
-
-
-def tuning_law(codes, frequencies):
-    """Coefficients of the 1/f**2 law through tuning points, and its largest residual."""
+    Both banks add capacitance to the line, so 1/f**2 is near linear in the two codes; a fit
+    with a square and a cross term over three coarse codes at fine 0 and 255 places 2.4 GHz."""
     codes = np.asarray(codes, dtype=float)
     frequencies = np.asarray(frequencies, dtype=float)
     if codes.shape != (frequencies.size, 2) or frequencies.size < 6:
         raise LoopError("need at least six tuning points, one frequency each")
     if not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
         raise LoopError("tuning frequencies hold NaN or a non-positive value")
-    terms = inverse_square_terms(codes[:, 0], codes[:, 1])
+    coarse_codes, fine_codes = codes[:, 0], codes[:, 1]
+    terms = np.column_stack([np.ones(len(codes)), coarse_codes, coarse_codes ** 2, fine_codes,
+                             coarse_codes * fine_codes])
     fit, *_ = np.linalg.lstsq(terms, 1 / np.square(frequencies), rcond=None)
     residual = np.max(np.abs(1 / np.sqrt(terms @ fit) / frequencies - 1))
-    return fit, residual
-
-
-def fit_tuning(codes, frequencies):
-    """Preset codes and local gains from tuning points.
-
-    Both banks add capacitance to the line, so 1/f**2 is near linear in the two codes; a fit
-    with a square and a cross term over three coarse codes at fine 0 and 255 places 2.4 GHz."""
-    fit, residual = tuning_law(codes, frequencies)
     a, b, b2, d, e = fit
 
     def preset_fine(coarse):
@@ -819,8 +802,7 @@ def tune(context, workdir, cells, initial):
     lines = deck_nodeset(nodeset((Path(workdir) / "tune.log").read_text(), held), texts)
     path.write_text("\n".join(lines) + "\n")
     return Tuning(coarse=coarse, fine=fine, kc=kc, kf=kf, norm=model_loop.pick_norm(kf),
-                  residual_ppm=residual, minutes=minutes, nodeset=path,
-                  law=tuple(tuning_law(codes, frequencies)[0]))
+                  residual_ppm=residual, minutes=minutes, nodeset=path)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -1126,6 +1108,7 @@ class Start:
     """The logic's start in lock with restored windows, from a run of the settling level."""
     edges: list                      # reference edges up to the loop's first sample
     landing: float                   # when the bank took the preset codes, s
+    coarse_landing: float            # when it took the preset coarse code, with the reset fine
     window: int                      # WINDOW restored
     predict: object                  # ring phase in cycles at a time, for a landing moved by a shift
     minutes: float
@@ -1172,6 +1155,7 @@ def restored_start(context, workdir, cells, coarse, fine, norm, window, behaviou
     if preset.size == 0:
         raise LoopError("start_probe: the bank never took the preset codes")
     landing = float(logic["ckr"][preset[0]])
+    coarse_landing = float(logic["ckr"][np.nonzero(logic["coarse"] == coarse)[0][0]])
     crossings = waves.oscillator
     count = np.arange(crossings.size, dtype=float)
     after = crossings > landing + 1e-9
@@ -1185,7 +1169,8 @@ def restored_start(context, workdir, cells, coarse, fine, norm, window, behaviou
             return float(np.interp(time, crossings, count))
         return slope * time + origin + extra * shift
 
-    return Start(edges=run.edges[:start + 1], landing=landing, window=window, predict=predict,
+    return Start(edges=run.edges[:start + 1], landing=landing, coarse_landing=coarse_landing,
+                 window=window, predict=predict,
                  minutes=minutes)
 
 
@@ -1384,41 +1369,74 @@ def in_lock_figures(workdir, name, vdd, boundary, kf, norm, start_code, f_start=
     return figures, details
 
 
-def ring_phase(probe, tuning_fit, coarse, fine, landing, time):
+CODE_FIRST = 10e-9              # first dwell of the run at the codes of the run in lock
+BANK_DELAY = 1.05e-9           # ckr edge to the ring's switch of frequency, whole deck at ff
+
+
+def code_frequencies(context, workdir, cells, initial, codes):
+    """Ring level frequencies at the reset codes and at the other codes given, one dwell each.
+
+    The run in lock spends its first 65 ns or so at the reset codes, up to ten coarse codes
+    from the preset. There neither the tuning run's local gains nor its 1/f**2 fit is close
+    enough (at ff the one put 16/128 900 ppm low and the other 1000 ppm high), so the codes are
+    measured on the ring level. The reset codes come first, as in the run in lock, with a longer dwell for the
+    start of the wave."""
+    codes = list(dict.fromkeys([RESET_CODES] + [tuple(pair) for pair in codes]))
+    schedule, ends, time = [], [], CODE_FIRST
+    for k, (coarse, fine) in enumerate(codes):
+        if k:
+            time += DWELL_COARSE if coarse != codes[k - 1][0] else DWELL_FINE
+        schedule.append((0.0 if k == 0 else ends[-1], coarse, fine))
+        ends.append(time)
+    run = Run(name="codes", level="ring", coarse=codes[0][0], fine=codes[0][1],
+              schedule=schedule, stop=ends[-1] + 0.5e-9)
+    minutes = simulate(context, run, workdir, cells, initial)
+    waves = read_waves(workdir, run.name, context.vdd)
+    return {pair: dwell_frequency(waves, end - MEASURE, end)
+            for pair, end in zip(codes, ends)}, minutes
+
+
+def ring_phase(probe, measured, coarse, fine, landings, time):
     """Ring phase in DCO cycles at time in a run that starts at the reset codes, takes coarse
-    and fine at landing and has 100 MHz reference edges from START, predicted from the probe.
+    with the reset fine code and then fine at the two landings, and has 100 MHz reference edges
+    from START, predicted from the probe.
 
     The probe ran at its preset codes from the start, with the reference low until START. Its
     quiet crossings give the line that is extended, and the reference edges slow the ring to
-    the probe's mean frequency over a cycle. Other codes scale the quiet frequency by the
-    tuning run's 1/f**2 law, because the reset codes lie up to ten coarse codes from the preset,
-    where its local gains miss the curvature."""
+    the probe's mean frequency over a cycle. Other codes scale the quiet frequency as they
+    scale the ring level's (measured, from code_frequencies)."""
     before = probe.waves.oscillator[probe.waves.oscillator < START]
     if before.size < 8:
         raise LoopError("probe run shows no oscillation before its reference edge")
     period, origin = np.polyfit(np.arange(8), before[-8:], 1)
-    reference = law_frequency(tuning_fit, probe.run.coarse, probe.run.fine)
+    reference = measured[(probe.run.coarse, probe.run.fine)]
 
     def offset(codes):
-        return (law_frequency(tuning_fit, *codes) / reference - 1) / period
+        return (measured[tuple(codes)] / reference - 1) / period
 
     cycles = (time - origin) / period + (probe.frequency - 1 / period) * (time - START)
-    cycles += offset(RESET_CODES) * min(time, landing)
+    coarse_landing, landing = landings
+    cycles += offset(RESET_CODES) * min(time, coarse_landing)
+    cycles += offset((coarse, RESET_CODES[1])) * min(max(time - coarse_landing, 0.0),
+                                                     landing - coarse_landing)
     cycles += offset((coarse, fine)) * max(time - landing, 0.0)
     return cycles
 
 
-def in_lock(context, workdir, cells, probe, behaviour, tuning_fit, coarse, fine, kc, kf, norm,
+def in_lock(context, workdir, cells, probe, behaviour, measured, coarse, fine, kf, norm,
             started, initial, max_step=STEP_FREQUENCY):
     """Ten reference cycles of the whole transistor deck from lock codes, norm and the window
     that the logic calibrated in the settling run, restored through the register port, with a
     phase step of LOCK_OFFSET at the loop's first sample, and one more cycle for the output.
 
     The reference keeps the start run's edges up to the loop's first sample, which is placed
-    from the ring phase that the probe predicts."""
+    from the ring phase that the probe predicts. The ring takes a new code about BANK_DELAY
+    after the logic clock edge that sets it: the kit buffer, the bank's switches and part of a
+    round trip of the wave."""
     delay = probe.waves.sampling[0] - START
+    landings = (started.coarse_landing + BANK_DELAY, started.landing + BANK_DELAY)
     on_transistors = replace(started, predict=lambda time, shift: ring_phase(
-        probe, tuning_fit, coarse, fine, started.landing + shift, time))
+        probe, measured, coarse, fine, (landings[0] + shift, landings[1] + shift), time))
     edges, first = place_start(on_transistors, delay, law(behaviour, *RESET_CODES),
                                law(behaviour, coarse, fine), LOCK_OFFSET)
     run = Run(name="lock", level="transistor", coarse=coarse, fine=fine,
@@ -1427,7 +1445,8 @@ def in_lock(context, workdir, cells, probe, behaviour, tuning_fit, coarse, fine,
               writes=start_writes(coarse, fine, norm, started.window, track=True),
               nodeset=probe.run.nodeset, max_step=max_step)
     minutes = simulate(context, run, workdir, cells, initial)
-    f_start = probe.frequency - kc * (coarse - probe.run.coarse) - kf * (fine - probe.run.fine)
+    f_start = probe.frequency * measured[(coarse, fine)] \
+        / measured[(probe.run.coarse, probe.run.fine)]
     figures, details = in_lock_figures(workdir, "lock", context.vdd, started.window & 31, kf,
                                        norm, fine, f_start)
     return figures, details, minutes
@@ -1525,7 +1544,8 @@ def run(context, mode="ci"):
                              settled.window, behaviour)
     spice.note(f"start with restored windows: loop's first sample on reference edge "
                f"{len(started.edges) - 1}, preset codes at the bank from "
-               f"{started.landing * 1e9:.2f} ns, {started.minutes:.2f} CPU minutes")
+               f"{started.landing * 1e9:.2f} ns (coarse code from "
+               f"{started.coarse_landing * 1e9:.2f} ns), {started.minutes:.2f} CPU minutes")
     steps_compared = None
     if mode == "ci":
         steps_compared, compare_minutes = compare(context, workdir, cells, settled.coarse,
@@ -1537,13 +1557,22 @@ def run(context, mode="ci"):
                        f"from the model {result.deviation_pct:.1f} % of its peak of "
                        f"{result.peak_steps:.2f} steps")
         spice.note(f"model comparison runs: {compare_minutes:.2f} CPU minutes")
+
+    # (d) ring level at the codes of the run in lock, then ten reference cycles on transistors
+    # started in lock
+    measured, codes_minutes = code_frequencies(
+        context, workdir, cells, initial,
+        [(settled.coarse, RESET_CODES[1]), (tuning.coarse, tuning.fine),
+         (settled.coarse, settled.fine)])
+    spice.note("ring level at the codes of the run in lock: "
+               + ", ".join(f"{c}/{f} {value / 1e9:.5f} GHz"
+                           for (c, f), value in measured.items())
+               + f", {codes_minutes:.2f} CPU minutes")
     before_lock = spice.cpu_minutes() - start_minutes
     spice.note(f"CPU minutes before the ten cycles on transistors: {before_lock:.2f}")
-
-    # (d) ten reference cycles on transistors started in lock
     figures, details, lock_minutes = in_lock(context, workdir, cells, found, behaviour,
-                                             tuning.law, settled.coarse, settled.fine, tuning.kc,
-                                             tuning.kf, tuning.norm, started, initial, steps)
+                                             measured, settled.coarse, settled.fine, tuning.kf,
+                                             tuning.norm, started, initial, steps)
     spice.note(f"run in lock ({1 / F_NOM / steps:.0f} steps a DCO cycle): codes "
                f"{settled.coarse}/{settled.fine}, window {settled.window} restored, sample "
                f"after the step {details['offset']:+.2f} steps from the lock point, reduced by "

@@ -319,13 +319,6 @@ def test_fit_tuning_places_the_preset_and_gains():
     assert kf == pytest.approx(140e3, rel=0.05) and kc == pytest.approx(17e6, rel=0.05)
 
 
-def test_tuning_law_reproduces_the_points_far_from_the_preset():
-    frequencies = [law(c, f) for c, f in CODES]
-    fit, residual = bench_loop.tuning_law(CODES, frequencies)
-    assert residual < 1e-6
-    assert bench_loop.law_frequency(fit, 16, 128) == pytest.approx(law(16, 128), rel=1e-6)
-
-
 def test_fit_tuning_refuses_garbled_points():
     frequencies = [law(c, f) for c, f in CODES]
     frequencies[3] = np.nan
@@ -609,7 +602,7 @@ def test_place_start_lands_both_samples():
         return f_reset * min(time, moved) + f_preset * max(time - moved, 0.0) + 0.37
 
     started = bench_loop.Start(edges=[10e-9 + k * 1e-8 for k in range(12)], landing=landing,
-                               window=0, predict=predict, minutes=0.0)
+                               coarse_landing=landing, window=0, predict=predict, minutes=0.0)
     edges, second = bench_loop.place_start(started, delay, f_reset, f_preset, 6.0)
     assert len(edges) == 12 and edges[:11] == started.edges[:11]
     first_phase = 24 * predict(edges[-1] + delay, edges[-1] - started.edges[-1]) % 24
@@ -628,25 +621,27 @@ def test_place_start_with_codes_landed_before_the_first_sample():
         return f_reset * min(time, landing) + f_preset * max(time - landing, 0.0) + 0.37
 
     started = bench_loop.Start(edges=[10e-9 + k * 1e-8 for k in range(12)], landing=landing,
-                               window=0, predict=predict, minutes=0.0)
+                               coarse_landing=landing - 1e-8, window=0, predict=predict,
+                               minutes=0.0)
     edges, second = bench_loop.place_start(started, delay, f_reset, f_preset, 6.0)
     assert len(edges) == 12 and edges[:11] == started.edges[:11]
     assert 24 * predict(edges[-1] + delay, 0.0) % 24 == pytest.approx(9.5, abs=1e-6)
     assert 24 * predict(second + delay, 0.0) % 24 == pytest.approx(15.0, abs=1e-6)
 
 
-def test_ring_phase_follows_the_tuning_law_across_the_landing():
-    frequencies = [law(c, f) for c, f in CODES]
-    fit, _ = bench_loop.tuning_law(CODES, frequencies)
+def test_ring_phase_scales_the_probe_by_the_measured_codes():
     preset = law(14, 100)
+    measured = {(14, 100): 1.001 * preset, (16, 128): 1.001 * law(16, 128),
+                (13, 128): 1.001 * law(13, 128), (13, 120): 1.001 * law(13, 120)}
     crossings = np.arange(1, 24) / preset
     waves = bench_loop.Waves(time=crossings, oscillator=crossings, sampling=np.array([]),
                              ckr=np.array([]), output=np.array([]))
     run = bench_loop.Run(name="probe", level="transistor", coarse=14, fine=100)
     probe = bench_loop.Probe(frequency=preset, rotation=0, behaviour={}, waves=waves, run=run,
                              minutes=0.0)
-    landing, early, late = 64e-9, 20e-9, 130e-9
-    advance = bench_loop.ring_phase(probe, fit, 13, 120, landing, late) \
-        - bench_loop.ring_phase(probe, fit, 13, 120, landing, early)
-    expected = law(16, 128) * (landing - early) + law(13, 120) * (late - landing)
+    landings, early, late = (54e-9, 64e-9), 20e-9, 130e-9
+    advance = bench_loop.ring_phase(probe, measured, 13, 120, landings, late) \
+        - bench_loop.ring_phase(probe, measured, 13, 120, landings, early)
+    expected = law(16, 128) * (54e-9 - early) + law(13, 128) * 10e-9 \
+        + law(13, 120) * (late - 64e-9)
     assert advance == pytest.approx(expected, abs=1e-4)
