@@ -188,7 +188,8 @@ before (KLU pivot order, pivrel 0.1, section 7) and did not recur.
 | A count check of the run in lock stopped with "cnt12 needed before the counters' offset could be learnt" once the start moved 6 steps past the lock point. | The first sample fell outside the cnt0 window, and the bench's reference decode learnt the offset only from samples before the one that needed it. | The offset is one number for the whole record, so it is taken from the record's first sample that teaches it, wherever that sample lies. |
 | With its registers written one a reference edge, the run in lock carries 12 reference edges of writes and start-up handshake before the ten cycles, and grows from 121 to about 240 ns of the whole deck. | The register port is clocked by ref_in, and the written fields reach ckr through a snapshot handshake of about five edges. | Not mended. The bench's whole run reached 42.6 of a 45-minute limit at ff on a loaded machine, so the limit is 60 minutes; a preset path that loads codes and windows while the reference is still held low would save about 110 ns of the whole deck. |
 | The run in lock at ss was stopped by the kernel for want of memory 25 CPU minutes in, with two other runs in lock beside it. | ngspice kept every node vector of the whole deck, about 4 GB over 240 ns. | The transistor runs save only the vectors that they write out. |
-| On the logic's top the ten cycles on transistors gave correction_sign -1 at tt and ff (the phase moved 2.28 steps away at tt against 1.74 expected back), with 72 to 74 % deviation from the model. | The logic shows 16/128 on the bank from reset and loads the start codes only as the loop closes. After that coarse switch the ring ran about 1000 ppm fast for some 40 ns (tt), which acts as a frequency step. The old bench set the codes from the start of the run, 10 ns before the first reference edge. | Open. A preset path in the logic that drives the written COARSE and FINE onto the bank while the sequencer still counts SETTLE would let the ring settle before the loop closes (SETTLE a few cycles). The ring's slow settling after a coarse bit turns off is what the plate keepers on the coarse bits (merged from the ring's branch in 0b33de0) address, and the rerun with them had not finished. |
+| On the logic's top the ten cycles on transistors gave correction_sign -1 at tt and ff (the phase moved 2.28 steps away at tt against 1.74 expected back), with 72 to 74 % deviation from the model. | The logic shows 16/128 on the bank from reset and loads the start codes only as the loop closes. After that coarse switch the ring ran about 1000 ppm fast for some 40 ns (tt), which acts as a frequency step. The old bench set the codes from the start of the run, 10 ns before the first reference edge. | The logic now puts written codes on the bank while the start-up writes go on, and the placement of the first sample was mended (the row on ff below). At ff after the plate keepers the ring ran within 100 ppm of the probe's prediction from its first 10 ns at the new codes, so the drift seen at tt before the keepers was not met there. |
+| The ten cycles at ff gave correction_sign -1 and 76.6 % from the model in the sign-off run of d4f1cb2, and -1 and 71.7 % again at 9ca8a7c: the sample after the step read 10.8 steps below the lock point, and the phase moved further away. | The placement took the ring at the reset codes 16/128, seven coarse codes from the preset 23/134, from the tuning run's local gains, which put it 870 ppm slower than it ran (2.48802 against 2.49020 GHz) for the first 105 ns. The loop's first sample fell 7.7 steps past the lock point instead of 0.5, and the step put the next at 13.2 steps, beyond half a DCO period. The logic's counts read that as 13.2 steps ahead and raised the fine code, while the bench's nearest lock point read it as 10.8 steps behind, so the correction looked reversed. The placement also missed that the coarse code reaches the bank one ckr edge before the fine code, and that the ring takes a new code about 1.05 ns after its ckr edge. The tuning run's 1/f^2 fit is no better at the reset codes (1000 ppm fast). | COARSE and FINE cross to ckr under their own handshake, and an idle sequencer shows them (5028082), so at ff the coarse code landed at 65.5 ns and the fine at 75.4 ns instead of about 105 and 115.7 ns. With that and the 1/f^2 fit (71cbc47) ff gave +1 and 2.7 %, the sample after the step at +6.27 steps, partly because two errors of about 3.5 steps cancelled. The bench now measures the ring level at the reset, preset and lock codes and at the lock coarse with fine 128, scales the probe by those ratios and places the two landings apart, each 1.05 ns after its edge (6b2aa23). At ff the ring level's ratio of the reset to the preset codes came within 10 ppm of the whole deck's. |
 | In the sign-off run of d4f1cb2 the loop bench stopped at ss with "record never holds lock for the window". | The loop locked about 55 cycles after its first sample on the logic's later gears and window step, and the settling record held 70 cycles, so the 16 cycles of the lock window did not fit. | The settling record holds 100 cycles. |
 | In the same run the frequency step at tt deviated 417.5 % from the model. | The first code change after the step moved the fine code from 155 to 196 at a phase error of -1.4 steps: a whole-cycle count error at fraction 7.6, where the window that the logic calibrated in the settling run (read back as 0) and the bench restored selects the moving counter. | Open (pending rows `model_freq_step` and `count_window`). |
 

@@ -133,6 +133,53 @@ of ss and ff were read again from their own files with a0daaef's count check:
 The model's start frequency in the two re-read runs was taken as 2.4 GHz rather than the probe's
 estimate; that touches only the model comparison, and its size was not checked.
 
+### 2.1 Correction sign at ff
+
+The loop bench at ff was run again on main's commit 9ca8a7c, and its files were read against the
+placement's prediction: the ring's frequency in 10 ns windows from the tap-0 crossings of the run in
+lock, and its phase at each sampling against the phase that `ring_phase` predicts. The reading was
+done by a script outside the project. The run repeated the sign-off run's failure, and the reading
+gave its cause.
+
+| Interval of the run in lock (9ca8a7c, ff) | Ring | Prediction |
+|---|---|---|
+| 15 to 105 ns, reset codes 16/128 | 2.49020 GHz | 2.48802 GHz from the tuning run's local gains (870 ppm slow); 2.49266 GHz from its 1/f^2 fit (990 ppm fast) |
+| 116 to 175 ns, lock codes 23/110, before the first code change | 2.40023 to 2.40028 GHz | 2.40004 GHz (80 ppm slow) |
+| first loop sample, 120.4 ns | 7.7 steps past the lock point | 0.5 steps |
+
+The coarse code reached the bank on the ckr edge before the fine code, and the ring took it about
+1.05 ns after that edge (the crossing of the lines fitted to its phase before and after the switch).
+With the step of 5.5 steps the next sample came 13.2 steps past the lock point, which the logic's
+counts read as ahead (the fine code went from 110 to 135) and the bench's nearest lock point as 10.8
+steps behind. Design note 12 gives the fix. All runs below used
+`signoff sim build/loopsign_<corner>.toml loop --corner <corner> -j 1`, each on its own copy of the
+configuration in a clean export of its commit, at most three side by side on a machine whose load
+stood at 7 to 9 on 8 cores. Their runs in lock took 39 to 46 CPU minutes against 31 to 35 in the
+sign-off run, at the old commit as at the new ones, so the difference is the load.
+
+| Commit | Corner | Sample after the step | Count errors | Correction | Deviation from the model (ten cycles, settling level) | Det. jitter | Power | Lock | CPU minutes (before the ten cycles, ten cycles) |
+|---|---|---|---|---|---|---|---|---|---|
+| 9ca8a7c | ff | -10.82 steps | 0 | -1 (moved 3.50 steps away against 2.72 expected back) | 71.7 %, 2.3 % | 5.70 ps | 24.85 mW | 0.49 us | 11.36, 45.68 |
+| 71cbc47 | ff | +6.27 steps | 0 | +1 (2.00 steps against 1.69) | 2.7 %, 2.2 % | 5.81 ps | 24.84 mW | 0.49 us | 12.11, 43.92 |
+| 71cbc47 | ss | -7.74 steps | 0 | +1 (1.55 steps against 2.08) | 7.1 %, 4.3 % | 6.09 ps | 24.33 mW | 0.60 us | 8.65, 39.26 |
+| 71cbc47 | tt | run in lock not finished when this table was written | | | | | | | 12.23, |
+| 6b2aa23 | ff | run in lock not finished when this table was written | | | | | | | 15.91, |
+| 6b2aa23 | ss | run in lock not finished when this table was written | | | | | | | |
+
+At 71cbc47 the codes land early but the reset codes still come from the 1/f^2 fit and one landing,
+so at ss the sample after the step came 13.7 steps from its aim (the fit put 16/128 1750 ppm slow
+there), and the sign and deviation held only because the start stayed within half a DCO period of
+a lock point. At ff two errors of about 3.5 steps cancelled. Commit 6b2aa23 measures the codes on
+the ring level. Its code run was first tried by hand at ff on the files of the 9ca8a7c run (2.00 CPU
+minutes): 2.49326 GHz at 16/128 and 2.39971 GHz at 23/134 on the ring level, a ratio within 10 ppm
+of the whole deck's 2.49020 against 2.39673 GHz.
+
+The logic bench (`python3 benches/pllbench.py logic`) at 71cbc47's RTL, before the two cases checked the landing, gave 56 cases with 0 failures and 0 unknown reset bits (1.76 CPU minutes); with those checks (6b2aa23) pytest of tests/logic passed its 55 cocotb cases, the ngspice case test_cosim left out. The model bench at 71cbc47
+(`signoff sim build/loopsign_model_tt.toml model --corner tt -j 1`, 7.59 CPU minutes), whose cold
+lock and relock run the same RTL, gave cold_lock 3.052 us, relock 0.53 us, bw 1.457 MHz, peaking
+0.93 dB, jitter 1.21 ps (TDC 1.03, DCO 0.25, fine 0.58), counter_margin 66.6 % and norm 36; the
+stretch goal cold_lock_stretch (2 us) is missed at 3.052 us, as before.
+
 ## 3. Settling run with transistor samplers, tree, tap buffers and retimers (make settle_transistor)
 
 `make settle_transistor` runs the bench's mode `settle_transistor` at tt, ss and ff and then
