@@ -50,8 +50,8 @@ with their reason.
 | lock_typical, closed loop from half a DCO period | at most 1 us | 0.48 us (tt) | met, settling run |
 | transistor_lock | at most 1 us | 0.48 (tt), 0.60 (ss), 0.49 us (ff) | met, settling run |
 | transistor_count | 0 | 0 at tt, ss and ff | met, ten cycles on transistors |
-| transistor_sign | +1 | +1 at ff and ss (71cbc47), +1 at tt (d4f1cb2) | pending |
-| model_phase_step | at most 20 % | 2.7 % (ff), 7.1 % (ss) at 71cbc47, 8.8 % (tt, d4f1cb2) | pending |
+| transistor_sign | +1 | +1 at tt, ff and ss (71cbc47) | pending |
+| model_phase_step | at most 20 % | 7.9 % (tt), 7.1 % (ss), 2.7 % (ff) at 71cbc47 | pending |
 | model_freq_step | at most 20 % | 417.5 % (tt), 2.0 % (ff), 1.5 % (ss) | pending |
 | det_jitter | at most 4 ps | 5.90 ps (tt), 6.34 ps (ss), 5.85 ps (ff), at 50 steps a DCO cycle | pending |
 | power | at most 30 mW | 23.99 mW (tt) | met, transistors |

@@ -162,19 +162,21 @@ sign-off run, at the old commit as at the new ones, so the difference is the loa
 | 9ca8a7c | ff | -10.82 steps | 0 | -1 (moved 3.50 steps away against 2.72 expected back) | 71.7 %, 2.3 % | 5.70 ps | 24.85 mW | 0.49 us | 11.36, 45.68 |
 | 71cbc47 | ff | +6.27 steps | 0 | +1 (2.00 steps against 1.69) | 2.7 %, 2.2 % | 5.81 ps | 24.84 mW | 0.49 us | 12.11, 43.92 |
 | 71cbc47 | ss | -7.74 steps | 0 | +1 (1.55 steps against 2.08) | 7.1 %, 4.3 % | 6.09 ps | 24.33 mW | 0.60 us | 8.65, 39.26 |
-| 71cbc47 | tt | run in lock not finished when this table was written | | | | | | | 12.23, |
+| 71cbc47 | tt | -4.66 steps | 0 | +1 (0.58 steps against 0.99) | 7.9 %, 4.0 % | 5.67 ps | 23.99 mW | 0.46 us | 12.23, 42.14 |
 | 6b2aa23 | ff | run in lock not finished when this table was written | | | | | | | 15.91, |
 | 6b2aa23 | ss | run in lock not finished when this table was written | | | | | | | |
 
 At 71cbc47 the codes land early but the reset codes still come from the 1/f^2 fit and one landing,
-so at ss the sample after the step came 13.7 steps from its aim (the fit put 16/128 1750 ppm slow
-there), and the sign and deviation held only because the start stayed within half a DCO period of
-a lock point. At ff two errors of about 3.5 steps cancelled. Commit 6b2aa23 measures the codes on
+so the sample after the step came 13.7 steps from its aim at ss (the fit put 16/128 1750 ppm slow
+there) and 10.7 steps at tt, and the sign and deviation held only because each start stayed within
+half a DCO period of a lock point. At ff two errors of about 3.5 steps cancelled. Commit 6b2aa23 measures the codes on
 the ring level. Its code run was first tried by hand at ff on the files of the 9ca8a7c run (2.00 CPU
 minutes): 2.49326 GHz at 16/128 and 2.39971 GHz at 23/134 on the ring level, a ratio within 10 ppm
 of the whole deck's 2.49020 against 2.39673 GHz.
 
-The logic bench (`python3 benches/pllbench.py logic`) at 71cbc47's RTL, before the two cases checked the landing, gave 56 cases with 0 failures and 0 unknown reset bits (1.76 CPU minutes); with those checks (6b2aa23) pytest of tests/logic passed its 55 cocotb cases, the ngspice case test_cosim left out. The model bench at 71cbc47
+The logic bench (`python3 benches/pllbench.py logic`) gave 56 cases with 0 failures and 0 unknown
+reset bits on the RTL of 5028082 before its two cases checked the landing (1.76 CPU minutes), and
+again at f6039fd with those checks (1.79 CPU minutes). The model bench at 71cbc47
 (`signoff sim build/loopsign_model_tt.toml model --corner tt -j 1`, 7.59 CPU minutes), whose cold
 lock and relock run the same RTL, gave cold_lock 3.052 us, relock 0.53 us, bw 1.457 MHz, peaking
 0.93 dB, jitter 1.21 ps (TDC 1.03, DCO 0.25, fine 0.58), counter_margin 66.6 % and norm 36; the
