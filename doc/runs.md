@@ -163,8 +163,8 @@ sign-off run, at the old commit as at the new ones, so the difference is the loa
 | 71cbc47 | ff | +6.27 steps | 0 | +1 (2.00 steps against 1.69) | 2.7 %, 2.2 % | 5.81 ps | 24.84 mW | 0.49 us | 12.11, 43.92 |
 | 71cbc47 | ss | -7.74 steps | 0 | +1 (1.55 steps against 2.08) | 7.1 %, 4.3 % | 6.09 ps | 24.33 mW | 0.60 us | 8.65, 39.26 |
 | 71cbc47 | tt | -4.66 steps | 0 | +1 (0.58 steps against 0.99) | 7.9 %, 4.0 % | 5.67 ps | 23.99 mW | 0.46 us | 12.23, 42.14 |
-| 6b2aa23 | ff | run in lock not finished when this table was written | | | | | | | 15.91, |
-| 6b2aa23 | ss | run in lock not finished when this table was written | | | | | | | |
+| 6b2aa23 | ff | not finished: still in its run in lock at 11:00 UTC, 45 CPU minutes into it | | | | | | | 15.91, over 45 |
+| 6b2aa23 | ss | not finished: still in its run in lock at 11:00 UTC, 40 CPU minutes into it | | | | | | | |
 
 At 71cbc47 the codes land early but the reset codes still come from the 1/f^2 fit and one landing,
 so the sample after the step came 13.7 steps from its aim at ss (the fit put 16/128 1750 ppm slow
