@@ -164,7 +164,7 @@ sign-off run, at the old commit as at the new ones, so the difference is the loa
 | 71cbc47 | ss | -7.74 steps | 0 | +1 (1.55 steps against 2.08) | 7.1 %, 4.3 % | 6.09 ps | 24.33 mW | 0.60 us | 8.65, 39.26 |
 | 71cbc47 | tt | -4.66 steps | 0 | +1 (0.58 steps against 0.99) | 7.9 %, 4.0 % | 5.67 ps | 23.99 mW | 0.46 us | 12.23, 42.14 |
 | 6b2aa23 | ff | not finished: still in its run in lock at 11:00 UTC, 45 CPU minutes into it | | | | | | | 15.91, over 45 |
-| 6b2aa23 | ss | not finished: still in its run in lock at 11:00 UTC, 40 CPU minutes into it | | | | | | | |
+| 6b2aa23 | ss | +7.75 steps | 0 | -1 (moved 3.77 steps away against 2.08 expected back) | 93.8 %, 4.3 % | 7.99 ps | 24.34 mW | 0.60 us | 12.48, 41.44 |
 
 At 71cbc47 the codes land early but the reset codes still come from the 1/f^2 fit and one landing,
 so the sample after the step came 13.7 steps from its aim at ss (the fit put 16/128 1750 ppm slow
@@ -172,7 +172,8 @@ there) and 10.7 steps at tt, and the sign and deviation held only because each s
 half a DCO period of a lock point. At ff two errors of about 3.5 steps cancelled. Commit 6b2aa23 measures the codes on
 the ring level. Its code run was first tried by hand at ff on the files of the 9ca8a7c run (2.00 CPU
 minutes): 2.49326 GHz at 16/128 and 2.39971 GHz at 23/134 on the ring level, a ratio within 10 ppm
-of the whole deck's 2.49020 against 2.39673 GHz.
+of the whole deck's 2.49020 against 2.39673 GHz. At ss the run of 6b2aa23 placed the sample after the
+step within 1.75 steps of its aim, yet the loop moved the phase away; its cause was not looked into.
 
 The logic bench (`python3 benches/pllbench.py logic`) gave 56 cases with 0 failures and 0 unknown
 reset bits on the RTL of 5028082 before its two cases checked the landing (1.76 CPU minutes), and
