@@ -1132,6 +1132,7 @@ class Start:
     """The logic's start in lock with restored windows, from a run of the settling level."""
     edges: list                      # reference edges up to the loop's first sample
     landing: float                   # when the bank took the preset codes, s
+    coarse_landing: float            # when it took the preset coarse code, with the reset fine
     window: int                      # WINDOW restored
     predict: object                  # ring phase in cycles at a time, for a landing moved by a shift
     minutes: float
@@ -1146,21 +1147,25 @@ def place_start(started, delay, f_reset, f_preset, offset):
     """Reference edges up to the loop's first sample, moved so that this sample falls half a
     step past the lock point, and the next edge, placed offset steps past it.
 
-    The preset codes reach the bank on the logic clock edge of the loop's first sample, so the
-    step is applied on the second sample: the first one finds the loop in lock, and the ring has
-    taken the preset codes by the second. Moving the first sample by a shift moves the landing
-    with it, which the prediction takes into account."""
+    The step is applied on the second sample: the first one finds the loop in lock. The logic
+    puts written codes on the bank while the start-up writes go on, so the ring normally runs
+    at the preset codes well before the loop's first sample. Where the codes land only on the
+    logic clock edge of that sample, moving the sample moves the landing with it, which the
+    prediction takes into account."""
     edges = list(started.edges)
+    moves = started.landing > edges[-1]
     first = edges[-1] + delay
-    shift = shift_to(STEPS * started.predict(first, 0.0), LOCK_TARGET + 0.5) / f_reset
+    shift = shift_to(STEPS * started.predict(first, 0.0), LOCK_TARGET + 0.5)
+    shift /= f_reset if moves else f_preset
+    landing = shift if moves else 0.0
 
     # The logic's reference moves by DIVIDE whole DCO cycles a reference period, so the second
     # edge is placed on the ring's unwrapped phase from the moved first sample. Placing it
     # modulo a DCO period put a whole cycle more between the two samples whenever the first
     # shift was near half a period (a 24-step phase step to the logic).
-    wanted = STEPS * (started.predict(first + shift, shift) + DIVIDE) + offset - 0.5
+    wanted = STEPS * (started.predict(first + shift, landing) + DIVIDE) + offset - 0.5
     second = edges[-1] + shift + 1 / F_REF
-    phase = STEPS * started.predict(second + delay, shift)
+    phase = STEPS * started.predict(second + delay, landing)
     step = (wanted - phase) / (STEPS * f_preset)
     return edges[:-1] + [edges[-1] + shift], second + step
 
@@ -1181,6 +1186,7 @@ def restored_start(context, workdir, cells, coarse, fine, norm, window, behaviou
     if preset.size == 0:
         raise LoopError("start_probe: the bank never took the preset codes")
     landing = float(logic["ckr"][preset[0]])
+    coarse_landing = float(logic["ckr"][np.nonzero(logic["coarse"] == coarse)[0][0]])
     crossings = waves.oscillator
     count = np.arange(crossings.size, dtype=float)
     after = crossings > landing + 1e-9
@@ -1194,7 +1200,8 @@ def restored_start(context, workdir, cells, coarse, fine, norm, window, behaviou
             return float(np.interp(time, crossings, count))
         return slope * time + origin + extra * shift
 
-    return Start(edges=run.edges[:start + 1], landing=landing, window=window, predict=predict,
+    return Start(edges=run.edges[:start + 1], landing=landing, coarse_landing=coarse_landing,
+                 window=window, predict=predict,
                  minutes=minutes)
 
 
@@ -1393,35 +1400,74 @@ def in_lock_figures(workdir, name, vdd, boundary, kf, norm, start_code, f_start=
     return figures, details
 
 
-def ring_phase(probe, behaviour, coarse, fine, landing, time):
+CODE_FIRST = 10e-9              # first dwell of the run at the codes of the run in lock
+BANK_DELAY = 1.05e-9           # ckr edge to the ring's switch of frequency, whole deck at ff
+
+
+def code_frequencies(context, workdir, cells, initial, codes):
+    """Ring level frequencies at the reset codes and at the other codes given, one dwell each.
+
+    The run in lock spends its first 65 ns or so at the reset codes, up to ten coarse codes
+    from the preset. There neither the tuning run's local gains nor its 1/f**2 fit is close
+    enough (at ff the one put 16/128 900 ppm low and the other 1000 ppm high), so the codes are
+    measured on the ring level. The reset codes come first, as in the run in lock, with a longer dwell for the
+    start of the wave."""
+    codes = list(dict.fromkeys([RESET_CODES] + [tuple(pair) for pair in codes]))
+    schedule, ends, time = [], [], CODE_FIRST
+    for k, (coarse, fine) in enumerate(codes):
+        if k:
+            time += DWELL_COARSE if coarse != codes[k - 1][0] else DWELL_FINE
+        schedule.append((0.0 if k == 0 else ends[-1], coarse, fine))
+        ends.append(time)
+    run = Run(name="codes", level="ring", coarse=codes[0][0], fine=codes[0][1],
+              schedule=schedule, stop=ends[-1] + 0.5e-9)
+    minutes = simulate(context, run, workdir, cells, initial)
+    waves = read_waves(workdir, run.name, context.vdd)
+    return {pair: dwell_frequency(waves, end - MEASURE, end)
+            for pair, end in zip(codes, ends)}, minutes
+
+
+def ring_phase(probe, measured, coarse, fine, landings, time):
     """Ring phase in DCO cycles at time in a run that starts at the reset codes, takes coarse
-    and fine at landing and has 100 MHz reference edges from START, predicted from the probe.
+    with the reset fine code and then fine at the two landings, and has 100 MHz reference edges
+    from START, predicted from the probe.
 
     The probe ran at its preset codes from the start, with the reference low until START. Its
-    quiet crossings give the line that is extended; the reference edges slow the ring to the
-    probe's mean frequency over a cycle, and the codes differ by the settling level's law."""
+    quiet crossings give the line that is extended, and the reference edges slow the ring to
+    the probe's mean frequency over a cycle. Other codes scale the quiet frequency as they
+    scale the ring level's (measured, from code_frequencies)."""
     before = probe.waves.oscillator[probe.waves.oscillator < START]
     if before.size < 8:
         raise LoopError("probe run shows no oscillation before its reference edge")
     period, origin = np.polyfit(np.arange(8), before[-8:], 1)
-    reference = law(behaviour, probe.run.coarse, probe.run.fine)
+    reference = measured[(probe.run.coarse, probe.run.fine)]
+
+    def offset(codes):
+        return (measured[tuple(codes)] / reference - 1) / period
+
     cycles = (time - origin) / period + (probe.frequency - 1 / period) * (time - START)
-    cycles += (law(behaviour, *RESET_CODES) - reference) * min(time, landing)
-    cycles += (law(behaviour, coarse, fine) - reference) * max(time - landing, 0.0)
+    coarse_landing, landing = landings
+    cycles += offset(RESET_CODES) * min(time, coarse_landing)
+    cycles += offset((coarse, RESET_CODES[1])) * min(max(time - coarse_landing, 0.0),
+                                                     landing - coarse_landing)
+    cycles += offset((coarse, fine)) * max(time - landing, 0.0)
     return cycles
 
 
-def in_lock(context, workdir, cells, probe, behaviour, coarse, fine, kc, kf, norm, started,
-            initial, max_step=STEP_FREQUENCY):
+def in_lock(context, workdir, cells, probe, behaviour, measured, coarse, fine, kf, norm,
+            started, initial, max_step=STEP_FREQUENCY):
     """Ten reference cycles of the whole transistor deck from lock codes, norm and the window
     that the logic calibrated in the settling run, restored through the register port, with a
     phase step of LOCK_OFFSET at the loop's first sample, and one more cycle for the output.
 
     The reference keeps the start run's edges up to the loop's first sample, which is placed
-    from the ring phase that the probe predicts."""
+    from the ring phase that the probe predicts. The ring takes a new code about BANK_DELAY
+    after the logic clock edge that sets it: the kit buffer, the bank's switches and part of a
+    round trip of the wave."""
     delay = probe.waves.sampling[0] - START
+    landings = (started.coarse_landing + BANK_DELAY, started.landing + BANK_DELAY)
     on_transistors = replace(started, predict=lambda time, shift: ring_phase(
-        probe, behaviour, coarse, fine, started.landing + shift, time))
+        probe, measured, coarse, fine, (landings[0] + shift, landings[1] + shift), time))
     edges, first = place_start(on_transistors, delay, law(behaviour, *RESET_CODES),
                                law(behaviour, coarse, fine), LOCK_OFFSET)
     run = Run(name="lock", level="transistor", coarse=coarse, fine=fine,
@@ -1430,7 +1476,8 @@ def in_lock(context, workdir, cells, probe, behaviour, coarse, fine, kc, kf, nor
               writes=start_writes(coarse, fine, norm, started.window, track=True),
               nodeset=probe.run.nodeset, max_step=max_step)
     minutes = simulate(context, run, workdir, cells, initial)
-    f_start = probe.frequency - kc * (coarse - probe.run.coarse) - kf * (fine - probe.run.fine)
+    f_start = probe.frequency * measured[(coarse, fine)] \
+        / measured[(probe.run.coarse, probe.run.fine)]
     figures, details = in_lock_figures(workdir, "lock", context.vdd, started.window & 31, kf,
                                        norm, fine, f_start)
     return figures, details, minutes
@@ -1528,7 +1575,8 @@ def run(context, mode="ci"):
                              settled.window, behaviour)
     spice.note(f"start with restored windows: loop's first sample on reference edge "
                f"{len(started.edges) - 1}, preset codes at the bank from "
-               f"{started.landing * 1e9:.2f} ns, {started.minutes:.2f} CPU minutes")
+               f"{started.landing * 1e9:.2f} ns (coarse code from "
+               f"{started.coarse_landing * 1e9:.2f} ns), {started.minutes:.2f} CPU minutes")
     steps_compared = None
     if mode == "ci":
         steps_compared, compare_minutes = compare(context, workdir, cells, settled.coarse,
@@ -1540,12 +1588,21 @@ def run(context, mode="ci"):
                        f"from the model {result.deviation_pct:.1f} % of its peak of "
                        f"{result.peak_steps:.2f} steps")
         spice.note(f"model comparison runs: {compare_minutes:.2f} CPU minutes")
+
+    # (d) ring level at the codes of the run in lock, then ten reference cycles on transistors
+    # started in lock
+    measured, codes_minutes = code_frequencies(
+        context, workdir, cells, initial,
+        [(settled.coarse, RESET_CODES[1]), (tuning.coarse, tuning.fine),
+         (settled.coarse, settled.fine)])
+    spice.note("ring level at the codes of the run in lock: "
+               + ", ".join(f"{c}/{f} {value / 1e9:.5f} GHz"
+                           for (c, f), value in measured.items())
+               + f", {codes_minutes:.2f} CPU minutes")
     before_lock = spice.cpu_minutes() - start_minutes
     spice.note(f"CPU minutes before the ten cycles on transistors: {before_lock:.2f}")
-
-    # (d) ten reference cycles on transistors started in lock
     figures, details, lock_minutes = in_lock(context, workdir, cells, found, behaviour,
-                                             settled.coarse, settled.fine, tuning.kc, tuning.kf,
+                                             measured, settled.coarse, settled.fine, tuning.kf,
                                              tuning.norm, started, initial, steps)
     spice.note(f"run in lock ({1 / F_NOM / steps:.0f} steps a DCO cycle): codes "
                f"{settled.coarse}/{settled.fine}, window {settled.window} restored, sample "

@@ -602,7 +602,7 @@ def test_place_start_lands_both_samples():
         return f_reset * min(time, moved) + f_preset * max(time - moved, 0.0) + 0.37
 
     started = bench_loop.Start(edges=[10e-9 + k * 1e-8 for k in range(12)], landing=landing,
-                               window=0, predict=predict, minutes=0.0)
+                               coarse_landing=landing, window=0, predict=predict, minutes=0.0)
     edges, second = bench_loop.place_start(started, delay, f_reset, f_preset, 6.0)
     assert len(edges) == 12 and edges[:11] == started.edges[:11]
     first_phase = 24 * predict(edges[-1] + delay, edges[-1] - started.edges[-1]) % 24
@@ -623,7 +623,8 @@ def test_place_start_keeps_whole_cycles(offset):
             return f_reset * min(time, moved) + f_preset * max(time - moved, 0.0) + start
 
         started = bench_loop.Start(edges=[10e-9 + k * 1e-8 for k in range(12)], landing=landing,
-                                   window=0, predict=predict, minutes=0.0)
+                                   coarse_landing=landing - 1e-8, window=0, predict=predict,
+                                   minutes=0.0)
         edges, second = bench_loop.place_start(started, delay, f_reset, f_preset, offset)
         shift = edges[-1] - started.edges[-1]
         first_phase = 24 * predict(edges[-1] + delay, shift)
@@ -642,3 +643,39 @@ def test_whole_cycle_in_a_reference_period_fails():
     sampling[3:] += period
     with pytest.raises(bench_loop.LoopError, match="DCO cycles"):
         bench_loop.check_whole_cycles(waves, 0, 10)
+
+
+def test_place_start_with_codes_landed_before_the_first_sample():
+    # the codes land at 64 ns, well before the loop's first sample, so the shift of the first
+    # sample moves no landing
+    f_reset, f_preset, landing, delay = 2.3e9, 2.4e9, 64e-9, 0.5e-9
+
+    def predict(time, shift):
+        assert shift == 0.0
+        return f_reset * min(time, landing) + f_preset * max(time - landing, 0.0) + 0.37
+
+    started = bench_loop.Start(edges=[10e-9 + k * 1e-8 for k in range(12)], landing=landing,
+                               coarse_landing=landing - 1e-8, window=0, predict=predict,
+                               minutes=0.0)
+    edges, second = bench_loop.place_start(started, delay, f_reset, f_preset, 6.0)
+    assert len(edges) == 12 and edges[:11] == started.edges[:11]
+    assert 24 * predict(edges[-1] + delay, 0.0) % 24 == pytest.approx(9.5, abs=1e-6)
+    assert 24 * predict(second + delay, 0.0) % 24 == pytest.approx(15.0, abs=1e-6)
+
+
+def test_ring_phase_scales_the_probe_by_the_measured_codes():
+    preset = law(14, 100)
+    measured = {(14, 100): 1.001 * preset, (16, 128): 1.001 * law(16, 128),
+                (13, 128): 1.001 * law(13, 128), (13, 120): 1.001 * law(13, 120)}
+    crossings = np.arange(1, 24) / preset
+    waves = bench_loop.Waves(time=crossings, oscillator=crossings, sampling=np.array([]),
+                             ckr=np.array([]), output=np.array([]))
+    run = bench_loop.Run(name="probe", level="transistor", coarse=14, fine=100)
+    probe = bench_loop.Probe(frequency=preset, rotation=0, behaviour={}, waves=waves, run=run,
+                             minutes=0.0)
+    landings, early, late = (54e-9, 64e-9), 20e-9, 130e-9
+    advance = bench_loop.ring_phase(probe, measured, 13, 120, landings, late) \
+        - bench_loop.ring_phase(probe, measured, 13, 120, landings, early)
+    expected = law(16, 128) * (54e-9 - early) + law(13, 128) * 10e-9 \
+        + law(13, 120) * (late - 64e-9)
+    assert advance == pytest.approx(expected, abs=1e-4)

@@ -53,8 +53,8 @@ d4f1cb2 gave 21.38 ps at tt. Rows not met stand in `signoff/pending` with their 
 | lock_typical, closed loop from half a DCO period | at most 1 us | 0.48 us (tt) | met, settling run |
 | transistor_lock | at most 1 us | 0.48 (tt), 0.60 (ss), 0.49 us (ff) | met, settling run |
 | transistor_count | 0 | 0 at tt, ss and ff | met, ten cycles on transistors |
-| transistor_sign | +1 | +1 at tt and ss, -1 at ff | pending |
-| model_phase_step | at most 20 % | 8.8 % (tt), 8.4 % (ss), 76.6 % (ff, ten cycles on transistors) | pending |
+| transistor_sign | +1 | +1 at tt, ff and ss (71cbc47), -1 at ss and +1 at ff (6b2aa23) | pending |
+| model_phase_step | at most 20 % | 7.9 % (tt), 7.1 % (ss), 2.7 % (ff) at 71cbc47; 93.8 % (ss), 6.6 % (ff) at 6b2aa23 | pending |
 | model_freq_step | at most 20 % | 2.0 % (tt), 1.5 % (ss), 4.2 % (ff) | met, settling run |
 | det_jitter | at most 4 ps | 5.90 ps (tt), 6.34 ps (ss), 5.85 ps (ff), at 50 steps a DCO cycle | pending |
 | power | at most 30 mW | 23.99 mW (tt) | met, transistors |
