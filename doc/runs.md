@@ -403,6 +403,19 @@ missed), range 1.982 to 2.645 GHz, backward_runs 0, fine LSB 133.3 kHz. At ff_ho
 still 1 (missed), fine_over_coarse 2.440, range 2.248 to 2.698 GHz, fine LSB 167.8 kHz (the fine LSB
 is set at tt only). The retime and output-path benches were not run again.
 
+The TDC and model benches were then run at ss_cold and ff_hot with
+`make crossings CROSSING_BENCHES="tdc model" CROSSINGS=ss_cold,ff_hot` on main at 37bcb08 (the TDC
+bench's narrowed tuning band), one run at a time beside other work. signoff sim ran the TDC row's
+mismatch samples at ss_cold as well, which was not intended; the run was stopped by hand during the
+fourth sample, so the model bench was not reached at either crossing corner.
+
+| Run | Result | CPU minutes |
+|---|---|---|
+| tdc, ff_hot | starting code 27/87 ran at 2.2892 GHz and was tuned again to 23/47, 2.3399 GHz, settled swing 1.404 V; step_max_ps 18.97 (tdc_step, at most 20, met), dnl_max_lsb 0.090, resolution 1.50 ps | 37.4 |
+| tdc, ss_cold | ring start-up failure in the bracketing run at the ss starting code: swing 0.755 V then 0.674 V in the two windows before the first edge, so the ring had not settled (as in the ring bench at ss_cold, crossing_overlap); no figure | not printed |
+| tdc, ss_cold samples 1 to 3 | the same start-up failure (swings 0.665 then 0.551 V, 0.611 then 0.501 V, and sample 3 stopped by hand) | not printed |
+| model, ss_cold and ff_hot | not run | |
+
 ## 6. Sizing tables under the kit's start-up settings (make sizing)
 
 The tables in `sizing/tables` were regenerated on branch sizing (commit 85888ec) by `make sizing`, which
