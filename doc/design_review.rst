@@ -224,8 +224,8 @@ The table gives the fix made so far and what stays open, each open part with its
        logic's bridges (pivrel 0.1 cures it), and XSPICE's trtol of 1 doubled the step count.
        Tuning runs on the ring and TDC level; everything but the ten cycles takes 7.7 to 9.1
        CPU-minutes. The register writes and start-up handshake of the logic's top add 12
-       reference edges before the ten cycles, which take 31 to 40 CPU-minutes, so the bench's limit
-       is 70 minutes, not the 45 asked.
+       reference edges before the ten cycles, which take 31 to 48 CPU-minutes under load, so the
+       bench's limit is 85 minutes, not the 45 asked.
      - Loop bench at every corner within its limit, printing its CPU minutes. ``make lock_200`` is
        built; its tt attempts stopped (operating point, memory), so it stays pending (``lock_200``).
    * - FL5

@@ -20,17 +20,10 @@ ref_in ─ refbuf ─ fref tree ─┬─ 24 saff ◄── tap[23:0] ◄──�
 
 ## 1. Results
 
-The table gives every row of the specification as the sign-off run of commit d4f1cb2 measured it
-(`.ci/run` on a clean clone, 8 cores, 2026-12-21), worst over tt, ss and ff. Figures are from
-schematics with estimated wire loads; no block is drawn yet. In that run the loop bench stopped at ss
-(its 70-cycle settling record was too short for the lock window) and at ff (its count check needed the
-counters' offset in a record read wholly from cnt12); af32ef8 and a0daaef mend both, and the loop
-figures at ss and ff below come from a rerun of the ss bench at af32ef8 (`signoff sim`) and from the
-ss and ff runs' own files read again with a0daaef's count check. The model_freq_step figures come from
-the settling level's comparison runs at 7053534, after the mend of the step's placement (`doc/runs.md`
-section 2). The TDC step figures come from `signoff sim` runs at b2fb876 (ss, ff) and bdf7fc2 (tt),
-after the TDC bench's tuning band was narrowed (doc/runs.md section 1.2), where the sign-off run of
-d4f1cb2 gave 21.38 ps at tt. Rows not met stand in `signoff/pending` with their reason.
+The table gives every row of the specification as the sign-off run of commit cfd006d measured it
+(`.ci/run` on a clean clone, 8 cores, 2026-12-21, signoff's `spec/table.md`), worst over tt, ss and ff.
+Figures are from schematics with estimated wire loads; no block is drawn yet. Rows not met stand in
+`signoff/pending` with their reason.
 
 | Row | Limit | Worst (corner) | Status |
 |---|---|---|---|
@@ -42,22 +35,22 @@ d4f1cb2 gave 21.38 ps at tt. Rows not met stand in `signoff/pending` with their 
 | capture_margin | at least 50 ps | 148.1 ps (ss) | met, schematic |
 | capture_errors | 0 | 0 | met, schematic |
 | ckr_mtbf | at least 10 years | 2.2e16 years (ss) | met, schematic |
-| tdc_step | at most 20 ps | 19.59 ps (ss), 19.29 ps (tt), 18.59 ps (ff) | met, schematic |
-| tdc_dnl, ten mismatch samples | at most 0.5 LSB | 9 of 10 samples garble a sampler word (sampler offsets) | pending |
+| tdc_step | at most 20 ps | 19.59 ps (ss), 18.59 to 19.59 ps | met, schematic |
+| tdc_dnl, ten mismatch samples | at most 0.5 LSB | 8 of 10 samples garble a sampler word; samples 3 and 6 give 0.706 and 0.485 LSB | pending |
 | cold_lock | at most 4 us | 3.34 us (ss) | met, model around the RTL |
 | relock | at most 1 us | 0.53 us (tt) | met, model around the RTL |
 | bandwidth | 1.05 to 1.95 MHz | 1.454 to 1.468 MHz | met, model |
 | peaking | at most 1.5 dB | 0.93 dB (ff) | met, model |
 | jitter, 10 kHz to 50 MHz | at most 3 ps (ss) | 1.24 ps (TDC 1.03, DCO 0.20, fine 0.66) | met, model |
 | counter_margin | at least 10 % | 32.5 % (ss) | met, schematic |
-| lock_typical, closed loop from half a DCO period | at most 1 us | 0.48 us (tt) | met, settling run |
-| transistor_lock | at most 1 us | 0.48 (tt), 0.60 (ss), 0.49 us (ff) | met, settling run |
+| lock_typical, closed loop from half a DCO period | at most 1 us | 0.46 us (tt) | met, settling run |
+| transistor_lock | at most 1 us | 0.60 us (ss) | met, settling run |
 | transistor_count | 0 | 0 at tt, ss and ff | met, ten cycles on transistors |
-| transistor_sign | +1 | +1 at tt, ff and ss (71cbc47), -1 at ss and +1 at ff (6b2aa23) | pending |
-| model_phase_step | at most 20 % | 7.9 % (tt), 7.1 % (ss), 2.7 % (ff) at 71cbc47; 93.8 % (ss), 6.6 % (ff) at 6b2aa23 | pending |
-| model_freq_step | at most 20 % | 2.0 % (tt), 1.5 % (ss), 4.2 % (ff) | met, settling run |
-| det_jitter | at most 4 ps | 5.90 ps (tt), 6.34 ps (ss), 5.85 ps (ff), at 50 steps a DCO cycle | pending |
-| power | at most 30 mW | 23.99 mW (tt) | met, transistors |
+| transistor_sign | +1 | +1 at tt, ss and ff | met, ten cycles on transistors |
+| model_phase_step | at most 20 % | 9.87 % (ss), 3.96 % (tt), 6.60 % (ff) | met, ten cycles on transistors and settling run |
+| model_freq_step | at most 20 % | 2.68 % (ff) | met, settling run |
+| det_jitter | at most 4 ps | 7.74 ps (ss), 6.39 ps (tt), 5.66 ps (ff), at 50 steps a DCO cycle | pending |
+| power | at most 30 mW | 23.98 mW (tt) | met, transistors |
 | out_modes, out_duty, out_glitch | 4, at most 5 %, 0 | 4, 1.24 % (ff), 0 | met, schematic |
 | logic_failures, logic_tests, logic_reset | 0, at least 18, 0 | 0, 56, 0 | met, RTL |
 | logic_setup, logic_hold, logic_drc, logic_antenna, logic_power | | | pending, flow not built |
@@ -75,7 +68,7 @@ runs a reference phase step and frequency step over 64 cycles on the settling le
 
 At lock the analog level draws 24.0 mW at tt: ring 13.7 mW, output divider and driver 5.6 mW, counter
 and retimers 2.2 mW, tap buffers 1.2 mW, TDC 1.0 mW, bias 0.3 mW and input buffer 0.04 mW (run in lock
-of the sign-off run of d4f1cb2, each block's supply current at 1.8 V).
+of the sign-off run of cfd006d, each block's supply current at 1.8 V).
 
 ## 2. Use
 
@@ -115,20 +108,22 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 
 ## 4. Bench cost
 
-Each bench prints its own CPU minutes. The table gives them from the sign-off run of d4f1cb2, where up
-to eight benches ran side by side. The loop bench's run in lock takes 31 to 35 of its minutes, behind
-the register writes that start it; its ss and ff runs stopped there before their last figure (section
-1). The TDC bench's mismatch samples at tt stop on their first garbled word, after 4 to 30 minutes.
+Each bench prints its own CPU minutes. The table gives them from the sign-off run of cfd006d, where up
+to eight benches ran side by side. The loop bench's run in lock takes 38 to 43 of its minutes, behind
+the register writes that start it. The TDC bench's mismatch samples at tt stop on their first garbled
+word; samples 3 and 6 ran to their end in 25.4 and 33.7 minutes. The whole `.ci/run` took 119 minutes
+(7115 s: tests 2, sign-off spec check 97, planted faults 19, all three caught), against the 60 that the
+architecture allows (`tdc_cpu` in `signoff/pending`); one other simulation shared the machine.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| ring | 18.7 | 18.2 | 18.7 |
-| retime | 8.7 | 6.5 | 11.0 |
-| tdc (one run a corner; tt adds ten mismatch samples) | 22.5 | 30.7 | 22.9 |
-| model | 8.0 | 7.7 | 8.9 |
-| loop | 46.2 | | |
-| outdiv | 3.6 | 3.5 | 4.0 |
-| logic (no corner) | 1.5 | | |
+| ring | 21.2 | 21.8 | 21.5 |
+| retime | 10.6 | 9.5 | 14.7 |
+| tdc (one run a corner; tt adds ten mismatch samples) | 26.2 | 25.8 | 24.7 |
+| model | 8.1 | 7.7 | 8.5 |
+| loop | 52.8 | 50.3 | 57.5 |
+| outdiv | 3.9 | 3.6 | 4.9 |
+| logic (no corner) | 2.0 | | |
 
 ## 5. Package notes
 

@@ -298,6 +298,7 @@ its figures beside the CI figures at 50 steps a cycle.
 | commit f0344ba (logic before its top) | tt | probe and settling run again, run in lock at 200 steps started; stopped by hand after 16 CPU minutes, when it held 3.6 GB of node vectors and would have run out of memory | no figure |
 | make lock_200 LOOP_CORNERS=tt, commit 1015d29 | tt | started at 04:47, stopped by hand in its probe when the ring's plate keepers were merged | no figure |
 | make lock_200 LOOP_CORNERS=tt, commit 0b33de0 (with the ring's plate keepers) | tt | stopped in its settling run with "record never holds lock for the window": the 70-cycle settling record was too short for the logic's later gears and window step (the same failure as the sign-off run of d4f1cb2 at ss; the record holds 100 cycles since af32ef8) | no figure |
+| make lock_200 LOOP_CORNERS=tt, commit 37bcb08 | tt | started at 10:13 beside other work; tuning, probe, settling run and start probe done, the run in lock at 200 steps started at 10:35 and was still running at 13:15 (about 150 CPU minutes into it); no figure at the time of writing | over 170 |
 
 The CI figures beside which it is to be read are those of the sign-off run of d4f1cb2 at 50 steps a DCO
 cycle: 5.90 ps at tt and 5.85 ps at ff (the ff figure read again from that run's files with the count
