@@ -298,11 +298,13 @@ its figures beside the CI figures at 50 steps a cycle.
 | commit f0344ba (logic before its top) | tt | probe and settling run again, run in lock at 200 steps started; stopped by hand after 16 CPU minutes, when it held 3.6 GB of node vectors and would have run out of memory | no figure |
 | make lock_200 LOOP_CORNERS=tt, commit 1015d29 | tt | started at 04:47, stopped by hand in its probe when the ring's plate keepers were merged | no figure |
 | make lock_200 LOOP_CORNERS=tt, commit 0b33de0 (with the ring's plate keepers) | tt | stopped in its settling run with "record never holds lock for the window": the 70-cycle settling record was too short for the logic's later gears and window step (the same failure as the sign-off run of d4f1cb2 at ss; the record holds 100 cycles since af32ef8) | no figure |
-| make lock_200 LOOP_CORNERS=tt, commit 37bcb08 | tt | started at 10:13 beside other work; tuning, probe, settling run and start probe done, the run in lock at 200 steps started at 10:35 and was still running at 13:15 (about 150 CPU minutes into it); no figure at the time of writing | over 170 |
+| make lock_200 LOOP_CORNERS=tt, commit 37bcb08 | tt | started at 10:13 beside other work; probe at 200 steps 2.40212 GHz at the preset (+882 ppm); settling run lock in 0.63 us at 12/197, window 0; run in lock at 200 steps: count errors 0, correction +1 (sample after the step -4.38 steps, reduced by 0.53 against 0.97 expected), 11.1 % from the model, **det. jitter 5.57 ps** against 5.66 to 6.39 ps at 50 steps, power 24.01 mW | 176.0 (22.0 before the run in lock, 154.0 in it) |
 
 The CI figures beside which it is to be read are those of the sign-off run of d4f1cb2 at 50 steps a DCO
 cycle: 5.90 ps at tt and 5.85 ps at ff (the ff figure read again from that run's files with the count
-check of a0daaef).
+check of a0daaef). At 200 steps a DCO cycle the deterministic jitter at tt is 5.57 ps, so a
+four-times finer time step removes little of it: the 4 ps row is missed by the circuit, not by the
+step's numerical error. ss and ff were not run at 200 steps.
 
 ## 5. Crossing corners (make crossings)
 
