@@ -49,7 +49,7 @@ Figures are from schematics with estimated wire loads; no block is drawn yet. Ro
 | transistor_sign | +1 | +1 at tt, ss and ff | met, ten cycles on transistors |
 | model_phase_step | at most 20 % | 9.87 % (ss), 3.96 % (tt), 6.60 % (ff) | met, ten cycles on transistors and settling run |
 | model_freq_step | at most 20 % | 2.68 % (ff) | met, settling run |
-| det_jitter | at most 4 ps | 7.74 ps (ss), 6.39 ps (tt), 5.66 ps (ff), at 50 steps a DCO cycle | pending |
+| det_jitter | at most 4 ps | 7.74 ps (ss), 6.39 ps (tt), 5.66 ps (ff), at 50 steps a DCO cycle; 5.57 ps at tt at 200 steps (make lock_200, 37bcb08) | pending |
 | power | at most 30 mW | 23.98 mW (tt) | met, transistors |
 | out_modes, out_duty, out_glitch | 4, at most 5 %, 0 | 4, 1.24 % (ff), 0 | met, schematic |
 | logic_failures, logic_tests, logic_reset | 0, at least 18, 0 | 0, 56, 0 | met, RTL |
