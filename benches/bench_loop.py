@@ -732,12 +732,13 @@ class Tuning:
     nodeset: Path                    # the tuning run's operating point, for the later runs
 
 
-def tuning_run(context, workdir, cells, name, codes, initial):
-    """Frequencies at a list of (coarse, fine) codes from one transient of the ring level.
+def tuning_run(context, workdir, cells, name, codes, initial, first=TUNE_START):
+    """Frequencies at a list of (coarse, fine) codes from one transient of the ring level, the
+    first dwell ending at first.
 
     A coarse step leaves the bank's switched plates settling for a few nanoseconds, so it gets
     a longer dwell than a fine step."""
-    schedule, ends, time = [], [], TUNE_START
+    schedule, ends, time = [], [], first
     for k, (coarse, fine) in enumerate(codes):
         if k:
             time += DWELL_COARSE if coarse != codes[k - 1][0] else DWELL_FINE
@@ -1413,18 +1414,9 @@ def code_frequencies(context, workdir, cells, initial, codes):
     measured on the ring level. The reset codes come first, as in the run in lock, with a longer dwell for the
     start of the wave."""
     codes = list(dict.fromkeys([RESET_CODES] + [tuple(pair) for pair in codes]))
-    schedule, ends, time = [], [], CODE_FIRST
-    for k, (coarse, fine) in enumerate(codes):
-        if k:
-            time += DWELL_COARSE if coarse != codes[k - 1][0] else DWELL_FINE
-        schedule.append((0.0 if k == 0 else ends[-1], coarse, fine))
-        ends.append(time)
-    run = Run(name="codes", level="ring", coarse=codes[0][0], fine=codes[0][1],
-              schedule=schedule, stop=ends[-1] + 0.5e-9)
-    minutes = simulate(context, run, workdir, cells, initial)
-    waves = read_waves(workdir, run.name, context.vdd)
-    return {pair: dwell_frequency(waves, end - MEASURE, end)
-            for pair, end in zip(codes, ends)}, minutes
+    frequencies, minutes = tuning_run(context, workdir, cells, "codes", codes, initial,
+                                      first=CODE_FIRST)
+    return dict(zip(codes, map(float, frequencies))), minutes
 
 
 def ring_phase(probe, measured, coarse, fine, landings, time):

@@ -76,6 +76,7 @@ module registers (
     // fields at reset, in snapshot order: controls, mirror, coarse, fine, norm, window, step,
     // settle, target and three spare bits
     localparam logic [SNAPSHOT_BITS-1:0] SNAPSHOT_RESET = {5'b00000, 1'b0, 5'd16, 8'd128, 7'd41, 5'd0, 8'd136, 8'd30, 5'd9, 3'd0};
+    localparam logic [12:0] CODES_RESET = {5'd16, 8'd128};
     localparam int DEAD_CYCLES   = 64;
 
     logic [7:0] control_reg, output_reg, fine_reg, step_reg, settle_reg, window_reg;
@@ -102,8 +103,7 @@ module registers (
         if (!rst_n) begin
             control_reg    <= 8'h00;
             output_reg     <= 8'h24;
-            coarse_reg     <= 5'd16;
-            fine_reg       <= 8'd128;
+            {coarse_reg, fine_reg} <= CODES_RESET;
             norm_reg       <= 7'd41;
             window_reg     <= 8'h00;
             step_reg       <= 8'd136;
@@ -196,7 +196,7 @@ module registers (
 
     always_ff @(posedge ckref or negedge rst_n) begin
         if (!rst_n) begin
-            codes_snapshot <= {5'd16, 8'd128};
+            codes_snapshot <= CODES_RESET;
             codes_dirty    <= 1'b0;
             codes_request  <= 1'b0;
         end else begin
@@ -212,7 +212,7 @@ module registers (
         if (!rst_n) begin
             codes_request_sync <= '0;
             codes_acknowledge  <= 1'b0;
-            codes_copy         <= {5'd16, 8'd128};
+            codes_copy         <= CODES_RESET;
         end else begin
             codes_request_sync <= {codes_request_sync[0], codes_request};
             if (codes_request_sync[1] != codes_acknowledge) begin
