@@ -129,7 +129,7 @@ Each note records a failure met while building the design, its cause and the fix
 | The tap clocks carried 30 fF and fl0 and fl12 a kit inverter each, unlike the analog level. | Loads were estimates. | The analog level's wire estimates, and the counter, retimer and divider as their input charge for one edge over the supply, measured on those blocks at tt: 29.9 and 26.1 fF on ck0 and ck12, 12.1 and 6.5 fF on fl0 and fl12, 3.2 fF on fref. |
 | In mismatch sample 1 of tt the tuning run put 2.34 GHz at fine 101 of coarse 17, where the measuring deck then ran at 2.3284 GHz (commit e22011d). | The tuning deck held one more kit buffer. The kit draws every device's mismatch in turn, so the extra instance made the tuning deck another sample. | Every deck holds the same instances in the same order, and a unit test compares them. Each bisection run's ring crossings before its first edge must agree with the bracketing run's within 0.05 ps (they agree exactly), or the bench fails. |
 | The 24 unaimed edges of the bracketing run fell in 12 pairs, so every starting bracket was 28 to 32 ps wide and four bisection runs left 2 ps (tt and ff, commit e22011d). | The slot was counted in periods of 2.34 GHz, while the ring ran 0.06 to 0.08 % slower with the samplers working. The phase then drifted 1.25 ps a slot, and phases adjacent in the period are 13 slots apart. | Slots are counted in the loaded period (0.08 % longer). |
-| Mismatch sample 1 of tt stopped in its bracketing run on the word 010000000000011111111111 at 307 ps (commit 6672f6f). | The samplers' own offsets. The taps and leaf clocks of that sample are regular within 0.1 and 2.1 ps, while sampler 1 turns at least 14 ps early and sampler 0 at least 4.5 ps late. A deck of 16 samplers with mismatch put 10 thresholds beyond 150 mV (8.5 ps) at the tap crossing's common mode, against 2 mV without mismatch. | Open. The bench fails the sample and names the edge, its phase and the word, and the sampler needs resizing (`sampler_offset` in the pending list). |
+| Mismatch sample 1 of tt stopped in its bracketing run on the word 010000000000011111111111 at 307 ps (commit 6672f6f). | The samplers' own offsets. The taps and leaf clocks of that sample are regular within 0.1 and 2.1 ps, while sampler 1 turns at least 14 ps early and sampler 0 at least 4.5 ps late. A deck of 16 samplers with mismatch put 10 thresholds beyond 150 mV (8.5 ps) at the tap crossing's common mode, against 2 mV without mismatch. | Open. The bench fails the sample and names the edge, its phase and the word. An offset study deck (signoff sim at tt, two mismatch samples) traced the offsets, up to 380 mV, to the clocked regeneration paths (44 mV rms Vth mismatch at w 0.5) and the latch nfets (20 mV rms), which carry about 210 uA while the input pair, in weak inversion at 0.69 V, carries a few uA. A resized sampler (LVT input pair 8/0.3, paths 0.42/1, latch w 2) gave at most 11.9 mV over 108 samplers in that study; it is not in the design yet (`sampler_offset` in the pending list). |
 | A bench run costs 20 to 22 CPU minutes, so the ten mismatch samples at tt take about 220. | Five transients of 46 ns with 1,450 devices at about 5 CPU seconds a nanosecond. Bisection gains one bit an edge, so about 120 edges are needed for 1 ps. The time step is not what sets the cost: with a maximum step of 26 ps (16 a cycle, in place of 50) the bracketing run at tt took 4,033 time points against 6,538, because the samplers' decisions hold the step short, and the ring ran 0.39 % slower at 16/60 (2.3251 against 2.3341 GHz) from the integration error (`signoff sim` at tt, uncommitted variant of 37bcb08, stopped after its tuning runs). | Open (`tdc_cpu` in the pending list); the coarser step was not adopted. |
 | In the sign-off run of d4f1cb2 the largest step was 21.38 ps at tt and 20.10 ps at ff, above 20 ps, and 19.59 ps at ss. | The tuning band let the ring run 1 % slow, where the bracketing run's unaimed edges gather and the bisection keeps wide brackets (section 3). | The band narrowed to -0.5 % to +0.3 % (section 3); 19.29, 19.59 and 18.59 ps at tt, ss and ff. |
 
