@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/tolringclock.toml
 STAMP   := build/.deps
 
-.PHONY: all deps test unit logic signoff pending lock lock_200 settle_transistor sizing tdc ring_drift crossings clean
+.PHONY: all deps test unit logic signoff pending lock lock_200 settle_transistor sizing tdc ring_drift saff_offset crossings clean
 
 all: test
 
@@ -18,14 +18,22 @@ $(STAMP): requirements.txt
 
 deps: $(STAMP)
 
-# Tests and sign-off
-test: deps unit signoff pending
+# Tests and sign-off. The unit tests run beside the sign-off run, which takes far longer; a failure
+# of either fails the target.
+test: deps
+	$(MAKE) --no-print-directory -j2 unit signoff
+	@$(MAKE) --no-print-directory pending
 
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
+# The planted faults run side by side, each on a third of the sign-off run's cores, and each
+# simulates its bench at three corners, so the core count is rounded up to a multiple of three
+# (9 on 8 cores): one round of corners a fault instead of two.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( (n + 2) / 3 * 3 )))
+
 signoff: deps
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -j $(SIGNOFF_JOBS)
 
 pending:
 	@echo "signoff/pending:"
@@ -69,6 +77,16 @@ ring_drift: deps
 	mkdir -p build
 	{ cat $(CONFIG); printf '\n$(DRIFT_BENCH)'; } > build/ring_drift.toml
 	for corner in tt ss ff; do signoff sim build/ring_drift.toml ring_drift --corner $$corner --samples 0 -j 1 || exit 1; done
+
+# Sampler offset over mismatch samples of OFFSET_SAMPLERS samplers each, at typical
+OFFSET_SAMPLES  ?= 2
+OFFSET_SAMPLERS ?= 48
+OFFSET_BENCH    := [[bench]]\nname    = "saff_offset"\ncommand = "python3 sizing/saff_offset.py --samplers $(OFFSET_SAMPLERS)"\ncell    = ["saff"]\nminutes = 60\n
+
+saff_offset: deps
+	mkdir -p build
+	{ cat $(CONFIG); printf '\n$(OFFSET_BENCH)'; } > build/saff_offset.toml
+	signoff sim build/saff_offset.toml saff_offset --corner tt --samples $(OFFSET_SAMPLES) -j 1
 
 # Crossing corners, outside CI: slow and cold, fast and hot at low supply. The configuration
 # includes the sign-off one and adds the corners, and each bench runs at each, one at a time.

@@ -4,6 +4,7 @@
 
 import json
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -204,9 +205,10 @@ def dwell_frequencies(context, name, windows, stop):
 
 
 def tuning_run(context, cells, name, codes, kicks=None):
+    """Dwell frequencies, waveforms and the CPU minutes of the run's own ngspice."""
     text, windows, stop = tuning_deck(context, cells, name, codes, kicks)
-    spice.run(text, context.workdir, name)
-    return dwell_frequencies(context, name, windows, stop)
+    _, minutes = spice.run_timed(text, context.workdir, name)
+    return (*dwell_frequencies(context, name, windows, stop), minutes)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -343,6 +345,12 @@ def level_results(context, name, stop):
             "tapbuf_spread_ps": float(np.ptp(tapbuf) * 1e12)}
 
 
+def level_run(context, cells, coarse, fine):
+    text, stop = level_deck(context, cells, "level", coarse, fine)
+    _, minutes = spice.run_timed(text, context.workdir, "level")
+    return level_results(context, "level", stop), minutes
+
+
 # ---------------------------------------------------------------------------------------------
 # Impulse sensitivity from the kicks
 # ---------------------------------------------------------------------------------------------
@@ -423,6 +431,12 @@ def noise_results(context, count):
     return white, flicker
 
 
+def noise_run(context, points, local, coarse, fine):
+    text, count = noise_deck(context, points, local, coarse, fine)
+    _, minutes = spice.run_timed(text, context.workdir, "noise")
+    return (*noise_results(context, count), minutes)
+
+
 # ---------------------------------------------------------------------------------------------
 # Counter at a rising clock frequency
 # ---------------------------------------------------------------------------------------------
@@ -485,6 +499,13 @@ def counter_results(context, rising, stop):
     return measure.counting_limit(counts, 1 / np.diff(edges), skip=8)
 
 
+def counter_run(context):
+    rising = chirp_edges()
+    text, stop = counter_deck(context, rising)
+    _, minutes = spice.run_timed(text, context.workdir, "counter")
+    return counter_results(context, rising, stop), minutes
+
+
 # ---------------------------------------------------------------------------------------------
 # Bias settling from enable
 # ---------------------------------------------------------------------------------------------
@@ -522,6 +543,11 @@ def enable_settle_ns(context):
     if time[outside[-1]] > BIAS_STOP - 0.2e-6:
         raise BenchError("VBP still moving at the end of the bias run")
     return (time[outside[-1] + 1] - ENABLE_AT) * 1e9
+
+
+def enable_run(context, cells):
+    _, minutes = spice.run_timed(enable_deck(context, cells), context.workdir, "bias_enable")
+    return enable_settle_ns(context), minutes
 
 
 # ---------------------------------------------------------------------------------------------
@@ -623,113 +649,106 @@ def run(context):
                              "sky130_fd_sc_hd__clkbuf_4"], workdir / "kit.spice")
     cost = {}
 
-    def spent(name, before):
-        cost[name] = spice.cpu_minutes() - before
+    # Every ngspice run goes through this pool of two. The counter chirp and the bias run need
+    # nothing of the ring's runs, so they go beside the coarse sweep and the lock run, and the
+    # noise and analog level runs, which need only the lock run, go side by side. Each run has
+    # files of its own name and its own single-threaded ngspice, so the figures equal those of
+    # a serial run, and the notes keep the serial order.
+    with ThreadPoolExecutor(max_workers=2) as beside:
+        coarse_sweep = beside.submit(tuning_run, context, cells, "coarse", COARSE_SWEEP)
+        bias_enable = beside.submit(enable_run, context, cells)
+        counter_chirp = beside.submit(counter_run, context)
 
-    # (1) coarse sweep: the ring's highest frequency and the curve through the coarse codes
-    before = spice.cpu_minutes()
-    sweep, _, _ = tuning_run(context, cells, "coarse", COARSE_SWEEP)
-    spent("coarse sweep", before)
-    at_zero = [(coarse, value) for (coarse, fine), value in zip(COARSE_SWEEP, sweep) if fine == 0]
-    curve, curve_residual = measure.coarse_curve(*zip(*at_zero))
-    coarse_axis = np.arange(COARSE_CODES)
-    at_fine0 = curve[0] + curve[1] * coarse_axis + curve[2] * coarse_axis ** 2
-    g_sweep = (sweep[-1] ** -2 - sweep[-2] ** -2) / (CODES - 1)
-    guess = measure.lock_code(at_fine0, g_sweep, F_TARGET, margin=LOCK_CODE_MARGIN)
-    spice.note("coarse sweep: " + ", ".join(f"({c}, {f}) {value / 1e9:.4f} GHz"
-                                           for (c, f), value in zip(COARSE_SWEEP, sweep))
-               + f"; quadratic fit within {curve_residual:.0f} ppm; lock code estimate "
-               f"{guess[0]}/{guess[1]}")
+        # (1) coarse sweep: the ring's highest frequency and the curve through the coarse codes
+        sweep, _, _, cost["coarse sweep"] = coarse_sweep.result()
+        at_zero = [(coarse, value) for (coarse, fine), value in zip(COARSE_SWEEP, sweep)
+                   if fine == 0]
+        curve, curve_residual = measure.coarse_curve(*zip(*at_zero))
+        coarse_axis = np.arange(COARSE_CODES)
+        at_fine0 = curve[0] + curve[1] * coarse_axis + curve[2] * coarse_axis ** 2
+        g_sweep = (sweep[-1] ** -2 - sweep[-2] ** -2) / (CODES - 1)
+        guess = measure.lock_code(at_fine0, g_sweep, F_TARGET, margin=LOCK_CODE_MARGIN)
+        spice.note("coarse sweep: " + ", ".join(f"({c}, {f}) {value / 1e9:.4f} GHz"
+                                               for (c, f), value in zip(COARSE_SWEEP, sweep))
+                   + f"; quadratic fit within {curve_residual:.0f} ppm; lock code estimate "
+                   f"{guess[0]}/{guess[1]}")
 
-    # (2) fine steps at the lock code, then the charge kicks
-    coarse, centre = guess
-    low = int(np.clip(centre - FINE_SPAN, 0, CODES - 1))
-    high = int(np.clip(centre + FINE_SPAN, 0, CODES - 1))
-    neighbours = [code for code in (coarse + 1, coarse - 1) if 0 <= code < COARSE_CODES]
-    codes = [(coarse, low), (coarse, high), (coarse, high), (coarse, low)]
-    codes += [(code, centre) for code in neighbours] + [(coarse, centre)]
-    windows = dwell_plan(codes)
-    kicks = kick_times(1 / F_TARGET, windows[-1][1] + KICK_SETTLE)
-    before = spice.cpu_minutes()
-    dwell, time, values = tuning_run(context, cells, "lock", codes, kicks)
-    spent("fine and coarse steps and kicks", before)
-    ends = [end for _, end in windows]
-    g, drift = measure.fine_slope(ends[:4], [fine for _, fine in codes[:4]], dwell[:4])
+        # (2) fine steps at the lock code, then the charge kicks
+        coarse, centre = guess
+        low = int(np.clip(centre - FINE_SPAN, 0, CODES - 1))
+        high = int(np.clip(centre + FINE_SPAN, 0, CODES - 1))
+        neighbours = [code for code in (coarse + 1, coarse - 1) if 0 <= code < COARSE_CODES]
+        codes = [(coarse, low), (coarse, high), (coarse, high), (coarse, low)]
+        codes += [(code, centre) for code in neighbours] + [(coarse, centre)]
+        windows = dwell_plan(codes)
+        kicks = kick_times(1 / F_TARGET, windows[-1][1] + KICK_SETTLE)
+        lock_steps = beside.submit(tuning_run, context, cells, "lock", codes, kicks)
+        dwell, time, values, cost["fine and coarse steps and kicks"] = lock_steps.result()
+        ends = [end for _, end in windows]
+        g, drift = measure.fine_slope(ends[:4], [fine for _, fine in codes[:4]], dwell[:4])
 
-    # coarse step across the lock code: the two neighbours, or one neighbour and the lock code
-    pair = [4, 5] if len(neighbours) == 2 else [4, len(codes) - 1]
-    b = measure.local_step([codes[k][0] for k in pair], [ends[k] for k in pair],
-                           [dwell[k] for k in pair], drift)
-    spice.note(f"coarse step at {coarse}: {F_TARGET ** 3 / 2 * b / 1e6:.2f} MHz measured, "
-               f"{F_TARGET ** 3 / 2 * (curve[1] + 2 * curve[2] * coarse) / 1e6:.2f} MHz by the "
-               "quadratic through the coarse sweep")
-    a = dwell[-1] ** -2 - b * coarse - g * centre
-    law = {"a": float(a), "b": float(b), "g": float(g)}
-    ring_lock = measure.lock_code(a + b * coarse_axis, g, F_TARGET, margin=LOCK_CODE_MARGIN)
-    kdco = F_TARGET ** 3 / 2 * g
-    coarse_step = F_TARGET ** 3 / 2 * b
-    spice.note("steps at the lock code: {}; ring drift {:+.1f} ppm a nanosecond".format(
-        ", ".join(f"({c}, {fine}) {value / 1e9:.5f} GHz" for (c, fine), value
-                  in zip(codes, dwell)), -drift / 2 * F_TARGET ** 2 * 1e6 * 1e-9))
+        # coarse step across the lock code: the two neighbours, or one neighbour and the lock code
+        pair = [4, 5] if len(neighbours) == 2 else [4, len(codes) - 1]
+        b = measure.local_step([codes[k][0] for k in pair], [ends[k] for k in pair],
+                               [dwell[k] for k in pair], drift)
+        spice.note(f"coarse step at {coarse}: {F_TARGET ** 3 / 2 * b / 1e6:.2f} MHz measured, "
+                   f"{F_TARGET ** 3 / 2 * (curve[1] + 2 * curve[2] * coarse) / 1e6:.2f} MHz by "
+                   "the quadratic through the coarse sweep")
+        a = dwell[-1] ** -2 - b * coarse - g * centre
+        law = {"a": float(a), "b": float(b), "g": float(g)}
+        ring_lock = measure.lock_code(a + b * coarse_axis, g, F_TARGET, margin=LOCK_CODE_MARGIN)
+        kdco = F_TARGET ** 3 / 2 * g
+        coarse_step = F_TARGET ** 3 / 2 * b
+        spice.note("steps at the lock code: {}; ring drift {:+.1f} ppm a nanosecond".format(
+            ", ".join(f"({c}, {fine}) {value / 1e9:.5f} GHz" for (c, fine), value
+                      in zip(codes, dwell)), -drift / 2 * F_TARGET ** 2 * 1e6 * 1e-9))
 
-    settled = (time > windows[-1][1] - MEASURE) & (time < windows[-1][1])
-    reference = measure.crossings(time[settled], values[settled, 0] - values[settled, 1], 0.0)
-    quarter = measure.crossings(time[settled], values[settled, 2] - values[settled, 3], 0.0)
-    period = float(np.mean(np.diff(reference)))
-    direction = measure.rotation(reference, quarter, period)
+        settled = (time > windows[-1][1] - MEASURE) & (time < windows[-1][1])
+        reference = measure.crossings(time[settled], values[settled, 0] - values[settled, 1], 0.0)
+        quarter = measure.crossings(time[settled], values[settled, 2] - values[settled, 3], 0.0)
+        period = float(np.mean(np.diff(reference)))
+        direction = measure.rotation(reference, quarter, period)
 
-    # (3) impulse sensitivity and device noise at the cycle's bias points
-    phase, isf, fit_residual = isf_results(time, values, kicks, period)
-    theta, points, local = bias_points(time, values, windows[-1][1] - MEASURE, period)
-    before = spice.cpu_minutes()
-    text, count = noise_deck(context, points, local, coarse, centre)
-    spice.run(text, workdir, "noise")
-    white, flicker = noise_results(context, count)
-    spent("noise", before)
-    sources, section = noise_sources(phase, isf, theta, white, flicker, context, 1 / period)
-    l_1mhz, corner = measure.isf_phase_noise(sources, 1e6)
-    analysis = analytical_noise(context, time, values, settled, period, white)
-    spice.note(f"impulse sensitivity from {KICKS} kicks of {KICK_CHARGE * 1e15:.1f} fC: rms "
-               f"{np.sqrt(np.mean(isf ** 2)):.4g} rad/C, mean {np.mean(isf):.4g} rad/C, fit "
-               f"residual {fit_residual * 1e15:.1f} fs; device noise at A "
-               f"{white[:, 0].min():.3g} to {white[:, 0].max():.3g} A^2/Hz, line section "
-               f"{section:.3g} A^2/Hz")
+        # noise and analog level side by side
+        theta, points, local = bias_points(time, values, windows[-1][1] - MEASURE, period)
+        noise_spectra = beside.submit(noise_run, context, points, local, coarse, centre)
+        analog_level = beside.submit(level_run, context, cells, *ring_lock)
 
-    # (4) analog level at the lock code: TDC steps, tap buffer and retimer delays
-    before = spice.cpu_minutes()
-    text, stop = level_deck(context, cells, "level", *ring_lock)
-    spice.run(text, workdir, "level")
-    level = level_results(context, "level", stop)
-    spent("analog level", before)
+        # (3) impulse sensitivity and device noise at the cycle's bias points
+        phase, isf, fit_residual = isf_results(time, values, kicks, period)
+        white, flicker, cost["noise"] = noise_spectra.result()
+        sources, section = noise_sources(phase, isf, theta, white, flicker, context, 1 / period)
+        l_1mhz, corner = measure.isf_phase_noise(sources, 1e6)
+        analysis = analytical_noise(context, time, values, settled, period, white)
+        spice.note(f"impulse sensitivity from {KICKS} kicks of {KICK_CHARGE * 1e15:.1f} fC: rms "
+                   f"{np.sqrt(np.mean(isf ** 2)):.4g} rad/C, mean {np.mean(isf):.4g} rad/C, fit "
+                   f"residual {fit_residual * 1e15:.1f} fs; device noise at A "
+                   f"{white[:, 0].min():.3g} to {white[:, 0].max():.3g} A^2/Hz, line section "
+                   f"{section:.3g} A^2/Hz")
 
-    # The samplers, tree and tap buffers of the analog level load the taps more than the ring
-    # bench's loads, which adds capacitance at every code, so the law's constant term takes the
-    # analog level's frequency at the ring's lock code.
-    ring_period = 1 / float(measure.law_frequency(law, *ring_lock))
-    law["a"] = float(a + level["period"] ** 2 - ring_period ** 2)
-    a = law["a"]
-    spice.note(f"analog level at {ring_lock[0]}/{ring_lock[1]}: {1e-9 / level['period']:.5f} "
-               f"GHz, {(ring_period / level['period'] - 1) * 1e6:+.0f} ppm from the ring with "
-               "its tap loads; the law's constant term moved to match")
-    # The law's coarse term is the step measured across the lock code, so only the coarse
-    # sweep's curvature about that code is left to the residuals.
-    bow = curve[2] * (coarse_axis - coarse) ** 2
-    residual_ppm = 1e6 * (np.sqrt((a + b * coarse_axis) / (a + b * coarse_axis + bow)) - 1)
-    lock = measure.lock_code(a + b * coarse_axis, g, F_TARGET, margin=LOCK_CODE_MARGIN)
+        # (4) analog level at the lock code: TDC steps, tap buffer and retimer delays
+        level, cost["analog level"] = analog_level.result()
 
-    # (5) counter
-    before = spice.cpu_minutes()
-    rising = chirp_edges()
-    text, stop = counter_deck(context, rising)
-    spice.run(text, workdir, "counter")
-    counter_fmax = counter_results(context, rising, stop)
-    spent("counter", before)
+        # The samplers, tree and tap buffers of the analog level load the taps more than the
+        # ring bench's loads, which adds capacitance at every code, so the law's constant term
+        # takes the analog level's frequency at the ring's lock code.
+        ring_period = 1 / float(measure.law_frequency(law, *ring_lock))
+        law["a"] = float(a + level["period"] ** 2 - ring_period ** 2)
+        a = law["a"]
+        spice.note(f"analog level at {ring_lock[0]}/{ring_lock[1]}: "
+                   f"{1e-9 / level['period']:.5f} GHz, "
+                   f"{(ring_period / level['period'] - 1) * 1e6:+.0f} ppm from the ring with its "
+                   "tap loads; the law's constant term moved to match")
+        # The law's coarse term is the step measured across the lock code, so only the coarse
+        # sweep's curvature about that code is left to the residuals.
+        bow = curve[2] * (coarse_axis - coarse) ** 2
+        residual_ppm = 1e6 * (np.sqrt((a + b * coarse_axis) / (a + b * coarse_axis + bow)) - 1)
+        lock = measure.lock_code(a + b * coarse_axis, g, F_TARGET, margin=LOCK_CODE_MARGIN)
 
-    # (6) bias settling
-    before = spice.cpu_minutes()
-    spice.run(enable_deck(context, cells), workdir, "bias_enable")
-    settle = enable_settle_ns(context)
-    spent("bias", before)
+        # (5) counter, (6) bias settling
+        counter_fmax, cost["counter"] = counter_chirp.result()
+        settle, cost["bias"] = bias_enable.result()
+
     for name, minutes in cost.items():
         spice.note(f"{name}: {minutes:.2f} CPU minutes")
 

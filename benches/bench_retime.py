@@ -2,6 +2,8 @@
 # bench_retime.py   count capture, retiming and synchroniser resolution
 # ---------------------------------------------------------------------------------------------
 
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
 import spice
@@ -27,6 +29,15 @@ LEAF_LOAD = "64f"            # tdc retimer leaf: 53.4 fF of route and its pad
 # DCO periods in 2 ps steps (424 count captures) and the low count bits take all four values.
 # Capture timing does not depend on the fref period, and the short period keeps the run within
 # its CPU budget. One 100 MHz cycle comes first for the logic clock's high time and the power.
+# The walk is split into two transients that run side by side, each single-threaded, to cut
+# the wall time. Each half is built like the whole walk: the 100 MHz cycle, two power-up
+# captures, the captures read, and one more capture. A run ends about when its last capture
+# would be read, so that capture is read at some corners and on some sides only. The halves
+# read phase steps 2 to 106 and 107 to 210, as one walk does. The second half's fref edges
+# come 256 DCO periods earlier than in one walk, a whole counter cycle and a whole number of
+# synchroniser periods, so every capture meets the same tap phase, count and divider state.
+# Other shifts change which high count bits move at a capture, and with them its setup and
+# hold. The second half is the longer run, so the resolution runs go beside it.
 SLOW_CYCLES = 1
 SLOW_PERIOD = 10e-9
 SWEEP_CAPTURES = 212
@@ -36,8 +47,15 @@ MAX_STEP = 40e-12            # margins within 1 ps of a 5 ps step run
 SKIP_CAPTURES = 3            # captures while the counters leave their power-up state
 READ_DELAY = 0.9e-9          # capture edge to reading the count, or just before the next capture
 
+POWER_UP_CAPTURES = SKIP_CAPTURES - SLOW_CYCLES
+READ_CAPTURES = SWEEP_CAPTURES - POWER_UP_CAPTURES - 1
+FIRST_HALF = (READ_CAPTURES + 1) // 2
+SWEEP_HALVES = (("sweep_first", 0, FIRST_HALF),                        # run name, first phase step,
+                ("sweep_second", FIRST_HALF, READ_CAPTURES - FIRST_HALF))   # captures read
+
 SYNC_STAGES = 3              # flops between fref and CKR
 SYNC_DIVIDE = 4              # CK0 periods a synchroniser clock period
+COUNT_CYCLE = 256            # CK0 periods an 8-bit count cycle
 YEAR = 365.25 * 86400
 
 KIT_LOADS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__clkbuf_4"]
@@ -59,10 +77,11 @@ def crossings(time, volts, level, rising=None):
 
 
 def fref_pwl(edges_up, edges_down):
+    # nine digits keep the 2 ps phase steps exact to 1 fs
     points = [(0.0, "0")]
     for up, down in zip(edges_up, edges_down):
         points += [(up, "0"), (up + REF_EDGE, "{vdd}"), (down, "{vdd}"), (down + REF_EDGE, "0")]
-    return " ".join(f"{time:.6e} {level}" for time, level in points)
+    return " ".join(f"{time:.9e} {level}" for time, level in points)
 
 
 def tap_sources():
@@ -77,10 +96,13 @@ def tap_sources():
 # Capture sweep
 # ---------------------------------------------------------------------------------------------
 
-def sweep_times():
+def sweep_times(first, reads):
+    """fref edges and stop time of a half that starts at phase step first and reads that many captures."""
     ups = [START + k * SLOW_PERIOD for k in range(SLOW_CYCLES)]
-    sweep_start = START + SLOW_CYCLES * SLOW_PERIOD
-    ups += [sweep_start + k * SWEEP_PERIOD for k in range(SWEEP_CAPTURES)]
+    lead = first * SWEEP_PERIOD
+    lead -= np.floor(lead / (COUNT_CYCLE * T_DCO)) * COUNT_CYCLE * T_DCO
+    sweep_start = START + SLOW_CYCLES * SLOW_PERIOD + lead
+    ups += [sweep_start + k * SWEEP_PERIOD for k in range(POWER_UP_CAPTURES + reads + 1)]
     downs = [up + SLOW_PERIOD / 2 for up in ups[:SLOW_CYCLES]]
     downs += [up + SWEEP_PERIOD / 2 for up in ups[SLOW_CYCLES:]]
     stop = ups[-1] + SWEEP_PERIOD + 1e-9
@@ -90,8 +112,8 @@ def sweep_times():
 BITS = ["j0", "j1", "q2", "q3", "q4", "q5", "q6", "q7"]
 
 
-def sweep_deck(context, kit):
-    ups, downs, stop = sweep_times()
+def sweep_deck(context, kit, name, first, reads):
+    ups, downs, stop = sweep_times(first, reads)
     counts = " ".join(f"cnt0_{bit}" for bit in range(8))
     counts12 = " ".join(f"cnt12_{bit}" for bit in range(8))
     loads = "\n".join(f"xload{side}_{bit} cnt{side}_{bit} 0 0 vdd vdd nc{side}_{bit} sky130_fd_sc_hd__inv_1"
@@ -148,7 +170,7 @@ def sweep_deck(context, kit):
         ".control",
         "set num_threads=1",
         f"tran {MAX_STEP:.3g} {stop:.6e} 0 {MAX_STEP:.3g}",
-        "wrdata sweep.dat " + " ".join(probes),
+        f"wrdata {name}.dat " + " ".join(probes),
         ".endc",
         ".end"]), probes, stop
 
@@ -160,7 +182,7 @@ def count_value(volts, level):
     return low + 4 * sum(bit << k for k, bit in enumerate(bits[2:]))
 
 
-def capture_check(time, wave, names, vdd):
+def capture_check(time, wave, names, vdd, reads):
     """Least setup and hold of the captures, and captures that disagree with the CK edges."""
     level = vdd / 2
     column = {name: wave[:, k] for k, name in enumerate(names)}
@@ -209,7 +231,7 @@ def capture_check(time, wave, names, vdd):
             value = int(sum(1 << bit for bit in range(8) if volts[bit] > level))
             if garbled or value != (anchor_value + counted) % 256:
                 errors += 1
-    if samples < 2 * (SWEEP_CAPTURES + SLOW_CYCLES - SKIP_CAPTURES - 1):
+    if samples < 2 * reads:
         raise spice.SimulationError(f"only {samples} captures found")
     return min(min(margin_setup), min(margin_hold)), errors, samples, min(margin_setup), min(margin_hold)
 
@@ -302,10 +324,11 @@ def resolution_deck(context, offsets, edge, stop):
 
 
 def resolution_run(context, offsets, edge, tag, stop=None):
-    """Clock edges at the first stage, each copy's first stage output rise, and the leaf delay."""
+    """Clock edges at the first stage, each copy's first stage output rise, the leaf delay and
+    the run's CPU minutes."""
     work = context.workdir
     stop = stop or edge + RESOLVE_WINDOW
-    spice.run(resolution_deck(context, offsets, edge, stop), work, f"resolution{tag}")
+    _, minutes = spice.run_timed(resolution_deck(context, offsets, edge, stop), work, f"resolution{tag}")
     time, wave = spice.read_wrdata(work / "resolution.dat")
     if time[-1] < 0.999 * stop:
         raise spice.SimulationError(f"resolution run {tag} stopped early")
@@ -319,15 +342,16 @@ def resolution_run(context, offsets, edge, tag, stop=None):
     for copy in range(len(offsets)):
         times = crossings(time, wave[:, 2 + copy], level, rising=True)
         rises.append(times[0] if len(times) else np.inf)
-    return clock_edges, np.array(rises), arrival[0] - (edge + offsets[0])
+    return clock_edges, np.array(rises), arrival[0] - (edge + offsets[0]), minutes
 
 
 def resolution(context):
-    """Fitted tau and window of the first synchroniser stage, and the MTBF in years."""
+    """Fitted tau and window of the first synchroniser stage, the MTBF in years, a note on the
+    fit and the CPU minutes of the runs."""
     from scipy.optimize import curve_fit
 
     stop = EDGE_TARGET + 3.5 * SYNC_DIVIDE * T_DCO
-    clock_edges, _, _ = resolution_run(context, [stop], 0.0, "_clock", stop=stop)
+    clock_edges, _, _, minutes = resolution_run(context, [stop], 0.0, "_clock", stop=stop)
     if len(clock_edges) < 3:
         raise spice.SimulationError("the synchroniser clock does not run")
     period = np.median(np.diff(clock_edges))
@@ -340,7 +364,8 @@ def resolution(context):
     plateau = None
     for step in range(BRACKETS):
         offsets = np.linspace(low, high, BRACKET_COPIES)
-        clocks, rises, _ = resolution_run(context, offsets, edge, f"_b{step}")
+        clocks, rises, _, run_minutes = resolution_run(context, offsets, edge, f"_b{step}")
+        minutes += run_minutes
         if np.min(np.abs(clocks - edge)) > 3e-12:
             raise spice.SimulationError(f"resolution run {step}: the clock edge moved between runs")
         passed = rises < edge + MASTER_SHARE * period
@@ -355,7 +380,8 @@ def resolution(context):
 
     # log-spaced edges before the boundary, fitted with the metastable offset free
     offsets = np.concatenate([low - FIT_BEFORE, low + (high - low) * FIT_INSIDE])
-    _, rises, leaf = resolution_run(context, offsets, edge, "_fit")
+    _, rises, leaf, run_minutes = resolution_run(context, offsets, edge, "_fit")
+    minutes += run_minutes
     delays = rises - edge
     usable = delays < MASTER_SHARE * period
     if np.count_nonzero(usable) < 5 or np.any(~usable[:len(FIT_BEFORE)]):
@@ -384,38 +410,61 @@ def resolution(context):
     resolve = (SYNC_STAGES - 1) * (period - plateau - max(setup, 0.0))
     # the first stage samples fref on one CK0 edge in four, but the rate is taken as every edge
     mtbf = np.exp(resolve / tau) / (window * F_DATA * F_DCO) / YEAR
-    spice.note(f"tau {tau * 1e12:.2f} ps, window {window * 1e12:.3g} ps, fit residual {residual * 1e12:.2f} ps "
-               f"over {len(distance)} points, clock-to-output {plateau * 1e12:.1f} ps, setup {setup * 1e12:.1f} ps, "
-               f"resolution time {resolve * 1e12:.0f} ps over {SYNC_STAGES - 1} synchroniser periods of {period * 1e12:.1f} ps")
-    return mtbf
+    text = (f"tau {tau * 1e12:.2f} ps, window {window * 1e12:.3g} ps, fit residual {residual * 1e12:.2f} ps "
+            f"over {len(distance)} points, clock-to-output {plateau * 1e12:.1f} ps, setup {setup * 1e12:.1f} ps, "
+            f"resolution time {resolve * 1e12:.0f} ps over {SYNC_STAGES - 1} synchroniser periods of {period * 1e12:.1f} ps")
+    return mtbf, text, minutes
 
 
 # ---------------------------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------------------------
 
+def sweep_half(context, kit, name, first, reads):
+    """Capture figures of one half of the sweep, its waves and its CPU minutes."""
+    deck, probes, stop = sweep_deck(context, kit, name, first, reads)
+    _, minutes = spice.run_timed(deck, context.workdir, name)
+    time, wave = spice.read_wrdata(context.workdir / f"{name}.dat")
+    if time[-1] < 0.999 * stop:
+        raise spice.SimulationError(f"{name} stopped at {time[-1]:.4g} s of {stop:.4g} s")
+    return (capture_check(time, wave, probes, context.vdd, reads), retimer_choice(time, wave, probes, context.vdd),
+            (time, wave, probes), minutes)
+
+
 def run(context):
     work = context.workdir
     work.mkdir(parents=True, exist_ok=True)
     kit = spice.kit_cells(KIT_LOADS, work / "kit_loads.spice")
 
-    deck, probes, stop = sweep_deck(context, kit)
-    spice.run(deck, work, "sweep")
-    time, wave = spice.read_wrdata(work / "sweep.dat")
-    if time[-1] < 0.999 * stop:
-        raise spice.SimulationError(f"the sweep stopped at {time[-1]:.4g} s of {stop:.4g} s")
-    margin, errors, samples, setup, hold = capture_check(time, wave, probes, context.vdd)
-    choice = retimer_choice(time, wave, probes, context.vdd)
+    # two ngspice at a time: both halves, and the resolution runs after the shorter first half
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        halves = [pool.submit(sweep_half, context, kit, *half) for half in SWEEP_HALVES]
+        synchroniser = pool.submit(resolution, context)
+        checks, choices, waves, minutes = zip(*[half.result() for half in halves])
+        mtbf, fit, resolution_minutes = synchroniser.result()
+
+    margin = min(check[0] for check in checks)
+    errors = sum(check[1] for check in checks)
+    samples = sum(check[2] for check in checks)
+    setup = min(check[3] for check in checks)
+    hold = min(check[4] for check in checks)
+    choice = min(choices)
+
+    # the 100 MHz cycle is the same in both halves, so the first gives its figures
+    time, wave, probes = waves[0]
     high = logic_clock_high(time, wave, probes, context.vdd)
     slow_end = START + SLOW_CYCLES * SLOW_PERIOD
     power = supply_power(time, wave, probes, context.vdd, START + 1e-9, slow_end)
+
     spice.note(f"{samples} captures, least setup {setup * 1e12:.1f} ps, least hold {hold * 1e12:.1f} ps")
     spice.note(f"least distance from fref to the used retimer's first clock edge {choice * 1e12:.1f} ps")
     spice.note(f"logic clock high time at 100 MHz {high * 1e9:.2f} ns")
     spice.note(f"power with fref at 100 MHz: counter {power['counter'] * 1e3:.3f} mW, "
                f"retimer {power['retimer'] * 1e3:.3f} mW")
+    spice.note(fit)
+    spice.note("CPU minutes: " + ", ".join(f"{half[0]} {cost:.2f}" for half, cost in zip(SWEEP_HALVES, minutes))
+               + f", resolution runs {resolution_minutes:.2f}")
 
-    mtbf = resolution(context)
     spice.figure("capture_margin_ps", margin * 1e12)
     spice.figure("count_errors", errors)
     spice.figure("mtbf_years", mtbf)

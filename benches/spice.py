@@ -110,26 +110,39 @@ def run(deck_text, workdir, name):
     """Write NAME.sp in workdir, run ngspice in batch, return the log text.
 
     A deck that ends with an error, prints 'Error' or leaves a failed measure raises."""
+    return run_timed(deck_text, workdir, name)[0]
+
+
+def run_timed(deck_text, workdir, name):
+    """run, returning the log text and the CPU minutes of this ngspice alone.
+
+    The child is reaped with wait4, so its own CPU time is known even while other ngspice
+    runs of the same bench go on beside it."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     deck = workdir / f"{name}.sp"
     log = workdir / f"{name}.log"
     deck.write_text(deck_text)
     env = environment()
-    result = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=workdir, env=env,
-                            stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
-                            stderr=subprocess.PIPE, text=True)
+    process = subprocess.Popen(["ngspice", "-b", deck.name, "-o", log.name], cwd=workdir,
+                               env=env, stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
+                               stderr=subprocess.PIPE, text=True)
+    stderr = process.stderr.read()
+    process.stderr.close()
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    minutes = (usage.ru_utime + usage.ru_stime) / 60.0
     text = log.read_text(errors="replace") if log.exists() else ""
     lowered = text.lower()
     bad = [line for line in text.splitlines()
            if line.lower().startswith(("error", "fatal")) or "failed" in line.lower()
            and "meas" in line.lower()]
-    if result.returncode != 0 or bad or "simulation(s) aborted" in lowered \
+    if process.returncode != 0 or bad or "simulation(s) aborted" in lowered \
             or "timestep too small" in lowered:
         tail = "\n".join((bad or text.splitlines())[-15:])
-        raise SimulationError(f"ngspice failed on {deck} (exit {result.returncode}):\n{tail}\n"
-                              f"{result.stderr[-2000:]}")
-    return text
+        raise SimulationError(f"ngspice failed on {deck} (exit {process.returncode}):\n"
+                              f"{tail}\n{stderr[-2000:]}")
+    return text, minutes
 
 
 def read_wrdata(path):

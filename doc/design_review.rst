@@ -222,12 +222,13 @@ The table gives the fix made so far and what stays open, each open part with its
      - high
      - Ten cycles at 50 steps a cycle. The time-step failure came from KLU's pivot order with the
        logic's bridges (pivrel 0.1 cures it), and XSPICE's trtol of 1 doubled the step count.
-       Tuning runs on the ring and TDC level; everything but the ten cycles takes 7.7 to 9.1
-       CPU-minutes. The register writes and start-up handshake of the logic's top add 12
-       reference edges before the ten cycles, which take 31 to 48 CPU-minutes under load, so the
-       bench's limit is 85 minutes, not the 45 asked.
-     - Loop bench at every corner within its limit, printing its CPU minutes. ``make lock_200`` is
-       built; its tt attempts stopped (operating point, memory), so it stays pending (``lock_200``).
+       Tuning runs on the ring and TDC level; the runs on the path to the ten cycles took 13 to
+       17.5 CPU-minutes under load at 73d32c2, with the code run and the model comparison beside
+       that path in a second ngspice. A restore takes eleven reference edges of register writes
+       and start-up handshake before the ten cycles, which take 31 to 54 CPU-minutes under load,
+       so the bench's limit is 120 minutes, not the 45 asked.
+     - Loop bench at every corner within its limit, printing its CPU minutes. ``make lock_200`` gave
+       its first figure at tt (37bcb08); ss and ff have not run at 200 steps (``lock_200``).
    * - FL5
      - The TDC bench samples before the ring turns cleanly forward.
      - high

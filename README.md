@@ -79,7 +79,7 @@ SKY130 under `$PDK_ROOT`).
 | Command | What it does |
 |---|---|
 | `make lock` | The closed loop at typical, about 40 CPU minutes: tuning run on the ring and TDC level, probe run on the whole transistor deck, start from preset codes written to the logic's registers with half a DCO period of phase error on the behavioural level that the probe run fits (the logic calibrates its count windows), the model comparison, and eleven reference cycles of the whole transistor deck started in lock. Writes `doc/lock_transient.png`. |
-| `make test` | Unit, logic and measurement tests, then `signoff run signoff/tolringclock.toml`, then prints `signoff/pending`. |
+| `make test` | Unit, logic and measurement tests beside `signoff run signoff/tolringclock.toml` (with `-j` the core count rounded up to a multiple of three, 9 on 8 cores, so that each of the three planted faults runs its three corners at once), then prints `signoff/pending`. |
 
 Longer runs outside CI, each recorded in `doc/runs.md`, failures too:
 
@@ -108,22 +108,30 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 
 ## 4. Bench cost
 
-Each bench prints its own CPU minutes. The table gives them from the sign-off run of cfd006d, where up
-to eight benches ran side by side. The loop bench's run in lock takes 38 to 43 of its minutes, behind
-the register writes that start it. The TDC bench's mismatch samples at tt stop on their first garbled
-word; samples 3 and 6 ran to their end in 25.4 and 33.7 minutes. The whole `.ci/run` took 119 minutes
-(7115 s: tests 2, sign-off spec check 97, planted faults 19, all three caught), against the 60 that the
-architecture allows (`tdc_cpu` in `signoff/pending`); one other simulation shared the machine.
+Each bench prints its own CPU minutes. The table gives them from the `.ci/run` of 3b5546f on a clean
+clone with an empty HOME, on a 2.0 GHz host where every bench took 1.3 to 2.1 times its CPU minutes of
+the sign-off run of cfd006d, with up to eight benches side by side. The loop bench's run in lock took 47
+to 54 of its minutes, behind the eleven reference edges of register writes and start-up handshake
+that a restore needs. The TDC bench's mismatch samples at tt stop on their first garbled word; samples
+3 and 6 ran to their end in 35.8 and 46.9 minutes. The sign-off spec check took 7219 s (120 minutes),
+against the 60 that the architecture allows for the whole `.ci/run` (`tdc_cpu` in
+`signoff/pending`); its figures equal those of cfd006d in the results table. The planted faults ran
+after it.
+
+Since that run the retime bench runs its capture sweep in two halves side by side and the model bench
+its decks two at a time, each ngspice single-threaded, which shortens both benches' wall time and the
+planted faults' rounds on them, and `make test` runs the unit tests beside the sign-off run
+(doc/runs.md section 11). The TDC and loop benches are unchanged.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| ring | 21.2 | 21.8 | 21.5 |
-| retime | 10.6 | 9.5 | 14.7 |
-| tdc (one run a corner; tt adds ten mismatch samples) | 26.2 | 25.8 | 24.7 |
-| model | 8.1 | 7.7 | 8.5 |
-| loop | 52.8 | 50.3 | 57.5 |
-| outdiv | 3.9 | 3.6 | 4.9 |
-| logic (no corner) | 2.0 | | |
+| ring | 32.7 | 32.8 | 32.4 |
+| retime | 16.2 | 13.0 | 20.3 |
+| tdc (one run a corner; tt adds ten mismatch samples) | 33.2 | 32.8 | 33.6 |
+| model | 13.0 | 13.0 | 14.0 |
+| loop | 67.6 | 62.8 | 75.2 |
+| outdiv | 8.3 | 7.4 | 9.8 |
+| logic (no corner) | 2.7 | | |
 
 ## 5. Package notes
 

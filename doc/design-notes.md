@@ -46,6 +46,7 @@ Each note records a failure met while building the design, its cause and the fix
 | The divide-by-4 stage settled 195 ps after the clock at ss, against a 205 ps high phase. | TSPC stage 3 and its inverter were too small. | Stage 3 at p 2.5 and n 1.5 um, inverter 1.2/2.4 um, which gives 159 ps. |
 | The output bench stopped at 71.3 ns at tt with a time step too small on a reference edge. | Convergence on the fast edge with default tolerances. | abstol 1e-10 and chgtol 1e-15 in the deck. This is a workaround and not a root cause. |
 | The bench's kit-cell file overwrote the leaf netlist that signoff writes. | Both were named cells.spice in the run folder. | The kit cells are written to kit_cells.spice. |
+| The deterministic period jitter of the ten cycles on transistors was 5.66 to 7.74 ps against at most 4 ps. | In the tt run in lock of 73d32c2 (loop bench by `signoff sim`, doc/runs.md section 2.2) the ring's own periods (tap 0 against tap 12) spread by 1.67 ps, while the divide-by-1 output's periods alternate every DCO cycle, short and long by 2.6 to 3.6 and 0.3 to 2.2 ps about the median through the whole reference cycle, 6.39 ps peak to peak. The output bench at tt (`signoff sim` at 5a39640, ideal sine taps and no counter) shows the same alternation on its own, 414.5 and 418.8 ps (4.3 ps), so the divider's free-running divide-by-2 stage, whose TSPC flop and latches load ckx and ckbx differently on alternate cycles, moves the divide-by-1 edges. The sampler kickback moves the ring's period by about 0.8 ps in the cycle of a reference edge (TDC bench bracketing run at tt). | Open (`det_jitter` in the pending list). The divider is to take its clock pair from its own inverters on ck1b and ckb1b, so that ckx and ckbx carry only the divide-by-1 gate and the synchronisers; a first version (XI5 and XI6 as XI3 and XI4, driving the divide-by-2 flop and latches on ckdx and ckdbx, with 4 fF wires) was tried on a branch. In the output bench (`signoff sim`, doc/runs.md section 10) the divide-by-1 alternation fell from 4.34, 4.44 and 3.70 ps to 0.13, 0.15 and 0.07 ps at tt, ss and ff, with modes 4 and no runt, but the duty error rose from 0.45, 0.89 and 1.24 % to 3.32, 2.05 and 4.18 %, because ckx lost the divider's load that its inverter's pfet width was chosen to centre. It is not merged until the duty is centred again and the loop bench has run with it at every corner. A second version added gate twins of the moved gates on ckx and ckbx, channels tied to the rail, so that those nodes keep the divider's mean load: duty error 0.88, 1.60 and 1.72 %, alternation 0.12, 0.28 and 0.00 ps, no runt, and in the loop bench det. jitter 2.70 ps at tt and 2.07 ps at ff; at ss the divide-by-1 output stopped when the preset codes landed in the run in lock and stayed low, with the 5 ns start and with the sign-off configuration's start alike, while the sign-off configuration's divider kept running (doc/runs.md sections 2.3 and 10), so it is not merged either. The output bench's ideal taps at a fixed frequency did not show this; it needs a tap frequency step. |
 
 ## 5. Counter and retimer
 
@@ -118,6 +119,7 @@ Each note records a failure met while building the design, its cause and the fix
 | From preset codes the loop locked 0.65 to 1.27 us after reset release over the retimer sweep. | Five register writes, the transfer and 30 cycles of window calibration come first, and the proportional dither leaves 104 ppm cycles that restart the 16-cycle window. | Window calibration in 16 samples with 64 and 128 LSB of dither and 8 scoring cycles: 0.52 to 1.01 us over the sweep (commit 2b86e5e). The case holds 1.2 us over the sweep; the preset start with half a DCO period holds 1 us (0.86 us). |
 | With the model bench's parameters (tests/cases/model_tt.json of commit 635d812) the case `relock_fine_at_rail` found no relock within 1.5 us: the held pair 12/242 was re-centred to 13/131, and the loop then sat 2.5 steps from the lock point (error -5 half-steps) with the code at 127 until the 100-cycle relock timer reloaded the pair (branch rtlfix at 635d812, `python3 -m pytest -q -k relock_fine_at_rail` in tests/logic, tt). With the parameters of 0b092ae the same case went from 14/240 to 15/113 and failed the same way. | The re-centred pair moves by the measured coarse step, 111 LSB at tt, against 114.5 LSB that the law gives from 12/242 to code 13: band search measures each code over 8 cycles to one TDC step, about 3 % of a step of 34 TDC steps. The 3.5 LSB (200 ppm) left is held by the proportional path at a standing phase error outside the 2-step lock window, and the track gear's integrator (ki 12, norm 36) removes it at 0.03 LSB a cycle, over 1 us. | A relock from a re-centred held pair starts in the acquisition gear (lock_monitor's held_moved) and shifts to track after 24 valid samples, bumplessly; a relock from held codes that are not moved stays in track. The case relocks in 0.65 us at tt (commit 69132c4, same command). Runs of the case's body with the other corners' parameters, not committed: 0.63 us at ff, 0.52 us at ss with the drift run to 9000 cycles (within 4000 cycles the ss code reaches 216, not the rail), and 0.54 us with the tt parameters of 0b092ae. |
 | The case `drift_one_percent` gave 2.17 steps of phase error at the coarse re-centring against its 2 steps, with the tt parameters of 0b092ae (measured step 129 LSB; branch rtlfix at 69132c4, a run of the case's body with those parameters, not committed). With the parameters of 635d812 it passed (1.03 steps at tt), 1.56 steps at ss over 400 us and 1.34 at ff in such runs. | The re-centring moves the integrator by the measured step on one ckr edge; 129 LSB against the law's 126.4 LSB from 14/240 leaves the code 2.6 LSB low, about 150 ppm fast, and the drift pushes the same way. The track gear's integrator takes that frequency error out slowly, so the phase runs on while it does: the case's margin rested on the sign of the step's error. | A re-centring also returns the filter to the acquisition gear for 24 valid samples, with the bumpless shift back to track (loop_filter, commit 0a6f5f1). At that commit, in runs of the case's body: 1.14 steps with the tt parameters of 0b092ae (0.96 to 1.10 with seeds 1 to 3), and with those of 635d812 1.05 steps at tt (1.00 to 1.06 with seeds 1 to 3), 1.12 at ss over 400 us (its code reaches the rail only after 200 us) and 1.31 at ff; the case itself passes at tt. A finer step measurement (the search's final pair over more cycles) would cost cold-lock time and was not made. |
+| In the loop bench at ss with the restore's edges 5 ns apart (branch loopburst) the loop moved the phase step's error the wrong way (sign -1, -3.40 steps against +0.85 expected), and the bench could not read the counts. | After the step every sample lay at r 19 to 22, where the logic reads cnt12, and no sample of the run had fallen in r 6 to 8 or 16 to 18, where the logic learns the counters' offset. | Open (`restore_offset` in signoff/pending); the 5 ns start is not merged. Tried on a branch (restore, 8986d1f, not merged; doc/runs.md section 2.4): the detector learnt the offset from every readable sample with the loop on or off and cleared it at reset, on a new window and while the ring was stopped; learning with the loop off first left a value one count out from the window calibration's samples (logic case `retimer_delay_sweep` failed), so the value was cleared with the flag. With the burst spacing chosen for fraction steps coprime with 24, tt and ff met every row of the bench but det_jitter, and at ss the loop's first sample fell 13.5 steps from its aim, no sample before it taught the offset, and the sign was -1 again; the burst's samples are read under the reset window, and nine edges at steps of 12 to 13 cover few fractions. |
 | `model.plant.run_rtl` failed with a relative out_dir (FileNotFoundError on params.json). | The simulator runs in its own folder under out_dir and reads the parameter and result paths, given relative to the caller's folder, from there. | out_dir is resolved to an absolute path first; tests/test_plant.py runs it from a relative folder (commit 28b007a). |
 
 ## 9. TDC bench
@@ -129,9 +131,12 @@ Each note records a failure met while building the design, its cause and the fix
 | The tap clocks carried 30 fF and fl0 and fl12 a kit inverter each, unlike the analog level. | Loads were estimates. | The analog level's wire estimates, and the counter, retimer and divider as their input charge for one edge over the supply, measured on those blocks at tt: 29.9 and 26.1 fF on ck0 and ck12, 12.1 and 6.5 fF on fl0 and fl12, 3.2 fF on fref. |
 | In mismatch sample 1 of tt the tuning run put 2.34 GHz at fine 101 of coarse 17, where the measuring deck then ran at 2.3284 GHz (commit e22011d). | The tuning deck held one more kit buffer. The kit draws every device's mismatch in turn, so the extra instance made the tuning deck another sample. | Every deck holds the same instances in the same order, and a unit test compares them. Each bisection run's ring crossings before its first edge must agree with the bracketing run's within 0.05 ps (they agree exactly), or the bench fails. |
 | The 24 unaimed edges of the bracketing run fell in 12 pairs, so every starting bracket was 28 to 32 ps wide and four bisection runs left 2 ps (tt and ff, commit e22011d). | The slot was counted in periods of 2.34 GHz, while the ring ran 0.06 to 0.08 % slower with the samplers working. The phase then drifted 1.25 ps a slot, and phases adjacent in the period are 13 slots apart. | Slots are counted in the loaded period (0.08 % longer). |
-| Mismatch sample 1 of tt stopped in its bracketing run on the word 010000000000011111111111 at 307 ps (commit 6672f6f). | The samplers' own offsets. The taps and leaf clocks of that sample are regular within 0.1 and 2.1 ps, while sampler 1 turns at least 14 ps early and sampler 0 at least 4.5 ps late. A deck of 16 samplers with mismatch put 10 thresholds beyond 150 mV (8.5 ps) at the tap crossing's common mode, against 2 mV without mismatch. | Open. The bench fails the sample and names the edge, its phase and the word. An offset study deck (signoff sim at tt, two mismatch samples) traced the offsets, up to 380 mV, to the clocked regeneration paths (44 mV rms Vth mismatch at w 0.5) and the latch nfets (20 mV rms), which carry about 210 uA while the input pair, in weak inversion at 0.69 V, carries a few uA. A resized sampler (LVT input pair 8/0.3, paths 0.42/1, latch w 2) gave at most 11.9 mV over 108 samplers in that study; it is not in the design yet (`sampler_offset` in the pending list). |
+| Mismatch sample 1 of tt stopped in its bracketing run on the word 010000000000011111111111 at 307 ps (commit 6672f6f). | The samplers' own offsets. The taps and leaf clocks of that sample are regular within 0.1 and 2.1 ps, while sampler 1 turns at least 14 ps early and sampler 0 at least 4.5 ps late. A deck of 16 samplers with mismatch put 10 thresholds beyond 150 mV (8.5 ps) at the tap crossing's common mode, against 2 mV without mismatch. | Open. The bench fails the sample and names the edge, its phase and the word. An offset study deck (signoff sim at tt, two mismatch samples) traced the offsets, up to 380 mV, to the clocked regeneration paths (44 mV rms Vth mismatch at w 0.5) and the latch nfets (20 mV rms), which carry about 210 uA while the input pair, in weak inversion at 0.69 V, carries a few uA. `sizing/saff_offset.py` (96 samplers, seed 1, tt) found offsets up to 503 mV (240 mV rms) on the sampler of the design. A resized sampler (LVT input pair 8/0.3 on a tail of 8 um, paths 0.42/1, latch w 2, precharge w 1) gave at most 13.4 mV (5.8 mV rms) over 96 samplers in two mismatch samples (`make saff_offset`), with the decision at 5 mV kept (385 ps tt, 505 ps ss), but its input load rose from 2.2 to 15.9 fF with the clock running and its clock load from 6.4 to 20.5 fF. In the TDC bench at tt (study branch, doc/runs.md section 1.4) the ring ran 1.54 % slower at 16/60 and the largest step was 23.45 ps, the steps of samplers 1 to 9 and 18 to 23 alternating by up to 9 ps, so the resized sampler was not merged (`sampler_offset` in the pending list). The study also found that the sampler's tail node floats while the clock is low and keeps the last input's level, so a decision within 14 mV of the threshold after a large input step can come out wrong; whether this memory is what moves sampler 7's transition when the TDC bench's edges come closer (the row on closer edges below) was not separated. |
 | A bench run costs 20 to 22 CPU minutes, so the ten mismatch samples at tt take about 220. | Five transients of 46 ns with 1,450 devices at about 5 CPU seconds a nanosecond. Bisection gains one bit an edge, so about 120 edges are needed for 1 ps. The time step is not what sets the cost: with a maximum step of 26 ps (16 a cycle, in place of 50) the bracketing run at tt took 4,033 time points against 6,538, because the samplers' decisions hold the step short, and the ring ran 0.39 % slower at 16/60 (2.3251 against 2.3341 GHz) from the integration error (`signoff sim` at tt, uncommitted variant of 37bcb08, stopped after its tuning runs). | Open (`tdc_cpu` in the pending list); the coarser step was not adopted. |
 | In the sign-off run of d4f1cb2 the largest step was 21.38 ps at tt and 20.10 ps at ff, above 20 ps, and 19.59 ps at ss. | The tuning band let the ring run 1 % slow, where the bracketing run's unaimed edges gather and the bisection keeps wide brackets (section 3). | The band narrowed to -0.5 % to +0.3 % (section 3); 19.29, 19.59 and 18.59 ps at tt, ss and ff. |
+| A bench run took 24.7 to 26.2 CPU minutes a corner in the sign-off run of cfd006d, against 5 in the architecture. | Each of the five transients spent 10 ns before its first edge and 1.52 ns on each edge. The start-up kicks' PWL gate sources put 96 breakpoints in every cycle, so the first 2 ns took 924 time points where the 8.3 ps step needs 240 (bracketing run at tt, 6,541 time points in all). Elsewhere the step stays near 8.3 ps (120 time points a ns before the edges, 128 to 137 during them) at about four iterations a point, so the time step leaves little to gain. | Tried on a branch and not merged: the first edge at 8 ns, where the settled-ring check passed at tt and ss, the kicks' gates as B sources, whose pwl() sets no breakpoints (268 time points in the first 2 ns), and only the vectors read saved, which took 1.5 % off a 12 ns deck. With these the bracketing run at tt took 5,683 time points, and the bench took 26.3 CPU minutes at tt and 26.0 at ss (signoff sim at b8d0afa, largest step 19.22 and 20.03 ps, resolution 1.83 and 1.44 ps), two runs side by side at a load average of about 6.5 on 8 cores. The largest step at ss, 20.03 ps against 19.59 ps with the first edge at 10 ns, misses tdc_step by less than the resolution, so the bench does not decide that row at ss, and the change saved no CPU time under that load. `tdc_cpu` stays open. |
+| Edges closer than 1.52 ns did not keep the bench's accuracy at every corner. With edges 0.66 ns apart and the reference high 0.15 ns, tt met its figures in 16.7 CPU minutes, but at ss bisection run 2 read Q8 at 1.08 V (commit 61c2858). With bisection edges 0.84 ns apart the largest step was 20.42 ps at tt and 21.68 ps at ss (37623d0), and with 1.09 ns 19.07 ps at tt in 23.6 CPU minutes but 20.47 ps at ss (93ff5a5). | At ss, Q reaches 90 % of its swing 0.48 ns after the sampler clock on average and up to 0.66 ns, and a decision close to the threshold set the latch late in a clock pulse of 350 ps. At 0.84 ns each edge lay one step in phase from the edge before, and sampler 7's transition at ss came 3.8 ps earlier than with edges 1.52 ns apart. At 1.09 ns, with neighbouring edges 11 and 13 steps apart in phase, it still came about 2 ps earlier (steps 6 and 7 of 15.09 and 20.47 ps against 17.23 and 18.55 ps), more than the two runs' resolutions of 1.04 and 1.41 ps explain. Which part of the sampler or the ring carries that history was not found. | Not adopted. The edges stay 3 13/24 periods apart. The branch's check that every Q lies within 10 % of a rail when read was not merged with it. A bracketing run of 36 unaimed edges 2 19/36 periods apart, with four bisection runs, gave starting brackets of 18.41 ps at tt and 15.25 ps at ss (against 27.86 and 21.91 ps). |
+| The first run with edges 0.66 ns apart stopped at tt with sampler 0 turning twice over the period (commit 7fdbc55). | The last word was read one slot after its edge, while the sampler clock follows the reference edge by 0.52 ns, so it gave the word of the edge before. | Edges 0.66 ns apart were not adopted. A run with edges closer than the clock delay plus Q's settling must read its last word one slot after its own clock edge. |
 
 ## 10. Model bench
 
@@ -188,6 +193,7 @@ before (KLU pivot order, pivrel 0.1, section 7) and did not recur.
 | On the new top the preset codes reached the bank on the logic clock edge of the loop's first sample, so at ss the ring still ran at the reset codes (16/128, about 180 MHz from 8/57) for part of the first cycle, and the comparison deviated by 20.3 % (phase step) and 17.5 % (frequency step). | The sequencer loads the start codes as it leaves its settle state and closes the loop on the same edge. | The loop's first sample is placed half a step past the lock point, where the loop holds, and the step comes on the second sample, after the codes have landed (2.6 % and 4.3 % at ss). |
 | A count check of the run in lock stopped with "cnt12 needed before the counters' offset could be learnt" once the start moved 6 steps past the lock point. | The first sample fell outside the cnt0 window, and the bench's reference decode learnt the offset only from samples before the one that needed it. | The offset is one number for the whole record, so it is taken from the record's first sample that teaches it, wherever that sample lies. |
 | With its registers written one a reference edge, the run in lock carries 12 reference edges of writes and start-up handshake before the ten cycles, and grows from 121 to about 240 ns of the whole deck. | The register port is clocked by ref_in, and the written fields reach ckr through a snapshot handshake of about five edges. | Not mended. The bench's whole run reached 42.6 of a 45-minute limit at ff on a loaded machine, so the limit is 60 minutes; a preset path that loads codes and windows while the reference is still held low would save about 110 ns of the whole deck. |
+| The loop bench took 50 to 58 CPU minutes a corner, 8.6 to 12.5 of them before the ten cycles on transistors, and its runs went one after another. | The ten cycles need the ring-level code run and the start with restored windows, but not the model comparison, and the start probe ran three reference cycles past the loop's first sample. | The code run goes beside the start probe and the comparison beside the run in lock, two single-threaded ngspice at a time, each reaped with wait4 so that its CPU minutes are its own. The start probe ends 9 ns after reference edge 11 (counted from 0), where a restore reaches the loop's first sample: six writes, the edge that launches the snapshot, two synchronising ckr edges and the copy, then one edge each in idle and settle. The ckr edge of that sample comes 4.4 to 5.4 ns after its reference edge, and a first tail of 2 ns ended the probe before it (6fdfaae, mended in 73d32c2). Leaving idle straight for the first step when the settle time is over would save one edge, 10 ns of the run in lock, and the logic bench passed with it, but the timing estimate's total negative slack grew from 161.4 to 163.2 ns and the sequencer's worst path from 10.25 to 10.56 ns, so the logic was left as it was (doc/runs.md section 2.2). |
 | The run in lock at ss was stopped by the kernel for want of memory 25 CPU minutes in, with two other runs in lock beside it. | ngspice kept every node vector of the whole deck, about 4 GB over 240 ns. | The transistor runs save only the vectors that they write out. |
 | On the logic's top the ten cycles on transistors gave correction_sign -1 at tt and ff (the phase moved 2.28 steps away at tt against 1.74 expected back), with 72 to 74 % deviation from the model. | The logic shows 16/128 on the bank from reset and loads the start codes only as the loop closes. After that coarse switch the ring ran about 1000 ppm fast for some 40 ns (tt), which acts as a frequency step. The old bench set the codes from the start of the run, 10 ns before the first reference edge. | The logic now puts written codes on the bank while the start-up writes go on, and the placement of the first sample was mended (the row on ff below). At ff after the plate keepers the ring ran within 100 ppm of the probe's prediction from its first 10 ns at the new codes, so the drift seen at tt before the keepers was not met there. |
 | The ten cycles at ff gave correction_sign -1 and 76.6 % from the model in the sign-off run of d4f1cb2, and -1 and 71.7 % again at 9ca8a7c: the sample after the step read 10.8 steps below the lock point, and the phase moved further away. | The placement took the ring at the reset codes 16/128, seven coarse codes from the preset 23/134, from the tuning run's local gains, which put it 870 ppm slower than it ran (2.48802 against 2.49020 GHz) for the first 105 ns. The loop's first sample fell 7.7 steps past the lock point instead of 0.5, and the step put the next at 13.2 steps, beyond half a DCO period. The logic's counts read that as 13.2 steps ahead and raised the fine code, while the bench's nearest lock point read it as 10.8 steps behind, so the correction looked reversed. The placement also missed that the coarse code reaches the bank one ckr edge before the fine code, and that the ring takes a new code about 1.05 ns after its ckr edge. The tuning run's 1/f^2 fit is no better at the reset codes (1000 ppm fast). | COARSE and FINE cross to ckr under their own handshake, and an idle sequencer shows them (5028082), so at ff the coarse code landed at 65.5 ns and the fine at 75.4 ns instead of about 105 and 115.7 ns. With that and the 1/f^2 fit (71cbc47) ff gave +1 and 2.7 %, the sample after the step at +6.27 steps, partly because two errors of about 3.5 steps cancelled. The bench now measures the ring level at the reset, preset and lock codes and at the lock coarse with fine 128, scales the probe by those ratios and places the two landings apart, each 1.05 ns after its edge (6b2aa23). At ff the ring level's ratio of the reset to the preset codes came within 10 ppm of the whole deck's. |

@@ -103,6 +103,84 @@ resolution either way, so the shares of the samplers, the fref tree and the bise
 were not separated. A computation of the unaimed edges' phases over the new band found no slot of 3.30
 to 3.75 periods whose widest gap stays lower than that of 3 13/24 periods.
 
+### 1.3 Cheaper bench runs
+
+The runs below tried to shorten the bench's transients, on a branch that was not merged (the commits named are that branch's; the bench in the design is still that of e4fb7a2, with its first edge at 10 ns and 3 13/24 periods between edges). Each used `signoff sim build/<run>.toml tdc --corner
+<corner> --samples 0 -j 1` on a copy of the sign-off configuration, two side by side beside other work at
+a load average of 6 to 11 on 8 cores. Every commit below starts the first edge at 8 ns, saves only the
+vectors read, and fails a run whose Q lies more than 10 % of the supply from a rail when read. From
+61c2858 on, the start-up kicks are driven by B sources. slot2 is an uncommitted variant of 7fdbc55 with edges 2 13/24
+periods apart and the reference high 0.3 ns, run from a copy of the tree. The steps of b2fb876 (tdc2
+runs, section 1.2) are those of e4fb7a2, whose bench and blocks are the same.
+
+| Run | Corner | Commit | Edges | Result | CPU minutes |
+|---|---|---|---|---|---|
+| tdcfast_tt | tt | 7fdbc55 | 24 unaimed and 4 x 24 aimed, 0.66 ns apart | stopped after the bracketing run: sampler 0 turns twice (its last word was read before the last edge's Q) | 3.9 |
+| slot2_tt | tt | 7fdbc55 variant | 24 unaimed, 1.09 ns apart | bracketing run only (widest starting bracket 29.42 ps), then stopped by hand | 5.0 in the bracketing run |
+| tdcfast2_tt | tt | 61c2858 | 36 unaimed and 4 x 24 aimed, 0.66 ns apart | 2.3342 GHz at 16/60, step_max_ps 19.19, dnl_max_lsb 0.111, resolution 1.31 ps, widest starting bracket 20.52 ps | 16.7 |
+| tdcfast2_ss | ss | 61c2858 | as tdcfast2_tt | bracketing run passed (widest starting bracket 14.30 ps); bisection run 2 read Q8 at 1.08 V, so the word had not settled | 10.3 |
+| tdcfast3_tt | tt | 37623d0 | 36 unaimed 1.08 ns and 4 x 24 aimed 0.84 ns apart | 2.3342 GHz, step_max_ps 20.42 (tdc_step missed), dnl_max_lsb 0.143, resolution 1.85 ps, widest starting bracket 18.41 ps | 22.1 |
+| tdcfast3_ss | ss | 37623d0 | as tdcfast3_tt | 2.3398 GHz at 8/89, step_max_ps 21.68 (tdc_step missed), dnl_max_lsb 0.247, resolution 1.76 ps, widest starting bracket 15.25 ps | 21.4 |
+| tdcfast4_tt | tt | 93ff5a5 | 36 unaimed 1.08 ns and 4 x 24 aimed 1.09 ns apart | 2.3342 GHz, step_max_ps 19.07, dnl_max_lsb 0.109, resolution 1.20 ps, widest starting bracket 18.41 ps | 23.6 |
+| tdcfast4_ss | ss | 93ff5a5 | as tdcfast4_tt | 2.3398 GHz, step_max_ps 20.47 (tdc_step missed), dnl_max_lsb 0.154, resolution 1.04 ps, widest starting bracket 15.25 ps | 23.1 |
+| tdcfast5_tt | tt | b8d0afa | 24 unaimed and 4 x 24 aimed, 1.52 ns apart | 2.3342 GHz at 16/60, step_max_ps 19.22, dnl_max_lsb 0.076, resolution 1.83 ps, widest starting bracket 27.95 ps | 26.3 |
+| tdcfast5_ss | ss | b8d0afa | 24 unaimed and 4 x 24 aimed, 1.52 ns apart | 2.3398 GHz at 8/89, step_max_ps 20.03, dnl_max_lsb 0.123, resolution 1.44 ps, widest starting bracket 21.95 ps | 26.0 |
+
+The steps are given below in ps, from sampler 0's transition to sampler 1's and on round the period.
+
+| Run | Steps |
+|---|---|
+| tdcfast2_tt | 19.19 17.37 18.12 18.10 18.19 17.99 18.19 18.00 17.21 17.95 17.97 17.31 18.05 18.12 18.02 18.05 17.14 18.10 17.93 18.12 17.52 19.12 17.35 15.89 |
+| tdcfast3_tt | 20.42 17.21 17.68 18.10 17.77 17.52 17.32 18.45 18.37 16.86 18.35 18.46 17.60 17.40 18.44 17.31 18.62 17.51 17.53 18.47 17.82 17.72 17.48 16.55 |
+| tdcfast3_ss | 17.88 17.96 17.53 18.36 17.68 17.75 13.42 21.68 17.29 18.28 18.43 17.15 18.66 17.51 18.11 17.72 18.02 17.84 16.73 18.69 17.40 18.76 15.71 19.35 |
+| tdcfast4_tt | 18.23 17.46 18.35 17.45 18.40 17.83 17.45 17.28 18.35 18.34 17.21 18.34 18.00 17.46 18.46 17.42 17.67 17.93 18.60 16.93 18.46 18.34 15.92 19.07 |
+| tdcfast5_tt | 18.15 18.54 17.84 18.13 16.68 19.22 17.53 17.54 17.30 19.22 17.28 17.43 17.95 18.30 17.84 18.22 17.41 18.83 17.19 17.44 17.24 19.11 17.31 17.11 |
+| tdcfast5_ss | 20.03 16.22 18.70 17.70 18.67 16.32 19.04 16.64 18.63 18.25 17.98 16.96 19.27 16.98 17.78 17.10 19.18 17.14 17.79 17.82 17.36 17.46 18.50 16.30 |
+| tdcfast4_ss | 17.26 18.65 17.70 17.78 18.09 17.04 15.09 20.47 18.26 17.84 18.14 17.79 17.65 17.63 17.69 17.91 17.55 17.85 17.85 17.91 17.96 17.67 17.91 18.25 |
+
+At tt the steps lie within 1.77 ps (tdcfast2_tt), 1.65 ps (tdcfast3_tt) and 1.99 ps (tdcfast4_tt) of
+tdc2_tt's, whose steps alternate by about 2 ps. At ss steps 6 and 7 lie 3.81 ps below and 3.13 ps above
+tdc2_ss's in tdcfast3_ss, and 2.14 ps below and 1.92 ps above in tdcfast4_ss, so sampler 7 turns earlier
+when the edges come closer than 1.52 ns. The shorter spacings were therefore not adopted (design notes,
+section 9). Nor was b8d0afa, whose largest step at ss (20.03 ps) misses tdc_step by less than its resolution of 1.44 ps while saving no CPU time under that load. The time points and analysis times of single transients at tt are given below
+from the ngspice logs (`rusage all`).
+
+| Transient | Length | Time points | Iterations | Analysis time |
+|---|---|---|---|---|
+| bracketing run of e4fb7a2 (24 edges 1.52 ns apart) | 46.4 ns | 6,541 (924 in the first 2 ns) | not logged | not logged |
+| bracketing run of 61c2858 (36 edges 0.65 ns apart) | 32.2 ns | 4,309 (268 in the first 2 ns) | 17,862 | 239 s |
+| bisection run 1 of 61c2858 (24 edges 0.66 ns apart) | 24.5 ns | 3,289 | 13,488 | 172 s |
+| bracketing run of 37623d0 (36 edges 1.08 ns apart) | 47.5 ns | 6,172 | 25,684 | 364 s |
+| bisection run 1 of 37623d0 (24 edges 0.84 ns apart) | 28.9 ns | 3,836 | 15,792 | 226 s |
+| bisection run 1 of 93ff5a5 (24 edges 1.09 ns apart) | 35.2 ns | 4,580 | 18,920 | 254 s |
+| bracketing run of 7fdbc55 (PWL kicks, 24 edges 0.66 ns apart) | 23.8 ns | 3,829 (924 in the first 2 ns) | 15,138 | 222 s |
+| slot2 bracketing run (24 edges 1.09 ns apart) | 34.1 ns | 5,055 | 20,386 | 297 s |
+| first 12 ns of the 61c2858 bracketing deck, read vectors saved (twice) | 12 ns | 1,579 | 6,457 | 94.6 and 94.7 s CPU |
+| the same, every vector kept | 12 ns | 1,579 | 6,457 | 96.1 s CPU |
+
+### 1.4 With a resized sampler (study, not merged)
+
+The resized sampler of section 9 was tried in the TDC bench on a study branch that was not merged, because of the steps below; the commits named are that branch's. The runs below used `signoff sim build/<run>.toml tdc --corner tt -j 1` on copies of the sign-off
+configuration, with `--samples 0` for the corner alone, beside the offset study or another TDC run. The
+resized sampler slows the ring at the starting code 16/60 from 2.3341 GHz (tdc2_tt) to 2.2982 GHz, by
+1.54 %, and while the samplers work it runs 1.07 % slower again than before the first edge, against
+0.08 % with the former sampler. The bench's slot was still counted with 0.08 % in the first run.
+
+| Run | Corner | Commit | Result | CPU minutes |
+|---|---|---|---|---|
+| tdc_tt | tt | 623ffa0 | 2.2982 GHz at 16/60, so tuned again (coarse 16: 2.3061 to 2.2743 GHz, coarse 13: 2.3538 to 2.3200 GHz); 2.3397 GHz at 13/103, period over the edges 431.98 ps (2.3149 GHz); stopped on a widest starting bracket of 154.74 ps, more than 2.5 steps | about 18 (wall clock from its files; a failed run prints no CPU figure) |
+| tdc_tt2 | tt | 3dd5ece | 2.3398 GHz at 13/103 without tuning, period over the edges 431.94 ps, widest starting bracket 19.93 ps; step_max_ps 23.45, dnl_max_lsb 0.303, resolution 2.75 ps, so tdc_step is missed | 31.4 |
+| tdcmm_tt (`--samples 2`) | tt | 6a336bc | ran the corner first, not a sample, with the figures of tdc_tt2 up to its second bisection run; stopped by hand | about 14 (wall clock) |
+| by hand, header of mismatch sample 1 (seed 1) | tt | 78a2ec5 | bracketing run and bisection runs 1 and 2 without a garbled word at 13/103 (period 431.96 ps, widest starting bracket 20.09 ps); stopped by hand in bisection run 3, so no step or DNL figure | about 24 (wall clock) |
+
+The steps of tdc_tt2 in ps, from sampler 0's transition to sampler 1's and on round the period, are
+17.64 21.50 14.48 21.91 14.28 22.37 14.16 23.34 14.67 17.67 17.96 17.70 17.94 17.80 18.04 17.84 18.10
+19.15 12.84 23.45 15.84 19.75 15.70 17.82. From sampler 1 to 9 and from 18 to 23 they alternate by up
+to 9 ps between neighbours, far more than the run's resolution of 2.75 ps, while the steps from sampler
+9 to 17 lie within 0.35 ps of the mean of 18.0 ps. The cause was not separated. The resized sampler's input load more than
+doubles while its clock is high, and its clock load is three times the former, so the disturbance of
+the taps while the samplers decide and the fref tree's leaf timing are the first candidates.
+
 ## 2. Loop bench by hand (signoff sim)
 
 The loop bench was run outside the sign-off run with `signoff sim` on a copy of the configuration at
@@ -266,6 +344,167 @@ again at f6039fd with those checks (1.79 CPU minutes). The model bench at 71cbc4
 lock and relock run the same RTL, gave cold_lock 3.052 us, relock 0.53 us, bw 1.457 MHz, peaking
 0.93 dB, jitter 1.21 ps (TDC 1.03, DCO 0.25, fine 0.58), counter_margin 66.6 % and norm 36; the
 stretch goal cold_lock_stretch (2 us) is missed at 3.052 us, as before.
+
+### 2.2 The bench's critical path
+
+From commit 73d32c2 the ten cycles on transistors wait only for the runs whose results they use.
+The start with restored windows and the ring-level code run go side by side, and the two model
+comparison runs follow the start beside the code run and the run in lock. Each ngspice is single-threaded and is reaped
+with wait4, so every run's CPU minutes are its own. The start probe ends one reference period after
+edge 11 (counted from 0), where a restore reaches the loop's first sample. The three corners were run
+side by side with `signoff sim build/loopfast_<corner>.toml loop --corner <corner> -j 1`, each on its
+own copy of the configuration, on a machine that other work kept at a load of 6 to 7 on 8 cores. The
+runs before the ten cycles took the CPU minutes below.
+
+| Run | tt | ss | ff |
+|---|---|---|---|
+| tuning (ring level) | 2.94 | 3.28 | 3.51 |
+| probe (whole deck, 21 ns) | 7.79 | 4.65 | 8.81 |
+| settle_shift and settling run (behavioural level) | 2.46 | 2.63 | 2.52 |
+| ring level at the codes of the run in lock | 2.47 | 2.40 | 2.60 |
+| path to the ten cycles, as the bench prints it | 15.68 | 12.99 | 17.46 |
+| beside the path: start probe and model comparison | 1.97 | 1.94 | 2.23 |
+| wall time to the ten cycles (minutes) | 15.8 | 13.1 | 17.5 |
+
+The start probe and both comparison runs ended before the code run, so none of them lies on the
+path. The probe took 4.7 to 8.8 CPU minutes against 3.6 in earlier runs of the same deck, with three
+whole decks side by side. The ten cycles of these runs are given below.
+
+| Corner | Settling run (behavioural level) | Model comparison (settling level) | Ten cycles on transistors | CPU minutes (path before the ten cycles, beside it, run in lock, whole bench) | Wall time |
+|---|---|---|---|---|---|
+| tt | WINDOW 0, lock in 0.46 us from +11.63 steps, codes 12/157 | phase step 4.0 % of 6.01 steps, frequency step 2.3 % of 7.31 steps | count errors 0, sign +1 (sample after the step +8.97 steps, reduced by 2.19 against 1.78 expected), 3.1 % from the model, det. jitter 6.39 ps, 23.98 mW | 15.68, 1.97, 47.40, 65.13 | 63.3 minutes |
+| ss | WINDOW 3, lock in 0.60 us from +11.99 steps, codes 6/60 | phase step 4.3 % of 6.00 steps, frequency step 1.9 % of 7.26 steps | count errors 0, sign +1 (sample after the step +7.66 steps, reduced by 2.72 against 2.02 expected), 9.9 % from the model, det. jitter 7.74 ps, 24.32 mW | 12.99, 1.94, 46.96, 61.96 | 60.2 minutes |
+| ff | WINDOW 22, lock in 0.49 us from +12.03 steps, codes 23/111 | phase step 2.2 % of 6.00 steps, frequency step 2.7 % of 7.48 steps | count errors 0, sign +1 (sample after the step +6.53 steps, reduced by 2.00 against 1.69 expected), 6.6 % from the model, det. jitter 5.66 ps, 24.84 mW | 17.46, 2.23, 54.30, 74.08 | about 72 (16:00 to 17:12) |
+
+The run in lock covers 241.3 ns of the whole deck, about 120 ns of it before the loop's first sample (10 ns
+quiet and eleven reference edges). Every row of the bench was met at tt, ss and ff except det_jitter
+(at most 4 ps), which stays pending. The figures at tt and ss equal those of the earlier runs that
+the README gives (det. jitter 6.39 and 7.74 ps, power 23.98 mW at tt, model_phase_step 3.96 and
+9.87 %). The ff figures equal those of the earlier runs too (det. jitter 5.66 ps, model_phase_step 6.60 %). The run in lock took 47.0 to 54.3 CPU minutes, against 38 to 48 in earlier runs, and the
+whole bench 62 to 74.
+
+Earlier attempts of the same day are listed below, failures included.
+
+| Run | Result |
+|---|---|
+| 6fdfaae, 15:22 | stopped by hand in the tuning runs to try the change to the sequencer below |
+| 6fdfaae, 15:27 | all three ended by SIGTERM 8 s after their start, from outside the bench (cause not found); started again detached from the shell |
+| 6fdfaae, 15:39 | each stopped at the start probe with "the sequencer never reached the loop state": the probe ended 2 ns after edge 11, and the logic clock edges came 4.4 ns (tt), 5.4 ns (ss) and 5.3 ns (ff) after their reference edges (mended in 73d32c2). The code run had finished beside the start probe. Tuning 2.90, 2.90 and 2.89, probe 8.57, 5.45 and 9.55 CPU minutes (tt, ss, ff) |
+
+A restore takes eleven reference edges before the loop's first sample: six writes, the edge that
+launches the snapshot, two synchronising ckr edges, the copy, and one edge each in idle and settle.
+A sequencer that leaves idle straight for its first step, when the settle time is already over, saves
+the settle edge and 10 ns of the run in lock. It was tried in the working tree of 6fdfaae and not
+committed. The logic bench passed with it (`signoff sim build/loopfast_logic.toml logic -j 1`: 56
+cases, 0 failures, 0 reset unknowns, 2.75 CPU minutes). The timing estimate of rtl/README.md
+section 8 (`yosys -q -l build/timing/synth.log rtl/timing/estimate.ys`, then
+`sta -exit rtl/timing/estimate.tcl`) was run twice on each version, each time in a fresh export,
+and gave the same figures both times. The sequencer's worst path was read with `report_checks` to
+the flip-flops whose outputs are sequencer nets. The table gives the figures.
+
+| RTL | Worst slack | Total negative slack | Sequencer's worst arrival |
+|---|---|---|---|
+| 6fdfaae | -2.32 ns | -161.42 ns | 10.25 ns |
+| idle straight to the first step | -2.26 ns | -163.22 ns | 10.56 ns |
+
+The total negative slack and the sequencer's worst path got worse, so the sequencer was left as it
+was. The same RTL of 6fdfaae run once through `yosys -p "script rtl/timing/estimate.ys"` gave -2.12
+ns, -204.52 ns and 11.56 ns, so ABC's result moves by more than this change with the way yosys is
+called.
+
+### 2.3 The restore on reference edges 5 ns apart (tried, not merged)
+
+The restore's six writes and its handshake count reference edges, not time, so a branch (4bfdcf6,
+loopburst) put the first nine edges of the start 5 ns apart and kept the last three up to the loop's
+first sample at 100 MHz; ring_phase counted each early edge's kickback. The output divider on its own
+clock pair with gate twins (section 10) was merged into the same branch (7dfd7ae). The three corners
+ran side by side (`signoff sim build/loop_<corner>.toml loop --corner <corner> -j 1`) beside other
+benches, at a load of 7 to 10 on 8 cores.
+
+| Corner | Start | Run in lock | Figures | CPU minutes (path, run in lock, bench) |
+|---|---|---|---|---|
+| tt | first loop sample on edge 10, preset codes from 45.46 ns | 191.3 ns against 241.3 | count errors 0, sign +1 (sample after the step +11.87 steps, reduced by 3.58 against 3.06 expected), 2.0 % from the model, det. jitter 2.70 ps, 24.39 mW; settling and comparison figures as before (lock 0.47 us, phase step 4.05 %, frequency step 2.39 %) | 13.89, 40.60, 56.75 |
+| ss | edge 11, preset codes from 44.78 ns | 200.9 ns | the bench stopped in the count check: "cnt12 needed and no sample of the record teaches the counters' offset". The record's fractions were 13 and then 19 to 22, and no sample of the whole run fell in r 6 to 8 or 16 to 18. Read again from the run's files with each counter's samples against their own median: count errors 0, but sign -1 (the phase moved by -3.40 steps against +0.85 expected) and 176 % from the model. The divide-by-1 output also stopped at 50 ns and stayed low (output supply 0.07 to 0.09 mA from 45 ns against 2.4 mA before) | 13.47, 42.30, not printed |
+| ff | edge 11, preset codes from 39.70 ns | 201.1 ns | count errors 0, sign +1 (+9.88 steps, reduced by 2.84 against 2.54 expected), 4.8 % from the model, det. jitter 2.07 ps, 25.32 mW | 15.43, 47.10, 65.04 |
+
+The shorter start moved the ss record's samples out of the counters' teaching windows, and the logic
+reads those samples from cnt12 with an offset that no sample has taught; whether that alone turned
+the sign is not separated yet (`restore_offset` in signoff/pending). The start is not merged. Two runs of the ss deck by hand (ngspice with the project's start-up file, one thread each, beside a
+sign-off run) separated the stopped output. The run in lock of this branch at ss with the sign-off
+configuration's divider, cut to 80 ns, kept the divide-by-1 output running (24 rising edges every
+10 ns from 40 to 80 ns). The run in lock of the sign-off run of 3b5546f at ss (100 MHz start, codes
+landing at 64 to 74 ns) with the divider of this branch, cut to 100 ns, stopped: 22 edges from 60 to
+70 ns, one from 70 to 80 ns and none after, the output supply falling from 2.37 mA at 30 ns to
+0.07 mA at 90 ns. So the divider on its own clock pair stops at ss when the preset codes land, with
+either start; the output bench, with ideal sine taps at a fixed frequency, does not show it.
+
+### 2.4 The restore's burst with the offset learnt before the loop (tried, not merged)
+
+On a branch that is not merged (restore; the commits named below are that branch's), the burst of
+section 2.3 was run again with the phase detector learning the counters' offset with
+the loop off (the branch's phase_detect.sv; design notes section 8) and the burst spacing chosen on each run so that the fraction
+moves by a number of steps coprime with 24 from edge to edge, at the reset and at the preset codes of
+the settling level (`burst_spacing`). The sequencer takes a restored window as it leaves idle. The
+count check reads cnt12 samples with the offset of the run's first sample that teaches it
+(`run_offset`). The three corners ran side by side, with the model bench at tt beside them, on a
+machine at a load of about 4 to 5 on 8 cores, with
+`signoff sim build/restore2_<corner>.toml loop --corner <corner> -j 1` at commit 8986d1f (a later
+commit changed comments and documents only). The table gives the start and the run in lock.
+
+| Corner | Burst spacing | Fraction step a burst edge in the run in lock | Run in lock | Start |
+|---|---|---|---|---|
+| ss | 5.227 ns | 12 to 13 steps at the reset codes | 203.1 ns | preset codes at the bank from 41.13 ns on the settling level; loop's first sample on edge 11 |
+| tt | 5.539 ns | 23 steps (one back) at the reset codes | 205.5 ns | preset codes from 48.83 ns; edge 11 |
+| ff | 5.541 ns | 19 steps (five back) at the reset codes | 205.3 ns | preset codes from 47.74 ns; edge 11 |
+
+The ten cycles of the same runs are given below.
+
+| Corner | Settling run | Ten cycles on transistors | CPU minutes (path, beside, run in lock, bench) |
+|---|---|---|---|
+| ss | lock 0.60 us, codes 6/60, window 3; frequency step 1.77 % | count errors 0, sign -1 (sample after the step +2.41 steps, moved by -4.71 against 0.53 expected back), model_phase_step 416.5 %, det. jitter 7.66 ps, 24.34 mW | 13.43, 2.83, 44.59, 60.94 |
+| tt | lock 0.46 us, codes 12/157, window 0; frequency step 1.97 % | count errors 0, sign +1 (+11.64 steps, reduced by 3.64 against 3.12 expected), model_phase_step 3.51 %, det. jitter 6.64 ps, 24.00 mW | 15.87, 2.98, 46.74, 65.66 |
+| ff | lock 0.49 us, codes 23/111, window 22; frequency step 2.60 % | count errors 0, sign +1 (+9.50 steps, reduced by 2.83 against 2.51 expected), model_phase_step 5.03 %, det. jitter 5.26 ps, 24.84 mW | 17.07, 2.93, 50.70, 70.76 |
+
+At tt and ff every row of the bench was met except det_jitter, which stays pending; the run in
+lock took 46.7 and 50.7 CPU minutes against 47.4 and 54.3 for the design's bench (section 2.2), for
+205.5 and 205.3 ns of the whole deck against 241.3. At tt the restored window is 0, so the burst's
+first samples (r 7 and 6, at the reset codes) taught the logic the offset, and the record's samples
+at r 22 were read from cnt12 with it. At ff the burst's samples, read under the reset window, did
+not teach, and the loop's first sample (r 16, from cnt0) taught the offset that the samples at r 21
+used.
+
+At ss the loop's first sample fell at r 23, 13.5 steps from the 9.5 where `place_start` put it
+(the 5 ns start put it at r 0, section 2.3), and the sample after the step at r 11. The sample before the
+loop's first, the only one before it that the logic reads with the restored window, lay at r 23
+and taught nothing, and the burst's samples, read at r 11, 23, 12, 1, 14, 3, 15, 9 and 23 against
+the restored window, fell in no teaching window either. A step of 12 to 13 steps is coprime with 24
+or nearly so, but it alternates between the two halves of the period and walks by one step every
+two edges, so nine edges cover few fractions. The spacing is chosen from the settling level's code
+law, which is fitted near the preset codes; at the reset codes the ring level's frequencies of the
+same runs (2.20929 GHz at ss, 2.34195 GHz at tt) give the steps measured here (13.2 and 23.3), so
+the choice needs the ring level's frequencies and a rule for coverage within nine edges, not
+coprimality alone. The first loop sample was read from
+cnt12 with the offset unknown, the next (r 11, from cnt0) was dropped, and the phase moved away from
+the lock point while the fine code fell from 60 to 39. So transistor_sign and model_phase_step are
+missed at ss, and `restore_offset` stays in signoff/pending. The placement error at ss (13.5 steps
+here and 9.5 with 5 ns edges at the first loop sample, against 1.75 at the sample after the step
+with the 100 MHz start of 6b2aa23) is not explained yet; the
+ring_phase prediction of the burst's kickback at the reset codes, 8 % below the preset frequency at
+ss, is where to look.
+
+The logic bench at 8986d1f (`signoff sim build/restore2_logic.toml logic -j 1`) ran 57 cases with 0
+failures and 0 unknown reset bits in 2.79 CPU minutes, and `python3 -m pytest -q tests` passed 338
+tests. The model bench at tt (`signoff sim build/restore2_tt_model.toml model --corner tt -j 1`,
+11.69 CPU minutes) gave the figures of the design's sign-off run: cold lock 3.052 us (codes 12/163,
+norm 36), relock 0.53 us, bandwidth 1.457 MHz, peaking 0.93 dB, jitter 1.21 ps and counter margin
+66.6 %; cold_lock_stretch (2 us) is missed as before.
+
+Earlier attempts of the same work are listed below.
+
+| Run | Result |
+|---|---|
+| logic bench at c9dea77 with the logic cases of 8986d1f, the offset learnt with the loop off and its flag cleared on a new window or a ring restart (`signoff sim build/restore_logic.toml logic -j 1`) | 1 failure in 57 cases (`retimer_delay_sweep`: 5.3 steps of phase error after lock at a retimer delay of 17 steps), 2.70 CPU minutes. Samples of the window calibration, read under the reset window, left a held value one count out (design notes section 8); 8986d1f clears the value with the flag |
+| loop bench at c9dea77, ss, tt and ff side by side (`build/restore_<corner>.toml`), and the model bench at tt | stopped by hand in the probe, 6 minutes in, when the logic bench showed the failure above; tuning 3.13, 3.17 and 3.27 CPU minutes |
 
 ## 3. Settling run with transistor samplers, tree, tap buffers and retimers (make settle_transistor)
 
@@ -578,3 +817,154 @@ sensitivity comes from 20 differential kicks of 15 fC between taps 0 and 12, and
 of one segment at 24 bias points of the cycle plus the line's series loss. It leaves out the bias
 generator's noise and the common-mode path from a single-ended current to phase. A repeat of the
 kick run at tt with kicks of 30 fC gave an rms sensitivity within 0.1 % of the 15 fC run's.
+
+The bench runs its ngspice decks two at a time, each single-threaded. The counter chirp and the bias
+run go beside the coarse sweep and the lock run, and the noise and analog level runs go side by side
+after the lock run, so the coarse sweep, the lock run and the analog level set the wall time. Each
+run's CPU minutes are those of its own ngspice. The bench of 5bc034b was run at tt and ss at the same
+time (`signoff sim build/model_<corner>.toml model --corner <corner> -j 1` on 795e5bc with that file in
+the working tree) beside other benches, at a load average of 8 on 8 cores. Every figure and note
+equalled the sign-off run of 3b5546f, apart from CPU minutes, and so did the written parameters apart
+from their commit stamp. The table compares the two, with the wall time from the bench's command line
+to its last log line. Both runs had other benches beside them, so their wall times compare only
+roughly.
+
+| Corner | Run | Wall time | CPU minutes | Coarse sweep, lock run, analog level | Counter, bias |
+|---|---|---|---|---|---|
+| tt | sign-off run of 3b5546f, one run after another | 783 s | 12.98 | 2.28, 5.27, 2.57 | 2.36, 0.35 |
+| tt | 5bc034b, two at a time | 599 s | 11.12 | 2.15, 4.30, 2.48 | 1.75, 0.31 |
+| ss | sign-off run of 3b5546f, one run after another | 785 s | 13.00 | 2.47, 5.53, 2.47 | 2.06, 0.34 |
+| ss | 5bc034b, two at a time | 632 s | 11.45 | 2.14, 4.82, 2.41 | 1.57, 0.33 |
+
+## 9. Sampler offset study (sizing/saff_offset.py, make saff_offset)
+
+`sizing/saff_offset.py` builds a deck of samplers on one ideal clock (40 ps edges, 0.5 ns high, 1.25 ns
+period) and gives each its own differential DC input about the tap crossing's common mode of 0.69 V. It
+finds each sampler's threshold by search over runs of the same deck: the first run steps every input
+from -0.6 to +0.6 V in seven levels, and each of the three runs after it places five levels inside the
+bracket left, so the last bracket is 0.93 mV wide. Every level is held for two clock cycles and the
+second decision is read, because the tail node floats while the clock is low and keeps the level of the
+last input. A first draft that read the first cycle after each step found out-of-order decisions within
+14 mV of a threshold after a step from -0.6 V. A last run gives every sampler 5 mV on either side of its
+threshold, then 0.7 V either way, and must read every decision as the thresholds predict. It times the
+clock's 50 % point to Q's, the latch and drain nodes of the first sampler back to 90 % of VDD after the
+clock falls, and the clock source's charge over a rising edge. A separate deck drives one sampler's
+inputs with antiphase 0.35 V sines at 2.4 GHz about 0.69 V and takes INP's capacitance from the
+fundamental of its current, with the clock running, and from an AC analysis with the clock low.
+
+By hand the script builds the kit's corner models and sets the seed ahead of them; with `--seed 0` the
+mismatch is off and `--cell` takes another sampler netlist. Under `signoff sim` it takes the sample's
+header, so `make saff_offset` (48 samplers in each of two mismatch samples at tt) runs it with the
+kit's mismatch and signoff's seeds. Every run below was made at tt unless the corner says otherwise, one
+or two at a time beside the TDC bench and other work at a load average of 6 to 7 on 8 cores.
+
+The study's figures for the sampler of the design and for the resized one of the study branch (not merged, section 1.4) are given below.
+
+| Sampler | Run | Commit | Samplers | Offset, largest and rms | Decision at 5 mV, median and largest | Decision at 0.7 V | Input load, clock running and low | CPU minutes |
+|---|---|---|---|---|---|---|---|---|
+| before the resize (sampler of e4fb7a2) | `python3 sizing/saff_offset.py --seed 1`, by hand | e9f91da | 96, seed 1 | 503.2 mV, 240.4 mV | 353 ps, 404 ps | 250 ps | 2.19 fF, 1.52 fF | 32.6 |
+| resized (623ffa0, study branch) | `make saff_offset` (signoff sim, mismatch samples 1 and 2) | 623ffa0 | 48 and 48 | 13.4 and 12.5 mV, 5.61 and 5.92 mV (5.76 mV over the 96) | 385 and 384 ps, 397 and 398 ps | 239 and 240 ps | 15.9 fF, 7.1 fF | 13.5 and 12.4 |
+
+The candidates were compared with 24 samplers of seed 1 at tt (by hand, `--cell` on copies in build/),
+and without mismatch (`--seed 0`, 4 samplers) at tt and ss. The table gives them.
+
+| Candidate | Offset over 24 samplers, largest and rms | Decision at 5 mV, tt and ss | Decision at 0.7 V, tt and ss | Input load, clock running, tt | CPU minutes |
+|---|---|---|---|---|---|
+| before the resize | 395.8 mV, 223.7 mV (the first 24 of the 96 above) | 383 ps, 493 ps | 229 ps, 311 ps | 2.17 fF | 0.4 |
+| A: LVT pair 8/0.3, tail 4, paths 0.42/1, latch 2, precharge 1 | 11.6 mV, 5.29 mV | 409 ps, 538 ps | 240 ps, 327 ps | 15.4 fF | 4.7 |
+| B: A with a standard-threshold pair 4/0.3 | 21.8 mV, 11.5 mV | 613 ps (median of the 24 with mismatch, tt only) | 281 ps (with mismatch, tt only) | 7.1 fF | 4.4 |
+| A with a tail of 8 um (the study's choice) | 11.6 mV, 5.25 mV | 385 ps, 505 ps | 230 ps, 312 ps | 15.9 fF | 5.4 |
+
+Without mismatch the sampler before the resize took 172 ps at tt and 216 ps at ss to precharge its latch
+and drain nodes to 90 % of VDD, and the resized one 201 and 258 ps. Its clock load over a rising edge is
+20.5 fF against 6.4 fF before (tt). Each run without mismatch took 0.4 to 0.5 CPU minutes.
+
+The standard-threshold pair halves the input load but runs in weak inversion at 0.69 V, so the other
+devices' mismatch still reaches the input (11.5 mV rms) and the decision at 5 mV slows by 60 %. The
+offsets of candidate A and of the kept sampler agree within 1 mV sampler by sampler (seed 1), so the
+pair's own Vth mismatch (3.5 mV rms a device by the kit's LVT coefficient, 5.0 mV for the pair) sets
+them. That offset falls only with the square root of the pair's area, which the input load follows.
+
+## 10. Source of the deterministic period jitter
+
+The records below were read with a short script over the files that the runs left: the run in lock's
+`lock_wave.dat` (differential tap 0 against tap 12, fl0, ckr and clk_out) and the output bench's
+`outdiv.dat`. Periods are taken between rising crossings, the ring's at 0 V differential and the
+output's at half the supply, over the last 100 ns of the run in lock and over 20 to 30 ns (the first
+divide-by-1 dwell) of the output bench.
+
+| Run | Commit | Ring periods | Output periods | CPU minutes |
+|---|---|---|---|---|
+| loop bench at tt, run in lock (`signoff sim build/loopfast_tt.toml loop --corner tt -j 1`, section 2.2) | 73d32c2 | 239 periods, mean 416.92 ps, 1.67 ps peak to peak, 0.52 ps rms | 239 periods, 6.39 ps peak to peak, 2.22 ps rms; alternately short by 2.6 to 3.6 ps and long by 0.3 to 2.2 ps about the median at every position in the reference cycle | 65.1 (the bench) |
+| output bench at tt (`signoff sim signoff/tolringclock.toml outdiv --corner tt --samples 0 -j 1`) | 5a39640 | ideal sine taps | 23 periods, alternately 414.5 and 418.8 ps, 4.4 ps peak to peak | 8.1, beside a sign-off run |
+| TDC bench at tt, bracketing run (`signoff sim signoff/tolringclock.toml tdc --corner tt --samples 0 -j 1`, stopped in bisection run 1 by another process) | e4fb7a2 | 13 periods before the first edge 0.23 ps peak to peak; 83 periods among the edges, mean 428.81 ps, 0.98 ps peak to peak, the period holding a reference edge about 0.8 ps longer | not in the bench | not printed |
+| output bench at tt with the divider on its own clock pair (branch, not merged) | outdivclk branch, first run | ideal sine taps | none: stopped by the bench's 10-minute limit at a load of 9 to 10 | not printed |
+| output bench at ss and ff of the sign-off configuration (`.ci/run` of 3b5546f) | 3b5546f | ideal sine taps | alternately 414.4 and 418.9 ps at ss (4.44 ps), 414.8 and 418.5 ps at ff (3.70 ps); duty error 0.89 and 1.24 % | 7.4 and 9.8 |
+| output bench at tt, ss and ff with the divider on its own clock pair (`signoff sim build/odc_<corner>.toml outdiv --corner <corner> --samples 0 -j 1`) | outdivclk branch (d720331), not merged | ideal sine taps | alternation 0.13, 0.15 and 0.07 ps (0.30, 0.21 and 0.36 ps peak to peak over 23 periods); modes 4, no runt; duty error 3.32, 2.05 and 4.18 % | 7.7, 6.8 and 8.1, beside the sign-off run's loop benches |
+| output bench at tt, ss and ff with the divider on its own clock pair and gate twins of the moved clock gates on ckx and ckbx (`signoff sim build/od2_<corner>.toml outdiv --corner <corner> -j 1`) | outdiv2 branch (9b4a47f), not merged | ideal sine taps | alternation 0.12, 0.28 and 0.00 ps (0.25, 0.35 and 0.35 ps peak to peak over 23 periods); modes 4, no runt (shortest pulse 49.0, 46.7 and 48.2 % of the faster period); duty error 0.88, 1.60 and 1.72 % (divide-by-1 duty 50.51, 48.41 and 51.72 %) | 8.5, 8.0 and 9.4, beside three loop benches |
+| loop bench at tt, ss and ff with that divider and the restore on 5 ns edges (section 2.3) | loopburst branch (7dfd7ae), not merged | | det. jitter 2.70 ps (tt) and 2.07 ps (ff); at ss the divide-by-1 output stopped 50 ns into the run in lock and stayed low | 56.75, not printed and 65.04 (the bench) |
+
+The ring's own period spread, mostly the samplers' kickback, is about a quarter of the output's, and the
+output bench shows the alternation without the ring, the counter or the samplers. The divide-by-2 stage
+toggles on ckx in every mode, so its TSPC flop and latches present a different load on ckx and ckbx on
+alternate cycles, and the divide-by-1 gate takes its clock from the same nodes.
+
+## 11. Sign-off run time
+
+The `.ci/run` of 3b5546f on a 2.0 GHz host (section 2.2 and the README's bench cost) took 7219 s in the
+spec check alone. The run folders' file times show where it went: the ring, retime and two TDC runs
+started at once, the TDC's ten mismatch samples and the model bench followed, and the loop bench,
+whose rows come after the model's in the locked limits, started 47 minutes in and ended at 120. The
+planted faults ran after the spec check, each with two cores: the retime bench at three corners for
+capture_on_own_tap and the model bench at three corners for gated_clock_weak, two rounds each, about
+33 and 27 minutes by those benches' times. A `.ci/run` of 795e5bc on another host was stopped at
+7200 s in the planted faults. What was changed, and what was tried and left out:
+
+| Change | Runs | Effect |
+|---|---|---|
+| Retime bench: the capture sweep in two halves side by side, the second moved by 256 DCO periods (a whole count cycle), the resolution runs beside the longer half | `signoff sim build/retime_<corner>.toml retime --corner <corner> -j 1` at 1c9b848, ss and ff side by side at a load of 5 to 9 | capture_margin 148.13 ps at ss (equal), 167.45 ps at ff against 167.95 (the second half's first 25 to 50 captures differ from a continuous walk by up to 8 ps after its own power-up captures; the least hold falls among them); count errors 0, MTBF equal; wall time 408 s (ss) and 643 s (ff), CPU minutes 12.86 and 21.04; at tt 158.54 ps, count errors 0, 18.31 CPU minutes (`signoff sim build/rt_tt.toml retime --corner tt -j 1` on 3a8971a); with tests/faults/capture_on_own_tap.patch applied to a copy of 3a8971a, ss gave 0.53 ps and 104 count errors |
+| Model bench: its decks two at a time (section 8) | `signoff sim build/model_<corner>.toml model --corner <corner> -j 1`, tt and ss | every figure equal; wall time 599 and 632 s against 783 and 785 s |
+| Unit tests beside the sign-off run (`make test`) | | about 2.5 minutes of wall time |
+
+Tried and left out:
+
+| Attempt | Runs | Result |
+|---|---|---|
+| Loop bench: the restore's writes and handshake on reference edges 5 ns apart | section 2.3 | the run in lock covered 191 to 201 ns against 241 and took 40.6 to 47.1 CPU minutes beside other benches; at ss the samples after the phase step left the counters' teaching windows and the correction's sign turned -1, so it was left out |
+| ngspice's device bypass (`.option bypass=1`) | the TDC bench's bracketing deck of the 3b5546f run cut to 12 ns, and the loop bench's run in lock cut to 30 ns, each run by hand with the project's start-up file, with and without the option | 18 % and 12 % less CPU; the ring period moved by 0.17 ps (0.04 %) in the TDC deck, against 0.50 ps between reltol 1e-3 and 1e-4. Left out: the saving is small and every figure would move |
+| The probe run's operating point (5 of its 9 CPU minutes in gmin stepping, 1527 iterations, while the run in lock converges in 21): a nodeset fitted to the preset codes, and the code pins at 0 or at 0.9 V at the operating point with the preset 10 ps later | the probe deck of the 3b5546f run at tt cut to 20 ps | gmin stepping in every case, 1471 to 2574 iterations; cause not found |
+
+### 11.1 Where the time goes, and the planted faults' cores
+
+The `.ci/run` of 345be2d on the same 2.0 GHz host took 147 minutes: spec check 7587 s, planted faults
+1239 s (two hand runs of about 20 CPU minutes each ran beside its first 30 minutes). Its run folders
+give each run's start and end: the ring, retime and TDC runs started at once, the loop bench at tt,
+ss and ff started 48.9, 50.1 and 52.2 minutes in (the locked limits list its rows after the TDC's ten
+mismatch samples and the model's, and the sign-off run starts its runs in that order, as many at a
+time as it has cores), and the loop bench at ff ended the spec check at 126.5 minutes, after 74.3
+minutes (15.1 CPU minutes of tuning, probe, settling and start runs, then 58.1 in the run in lock).
+From about 66 minutes on, only the three loop benches and one mismatch sample ran. In the planted
+faults each fault had two of the eight cores, so the retime bench (capture_on_own_tap) and the model
+bench (gated_clock_weak) each ran their three corners in two rounds: 19.6 and 20.6 minutes.
+
+A model of that schedule (a short script run by hand, not in the repository; runs started in the locked row order as cores free up, CPU shared evenly,
+each run's CPU minutes from that `.ci/run`) gives 123.4 minutes for its spec check against 126.5
+measured. It gives 122.9 minutes with nine runs at a time and 121.4 with the loop bench's ngspice at
+three times the CPU share, so neither the number of runs at a time nor priority shortens the spec
+check much while the loop bench starts behind the samples; starting every run at once with the loop
+bench favoured would give about 89 minutes, but the whole transistor deck holds 2.34 GB and the TDC
+deck 1.77 GB in ngspice (peak resident size, decks of that run cut short, by hand), so 24 GB does not
+hold that many runs side by side.
+
+`make test` now gives the sign-off run the core count rounded up to a multiple of three (`-j 9` on 8
+cores), so that each planted fault has three cores and runs its three corners at once; the `.ci/run`
+of a7235f8 on the same host, idle but for it, with an empty HOME, took 137.8 minutes (exit 0): unit
+tests 337 passed, spec check 7393 s (the loop bench started 44.1 to 44.5 minutes in), planted faults
+841 s against 1239, SIGNOFF OPEN with 28 of 35 rows met as before.
+
+Measured by hand on the run in lock of the `.ci/run` of 345be2d (loop/tt/lock.sp cut to 25 ns, ngspice with
+the project's start-up file, `perf record`): 3080 time points (the 8.33 ps step), 12,983 Newton
+iterations (4.2 a point), 342 s of transient analysis of which 261 s is device evaluation, 34 s
+factoring and 9 s solving; the logic under d_cosim takes under 0.1 % of the samples. The same deck
+with `abstol=1e-10`, `abstol=1e-9` and `abstol=1e-9 vntol=1e-5` took 12,791, 12,774 and 12,675
+iterations, so the tolerances are not what holds the iteration count up.

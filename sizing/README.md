@@ -60,3 +60,13 @@ VBP), `devices` (the segment's multi-finger devices at their stated bias), `coun
 an ideal clock, 3.1 GHz by default, captured every 31 periods) and `tdc` (samplers and fref tree on ideal
 taps, with the retimer's inputs on FL0 and FL12). Each takes `--corner` and prints its CPU minutes. The
 results are recorded in `doc/runs.md`, section 6.
+
+## 5. Sampler offset study
+
+`saff_offset.py` finds the differential threshold of each sampler in a deck of `--samplers` copies of
+`saff` at the tap crossing's common mode (0.69 V), by search over runs of the same deck, and prints the
+offsets, their largest magnitude and rms, the clock-to-Q time at 5 mV about each threshold and at 0.7 V,
+the precharge time, the clock load and the input load at 2.4 GHz. By hand it builds the corner's models
+with the kit's mismatch and `--seed` (0 for none), and `--cell` takes another sampler netlist. Under
+`signoff sim` it takes the sample's header, which carries the mismatch and signoff's seed, as
+`make saff_offset` does. The results are recorded in `doc/runs.md`, section 9.
