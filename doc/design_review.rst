@@ -286,3 +286,61 @@ The table gives the fix made so far and what stays open, each open part with its
        re-checked (``doc/runs.md`` section 6); the bias switch drops, the injector tail and the TDC
        pads' skew that no longer match their comments are rows of ``doc/design-notes.md`` section 13.
      - ``test_runner_gives_sign_off_current`` and ``tests/test_sizing_settings.py``.
+
+4. Review of the corners landing
+================================
+
+A reading of the netlists, benches, logic and waveform files of a sign-off run of e4fb7a2, with short
+decks of single blocks at tt, raised the cases below. Each open part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - CR1
+     - The divide-by-2 and divide-by-4 stages toggle in divide-by-1 mode. Their alternating state
+       loads ``ckx`` differently every DCO cycle, so clk_out's periods alternate by about 4 ps while
+       the ring's own periods spread by 1.4 to 1.7 ps.
+     - high
+     - Open. Two attempts (a divider on its own clock pair, and gate twins on ``ckx`` and ``ckbx``)
+       are recorded in the ``det_jitter`` row.
+     - Row ``det_jitter`` (pending).
+   * - CR2
+     - The samplers' input capacitance follows the reference phase (2.39 fF with CK high, 1.62 fF
+       with CK low, about 1.9 fC of kickback at each edge), so the ring's period steps twice a
+       reference cycle.
+     - high
+     - Open.
+     - ``sampler_offset`` and ``det_jitter`` (pending).
+   * - CR3
+     - The sampler's input pair runs in weak inversion at the taps' crossing common mode while its
+       clocked regeneration paths carry about 210 uA, so its offset under mismatch reaches several
+       hundred mV and most mismatch samples garble a TDC word.
+     - high
+     - Open. The LVT resize (attempt 1) cut the offset to 13 mV but loaded each tap with 15.9 fF.
+     - ``sampler_offset`` and row ``tdc_dnl`` (pending).
+   * - CR4
+     - The ring fails at crossing corners inside the operating range: no clean start at ss, 1.71 V
+       and -40 C, a backward wave kept at ff, 1.71 V and 125 C, and fine_over_coarse 0.799 with fast
+       transistors against slow passives.
+     - high
+     - Open. Waits for the line of CR6, so that the ring mended there is the one that can be built.
+     - ``crossing_overlap``, ``crossing_direction``, ``crossing_overlap_rc`` and ``crossings_left``
+       (pending); the crossing corners' locked limits are copied and not yet included.
+   * - CR5
+     - A TDC bench run takes 12 to 16 CPU-minutes on idle cores, and the three corners with ten
+       mismatch samples are over half the sign-off run's CPU time.
+     - medium
+     - Open.
+     - ``tdc_cpu`` and ``ci_time`` (pending).
+   * - CR6
+     - The line geometry behind ``lseg`` and ``cline`` has a series-loss Q of 0.97, where the model
+       takes 10 to 12.
+     - medium
+     - Open. Waits for a line geometry whose Q the power budget carries.
+     - ``line_q`` (pending).

@@ -523,6 +523,16 @@ lock_us, lock_coarse, lock_fine, window and the CPU minutes.
 | settle_transistor, commit f0344ba (logic before its top) | tt | hybrid level ran at about 38 ms a time step (11.5 ns in 0.77 CPU minutes, against about 100 ms for the whole deck); stopped by hand after about 20 CPU minutes of its 70 cycles to free a core for the runs on the logic's top | no figure |
 | make settle_transistor, commit 1015d29 | tt | started at 04:49, stopped by hand two CPU minutes in when the ring's plate keepers were merged | no figure |
 | make settle_transistor, commit 0b33de0 (with the ring's plate keepers) | tt, ss, ff, then loop_transistor tt | queued at 04:51 behind the loop bench at ss, tt and ff of the same commit; the queue stopped when the session that started it ended, with the hybrid run at tt past its deck listing and loop_transistor at tt past its probe, and no figure | no figure |
+| the runs of make settle_transistor, commit 95b6cb7, each `signoff sim build/<mode>_<corner>.toml <mode> --corner <corner> -j 1` in the configuration that the target writes, the four side by side | tt | hybrid run of 1352 ns: frequency within 100 ppm from about the 48th loop sample, then -57 to -147 ppm; the fine code stays at 157 to 159 over the last 60 samples while the phase on the FL0 clock drifts from 135.7 to 133.5 steps (about 0.05 steps a cycle) and the TDC word moves by one tap (000001111111111110000000 to 000011111111111100000000); the logic's lock stays low; the bench stops with "record never holds lock for the window" | 50.7 in the hybrid run |
+| same | ss | hybrid run of 1352 ns: frequency within 50 ppm from the 48th sample, phase steady at -65.6 +- 0.1 steps, 2.6 steps from the bench's lock point (-63); the logic asserts its own lock (100 ppm and 2 TDC steps for 16 cycles) from the 88th sample at codes 6/59 to 6/60; the bench stops with "record never holds lock for the window" | 46.6 in the hybrid run |
+| same | ff | hybrid run of 1352 ns: -97 to -155 ppm over the last 50 samples with the fine code at 112 to 113, phase drifting from -29.3 to -32.0 steps against the lock point -39; the logic's lock stays low; the bench stops as at tt | 53.6 in the hybrid run |
+
+The bench reads the phase on FL0, the retimer leaf, while the hybrid level's loop settles where its
+transistor samplers' own transitions put the lock point; at ss that alone would explain a steady
+offset (the logic's own monitor declares lock there). At tt and ff the loop holds its fine code
+while about -100 ppm of frequency error remains, which the behavioural level, whose samplers decide
+at the ideal tap crossings, does not show; the cause is not found. The records were read from each
+run's files (`settle_hybrid_wave.dat` and `settle_hybrid_logic.vcd`) with the bench's own readers.
 
 ## 4. Ten cycles in lock at 200 steps a DCO cycle (make lock_200)
 
