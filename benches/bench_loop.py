@@ -1381,6 +1381,14 @@ def in_lock_figures(workdir, name, vdd, boundary, kf, norm, start_code, f_start=
         raise LoopError(f"{name}: {edges.size} output edges in ten reference cycles")
     jitter = np.ptp(np.diff(edges))
 
+    # the ring's own period spread over the same cycles, tap 0 against tap 12, so that each
+    # det. jitter figure shows the share that the output path adds
+    try:
+        ring_spread = measure.period_spread_between(waves.oscillator, start, stop,
+                                                    least=DIVIDE * LOCK_CYCLES - 3)
+    except measure.MeasureError as error:
+        raise LoopError(f"{name}: ring periods in ten reference cycles: {error}") from error
+
     # supply power and block currents over the same cycles
     time, values = spice.read_wrdata(workdir / f"{name}_supply.dat")
     inside = (time >= start) & (time <= stop)
@@ -1390,7 +1398,7 @@ def in_lock_figures(workdir, name, vdd, boundary, kf, norm, start_code, f_start=
         return np.trapezoid(column[inside], time[inside]) / span
 
     figures = {"count_errors": errors, "correction_sign": sign, "lock_phase_dev_pct": phase_dev,
-               "det_jitter_pp_ps": jitter * 1e12,
+               "det_jitter_pp_ps": jitter * 1e12, "ring_period_pp_ps": ring_spread * 1e12,
                "power_mw": mean(-values[:, 0] * values[:, 1]) * 1e3}
     for column, (_, figure) in enumerate(SUPPLIES, start=2):
         figures[figure] = mean(values[:, column]) * 1e3
@@ -1624,7 +1632,8 @@ def run(context, mode="ci"):
     spice.figure("fine_step_khz", tuning.kf / 1e3)
     spice.figure("coarse_step_mhz", tuning.kc / 1e6)
     spice.figure("preset_error_ppm", (found.frequency / F_NOM - 1) * 1e6)
-    for name in ("count_errors", "correction_sign", "det_jitter_pp_ps", "power_mw"):
+    for name in ("count_errors", "correction_sign", "det_jitter_pp_ps", "ring_period_pp_ps",
+                 "power_mw"):
         spice.figure(name, figures[name])
     for _, name in SUPPLIES:
         spice.figure(name, figures[name])
@@ -1641,7 +1650,8 @@ def run(context, mode="ci"):
                    "level; the model takes kf and norm from the tuning run on the ring level")
     spice.note(f"lock_us, lock_coarse, lock_fine and window from the settling run on the "
                f"behavioural level, in which the logic calibrated its own count windows; "
-               f"count_errors, correction_sign, det_jitter_pp_ps ({1 / F_NOM / steps:.0f} steps "
+               f"count_errors, correction_sign, det_jitter_pp_ps, ring_period_pp_ps (tap 0 "
+               f"against tap 12, the same cycles) ({1 / F_NOM / steps:.0f} steps "
                f"a DCO cycle), power_mw and the block currents from ten reference cycles of the "
                f"whole transistor deck started in lock with a {LOCK_OFFSET:g}-step phase step, "
                f"its codes, norm and that window written through the register port as a chip "

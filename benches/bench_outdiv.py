@@ -18,6 +18,9 @@ MODES = {
     3: ("reference bypass", F_REF),
 }
 
+# Period spread figure of each mode, the worst of its dwells
+PERIOD_FIGURES = {0: "div1", 1: "div2", 2: "div4", 3: "bypass"}
+
 # Every ordered mode pair exactly once (an Euler circuit of the four modes)
 SEQUENCE = (0, 1, 0, 2, 0, 3, 1, 2, 1, 3, 2, 3, 0)
 
@@ -30,6 +33,11 @@ WINDOW_BYPASS = 32e-9
 EN_LOW = 20e-9
 EN_SETTLE = 5e-9
 POWER_CYCLES = 19         # whole DCO periods inside the first divide-by-1 window
+
+# The ring runs about 8 % below the lock frequency at the reset codes at ss until the preset codes
+# land, so the taps start there and step to the lock frequency inside the first dwell.
+F_FIRST = 2.2e9
+FIRST_SPAN = 10e-9
 
 TMAX = 8e-12              # 50 steps a DCO cycle
 EDGE = 100e-12            # logic input and reference edges
@@ -87,6 +95,7 @@ def deck(context, cells):
     _, _, stop = schedule()
     mode1, mode0, enable = stimulus(context.vdd)
     half = 0.5 / F_REF
+    phase = f"2 * pi * ({F_DCO:g} * time - {F_DCO - F_FIRST:g} * min(time, {FIRST_SPAN:g}))"
     return f"""outdiv and outdrv bench
 {context.includes()}
 .include {cells}
@@ -98,9 +107,9 @@ def deck(context, cells):
 vcore  vdd   0 {{vdd}}
 vout   vddo  0 {{vdd}}
 
-* tap 0 and tap 12 stand-in, two phases behind the line impedance
-vtap0  src0  0 sin({{vdd/2}} {TAP_SWING} {F_DCO:g} 0 0 0)
-vtap12 src12 0 sin({{vdd/2}} {TAP_SWING} {F_DCO:g} 0 0 180)
+* tap 0 and tap 12 stand-in, two phases behind the line impedance, with a frequency step
+btap0  src0  0 v = {{vdd/2}} + {TAP_SWING} * sin({phase})
+btap12 src12 0 v = {{vdd/2}} - {TAP_SWING} * sin({phase})
 rtap0  src0  tap0  {SOURCE_OHMS}
 rtap12 src12 tap12 {SOURCE_OHMS}
 xtb0   tap0  ck  vdd 0 tapbuf
@@ -174,16 +183,21 @@ def run(context):
     if time[-1] < 0.999 * stop:
         raise spice.SimulationError("transient ended early")
 
-    # frequency and duty in every dwell
+    # frequency, duty and period spread in every dwell
     right = {mode: True for mode in MODES}
     duty_error = 0.0
+    spread = {mode: 0.0 for mode in MODES}
+    measured = {mode: True for mode in MODES}
     power = None
     for start, end, mode, _ in dwells:
         window = WINDOW_BYPASS if mode == 3 else WINDOW
         try:
             frequency, duty = measure.frequency_and_duty(rises, falls, end - window, end)
+            spread[mode] = max(spread[mode],
+                               measure.period_spread_between(rises, end - window, end))
         except measure.MeasureError:
             frequency, duty = None, None
+            measured[mode] = False
         name, expected = MODES[mode]
         if mode == 0 and power is None:
             power = mean_power(time, current, context.vdd, end - POWER_CYCLES / F_DCO, end)
@@ -192,7 +206,9 @@ def run(context):
             right[mode] = False
             continue
         spice.note(f"{name} dwell at {start * 1e9:.0f} ns: {frequency / 1e6:.2f} MHz, "
-                   f"duty {duty * 100:.2f} %")
+                   f"duty {duty * 100:.2f} %, periods "
+                   f"{measure.period_spread_between(rises, end - window, end) * 1e12:.2f} ps "
+                   f"peak to peak")
         if abs(frequency / expected - 1) > 0.01:
             right[mode] = False
         duty_error = max(duty_error, abs(duty - 0.5) * 100)
@@ -228,3 +244,9 @@ def run(context):
     spice.figure("runt_pulses", runts)
     spice.figure("en_low_edges", len(late) + (1 if out[-1] > level else 0))
     spice.figure("outdiv_power_mw", power * 1e3)
+    # A mode without whole periods in every dwell prints no spread, so its row fails.
+    for mode, label in PERIOD_FIGURES.items():
+        if measured[mode]:
+            spice.figure(f"period_pp_{label}_ps", spread[mode] * 1e12)
+        else:
+            spice.note(f"{MODES[mode][0]}: a dwell without whole periods, no period spread")

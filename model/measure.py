@@ -96,6 +96,18 @@ def period_jitter_pp(t, v, level):
     return float(np.ptp(periods(t, v, level)))
 
 
+def period_spread_between(edges, start, end, least=2):
+    """Peak-to-peak spread of the periods between rising edges inside a window.
+
+    At least least whole periods must lie in the window."""
+    edges = _edges(edges, "clock")
+    inside = edges[(edges >= start) & (edges <= end)]
+    if inside.size < least + 1:
+        raise MeasureError(f"{inside.size - 1 if inside.size else 0} whole periods from "
+                           f"{start:.6g} to {end:.6g}, fewer than {least}")
+    return float(np.ptp(np.diff(inside)))
+
+
 # ---------------------------------------------------------------------------------------------
 # Pulses, duty and runts
 # ---------------------------------------------------------------------------------------------

@@ -63,6 +63,33 @@ def test_periods_and_jitter_of_a_clock_with_one_late_edge():
     assert measure.period_jitter_pp(t, v, 0.5) == pytest.approx(2 * shift, abs=0.1e-12)
 
 
+def test_period_spread_of_an_alternating_clock():
+    periods = np.tile([414.5e-12, 418.8e-12], 12)
+    edges = np.concatenate(([0.0], np.cumsum(periods)))
+    spread = measure.period_spread_between(edges, 0.0, edges[-1])
+    assert spread == pytest.approx(4.3e-12, abs=0.01e-12)
+    # the window keeps to its own edges, in either order of long and short
+    assert measure.period_spread_between(edges, edges[1], edges[-1]) == pytest.approx(spread)
+    steady = np.arange(20) * T_DCO
+    assert measure.period_spread_between(steady, 0.0, 1.0) == pytest.approx(0.0, abs=1e-18)
+
+
+def test_period_spread_rejects_too_few_and_garbled_edges():
+    edges = np.arange(20) * T_DCO
+    with pytest.raises(MeasureError):
+        measure.period_spread_between(edges, 0.0, 1.5 * T_DCO)
+    with pytest.raises(MeasureError):
+        measure.period_spread_between(edges, 30 * T_DCO, 40 * T_DCO)
+    garbled = edges.copy()
+    garbled[5] = np.nan
+    with pytest.raises(MeasureError):
+        measure.period_spread_between(garbled, 0.0, 1.0)
+    with pytest.raises(MeasureError):
+        measure.period_spread_between(edges[::-1], 0.0, 1.0)
+    with pytest.raises(MeasureError):
+        measure.period_spread_between([], 0.0, 1.0)
+
+
 def test_crossings_reject_short_nan_and_flat_records():
     with pytest.raises(MeasureError):
         measure.crossings([0.0], [1.0], 0.5)
