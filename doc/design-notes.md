@@ -46,7 +46,10 @@ Each note records a failure met while building the design, its cause and the fix
 | The divide-by-4 stage settled 195 ps after the clock at ss, against a 205 ps high phase. | TSPC stage 3 and its inverter were too small. | Stage 3 at p 2.5 and n 1.5 um, inverter 1.2/2.4 um, which gives 159 ps. |
 | The output bench stopped at 71.3 ns at tt with a time step too small on a reference edge. | Convergence on the fast edge with default tolerances. | abstol 1e-10 and chgtol 1e-15 in the deck. This is a workaround and not a root cause. |
 | The bench's kit-cell file overwrote the leaf netlist that signoff writes. | Both were named cells.spice in the run folder. | The kit cells are written to kit_cells.spice. |
-| The deterministic period jitter of the ten cycles on transistors was 5.66 to 7.74 ps against at most 4 ps. | In the tt run in lock of 73d32c2 (loop bench by `signoff sim`, doc/runs.md section 2.2) the ring's own periods (tap 0 against tap 12) spread by 1.67 ps, while the divide-by-1 output's periods alternate every DCO cycle, short and long by 2.6 to 3.6 and 0.3 to 2.2 ps about the median through the whole reference cycle, 6.39 ps peak to peak. The output bench at tt (`signoff sim` at 5a39640, ideal sine taps and no counter) shows the same alternation on its own, 414.5 and 418.8 ps (4.3 ps), so the divider's free-running divide-by-2 stage, whose TSPC flop and latches load ckx and ckbx differently on alternate cycles, moves the divide-by-1 edges. The sampler kickback moves the ring's period by about 0.8 ps in the cycle of a reference edge (TDC bench bracketing run at tt). | Open (`det_jitter` in the pending list). The divider is to take its clock pair from its own inverters on ck1b and ckb1b, so that ckx and ckbx carry only the divide-by-1 gate and the synchronisers; a first version (XI5 and XI6 as XI3 and XI4, driving the divide-by-2 flop and latches on ckdx and ckdbx, with 4 fF wires) was tried on a branch. In the output bench (`signoff sim`, doc/runs.md section 10) the divide-by-1 alternation fell from 4.34, 4.44 and 3.70 ps to 0.13, 0.15 and 0.07 ps at tt, ss and ff, with modes 4 and no runt, but the duty error rose from 0.45, 0.89 and 1.24 % to 3.32, 2.05 and 4.18 %, because ckx lost the divider's load that its inverter's pfet width was chosen to centre. It is not merged until the duty is centred again and the loop bench has run with it at every corner. A second version added gate twins of the moved gates on ckx and ckbx, channels tied to the rail, so that those nodes keep the divider's mean load: duty error 0.88, 1.60 and 1.72 %, alternation 0.12, 0.28 and 0.00 ps, no runt, and in the loop bench det. jitter 2.70 ps at tt and 2.07 ps at ff; at ss the divide-by-1 output stopped when the preset codes landed in the run in lock and stayed low, with the 5 ns start and with the sign-off configuration's start alike, while the sign-off configuration's divider kept running (doc/runs.md sections 2.3 and 10), so it is not merged either. The output bench's ideal taps at a fixed frequency did not show this; it needs a tap frequency step. |
+| The deterministic period jitter of the ten cycles on transistors was 5.66 to 7.74 ps against at most 4 ps. | In the tt run in lock of 73d32c2 (loop bench by `signoff sim`, doc/runs.md section 2.2) the ring's own periods (tap 0 against tap 12) spread by 1.67 ps, while the divide-by-1 output's periods alternate every DCO cycle, 6.39 ps peak to peak. The output bench shows the same alternation without ring, counter or samplers (4.41 ps at tt at 95b6cb7, doc/runs.md section 12). The divide-by-2 toggle flop and its latches were clocked by ckx and ckbx in every mode, and their alternating state loaded those nodes differently on alternate cycles, so every other divide-by-1 edge moved. | The divide-by-2 stage runs on its own gated clock pair (dck, dckb), which is stopped outside the divided modes (the row on the divider clock below). In the output bench at 7d665d2 the divide-by-1 periods spread by 0.13, 0.07 and 0.25 ps at tt, ss and ff (row out_period_div1, at most 1 ps), with modes 4, no runt and a duty error of at most 2.26 % (doc/runs.md section 12). In the loop bench at 7d665d2 det. jitter is 2.48, 3.67 and 2.17 ps at tt, ss and ff against the ring's own 1.68, 1.70 and 1.40 ps, and the output's periods no longer alternate (doc/runs.md section 12.1). At ss one output period a reference cycle, the one that ends just after the sampling instant, is about 1.5 ps shorter than the ring's, which leaves 0.33 ps of the row; its cause was not separated. Two earlier attempts were not merged. The first put the divider on its own inverters from ck1b and ckb1b and lost the duty (4.18 % at ff), because ckx lost the load that its inverter's pfet width was chosen to centre. The second added gate twins on ckx and ckbx, and its divide-by-1 output stopped at ss when the preset codes landed in the loop bench (the row below). |
+| The divide-by-2 output's periods alternated by 3.53 to 3.61 ps at tt (output bench at 95b6cb7). | The divide-by-4 stage toggles on c2 and c2b, and its alternating state loads them as the divide-by-2 stage loaded ckx. | The divide-by-4 flop and latches take their clocks from two inverters of their own (c2k from c2b, c2kb from c2). Divide-by-2 periods 0.39, 0.14 and 0.28 ps at tt, ss and ff, duty 51.5, 52.3 and 51.3 %. |
+| A gated divider clock can hold the output off for good. | The interlock keeps channel 1 off while e2 or e4 is high, and only the divider's own clocks clear them. A gate that stops the divider while one of its channels' synchroniser flops holds a one, from power-up or from a mode change that drops the request before the channel has cleared, leaves e1 low with nothing left to clear the flop. | The gate's request is the divided modes or any of s2, e2, s4 and e4 high, so the divider runs until every divided channel has cleared and only then stops. The gate stops dck high, where the divide-by-2 latches are shut and c2 and c2b stay driven, and its enable comes from two flops on ckx whose last inverting node drives the gate directly, so it changes only while ckx is high and dck carries no runt. The stopped synchroniser flops hold their zeros on dynamic nodes; a leak that sets one restarts the divider, which clears it within two divided periods, at the cost of a short break on the output. That case was not simulated. |
+| In the loop bench at ss the divide-by-1 output of the second attempt stopped when the preset codes landed in the run in lock and stayed low, with either start, while the sign-off configuration's divider ran on (doc/runs.md sections 2.3 and 10). | That branch is gone, so its netlist was not rerun. The output supply fell from 2.4 mA to 0.07 to 0.09 mA, less than ck1b and ckb1b alone draw while they toggle (about 0.2 mA at 2.2 to 2.4 GHz), so the input pair itself had stopped. The pair is a latch (XX1 and XX2 at 1.5 times the input inverters) that the inputs flip only while they pull together, and the second attempt hung a second inverter (XI5, XI6) on each of its nodes. At ss a half period of the 2.4 GHz reached after the codes land is likely too short to flip it with that load and the loop's slower tap-buffer edges (41 fF on CK0 against the output bench's 10 fF); once a flip is missed the pair stays put. A stand-in supports this: the divider of 7d665d2 with one inverter as XI3 added on each of ck1b and ckb1b (19 fF each), in the output bench at ss with 37 fF on each tap buffer in place of 10 fF, gave no output period in any tap-clocked mode from the start (0.77 mW, bypass only), while the same bench without the two inverters met every row (doc/runs.md section 12). | The input pair keeps exactly the load of the sign-off configuration (XI3 and XI4 only), and the divider clock is derived from ckx behind its gate. The output bench now starts its taps at 2.2 GHz and steps them to 2.4 GHz after 10 ns, as the ring does at ss when the preset codes land. The pair's margin was not measured: one more inverter on each of its nodes stops it at ss, so any load added there must be checked at ss with the analog level's tap-buffer load. |
 
 ## 5. Counter and retimer
 

@@ -968,3 +968,76 @@ iterations (4.2 a point), 342 s of transient analysis of which 261 s is device e
 factoring and 9 s solving; the logic under d_cosim takes under 0.1 % of the samples. The same deck
 with `abstol=1e-10`, `abstol=1e-9` and `abstol=1e-9 vntol=1e-5` took 12,791, 12,774 and 12,675
 iterations, so the tolerances are not what holds the iteration count up.
+
+## 12. Output path with a gated divider clock
+
+The output bench drives the tap buffers from ideal tap sines behind 50 ohm and switches every ordered
+pair of modes. From 7d665d2 on its taps start at 2.2 GHz and step to 2.4 GHz 10 ns into the first
+divide-by-1 dwell, and it prints the period spread of each mode (`period_pp_div1_ps` and the others),
+the worst over the measured tails of that mode's dwells. The divider of 7d665d2 clocks its
+divide-by-2 stage through a gate that runs only in the divided modes and while a divided channel
+clears, and its divide-by-4 stage from inverters of its own (design notes section 4). The runs below
+were made with `signoff sim` in this worktree, at most two at a time, on a machine that other work
+kept at a load of 4 to 7 on 8 cores. The spreads of the first two rows were read from the runs'
+`outdiv.dat` with a short script over the bench's dwells, as the bench now does.
+
+| Run | Commit | Command | Corner | Figures | CPU minutes |
+|---|---|---|---|---|---|
+| output bench before the change | 95b6cb7 | `signoff sim signoff/tolringclock.toml outdiv --corner tt -j 1` | tt | modes 4, duty error 0.45 %, no runt, 5.54 mW; divide-by-1 periods 4.41 to 4.44 ps peak to peak (alternation 4.34 ps), divide-by-2 3.53 to 3.61 ps, divide-by-4 0.02 to 0.08 ps, bypass 0.00 ps | 2.70 |
+| gated divider, bench without the frequency step | working tree of 7d665d2, same netlist | `signoff sim signoff/tolringclock.toml outdiv --corner tt,ss -j 2` | tt, ss | modes 4, duty error 1.51 and 2.26 %, no runt, 5.06 and 4.60 mW; divide-by-1 0.13 and 0.07 ps, divide-by-2 0.39 and 0.14 ps, divide-by-4 0.23 and 0.20 ps | 3.14, 2.80 |
+| gated divider | working tree of 7d665d2, same netlist and benches | `signoff sim signoff/tolringclock.toml outdiv --corner tt,ss,ff -j 2` | tt, ss, ff | see the table below | 3.25, 2.99, 3.48 |
+| probe of the output bench's deck at ss, cut to 48 ns at a 2 ps step, writing dck, q2, eab and ckx (ngspice by hand with `benches/spiceinit`, one thread) | 7d665d2 | `ngspice -b outdiv.sp` in a copy of the ss run folder | ss | q2 settles 154 ps after dck rises and the latches open 188 ps after it; dck rises 147 ps after ckx; eab falls 63 ps after ckx rises, 144 ps before ckx falls | about 1 |
+| stand-in for the second attempt's input load: one inverter as XI3 added on each of ck1b and ckb1b, each into 19 fF, and 37 fF in place of 10 fF on each tap buffer, in a copy of the tree (CLOCK_LOAD edited there) | 7d665d2 with the edits | `signoff sim signoff/tolringclock.toml outdiv --corner ss -j 1` in the copy | ss | no output period in any tap-clocked mode, from the start: modes 1 (bypass only), 0.77 mW | 2.58 |
+| the divider of 7d665d2 with 37 fF in place of 10 fF on each tap buffer, in a copy of the tree | 7d665d2 with CLOCK_LOAD edited | same | ss | modes 4, duty error 2.27 %, no runt (shortest pulse 46.3 %), 4.63 mW; divide-by-1 0.08 ps, divide-by-2 0.09 ps, divide-by-4 0.12 ps | 2.78 |
+| planted fault `divider_clocked_in_div1` on a copy of that tree (`patch -p1`, build folder left out) | 7d665d2 with the patch | `signoff sim signoff/tolringclock.toml outdiv --corner tt -j 1` in the copy | tt | out_period_div1 missed: 4.41 ps (divide-by-1 dwells 4.35 to 4.41 ps); modes 4, duty error 1.13 %, no runt, shortest pulse 47.7 %, 5.18 mW | 3.79 |
+
+The table gives the output bench's figures at 7d665d2.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| modes_ok (out_modes, at least 4) | 4 | 4 | 4 |
+| duty_err_pct (out_duty, at most 5) | 1.51 | 2.26 | 1.45 |
+| divide-by-1, divide-by-2 and divide-by-4 duty, % | 50.59, 51.51, 50.22 | 49.40, 52.26, 50.74 | 51.44, 51.30, 49.97 |
+| runt_pulses (out_glitch, 0) | 0 | 0 | 0 |
+| shortest pulse while switching, % of the faster period | 48.5 | 46.7 | 48.1 |
+| period_pp_div1_ps (out_period_div1, at most 1) | 0.13 | 0.07 | 0.25 |
+| period_pp_div2_ps | 0.39 | 0.14 | 0.28 |
+| period_pp_div4_ps | 0.23 | 0.20 | 0.17 |
+| period_pp_bypass_ps | 0.00 | 0.00 | 0.01 |
+| en_low_edges | 0 | 0 | 0 |
+| outdiv_power_mw | 5.06 | 4.60 | 5.43 |
+
+### 12.1 Loop bench with the gated divider
+
+The loop bench ran at tt, ss and ff side by side on 7d665d2 with
+`signoff sim signoff/tolringclock.toml loop --corner tt,ss,ff -j 3`, from 18:13 to 18:55 UTC, on a
+machine that other work kept at a load of 6 to 8 on 8 cores. `ring_period_pp_ps` is the ring's own
+period spread (rising crossings of tap 0 against tap 12) over the same ten reference cycles that
+det_jitter reads from clk_out. Every row of the bench was met at the three corners.
+
+| Figure | Row and limit | tt | ss | ff |
+|---|---|---|---|---|
+| lock_us (settling run, behavioural level) | lock_typical, transistor_lock, at most 1 | 0.47 | 0.59 | 0.49 |
+| lock codes, window | | 12/157, 0 | 6/60, 3 | 23/111, 22 |
+| count_errors | transistor_count, 0 | 0 | 0 | 0 |
+| correction_sign | transistor_sign, at least 1 | +1 | +1 | +1 |
+| phase_step_dev_pct | model_phase_step, at most 20 | 4.10 | 9.86 | 6.54 |
+| freq_step_dev_pct | model_freq_step, at most 20 | 2.32 | 1.79 | 2.44 |
+| det_jitter_pp_ps (50 steps a DCO cycle) | det_jitter, at most 4 | 2.48 | 3.67 | 2.17 |
+| ring_period_pp_ps (same cycles) | no row | 1.68 | 1.70 | 1.40 |
+| power_mw | power, at most 30 at tt | 23.40 | 23.77 | 24.21 |
+| outdiv_ma (output divider and driver) | | 2.80 | 2.67 | 2.92 |
+| CPU minutes: path before the ten cycles, run in lock, whole bench | | 7.51, 27.29, 36.28 | 7.26, 26.68, 35.36 | 7.83, 31.26, 40.60 |
+
+Read from the runs' `lock_wave.dat` with a short script (the bench's window, 239 periods each), the
+output's periods no longer alternate: the mean of the even periods less the mean of the odd ones is
+0.01, -0.07 and 0.02 ps at tt, ss and ff, against -2.13 and +2.15 ps about the median before (section
+10). At tt and ff the shortest and longest output periods fall where the ring's do, 5.7 to 9.9 and
+0.7 ns after the sampling instant, and the output adds 0.80 and 0.77 ps to the ring's spread. At ss the
+shortest output periods (414.89 to 414.93 ps) fall in the period that ends 0.13 ns after the sampling
+instant, in every reference cycle, where the ring's periods are 416.29 to 417.10 ps, so the output path
+adds about 1.5 ps there and det_jitter at ss has 0.33 ps left against its 4 ps. The output bench,
+whose reference input toggles at 100 MHz as in the loop but whose tap buffers drive fixed capacitors
+in place of the counter and retimer, does not show it (0.07 ps at ss). The counter and retimer on CK0
+and CK12, whose state changes with each sample, are where to look; the cause was not separated.
+
