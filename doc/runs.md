@@ -986,7 +986,7 @@ kept at a load of 4 to 7 on 8 cores. The spreads of the first two rows were read
 | output bench before the change | 95b6cb7 | `signoff sim signoff/tolringclock.toml outdiv --corner tt -j 1` | tt | modes 4, duty error 0.45 %, no runt, 5.54 mW; divide-by-1 periods 4.41 to 4.44 ps peak to peak (alternation 4.34 ps), divide-by-2 3.53 to 3.61 ps, divide-by-4 0.02 to 0.08 ps, bypass 0.00 ps | 2.70 |
 | gated divider, bench without the frequency step | working tree of 7d665d2, same netlist | `signoff sim signoff/tolringclock.toml outdiv --corner tt,ss -j 2` | tt, ss | modes 4, duty error 1.51 and 2.26 %, no runt, 5.06 and 4.60 mW; divide-by-1 0.13 and 0.07 ps, divide-by-2 0.39 and 0.14 ps, divide-by-4 0.23 and 0.20 ps | 3.14, 2.80 |
 | gated divider | working tree of 7d665d2, same netlist and benches | `signoff sim signoff/tolringclock.toml outdiv --corner tt,ss,ff -j 2` | tt, ss, ff | see the table below | 3.25, 2.99, 3.48 |
-| probe of the output bench's deck at ss, cut to 48 ns at a 2 ps step, writing dck, q2, eab and ckx (ngspice by hand with `benches/spiceinit`, one thread) | 7d665d2 | `ngspice -b outdiv.sp` in a copy of the ss run folder | ss | q2 settles 154 ps after dck rises and the latches open 188 ps after it; dck rises 147 ps after ckx; eab falls 63 ps after ckx rises, 144 ps before ckx falls | about 1 |
+| probe of the output bench's deck at ss, cut to 48 ns at a 2 ps step, writing dck, q2, eab and ckx (ngspice by hand with `benches/spiceinit`, one thread) | 7d665d2 | `ngspice -b outdiv.sp` in a copy of the ss run folder | ss | q2 settles 154 ps after dck rises and the latches open 188 ps after it; dck rises 147 ps after ckx; eab falls 63 ps after ckx rises, 144 ps before ckx falls | not printed (about 1 minute of wall time) |
 | stand-in for the second attempt's input load: one inverter as XI3 added on each of ck1b and ckb1b, each into 19 fF, and 37 fF in place of 10 fF on each tap buffer, in a copy of the tree (CLOCK_LOAD edited there) | 7d665d2 with the edits | `signoff sim signoff/tolringclock.toml outdiv --corner ss -j 1` in the copy | ss | no output period in any tap-clocked mode, from the start: modes 1 (bypass only), 0.77 mW | 2.58 |
 | the divider of 7d665d2 with 37 fF in place of 10 fF on each tap buffer, in a copy of the tree | 7d665d2 with CLOCK_LOAD edited | same | ss | modes 4, duty error 2.27 %, no runt (shortest pulse 46.3 %), 4.63 mW; divide-by-1 0.08 ps, divide-by-2 0.09 ps, divide-by-4 0.12 ps | 2.78 |
 | planted fault `divider_clocked_in_div1` on a copy of that tree (`patch -p1`, build folder left out) | 7d665d2 with the patch | `signoff sim signoff/tolringclock.toml outdiv --corner tt -j 1` in the copy | tt | out_period_div1 missed: 4.41 ps (divide-by-1 dwells 4.35 to 4.41 ps); modes 4, duty error 1.13 %, no runt, shortest pulse 47.7 %, 5.18 mW | 3.79 |
