@@ -264,6 +264,16 @@ def charge(time, current, start, stop):
     return np.trapezoid(np.interp(grid, time, current), grid)
 
 
+def peak_charge(time, current, start, stop):
+    """Largest magnitude of the charge into the node, integrated from start, within the window."""
+    if time[0] > start or time[-1] < stop:
+        raise spice.SimulationError("waveform does not cover the charge window")
+    grid = np.concatenate([[start], time[(time > start) & (time < stop)], [stop]])
+    values = np.interp(grid, time, current)
+    running = np.concatenate([[0.0], np.cumsum((values[1:] + values[:-1]) / 2 * np.diff(grid))])
+    return running[np.argmax(np.abs(running))]
+
+
 def phase_clock(vdd):
     """Clock low for PHASE, high for PHASE, then low again, each long enough to settle."""
     rise = PHASE
@@ -316,6 +326,10 @@ def load_and_kickback(context, header):
                                         rise + KICK_WINDOW)
         figures[f"{pin}_fall"] = charge(time, currents[:, index], fall - CK_EDGE - KICK_LEAD,
                                         fall + KICK_WINDOW)
+        figures[f"{pin}_rise_peak"] = peak_charge(time, currents[:, index], rise - KICK_LEAD,
+                                                  rise + KICK_WINDOW)
+        figures[f"{pin}_fall_peak"] = peak_charge(time, currents[:, index],
+                                                  fall - CK_EDGE - KICK_LEAD, fall + KICK_WINDOW)
     # supply charge of one sampling cycle, edge to settled precharge
     figures["cycle_charge"] = charge(time, supplies[:, 0], rise - KICK_LEAD, fall + KICK_WINDOW)
     figures["clock_charge"] = charge(time, supplies[:, 1], rise - KICK_LEAD, rise + CK_EDGE + 0.2e-9)
@@ -352,5 +366,8 @@ def run(context):
                                           for pin in ("inp", "inn")) * 1e15)
     spice.figure("kick_max_fc", max(abs(figures[f"{pin}_{edge}"]) for pin in ("inp", "inn")
                                     for edge in ("rise", "fall")) * 1e15)
+    # net charge of an edge, and the largest charge taken and returned within it
+    spice.figure("kick_peak_fc", max(abs(figures[f"{pin}_{edge}_peak"]) for pin in ("inp", "inn")
+                                     for edge in ("rise", "fall")) * 1e15)
     spice.figure("cycle_energy_fj", figures["cycle_charge"] * context.vdd * 1e15)
     spice.figure("clock_load_ff", figures["clock_charge"] / context.vdd * 1e15)

@@ -195,3 +195,17 @@ def test_charge_window_beyond_the_waveform_fails():
     time = np.arange(0, 1e-9, 1e-12)
     with pytest.raises(spice.SimulationError, match="cover"):
         bench_saff.charge(time, np.zeros_like(time), 0.5e-9, 1.5e-9)
+
+
+def test_peak_charge_of_a_pulse_taken_and_returned():
+    time = np.arange(0, 2e-9, 1e-12)
+    current = np.where((time >= 0.5e-9) & (time < 0.6e-9), -20e-6, 0.0)
+    current += np.where((time >= 0.7e-9) & (time < 0.8e-9), 20e-6, 0.0)
+    assert bench_saff.charge(time, current, 0.4e-9, 0.9e-9) == pytest.approx(0.0, abs=1e-18)
+    assert bench_saff.peak_charge(time, current, 0.4e-9, 0.9e-9) == pytest.approx(-2e-15, rel=0.02)
+
+
+def test_peak_charge_window_beyond_the_waveform_fails():
+    time = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(spice.SimulationError, match="cover"):
+        bench_saff.peak_charge(time, np.zeros_like(time), 0.5e-9, 1.5e-9)
