@@ -968,3 +968,56 @@ iterations (4.2 a point), 342 s of transient analysis of which 261 s is device e
 factoring and 9 s solving; the logic under d_cosim takes under 0.1 % of the samples. The same deck
 with `abstol=1e-10`, `abstol=1e-9` and `abstol=1e-9 vntol=1e-5` took 12,791, 12,774 and 12,675
 iterations, so the tolerances are not what holds the iteration count up.
+
+## 12. Sampler bench (saff, in the sign-off configuration)
+
+The sampler bench (`benches/bench_saff.py`) runs 32 samplers in one deck, each its own instance with
+the kit's mismatch switched on in the bench's copy of the corner's header (seed 1, set before the
+models). It finds every sampler's threshold at the tap crossing's common mode (0.69 V) with four search
+runs on an ideal clock (40 ps edges, 0.3 ns high, 1.52 ns period), the first from -0.6 to +0.6 V in
+seven levels and each later one with five levels inside the bracket left (0.93 mV last). Every level
+is held two cycles and the second is read, 50 ps before the next edge as the TDC bench reads Q. A
+decision run then gives each sampler 1 mV either side of its own threshold and times clock to Q (50 %
+to 50 %, Q loaded by 10 fF). Without mismatch, one sampler is driven by antiphase 0.5 V sines at
+2.4 GHz about 0.69 V with the clock held 3 ns low, 3 ns high and low again, and each input's
+capacitance is taken from the fundamental of its current over the whole tap periods of each phase
+after 1 ns of settling. The same deck with the inputs at 0.69 V +-0.5 mV gives the charge into each
+input over 1 ns from each clock edge (net) and the largest charge within that window, the supply's
+charge over one cycle and the clock pin's charge over its rising edge. The machine's load average was
+7 to 10 on 8 cores, so CPU minutes are under load.
+
+| Run | Corner | Commit | Offset, largest and rms | Clock to Q at 1 mV, largest and median | Input capacitance, clock low and high (INP) | Edge charge, net largest and largest within an edge | Cycle energy | Clock pin | CPU minutes |
+|---|---|---|---|---|---|---|---|---|---|
+| `signoff sim signoff/tolringclock.toml saff --corner tt -j 1` | tt | cc5c09a | 38.43 mV, 19.51 mV | 833.3 ps, 705.1 ps | 1.817 fF, 1.840 fF | 0.0003 fC, not printed | 345.7 fJ | 6.37 fF | 11.85 |
+| `signoff sim signoff/tolringclock.toml saff --corner ss -j 1 --out build/signoff/saff_ss` | ss | 21da96c | 40.28 mV, 19.60 mV | 1072.3 ps, 931.4 ps | 1.776 fF, 1.794 fF | 0.0032 fC, 0.564 fC | 327.7 fJ | 6.40 fF | 9.68 |
+| `signoff sim signoff/tolringclock.toml saff --corner ff -j 1 --out build/signoff/saff_ff` | ff | 21da96c | 38.43 mV, 19.92 mV | 644.8 ps, 540.4 ps | 1.868 fF, 1.893 fF | 0.0002 fC, 0.560 fC | 432.8 fJ | 6.38 fF | 9.40 |
+| the same at tt on a copy of cc5c09a with tests/faults/regeneration_undelayed.patch applied | tt | cc5c09a + patch | stopped in the first search run: sampler 6 has its threshold beyond +-600 mV (word 0000000), so every row of the bench is unmeasured | | | | | | |
+
+The rows met are sampler_cin_phase (at most 0.15 fF: 0.023, 0.018 and 0.025 fF), sampler_cin (at most
+2.4 fF: 1.84, 1.79 and 1.89 fF) and sampler_kickback (net, at most 0.5 fC) at every corner, and
+sampler_offset (at most 40 mV) at tt and ff. sampler_offset is missed at ss by 0.28 mV and
+sampler_decision (at most 750 ps) at tt and ss. Commit 21da96c only added the largest charge within an
+edge to cc5c09a's bench; the sampler netlist is the same.
+
+The former sampler (analog/saff.spice of 95b6cb7) was put through the bench's load and kickback runs
+by hand at tt (a short script in build/ calling `bench_saff.load_and_kickback` with the tt header of
+the run above): 1.608 fF with the clock low and 2.409 fF with it high at INP (difference 0.80 fF),
+edge charges +1.350 fC at the rise and -1.122 fC at the fall, 85.9 fJ a cycle and a clock pin of
+6.45 fF.
+
+### 12.1 Prototypes by hand
+
+The candidates were compared by hand with the search of `sizing/saff_offset.py` (its `search` and
+`input_load` functions, 32 samplers, seed 1, tt, 0.5 ns clock pulse, 1.25 ns period, Q loaded by
+2 fF), through the project's runner and start-up file, on netlists in build/ that are not committed,
+and with a single sampler at +-1, +-0.1 and +-0.01 mV and +-0.5 V without mismatch. The table gives
+what set the design.
+
+| Candidate | Offset, rms and largest | Result |
+|---|---|---|
+| PMOS pair 1/0.15 with dummy pair, latch 1, one inverter and a NAND latch | 16.6 mV, 38.4 mV | input load 2.03 fF (clock running, 0.35 V sines); decisions at 5 mV followed the last decision (1111010) |
+| the same with a pair of 2/0.15 | 12.8 mV, 27.3 mV | the pair's share about 15 mV rms at w 1, the latch's about 7 mV |
+| the same with the latch at 2/0.3 | | stopped: Q at 1.05 V when read (slow latch) |
+| PMOS pair 1/0.15, two inverters and a NOR latch | | stopped: Q at 0.44 V when read; alone at tt, 1 mV left OP 0.58 V and ON 0.90 V at the end of a 0.5 ns pulse |
+| with the delayed regeneration pair (3 fF delay loads) | 21.9 mV, 48.6 mV | 1 mV resolved at tt, not at ss, within a 0.5 ns pulse |
+| and the NOR pulse stretch (the design, before its CK inverter sizes were set) | 16.7 mV, 25.5 mV | with a 0.33 ns pulse, 1 mV resolved at tt and ss, 0.1 mV at tt |
