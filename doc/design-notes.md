@@ -235,3 +235,4 @@ section 12).
 | The bench's first run stopped with Q at 1.39 V when read 0.93 ns after the edge. | A level 0 mV from a threshold takes the latch about 0.9 ns to resolve. | The bench reads Q as the TDC bench does, 50 ps before the next edge 1.52 ns later. |
 | Clock to Q at 1 mV about each threshold takes up to 833 ps at tt and 1072 ps at ss (645 ps at ff), against about 0.4 ns for the former sampler at 5 mV. | The pair's current at the crossing is about 31 uA a side, against 210 uA in each former path. | Open (`sampler_decision` in the pending list). Q still settles before the TDC bench reads it. |
 | A sampling cycle takes 346 fJ at tt (about 0.83 mW for 24 samplers at 100 MHz) against 86 fJ before. | The two delay chains with their 3 and 5 fF loads, the dummy pair's own charge and the NOR's output switch every cycle. | Open (`sampler_power` in the pending list). The CK pin's load is kept at 6.4 fF, so the tree and the retimer leaf pads need no change. |
+| With the repaired sampler, mismatch sample 1 of the TDC bench at tt runs to its end but gives a DNL of 0.535 LSB (steps 9.66 to 27.41 ps), against 0.080 LSB without mismatch. | Not separated. The steps spread about twice as much as the DC offsets explain; the pair's integration of about 0.15 ns before the regeneration pair joins may turn mismatch into a sampling-time spread on moving taps. | Open (`tdc_dnl` in the pending list). A bench figure on moving taps (the threshold's time on tap sines) would show it. |

@@ -1021,3 +1021,42 @@ what set the design.
 | PMOS pair 1/0.15, two inverters and a NOR latch | | stopped: Q at 0.44 V when read; alone at tt, 1 mV left OP 0.58 V and ON 0.90 V at the end of a 0.5 ns pulse |
 | with the delayed regeneration pair (3 fF delay loads) | 21.9 mV, 48.6 mV | 1 mV resolved at tt, not at ss, within a 0.5 ns pulse |
 | and the NOR pulse stretch (the design, before its CK inverter sizes were set) | 16.7 mV, 25.5 mV | with a 0.33 ns pulse, 1 mV resolved at tt and ss, 0.1 mV at tt |
+
+### 12.2 The ring's range
+
+The ring bench was not run for the sampler: its decks hold the ring, the bias, the tap buffers on taps
+0 and 12 and tapload on the other taps, and no sampler (its cells are rtwo_seg, rtwo_bias, tapbuf and
+tapload), so range_high and fine_overlap cannot move with the sampler's netlist. The sampler's load on
+the taps is held by sampler_cin (1.79 to 1.89 fF in either phase, against 1.61 and 2.41 fF for the
+former sampler) and seen in the TDC bench's ring frequency (section 12.3). The sampler keeps its ports,
+so analog/tdc.spice is unchanged.
+
+### 12.3 TDC bench with the repaired sampler
+
+The nominal run used `signoff sim signoff/tolringclock.toml tdc --corner tt --samples 0 -j 1 --out
+build/signoff/tdc_tt` at 21da96c. Mismatch sample 1 was run by hand beside it
+(`python3 benches/pllbench.py tdc` with that run's cell file and its tt header with MC_MM_SWITCH set
+to 1 and its seed of 1 kept, the SIGNOFF_ variables of tt and the project's start-up file), as the
+samples of section 1 were; that this is the sample signoff draws as sample 1 is assumed, not
+checked. `signoff sim` takes `--samples` of 0 or at least 2, and two samples with the nominal run did
+not fit the time left.
+
+| Run | Corner | Commit | Result | CPU minutes |
+|---|---|---|---|---|
+| `signoff sim`, as above | tt | 21da96c | 2.3331 GHz at 16/60 (period over the edges 428.60 ps), step_max_ps 18.87, dnl_max_lsb 0.080, resolution 1.89 ps, widest starting bracket 29.32 ps; tdc_step met | 23.8 |
+| by hand, mismatch sample 1 (seed 1) | tt | 21da96c | ran to its end with no garbled word: 2.3328 GHz at 16/60, step_max_ps 27.41, dnl_max_lsb 0.535, resolution 1.88 ps, widest starting bracket 29.08 ps | 24.2 |
+
+At 16/60 the ring runs 0.04 % slower than with the former sampler (2.3341 GHz, tdc2_tt in section 1.2),
+against 1.54 % with the resized sampler of section 1.4. Without mismatch the steps lie within 16.43 and
+18.87 ps. In mismatch sample 1 they are given below in ps, from sampler 0's transition to sampler 1's and
+on round the period.
+
+20.87 11.34 27.41 11.20 20.92 16.14 17.64 19.96 16.30 18.67 18.05 15.81 20.97 14.43 22.43 16.24 15.99
+15.34 23.63 16.31 22.13 9.66 17.71 19.45
+
+Their spread (about 4 ps rms) is about twice what the sampler bench's offsets give at the crossing's
+slope of about 15 mV/ps (19.5 mV rms, 1.3 ps rms a transition, 1.8 ps a step). The bench's offsets
+are taken on DC inputs; with the taps moving, a sampler that integrates for longer also takes its
+input later, and the PMOS pair integrates for about 0.15 ns before the regeneration pair joins. That
+this is the rest of the spread is a guess that no run has separated; the fref tree's leaves of that
+sample differ by up to 2.1 ps (section 1.1).
