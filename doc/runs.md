@@ -989,6 +989,7 @@ charge over one cycle and the clock pin's charge over its rising edge. The machi
 | Run | Corner | Commit | Offset, largest and rms | Clock to Q at 1 mV, largest and median | Input capacitance, clock low and high (INP) | Edge charge, net largest and largest within an edge | Cycle energy | Clock pin | CPU minutes |
 |---|---|---|---|---|---|---|---|---|---|
 | `signoff sim signoff/tolringclock.toml saff --corner tt -j 1` | tt | cc5c09a | 38.43 mV, 19.51 mV | 833.3 ps, 705.1 ps | 1.817 fF, 1.840 fF | 0.0003 fC, not printed | 345.7 fJ | 6.37 fF | 11.85 |
+| `signoff sim signoff/tolringclock.toml saff --corner tt -j 1 --out build/signoff/saff_tt2` | tt | 21da96c | 38.43 mV, 19.51 mV | 833.3 ps, 705.1 ps | 1.817 fF, 1.840 fF | 0.0003 fC, 0.549 fC | 345.7 fJ | 6.37 fF | 9.03 |
 | `signoff sim signoff/tolringclock.toml saff --corner ss -j 1 --out build/signoff/saff_ss` | ss | 21da96c | 40.28 mV, 19.60 mV | 1072.3 ps, 931.4 ps | 1.776 fF, 1.794 fF | 0.0032 fC, 0.564 fC | 327.7 fJ | 6.40 fF | 9.68 |
 | `signoff sim signoff/tolringclock.toml saff --corner ff -j 1 --out build/signoff/saff_ff` | ff | 21da96c | 38.43 mV, 19.92 mV | 644.8 ps, 540.4 ps | 1.868 fF, 1.893 fF | 0.0002 fC, 0.560 fC | 432.8 fJ | 6.38 fF | 9.40 |
 | the same at tt on a copy of cc5c09a with tests/faults/regeneration_undelayed.patch applied | tt | cc5c09a + patch | stopped in the first search run: sampler 6 has its threshold beyond +-600 mV (word 0000000), so every row of the bench is unmeasured | | | | | | |
