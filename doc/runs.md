@@ -1051,3 +1051,97 @@ whose reference input toggles at 100 MHz as in the loop but whose tap buffers dr
 in place of the counter and retimer, does not show it (0.07 ps at ss). The counter and retimer on CK0
 and CK12, whose state changes with each sample, are where to look; the cause was not separated.
 
+## 13. Sampler bench on the study branch saff2
+
+The repaired sampler below was designed and measured on the study branch saff2 (its last commit d311331, kept in the history by a merge that takes none of its files). It is not in the design yet: its decision time and power rows are missed, the TDC's mismatch sample 1 still misses the DNL row, and the loop and model benches have not run with it, so analog/saff.spice is still the former sampler.
+
+The sampler bench (`benches/bench_saff.py`) runs 32 samplers in one deck, each its own instance with
+the kit's mismatch switched on in the bench's copy of the corner's header (seed 1, set before the
+models). It finds every sampler's threshold at the tap crossing's common mode (0.69 V) with four search
+runs on an ideal clock (40 ps edges, 0.3 ns high, 1.52 ns period), the first from -0.6 to +0.6 V in
+seven levels and each later one with five levels inside the bracket left (0.93 mV last). Every level
+is held two cycles and the second is read, 50 ps before the next edge as the TDC bench reads Q. A
+decision run then gives each sampler 1 mV either side of its own threshold and times clock to Q (50 %
+to 50 %, Q loaded by 10 fF). Without mismatch, one sampler is driven by antiphase 0.5 V sines at
+2.4 GHz about 0.69 V with the clock held 3 ns low, 3 ns high and low again, and each input's
+capacitance is taken from the fundamental of its current over the whole tap periods of each phase
+after 1 ns of settling. The same deck with the inputs at 0.69 V +-0.5 mV gives the charge into each
+input over 1 ns from each clock edge (net) and the largest charge within that window, the supply's
+charge over one cycle and the clock pin's charge over its rising edge. The machine's load average was
+7 to 10 on 8 cores, so CPU minutes are under load.
+
+| Run | Corner | Commit | Offset, largest and rms | Clock to Q at 1 mV, largest and median | Input capacitance, clock low and high (INP) | Edge charge, net largest and largest within an edge | Cycle energy | Clock pin | CPU minutes |
+|---|---|---|---|---|---|---|---|---|---|
+| `signoff sim signoff/tolringclock.toml saff --corner tt -j 1` | tt | cc5c09a | 38.43 mV, 19.51 mV | 833.3 ps, 705.1 ps | 1.817 fF, 1.840 fF | 0.0003 fC, not printed | 345.7 fJ | 6.37 fF | 11.85 |
+| `signoff sim signoff/tolringclock.toml saff --corner tt -j 1 --out build/signoff/saff_tt2` | tt | 21da96c | 38.43 mV, 19.51 mV | 833.3 ps, 705.1 ps | 1.817 fF, 1.840 fF | 0.0003 fC, 0.549 fC | 345.7 fJ | 6.37 fF | 9.03 |
+| `signoff sim signoff/tolringclock.toml saff --corner ss -j 1 --out build/signoff/saff_ss` | ss | 21da96c | 40.28 mV, 19.60 mV | 1072.3 ps, 931.4 ps | 1.776 fF, 1.794 fF | 0.0032 fC, 0.564 fC | 327.7 fJ | 6.40 fF | 9.68 |
+| `signoff sim signoff/tolringclock.toml saff --corner ff -j 1 --out build/signoff/saff_ff` | ff | 21da96c | 38.43 mV, 19.92 mV | 644.8 ps, 540.4 ps | 1.868 fF, 1.893 fF | 0.0002 fC, 0.560 fC | 432.8 fJ | 6.38 fF | 9.40 |
+| the same at tt on a copy of cc5c09a with tests/faults/regeneration_undelayed.patch applied | tt | cc5c09a + patch | stopped in the first search run: sampler 6 has its threshold beyond +-600 mV (word 0000000), so every row of the bench is unmeasured | | | | | | |
+
+The rows met are sampler_cin_phase (at most 0.15 fF: 0.023, 0.018 and 0.025 fF), sampler_cin (at most
+2.4 fF: 1.84, 1.79 and 1.89 fF) and sampler_kickback (net, at most 0.5 fC) at every corner, and
+sampler_offset (at most 40 mV) at tt and ff. sampler_offset is missed at ss by 0.28 mV and
+sampler_decision (at most 750 ps) at tt and ss. Commit 21da96c only added the largest charge within an
+edge to cc5c09a's bench; the sampler netlist is the same.
+
+The former sampler (analog/saff.spice of 95b6cb7) was put through the bench's load and kickback runs
+by hand at tt (a short script in build/ calling `bench_saff.load_and_kickback` with the tt header of
+the run above): 1.608 fF with the clock low and 2.409 fF with it high at INP (difference 0.80 fF),
+edge charges +1.350 fC at the rise and -1.122 fC at the fall, 85.9 fJ a cycle and a clock pin of
+6.45 fF.
+
+### 13.1 Prototypes by hand
+
+The candidates were compared by hand with the search of `sizing/saff_offset.py` (its `search` and
+`input_load` functions, 32 samplers, seed 1, tt, 0.5 ns clock pulse, 1.25 ns period, Q loaded by
+2 fF), through the project's runner and start-up file, on netlists in build/ that are not committed,
+and with a single sampler at +-1, +-0.1 and +-0.01 mV and +-0.5 V without mismatch. The table gives
+what set the design.
+
+| Candidate | Offset, rms and largest | Result |
+|---|---|---|
+| PMOS pair 1/0.15 with dummy pair, latch 1, one inverter and a NAND latch | 16.6 mV, 38.4 mV | input load 2.03 fF (clock running, 0.35 V sines); decisions at 5 mV followed the last decision (1111010) |
+| the same with a pair of 2/0.15 | 12.8 mV, 27.3 mV | the pair's share about 15 mV rms at w 1, the latch's about 7 mV |
+| the same with the latch at 2/0.3 | | stopped: Q at 1.05 V when read (slow latch) |
+| PMOS pair 1/0.15, two inverters and a NOR latch | | stopped: Q at 0.44 V when read; alone at tt, 1 mV left OP 0.58 V and ON 0.90 V at the end of a 0.5 ns pulse |
+| with the delayed regeneration pair (3 fF delay loads) | 21.9 mV, 48.6 mV | 1 mV resolved at tt, not at ss, within a 0.5 ns pulse |
+| and the NOR pulse stretch (the design, before its CK inverter sizes were set) | 16.7 mV, 25.5 mV | with a 0.33 ns pulse, 1 mV resolved at tt and ss, 0.1 mV at tt |
+
+### 13.2 The ring's range
+
+The ring bench was not run for the sampler: its decks hold the ring, the bias, the tap buffers on taps
+0 and 12 and tapload on the other taps, and no sampler (its cells are rtwo_seg, rtwo_bias, tapbuf and
+tapload), so range_high and fine_overlap cannot move with the sampler's netlist. The sampler's load on
+the taps is held by sampler_cin (1.79 to 1.89 fF in either phase, against 1.61 and 2.41 fF for the
+former sampler) and seen in the TDC bench's ring frequency (section 13.3). The sampler keeps its ports,
+so analog/tdc.spice is unchanged.
+
+### 13.3 TDC bench with the repaired sampler
+
+The nominal run used `signoff sim signoff/tolringclock.toml tdc --corner tt --samples 0 -j 1 --out
+build/signoff/tdc_tt` at 21da96c. Mismatch sample 1 was run by hand beside it
+(`python3 benches/pllbench.py tdc` with that run's cell file and its tt header with MC_MM_SWITCH set
+to 1 and its seed of 1 kept, the SIGNOFF_ variables of tt and the project's start-up file), as the
+samples of section 1 were; that this is the sample signoff draws as sample 1 is assumed, not
+checked. `signoff sim` takes `--samples` of 0 or at least 2, and two samples with the nominal run did
+not fit the time left.
+
+| Run | Corner | Commit | Result | CPU minutes |
+|---|---|---|---|---|
+| `signoff sim`, as above | tt | 21da96c | 2.3331 GHz at 16/60 (period over the edges 428.60 ps), step_max_ps 18.87, dnl_max_lsb 0.080, resolution 1.89 ps, widest starting bracket 29.32 ps; tdc_step met | 23.8 |
+| by hand, mismatch sample 1 (seed 1) | tt | 21da96c | ran to its end with no garbled word: 2.3328 GHz at 16/60, step_max_ps 27.41, dnl_max_lsb 0.535, resolution 1.88 ps, widest starting bracket 29.08 ps | 24.2 |
+
+At 16/60 the ring runs 0.04 % slower than with the former sampler (2.3341 GHz, tdc2_tt in section 1.2),
+against 1.54 % with the resized sampler of section 1.4. Without mismatch the steps lie within 16.43 and
+18.87 ps. In mismatch sample 1 they are given below in ps, from sampler 0's transition to sampler 1's and
+on round the period.
+
+20.87 11.34 27.41 11.20 20.92 16.14 17.64 19.96 16.30 18.67 18.05 15.81 20.97 14.43 22.43 16.24 15.99
+15.34 23.63 16.31 22.13 9.66 17.71 19.45
+
+Their spread (about 4 ps rms) is about twice what the sampler bench's offsets give at the crossing's
+slope of about 15 mV/ps (19.5 mV rms, 1.3 ps rms a transition, 1.8 ps a step). The bench's offsets
+are taken on DC inputs; with the taps moving, a sampler that integrates for longer also takes its
+input later, and the PMOS pair integrates for about 0.15 ns before the regeneration pair joins. That
+this is the rest of the spread is a guess that no run has separated; the fref tree's leaves of that
+sample differ by up to 2.1 ps (section 1.1).
