@@ -307,22 +307,30 @@ decks of single blocks at tt, raised the cases below. Each open part stands in `
        loads ``ckx`` differently every DCO cycle, so clk_out's periods alternate by about 4 ps while
        the ring's own periods spread by 1.4 to 1.7 ps.
      - high
-     - Open. Two attempts (a divider on its own clock pair, and gate twins on ``ckx`` and ``ckbx``)
-       are recorded in the ``det_jitter`` row.
-     - Row ``det_jitter`` (pending).
+     - The divide-by-2 stage runs on its own clock, gated off outside the divided modes and stopped
+       high, and the divide-by-4 stage takes its clocks from two inverters of its own. Divide-by-1
+       periods spread 0.07 to 0.25 ps in the output bench; det. jitter 2.48, 3.67 and 2.17 ps in
+       the loop bench at tt, ss and ff (design notes section 4, ``doc/runs.md`` section 12).
+     - Row ``out_period_div1`` (output bench, every corner) and planted fault
+       ``divider_clocked_in_div1``; row ``det_jitter`` with the ring's own spread printed beside it.
    * - CR2
      - The samplers' input capacitance follows the reference phase (2.39 fF with CK high, 1.62 fF
        with CK low, about 1.9 fC of kickback at each edge), so the ring's period steps twice a
        reference cycle.
      - high
-     - Open.
-     - ``sampler_offset`` and ``det_jitter`` (pending).
+     - Open. A sampler with a dummy input pair on the other clock phase (attempt 2 of
+       ``sampler_offset``, study branch) shows 1.78 to 1.89 fF in either phase and under 0.004 fC net
+       at an edge, and is not in the design yet.
+     - ``sampler_offset`` (pending).
    * - CR3
      - The sampler's input pair runs in weak inversion at the taps' crossing common mode while its
        clocked regeneration paths carry about 210 uA, so its offset under mismatch reaches several
        hundred mV and most mismatch samples garble a TDC word.
      - high
      - Open. The LVT resize (attempt 1) cut the offset to 13 mV but loaded each tap with 15.9 fF.
+       A PMOS pair in strong inversion with delayed regeneration (attempt 2) gave 38 to 40 mV at
+       most over 32 samplers, but up to 1.07 ns of decision time at 1 mV and four times the
+       energy a cycle.
      - ``sampler_offset`` and row ``tdc_dnl`` (pending).
    * - CR4
      - The ring fails at crossing corners inside the operating range: no clean start at ss, 1.71 V
