@@ -2,11 +2,13 @@
 # bench_tdc.py   TDC step and DNL on the running ring
 # ---------------------------------------------------------------------------------------------
 
+import bisect
 import os
 
 import numpy as np
 
 import spice
+from session import Session
 from bench_ring import (BUFFER, HEAVY_BUFFER, HEAVY_BITS, MIN_SWING, buffered, fine_bits,
                         fitted_frequency, kick, ring_instance, static_controls, supplies)
 from model import measure
@@ -15,14 +17,14 @@ from model import measure
 # Conditions
 # ---------------------------------------------------------------------------------------------
 
-# The steps are largest at the bottom of the tuning range, so every corner is tuned there. The
-# band is where the bracketing run's unaimed edges still spread over the period (see SLOT).
+# The steps are largest at the bottom of the tuning range, so every corner is tuned there.
 F_TARGET = 2.34e9
 F_BAND = (-5e-3, 3e-3)
 MAX_STEP = 1.0 / (50 * 2.4e9)  # 50 steps a cycle, as the ring bench
 
 # Starting codes near 2.34 GHz with the coarse plate keepers. The bench measures the frequency
-# before the first reference edge and tunes again from there when it lies outside F_BAND.
+# before the first reference edge and tunes again from there when it lies outside F_BAND. A
+# mismatch sample keeps its corner's code, since the DNL is relative to the mean step.
 GUESS = {"tt": (16, 60), "ss": (8, 89), "ff": (27, 87)}
 TUNE_ATTEMPTS = 4
 FINE_SETTLE = 2e-9
@@ -41,22 +43,27 @@ PERIOD_SETTLED = 1e-3
 EDGE = 200e-12                 # reference rise and fall at the source
 HIGH = 0.3e-9                  # reference high time between the edges
 SOURCE_OHMS = 50
-ROUNDS = 4                     # bisection runs after the bracketing run
 
-# One reference edge a slot, about 1.5 ns, since the samplers precharge within 0.2 ns. A slot
-# of 3 13/24 periods moves an unaimed edge by 13 TDC steps, so the first run's 24 edges spread
-# over the period. Phases adjacent in the period are 13 slots apart, so the slot is counted in
-# periods of the ring while the samplers work, which run LOADING longer than 1/F_TARGET (tt and
-# ff). Later edges are aimed within the first DCO period of their slot.
-# The spread needs the ring near F_TARGET, because a slot moves the edge by 3.5 periods. At 1 %
-# slow the move is 12.2 steps, the edges gather into two clusters and the widest gap is 151 ps,
-# which four bisection runs cut only to about 9 ps. From 0.5 % slow to 0.3 % fast the widest gap
-# stays under 2.1 steps, and a wider starting bracket stops the run.
-LOADING = 8e-4
-MAX_BRACKET = 2.5              # widest starting bracket, in mean steps
-SLOT = (3 + 13 / 24) * (1 + LOADING) / F_TARGET
-SAME_CIRCUIT = 0.05e-12        # crossings of every run before its first edge agree this well
+# Edges come one at a time into a single transient, each aimed at a phase chosen from the
+# decisions read so far. SPACING is the least time between edges, that of the earlier bench's
+# slot of 3 13/24 loaded periods: closer edges moved sampler 7's transition at ss (doc/runs.md
+# section 1.3). An edge is aimed after a tap-0 crossing that has already been simulated where
+# its phase allows, so it lands on its phase.
+SPACING = (3 + 13 / 24) * (1 + 8e-4) / F_TARGET
+LOOKAHEAD = 0.55e-9            # the next edge is chosen this long before the earliest it may come
+SETTLE_AIM = 12e-12            # an aiming crossing is read this long after it
+MARGIN = 15e-12                # an edge is set at least this long after the simulated time
 READ_BEFORE = 50e-12           # Q is read this long before the next sampler clock edge
+PLACED = 0.05e-12              # every source edge lies this close to its plan
+
+# Search for each sampler's 0 to 1 turn: probes at its expected phase, then outward by
+# PROBE_STEP doubling, then halving, until its bracket is at most RESOLUTION wide.
+LEARN = (0.0, 0.5 + 1 / 48)    # first edges' phases, in periods
+RESOLUTION = 1.7e-12
+PROBE_STEP = 1.5e-12
+OWN_PROBES = 9                 # an unbracketed sampler's own probes before the run fails
+MAX_EDGES = 120
+GRID = 0.25e-12                # offset grid for the expected phases
 
 # Loads of the analog level (pll_analog). The counter, retimer and output divider are
 # represented by their input charge over the supply for one edge, measured on the blocks at tt:
@@ -69,6 +76,7 @@ Q_WIRE = "10f"
 KIT = [BUFFER, HEAVY_BUFFER, "sky130_fd_sc_hd__inv_1"]
 STEPS = measure.STEPS
 WAVES = ["v(tap0)", "v(tap12)", "v(tap6)", "v(tap18)", "v(xtdc.ck0)"]
+WAVES_SAVED = ["tap0", "tap12", "tap6", "tap18", "xtdc.ck0", "refsrc"]
 
 
 class StartError(spice.SimulationError):
@@ -88,13 +96,19 @@ def reference_pwl(edges, vdd):
 
 
 def forward_start():
-    """Kicks that drive every tap low in forward order for two cycles."""
+    """Kicks that drive every tap low in forward order for two cycles.
+
+    The kick gates are B sources, whose pwl() sets no breakpoints: as PWL sources their 96
+    corners a cycle took 924 time points in the first 2 ns against 268 (doc/runs.md 1.3)."""
     period = 1.0 / F_TARGET
     lines = []
     for tap in range(STEPS):
         phase = (tap / STEPS + 0.25) % 1.0
         pulses = [KICK_START + (phase + cycle) * period for cycle in range(KICK_CYCLES)]
-        lines.append(kick(f"kf{tap}", tap, pulses, period / 2))
+        source, device = kick(f"kf{tap}", tap, pulses, period / 2).split("\n")
+        name, node, ground, points = source.split(maxsplit=3)
+        pairs = points[len("pwl("):-1].replace("{vdd}", "1").split()
+        lines += [f"b{name[1:]} {node} {ground} v={{vdd}}*pwl(time, {', '.join(pairs)})", device]
     return "\n".join(lines)
 
 
@@ -130,7 +144,8 @@ def loads():
     return "\n".join(lines)
 
 
-def deck(context, cells, code, edges, name, stop, fine_switch=None):
+def deck(context, cells, code, edges, name, stop, fine_switch=None, session=False):
+    """Bench deck; a session deck saves only the vectors read and holds no control block."""
     taps = " ".join(f"tap{index}" for index in range(STEPS))
     q = " ".join(f"q{index}" for index in range(STEPS))
     lines = [f"TDC bench {name}", context.includes("rtwo_ring.spice", "tdc.spice"),
@@ -140,19 +155,24 @@ def deck(context, cells, code, edges, name, stop, fine_switch=None):
     lines += code_text
     lines += [static_controls(), ring_instance(fine_nodes), loads(), forward_start()]
 
-    # reference behind its source resistance, then refbuf and the TDC
-    lines += [f"vref   refsrc 0 pwl({reference_pwl(edges, context.vdd)})",
+    # Reference behind its source resistance, then refbuf and the TDC. In a session the bench
+    # gives the source its value as the transient runs, with a time point on every corner.
+    source = "dc 0 external" if session else f"pwl({reference_pwl(edges, context.vdd)})"
+    lines += [f"vref   refsrc 0 {source}",
               f"rref   refsrc refin {SOURCE_OHMS}",
               "xrefb  refin fref vrefb 0 refbuf",
               f"xtdc   {taps} fref {q} fl0 fl12 vtdc 0 tdc"]
 
-    vectors = WAVES + [f"v(q{index})" for index in range(STEPS)]
+    vectors = WAVES + ["v(refsrc)"] + [f"v(q{index})" for index in range(STEPS)]
     # KLU with pivrel 0.1, as the loop bench, cuts the factor time by more than half.
     lines += [".option klu pivrel=0.1",
-              f".tran {MAX_STEP:.4e} {stop:.6e} 0 {MAX_STEP:.4e}",
-              ".control", "set num_threads=1", "run",
-              f"wrdata {context.workdir}/{name}.dat " + " ".join(vectors),
-              "quit", ".endc", ".end"]
+              f".tran {MAX_STEP:.4e} {stop:.6e} 0 {MAX_STEP:.4e}"]
+    if session:
+        lines += [".save " + " ".join(vectors), ".end"]
+    else:
+        lines += [".control", "set num_threads=1", "run",
+                  f"wrdata {context.workdir}/{name}.dat " + " ".join(vectors),
+                  "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -248,149 +268,383 @@ def tune(context, cells, coarse):
 
 
 # ---------------------------------------------------------------------------------------------
-# One run of reference edges
+# Brackets and expected phases
 # ---------------------------------------------------------------------------------------------
 
-def aim(crossings, phases):
-    """Edge times at the given phases after a tap-0 crossing, each in the first period of its slot."""
-    base = FIRST_EDGE + SLOT * np.arange(len(phases))
-    index = np.searchsorted(crossings, base - phases)
-    if np.any(index >= crossings.size):
-        raise spice.SimulationError("bracketing run ends before the last slot")
-    return crossings[index] + phases
+def wrapped(values, period):
+    """Values moved into -period/2 .. period/2."""
+    return np.mod(np.asarray(values, dtype=float) + period / 2, period) - period / 2
 
 
-def simulate(context, cells, code, edges, name):
-    """Run summary, the tap-0 crossings, the phase of each edge after its crossing, and words.
+def sampler_bracket(phases, column, period, sampler):
+    """Bracket (low, high) of one sampler's 0 to 1 turn from its own decisions, or None.
 
-    Every word is checked: a word more than one bit from a valid thermometer word fails the
-    run, with the edge, its phase and the word in the message."""
-    stop = edges[-1] + SLOT
-    time, values = waves(context, cells, code, edges, name, stop)
-    frequency, swing = settled_ring(time, values, edges[0], name)
+    The decisions in phase order must turn from 0 to 1 once over the period; high can lie past
+    the period. None while they do not turn; more than one turn fails the run."""
+    phases = np.asarray(phases, dtype=float)
+    column = np.asarray(column, dtype=int)
+    if phases.shape != column.shape or not np.all((column == 0) | (column == 1)):
+        raise spice.SimulationError(f"sampler {sampler}: decisions garbled")
+    order = np.argsort(phases, kind="stable")
+    phases, column = phases[order], column[order]
+    turns = np.nonzero((column == 0) & (np.roll(column, -1) == 1))[0]
+    if turns.size == 0:
+        return None
+    if turns.size > 1:
+        raise spice.SimulationError(f"sampler {sampler} turns {turns.size} times over a period "
+                                    "(its decisions in phase order: "
+                                    f"{''.join(str(bit) for bit in column)})")
+    edge = turns[0]
+    high = phases[(edge + 1) % phases.size] + (period if edge == phases.size - 1 else 0.0)
+    return float(phases[edge]), float(high)
 
-    crossings = measure.crossings(time, values[:, 0] - values[:, 1], 0.0)
-    clocks = measure.crossings(time, values[:, 4], context.vdd / 2)
-    if clocks.size != len(edges):
-        raise spice.SimulationError(f"{name}: {clocks.size} sampler clock edges for {len(edges)} "
-                                    "reference edges")
 
-    # phase of each edge after its tap-0 crossing, and the word just before the next clock edge
-    last = np.searchsorted(crossings, edges, side="right") - 1
-    if np.any(last < 0):
-        raise spice.SimulationError(f"{name}: a reference edge precedes the ring's first crossing")
-    taken = edges - crossings[last]
-    reads = np.append(clocks[1:], stop) - READ_BEFORE
-    columns = len(WAVES)
-    words = np.array([[np.interp(read, time, values[:, columns + index]) > context.vdd / 2
-                       for index in range(STEPS)] for read in reads], dtype=int)
-    for number, word in enumerate(words):
+def grid_offset(phases, words, period):
+    """Phase of sampler 0's turn if the turns lay one mean step apart, from every decision.
+
+    Sampler j reads 1 for half a period from offset + j/24 of a period; the offset taken is
+    the middle of the longest run of offsets that disagree with the fewest decisions."""
+    phases = np.asarray(phases, dtype=float)
+    words = np.asarray(words, dtype=int)
+    if phases.size == 0 or words.shape != (phases.size, STEPS):
+        raise spice.SimulationError("no decisions to place the turns from")
+    offsets = np.arange(0.0, period, GRID)
+    shares = phases[:, None, None] - offsets[None, None, :] \
+        - (np.arange(STEPS) * period / STEPS)[None, :, None]
+    expected = np.mod(shares, period) < period / 2
+    misses = np.sum(expected != words[:, :, None].astype(bool), axis=(0, 1))
+    best = misses == misses.min()
+
+    # middle of the longest circular run of best offsets
+    if best.all():
+        return 0.0
+    starts = np.flatnonzero(best & ~np.roll(best, 1))
+    ends = np.flatnonzero(best & ~np.roll(best, -1))
+    lengths = np.mod(ends[np.searchsorted(ends, starts) % ends.size] - starts, offsets.size) + 1
+    longest = int(np.argmax(lengths))
+    return float(np.mod(offsets[starts[longest]] + (lengths[longest] - 1) * GRID / 2, period))
+
+
+def expected_phase(sampler, offset, found, period):
+    """Expected turn of a sampler: its resolved neighbours' turns one step on, else the grid."""
+    grid = offset + sampler * period / STEPS
+    near = [wrapped(found[other] + (sampler - other) * period / STEPS - grid, period)
+            for other in ((sampler - 1) % STEPS, (sampler + 1) % STEPS) if other in found]
+    return float(np.mod(grid + (np.mean(near) if near else 0.0), period))
+
+
+def next_probe(bracket, expected, own, period):
+    """Phase of a sampler's next probe, or None once its bracket is RESOLUTION or narrower.
+
+    The first probe goes to the expected phase, the next ones outward from the bracket end
+    nearest it by PROBE_STEP doubling, and halve the bracket once the step would pass its
+    middle. A sampler without a bracket is probed round the period from its expected phase."""
+    if bracket is None:
+        return float(np.mod(expected + own * 0.375 * period, period))
+    low, high = bracket
+    width = high - low
+    if width <= RESOLUTION:
+        return None
+    anchor = low + wrapped(expected - low, period)
+    if own == 0 and low + PROBE_STEP < anchor < high - PROBE_STEP:
+        return float(np.mod(anchor, period))
+    step = PROBE_STEP * 2 ** max(own - 1, 0)
+    if step >= width / 2:
+        return float(np.mod((low + high) / 2, period))
+    if abs(anchor - low) <= abs(anchor - high):
+        return float(np.mod(low + step, period))
+    return float(np.mod(high - step, period))
+
+
+def signed_steps(transitions, period):
+    """Steps from each sampler's turn to the next, each within half a period, and their DNL.
+
+    A sampler that turns past its neighbour gives a negative step rather than a failure; the
+    steps must still add up to one period."""
+    transitions = np.asarray(transitions, dtype=float)
+    if transitions.shape != (STEPS,) or not np.all(np.isfinite(transitions)) \
+            or not (np.isfinite(period) and period > 0):
+        raise spice.SimulationError(f"need {STEPS} finite turns and a positive period")
+    steps = wrapped(np.diff(np.append(transitions, transitions[0] + period)), period)
+    if not np.isclose(steps.sum(), period, rtol=1e-9, atol=0.0):
+        raise spice.SimulationError("turns out of order by more than half a period: the steps do "
+                                    "not add up to one period")
+    return steps, steps / (period / STEPS) - 1
+
+
+def garbled(words):
+    """Number of words more than one bit from a valid thermometer word."""
+    count = 0
+    for word in np.asarray(words, dtype=int):
         try:
             measure.tdc_decode_reference(word)
-        except measure.MeasureError as error:
-            raise spice.SimulationError(
-                f"{name}: edge {number} at {edges[number] * 1e9:.4f} ns, phase "
-                f"{taken[number] * 1e12:.2f} ps: word {''.join(map(str, word))}: {error}") from error
-    during = crossings[crossings > edges[0]]
-    period = float(np.mean(np.diff(during)))
+        except measure.MeasureError:
+            count += 1
+    return count
 
-    # Every run is the same circuit up to its first edge, which no aim moves before FIRST_EDGE
-    # less one period, so the crossings before then fingerprint the run's devices.
-    early = crossings[crossings < FIRST_EDGE - 1.0 / F_TARGET - MAX_STEP]
-    return {"frequency": frequency, "swing": swing, "period": period, "crossings": crossings,
-            "taken": taken, "words": words, "fingerprint": early[-8:]}
+
+# ---------------------------------------------------------------------------------------------
+# One transient with edges set as it runs
+# ---------------------------------------------------------------------------------------------
+
+class Run:
+    """The bench's transient, halted before each edge so that the edge can be aimed."""
+
+    def __init__(self, context, cells, code, name):
+        self.context, self.name = context, name
+        self.edges, self.targets, self.aimed = [], [], []
+        self.session = Session(context.workdir, name, self.source)
+        stop = FIRST_EDGE + (MAX_EDGES + 2) * (SPACING + 1.1 / F_TARGET)
+        self.session.load(deck(context, cells, code, [], name, stop, session=True))
+        self.started = False
+
+    def advance(self, time):
+        self.session.run_until(time, self.started)
+        self.started = True
+
+    def now(self):
+        return self.session.now()
+
+    def waves(self, names):
+        return self.session.vector("time"), np.column_stack(
+            [self.session.vector(name) for name in names])
+
+    def crossings(self):
+        time, values = self.waves(["tap0", "tap12"])
+        return measure.crossings(time, values[:, 0] - values[:, 1], 0.0)
+
+    def clocks(self):
+        time, values = self.waves(["xtdc.ck0"])
+        try:
+            return measure.crossings(time, values[:, 0], self.context.vdd / 2)
+        except measure.MeasureError:
+            return np.empty(0)
+
+    def set_edge(self, edge, target, phase):
+        if edge < self.now() + MARGIN * 0.5:
+            raise spice.SimulationError(f"{self.name}: edge at {edge * 1e9:.4f} ns set after the "
+                                        f"simulated time {self.now() * 1e9:.4f} ns")
+        self.edges.append(edge)
+        self.targets.append(target)
+        self.aimed.append(phase)
+        for corner in (edge, edge + EDGE, edge + EDGE + HIGH, edge + 2 * EDGE + HIGH):
+            self.session.breakpoint(corner)
+
+    def source(self, time):
+        """Reference source: the pulse of the latest edge at or before time, as reference_pwl."""
+        index = bisect.bisect_right(self.edges, time) - 1
+        if index < 0:
+            return 0.0
+        into = time - self.edges[index]
+        if into < EDGE:
+            return self.context.vdd * into / EDGE
+        if into < EDGE + HIGH:
+            return self.context.vdd
+        if into < 2 * EDGE + HIGH:
+            return self.context.vdd * (1 - (into - EDGE - HIGH) / EDGE)
+        return 0.0
+
+    def place(self, earliest, phase, target):
+        """Set the next edge at the phase after a tap-0 crossing, no earlier than earliest."""
+        crossings = self.crossings()
+        period = float(np.mean(np.diff(crossings[-5:])))
+        count = np.ceil((earliest - phase - crossings[-1]) / period)
+        aiming = crossings[-1] + max(count, 0) * period
+
+        # read the aiming crossing itself where the phase leaves time, else the one before
+        if phase >= SETTLE_AIM + MARGIN + MAX_STEP:
+            read = aiming
+        else:
+            read = aiming - period
+        if read + SETTLE_AIM > self.now():
+            self.advance(read + SETTLE_AIM)
+        crossings = self.crossings()
+        last = crossings[-1]
+        period = float(np.mean(np.diff(crossings[-5:])))
+        edge = last + phase
+        while edge < earliest - 2e-12 or edge < self.now() + MARGIN:
+            edge += period
+        self.set_edge(edge, target, phase)
+
+    def words(self, clocks):
+        """Taken phases and words of the edges whose words can be read by now.
+
+        A word is read READ_BEFORE the next sampler clock edge, the last edge's READ_BEFORE
+        SPACING after that edge."""
+        time, values = self.waves(["tap0", "tap12"] + [f"q{index}" for index in range(STEPS)])
+        crossings = measure.crossings(time, values[:, 0] - values[:, 1], 0.0)
+        # each edge's sampler clock is the first after it; the word is read before the next one
+        edges = np.array(self.edges)
+        index = np.searchsorted(clocks, edges, side="right")
+        own = np.where(index < clocks.size, clocks[np.minimum(index, clocks.size - 1)], np.inf)
+        if np.any(own[np.isfinite(own)] - edges[np.isfinite(own)] > SPACING / 2):
+            raise spice.SimulationError(f"{self.name}: a sampler clock edge comes more than "
+                                        f"{SPACING / 2 * 1e9:.2f} ns after its reference edge")
+        reads = own[1:]
+        reads = reads[:np.argmax(~np.isfinite(reads))] if np.any(~np.isfinite(reads)) else reads
+        if reads.size == edges.size - 1 and time[-1] >= edges[-1] + SPACING:
+            reads = np.append(reads, edges[-1] + SPACING)
+        reads = reads - READ_BEFORE
+        edges = edges[:reads.size]
+        last = np.searchsorted(crossings, edges, side="right") - 1
+        if np.any(last < 0):
+            raise spice.SimulationError(f"{self.name}: an edge precedes the ring's first crossing")
+        taken = edges - crossings[last]
+        index = np.clip(np.searchsorted(time, reads), 1, time.size - 1)
+        share = ((reads - time[index - 1]) / (time[index] - time[index - 1]))[:, None]
+        q = values[index - 1, 2:] + share * (values[index, 2:] - values[index - 1, 2:])
+        return taken.reshape(-1), (q > self.context.vdd / 2).astype(int).reshape(-1, STEPS)
+
+
+def search(run, frequency):
+    """Aim edges until every sampler's bracket is RESOLUTION or narrower, or MAX_EDGES."""
+    period = 1.0 / frequency
+    earliest = FIRST_EDGE
+    for phase in LEARN:
+        run.place(earliest, phase * period, -1)
+        earliest = run.edges[-1] + SPACING
+        run.advance(earliest - LOOKAHEAD)
+
+    own = np.zeros(STEPS, dtype=int)
+    for target in run.targets:
+        if target >= 0:
+            own[target] += 1
+    while len(run.edges) < MAX_EDGES:
+        taken, words = run.words(run.clocks())
+        crossings = run.crossings()
+        period = float(np.mean(np.diff(crossings[crossings > run.edges[0]])))
+        pending = set(run.targets[taken.size:])
+
+        offset = grid_offset(taken, words, period)
+        brackets = [sampler_bracket(taken, words[:, sampler], period, sampler)
+                    for sampler in range(STEPS)]
+        found = {sampler: np.mod(np.mean(bracket), period)
+                 for sampler, bracket in enumerate(brackets)
+                 if bracket is not None and bracket[1] - bracket[0] <= RESOLUTION}
+        if len(found) == STEPS:
+            break
+
+        # probes of every sampler not yet resolved and not awaiting its word
+        probes = []
+        for sampler in range(STEPS):
+            if sampler in pending or sampler in found:
+                continue
+            if brackets[sampler] is None and own[sampler] >= OWN_PROBES:
+                raise spice.SimulationError(f"{run.name}: sampler {sampler} cannot be bracketed: "
+                                            f"its decisions never turn over {taken.size} edges")
+            phase = next_probe(brackets[sampler], expected_phase(sampler, offset, found, period),
+                               own[sampler], period)
+            if phase is not None:
+                probes.append((phase, sampler))
+        if not probes:
+            if run.now() >= run.edges[-1] + SPACING:
+                raise spice.SimulationError(
+                    f"{run.name}: {run.clocks().size} sampler clock edges for {len(run.edges)} "
+                    f"reference edges by {run.now() * 1e9:.4f} ns, so a word cannot be read")
+            run.advance(run.edges[-1] + SPACING)
+            earliest = max(earliest, run.now() + LOOKAHEAD)
+            continue
+
+        # the probe that comes soonest after the earliest time keeps the edges close
+        last = crossings[-1]
+        soonest = [(np.mod(last + phase - earliest, period), sampler, phase)
+                   for phase, sampler in probes]
+        _, sampler, phase = min(soonest)
+        run.place(earliest, phase, sampler)
+        own[sampler] += 1
+        earliest = run.edges[-1] + SPACING
+        run.advance(earliest - LOOKAHEAD)
+
+    run.advance(run.edges[-1] + SPACING)
 
 
 # ---------------------------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------------------------
 
-def brackets(taken, words, period):
-    """Bracket of each sampler's 0 to 1 turn between edges adjacent in phase."""
-    order = np.argsort(taken)
-    phases, words = taken[order], words[order]
-    low, high = np.empty(STEPS), np.empty(STEPS)
-    for sampler in range(STEPS):
-        turns = [edge for edge in range(STEPS)
-                 if words[edge, sampler] == 0 and words[(edge + 1) % STEPS, sampler] == 1]
-        if len(turns) != 1:
-            column = "".join(str(bit) for bit in words[:, sampler])
-            raise spice.SimulationError(f"sampler {sampler} turns {len(turns)} times over a "
-                                        f"period (its decisions in phase order: {column})")
-        edge = turns[0]
-        low[sampler] = phases[edge]
-        high[sampler] = phases[(edge + 1) % STEPS] + (period if edge == STEPS - 1 else 0.0)
-    return low, high
+def start(context, cells, code, name):
+    """A run at code, advanced to just before the first edge, with its settled frequency."""
+    run = Run(context, cells, code, name)
+    run.advance(FIRST_EDGE - LOOKAHEAD)
+    time, values = run.waves(["tap0", "tap12", "tap6", "tap18"])
+    frequency, swing = settled_ring(time, values, run.now(), name)
+    return run, frequency, swing
+
+
+def check_edges(time, source, edges, vdd, name):
+    """Every source edge lies where the bench set it, and the source was low before the first.
+
+    This holds the single transient to the plan that the decisions are read against."""
+    rising = measure.crossings(time, source, vdd / 2)
+    if rising.size != len(edges):
+        raise spice.SimulationError(f"{name}: {rising.size} reference edges at the source for "
+                                    f"{len(edges)} set")
+    moved = np.max(np.abs(rising - (np.asarray(edges) + EDGE / 2)))
+    if moved > PLACED:
+        raise spice.SimulationError(f"{name}: a reference edge lies {moved * 1e12:.3f} ps from "
+                                    "where it was set")
+    if np.max(np.abs(source[time < edges[0]])) > 1e-6:
+        raise spice.SimulationError(f"{name}: the reference source moved before the first edge")
 
 
 def run(context):
     cells = spice.kit_cells(KIT, context.workdir / "kit_cells.spice")
     process = os.environ.get("SIGNOFF_PROCESS", context.corner)
     code = GUESS.get(process, GUESS["tt"])
+    sample = bool(os.environ.get("SIGNOFF_SEED", ""))
 
-    # bracketing run at the starting code, tuned again if it misses F_TARGET
-    unaimed = FIRST_EDGE + SLOT * np.arange(STEPS)
-    for attempt in range(2):
-        first = simulate(context, cells, code, unaimed, f"tdc_bracket{attempt}")
-        if F_BAND[0] <= first["frequency"] / F_TARGET - 1 <= F_BAND[1]:
-            break
-        spice.note(f"code {code[0]}/{code[1]}: {first['frequency'] / 1e9:.4f} GHz, tuning again")
-        code = tune(context, cells, code[0])
-    else:
-        raise spice.SimulationError(f"code {code[0]}/{code[1]} gives {first['frequency'] / 1e9:.4f} "
-                                    f"GHz, outside {F_BAND[0]:+.1%} to {F_BAND[1]:+.1%} of {F_TARGET / 1e9:.2f} GHz")
-    period = first["period"]
-    spice.note(f"code {code[0]}/{code[1]}, settled swing {first['swing']:.3f} V")
-    spice.note(f"DCO period {period * 1e12:.2f} ps over the edges")
+    # frequency before the first edge; a corner outside F_BAND is tuned again, a sample is not
+    measuring, frequency, swing = start(context, cells, code, "tdc_run0")
+    if not F_BAND[0] <= frequency / F_TARGET - 1 <= F_BAND[1]:
+        spice.note(f"code {code[0]}/{code[1]}: {frequency / 1e9:.4f} GHz")
+        if not sample:
+            measuring.session.command("remcirc")
+            code = tune(context, cells, code[0])
+            measuring, frequency, swing = start(context, cells, code, "tdc_run1")
+            if not F_BAND[0] <= frequency / F_TARGET - 1 <= F_BAND[1]:
+                raise spice.SimulationError(
+                    f"code {code[0]}/{code[1]} gives {frequency / 1e9:.4f} GHz, outside "
+                    f"{F_BAND[0]:+.1%} to {F_BAND[1]:+.1%} of {F_TARGET / 1e9:.2f} GHz")
+    spice.note(f"code {code[0]}/{code[1]}, settled swing {swing:.3f} V")
 
-    low, high = brackets(first["taken"], first["words"], period)
+    search(measuring, frequency)
+    name = measuring.name
+    time, values = measuring.waves(WAVES_SAVED)
+    edges = np.array(measuring.edges)
+    check_edges(time, values[:, 5], edges, context.vdd, name)
+    clocks = measure.crossings(time, values[:, 4], context.vdd / 2)
+    if clocks.size != edges.size:
+        raise spice.SimulationError(f"{name}: {clocks.size} sampler clock edges for {edges.size} "
+                                    "reference edges")
+    taken, words = measuring.words(clocks)
+    if taken.size != edges.size:
+        raise spice.SimulationError(f"{name}: {taken.size} words read for {edges.size} edges")
+    crossings = measure.crossings(time, values[:, 0] - values[:, 1], 0.0)
+    period = float(np.mean(np.diff(crossings[crossings > edges[0]])))
+    measuring.session.command("remcirc")
+
     with open(context.workdir / "tdc_decisions.txt", "w") as record:
-        record.write("# run sampler aimed_ps taken_ps decision; run 0 holds the brackets\n")
-        for sampler in range(STEPS):
-            record.write(f"0 {sampler} {low[sampler] * 1e12:.3f} {high[sampler] * 1e12:.3f} -\n")
-    spice.note(f"widest starting bracket {np.max(high - low) * 1e12:.2f} ps")
-    if np.max(high - low) > MAX_BRACKET * period / STEPS:
-        raise spice.SimulationError(f"widest starting bracket {np.max(high - low) * 1e12:.2f} ps, "
-                                    f"more than {MAX_BRACKET} steps: the unaimed edges did not "
-                                    "spread over the period")
+        record.write("# edge time_ns sampler_aimed aimed_ps taken_ps word; sampler -1 places the turns\n")
+        for index, edge in enumerate(edges):
+            record.write(f"{index} {edge * 1e9:.6f} {measuring.targets[index]} "
+                         f"{measuring.aimed[index] * 1e12:.3f} {taken[index] * 1e12:.3f} "
+                         f"{''.join(str(bit) for bit in words[index])}\n")
 
-    # Bisection runs. A bracket can run past the period, so each point is aimed modulo the
-    # period and its taken phase is moved back into the bracket's own period. The samplers'
-    # kickback moves the ring's later crossings a little, so each aim is corrected by the miss
-    # of the run before.
-    runs, miss = [], np.zeros(STEPS)
-    crossings = first["crossings"]
+    brackets = []
+    for sampler in range(STEPS):
+        bracket = sampler_bracket(taken, words[:, sampler], period, sampler)
+        if bracket is None:
+            raise spice.SimulationError(f"{name}: sampler {sampler} cannot be bracketed: its "
+                                        f"decisions never turn over {edges.size} edges")
+        brackets.append(bracket)
+    low, high = np.array(brackets).T
+    transitions, widths = np.mod((low + high) / 2, period), high - low
+    steps, dnl = signed_steps(transitions, period)
 
-    def decide(points):
-        runs.append(len(runs) + 1)
-        result = simulate(context, cells, code, aim(crossings, np.mod(points - miss, period)),
-                          f"tdc_bisect{runs[-1]}")
-        if result["fingerprint"].size != first["fingerprint"].size:
-            raise spice.SimulationError(f"tdc_bisect{runs[-1]}: fewer ring crossings before the "
-                                        "first edge than in the bracketing run")
-        moved = np.max(np.abs(result["fingerprint"] - first["fingerprint"]))
-        if moved > SAME_CIRCUIT:
-            raise spice.SimulationError(f"tdc_bisect{runs[-1]}: the ring's crossings before the "
-                                        f"first edge moved by {moved * 1e12:.3f} ps from the "
-                                        "bracketing run's, so the runs are not the same circuit")
-        taken = result["taken"] + period * np.round((points - result["taken"]) / period)
-        miss[:] = taken - points + miss
-        decisions = result["words"][np.arange(STEPS), np.arange(STEPS)]
-        with open(context.workdir / "tdc_decisions.txt", "a") as record:
-            for sampler in range(STEPS):
-                record.write(f"{runs[-1]} {sampler} {points[sampler] * 1e12:.3f} "
-                             f"{taken[sampler] * 1e12:.3f} {decisions[sampler]}\n")
-        return taken, decisions
-
-    try:
-        transitions, widths = measure.bisect_transitions(decide, low, high, ROUNDS)
-    except measure.MeasureError as error:
-        raise spice.SimulationError(f"bisection run {runs[-1]}: {error}") from error
-    steps, dnl = measure.tdc_steps(transitions, period)
-
-    spice.note(f"resolution {widths.max() * 1e12:.3f} ps after {ROUNDS} bisection runs")
+    spice.note(f"{edges.size} edges, DCO period {period * 1e12:.2f} ps over the edges")
     spice.note("steps ps: " + " ".join(f"{step * 1e12:.2f}" for step in steps))
-    spice.figure("freq_ghz", first["frequency"] / 1e9)
+    spice.figure("freq_ghz", frequency / 1e9)
     spice.figure("resolution_ps", widths.max() * 1e12)
+    spice.figure("garbled_words", garbled(words))
     spice.figure("step_max_ps", measure.worst(steps) * 1e12)
     spice.figure("dnl_max_lsb", measure.worst(np.abs(dnl)))

@@ -75,40 +75,245 @@ def test_start_up_failure_is_a_simulation_failure():
 
 
 # ---------------------------------------------------------------------------------------------
-# Brackets from the first run
+# Brackets, expected phases and probes
 # ---------------------------------------------------------------------------------------------
 
 PERIOD = 1 / FREQUENCY
+MEAN = PERIOD / 24
 
 
 def words_at(phases, transitions):
     """Sampler j reads 1 for half a period from its transition."""
     return np.array([[((phase - transition) % PERIOD) < PERIOD / 2 for transition in transitions]
-                     for phase in phases], dtype=int)
+                     for phase in phases], dtype=int).reshape(-1, 24)
+
+
+def test_wrapped_moves_values_into_half_a_period():
+    found = bench_tdc.wrapped([0.6 * PERIOD, -0.6 * PERIOD, 0.2 * PERIOD], PERIOD)
+    assert found == pytest.approx([-0.4 * PERIOD, 0.4 * PERIOD, 0.2 * PERIOD])
 
 
 @pytest.mark.parametrize("reverse", [False, True])
-def test_brackets_hold_each_transition_in_either_edge_order(reverse):
-    transitions = (np.arange(24) + 0.37) * PERIOD / 24 + np.linspace(0, 2e-12, 24)
-    phases = np.mod(np.arange(24) * 13 * PERIOD / 24 + 0.2 * PERIOD / 24, PERIOD)
+def test_sampler_bracket_holds_its_turn_in_either_edge_order(reverse):
+    phases = np.arange(24) * MEAN + 0.3 * MEAN
+    column = words_at(phases, [5.5 * MEAN] * 24)[:, 0]
     if reverse:
-        phases = phases[::-1]
-    low, high = bench_tdc.brackets(phases, words_at(phases, transitions), PERIOD)
-    assert np.all(high > low)
-    assert np.all(high - low < PERIOD / 12)
-    inside = (np.mod(transitions - low, PERIOD) > 0) & (np.mod(transitions - low, PERIOD) < high - low)
-    assert np.all(inside)
+        phases, column = phases[::-1], column[::-1]
+    low, high = bench_tdc.sampler_bracket(phases, column, PERIOD, 0)
+    assert low == pytest.approx(5.3 * MEAN)
+    assert high == pytest.approx(6.3 * MEAN)
 
 
-def test_brackets_fail_on_a_sampler_that_turns_twice():
-    transitions = (np.arange(24) + 0.37) * PERIOD / 24
-    phases = np.mod(np.arange(24) * 13 * PERIOD / 24 + 0.2 * PERIOD / 24, PERIOD)
-    words = words_at(phases, transitions)
-    order = np.argsort(phases)
-    words[order[3], 9] = 1 - words[order[3], 9]
-    words[order[15], 9] = 1 - words[order[15], 9]
-    with pytest.raises(spice.SimulationError, match="sampler 9"):
-        bench_tdc.brackets(phases, words, PERIOD)
+def test_sampler_bracket_runs_past_the_period():
+    phases = np.arange(24) * MEAN + 0.3 * MEAN
+    column = words_at(phases, [23.7 * MEAN] * 24)[:, 0]
+    low, high = bench_tdc.sampler_bracket(phases, column, PERIOD, 0)
+    assert low == pytest.approx(23.3 * MEAN)
+    assert high == pytest.approx(24.3 * MEAN)
+
+
+def test_sampler_bracket_is_none_before_its_decisions_turn():
+    assert bench_tdc.sampler_bracket([1e-12, 5e-12], [1, 1], PERIOD, 3) is None
+
+
+def test_sampler_that_turns_twice_fails():
+    phases = np.arange(24) * MEAN
+    column = words_at(phases, [5.5 * MEAN] * 24)[:, 0]
+    column[15] = 1 - column[15]
+    with pytest.raises(spice.SimulationError, match="sampler 9 turns"):
+        bench_tdc.sampler_bracket(phases, column, PERIOD, 9)
+
+
+@pytest.mark.parametrize("column", [[0, 2], [0]])
+def test_garbled_or_short_decisions_fail(column):
+    with pytest.raises(spice.SimulationError, match="garbled"):
+        bench_tdc.sampler_bracket([1e-12, 2e-12], column, PERIOD, 4)
+
+
+@pytest.mark.parametrize("offset", [3e-12, 200e-12, 420e-12])
+def test_grid_offset_finds_sampler_0_from_the_words(offset):
+    transitions = offset + np.arange(24) * MEAN
+    phases = np.mod(np.arange(48) * 0.53 * MEAN * 13, PERIOD)
+    found = bench_tdc.grid_offset(phases, words_at(phases, transitions), PERIOD)
+    assert abs(bench_tdc.wrapped(found - offset, PERIOD)) < 0.6 * MEAN
+
+
+def test_grid_offset_fails_without_words():
+    with pytest.raises(spice.SimulationError):
+        bench_tdc.grid_offset([], np.zeros((0, 24)), PERIOD)
+
+
+def test_expected_phase_follows_resolved_neighbours():
+    grid = bench_tdc.expected_phase(5, 10e-12, {}, PERIOD)
+    assert grid == pytest.approx(10e-12 + 5 * MEAN)
+    near = bench_tdc.expected_phase(5, 10e-12, {4: 10e-12 + 4 * MEAN + 2e-12,
+                                                6: 10e-12 + 6 * MEAN + 4e-12}, PERIOD)
+    assert near == pytest.approx(10e-12 + 5 * MEAN + 3e-12)
+
+
+def test_next_probe_goes_to_the_expected_phase_then_out_and_halves():
+    step = bench_tdc.PROBE_STEP
+    assert bench_tdc.next_probe((0.0, 18e-12), 7e-12, 0, PERIOD) == pytest.approx(7e-12)
+    # turn below the first probe: one step down from it, then two
+    assert bench_tdc.next_probe((0.0, 7e-12), 7e-12, 1, PERIOD) == pytest.approx(7e-12 - step)
+    assert bench_tdc.next_probe((0.0, 5.5e-12), 7e-12, 2, PERIOD) == pytest.approx(5.5e-12 - 2 * step)
+    # turn above: up from the low end
+    assert bench_tdc.next_probe((7e-12, 18e-12), 7e-12, 1, PERIOD) == pytest.approx(7e-12 + step)
+    # a step past the middle halves the bracket
+    assert bench_tdc.next_probe((1e-12, 5e-12), 7e-12, 4, PERIOD) == pytest.approx(3e-12)
+    assert bench_tdc.next_probe((1e-12, 1e-12 + 0.99 * bench_tdc.RESOLUTION), 7e-12, 2, PERIOD) is None
+
+
+def test_unbracketed_sampler_is_probed_round_the_period():
+    first = bench_tdc.next_probe(None, 10e-12, 0, PERIOD)
+    second = bench_tdc.next_probe(None, 10e-12, 1, PERIOD)
+    assert first == pytest.approx(10e-12)
+    assert second == pytest.approx(10e-12 + 0.375 * PERIOD)
+
+
+# ---------------------------------------------------------------------------------------------
+# Steps, DNL and garbled words
+# ---------------------------------------------------------------------------------------------
+
+def test_signed_steps_known_answer_with_a_sampler_past_its_neighbour():
+    transitions = 5e-12 + np.arange(24) * MEAN
+    steps, dnl = bench_tdc.signed_steps(transitions, PERIOD)
+    assert steps == pytest.approx(np.full(24, MEAN))
+    assert np.abs(dnl).max() < 1e-9
+
+    moved = transitions.copy()
+    moved[7] += 1.5 * MEAN
+    steps, dnl = bench_tdc.signed_steps(moved, PERIOD)
+    assert steps[6] == pytest.approx(2.5 * MEAN)
+    assert steps[7] == pytest.approx(-0.5 * MEAN)
+    assert dnl[6] == pytest.approx(1.5)
+    assert dnl[7] == pytest.approx(-1.5)
+    assert steps.sum() == pytest.approx(PERIOD)
+
+
+@pytest.mark.parametrize("bad", ["short", "nan"])
+def test_signed_steps_fail_on_short_or_nan_turns(bad):
+    transitions = np.arange(24) * MEAN
+    transitions = transitions[:-1] if bad == "short" else np.append(transitions[:-1], np.nan)
+    with pytest.raises(spice.SimulationError):
+        bench_tdc.signed_steps(transitions, PERIOD)
+
+
+def test_signed_steps_fail_on_turns_out_of_order_by_half_a_period():
+    transitions = np.arange(24) * MEAN
+    transitions[[3, 15]] = transitions[[15, 3]]
+    with pytest.raises(spice.SimulationError, match="out of order"):
+        bench_tdc.signed_steps(transitions, PERIOD)
+
+
+def test_garbled_counts_words_more_than_one_bit_off():
+    valid = np.array([1] * 12 + [0] * 12)
+    one_off = valid.copy()
+    one_off[5] = 0
+    two_off = valid.copy()
+    two_off[[3, 8]] = 0
+    assert bench_tdc.garbled([valid, one_off, two_off, two_off]) == 2
+
+
+# ---------------------------------------------------------------------------------------------
+# Search on an ideal sampler model
+# ---------------------------------------------------------------------------------------------
+
+class ModelRun:
+    """Edges land on their phase give or take miss; sampler j reads 1 for half a period."""
+
+    def __init__(self, transitions, miss=0.1e-12, stuck=None):
+        self.transitions = np.asarray(transitions)
+        self.edges, self.targets, self.aimed, self.phases = [], [], [], []
+        self.time, self.name, self.stuck = 0.0, "model", stuck
+        self.random = np.random.default_rng(3)
+        self.miss = miss
+
+    def advance(self, time):
+        self.time = max(self.time, time)
+
+    def now(self):
+        return self.time
+
+    def crossings(self):
+        return np.arange(0.0, self.time, PERIOD)
+
+    def clocks(self):
+        edges = np.array(self.edges)
+        return edges[edges + 0.5e-9 < self.time] + 0.5e-9
+
+    def place(self, earliest, phase, target):
+        miss = self.random.normal(0.0, self.miss)
+        self.edges.append(np.ceil((earliest - phase) / PERIOD) * PERIOD + phase + miss)
+        self.targets.append(target)
+        self.aimed.append(phase)
+        self.phases.append(np.mod(phase + miss, PERIOD))
+
+    def words(self, clocks):
+        count = clocks.size - 1
+        if count == len(self.edges) - 1 and self.time >= self.edges[-1] + bench_tdc.SPACING:
+            count += 1
+        phases = np.array(self.phases[:max(count, 0)])
+        words = words_at(phases, self.transitions)
+        if self.stuck is not None:
+            words[:, self.stuck] = 0
+        return phases, words
+
+
+def searched(transitions, **options):
+    run = ModelRun(transitions, **options)
+    bench_tdc.search(run, FREQUENCY)
+    phases, words = run.words(run.clocks())
+    brackets = [bench_tdc.sampler_bracket(phases, words[:, index], PERIOD, index)
+                for index in range(24)]
+    low, high = np.array(brackets).T
+    return run, np.mod((low + high) / 2, PERIOD), high - low, words
+
+
+@pytest.mark.parametrize("offset", [3e-12, 250e-12])
+def test_search_finds_every_turn_within_the_resolution(offset):
+    spread = np.random.default_rng(1).normal(0.0, 1.0e-12, 24)
+    transitions = np.mod(offset + np.arange(24) * MEAN + spread, PERIOD)
+    run, found, widths, words = searched(transitions)
+    assert widths.max() <= bench_tdc.RESOLUTION + 0.5e-12
+    assert np.abs(bench_tdc.wrapped(found - transitions, PERIOD)).max() < widths.max() / 2 + 1e-15
+    assert len(run.edges) < 80
+    assert bench_tdc.garbled(words) == 0
+    assert np.all(np.diff(run.edges) > bench_tdc.SPACING - 3e-12)
+
+
+def test_search_brackets_samplers_with_large_offsets_and_counts_garbled_words():
+    spread = np.random.default_rng(2).normal(0.0, 10e-12, 24)
+    transitions = np.mod(50e-12 + np.arange(24) * MEAN + spread, PERIOD)
+    run, found, widths, words = searched(transitions)
+    assert np.abs(bench_tdc.wrapped(found - transitions, PERIOD)).max() < widths.max() / 2 + 1e-15
+    assert bench_tdc.garbled(words) > 0
+    steps, dnl = bench_tdc.signed_steps(found, PERIOD)
+    assert np.abs(dnl).max() > 0.5
+
+
+def test_search_fails_on_a_sampler_that_never_turns():
+    with pytest.raises(spice.SimulationError, match="sampler 6 cannot be bracketed"):
+        searched(np.arange(24) * MEAN, stuck=6)
+
+
+# ---------------------------------------------------------------------------------------------
+# Edges as set
+# ---------------------------------------------------------------------------------------------
+
+def test_edges_where_set_pass_and_a_moved_or_missing_edge_fails():
+    edges = [10e-9, 11.6e-9, 13.2e-9]
+    time = np.arange(0.0, 16e-9, 1e-12)
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge, 0.0), (edge + bench_tdc.EDGE, 1.8),
+                   (edge + bench_tdc.EDGE + bench_tdc.HIGH, 1.8), (edge + 2 * bench_tdc.EDGE + bench_tdc.HIGH, 0.0)]
+    source = np.interp(time, *np.array(points).T)
+    bench_tdc.check_edges(time, source, edges, 1.8, "known")
+    with pytest.raises(spice.SimulationError, match="from where it was set"):
+        bench_tdc.check_edges(time, source, [10e-9, 11.6e-9, 13.2e-9 + 1e-12], 1.8, "known")
+    with pytest.raises(spice.SimulationError, match="reference edges at the source"):
+        bench_tdc.check_edges(time, source, edges[:2], 1.8, "known")
 
 
 # ---------------------------------------------------------------------------------------------
@@ -126,26 +331,7 @@ def test_tuning_and_measuring_decks_hold_the_same_instances_in_order():
     measuring = bench_tdc.deck(context, "kit.spice", (17, 77), [10e-9, 11.5e-9], "a", 13e-9)
     other = bench_tdc.deck(context, "kit.spice", (3, 200), [10.2e-9], "b", 12e-9)
     tuning = bench_tdc.deck(context, "kit.spice", (17, 0), [], "c", 14e-9, fine_switch=10e-9)
+    session = bench_tdc.deck(context, "kit.spice", (17, 77), [], "d", 400e-9, session=True)
     assert len(instances(measuring)) > 80
-    assert instances(measuring) == instances(other) == instances(tuning)
-
-
-# ---------------------------------------------------------------------------------------------
-# Spread of the unaimed edges
-# ---------------------------------------------------------------------------------------------
-
-def widest_gap(offset):
-    """Widest gap between the bracketing run's 24 unaimed edges, in mean steps, for a ring
-    offset from F_TARGET and slowed by LOADING while the samplers work."""
-    frequency = bench_tdc.F_TARGET * (1 + offset) * (1 - bench_tdc.LOADING)
-    phases = np.sort(np.mod(np.arange(24) * bench_tdc.SLOT * frequency, 1.0))
-    return np.max(np.diff(np.append(phases, phases[0] + 1.0))) * 24
-
-
-@pytest.mark.parametrize("offset", np.linspace(*bench_tdc.F_BAND, 33))
-def test_unaimed_edges_spread_over_the_period_inside_the_band(offset):
-    assert widest_gap(offset) < bench_tdc.MAX_BRACKET
-
-
-def test_unaimed_edges_gather_one_percent_below_the_target():
-    assert widest_gap(-1e-2) > 7
+    assert instances(measuring) == instances(other) == instances(tuning) == instances(session)
+    assert ".control" not in session and ".save" in session
