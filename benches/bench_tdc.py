@@ -96,19 +96,13 @@ def reference_pwl(edges, vdd):
 
 
 def forward_start():
-    """Kicks that drive every tap low in forward order for two cycles.
-
-    The kick gates are B sources, whose pwl() sets no breakpoints: as PWL sources their 96
-    corners a cycle took 924 time points in the first 2 ns against 268 (doc/runs.md 1.3)."""
+    """Kicks that drive every tap low in forward order for two cycles."""
     period = 1.0 / F_TARGET
     lines = []
     for tap in range(STEPS):
         phase = (tap / STEPS + 0.25) % 1.0
         pulses = [KICK_START + (phase + cycle) * period for cycle in range(KICK_CYCLES)]
-        source, device = kick(f"kf{tap}", tap, pulses, period / 2).split("\n")
-        name, node, ground, points = source.split(maxsplit=3)
-        pairs = points[len("pwl("):-1].replace("{vdd}", "1").split()
-        lines += [f"b{name[1:]} {node} {ground} v={{vdd}}*pwl(time, {', '.join(pairs)})", device]
+        lines.append(kick(f"kf{tap}", tap, pulses, period / 2))
     return "\n".join(lines)
 
 
