@@ -2,6 +2,7 @@
 # bench_tdc.py   TDC step and DNL on the running ring
 # ---------------------------------------------------------------------------------------------
 
+import bisect
 import os
 
 import numpy as np
@@ -148,8 +149,10 @@ def deck(context, cells, code, edges, name, stop, fine_switch=None, session=Fals
     lines += code_text
     lines += [static_controls(), ring_instance(fine_nodes), loads(), forward_start()]
 
-    # reference behind its source resistance, then refbuf and the TDC
-    lines += [f"vref   refsrc 0 pwl({reference_pwl(edges, context.vdd)})",
+    # Reference behind its source resistance, then refbuf and the TDC. In a session the bench
+    # gives the source its value as the transient runs, with a time point on every corner.
+    source = "dc 0 external" if session else f"pwl({reference_pwl(edges, context.vdd)})"
+    lines += [f"vref   refsrc 0 {source}",
               f"rref   refsrc refin {SOURCE_OHMS}",
               "xrefb  refin fref vrefb 0 refbuf",
               f"xtdc   {taps} fref {q} fl0 fl12 vtdc 0 tdc"]
@@ -384,7 +387,7 @@ class Run:
     def __init__(self, context, cells, code, name):
         self.context, self.name = context, name
         self.edges, self.targets, self.aimed = [], [], []
-        self.session = Session(context.workdir, name)
+        self.session = Session(context.workdir, name, self.source)
         stop = FIRST_EDGE + (MAX_EDGES + 2) * (SPACING + 1.1 / F_TARGET)
         self.session.load(deck(context, cells, code, [], name, stop, session=True))
         self.started = False
@@ -418,11 +421,22 @@ class Run:
         self.edges.append(edge)
         self.targets.append(target)
         self.aimed.append(phase)
-        points = [(0.0, 0.0)]
-        for start in self.edges:
-            points += [(start, 0.0), (start + EDGE, self.context.vdd),
-                       (start + EDGE + HIGH, self.context.vdd), (start + 2 * EDGE + HIGH, 0.0)]
-        self.session.alter_pwl("vref", points)
+        for corner in (edge, edge + EDGE, edge + EDGE + HIGH, edge + 2 * EDGE + HIGH):
+            self.session.breakpoint(corner)
+
+    def source(self, time):
+        """Reference source: the pulse of the latest edge at or before time, as reference_pwl."""
+        index = bisect.bisect_right(self.edges, time) - 1
+        if index < 0:
+            return 0.0
+        into = time - self.edges[index]
+        if into < EDGE:
+            return self.context.vdd * into / EDGE
+        if into < EDGE + HIGH:
+            return self.context.vdd
+        if into < 2 * EDGE + HIGH:
+            return self.context.vdd * (1 - (into - EDGE - HIGH) / EDGE)
+        return 0.0
 
     def place(self, earliest, phase, target):
         """Set the next edge at the phase after a tap-0 crossing, no earlier than earliest."""

@@ -17,6 +17,8 @@ _SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctype
 _SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
 _EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int,
                          ctypes.c_void_p)
+_SOURCE = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.POINTER(ctypes.c_double), ctypes.c_double,
+                           ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
 
 
 class _VectorInfo(ctypes.Structure):
@@ -30,14 +32,17 @@ class Session:
 
     The library keeps one circuit for the process, so a bench opens one session at a time.
     Every line ngspice prints goes to NAME.log in the run folder, and a line that reports a
-    failure raises at the command that printed it."""
+    failure raises at the command that printed it. A voltage source written `dc 0 external`
+    takes its value from the session's source function of time; altering a PWL source instead
+    cost about 0.8 CPU seconds an alter on the TDC bench's deck."""
 
     _library = None
     _current = None
     _callbacks = None
 
-    def __init__(self, workdir, name):
+    def __init__(self, workdir, name, source=None):
         self.workdir = Path(workdir)
+        self.source = source
         self.name = name
         self.log_path = self.workdir / f"{name}.log"
         self.lines = []
@@ -50,9 +55,12 @@ class Session:
                 raise spice.SimulationError(f"ngspice shared library {LIBRARY}: {error}") from error
             library.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
             library.ngSpice_Command.argtypes = [ctypes.c_char_p]
+            library.ngSpice_SetBkpt.argtypes = [ctypes.c_double]
+            library.ngSpice_SetBkpt.restype = ctypes.c_bool
             Session._callbacks = (_SEND_CHAR(Session._print), _SEND_STAT(lambda *args: 0),
-                                  _EXIT(Session._exit))
-            if library.ngSpice_Init(*Session._callbacks, None, None, None, None) != 0:
+                                  _EXIT(Session._exit), _SOURCE(Session._source))
+            if library.ngSpice_Init(*Session._callbacks[:3], None, None, None, None) != 0 or \
+                    library.ngSpice_Init_Sync(Session._callbacks[3], None, None, None, None) != 0:
                 raise spice.SimulationError("ngspice shared library did not start")
             Session._library = library
         self.library = Session._library
@@ -75,6 +83,14 @@ class Session:
                 line = line[len(prefix):]
         if Session._current is not None:
             Session._current.lines.append(line)
+        return 0
+
+    @staticmethod
+    def _source(value, time, name, ident, data):
+        current = Session._current
+        if current is None or current.source is None:
+            return 1
+        value[0] = current.source(time)
         return 0
 
     @staticmethod
@@ -125,7 +141,7 @@ class Session:
     def now(self):
         return float(self.vector("time")[-1])
 
-    def alter_pwl(self, source, points):
-        """New points for a PWL source; those past the simulated time take effect as it runs."""
-        values = " ".join(f"{time:.12e} {level:.6g}" for time, level in points)
-        self.command(f"alter @{source}[pwl] = [ {values} ]")
+    def breakpoint(self, time):
+        """A time point exactly at time, which must lie ahead of the simulated time."""
+        if not self.library.ngSpice_SetBkpt(float(time)):
+            raise spice.SimulationError(f"{self.name}: no breakpoint at {time:.6g} s")
