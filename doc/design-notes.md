@@ -137,6 +137,11 @@ Each note records a failure met while building the design, its cause and the fix
 | A bench run took 24.7 to 26.2 CPU minutes a corner in the sign-off run of cfd006d, against 5 in the architecture. | Each of the five transients spent 10 ns before its first edge and 1.52 ns on each edge. The start-up kicks' PWL gate sources put 96 breakpoints in every cycle, so the first 2 ns took 924 time points where the 8.3 ps step needs 240 (bracketing run at tt, 6,541 time points in all). Elsewhere the step stays near 8.3 ps (120 time points a ns before the edges, 128 to 137 during them) at about four iterations a point, so the time step leaves little to gain. | Tried on a branch and not merged: the first edge at 8 ns, where the settled-ring check passed at tt and ss, the kicks' gates as B sources, whose pwl() sets no breakpoints (268 time points in the first 2 ns), and only the vectors read saved, which took 1.5 % off a 12 ns deck. With these the bracketing run at tt took 5,683 time points, and the bench took 26.3 CPU minutes at tt and 26.0 at ss (signoff sim at b8d0afa, largest step 19.22 and 20.03 ps, resolution 1.83 and 1.44 ps), two runs side by side at a load average of about 6.5 on 8 cores. The largest step at ss, 20.03 ps against 19.59 ps with the first edge at 10 ns, misses tdc_step by less than the resolution, so the bench does not decide that row at ss, and the change saved no CPU time under that load. `tdc_cpu` stays open. |
 | Edges closer than 1.52 ns did not keep the bench's accuracy at every corner. With edges 0.66 ns apart and the reference high 0.15 ns, tt met its figures in 16.7 CPU minutes, but at ss bisection run 2 read Q8 at 1.08 V (commit 61c2858). With bisection edges 0.84 ns apart the largest step was 20.42 ps at tt and 21.68 ps at ss (37623d0), and with 1.09 ns 19.07 ps at tt in 23.6 CPU minutes but 20.47 ps at ss (93ff5a5). | At ss, Q reaches 90 % of its swing 0.48 ns after the sampler clock on average and up to 0.66 ns, and a decision close to the threshold set the latch late in a clock pulse of 350 ps. At 0.84 ns each edge lay one step in phase from the edge before, and sampler 7's transition at ss came 3.8 ps earlier than with edges 1.52 ns apart. At 1.09 ns, with neighbouring edges 11 and 13 steps apart in phase, it still came about 2 ps earlier (steps 6 and 7 of 15.09 and 20.47 ps against 17.23 and 18.55 ps), more than the two runs' resolutions of 1.04 and 1.41 ps explain. Which part of the sampler or the ring carries that history was not found. | Not adopted. The edges stay 3 13/24 periods apart. The branch's check that every Q lies within 10 % of a rail when read was not merged with it. A bracketing run of 36 unaimed edges 2 19/36 periods apart, with four bisection runs, gave starting brackets of 18.41 ps at tt and 15.25 ps at ss (against 27.86 and 21.91 ps). |
 | The first run with edges 0.66 ns apart stopped at tt with sampler 0 turning twice over the period (commit 7fdbc55). | The last word was read one slot after its edge, while the sampler clock follows the reference edge by 0.52 ns, so it gave the word of the edge before. | Edges 0.66 ns apart were not adopted. A run with edges closer than the clock delay plus Q's settling must read its last word one slot after its own clock edge. |
+| A bench run took 13.2 CPU-minutes at tt on this machine (95b6cb7), against 6. | Five transients of 46 ns, each restarting the ring from its kicks, and about 120 edges 1.5 ns apart, of which four bisection runs of 24 halve the one-step brackets of the unaimed run. | One transient in ngspice's shared library, halted before each edge so that the edge is aimed on a simulated tap-0 crossing, and a search on each sampler's own decisions from its expected turn (doc/runs.md section 1.5): 58 edges and 7.1 CPU-minutes at tt with the same figures within the resolution. Still above 6, so `tdc_cpu` stays open; about 50 edges would meet it. |
+| A mismatch sample whose sampler offsets garbled a word stopped the run, so 8 of 10 samples gave no DNL. | The brackets came from whole words, and the bisection stopped on a decision that contradicted a word's bracket. | Each sampler's bracket comes from its own decisions alone, steps are taken between the per-sampler turns within half a period (a sampler past its neighbour gives a negative step), and the garbled words are counted as `garbled_words`. A sampler whose decisions never turn, or turn more than once, still fails the run. |
+| After 35 edges the first single-transient run waited for a word it could not read, and ran on to 105 ns (uncommitted variant of 15acabf). | Words were paired with sampler clock edges by count, and the last word was read only after a clock edge that no further edge would bring. | Each edge's word is read before the first clock edge after the next edge, the last one a slot after its edge, and the run fails when a word cannot be read. |
+| With the altered PWL reference the ss and ff runs stopped after 34 edges (db1c5fe). | From the 11th edge on, the PWL source, altered while the transient was halted, stayed high after its rise, so no further sampler clock came. The cause inside ngspice was not found; at tt the same code ran its 58 edges. | The reference source is `dc 0 external`, valued by the bench from the edges set, with a breakpoint at each corner; the run checks the source waveform against the edges set. It costs about 0.5 CPU-minutes more a run than the alters. |
+| With the start-up kicks as B sources the ring's swing was 0.266 V and then 0.332 V before the first edge at tt (15acabf). | Not separated; the kicks' 20 ps ramps set no breakpoints in a B source. | PWL kicks again. |
 
 ## 10. Model bench
 

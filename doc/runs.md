@@ -10,7 +10,9 @@ Sweeps that take longer than CI allows are make targets. Their results are recor
 
 The TDC bench starts the ring forward at a code near 2.34 GHz, checks before the first reference edge
 that the wave runs forward at a settled swing and frequency, and finds each sampler's 0 to 1 transition
-with one bracketing run and four bisection runs of 24 reference edges about 1.5 ns apart. The table
+with one bracketing run and four bisection runs of 24 reference edges about 1.5 ns apart. Sections 1 to
+1.4 are of that bench; from commit 15acabf it runs one transient whose edges are aimed as it runs
+(section 1.5). The table
 gives every run of the bench made on this branch, with the bench's commit. Runs by hand used
 `python3 benches/pllbench.py tdc` with the corner's header from a sign-off run and the kit's start-up
 settings. The two first runs by hand ran the bench of e22011d before its decision record was added.
@@ -180,6 +182,64 @@ to 9 ps between neighbours, far more than the run's resolution of 2.75 ps, while
 9 to 17 lie within 0.35 ps of the mean of 18.0 ps. The cause was not separated. The resized sampler's input load more than
 doubles while its clock is high, and its clock load is three times the former, so the disturbance of
 the taps while the samplers decide and the fref tree's leaf timing are the first candidates.
+
+### 1.5 One transient with every edge aimed as it runs
+
+From commit 15acabf the bench runs a single transient in ngspice's shared library (the same ngspice-45
+build, with the kit's start-up settings sent as commands) and halts it before each reference edge. The
+edge is set after the tap-0 crossing it is counted from, once that crossing has been simulated, or one
+period on from the crossing before where its phase is under 35 ps, so the edges land on their aimed
+phases (in the runs below within 0.03 ps, or 0.2 ps after the crossing before). Two edges at 0 and 0.52
+of a period come first. Each sampler is then probed at its expected turn (the offset that agrees with
+the most decisions so far on a grid of one mean step a sampler, or one mean step on from a resolved
+neighbour), then outward by 1.5 ps doubling, then by halving, until the bracket from its own decisions is
+1.7 ps or narrower. Every edge counts for every sampler's bracket. The edges stay at least 1.515 ns apart,
+the slot of the former bench, and the probe that comes soonest after that is taken. A mismatch sample is
+not tuned again. The reference source is written `dc 0 external`, takes its value from the bench's PWL
+of the edges set, and has a breakpoint at every corner; the run checks that the source waveform read
+back holds exactly the edges set, each within 0.05 ps, and nothing before the first, and that each edge
+gave one sampler clock edge. Steps are taken between the per-sampler turns, each within half a period, so
+a sampler that turns past its neighbour gives a negative step and a failing DNL, and the number of
+garbled words is printed as `garbled_words`. A sampler whose decisions never turn fails the run.
+
+The runs used `signoff sim signoff/tolringclock.toml tdc --corner <corner> --samples 0 -j 1` in a
+worktree, at a load average of 3 to 7 from other work on the 8 cores; ss and ff ran side by side
+(`--corner ss,ff -j 2`). The first row is the former bench, run for comparison on the same machine.
+
+| Run | Corner | Commit | Result | CPU minutes |
+|---|---|---|---|---|
+| former bench | tt | 95b6cb7 | 2.3341 GHz at 16/60, step_max_ps 19.29, dnl_max_lsb 0.080, resolution 1.80 ps (five transients, 120 edges), the same steps as tdc2_tt | 13.23 |
+| PWL reference altered at each edge | tt | uncommitted variant of 15acabf with PWL kicks | stopped by hand: after 35 edges the bench waited for a word that its clock count never let it read, and the transient ran on to 105 ns without edges | about 9 |
+| PWL reference altered at each edge | tt | as above, words read by each edge's own clock | 2.3341 GHz, step_max_ps 19.05, dnl_max_lsb 0.077, resolution 1.68 ps, garbled_words 0, 58 edges | 6.60 |
+| external source, B-source kicks | tt | 15acabf | stopped at the start-up check: swing 0.266 V then 0.332 V before the first edge | about 1 |
+| external source | tt | ed41a94 | the same figures and steps as the row above, 58 edges | 7.12 |
+| PWL reference altered at each edge | ss, ff | db1c5fe | both stopped after 34 edges: from the 11th edge on the altered PWL source stayed high (its pulse never fell), so no further sampler clock came | about 4 each |
+| external source | ss | daa2834 (the code of ed41a94) | 2.3398 GHz at 8/89, step_max_ps 19.20, dnl_max_lsb 0.077, resolution 1.54 ps, garbled_words 0, 56 edges | 5.53 (beside ff) |
+| external source | ff | daa2834 | 2.3398 GHz at 27/87, step_max_ps 19.32, dnl_max_lsb 0.084, resolution 1.50 ps, garbled_words 0, 57 edges | 5.44 (beside ss) |
+
+The steps in ps, from sampler 0's turn to sampler 1's and on round the period:
+
+| Run | Steps |
+|---|---|
+| ed41a94 tt | 16.93 18.43 17.55 19.05 16.49 17.99 18.90 17.87 18.08 16.49 17.89 17.86 18.62 18.48 16.98 17.55 19.05 16.49 17.99 18.62 16.99 17.87 17.99 18.62 |
+| daa2834 ss | 18.20 18.26 16.76 18.57 17.31 18.84 16.57 18.05 18.57 17.07 17.59 18.31 18.84 17.19 18.46 16.76 17.39 19.20 16.71 18.93 16.45 18.07 18.57 17.07 |
+| daa2834 ff | 17.70 19.24 17.33 17.35 18.87 17.07 17.33 17.98 17.49 18.99 17.07 18.57 17.44 17.07 17.70 19.32 16.70 17.96 18.81 16.95 18.45 17.07 18.19 17.07 |
+
+Against the former bench (tdc2 runs, section 1.2) the largest step is 0.24 ps lower at tt (19.05 against
+19.29 ps), 0.39 ps lower at ss (19.20 against 19.59) and 0.73 ps higher at ff (19.32 against 18.59), and
+the DNL 0.077, 0.077 and 0.084 LSB against 0.080, 0.109 and 0.065, each inside the resolution of either
+run (1.50 to 1.68 ps here, 1.40 to 1.80 there). Single steps differ by up to about the sum of the two
+resolutions.
+Of the 58 edges at tt, 2 placed the turns, 21 samplers took two probes each and the three probed first
+(8, 11 and 22, before the offset had settled) took 4 to 6. The cost by hand, on decks of the former tt run
+(its header and code 16/60, the library loaded from Python): 32 CPU ms a time point in the library
+against 30 in the ngspice program, 35 more time points and no measurable CPU time for twelve halts in
+3 ns, 0.77 CPU s for each alter of the reference PWL, 59 CPU s for the start-up to 9.5 ns (1,826 time
+points), and 6.4 CPU s (193 time points) for each edge 1.515 ns apart with an alter. The external source
+costs about 0.5 CPU-minutes more a run than the alters at tt, and was kept because the altered PWL source
+failed at ss and ff. The runs took 5.4 to 7.1 CPU-minutes, so tt is still above the budget of 6. With
+about 1 CPU-minute of start-up and 6 CPU s an edge, 6 CPU-minutes hold about 50 edges, two a sampler and
+the two first.
 
 ## 2. Loop bench by hand (signoff sim)
 
