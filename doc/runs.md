@@ -216,6 +216,7 @@ worktree, at a load average of 3 to 7 from other work on the 8 cores; ss and ff 
 | PWL reference altered at each edge | ss, ff | db1c5fe | both stopped after 34 edges: from the 11th edge on the altered PWL source stayed high (its pulse never fell), so no further sampler clock came | about 4 each |
 | external source | ss | daa2834 (the code of ed41a94) | 2.3398 GHz at 8/89, step_max_ps 19.20, dnl_max_lsb 0.077, resolution 1.54 ps, garbled_words 0, 56 edges | 5.53 (beside ff) |
 | external source | ff | daa2834 | 2.3398 GHz at 27/87, step_max_ps 19.32, dnl_max_lsb 0.084, resolution 1.50 ps, garbled_words 0, 57 edges | 5.44 (beside ss) |
+| external source, `--corner tt --samples 2 -j 2` | tt | b1237d4 (the bench of daa2834) | the same figures and steps as ed41a94 | 5.46 (beside mismatch sample 1) |
 
 The steps in ps, from sampler 0's turn to sampler 1's and on round the period:
 
@@ -237,7 +238,7 @@ against 30 in the ngspice program, 35 more time points and no measurable CPU tim
 3 ns, 0.77 CPU s for each alter of the reference PWL, 59 CPU s for the start-up to 9.5 ns (1,826 time
 points), and 6.4 CPU s (193 time points) for each edge 1.515 ns apart with an alter. The external source
 costs about 0.5 CPU-minutes more a run than the alters at tt, and was kept because the altered PWL source
-failed at ss and ff. The runs took 5.4 to 7.1 CPU-minutes, so tt is still above the budget of 6. With
+failed at ss and ff. The runs took 5.4 to 7.1 CPU-minutes; the same tt run took 7.12 alone and 5.46 beside a mismatch sample, so the machine's other load moves the figure by about a quarter, and tt alone is still above the budget of 6. With
 about 1 CPU-minute of start-up and 6 CPU s an edge, 6 CPU-minutes hold about 50 edges, two a sampler and
 the two first.
 
