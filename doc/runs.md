@@ -217,7 +217,7 @@ worktree, at a load average of 3 to 7 from other work on the 8 cores; ss and ff 
 | external source | ss | daa2834 (the code of ed41a94) | 2.3398 GHz at 8/89, step_max_ps 19.20, dnl_max_lsb 0.077, resolution 1.54 ps, garbled_words 0, 56 edges | 5.53 (beside ff) |
 | external source | ff | daa2834 | 2.3398 GHz at 27/87, step_max_ps 19.32, dnl_max_lsb 0.084, resolution 1.50 ps, garbled_words 0, 57 edges | 5.44 (beside ss) |
 | external source, `--corner tt --samples 2 -j 2` | tt | b1237d4 (the bench of daa2834) | the same figures and steps as ed41a94 | 5.46 (beside mismatch sample 1) |
-| the same command, mismatch sample 1 | tt | b1237d4 | at 16/60, settled swing 1.233 V; still searching at 162 ns, about 100 edges, when these records were written (no figure yet) | over 10 |
+| the same command, mismatch sample 1 | tt | b1237d4 | ran to its end: 2.3339 GHz at 16/60, garbled_words 6, step_max_ps 41.83, dnl_max_lsb 1.42 (tdc_dnl missed), resolution 1.55 ps, 98 edges; steps 22.24 5.45 41.83 -7.54 21.24 23.62 18.91 1.32 34.44 20.85 22.35 12.62 13.54 29.67 5.96 23.28 1.51 34.85 27.25 23.98 0.00 16.25 23.49 11.74 ps (sampler 4 turns 7.5 ps before sampler 3) | 8.73 (beside the tt run for its first 5.5) |
 
 The steps in ps, from sampler 0's turn to sampler 1's and on round the period:
 
