@@ -344,7 +344,10 @@ decks of single blocks at tt, raised the cases below. Each open part stands in `
      - A TDC bench run takes 12 to 16 CPU-minutes on idle cores, and the three corners with ten
        mismatch samples are over half the sign-off run's CPU time.
      - medium
-     - Open.
+     - The TDC bench runs one transient in ngspice's shared library, sets each reference edge as
+       the ring runs, and searches each sampler's own turn, so a run takes 5.4 to 7.1 CPU-minutes
+       here against 13.2 before, with the same steps within the resolution, and a mismatch sample
+       runs to its end. The 6 CPU-minute budget is not yet met alone at tt.
      - ``tdc_cpu`` and ``ci_time`` (pending).
    * - CR6
      - The line geometry behind ``lseg`` and ``cline`` has a series-loss Q of 0.97, where the model
