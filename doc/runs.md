@@ -588,6 +588,7 @@ lock_us, lock_coarse, lock_fine, window and the CPU minutes.
 | the runs of make settle_transistor, commit 95b6cb7, each `signoff sim build/<mode>_<corner>.toml <mode> --corner <corner> -j 1` in the configuration that the target writes, the four side by side | tt | hybrid run of 1352 ns: frequency within 100 ppm from about the 48th loop sample, then -57 to -147 ppm; the fine code stays at 157 to 159 over the last 60 samples while the phase on the FL0 clock drifts from 135.7 to 133.5 steps (about 0.05 steps a cycle) and the TDC word moves by one tap (000001111111111110000000 to 000011111111111100000000); the logic's lock stays low; the bench stops with "record never holds lock for the window" | 50.7 in the hybrid run |
 | same | ss | hybrid run of 1352 ns: frequency within 50 ppm from the 48th sample, phase steady at -65.6 +- 0.1 steps, 2.6 steps from the bench's lock point (-63); the logic asserts its own lock (100 ppm and 2 TDC steps for 16 cycles) from the 88th sample at codes 6/59 to 6/60; the bench stops with "record never holds lock for the window" | 46.6 in the hybrid run |
 | same | ff | hybrid run of 1352 ns: -97 to -155 ppm over the last 50 samples with the fine code at 112 to 113, phase drifting from -29.3 to -32.0 steps against the lock point -39; the logic's lock stays low; the bench stops as at tt | 53.6 in the hybrid run |
+| loop_transistor, same commit and form | tt | settling run of 1352 ns on the whole transistor deck (2558 transistors and the logic under d_cosim): window step by the logic (WINDOW read back 22), first loop sample -0.40 steps from the lock point, where the behavioural level's placement aimed half a DCO period, **lock in 0.330 us**, settled at -1.82 steps, codes 12/158 | 145.9 (141.1 in the settling run) |
 
 The bench reads the phase on FL0, the retimer leaf, while the hybrid level's loop settles where its
 transistor samplers' own transitions put the lock point; at ss that alone would explain a steady
