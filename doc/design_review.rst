@@ -199,8 +199,9 @@ The table gives the fix made so far and what stays open, each open part with its
        whole transistor deck in the same bench. The samplers decide at the ideal tap crossings.
      - ``lock_typical`` and ``transistor_lock`` from the fitted settling run, whose note names the
        behavioural parts. ``make settle_transistor`` (hybrid level at every corner, then the whole
-       transistor loop at tt) is built; its runs had not finished, so it stays pending
-       (``settle_transistor``), as do sampler thresholds measured at the corner.
+       transistor loop at tt) locked on the whole transistor deck at tt in 0.33 us; its hybrid
+       runs gave no lock figure, so it stays pending (``settle_transistor``), as do sampler
+       thresholds measured at the corner.
    * - FL2
      - The bench, not the logic, sets the count windows by turning the sampler word.
      - high
