@@ -20,8 +20,8 @@ ref_in ─ refbuf ─ fref tree ─┬─ 24 saff ◄── tap[23:0] ◄──�
 
 ## 1. Results
 
-The table gives every row of the specification as the sign-off run of commit cfd006d measured it
-(`.ci/run` on a clean clone, 8 cores, 2026-12-21, signoff's `spec/table.md`), worst over tt, ss and ff.
+The table gives every row of the specification as the sign-off run of commit 6168c80 measured it
+(`.ci/run` on a clean clone, 8 cores, 2026-12-22, signoff's `spec/table.md`), worst over tt, ss and ff.
 Figures are from schematics with estimated wire loads; no block is drawn yet. Rows not met stand in
 `signoff/pending` with their reason.
 
@@ -35,25 +35,32 @@ Figures are from schematics with estimated wire loads; no block is drawn yet. Ro
 | capture_margin | at least 50 ps | 148.1 ps (ss) | met, schematic |
 | capture_errors | 0 | 0 | met, schematic |
 | ckr_mtbf | at least 10 years | 2.2e16 years (ss) | met, schematic |
-| tdc_step | at most 20 ps | 19.59 ps (ss), 18.59 to 19.59 ps | met, schematic |
-| tdc_dnl, ten mismatch samples | at most 0.5 LSB | 8 of 10 samples garble a sampler word; samples 3 and 6 give 0.706 and 0.485 LSB | pending |
-| cold_lock | at most 4 us | 3.34 us (ss) | met, model around the RTL |
+| tdc_step | at most 20 ps | 19.32 ps (ff), 19.05 to 19.32 ps | met, schematic |
+| tdc_dnl, ten mismatch samples | at most 0.5 LSB | 0.51 to 2.36 LSB, 0 to 24 garbled words a sample | pending |
+| cold_lock | at most 4 us | 3.32 us (ss) | met, model around the RTL |
 | relock | at most 1 us | 0.53 us (tt) | met, model around the RTL |
-| bandwidth | 1.05 to 1.95 MHz | 1.454 to 1.468 MHz | met, model |
-| peaking | at most 1.5 dB | 0.93 dB (ff) | met, model |
+| bandwidth | 1.05 to 1.95 MHz | 1.457 to 1.506 MHz | met, model |
+| peaking | at most 1.5 dB | 0.93 dB (tt) | met, model |
 | jitter, 10 kHz to 50 MHz | at most 3 ps (ss) | 1.24 ps (TDC 1.03, DCO 0.20, fine 0.66) | met, model |
 | counter_margin | at least 10 % | 32.5 % (ss) | met, schematic |
-| lock_typical, closed loop from half a DCO period | at most 1 us | 0.46 us (tt) | met, settling run |
-| transistor_lock | at most 1 us | 0.60 us (ss) | met, settling run |
+| lock_typical, closed loop from half a DCO period | at most 1 us | 0.47 us (tt) | met, settling run |
+| transistor_lock | at most 1 us | 0.59 us (ss) | met, settling run |
 | transistor_count | 0 | 0 at tt, ss and ff | met, ten cycles on transistors |
 | transistor_sign | +1 | +1 at tt, ss and ff | met, ten cycles on transistors |
-| model_phase_step | at most 20 % | 9.87 % (ss), 3.96 % (tt), 6.60 % (ff) | met, ten cycles on transistors and settling run |
-| model_freq_step | at most 20 % | 2.68 % (ff) | met, settling run |
-| det_jitter | at most 4 ps | 7.74 ps (ss), 6.39 ps (tt), 5.66 ps (ff), at 50 steps a DCO cycle; 5.57 ps at tt at 200 steps (make lock_200, 37bcb08) | pending |
-| power | at most 30 mW | 23.98 mW (tt) | met, transistors |
-| out_modes, out_duty, out_glitch | 4, at most 5 %, 0 | 4, 1.24 % (ff), 0 | met, schematic |
+| model_phase_step | at most 20 % | 9.86 % (ss), 4.10 % (tt), 6.54 % (ff) | met, ten cycles on transistors and settling run |
+| model_freq_step | at most 20 % | 2.44 % (ff) | met, settling run |
+| det_jitter | at most 4 ps | 3.67 ps (ss), 2.48 ps (tt), 2.17 ps (ff); the ring's own period spread 1.70, 1.68 and 1.40 ps | met, ten cycles on transistors |
+| power | at most 30 mW | 23.40 mW (tt) | met, transistors |
+| out_modes, out_duty, out_glitch | 4, at most 5 %, 0 | 4, 2.26 % (ss), 0 | met, schematic |
 | logic_failures, logic_tests, logic_reset | 0, at least 18, 0 | 0, 56, 0 | met, RTL |
 | logic_setup, logic_hold, logic_drc, logic_antenna, logic_power | | | pending, flow not built |
+
+The project's own configuration adds a row on the output path, which the table below gives from the
+same run.
+
+| Row | Limit | Worst (corner) | Status |
+|---|---|---|---|
+| out_period_div1, divide-by-1 period peak to peak in the output bench | at most 1 ps | 0.25 ps (ff) | met, schematic |
 
 The loop rows come from two runs, as the specification allows where the whole transistor settling run
 would take over 30 minutes. The settling run uses a behavioural oscillator and counters, and copies the
@@ -64,11 +71,12 @@ locks from half a DCO period. The run in lock is eleven reference cycles of the 
 with the logic under d_cosim, at 50 steps a DCO cycle, started 6 steps from the lock point with the
 codes, norm and windows of the settling run written through the register port. The model comparison
 runs a reference phase step and frequency step over 64 cycles on the settling level
-(`doc/lock_transient.png`, `doc/runs.md`).
+(`doc/lock_transient.png`, `doc/runs.md`). The whole transistor loop also settles on its own at tt
+(`make settle_transistor` at 95b6cb7): lock in 0.33 us, 146 CPU minutes (`doc/runs.md` section 3).
 
-At lock the analog level draws 24.0 mW at tt: ring 13.7 mW, output divider and driver 5.6 mW, counter
+At lock the analog level draws 23.4 mW at tt: ring 13.7 mW, output divider and driver 5.0 mW, counter
 and retimers 2.2 mW, tap buffers 1.2 mW, TDC 1.0 mW, bias 0.3 mW and input buffer 0.04 mW (run in lock
-of the sign-off run of cfd006d, each block's supply current at 1.8 V).
+of the sign-off run of 6168c80, each block's supply current at 1.8 V).
 
 ## 2. Use
 
@@ -79,7 +87,7 @@ SKY130 under `$PDK_ROOT`).
 | Command | What it does |
 |---|---|
 | `make lock` | The closed loop at typical, about 40 CPU minutes: tuning run on the ring and TDC level, probe run on the whole transistor deck, start from preset codes written to the logic's registers with half a DCO period of phase error on the behavioural level that the probe run fits (the logic calibrates its count windows), the model comparison, and eleven reference cycles of the whole transistor deck started in lock. Writes `doc/lock_transient.png`. |
-| `make test` | Unit, logic and measurement tests beside `signoff run signoff/tolringclock.toml` (with `-j` the core count rounded up to a multiple of three, 9 on 8 cores, so that each of the three planted faults runs its three corners at once), then prints `signoff/pending`. |
+| `make test` | Unit, logic and measurement tests beside `signoff run signoff/tolringclock.toml` (with `-j` the core count rounded up to a multiple of three, 9 on 8 cores, so that each planted fault runs its three corners at once), then prints `signoff/pending`. |
 
 Longer runs outside CI, each recorded in `doc/runs.md`, failures too:
 
@@ -87,7 +95,7 @@ Longer runs outside CI, each recorded in `doc/runs.md`, failures too:
 |---|---|
 | `make crossings` | The ring, retime and output-divider benches at the crossing corners, one run at a time: ss at 1.71 V and -40 C, and ff at 1.71 V and 125 C. `CROSSINGS=ss_rc_low,ff_rc_high` crosses the passives against the transistors instead. |
 | `make lock_200`, `make settle_transistor` | The ten cycles in lock at 200 steps a DCO cycle, and the settling run on the hybrid level (transistor samplers, tree, tap buffers and retimers) at every corner and on the whole transistor deck at tt; hours each. |
-| `make tdc`, `make ring_drift`, `make sizing` | The TDC bench at tt, ss and ff without mismatch; the ring's frequency drift after start-up; the gm/ID and delay tables. |
+| `make tdc`, `make ring_drift`, `make sizing`, `make saff_offset` | The TDC bench at tt, ss and ff without mismatch; the ring's frequency drift after start-up; the gm/ID and delay tables; the sampler's offset over mismatch samples. |
 
 The project needs the sign-off command `signoff` on the machine. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
@@ -108,30 +116,23 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 
 ## 4. Bench cost
 
-Each bench prints its own CPU minutes. The table gives them from the `.ci/run` of 3b5546f on a clean
-clone with an empty HOME, on a 2.0 GHz host where every bench took 1.3 to 2.1 times its CPU minutes of
-the sign-off run of cfd006d, with up to eight benches side by side. The loop bench's run in lock took 47
-to 54 of its minutes, behind the eleven reference edges of register writes and start-up handshake
-that a restore needs. The TDC bench's mismatch samples at tt stop on their first garbled word; samples
-3 and 6 ran to their end in 35.8 and 46.9 minutes. The sign-off spec check took 7219 s (120 minutes),
-against the 60 that the architecture allows for the whole `.ci/run` (`tdc_cpu` in
-`signoff/pending`); its figures equal those of cfd006d in the results table. The planted faults ran
-after it.
-
-Since that run the retime bench runs its capture sweep in two halves side by side and the model bench
-its decks two at a time, each ngspice single-threaded, which shortens both benches' wall time and the
-planted faults' rounds on them, and `make test` runs the unit tests beside the sign-off run
-(doc/runs.md section 11). The TDC and loop benches are unchanged.
+Each bench prints its own CPU minutes. The table gives them from the `.ci/run` of 6168c80 on a clean
+clone with an empty HOME, 8 cores, with nine runs side by side. The spec check took 3913 s (65
+minutes) against the 60 that the architecture allows for the whole `.ci/run` (`ci_time` in
+`signoff/pending`). The TDC bench runs one transient with every reference edge set as the ring runs,
+and each mismatch sample now runs to its end. The loop bench starts once the TDC runs free their
+cores, about 25 minutes in, and its run in lock takes 26 to 31 of its minutes.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| ring | 32.7 | 32.8 | 32.4 |
-| retime | 16.2 | 13.0 | 20.3 |
-| tdc (one run a corner; tt adds ten mismatch samples) | 33.2 | 32.8 | 33.6 |
-| model | 13.0 | 13.0 | 14.0 |
-| loop | 67.6 | 62.8 | 75.2 |
-| outdiv | 8.3 | 7.4 | 9.8 |
-| logic (no corner) | 2.7 | | |
+| ring | 12.0 | 11.7 | 12.0 |
+| retime | 6.1 | 5.0 | 7.8 |
+| tdc (one run a corner) | 6.8 | 6.5 | 6.5 |
+| tdc, ten mismatch samples at tt | 12.0 to 15.1 | | |
+| model | 5.4 | 5.3 | 5.9 |
+| loop | 35.6 | 34.7 | 39.8 |
+| outdiv | 3.4 | 3.0 | 3.5 |
+| logic (no corner) | 1.3 | | |
 
 ## 5. Package notes
 
