@@ -27,9 +27,8 @@ test: deps
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
-# The planted faults run side by side, each on a third of the sign-off run's cores, and each
-# simulates its bench at three corners, so the core count is rounded up to a multiple of three
-# (9 on 8 cores): one round of corners a fault instead of two.
+# The planted faults run side by side, and each simulates its bench at three corners, so the
+# core count is rounded up to a multiple of three (9 on 8 cores).
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( (n + 2) / 3 * 3 )))
 
 signoff: deps

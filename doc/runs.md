@@ -1042,6 +1042,19 @@ factoring and 9 s solving; the logic under d_cosim takes under 0.1 % of the samp
 with `abstol=1e-10`, `abstol=1e-9` and `abstol=1e-9 vntol=1e-5` took 12,791, 12,774 and 12,675
 iterations, so the tolerances are not what holds the iteration count up.
 
+### 11.2 The .ci/run of 6168c80
+
+The `.ci/run` of 6168c80 (output divider repaired, TDC bench in one transient) ran on a clean clone with
+an empty HOME on this session's 8-core host, with one settling run of `make settle_transistor` beside
+it: 72.7 minutes of wall time and 381 CPU minutes. Unit tests 327 passed. The spec check took 3913 s
+(OPEN, 30 of 36 items: tdc_dnl and the five flow rows open). The three TDC runs took 6.5 to 6.8 CPU
+minutes and the ten mismatch samples 12.0 to 15.1, each to its end; the loop benches started about 25
+minutes in and took 34.7 to 39.8 CPU minutes. Every ngspice of the TDC bench holds 2.2 to 2.7 GB, and
+the machine's free memory fell to about 4 GB while eight TDC runs ran. The planted faults took 446 s: three
+were caught, and the patch of `divider_clocked_in_div1` no longer applied, because the divider's size
+comments had changed after the patch was made, so the run ended SIGNOFF FAIL. The patch was made again
+against the present netlist (same four devices).
+
 ## 12. Output path with a gated divider clock
 
 The output bench drives the tap buffers from ideal tap sines behind 50 ohm and switches every ordered
