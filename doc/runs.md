@@ -1053,7 +1053,11 @@ minutes in and took 34.7 to 39.8 CPU minutes. Every ngspice of the TDC bench hol
 the machine's free memory fell to about 4 GB while eight TDC runs ran. The planted faults took 446 s: three
 were caught, and the patch of `divider_clocked_in_div1` no longer applied, because the divider's size
 comments had changed after the patch was made, so the run ended SIGNOFF FAIL. The patch was made again
-against the present netlist (same four devices).
+against the present netlist (same four devices). `signoff run signoff/tolringclock.toml --only faults -j 9` on a
+clean clone of a0e8640 applied all four patches; the divider fault's run gave out_period_div1 3.96 to
+4.41 ps against at most 1 ps at the three corners, so it is caught. That command also runs a clean
+spec check as its baseline, which was stopped by hand after 13 minutes for lack of time, so it gave no
+verdict.
 
 ## 12. Output path with a gated divider clock
 
