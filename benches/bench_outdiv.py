@@ -193,10 +193,10 @@ def run(context):
         window = WINDOW_BYPASS if mode == 3 else WINDOW
         try:
             frequency, duty = measure.frequency_and_duty(rises, falls, end - window, end)
-            spread[mode] = max(spread[mode],
-                               measure.period_spread_between(rises, end - window, end))
+            dwell_spread = measure.period_spread_between(rises, end - window, end)
+            spread[mode] = max(spread[mode], dwell_spread)
         except measure.MeasureError:
-            frequency, duty = None, None
+            frequency, duty, dwell_spread = None, None, None
             measured[mode] = False
         name, expected = MODES[mode]
         if mode == 0 and power is None:
@@ -207,7 +207,7 @@ def run(context):
             continue
         spice.note(f"{name} dwell at {start * 1e9:.0f} ns: {frequency / 1e6:.2f} MHz, "
                    f"duty {duty * 100:.2f} %, periods "
-                   f"{measure.period_spread_between(rises, end - window, end) * 1e12:.2f} ps "
+                   f"{dwell_spread * 1e12:.2f} ps "
                    f"peak to peak")
         if abs(frequency / expected - 1) > 0.01:
             right[mode] = False
