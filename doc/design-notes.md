@@ -50,6 +50,7 @@ Each note records a failure met while building the design, its cause and the fix
 | The divide-by-2 output's periods alternated by 3.53 to 3.61 ps at tt (output bench at 95b6cb7). | The divide-by-4 stage toggles on c2 and c2b, and its alternating state loads them as the divide-by-2 stage loaded ckx. | The divide-by-4 flop and latches take their clocks from two inverters of their own (c2k from c2b, c2kb from c2). Divide-by-2 periods 0.39, 0.14 and 0.28 ps at tt, ss and ff, duty 51.5, 52.3 and 51.3 %. |
 | A gated divider clock can hold the output off for good. | The interlock keeps channel 1 off while e2 or e4 is high, and only the divider's own clocks clear them. A gate that stops the divider while one of its channels' synchroniser flops holds a one, from power-up or from a mode change that drops the request before the channel has cleared, leaves e1 low with nothing left to clear the flop. | The gate's request is the divided modes or any of s2, e2, s4 and e4 high, so the divider runs until every divided channel has cleared and only then stops. The gate stops dck high, where the divide-by-2 latches are shut and c2 and c2b stay driven, and its enable comes from two flops on ckx whose last inverting node drives the gate directly, so it changes only while ckx is high and dck carries no runt. The stopped synchroniser flops hold their zeros on dynamic nodes; a leak that sets one restarts the divider, which clears it within two divided periods, at the cost of a short break on the output. That case was not simulated. |
 | In the loop bench at ss the divide-by-1 output of the second attempt stopped when the preset codes landed in the run in lock and stayed low, with either start, while the sign-off configuration's divider ran on (doc/runs.md sections 2.3 and 10). | That branch is gone, so its netlist was not rerun. The output supply fell from 2.4 mA to 0.07 to 0.09 mA, less than ck1b and ckb1b alone draw while they toggle (about 0.2 mA at 2.2 to 2.4 GHz), so the input pair itself had stopped. The pair is a latch (XX1 and XX2 at 1.5 times the input inverters) that the inputs flip only while they pull together, and the second attempt hung a second inverter (XI5, XI6) on each of its nodes. At ss a half period of the 2.4 GHz reached after the codes land is likely too short to flip it with that load and the loop's slower tap-buffer edges (41 fF on CK0 against the output bench's 10 fF); once a flip is missed the pair stays put. A stand-in supports this: the divider of 7d665d2 with one inverter as XI3 added on each of ck1b and ckb1b (19 fF each), in the output bench at ss with 37 fF on each tap buffer in place of 10 fF, gave no output period in any tap-clocked mode from the start (0.77 mW, bypass only), while the same bench without the two inverters met every row (doc/runs.md section 12). | The input pair keeps exactly the load of the sign-off configuration (XI3 and XI4 only), and the divider clock is derived from ckx behind its gate. The output bench now starts its taps at 2.2 GHz and steps them to 2.4 GHz after 10 ns, as the ring does at ss when the preset codes land. The pair's margin was not measured: one more inverter on each of its nodes stops it at ss, so any load added there must be checked at ss with the analog level's tap-buffer load. |
+| The planted fault `divider_clocked_in_div1` did not apply in the `.ci/run` of 6168c80, so its faults check ended in error. | The patch was made before the divider's size comments changed, and its context lines held the old comments. | The patch was made again from the present netlist (a0e8640), and a faults run on a clean clone caught it at every corner (doc/runs.md section 11.2). A patch in tests/faults/ must be made again whenever its netlist changes. |
 
 ## 5. Counter and retimer
 
