@@ -2,12 +2,13 @@
 // pll_cosim.sv   tolringclock_logic wrapper for ngspice d_cosim
 // ---------------------------------------------------------------------------------------------
 
-`timescale 1ps/1ps
+`timescale 1ps/1fs
 
 // ngspice's Icarus shim keeps each port in one 32-bit word, so the 64-bit input and 96-bit
 // output vectors are split into ports of at most 32 bits, declared most significant first.
 // The d_cosim instance lists din[63] .. din[0] and dout[95] .. dout[0] in that order. The
-// wrapper is for simulation only and is hidden from synthesis.
+// wrapper is for simulation only and is hidden from synthesis. Its precision is 1 fs so that
+// a replay fits inside the deck's first picosecond.
 
 `ifndef SYNTHESIS
 
@@ -40,6 +41,50 @@ module pll_cosim (
     end
 
     // ---------------------------------------------------------------------------------------------
+    // Replay of recorded inputs
+    // ---------------------------------------------------------------------------------------------
+
+    // With +replay+FILE the logic first takes the input words of FILE, one every femtosecond,
+    // and reaches the state that those inputs gave it in an earlier run. A deck started in lock
+    // uses this to begin with the logic where a restore through the register port left it,
+    // without simulating that restore on transistors. The outputs stay low until the replay
+    // ends. After it, reset is held released: the deck starts with rst_n high, but a bridge
+    // passes its first level only after its delay.
+
+    logic        replay_mode, replaying;
+    logic [63:0] replayed;
+
+    initial begin
+        string       path;
+        int          file, count;
+        logic [63:0] value;
+
+        replay_mode = 1'b0;
+        replaying   = 1'b0;
+        replayed    = 64'd8;
+        if ($value$plusargs("replay+%s", path)) begin
+            file = $fopen(path, "r");
+            if (file == 0) $fatal(1, "replay file %0s not found", path);
+            replay_mode = 1'b1;
+            replaying   = 1'b1;
+            count       = 0;
+            while ($fscanf(file, "%b\n", value) == 1) begin
+                #0.001 replayed = value;
+                count++;
+            end
+            $fclose(file);
+            if (count == 0) $fatal(1, "replay file %0s holds no input word", path);
+            #0.001 replaying = 1'b0;
+        end
+    end
+
+    logic [63:0] inputs;
+    logic        reset_n;
+
+    assign inputs  = replaying ? replayed : din;
+    assign reset_n = replaying ? replayed[3] : (replay_mode || !boot ? 1'b1 : din[3]);
+
+    // ---------------------------------------------------------------------------------------------
     // Logic
     // ---------------------------------------------------------------------------------------------
 
@@ -52,16 +97,16 @@ module pll_cosim (
     logic [3:0]  state;
 
     tolringclock_logic core (
-        .ckr         (din[0]),
-        .ckdiv       (din[1]),
-        .ref_in      (din[2]),
-        .rst_n       (boot ? din[3] : 1'b1),
-        .reg_addr    (din[7:4]),
-        .reg_wdata   (din[15:8]),
-        .reg_we      (din[16]),
-        .q           (din[40:17]),
-        .cnt0        (din[48:41]),
-        .cnt12       (din[56:49]),
+        .ckr         (inputs[0]),
+        .ckdiv       (inputs[1]),
+        .ref_in      (inputs[2]),
+        .rst_n       (reset_n),
+        .reg_addr    (inputs[7:4]),
+        .reg_wdata   (inputs[15:8]),
+        .reg_we      (inputs[16]),
+        .q           (inputs[40:17]),
+        .cnt0        (inputs[48:41]),
+        .cnt12       (inputs[56:49]),
         .reg_rdata   (reg_rdata),
         .lock        (lock),
         .coarse      (coarse),
@@ -74,8 +119,8 @@ module pll_cosim (
         .state       (state)
     );
 
-    assign dout = {3'd0, state, fine, bias_enable, amp_trim, out_enable, out_mode, fine_groups,
-                   coarse, lock, reg_rdata};
+    assign dout = replaying ? '0 : {3'd0, state, fine, bias_enable, amp_trim, out_enable, out_mode,
+                                    fine_groups, coarse, lock, reg_rdata};
 
 endmodule
 
