@@ -27,11 +27,15 @@ test: deps
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
-# The planted faults run side by side, and each simulates its bench at three corners, so the
-# core count is rounded up to a multiple of three (9 on 8 cores).
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( (n + 2) / 3 * 3 )))
+# Runs side by side: one per core, and one per 2.8 GB of the machine's memory (GB of 2^30 bytes),
+# because each ngspice of the TDC and loop benches holds up to 2.7 GB.
+CORES       := $(shell nproc)
+MEMORY_RUNS := $(shell awk '/^MemTotal:/ { print int($$2 / (2.8 * 1048576)) }' /proc/meminfo)
+SIGNOFF_JOBS ?= $(shell if [ $(MEMORY_RUNS) -lt $(CORES) ]; then echo $(MEMORY_RUNS); else echo $(CORES); fi)
+JOBS_LIMIT   := $(shell if [ $(MEMORY_RUNS) -lt $(CORES) ]; then echo "memory, $(MEMORY_RUNS) runs of 2.8 GB"; else echo "cores, $(CORES)"; fi)
 
 signoff: deps
+	@echo "signoff run: -j $(SIGNOFF_JOBS), set by $(JOBS_LIMIT)"
 	signoff run $(CONFIG) -j $(SIGNOFF_JOBS)
 
 pending:

@@ -23,13 +23,16 @@ def main(argv):
         return 2
     name = argv[1]
     try:
-        context = None if name in NO_CORNER else spice.Context.from_env()
-        module = importlib.import_module(f"bench_{name}")
-        module.run(context)
+        with spice.MemoryWatch() as memory:
+            context = None if name in NO_CORNER else spice.Context.from_env()
+            module = importlib.import_module(f"bench_{name}")
+            module.run(context)
     except Exception:
         traceback.print_exc()
         return 1
     spice.figure("cpu_minutes", spice.cpu_minutes())
+    spice.figure("peak_memory_gb", memory.gigabytes())
+    spice.figure("largest_process_gb", spice.largest_process_gb())
     return 0
 
 

@@ -6,6 +6,7 @@ import os
 import resource
 import subprocess
 import sys
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -191,6 +192,74 @@ def cpu_minutes():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
     return seconds / 60.0
+
+
+class MemoryWatch:
+    """Peak resident memory of this process and every process below it, sampled each second.
+
+    A bench's runs can go side by side (the loop bench's model comparison beside its run in lock),
+    so the figure that sets how many benches fit in memory is the sum over the process tree, not
+    the largest process."""
+
+    def __init__(self, interval=1.0):
+        self.interval = interval
+        self.peak = 0
+        self._stop = threading.Event()
+        self._thread = threading.Thread(target=self._watch, daemon=True)
+
+    def __enter__(self):
+        self.peak = self.resident()
+        self._thread.start()
+        return self
+
+    def __exit__(self, *exc):
+        self._stop.set()
+        self._thread.join()
+        self.peak = max(self.peak, self.resident())
+        return False
+
+    def _watch(self):
+        while not self._stop.wait(self.interval):
+            self.peak = max(self.peak, self.resident())
+
+    @staticmethod
+    def resident(root=None):
+        """Resident bytes of root (this process) and its descendants, from /proc."""
+        root = os.getpid() if root is None else root
+        parents = {}
+        for entry in os.listdir("/proc"):
+            if not entry.isdigit():
+                continue
+            try:
+                with open(f"/proc/{entry}/stat") as handle:
+                    fields = handle.read().rsplit(")", 1)[1].split()
+                parents[int(entry)] = (int(fields[1]), int(fields[21]))
+            except (OSError, IndexError, ValueError):
+                continue
+        page = os.sysconf("SC_PAGE_SIZE")
+        tree, total, grown = {root}, 0, True
+        while grown:
+            grown = False
+            for pid, (parent, _) in parents.items():
+                if parent in tree and pid not in tree:
+                    tree.add(pid)
+                    grown = True
+        for pid in tree:
+            if pid in parents:
+                total += parents[pid][1] * page
+        if root not in parents:
+            raise SimulationError(f"process {root} not found in /proc")
+        return total
+
+    def gigabytes(self):
+        return self.peak / 2 ** 30
+
+
+def largest_process_gb():
+    """Peak resident size of the largest single process: this one or a reaped ngspice."""
+    own = resource.getrusage(resource.RUSAGE_SELF).ru_maxrss
+    children = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss
+    return max(own, children) / 2 ** 20
 
 
 def note(text):
