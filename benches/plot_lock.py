@@ -17,7 +17,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-import bench_loop  # noqa: E402
+import loop_deck  # noqa: E402
+import loop_waves  # noqa: E402
 from model import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,14 +29,14 @@ def lock_record(folder, name="settle"):
     folder = Path(folder)
     facts = json.loads((folder / f"{name}.json").read_text())
     vdd = facts["vdd"]
-    waves = bench_loop.read_waves(folder, name, vdd)
+    waves = loop_waves.read_waves(folder, name, vdd)
     # the record starts at the loop's first sample, after the logic's window step
     first = int(np.searchsorted(waves.sampling, facts["sampling"][0] - 1e-12))
     sampling = waves.sampling[first:]
     frequency = measure.cycle_frequency(sampling, waves.oscillator)
-    phase = bench_loop.phase_steps(waves)[first:]
-    target = bench_loop.nearest_target(phase[-16:], facts["lock_point"])
-    lock = measure.lock_time(sampling, frequency, phase, f_target=bench_loop.F_NOM,
+    phase = loop_waves.phase_steps(waves)[first:]
+    target = loop_waves.nearest_target(phase[-16:], facts["lock_point"])
+    lock = measure.lock_time(sampling, frequency, phase, f_target=loop_deck.F_NOM,
                              phase_target=target)
     start = sampling[0]
     return {"time": (sampling - start) * 1e6, "frequency": frequency,
@@ -46,8 +47,8 @@ def lock_record(folder, name="settle"):
 def plot(record, target):
     time = record["time"]
     middle = (time[:-1] + time[1:]) / 2
-    ppm = (record["frequency"] / bench_loop.F_NOM - 1) * 1e6
-    window = (record["lock"], record["lock"] + 16 / bench_loop.F_REF * 1e6)
+    ppm = (record["frequency"] / loop_deck.F_NOM - 1) * 1e6
+    window = (record["lock"], record["lock"] + 16 / loop_deck.F_REF * 1e6)
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.0, 4.2), dpi=100)
     top.plot(middle, ppm, ".-", color="tab:blue", markersize=3, linewidth=0.8)

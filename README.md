@@ -109,7 +109,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 | `sizing/` | gm/ID and inverter delay tables from ngspice sweeps (`make sizing`), and `bank.py`, the overlap of the fine and coarse banks per code. |
 | `rtl/` | SystemVerilog of the logic, top `tolringclock_logic` (register map and start-up in `rtl/README.md`), and its d_cosim wrapper. |
 | `model/` | The sampled loop model, the plant that the logic bench closes around the RTL, the measurement functions, and the line and rotary phase-noise expressions. |
-| `benches/` | `pllbench.py` and one module for each bench (ring, retime, tdc, model, loop, outdiv, logic), and the ring drift bench. |
+| `benches/` | `pllbench.py` and one module for each bench (ring, retime, tdc, model, loop, outdiv, logic), and the ring drift bench. The loop bench keeps its deck writer in `loop_deck.py`, its waveform readers in `loop_waves.py`, its runs in `loop_runs.py` and its figures in `loop_figures.py`. |
 | `tests/` | pytest and cocotb tests; `cases/` holds the model bench's fitted parameters, `faults/` the planted faults. |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list. |
 | `doc/` | Design review, design notes and plots. |
