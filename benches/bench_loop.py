@@ -15,11 +15,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import spice  # noqa: E402
 from loop_deck import (ANALOG, CODES, COMPARE_CYCLES, F_NOM, LEVELS, LOCK_OFFSET,  # noqa: E402
-                       RESET_CODES, STEP_FREQUENCY, STEP_JITTER, SUPPLIES, LoopError,
+                       STEP_FREQUENCY, STEP_JITTER, SUPPLIES, LoopError,
                        compile_logic, ring_start, transistor_count)
 from loop_figures import settled_figures  # noqa: E402
-from loop_runs import (code_frequencies, compare, in_lock, probe, restored_start,  # noqa: E402
-                       settle, settle_shift, settling_level, tune)
+from loop_lock import in_lock  # noqa: E402
+from loop_runs import (compare, probe, restored_start, settle, settle_shift,  # noqa: E402
+                       settling_level, tune)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -97,55 +98,44 @@ def run(context, mode="ci"):
     if settled.window & 128:
         raise LoopError("the logic calibrated a mirrored decode on a forward ring")
 
-    # (c) start with restored windows on the settling level beside the ring level at the codes
-    # of the run in lock, then the ten cycles on transistors started in lock beside the model
-    # comparison, which they do not wait for. Each run has files of its own name and its own
-    # single-threaded ngspice, so two at a time give exactly the figures of a serial run.
-    serial_minutes = spice.cpu_minutes() - start_minutes
-    with ThreadPoolExecutor(max_workers=2) as beside:
-        codes_run = beside.submit(code_frequencies, context, workdir, cells, initial,
-                                  [(settled.coarse, RESET_CODES[1]), (tuning.coarse, tuning.fine),
-                                   (settled.coarse, settled.fine)])
-        started = restored_start(context, workdir, cells, settled.coarse, settled.fine,
-                                 tuning.norm, settled.window, behaviour)
-        spice.note(f"start with restored windows: loop's first sample on reference edge "
-                   f"{len(started.edges) - 1}, preset codes at the bank from "
-                   f"{started.landing * 1e9:.2f} ns (coarse code from "
-                   f"{started.coarse_landing * 1e9:.2f} ns), {started.minutes:.2f} CPU minutes")
+    # (c) start with restored windows on the settling level, then the ten cycles on transistors
+    # started in lock beside the model comparison, which they do not wait for. Each run has
+    # files of its own name and its own single-threaded ngspice, so two at a time give exactly
+    # the figures of a serial run.
+    started = restored_start(context, workdir, cells, settled.coarse, settled.fine, tuning.norm,
+                             settled.window, behaviour)
+    spice.note(f"start with restored windows: loop's first sample on reference edge "
+               f"{len(started.edges) - 1}, preset codes at the bank from "
+               f"{started.landing * 1e9:.2f} ns (coarse code from "
+               f"{started.coarse_landing * 1e9:.2f} ns), {started.minutes:.2f} CPU minutes")
+    before_lock = spice.cpu_minutes() - start_minutes
+    spice.note(f"CPU minutes before the ten cycles on transistors: {before_lock:.2f}, "
+               f"{(time.monotonic() - wall_start) / 60:.1f} minutes of wall time")
+    with ThreadPoolExecutor(max_workers=1) as beside:
         comparison = None
         if mode == "ci":
             comparison = beside.submit(compare, context, workdir, cells, settled.coarse,
                                        settled.fine, tuning.norm, behaviour, tuning.kf, started)
-        measured, codes_minutes = codes_run.result()
-        spice.note("ring level at the codes of the run in lock: "
-                   + ", ".join(f"{c}/{f} {value / 1e9:.5f} GHz"
-                               for (c, f), value in measured.items())
-                   + f", {codes_minutes:.2f} CPU minutes")
-        before_lock = serial_minutes + max(started.minutes, codes_minutes)
-        spice.note(f"CPU minutes before the ten cycles on transistors: {before_lock:.2f} on the "
-                   f"path to them (the start and code runs side by side count once, the longer "
-                   f"one), {(time.monotonic() - wall_start) / 60:.1f} minutes of wall time")
-        figures, details, lock_minutes = in_lock(context, workdir, cells, found, behaviour,
-                                                 measured, settled.coarse, settled.fine,
-                                                 tuning.kf, tuning.norm, started, initial,
-                                                 steps)
+        figures, details, lock_minutes = in_lock(context, workdir, cells, found, settled.coarse,
+                                                 settled.fine, tuning.kf, tuning.norm, started,
+                                                 initial, steps)
         spice.note(f"run in lock ({1 / F_NOM / steps:.0f} steps a DCO cycle): codes "
-                   f"{settled.coarse}/{settled.fine}, window {settled.window} restored, sample "
+                   f"{settled.coarse}/{settled.fine}, window {settled.window} restored, ring at "
+                   f"{details['f_start'] / 1e9:.5f} GHz over the first reference cycle, sample "
                    f"after the step {details['offset']:+.2f} steps from the lock point, reduced "
                    f"by {details['reduction']:.2f} against {details['expected']:.2f} expected, "
                    f"deviation from the model {details['phase_dev_pct']:.1f} %, "
                    f"{lock_minutes:.2f} CPU minutes")
-        beside_minutes = min(started.minutes, codes_minutes)
+        beside_minutes = 0.0
         steps_compared = None
         if comparison is not None:
-            steps_compared, compare_minutes = comparison.result()
-            beside_minutes += compare_minutes
+            steps_compared, beside_minutes = comparison.result()
             for name, result in steps_compared.items():
                 spice.note(f"{name} run (settling level, {COMPARE_CYCLES} cycles from codes "
                            f"{settled.coarse}/{settled.fine} and the restored window): deviation "
                            f"from the model {result.deviation_pct:.1f} % of its peak of "
                            f"{result.peak_steps:.2f} steps")
-            spice.note(f"model comparison runs, beside the run in lock: {compare_minutes:.2f} "
+            spice.note(f"model comparison runs, beside the run in lock: {beside_minutes:.2f} "
                        f"CPU minutes")
 
     spice.figure("lock_us", settled.lock_us)
@@ -177,9 +167,10 @@ def run(context, mode="ci"):
                f"against tap 12, the same cycles) ({1 / F_NOM / steps:.0f} steps "
                f"a DCO cycle), power_mw and the block currents from ten reference cycles of the "
                f"whole transistor deck started in lock with a {LOCK_OFFSET:g}-step phase step, "
-               f"its codes, norm and that window written through the register port as a chip "
-               f"restores its saved calibration; the steps from the tuning run on the ring and "
-               f"TDC level")
+               f"the logic starting where the restore of its codes, norm and that window through "
+               f"the register port left it on the behavioural level (start_probe, replayed in "
+               f"the deck's first picosecond) and the ring at those codes from the start; the "
+               f"steps from the tuning run on the ring and TDC level")
 
 
 def hybrid_settle(context, workdir, cells, tuning, found, start_fine, placing, start_minutes):
@@ -224,11 +215,14 @@ def main(argv):
         print("usage: bench_loop.py " + "|".join(MODES), file=sys.stderr)
         return 2
     try:
-        run(spice.Context.from_env(), argv[1])
+        with spice.MemoryWatch() as memory:
+            run(spice.Context.from_env(), argv[1])
     except Exception:
         traceback.print_exc()
         return 1
     spice.figure("cpu_minutes", spice.cpu_minutes())
+    spice.figure("peak_memory_gb", memory.gigabytes())
+    spice.figure("largest_process_gb", spice.largest_process_gb())
     return 0
 
 

@@ -193,6 +193,8 @@ class Run:
     supply_waves: bool = False
     probes: bool = False             # record the PROBED nodes
     nodeset: Path = None             # .nodeset file from an earlier run of the transistor deck
+    replay: Path = None              # recorded logic inputs the logic replays before it runs
+    external: bool = False           # reference set by a session, deck without control block
 
     @property
     def edges(self):
@@ -273,11 +275,12 @@ WRITE_SETUP, WRITE_HOLD = 3e-9, 2e-9    # register pins around the reference edg
 
 def write_sources(run, vdd):
     """PWL sources on reg_addr, reg_wdata and reg_we: one write on each of the first reference
-    edges, then reg_we low and reg_addr at the register read back."""
+    edges, then reg_we low and reg_addr at the register read back; without writes reg_addr
+    holds that register from the start."""
     edges = run.edges
     if len(run.writes) > len(edges):
         raise LoopError(f"{len(run.writes)} register writes need as many reference edges")
-    states = [(0.0, 0, 0, 0)]
+    states = [(0.0, 0 if run.writes else run.read_address, 0, 0)]
     for edge, (address, value) in zip(edges, run.writes):
         states.append((edge - WRITE_SETUP, address, value, 1))
     if run.writes:
@@ -286,7 +289,7 @@ def write_sources(run, vdd):
     for name, field, bits in (("reg_addr", 1, 4), ("reg_wdata", 2, 8), ("reg_we", 3, 1)):
         for b in range(bits):
             pin = name if bits == 1 else f"{name}{b}"
-            points = [(0.0, 0.0)]
+            points = [(0.0, ((states[0][field] >> b) & 1) * vdd)]
             for start, *fields in states[1:]:
                 level = ((fields[field - 1] >> b) & 1) * vdd
                 points += [(start, points[-1][1]), (start + LOGIC_OUT_EDGE, level)]
@@ -308,8 +311,11 @@ def schedule_sources(schedule, vdd):
     return lines
 
 
-def logic_section(run, vdd):
-    """The logic under d_cosim with its bridges, or the code schedule of a tuning run."""
+def logic_section(run, vdd, folder=None):
+    """The logic under d_cosim with its bridges, or the code schedule of a tuning run.
+
+    A run with a replay holds rst_n high: the logic starts from the replayed state. Paths are
+    given from folder where the run is not in ngspice's own working folder."""
     driven = [f"c{b}" for b in range(5)] + [f"f{b}" for b in range(60)]
     out = []
     if run.schedule is not None:
@@ -318,13 +324,19 @@ def logic_section(run, vdd):
     else:
         din = din_sources()
         dout = dout_nets()
+        prefix = f"{folder}/" if folder else ""
+        arguments = f'"{prefix}pll_cosim.vvp"'
+        reset = f"vrst rst_n 0 pwl(0 0 1e-9 0 1.1e-9 {vdd})"
+        if run.replay is not None:
+            arguments += f',"+replay+{run.replay}"'
+            reset = f"vrst rst_n 0 {vdd}"
         out += ["* logic under d_cosim",
-                '.model logic d_cosim simulation="ivlng" sim_args=["pll_cosim.vvp"] delay=10p',
+                f'.model logic d_cosim simulation="ivlng" sim_args=[{arguments}] delay=10p',
                 f".model logic_in adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} "
                 f"rise_delay={LOGIC_IN_DELAY:.3e} fall_delay={LOGIC_IN_DELAY:.3e}",
                 f".model logic_out dac_bridge out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} "
                 f"input_load=1e-15 t_rise={LOGIC_OUT_EDGE:.3e} t_fall={LOGIC_OUT_EDGE:.3e}",
-                f"vrst rst_n 0 pwl(0 0 1e-9 0 1.1e-9 {vdd})"]
+                reset]
         out += write_sources(run, vdd)
         inputs = [f"i_{k}" for k in range(63, -1, -1)]
         out.append(wrap(["alogic_in", "["] + din[::-1] + ["]", "["] + inputs + ["]", "logic_in"]))
@@ -419,7 +431,9 @@ def loop_deck(context, run, cells_file, initial=None):
 
     # reference behind 50 ohm
     out += ["", "* reference"]
-    if not run.edges:
+    if run.external:
+        out.append("vref ref_source 0 dc 0 external")
+    elif not run.edges:
         out.append("vref ref_source 0 0")
     else:
         out.append(f"vref ref_source 0 pwl({reference_pwl(run.edges, vdd)})")
@@ -442,25 +456,21 @@ def loop_deck(context, run, cells_file, initial=None):
         out.append(wrap([".ic"] + [f"v(xpll.{node})={value:.4f}"
                                    for node, value in initial.items()]))
 
-    out += [""] + logic_section(run, vdd)
+    out += [""] + logic_section(run, vdd, context.workdir if run.external else None)
 
     # transient and waveforms
-    waves = ["v(xpll.tap0)-v(xpll.tap12)", "v(xpll.fl0)", "v(ckr)", "v(clk_out)"]
-    if run.level == "ring":
-        waves = waves[:1]
     # KLU refactors on the pivot order of its last full factorisation. With the default pivrel
     # of 1e-3 that order went bad when the logic's bridges switched, and the time step collapsed
     # at random points (10 ps, 3.1 ns, 3.7 ns); pivrel 0.1 picks pivots that hold. XSPICE also
     # lowers trtol to 1 for the whole deck, which halves the time step and moves the ring's
     # frequency by about 1100 ppm against a run without the logic; xtrtol keeps the default 7.
     # Without an earlier solution the first Newton attempt never converges, so it is skipped.
-    control = ["set num_threads=1", "set numdgt=12"]
+    control = session_settings(run)
     if run.level in ("transistor", "ring", "hybrid"):
         if run.nodeset is not None:
             out += [".options klu pivrel=0.1", f".include {run.nodeset}"]
         else:
             out.append(".options klu pivrel=0.1 noopiter")
-        control.append("set xtrtol=7")
     # Only the vectors written out are kept: the whole deck over 240 ns otherwise holds about
     # 4 GB of node vectors, and the kernel stopped such a run for want of memory.
     saved = ["xpll.tap0", "xpll.tap12"]
@@ -471,23 +481,43 @@ def loop_deck(context, run, cells_file, initial=None):
     if run.supply_waves:
         saved += ["vdd_source", "vsupply#branch"] + [f"vi_{pin.lower()}#branch"
                                                       for pin, _ in SUPPLIES]
-    control.append(wrap(["save"] + [name if "#" in name else f"v({name})" for name in saved],
-                        indent="+ "))
-    out += ["", ".control"] + control + [
-            f"tran {run.max_step / 4:.4e} {run.end:.6e} 0 {run.max_step:.4e}",
-            f"wrdata {run.name}_wave.dat {' '.join(waves)}"]
+    saved = [name if "#" in name else f"v({name})" for name in saved]
+    transient = f"tran {run.max_step / 4:.4e} {run.end:.6e} 0 {run.max_step:.4e}"
+    if run.external:
+        return "\n".join(out + ["", wrap([".save"] + saved, indent="+ "), "." + transient,
+                                 ".end", ""])
+    out += ["", ".control"] + control + [wrap(["save"] + saved, indent="+ "), transient]
+    out += output_commands(run) + ["rusage all", ".endc", ".end", ""]
+    return "\n".join(out)
+
+
+def session_settings(run):
+    """ngspice settings of a run, given in its control block or as session commands."""
+    settings = ["set num_threads=1", "set numdgt=12"]
+    if run.level in ("transistor", "ring", "hybrid"):
+        settings.append("set xtrtol=7")
+    return settings
+
+
+def output_commands(run, folder=None):
+    """Commands that write a run's waveforms, logic record and supply, into folder if given."""
+    prefix = f"{folder}/" if folder else ""
+    waves = ["v(xpll.tap0)-v(xpll.tap12)", "v(xpll.fl0)", "v(ckr)", "v(clk_out)"]
+    if run.level == "ring":
+        waves = waves[:1]
+    out = [f"wrdata {prefix}{run.name}_wave.dat {' '.join(waves)}"]
     if run.schedule is None:
         logic_nets = [f"i_{k}" for k in range(57)] + [f"d_c{b}" for b in range(5)]
         logic_nets += [f"d_{name}" for name in WATCHED]
-        out.append(f"eprvcd {' '.join(logic_nets)} > {run.name}_logic.vcd")
+        out.append(f"eprvcd {' '.join(logic_nets)} > {prefix}{run.name}_logic.vcd")
     if run.probes:
-        out.append(f"wrdata {run.name}_probe.dat " + " ".join(f"v({node})" for node in PROBED))
-        out.append(f"wrdata {run.name}_tap.dat v(xpll.tap0)")
+        out.append(f"wrdata {prefix}{run.name}_probe.dat "
+                   + " ".join(f"v({node})" for node in PROBED))
+        out.append(f"wrdata {prefix}{run.name}_tap.dat v(xpll.tap0)")
     if run.supply_waves:
-        out.append(f"wrdata {run.name}_supply.dat v(vdd_source) i(vsupply) "
+        out.append(f"wrdata {prefix}{run.name}_supply.dat v(vdd_source) i(vsupply) "
                    + " ".join(f"i(vi_{pin.lower()})" for pin, _ in SUPPLIES))
-    out += ["rusage all", ".endc", ".end", ""]
-    return "\n".join(out)
+    return out
 
 
 def nodeset(log_text, held=()):

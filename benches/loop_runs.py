@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------------------------
-# loop_runs.py   tuning, probe, settling, comparison and in-lock runs
+# loop_runs.py   tuning, probe, settling and comparison runs
 # ---------------------------------------------------------------------------------------------
 
 import json
@@ -10,12 +10,12 @@ import numpy as np
 
 import spice
 from loop_deck import (ANALOG, CODES, COMPARE_CYCLES, DIVIDE, DWELL_COARSE, DWELL_FINE, F_NOM,
-                       F_REF, FIT_WINDOW, FREQUENCY_START, FREQUENCY_STEP, LEVELS, LOCK_CYCLES,
-                       LOCK_OFFSET, LOCK_TARGET, MEASURE, PHASE_STEP, PROBE_TAIL, PROBED, REF_EDGE,
+                       F_REF, FIT_WINDOW, FREQUENCY_START, FREQUENCY_STEP, LEVELS,
+                       LOCK_TARGET, MEASURE, PHASE_STEP, PROBE_TAIL, PROBED, REF_EDGE,
                        RESET_CODES, SETTLE_CYCLES, SETTLE_OFFSET, START, START_CYCLES, START_TAIL,
                        STEP_BEHAVIOURAL, STEP_FREQUENCY, STEPS, TUNE_START, WINDOW_CYCLES,
                        LoopError, Run, deck_nodeset, nodeset, simulate, start_writes)
-from loop_figures import (check_whole_cycles, deviation_pct, held_codes, in_lock_figures,
+from loop_figures import (check_whole_cycles, deviation_pct, held_codes,
                           model_response, settle_figures, wrap_steps)
 from loop_waves import (check_ties, dwell_frequency, logic_samples, loop_start, nearest_target,
                         phase_steps, read_vcd, read_waves, sample_index)
@@ -357,6 +357,7 @@ class Start:
     window: int                      # WINDOW restored
     predict: object                  # ring phase in cycles at a time, for a landing moved by a shift
     minutes: float
+    name: str = "start_probe"        # the run, whose logic record the run in lock replays
 
 
 def law(behaviour, coarse, fine):
@@ -422,8 +423,7 @@ def restored_start(context, workdir, cells, coarse, fine, norm, window, behaviou
         return slope * time + origin + extra * shift
 
     return Start(edges=run.edges[:start + 1], landing=landing, coarse_landing=coarse_landing,
-                 window=window, predict=predict,
-                 minutes=minutes)
+                 window=window, predict=predict, minutes=minutes, name=run.name)
 
 
 def compare(context, workdir, cells, coarse, fine, norm, behaviour, kf, started):
@@ -450,81 +450,3 @@ def compare(context, workdir, cells, coarse, fine, norm, behaviour, kf, started)
                                  f_start, step)
         minutes += results[name].minutes
     return results, minutes
-
-
-# ---------------------------------------------------------------------------------------------
-# Run started in lock
-# ---------------------------------------------------------------------------------------------
-
-CODE_FIRST = 10e-9              # first dwell of the run at the codes of the run in lock
-BANK_DELAY = 1.05e-9           # ckr edge to the ring's switch of frequency, whole deck at ff
-
-
-def code_frequencies(context, workdir, cells, initial, codes):
-    """Ring level frequencies at the reset codes and at the other codes given, one dwell each.
-
-    The run in lock spends its first 65 ns or so at the reset codes, up to ten coarse codes
-    from the preset. There neither the tuning run's local gains nor its 1/f**2 fit is close
-    enough (at ff the one put 16/128 900 ppm low and the other 1000 ppm high), so the codes are
-    measured on the ring level. The reset codes come first, as in the run in lock, with a longer dwell for the
-    start of the wave."""
-    codes = list(dict.fromkeys([RESET_CODES] + [tuple(pair) for pair in codes]))
-    frequencies, minutes = tuning_run(context, workdir, cells, "codes", codes, initial,
-                                      first=CODE_FIRST)
-    return dict(zip(codes, map(float, frequencies))), minutes
-
-
-def ring_phase(probe, measured, coarse, fine, landings, time):
-    """Ring phase in DCO cycles at time in a run that starts at the reset codes, takes coarse
-    with the reset fine code and then fine at the two landings, and has 100 MHz reference edges
-    from START, predicted from the probe.
-
-    The probe ran at its preset codes from the start, with the reference low until START. Its
-    quiet crossings give the line that is extended, and the reference edges slow the ring to
-    the probe's mean frequency over a cycle. Other codes scale the quiet frequency as they
-    scale the ring level's (measured, from code_frequencies)."""
-    before = probe.waves.oscillator[probe.waves.oscillator < START]
-    if before.size < 8:
-        raise LoopError("probe run shows no oscillation before its reference edge")
-    period, origin = np.polyfit(np.arange(8), before[-8:], 1)
-    reference = measured[(probe.run.coarse, probe.run.fine)]
-
-    def offset(codes):
-        return (measured[tuple(codes)] / reference - 1) / period
-
-    cycles = (time - origin) / period + (probe.frequency - 1 / period) * (time - START)
-    coarse_landing, landing = landings
-    cycles += offset(RESET_CODES) * min(time, coarse_landing)
-    cycles += offset((coarse, RESET_CODES[1])) * min(max(time - coarse_landing, 0.0),
-                                                     landing - coarse_landing)
-    cycles += offset((coarse, fine)) * max(time - landing, 0.0)
-    return cycles
-
-
-def in_lock(context, workdir, cells, probe, behaviour, measured, coarse, fine, kf, norm,
-            started, initial, max_step=STEP_FREQUENCY):
-    """Ten reference cycles of the whole transistor deck from lock codes, norm and the window
-    that the logic calibrated in the settling run, restored through the register port, with a
-    phase step of LOCK_OFFSET at the loop's first sample, and one more cycle for the output.
-
-    The reference keeps the start run's edges up to the loop's first sample, which is placed
-    from the ring phase that the probe predicts. The ring takes a new code about BANK_DELAY
-    after the logic clock edge that sets it: the kit buffer, the bank's switches and part of a
-    round trip of the wave."""
-    delay = probe.waves.sampling[0] - START
-    landings = (started.coarse_landing + BANK_DELAY, started.landing + BANK_DELAY)
-    on_transistors = replace(started, predict=lambda time, shift: ring_phase(
-        probe, measured, coarse, fine, (landings[0] + shift, landings[1] + shift), time))
-    edges, first = place_start(on_transistors, delay, law(behaviour, *RESET_CODES),
-                               law(behaviour, coarse, fine), LOCK_OFFSET)
-    run = Run(name="lock", level="transistor", coarse=coarse, fine=fine,
-              pre_edges=tuple(edges), ref_first=first,
-              ref_cycles=LOCK_CYCLES + 1, tail=1e-9, supply_waves=True,
-              writes=start_writes(coarse, fine, norm, started.window, track=True),
-              nodeset=probe.run.nodeset, max_step=max_step)
-    minutes = simulate(context, run, workdir, cells, initial)
-    f_start = probe.frequency * measured[(coarse, fine)] \
-        / measured[(probe.run.coarse, probe.run.fine)]
-    figures, details = in_lock_figures(workdir, "lock", context.vdd, started.window & 31, kf,
-                                       norm, fine, f_start)
-    return figures, details, minutes

@@ -667,21 +667,3 @@ def test_place_start_with_codes_landed_before_the_first_sample():
     assert len(edges) == 12 and edges[:11] == started.edges[:11]
     assert 24 * predict(edges[-1] + delay, 0.0) % 24 == pytest.approx(9.5, abs=1e-6)
     assert 24 * predict(second + delay, 0.0) % 24 == pytest.approx(15.0, abs=1e-6)
-
-
-def test_ring_phase_scales_the_probe_by_the_measured_codes():
-    preset = law(14, 100)
-    measured = {(14, 100): 1.001 * preset, (16, 128): 1.001 * law(16, 128),
-                (13, 128): 1.001 * law(13, 128), (13, 120): 1.001 * law(13, 120)}
-    crossings = np.arange(1, 24) / preset
-    waves = loop_waves.Waves(time=crossings, oscillator=crossings, sampling=np.array([]),
-                             ckr=np.array([]), output=np.array([]))
-    run = loop_deck.Run(name="probe", level="transistor", coarse=14, fine=100)
-    probe = loop_runs.Probe(frequency=preset, rotation=0, behaviour={}, waves=waves, run=run,
-                             minutes=0.0)
-    landings, early, late = (54e-9, 64e-9), 20e-9, 130e-9
-    advance = loop_runs.ring_phase(probe, measured, 13, 120, landings, late) \
-        - loop_runs.ring_phase(probe, measured, 13, 120, landings, early)
-    expected = law(16, 128) * (54e-9 - early) + law(13, 128) * 10e-9 \
-        + law(13, 120) * (late - 64e-9)
-    assert advance == pytest.approx(expected, abs=1e-4)

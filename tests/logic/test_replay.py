@@ -12,7 +12,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent.parent / "benches"))
 
 from loop_replay import write_replay  # noqa: E402
-from bench_loop import read_vcd  # noqa: E402
+from loop_waves import read_vcd  # noqa: E402
 from test_cosim import (CYCLES, NORM, PERIOD, PRESET_COARSE, WINDOW, deck,  # noqa: E402
                         input_events, ring_samples, simulate)
 
