@@ -102,6 +102,8 @@ def deck(context, cells):
 * abstol and chgtol move the step sequence off a reference edge where the default run stalls
 * (timestep too small at 71.3 ns, tt)
 .options method=trap abstol=1e-10 chgtol=1e-15
+* KLU with pivrel 0.1, as in the loop bench: the time points of Sparse 1.3 in about 20 % less CPU
+.options klu pivrel=0.1
 
 * supplies: the output path has its own
 vcore  vdd   0 {{vdd}}
@@ -141,6 +143,7 @@ cload  clkout 0 {OUT_LOAD}
 
 .control
 set num_threads=1
+save v(clkout) i(vout)
 tran {TMAX:g} {stop:g} 0 {TMAX:g}
 wrdata {context.workdir}/outdiv.dat v(clkout) i(vout)
 quit
