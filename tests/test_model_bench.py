@@ -95,3 +95,28 @@ def test_case_file_written_whole(tmp_path, monkeypatch):
     assert (tmp_path / "cases" / "model_tt.json").read_text() == '{\n  "corner": "tt"\n}\n'
     assert (tmp_path / "model_tt.json").is_file()
     assert [path.name for path in (tmp_path / "cases").iterdir()] == ["model_tt.json"]
+
+
+def test_save_command_names_each_node_of_the_written_vectors_once():
+    text = bench_model.save_command(["v(xpll.tap0)-v(xpll.tap12)", "v(q0)", "i(vring)",
+                                     "v(xpll.tap0)"])
+    assert text == "save v(xpll.tap0) v(xpll.tap12) v(q0) i(vring)"
+
+
+def test_transient_decks_select_klu_and_keep_only_written_vectors(tmp_path):
+    class Context:
+        workdir = tmp_path
+        vdd = 1.8
+
+        def includes(self, *levels):
+            return ""
+
+    decks = [bench_model.counter_deck(Context(), bench_model.chirp_edges())[0],
+             bench_model.enable_deck(Context(), tmp_path / "kit.spice")]
+    for text in decks:
+        lines = text.splitlines()
+        control = lines.index(".control")
+        assert any(line.startswith(".options klu") for line in lines[:control])
+        saved = next(line for line in lines if line.startswith("save ")).split()[1:]
+        written = next(line for line in lines if line.startswith("wrdata ")).split()[2:]
+        assert saved == written
