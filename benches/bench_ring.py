@@ -29,6 +29,7 @@ SETTLE_EXTRA = {1: 0.2e-9, 2: 0.6e-9, 3: 1.2e-9, 4: 2.5e-9, "fine": 1.0e-9}
 SETTLE_OFF = {0: 2.0e-9, 1: 3.0e-9, 2: 4.0e-9, 3: 5.0e-9, 4: 5.0e-9}
 MEASURE = 1.8e-9
 RELTOL = 3e-3                  # frequency within 1e-5 of reltol 1e-3 at a third less CPU
+SOLVER = ".option klu pivrel=0.1"   # time points as with Sparse 1.3, a fifth less CPU
 
 # direction starts: symmetric, backward and forward, each from a ring stopped by shorting the lines
 KILL = 2.0e-9
@@ -125,6 +126,19 @@ def pwl(levels, times):
 # Deck pieces
 # ---------------------------------------------------------------------------------------------
 
+def source(name, node, pwl_text, breakpoints=True):
+    """A PWL voltage source, or without breakpoints a B source whose pwl() the time step samples.
+
+    Each corner of a V source's PWL cuts the time step short. A B source's pwl() extends its last
+    segment past the last point, which drove the kick gates to -600 V, so a flat point at 1 s is
+    appended."""
+    if breakpoints:
+        return f"v{name} {node} 0 pwl({pwl_text})"
+    values = pwl_text.split()
+    values += ["1", values[-1]]
+    return f"b{name} {node} 0 v=pwl(time, {', '.join(values)})"
+
+
 def buffered(name, node, pwl_text, cell=BUFFER):
     """A logic input driven from a PWL source through a kit buffer."""
     return (f"v{name}  {name}_in 0 pwl({pwl_text})\n"
@@ -159,14 +173,14 @@ def static_controls():
     return "\n".join(lines)
 
 
-def kick(name, tap, pulses, width):
+def kick(name, tap, pulses, width, breakpoints=True):
     """A kit NMOS pulling one tap down during each pulse."""
     points = [(0.0, "0")]
     for start in sorted(pulses):
         points += [(start, "0"), (start + 20e-12, "{vdd}"), (start + width - 20e-12, "{vdd}"),
                    (start + width, "0")]
     text = " ".join(f"{time:.6e} {level}" for time, level in points)
-    return (f"v{name} g{name} 0 pwl({text})\n"
+    return (source(name, f"g{name}", text, breakpoints) + "\n"
             f"x{name} tap{tap} g{name} 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 "
             "ad=1.45 as=2.9 pd=5.58 ps=11.16")
 
@@ -175,6 +189,7 @@ def control_block(workdir, name, stop, step, vectors):
     return "\n".join([
         ".save " + " ".join(vectors),
         f".option reltol={RELTOL}",
+        SOLVER,
         f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
         ".control", "set num_threads=1", "run",
         f"wrdata {workdir}/{name}.dat " + " ".join(vectors),
@@ -386,7 +401,7 @@ def direction_deck(context, cells, lock_coarse, lock_fine):
             for cycle in range(KICK_CYCLES):
                 pulses[tap].append(start + 0.1e-9 + (phase + cycle) * period)
     for tap in range(24):
-        lines.append(kick(f"kd{tap}", tap, pulses[tap], period / 2))
+        lines.append(kick(f"kd{tap}", tap, pulses[tap], period / 2, breakpoints=False))
 
     stop = runs[-1][2]
     lines.append(control_block(context.workdir, "ring_direction", stop, MAX_STEP,
@@ -439,7 +454,8 @@ def bias_deck(context, cells):
              "cline line 0 5p"]
     for segment in range(12):
         lines.append(f"xs{segment} line line line line vsup 0 vbp 0 0 0 0 0 0 0 0 0 0 rtwo_seg")
-    lines += [f".tran {BIAS_STEP:.4e} {BIAS_STOP:.4e} 0 {BIAS_STEP:.4e} uic",
+    lines += [SOLVER,
+              f".tran {BIAS_STEP:.4e} {BIAS_STOP:.4e} 0 {BIAS_STEP:.4e} uic",
               ".control", "set num_threads=1", "run",
               f"wrdata {context.workdir}/ring_bias.dat v(vbp) v(vsup)", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"

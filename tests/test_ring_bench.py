@@ -68,6 +68,23 @@ def test_codes_180_and_181_move_the_seven_pair_group():
 
 
 # ---------------------------------------------------------------------------------------------
+# Kick sources
+# ---------------------------------------------------------------------------------------------
+
+def test_kick_without_breakpoints_holds_its_last_level():
+    lines = bench_ring.kick("kd3", 3, [1e-9], 0.2e-9, breakpoints=False).splitlines()
+    assert lines[0] == ("bkd3 gkd3 0 v=pwl(time, 0.000000e+00, 0, 1.000000e-09, 0, 1.020000e-09, "
+                        "{vdd}, 1.180000e-09, {vdd}, 1.200000e-09, 0, 1, 0)")
+    assert lines[1].startswith("xkd3 tap3 gkd3 0 0 sky130_fd_pr__nfet_01v8")
+
+
+def test_kick_with_breakpoints_is_a_pwl_source():
+    gate = bench_ring.kick("ks", 0, [0.3e-9], 0.1e-9).splitlines()[0]
+    assert gate == ("vks gks 0 pwl(0.000000e+00 0 3.000000e-10 0 3.200000e-10 {vdd} "
+                    "3.800000e-10 {vdd} 4.000000e-10 0)")
+
+
+# ---------------------------------------------------------------------------------------------
 # Drift after start-up
 # ---------------------------------------------------------------------------------------------
 
