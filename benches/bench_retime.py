@@ -30,28 +30,28 @@ LEAF_LOAD = "64f"            # tdc retimer leaf: 53.4 fF of route and its pad
 # Capture timing does not depend on the fref period, and the short period keeps the run within
 # its CPU budget. One 100 MHz cycle comes first for the logic clock's high time and the power.
 # The walk is split into two transients that run side by side, each single-threaded, to cut
-# the wall time. Each half is built like the whole walk: the 100 MHz cycle, two power-up
-# captures, the captures read, and one more capture. A run ends about when its last capture
-# would be read, so that capture is read at some corners and on some sides only. The halves
-# read phase steps 2 to 106 and 107 to 210, as one walk does. The second half's fref edges
-# come 256 DCO periods earlier than in one walk, a whole counter cycle and a whole number of
-# synchroniser periods, so every capture meets the same tap phase, count and divider state.
-# Other shifts change which high count bits move at a capture, and with them its setup and
-# hold. The second half is the longer run, so the resolution runs go beside it.
+# the wall time. Each half has two power-up captures, the captures read, and one more capture.
+# A run ends about when its last capture would be read, so that capture is read at some corners
+# and on some sides only. The halves read phase steps 2 to 79 and 80 to 210, as one walk does.
+# Only the first half has the 100 MHz cycle. The second half's fref edges come 256 DCO periods
+# earlier than in one walk, a whole counter cycle and a whole number of synchroniser periods, so
+# every capture meets the same tap phase, count and divider state. Other shifts change which
+# high count bits move at a capture, and with them its setup and hold. The split at step 78 puts
+# the second half's first fref edge 0.99 ns after START, so it simulates no idle lead.
 SLOW_CYCLES = 1
 SLOW_PERIOD = 10e-9
 SWEEP_CAPTURES = 212
 SWEEP_PERIOD = 3 * T_DCO + 2e-12
 START = 2e-9
 MAX_STEP = 40e-12            # margins within 1 ps of a 5 ps step run
-SKIP_CAPTURES = 3            # captures while the counters leave their power-up state
+POWER_UP_CAPTURES = 2        # captures while the counters leave their power-up state
 READ_DELAY = 0.9e-9          # capture edge to reading the count, or just before the next capture
 
-POWER_UP_CAPTURES = SKIP_CAPTURES - SLOW_CYCLES
 READ_CAPTURES = SWEEP_CAPTURES - POWER_UP_CAPTURES - 1
-FIRST_HALF = (READ_CAPTURES + 1) // 2
-SWEEP_HALVES = (("sweep_first", 0, FIRST_HALF),                        # run name, first phase step,
-                ("sweep_second", FIRST_HALF, READ_CAPTURES - FIRST_HALF))   # captures read
+FIRST_HALF = 78
+# run name, first phase step, captures read, 100 MHz cycles
+SWEEP_HALVES = (("sweep_first", 0, FIRST_HALF, SLOW_CYCLES),
+                ("sweep_second", FIRST_HALF, READ_CAPTURES - FIRST_HALF, 0))
 
 SYNC_STAGES = 3              # flops between fref and CKR
 SYNC_DIVIDE = 4              # CK0 periods a synchroniser clock period
@@ -96,15 +96,16 @@ def tap_sources():
 # Capture sweep
 # ---------------------------------------------------------------------------------------------
 
-def sweep_times(first, reads):
+def sweep_times(first, reads, slow_cycles):
     """fref edges and stop time of a half that starts at phase step first and reads that many captures."""
-    ups = [START + k * SLOW_PERIOD for k in range(SLOW_CYCLES)]
-    lead = first * SWEEP_PERIOD
+    ups = [START + k * SLOW_PERIOD for k in range(slow_cycles)]
+    walk = SLOW_CYCLES * SLOW_PERIOD + first * SWEEP_PERIOD
+    lead = walk - slow_cycles * SLOW_PERIOD
     lead -= np.floor(lead / (COUNT_CYCLE * T_DCO)) * COUNT_CYCLE * T_DCO
-    sweep_start = START + SLOW_CYCLES * SLOW_PERIOD + lead
+    sweep_start = START + slow_cycles * SLOW_PERIOD + lead
     ups += [sweep_start + k * SWEEP_PERIOD for k in range(POWER_UP_CAPTURES + reads + 1)]
-    downs = [up + SLOW_PERIOD / 2 for up in ups[:SLOW_CYCLES]]
-    downs += [up + SWEEP_PERIOD / 2 for up in ups[SLOW_CYCLES:]]
+    downs = [up + SLOW_PERIOD / 2 for up in ups[:slow_cycles]]
+    downs += [up + SWEEP_PERIOD / 2 for up in ups[slow_cycles:]]
     stop = ups[-1] + SWEEP_PERIOD + 1e-9
     return ups, downs, stop
 
@@ -112,17 +113,17 @@ def sweep_times(first, reads):
 BITS = ["j0", "j1", "q2", "q3", "q4", "q5", "q6", "q7"]
 
 
-def sweep_deck(context, kit, name, first, reads):
-    ups, downs, stop = sweep_times(first, reads)
+def sweep_deck(context, kit, name, first, reads, slow_cycles):
+    ups, downs, stop = sweep_times(first, reads, slow_cycles)
     counts = " ".join(f"cnt0_{bit}" for bit in range(8))
     counts12 = " ".join(f"cnt12_{bit}" for bit in range(8))
     loads = "\n".join(f"xload{side}_{bit} cnt{side}_{bit} 0 0 vdd vdd nc{side}_{bit} sky130_fd_sc_hd__inv_1"
                       for side in (0, 12) for bit in range(8))
-    probes = ["v(ck0)", "v(ck12)", "v(ckr0)", "v(ckr12)", "v(ckr)", "v(fl0)", "v(fl12)",
-              "v(xcnt.xtap0.clkr)", "v(xcnt.xtap12.clkr)"]
+    probes = ["v(ck0)", "v(ck12)", "v(ckr0)", "v(ckr12)", "v(fl0)", "v(xcnt.xtap0.clkr)", "v(xcnt.xtap12.clkr)"]
     probes += [f"v(xcnt.xtap{side}.{bit})" for side in (0, 12) for bit in BITS]
     probes += [f"v(cnt{side}_{bit})" for side in (0, 12) for bit in range(8)]
-    probes += ["i(vcounter)", "i(vretimer)"]
+    if slow_cycles:
+        probes += ["v(ckr)", "i(vcounter)", "i(vretimer)"]
     return "\n".join([
         "retime capture sweep",
         context.includes(),
@@ -167,6 +168,8 @@ def sweep_deck(context, kit, name, first, reads):
         loads,
         "xclkroot ckr 0 0 vdd vdd ckrbuf sky130_fd_sc_hd__clkbuf_4",
         "",
+        # keeping every node at every step costs about 8 % of the run
+        ".save " + " ".join(probes),
         ".control",
         "set num_threads=1",
         f"tran {MAX_STEP:.3g} {stop:.6e} 0 {MAX_STEP:.3g}",
@@ -182,7 +185,7 @@ def count_value(volts, level):
     return low + 4 * sum(bit << k for k, bit in enumerate(bits[2:]))
 
 
-def capture_check(time, wave, names, vdd, reads):
+def capture_check(time, wave, names, vdd, reads, skip):
     """Least setup and hold of the captures, and captures that disagree with the CK edges."""
     level = vdd / 2
     column = {name: wave[:, k] for k, name in enumerate(names)}
@@ -209,7 +212,7 @@ def capture_check(time, wave, names, vdd, reads):
         anchor_value = count_value([column[f"v(xcnt.xtap{side}.{bit})"][index] for bit in BITS], level)
 
         for number, capture in enumerate(captures):
-            if number < SKIP_CAPTURES:
+            if number < skip:
                 continue
             before, after = moves[moves < capture], moves[moves > capture]
             later = captures[captures > capture]
@@ -236,7 +239,7 @@ def capture_check(time, wave, names, vdd, reads):
     return min(min(margin_setup), min(margin_hold)), errors, samples, min(margin_setup), min(margin_hold)
 
 
-def retimer_choice(time, wave, names, vdd):
+def retimer_choice(time, wave, names, vdd, skip):
     """Least distance from fref at the leaves to the farther of the two retimer clock edges.
 
     CKR0 samples fref on CK12 and CKR12 on CK0, so the farther edge names the count in use."""
@@ -246,7 +249,7 @@ def retimer_choice(time, wave, names, vdd):
     edges12 = crossings(time, column["v(ck12)"], level, rising=True)
     arrivals = crossings(time, column["v(fl0)"], level, rising=True)
     worst = np.inf
-    for arrival in arrivals[SKIP_CAPTURES:]:
+    for arrival in arrivals[skip:]:
         near0 = np.min(np.abs(edges0 - arrival))
         near12 = np.min(np.abs(edges12 - arrival))
         worst = min(worst, max(near0, near12))
@@ -420,15 +423,16 @@ def resolution(context):
 # Bench
 # ---------------------------------------------------------------------------------------------
 
-def sweep_half(context, kit, name, first, reads):
+def sweep_half(context, kit, name, first, reads, slow_cycles):
     """Capture figures of one half of the sweep, its waves and its CPU minutes."""
-    deck, probes, stop = sweep_deck(context, kit, name, first, reads)
+    deck, probes, stop = sweep_deck(context, kit, name, first, reads, slow_cycles)
     _, minutes = spice.run_timed(deck, context.workdir, name)
     time, wave = spice.read_wrdata(context.workdir / f"{name}.dat")
     if time[-1] < 0.999 * stop:
         raise spice.SimulationError(f"{name} stopped at {time[-1]:.4g} s of {stop:.4g} s")
-    return (capture_check(time, wave, probes, context.vdd, reads), retimer_choice(time, wave, probes, context.vdd),
-            (time, wave, probes), minutes)
+    skip = slow_cycles + POWER_UP_CAPTURES
+    return (capture_check(time, wave, probes, context.vdd, reads, skip),
+            retimer_choice(time, wave, probes, context.vdd, skip), (time, wave, probes), minutes)
 
 
 def run(context):
@@ -450,7 +454,7 @@ def run(context):
     hold = min(check[4] for check in checks)
     choice = min(choices)
 
-    # the 100 MHz cycle is the same in both halves, so the first gives its figures
+    # the 100 MHz cycle is in the first half only
     time, wave, probes = waves[0]
     high = logic_clock_high(time, wave, probes, context.vdd)
     slow_end = START + SLOW_CYCLES * SLOW_PERIOD
