@@ -27,6 +27,22 @@ class _VectorInfo(ctypes.Structure):
                 ("length", ctypes.c_int)]
 
 
+def saved_vectors(deck_text):
+    """Vectors named on the .save cards of a deck, continuation lines joined."""
+    lines = []
+    for line in deck_text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    vectors = []
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".save":
+            vectors += words[1:]
+    return vectors
+
+
 class Session:
     """ngspice's shared library holding one circuit whose transient halts at set times.
 
@@ -46,6 +62,7 @@ class Session:
         self.name = name
         self.log_path = self.workdir / f"{name}.log"
         self.lines = []
+        self.saves = []
         self.exited = False
         Session._current = self
         if Session._library is None:
@@ -114,9 +131,14 @@ class Session:
         return new
 
     def load(self, deck_text):
-        """Write NAME.sp and read it in; the deck holds no control block."""
+        """Write NAME.sp and read it in; the deck holds no control block.
+
+        The deck's .save cards are kept and given again as save commands before each run or
+        resume, because `delete all`, which clears the stops, clears the saves as well, and a
+        run without them keeps every node (the whole loop deck then held 3.8 GB against 2.3)."""
         deck = self.workdir / f"{self.name}.sp"
         deck.write_text(deck_text)
+        self.saves = saved_vectors(deck_text)
         self.command(f"source {deck}")
 
     def run_until(self, time, started):
@@ -124,6 +146,8 @@ class Session:
         if started and self.now() > time:
             return
         self.command("delete all")
+        if self.saves:
+            self.command("save " + " ".join(self.saves))
         self.command(f"stop when time > {time:.9e}")
         self.command("resume" if started else "run")
         if self.now() <= time:

@@ -234,6 +234,16 @@ Each input passes its own adc_bridge and each output its own dac_bridge. in_low 
 in_high: between them the bridge passes x, and 0 to x to 1 is two rising edges for the logic.
 The deck holds rst_n low from time 0 until it releases it.
 
+A deck can start the logic in the state that an earlier run left it in. With
+`sim_args=["pll_cosim.vvp","+replay+FILE"]` the wrapper first applies the input words of FILE, one
+line of 64 binary digits (din[63] first) every femtosecond, to the logic, holds its outputs low
+meanwhile, and then passes din on with reset held released. The words are the logic's inputs at each
+change of a recorded run up to the chosen instant (`benches/loop_replay.py`), so the logic goes
+through the same register writes and clock edges as in that run. The wrapper's time precision is
+1 fs for this reason. The loop bench's run in lock replays the restore of the settling level this
+way, and `tests/logic/test_replay.py` shows that a restore written through the register port and its
+replay give the same outputs and read-back registers for ten cycles after the cut.
+
 ### 6.2 Vectors
 
 ngspice's Icarus shim keeps each port in one 32-bit word, so pll_cosim splits the vectors into
