@@ -356,3 +356,48 @@ decks of single blocks at tt, raised the cases below. Each open part stands in `
      - medium
      - Open. Waits for a line geometry whose Q the power budget carries.
      - ``line_q`` (pending).
+
+5. Review of the output-path landing
+====================================
+
+A reading of the netlists, benches and records of 3992f28, the study sampler of d311331 and the
+waveform files of a sign-off run of 3992f28, with short decks of single blocks and a 45 ns cut of the
+transistor deck at ss rerun with the taps' common mode saved, raised the cases below. Each open part
+stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - OL1
+     - A met5 line pair of Q 11 lowers the loaded Z0 from 49.7 to about 33 ohm. At the present swing
+       (1.26 V differential peak) the ring would draw about 20.5 mW and the IP about 30.2 mW at tt.
+     - high
+     - Open. Waits for the ring re-sized to a line that can be drawn, at a swing of about 1.15 V
+       or with power taken out of the output divider and driver.
+     - ``line_q`` (pending), row ``power``.
+   * - OL2
+     - The study sampler's DC offset (19.5 mV rms, about 1 ps at 19 mV/ps) cannot give the 0.535
+       LSB of its mismatch sample 1, which needs 2.3 to 2.7 ps rms of edge spread. Most of the spread
+       is dynamic, and 0.5 LSB over 240 steps allows about 1.5 ps rms from every source together.
+     - high
+     - Open. The edge spread is to be measured by source (sampler, tree leaf, tap spacing) and
+       each part sized to its share, within a tap load that does not follow the reference phase.
+     - ``edge_spread`` and ``sampler_offset`` (pending), row ``tdc_dnl``.
+   * - OL3
+     - The sign-off run took about 425 CPU-minutes and 79.6 minutes on 8 cores, with nine runs of
+       up to 2.7 GB side by side in 24 GB, so a slower host passes CI's 120 minutes.
+     - high
+     - FIXOL3
+     - COVEROL3
+   * - OL4
+     - The single-ended, AC-coupled tap buffers pass the taps' common-mode kick at each reference
+       edge to clk_out: the output periods are up to 2 ps short 0.54 ns after each fl0 edge at ss.
+     - medium
+     - Open. Waits for a tap buffer that takes tap 0 against tap 12 and rejects their common mode.
+     - ``tap_common_mode`` (pending), row ``det_jitter``.

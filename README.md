@@ -68,8 +68,10 @@ structure of the samplers, tree, tap buffers and retimers with delays that a pro
 transistor deck fits at the same corner; its samplers decide at the ideal tap crossings. The logic
 starts from preset codes and norm written to its registers, calibrates its own count windows and
 locks from half a DCO period. The run in lock is eleven reference cycles of the whole transistor deck
-with the logic under d_cosim, at 50 steps a DCO cycle, started 6 steps from the lock point with the
-codes, norm and windows of the settling run written through the register port. The model comparison
+with the logic under d_cosim, at 50 steps a DCO cycle, started in lock and stepped 6 steps from the
+lock point. Its logic starts in the state that writing the codes, norm and windows of the settling
+run through the register port left on the behavioural level, by replaying that run's inputs in the
+deck's first picosecond, and its ring runs at those codes from the start. The model comparison
 runs a reference phase step and frequency step over 64 cycles on the settling level
 (`doc/lock_transient.png`, `doc/runs.md`). The whole transistor loop also settles on its own at tt
 (`make settle_transistor` at 95b6cb7): lock in 0.33 us, 146 CPU minutes (`doc/runs.md` section 3).
@@ -86,8 +88,8 @@ SKY130 under `$PDK_ROOT`).
 
 | Command | What it does |
 |---|---|
-| `make lock` | The closed loop at typical, about 40 CPU minutes: tuning run on the ring and TDC level, probe run on the whole transistor deck, start from preset codes written to the logic's registers with half a DCO period of phase error on the behavioural level that the probe run fits (the logic calibrates its count windows), the model comparison, and eleven reference cycles of the whole transistor deck started in lock. Writes `doc/lock_transient.png`. |
-| `make test` | Unit, logic and measurement tests beside `signoff run signoff/tolringclock.toml` (with `-j` the core count rounded up to a multiple of three, 9 on 8 cores, so that each planted fault runs its three corners at once), then prints `signoff/pending`. |
+| `make lock` | The closed loop at typical, about 20 CPU minutes: tuning run on the ring and TDC level, probe run on the whole transistor deck, start from preset codes written to the logic's registers with half a DCO period of phase error on the behavioural level that the probe run fits (the logic calibrates its count windows), the model comparison, and eleven reference cycles of the whole transistor deck started in lock. Writes `doc/lock_transient.png`. |
+| `make test` | Unit, logic and measurement tests beside `signoff run signoff/tolringclock.toml` (with `-j` one run per core and per 2.8 GB of memory, whichever is fewer, printed with the limit that set it), then prints `signoff/pending`. |
 
 Longer runs outside CI, each recorded in `doc/runs.md`, failures too:
 

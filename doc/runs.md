@@ -1225,3 +1225,89 @@ are taken on DC inputs; with the taps moving, a sampler that integrates for long
 input later, and the PMOS pair integrates for about 0.15 ns before the regeneration pair joins. That
 this is the rest of the spread is a guess that no run has separated; the fref tree's leaves of that
 sample differ by up to 2.1 ps (section 1.1).
+
+## 14. Sign-off cost
+
+The runs below cut the sign-off's cost without changing what any figure means. Each bench was run
+with `signoff sim signoff/tolringclock.toml BENCH --corner C` on this 8-core host, with other benches
+of the same work beside it (load 2 to 5), so CPU minutes move by up to about 30 % between runs of the
+same deck. Where a cut could move a figure, every printed figure was compared before and after at
+one corner, and a cut that moved one was left out.
+
+### 14.1 Loop bench: the run in lock started in lock
+
+The run in lock used to start the whole transistor deck at the reset codes and write codes, norm
+and the calibrated window through the register port on eleven reference edges before the loop's
+first sample, about 120 of its 241 ns. It now starts in lock. The restore is written through the
+port on the behavioural level as before (`start_probe`), and the logic of the transistor deck
+replays that run's recorded inputs up to 0.5 ns before the loop's first reference edge in its first
+picosecond (`rtl/pll_cosim.sv`, `benches/loop_replay.py`), so it holds the state the restore left,
+and nothing of it is touched after that. The ring runs at the lock codes from the start. The run
+goes in ngspice's shared library: it halts 0.3 ns before the first edge and 1.5 ns before the
+second, and aims each from the ring's own crossings (`benches/loop_lock.py`). The ring's frequency
+at the codes, which the model comparison starts from, is taken from the run itself over the second
+to fifth sampling, before the first code change lands. The ring-level run at the codes of the run
+in lock and its phase prediction are gone. `tests/logic/test_replay.py` shows that a restore
+written through the port and its replay give the same 93 outputs and the same read-back registers
+over ten cycles after the cut.
+
+Two faults were found on the way. The first version set the train of ten edges with a spacing
+check that rounding failed at the seventh edge (stopped, mended). The shared library kept every
+one of the deck's 10,706 vectors (3.8 GB resident), because the `delete all` that clears a halt
+also clears the saves: the session now gives the deck's save list again before each run or resume,
+and the same run held 2.47 GB. The TDC bench, which uses the same session, went from 2.2 to 2.7 GB
+a run to 1.37 GB at tt (6.31 CPU minutes, step_max_ps 19.054 and dnl_max_lsb 0.0770 without
+mismatch, as in the sign-off run of 6168c80).
+
+The three corners at 992919b and 5db9c97 (tt alone, then ss and ff side by side) gave the figures
+below, beside the sign-off run of 6168c80 with the old run in lock.
+
+| Figure | tt | ss | ff | 6168c80 (tt, ss, ff) |
+|---|---|---|---|---|
+| lock_us (settling level) | 0.47 | 0.59 | 0.49 | 0.47, 0.59, 0.49 |
+| count_errors, correction_sign | 0, +1 | 0, +1 | 0, +1 | 0, +1 at each |
+| phase_step_dev_pct | 8.50 | 14.53 | 5.77 | 4.10, 9.86, 6.54 |
+| freq_step_dev_pct | 2.35 | 2.02 | 2.44 | 2.32, 1.79, 2.44 |
+| det_jitter_pp_ps (ring's own spread) | 3.07 (1.54) | 3.54 (1.66) | 2.07 (1.37) | 2.48 (1.68), 3.67 (1.70), 2.17 (1.40) |
+| power_mw | 23.40 | 23.78 | 24.22 | 23.40 at tt |
+| run in lock, ns of the whole deck | 131.2 | 131.2 | 131.2 | 241 |
+| CPU minutes: before the run in lock, run in lock, whole bench | 5.60, 12.84, 19.80 | 5.04, 14.17, 20.56 | 5.56, 16.83, 23.75 | 35.6, 34.7, 39.8 whole bench, under CI load |
+| peak memory of the bench's processes, GB | 2.47 | 2.48 | 2.47 | not measured |
+
+The phase-step figure on transistors moved most. In the ten cycles at tt the phase falls by 0.47
+steps a cycle once the first code change lands, where the model, with the tuning run's fine gain
+on the ring level (143.3 kHz), falls by 0.37; the old run in lock showed the same excess (reduced by
+2.19 against 1.78 expected in section 2.2), with its first samples after eleven cycles of
+reference edges and its model started from a frequency scaled from the probe; why its deviation
+was smaller was not separated. The figure now reads the ring's own frequency over the cycles
+before the first code change. At tt
+the output's period spread within one reference cycle is 2.33 ps against the ring's 1.19 ps, and the
+first code change adds 0.35 ps to the mean period; why the output path spreads more in the first
+120 ns after start than after 130 ns in the old run was not separated.
+
+### 14.2 Ring, retime, model and output benches
+
+Each helper run kept the figures at tt to every printed digit. The table gives the cuts, the CPU
+minutes at tt before (4c17f99) and after, and the check at ss.
+
+| Bench | Cut | tt before | tt after | ss after, against the earlier records |
+|---|---|---|---|---|
+| ring | KLU with pivrel 0.1 in all four decks (same 9,876 iterations and 2,443 time points on a 20 ns cut of the sweep); the direction deck's 24 kick gates as B sources with a flat end point, which set no breakpoints (6,072 to 4,712 time points) | 9.04 | 7.42 | 7.83; range_high 2.5486 GHz, fine_overlap 1.54789, every other figure as in section 7 |
+| retime | only the vectors read are saved (a 25 ns cut gave a byte-identical file); the second half of the sweep without its 100 MHz cycle and idle lead, split at step 78 with its first edge 256 DCO periods from its place in one walk (320 to 286 ns of sweep) | 5.40 | 4.45 | 148.128 ps, count errors 0; the planted fault gives 0.532 ps and 104 count errors |
+| model | only the written vectors saved; KLU on the coarse sweep, lock run, counter chirp and bias decks (not the noise deck) | 4.13 to 4.27 | 2.81 to 3.28 | 3.52; every figure equal to the run of 4c17f99 at ss; the planted fault gives counter_margin 0.78 % |
+| outdiv | only the written vectors saved; KLU | 3.01 | 2.39 | 2.07; equal to 4c17f99 at ss; the planted fault gives 4.0121 ps |
+
+What no figure reads was looked for in each run. Every window of the ring's sweep is read by a
+figure or a printed line, and the sweep runs at its 8.33 ps step limit almost everywhere. The
+cuts below were tried and left out.
+
+| Bench | Attempt | Result |
+|---|---|---|
+| ring | no breakpoints in the sweep and mapping code inputs either | fine_lsb 148.033 to 147.765 kHz, step_180_181 0.849 to 1.784 LSB |
+| ring | windows measured over 1.5 ns instead of 1.8 (read again from the tt sweep) | lock_fine 140 to 141, fine_over_coarse 1.7574 to 1.7545 |
+| retime | resolution runs on the first synchroniser edge where the first stage starts low (4.45 to 4.04 CPU minutes) | tau 24.92 to 25.03 ps, mtbf_years 1.04e37 to 6.13e36 at tt |
+| retime | KLU | capture_margin 158.538 to 159.005 ps at tt, and over half the single setup and hold values moved by more than 1 ps |
+| model | counter chirp at 20 or 30 steps a 6 GHz cycle | the same chirp cycle at tt, but no bound on the step's error below the figure's 1 ps resolution, and at ff three points on a clock edge |
+
+The planted faults rerun their benches at every corner, so their cost falls with the retime,
+model and output benches, about 5 CPU minutes a sign-off run in all.
