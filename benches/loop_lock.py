@@ -13,7 +13,7 @@ from loop_deck import (DIVIDE, F_NOM, F_REF, LOCK_CYCLES, LOCK_OFFSET, LOCK_TARG
                        loop_deck, output_commands, session_settings)
 from loop_figures import in_lock_figures, wrap_steps
 from loop_replay import level_at, write_replay
-from loop_waves import read_vcd, read_waves
+from loop_waves import logic_samples, read_vcd, read_waves
 from model import measure
 from session import Session
 import spice
@@ -25,6 +25,10 @@ SECOND_LEAD = 1.5e-9           # halt before the second edge's nominal place, to
 MARGIN = 50e-12                # an edge is set at least this far ahead of the simulated time
 FIT = 8                        # crossings in the line that is extended to aim an edge
 TAIL = 1e-9                    # run on after the last reference edge
+# The ring's frequency at the lock codes is taken from the second to the fifth sampling: the
+# first reference cycle after the quiet start runs about 30 ppm fast at tt (the samplers' first
+# kick), and the first code change lands only after the fifth.
+FREQUENCY_SAMPLES = (1, 4)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -224,10 +228,15 @@ def in_lock(context, workdir, cells, probe, coarse, fine, kf, norm, started, ini
                f"up to {cut * 1e9:.2f} ns of {started.name}, first edge at "
                f"{lock.edges[0] * 1e9:.4f} ns, {minutes:.2f} CPU minutes")
 
-    check_replayed(recorded, cut, read_vcd(workdir / "lock_logic.vcd"), lock.edges[0])
+    replayed = read_vcd(workdir / "lock_logic.vcd")
+    check_replayed(recorded, cut, replayed, lock.edges[0])
     waves = read_waves(workdir, "lock", context.vdd)
     samplings = waves.sampling[waves.sampling > lock.edges[0]]
-    f_start = ring_frequency(waves, samplings[0], samplings[1])
+    first, last = (samplings[index] for index in FREQUENCY_SAMPLES)
+    logic = logic_samples(replayed)
+    if np.any(logic["fine"][logic["ckr"] < last] != fine):
+        raise LoopError("lock: the fine code moved before the ring's frequency was taken")
+    f_start = ring_frequency(waves, first, last)
     figures, details = in_lock_figures(workdir, "lock", context.vdd, started.window & 31, kf,
                                        norm, fine, f_start)
     details["f_start"] = f_start

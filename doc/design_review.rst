@@ -393,8 +393,15 @@ stands in ``signoff/pending``.
      - The sign-off run took about 425 CPU-minutes and 79.6 minutes on 8 cores, with nine runs of
        up to 2.7 GB side by side in 24 GB, so a slower host passes CI's 120 minutes.
      - high
-     - FIXOL3
-     - COVEROL3
+     - The locked rows stand loop first, so the loop bench starts at once. Its run in lock starts
+       in lock: the logic replays the restore that the settling level wrote through the register
+       port in the deck's first picosecond, and each edge is aimed as the ring runs, 131 ns of the
+       whole deck against 241 (loop bench 19.8 to 23.7 CPU-minutes a corner against 35 to 40).
+       The ring, retime, model and output benches save only what they read and use KLU where no
+       figure moves; the shared-library session keeps its save list, so a TDC run holds 1.4 GB
+       against 2.2 to 2.7. ``make test`` sets one run per core and per 2.8 GB of memory, and every
+       bench prints its CPU minutes and peak memory (``doc/runs.md`` section 14).
+     - The ``.ci/run`` record of ``doc/runs.md`` section 14.3; ``ci_time`` where it is over.
    * - OL4
      - The single-ended, AC-coupled tap buffers pass the taps' common-mode kick at each reference
        edge to clk_out: the output periods are up to 2 ps short 0.54 ns after each fl0 edge at ss.
