@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 import spice
+from spice import netlist_lines
 
 ROOT = spice.ROOT
 ANALOG = spice.ANALOG
@@ -580,44 +581,17 @@ def ring_start(vdd, swing=0.3):
 def subcircuits(texts):
     """Instance lines of each subcircuit in the netlist texts: name -> [(instance, cell)]."""
     cells, current = {}, None
-    for text in texts:
-        lines = []
-        for line in text.splitlines():
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            else:
-                lines.append(line)
-        for line in lines:
-            words = line.split("$")[0].split()
-            if not words or words[0].startswith("*"):
-                continue
-            keyword = words[0].lower()
-            if keyword == ".subckt":
-                current = words[1].lower()
-                cells[current] = []
-            elif keyword == ".ends":
-                current = None
-            elif current is not None and keyword.startswith("x"):
-                names = [word for word in words[1:] if "=" not in word]
-                cells[current].append(names[-1].lower())
+    for words in netlist_lines(texts):
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = words[1].lower()
+            cells[current] = []
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and keyword.startswith("x"):
+            names = [word for word in words[1:] if "=" not in word]
+            cells[current].append(names[-1].lower())
     return cells
-
-
-def netlist_lines(texts):
-    """Logical lines of netlist texts, continuations joined and comments dropped."""
-    out = []
-    for text in texts:
-        lines = []
-        for line in text.splitlines():
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            else:
-                lines.append(line)
-        for line in lines:
-            words = line.split("$")[0].split()
-            if words and not words[0].startswith("*"):
-                out.append(words)
-    return out
 
 
 def internal_nodes(texts, cell, prefix):

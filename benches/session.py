@@ -29,18 +29,8 @@ class _VectorInfo(ctypes.Structure):
 
 def saved_vectors(deck_text):
     """Vectors named on the .save cards of a deck, continuation lines joined."""
-    lines = []
-    for line in deck_text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    vectors = []
-    for line in lines:
-        words = line.split()
-        if words and words[0].lower() == ".save":
-            vectors += words[1:]
-    return vectors
+    return [vector for words in spice.netlist_lines([deck_text])
+            if words[0].lower() == ".save" for vector in words[1:]]
 
 
 class Session:

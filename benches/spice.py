@@ -146,6 +146,24 @@ def run_timed(deck_text, workdir, name):
     return text, minutes
 
 
+def netlist_lines(texts):
+    """Logical lines of netlist texts as lists of words, continuations joined and comments
+    dropped."""
+    out = []
+    for text in texts:
+        lines = []
+        for line in text.splitlines():
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+        for line in lines:
+            words = line.split("$")[0].split()
+            if words and not words[0].startswith("*"):
+                out.append(words)
+    return out
+
+
 def read_wrdata(path):
     """Columns of an ngspice wrdata file: time, then one value column for each vector."""
     path = Path(path)
