@@ -20,8 +20,8 @@ ref_in ─ refbuf ─ fref tree ─┬─ 24 saff ◄── tap[23:0] ◄──�
 
 ## 1. Results
 
-The table gives every row of the specification as the sign-off run of commit 6168c80 measured it
-(`.ci/run` on a clean clone, 8 cores, 2026-12-22, signoff's `spec/table.md`), worst over tt, ss and ff.
+The table gives every row of the specification as the sign-off run of commit cae08aa measured it
+(`.ci/run` on a clean clone, 8 cores, 2026-12-23, signoff's `spec/table.md`), worst over tt, ss and ff.
 Figures are from schematics with estimated wire loads; no block is drawn yet. Rows not met stand in
 `signoff/pending` with their reason.
 
@@ -47,12 +47,12 @@ Figures are from schematics with estimated wire loads; no block is drawn yet. Ro
 | transistor_lock | at most 1 us | 0.59 us (ss) | met, settling run |
 | transistor_count | 0 | 0 at tt, ss and ff | met, ten cycles on transistors |
 | transistor_sign | +1 | +1 at tt, ss and ff | met, ten cycles on transistors |
-| model_phase_step | at most 20 % | 9.86 % (ss), 4.10 % (tt), 6.54 % (ff) | met, ten cycles on transistors and settling run |
+| model_phase_step | at most 20 % | 14.53 % (ss), 8.50 % (tt), 5.77 % (ff) | met, ten cycles on transistors and settling run |
 | model_freq_step | at most 20 % | 2.44 % (ff) | met, settling run |
-| det_jitter | at most 4 ps | 3.67 ps (ss), 2.48 ps (tt), 2.17 ps (ff); the ring's own period spread 1.70, 1.68 and 1.40 ps | met, ten cycles on transistors |
+| det_jitter | at most 4 ps | 3.54 ps (ss), 3.07 ps (tt), 2.07 ps (ff); the ring's own period spread 1.66, 1.54 and 1.37 ps | met, ten cycles on transistors |
 | power | at most 30 mW | 23.40 mW (tt) | met, transistors |
 | out_modes, out_duty, out_glitch | 4, at most 5 %, 0 | 4, 2.26 % (ss), 0 | met, schematic |
-| logic_failures, logic_tests, logic_reset | 0, at least 18, 0 | 0, 56, 0 | met, RTL |
+| logic_failures, logic_tests, logic_reset | 0, at least 18, 0 | 0, 57, 0 | met, RTL |
 | logic_setup, logic_hold, logic_drc, logic_antenna, logic_power | | | pending, flow not built |
 
 The project's own configuration adds a row on the output path, which the table below gives from the
@@ -78,7 +78,7 @@ runs a reference phase step and frequency step over 64 cycles on the settling le
 
 At lock the analog level draws 23.4 mW at tt: ring 13.7 mW, output divider and driver 5.0 mW, counter
 and retimers 2.2 mW, tap buffers 1.2 mW, TDC 1.0 mW, bias 0.3 mW and input buffer 0.04 mW (run in lock
-of the sign-off run of 6168c80, each block's supply current at 1.8 V).
+of the sign-off run of cae08aa, each block's supply current at 1.8 V).
 
 ## 2. Use
 
@@ -118,23 +118,24 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 
 ## 4. Bench cost
 
-Each bench prints its own CPU minutes. The table gives them from the `.ci/run` of 6168c80 on a clean
-clone with an empty HOME, 8 cores, with nine runs side by side. The spec check took 3913 s (65
-minutes) against the 60 that the architecture allows for the whole `.ci/run` (`ci_time` in
-`signoff/pending`). The TDC bench runs one transient with every reference edge set as the ring runs,
-and each mismatch sample now runs to its end. The loop bench starts once the TDC runs free their
-cores, about 25 minutes in, and its run in lock takes 26 to 31 of its minutes.
+Each bench prints its own CPU minutes and the peak resident memory of its processes. The table gives
+them from the `.ci/run` of cae08aa on a clean clone with nothing beside it and an empty HOME, 8 cores,
+eight runs side by side (`-j 8`, set by the cores; the memory allows 8 runs of 2.8 GB). That run took
+47.9 minutes and 362 CPU minutes: spec check 2482 s, planted faults 391 s, and its peak memory in use
+was 15.3 GB of 23.5. The loop benches and five TDC runs start at once, because the locked limits list
+the loop's rows first. The rest of the spec check waits for the TDC's mismatch samples, which end 40
+minutes in (`ci_time` in `signoff/pending`).
 
-| Bench | tt | ss | ff |
-|---|---|---|---|
-| ring | 12.0 | 11.7 | 12.0 |
-| retime | 6.1 | 5.0 | 7.8 |
-| tdc (one run a corner) | 6.8 | 6.5 | 6.5 |
-| tdc, ten mismatch samples at tt | 12.0 to 15.1 | | |
-| model | 5.4 | 5.3 | 5.9 |
-| loop | 35.6 | 34.7 | 39.8 |
-| outdiv | 3.4 | 3.0 | 3.5 |
-| logic (no corner) | 1.3 | | |
+| Bench | tt | ss | ff | Peak memory (GB) |
+|---|---|---|---|---|
+| loop | 26.8 | 26.3 | 30.0 | 2.49 |
+| tdc (one run a corner) | 7.9 | 7.3 | 7.2 | 1.37 |
+| tdc, ten mismatch samples at tt | 12.0 to 16.1 | | | 1.38 to 1.41 |
+| ring | 10.2 | 9.7 | 9.6 | 0.73 |
+| retime | 6.6 | 4.7 | 7.7 | 1.92 |
+| model | 4.4 | 4.3 | 4.6 | 2.25 |
+| outdiv | 2.8 | 2.4 | 3.0 | 0.31 |
+| logic (no corner) | 1.6 | | | 0.38 |
 
 ## 5. Package notes
 

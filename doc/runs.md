@@ -1311,3 +1311,38 @@ cuts below were tried and left out.
 
 The planted faults rerun their benches at every corner, so their cost falls with the retime,
 model and output benches, about 5 CPU minutes a sign-off run in all.
+
+### 14.3 The .ci/run of cae08aa
+
+The `.ci/run` of cae08aa ran on a clean clone in a folder with nothing beside it, with an empty
+HOME, on this 8-core host with nothing else running, under `/usr/bin/time -v` and beside a script
+that read MemTotal and MemAvailable every 5 s. It exited 0 in 47.9 minutes with 362 CPU minutes
+(21,449 s user, 298 s system). Unit tests 356 passed; `make test` chose `-j 8`, set by the cores
+(the 23.5 GB of memory allows 8 runs of 2.8 GB). The spec check took 2482 s (OPEN, 30 of 36 items:
+tdc_dnl and the five flow rows open) and the planted faults 391 s (PASS, 4 of 4 caught). Memory in
+use peaked at 15.3 GB. Every figure of spec/table.md equals the hand runs of sections 14.1 and 14.2
+and, for the rows those runs did not touch, the sign-off run of 6168c80. The table gives each run's
+start and end, in minutes from the start of the `.ci/run`, from its run folder's file times.
+
+| Runs | Start | End | CPU minutes | Peak memory (GB) |
+|---|---|---|---|---|
+| loop tt, ss, ff | 0 | 26, 25, 29 | 26.8, 26.3, 30.0 | 2.49 |
+| tdc tt, ss, ff | 0 | 8, 8, 7 | 7.9, 7.3, 7.2 | 1.37 |
+| tdc mismatch samples 1 to 10 | 0 to 24 | 12 to 40 | 12.0 to 16.1, 144.4 in all | 1.38 to 1.41 |
+| ring tt, ss, ff | 25 to 27 | 37 | 10.2, 9.7, 9.6 | 0.73 |
+| retime tt, ss, ff | 29 to 33 | 33 to 38 | 6.6, 4.7, 7.7 | 1.92 |
+| model tt, ss, ff | 35 to 37 | 39 to 41 | 4.4, 4.3, 4.6 | 2.25 |
+| outdiv tt, ss, ff | 37 to 38 | 40 to 41 | 2.8, 2.4, 3.0 | 0.31 |
+| logic | 38 | 40 | 1.6 | 0.38 |
+| planted faults (retime, model and output at three corners, logic) | 41 to 44 | 43 to 47 | 37.6 in all | 0.31 to 2.25 |
+
+The loop benches now start at once and end before the TDC's samples, which set the spec check's
+length: five of the eight runs held mismatch samples until 24 minutes in, and the ring, retime,
+model and output benches, whose rows follow the TDC's in the locked limits, started only as the
+loop benches and samples ended. Against the `.ci/run` of 3992f28 with the same row order (54.9
+minutes, about 397 CPU minutes, 20.4 GB in use at its fullest) the run is 7 minutes shorter, about
+35 CPU minutes cheaper and holds 5 GB less. Under eight runs the loop bench took 26 to 30 CPU
+minutes against 20 to 24 with fewer runs beside it (section 14.1), and the ring bench 9.6 to 10.2
+against 7.4 to 7.8, so about a quarter of the CPU figure is the cost of running eight at once on
+this host. The whole run misses the 45 minutes and 300 CPU minutes aimed at; the mismatch samples
+are 40 % of its CPU time.
