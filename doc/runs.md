@@ -1320,8 +1320,9 @@ that read MemTotal and MemAvailable every 5 s. It exited 0 in 47.9 minutes with 
 (21,449 s user, 298 s system). Unit tests 356 passed; `make test` chose `-j 8`, set by the cores
 (the 23.5 GB of memory allows 8 runs of 2.8 GB). The spec check took 2482 s (OPEN, 30 of 36 items:
 tdc_dnl and the five flow rows open) and the planted faults 391 s (PASS, 4 of 4 caught). Memory in
-use peaked at 15.3 GB. Every figure of spec/table.md equals the hand runs of sections 14.1 and 14.2
-and, for the rows those runs did not touch, the sign-off run of 6168c80. The table gives each run's
+use peaked at 15.3 GB. The loop, ring, retime, model and output figures of spec/table.md equal the
+hand runs of sections 14.1 and 14.2, and the other rows agree with the sign-off run of 6168c80 to
+the digits that the README gave for it. The table gives each run's
 start and end, in minutes from the start of the `.ci/run`, from its run folder's file times.
 
 | Runs | Start | End | CPU minutes | Peak memory (GB) |
