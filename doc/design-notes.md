@@ -247,3 +247,16 @@ section 13).
 | Clock to Q at 1 mV about each threshold takes up to 833 ps at tt and 1072 ps at ss (645 ps at ff), against about 0.4 ns for the former sampler at 5 mV. | The pair's current at the crossing is about 31 uA a side, against 210 uA in each former path. | Open (`sampler_decision` in the pending list). Q still settles before the TDC bench reads it. |
 | A sampling cycle takes 346 fJ at tt (about 0.83 mW for 24 samplers at 100 MHz) against 86 fJ before. | The two delay chains with their 3 and 5 fF loads, the dummy pair's own charge and the NOR's output switch every cycle. | Open (`sampler_power` in the pending list). The CK pin's load is kept at 6.4 fF, so the tree and the retimer leaf pads need no change. |
 | With the repaired sampler, mismatch sample 1 of the TDC bench at tt runs to its end but gives a DNL of 0.535 LSB (steps 9.66 to 27.41 ps), against 0.080 LSB without mismatch. | Not separated. The steps spread about twice as much as the DC offsets explain; the pair's integration of about 0.15 ns before the regeneration pair joins may turn mismatch into a sampling-time spread on moving taps. | Open (`tdc_dnl` in the pending list). A bench figure on moving taps (the threshold's time on tap sines) would show it. |
+
+## 15. Run in lock started in lock
+
+The loop bench's ten cycles on transistors start with the logic replaying the restore that the
+settling level wrote through the register port, and with each of the first two reference edges
+aimed in ngspice's shared library as the ring runs (`doc/runs.md` section 14.1).
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The run held 3.8 GB, against 2.3 GB for the same deck in batch. | The session's `delete all`, which clears the last halt, clears the saves too, so every one of the deck's 10,706 vectors was kept. The TDC bench's session had the same fault (2.2 to 2.7 GB a run). | The session gives the deck's save list again before each run or resume: 2.47 GB for the run in lock, 1.37 GB for a TDC run. |
+| The first run stopped at the seventh edge of the train of twelve, "set too close to the one before". | The spacing check asked for two pulse widths (10 ns) between edges set 10 ns apart, and rounding of the sums put one a few femtoseconds short. | An edge needs only the previous pulse to have fallen (pulse width and two ramps). |
+| The model comparison on transistors deviated 10.7 % at tt, the model's phase drifting 0.025 steps a cycle before the first code change against 0.007 measured. | The ring's frequency at the codes was taken over the first reference cycle, in which the samplers' first kick after the quiet start makes the ring run about 30 ppm fast. | It is taken from the second to the fifth sampling, before the first code change lands, which the bench checks: 8.5 % at tt. |
+| A replay word could pair a clock edge with a data change of the same instant, whose order the logic saw is unknown. | The recorded inputs change at ngspice's time points, and two bridges can switch on the same one. | The replay writer stops on a rising ckr, ckdiv or ref_in that falls on a data bit's change. Clocks and reset changing together are taken together, as every flop reads the values before them. |
