@@ -401,7 +401,8 @@ stands in ``signoff/pending``.
        figure moves; the shared-library session keeps its save list, so a TDC run holds 1.4 GB
        against 2.2 to 2.7. ``make test`` sets one run per core and per 2.8 GB of memory, and every
        bench prints its CPU minutes and peak memory (``doc/runs.md`` section 14).
-     - The ``.ci/run`` record of ``doc/runs.md`` section 14.3; ``ci_time`` where it is over.
+     - The ``.ci/run`` records of ``doc/runs.md`` sections 14.3 and 14.4; ``ci_time`` (pending) for the
+       CPU minutes.
    * - OL4
      - The single-ended, AC-coupled tap buffers pass the taps' common-mode kick at each reference
        edge to clk_out: the output periods are up to 2 ps short 0.54 ns after each fl0 edge at ss.

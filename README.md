@@ -20,7 +20,7 @@ ref_in ─ refbuf ─ fref tree ─┬─ 24 saff ◄── tap[23:0] ◄──�
 
 ## 1. Results
 
-The table gives every row of the specification as the sign-off run of commit cae08aa measured it
+The table gives every row of the specification as the sign-off run of commit d63d280 measured it
 (`.ci/run` on a clean clone, 8 cores, 2026-12-23, signoff's `spec/table.md`), worst over tt, ss and ff.
 Figures are from schematics with estimated wire loads; no block is drawn yet. Rows not met stand in
 `signoff/pending` with their reason.
@@ -78,7 +78,7 @@ runs a reference phase step and frequency step over 64 cycles on the settling le
 
 At lock the analog level draws 23.4 mW at tt: ring 13.7 mW, output divider and driver 5.0 mW, counter
 and retimers 2.2 mW, tap buffers 1.2 mW, TDC 1.0 mW, bias 0.3 mW and input buffer 0.04 mW (run in lock
-of the sign-off run of cae08aa, each block's supply current at 1.8 V).
+of the sign-off run of d63d280, each block's supply current at 1.8 V).
 
 ## 2. Use
 
@@ -119,23 +119,24 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 ## 4. Bench cost
 
 Each bench prints its own CPU minutes and the peak resident memory of its processes. The table gives
-them from the `.ci/run` of cae08aa on a clean clone with nothing beside it and an empty HOME, 8 cores,
+them from the `.ci/run` of d63d280 on a clean clone with nothing beside it and an empty HOME, 8 cores,
 eight runs side by side (`-j 8`, set by the cores; the memory allows 8 runs of 2.8 GB). That run took
-47.9 minutes and 362 CPU minutes: spec check 2482 s, planted faults 391 s, and its peak memory in use
-was 15.3 GB of 23.5. The loop benches and five TDC runs start at once, because the locked limits list
-the loop's rows first. The rest of the spec check waits for the TDC's mismatch samples, which end 40
-minutes in (`ci_time` in `signoff/pending`).
+43.9 minutes and 325 CPU minutes: spec check 2197 s, planted faults 436 s, and its peak memory in use
+was 15.3 GB of 23.5. The `.ci/run` of cae08aa, the same benches, took 47.9 minutes and 362 CPU
+minutes with equal figures (`doc/runs.md` section 14). The loop benches and five TDC runs start at
+once, because the locked limits list the loop's rows first, and the rest of the spec check waits for
+the TDC's mismatch samples (`ci_time` in `signoff/pending`).
 
 | Bench | tt | ss | ff | Peak memory (GB) |
 |---|---|---|---|---|
-| loop | 26.8 | 26.3 | 30.0 | 2.49 |
-| tdc (one run a corner) | 7.9 | 7.3 | 7.2 | 1.37 |
-| tdc, ten mismatch samples at tt | 12.0 to 16.1 | | | 1.38 to 1.41 |
-| ring | 10.2 | 9.7 | 9.6 | 0.73 |
-| retime | 6.6 | 4.7 | 7.7 | 1.92 |
-| model | 4.4 | 4.3 | 4.6 | 2.25 |
-| outdiv | 2.8 | 2.4 | 3.0 | 0.31 |
-| logic (no corner) | 1.6 | | | 0.38 |
+| loop | 23.0 | 22.7 | 26.3 | 2.48 |
+| tdc (one run a corner) | 7.5 | 7.5 | 7.2 | 1.35 to 1.41 |
+| tdc, ten mismatch samples at tt | 10.1 to 13.8 | | | 1.35 to 1.41 |
+| ring | 9.3 | 9.3 | 9.4 | 0.73 |
+| retime | 5.3 | 4.4 | 8.1 | 1.92 |
+| model | 4.4 | 3.7 | 4.2 | 2.25 |
+| outdiv | 2.6 | 2.4 | 2.8 | 0.31 |
+| logic (no corner) | 1.5 | | | 0.38 |
 
 ## 5. Package notes
 

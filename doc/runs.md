@@ -1347,3 +1347,19 @@ minutes against 20 to 24 with fewer runs beside it (section 14.1), and the ring 
 against 7.4 to 7.8, so about a quarter of the CPU figure is the cost of running eight at once on
 this host. The whole run misses the 45 minutes and 300 CPU minutes aimed at; the mismatch samples
 are 40 % of its CPU time.
+
+### 14.4 The .ci/run of d63d280
+
+The commits after cae08aa change a shared netlist line reader (the loop deck's size count and the
+session's save list), documents, and a bound of the memory watch's unit test, which a first
+`.ci/run` of f697479 failed (299.9 MB read against at least 300 for a 300 MB child, because the test
+runner's own size moved between the baseline and the reading; stopped after the unit tests, mended
+by taking the runner's size out). The `.ci/run` of d63d280, run as in section 14.3, exited 0 in 43.9
+minutes with 325 CPU minutes (19,254 s user, 266 s system): 356 unit tests passed, spec check 2197 s
+(OPEN, 30 of 36, every value of spec/values.csv equal to the run of cae08aa), planted faults 436 s
+(PASS, 4 of 4), peak memory in use 15.3 GB. The loop benches took 22.7 to 26.3 CPU minutes and ended
+22 to 25 minutes in, the ten mismatch samples 119 CPU minutes in all (10.1 to 13.8 each) and the
+last ended 35 minutes in, and the planted faults 41.8. The same work took 10 % less CPU than in the
+run of cae08aa on the same host, so the host's speed, not the project, moved the two runs apart by 4
+minutes. The 45 minutes are met in this run and missed in the other; the 300 CPU minutes are missed
+in both.
