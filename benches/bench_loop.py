@@ -121,7 +121,7 @@ def run(context, mode="ci"):
                                                  initial, steps)
         spice.note(f"run in lock ({1 / F_NOM / steps:.0f} steps a DCO cycle): codes "
                    f"{settled.coarse}/{settled.fine}, window {settled.window} restored, ring at "
-                   f"{details['f_start'] / 1e9:.5f} GHz over the first reference cycle, sample "
+                   f"{details['f_start'] / 1e9:.5f} GHz from its second to fifth sampling, sample "
                    f"after the step {details['offset']:+.2f} steps from the lock point, reduced "
                    f"by {details['reduction']:.2f} against {details['expected']:.2f} expected, "
                    f"deviation from the model {details['phase_dev_pct']:.1f} %, "

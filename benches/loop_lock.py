@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from loop_deck import (DIVIDE, F_NOM, F_REF, LOCK_CYCLES, LOCK_OFFSET, LOCK_TARGET, REF_EDGE,
-                       REG_WINDOW, START, STEP_FREQUENCY, STEPS, WATCHED, LoopError, Run,
+                       START, STEP_FREQUENCY, STEPS, WATCHED, LoopError, Run,
                        loop_deck, output_commands, session_settings)
 from loop_figures import in_lock_figures, wrap_steps
 from loop_replay import level_at, write_replay
@@ -174,13 +174,6 @@ class LockRun:
         self.session.command("destroy all")
 
 
-def ring_frequency(waves, first, second):
-    """Mean ring frequency between two sampling instants, from the crossings counted."""
-    cycles = np.interp([first, second], waves.oscillator,
-                       np.arange(waves.oscillator.size, dtype=float))
-    return float((cycles[1] - cycles[0]) / (second - first))
-
-
 def in_lock(context, workdir, cells, probe, coarse, fine, kf, norm, started, initial,
             max_step=STEP_FREQUENCY):
     """Ten reference cycles of the whole transistor deck started in lock, with a phase step of
@@ -201,8 +194,7 @@ def in_lock(context, workdir, cells, probe, coarse, fine, kf, norm, started, ini
     delay = float(probe.waves.sampling[0] - START)
     run = Run(name="lock", level="transistor", coarse=coarse, fine=fine,
               stop=START + (LOCK_CYCLES + 4) / F_REF, supply_waves=True,
-              nodeset=probe.run.nodeset, max_step=max_step, replay=replay, external=True,
-              read_address=REG_WINDOW)
+              nodeset=probe.run.nodeset, max_step=max_step, replay=replay, external=True)
     cpu = time.thread_time()
 
     lock = LockRun(context, workdir, cells, run, initial)
@@ -232,11 +224,11 @@ def in_lock(context, workdir, cells, probe, coarse, fine, kf, norm, started, ini
     check_replayed(recorded, cut, replayed, lock.edges[0])
     waves = read_waves(workdir, "lock", context.vdd)
     samplings = waves.sampling[waves.sampling > lock.edges[0]]
-    first, last = (samplings[index] for index in FREQUENCY_SAMPLES)
+    span = [samplings[index] for index in FREQUENCY_SAMPLES]
     logic = logic_samples(replayed)
-    if np.any(logic["fine"][logic["ckr"] < last] != fine):
+    if np.any(logic["fine"][logic["ckr"] < span[1]] != fine):
         raise LoopError("lock: the fine code moved before the ring's frequency was taken")
-    f_start = ring_frequency(waves, first, last)
+    f_start = float(measure.cycle_frequency(span, waves.oscillator)[0])
     figures, details = in_lock_figures(workdir, "lock", context.vdd, started.window & 31, kf,
                                        norm, fine, f_start)
     details["f_start"] = f_start

@@ -14,7 +14,6 @@ sys.path.insert(0, str(ROOT))
 
 import loop_lock  # noqa: E402
 from loop_deck import LOCK_TARGET, LoopError  # noqa: E402
-from loop_waves import Waves  # noqa: E402
 
 PERIOD = 1 / 2.4e9
 
@@ -92,14 +91,6 @@ def test_replayed_outputs_must_equal_the_record():
     changed["d_state3"] = clock((0.0, 0))
     with pytest.raises(LoopError, match="d_state3"):
         loop_lock.check_replayed(outputs(1, 5e-9), 6e-9, changed, 2e-9)
-
-
-def test_ring_frequency_counts_whole_and_part_cycles():
-    edges = crossings(count=100, period=1 / 2.4012e9)
-    waves = Waves(time=edges, oscillator=edges, sampling=np.array([]), ckr=np.array([]),
-                  output=np.array([]))
-    assert loop_lock.ring_frequency(waves, edges[3] + 1e-13, edges[80] + 2.2e-11) == \
-        pytest.approx(2.4012e9, rel=1e-9)
 
 
 def test_reference_pulses_follow_the_edges_set():
