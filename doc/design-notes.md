@@ -260,3 +260,14 @@ aimed in ngspice's shared library as the ring runs (`doc/runs.md` section 14.1).
 | The first run stopped at the seventh edge of the train of twelve, "set too close to the one before". | The spacing check asked for two pulse widths (10 ns) between edges set 10 ns apart, and rounding of the sums put one a few femtoseconds short. | An edge needs only the previous pulse to have fallen (pulse width and two ramps). |
 | The model comparison on transistors deviated 10.7 % at tt, the model's phase drifting 0.025 steps a cycle before the first code change against 0.007 measured. | The ring's frequency at the codes was taken over the first reference cycle, in which the samplers' first kick after the quiet start makes the ring run about 30 ppm fast. | It is taken from the second to the fifth sampling, before the first code change lands, which the bench checks: 8.5 % at tt. |
 | A replay word could pair a clock edge with a data change of the same instant, whose order the logic saw is unknown. | The recorded inputs change at ngspice's time points, and two bridges can switch on the same one. | The replay writer stops on a rising ckr, ckdiv or ref_in that falls on a data bit's change. Clocks and reset changing together are taken together, as every flop reads the values before them. |
+
+## 16. Sign-off cost
+
+The ring, retime, model and output benches were made cheaper with every figure kept (`doc/runs.md`
+section 14.2). The failures met on the way are listed below.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| With the ring's direction kicks as B sources, the forward start ended with 0.45 V of swing against 1.25 V (backward_runs still 0). | A B source's `pwl()` extends its last segment past its last point, so each kick gate ran down to about -637 V after its last pulse. | A flat point at 1 s ends each kick's table; a unit test holds the source's text. |
+| Resolution runs on the synchroniser's first clock edge moved mtbf_years from 1.04e37 to 6.13e36 at tt (tau 24.92 to 25.03 ps). | The earlier edge's first stage starts from another state, and the fit moves with it. | Left out; the resolution runs keep the second edge. |
+| The memory watch's unit test read 299.9 MB for a 300 MB child in the first .ci/run of f697479. | The test runner's own size moved between the baseline call and the reading. | The runner's size at the start of each watch is taken out of the reading; the bounds stay 0.9 to 1.15 times the child's size. |

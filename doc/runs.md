@@ -1361,5 +1361,6 @@ minutes with 325 CPU minutes (19,254 s user, 266 s system): 356 unit tests passe
 22 to 25 minutes in, the ten mismatch samples 119 CPU minutes in all (10.1 to 13.8 each) and the
 last ended 35 minutes in, and the planted faults 41.8. The same work took 10 % less CPU than in the
 run of cae08aa on the same host, so the host's speed, not the project, moved the two runs apart by 4
-minutes. The 45 minutes are met in this run and missed in the other; the 300 CPU minutes are missed
-in both.
+minutes. Against the sign-off budget of 45 minutes, 240 CPU minutes and 20 GB (300 CPU minutes while
+the mismatch samples keep their present cost), the 45 minutes are met in this run and missed in the
+other, the CPU minutes are missed in both, and the memory is met in both.
