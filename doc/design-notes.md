@@ -270,4 +270,4 @@ section 14.2). The failures met on the way are listed below.
 |---|---|---|
 | With the ring's direction kicks as B sources, the forward start ended with 0.45 V of swing against 1.25 V (backward_runs still 0). | A B source's `pwl()` extends its last segment past its last point, so each kick gate ran down to about -637 V after its last pulse. | A flat point at 1 s ends each kick's table; a unit test holds the source's text. |
 | Resolution runs on the synchroniser's first clock edge moved mtbf_years from 1.04e37 to 6.13e36 at tt (tau 24.92 to 25.03 ps). | The earlier edge's first stage starts from another state, and the fit moves with it. | Left out; the resolution runs keep the second edge. |
-| The memory watch's unit test read 299.9 MB for a 300 MB child in the first .ci/run of f697479. | The test runner's own size moved between the baseline call and the reading. | The runner's size at the start of each watch is taken out of the reading; the bounds stay 0.9 to 1.15 times the child's size. |
+| The memory watch's unit test read 299.9 MB for a 300 MB child in the first .ci/run of f697479. | The test runner's own size moved between the baseline call and the reading. | The runner's size at the start of each watch is taken out of the reading, and the reading is held within 2 % of the sizes that the children report for themselves, each at least its block. |
