@@ -122,8 +122,8 @@ Each bench prints its own CPU minutes and the peak resident memory of its proces
 them from the `.ci/run` of d63d280 on a clean clone with nothing beside it and an empty HOME, 8 cores,
 eight runs side by side (`-j 8`, set by the cores; the memory allows 8 runs of 2.8 GB). That run took
 43.9 minutes and 325 CPU minutes: spec check 2197 s, planted faults 436 s, and its peak memory in use
-was 15.3 GB of 23.5. The `.ci/run` of cae08aa, the same benches, took 47.9 minutes and 362 CPU
-minutes with equal figures (`doc/runs.md` section 14). The loop benches and five TDC runs start at
+was 15.3 GB of 23.5. The `.ci/run`s of cae08aa and 6e1f819, the same benches, took 47.9 and 47.8 minutes and 362
+and 356 CPU minutes with equal figures (`doc/runs.md` section 14). The loop benches and five TDC runs start at
 once, because the locked limits list the loop's rows first, and the rest of the spec check waits for
 the TDC's mismatch samples (`ci_time` in `signoff/pending`).
 

@@ -1364,3 +1364,16 @@ run of cae08aa on the same host, so the host's speed, not the project, moved the
 minutes. Against the sign-off budget of 45 minutes, 240 CPU minutes and 20 GB (300 CPU minutes while
 the mismatch samples keep their present cost), the 45 minutes are met in this run and missed in the
 other, the CPU minutes are missed in both, and the memory is met in both.
+
+### 14.5 The .ci/run of 6e1f819
+
+The commits after d63d280 take the run in lock's ring frequency from `measure.cycle_frequency` (the
+same interpolated count as the function it replaces), mend a note's text, and hold the memory
+watch's unit test to the sizes that its children report for themselves. The `.ci/run` of 6e1f819
+ran on a clean clone at ../ci-check, beside the shared folder, with an empty HOME, as in section
+14.3: exit 0 in 47.8 minutes with 356 CPU minutes (21,074 s user, 285 s system), 355 unit tests
+passed, lock PASS (2 of 2 locked files equal), spec check 2381 s (OPEN, 30 of 36, every value of
+spec/values.csv equal to the run of d63d280), planted faults 481 s (PASS, 4 of 4), peak memory in
+use 15.2 GB. The loop benches took 27.2, 23.2 and 24.4 CPU minutes (tt, ss, ff) and the ten
+mismatch samples 133.8 in all. Against the sign-off budget of 45 minutes, 240 CPU minutes and
+20 GB, only the memory is met.
