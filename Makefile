@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/tolringclock.toml
 STAMP   := build/.deps
 
-.PHONY: all deps test unit logic signoff pending lock lock_200 settle_transistor sizing tdc ring_drift saff_offset crossings clean
+.PHONY: all deps test unit logic signoff pending lock lock_200 settle_transistor sizing mismatch tdc ring_drift saff_offset crossings clean
 
 all: test
 
@@ -135,6 +135,10 @@ crossings: deps build/crossings.toml
 sizing: deps
 	$(PYTHON) sizing/gmid.py
 	$(PYTHON) sizing/delay.py
+
+# Threshold and inverter delay mismatch tables at every corner, about 12 CPU minutes
+mismatch: deps
+	$(PYTHON) sizing/mismatch.py
 
 clean:
 	rm -rf build sim_build
