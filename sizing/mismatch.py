@@ -33,6 +33,7 @@ WEAK = 10e-9                    # drain current a square, A
 STRONG = 5e-6
 VDS = 0.9
 LOOP_GAIN = 1e3                 # gate loop; VDS stands within 2 mV of its value
+GATE_RANGE = (-0.2, 2.2)        # gate loop's output, for the NMOS; the PMOS's is mirrored
 
 STAGE_WIDTHS = (0.42, 0.84, 1.5, 3.0, 6.0, 12.0, 24.0)
 STAGE_LOADS_FF = (10, 50, 100)
@@ -114,8 +115,12 @@ def pelgrom_fit(width, length, sigma):
 
 def vt_deck(corner, device, width, length, seed, workdir, count):
     """count devices at |VDS| = VDS on a current of LEVEL times WEAK a square, each gate set by
-    its own high-gain loop."""
+    its own high-gain loop.
+
+    An unbounded loop found a second solution (ff, pfet 0.42/0.3, weak): the gate at 399 V and
+    the current from gate leakage. The loop's output is held to GATE_RANGE to rule it out."""
     sign = 1 if device.startswith("n") else -1
+    low, high = sorted(sign * value for value in GATE_RANGE)
     lines = [f"threshold mismatch {device} W {width:g} L {length:g} {corner}", models(corner, seed),
              "vlevel level 0 1", f"vref ref 0 {sign * VDS}"]
     current = WEAK * width / length
@@ -123,8 +128,9 @@ def vt_deck(corner, device, width, length, seed, workdir, count):
         gate, drain = f"g{index}", f"d{index}"
         lines += [f"xm{index} {drain} {gate} 0 0 sky130_fd_pr__{device} w={width:g} l={length:g} nf=1",
                   f"gi{index} {'0 ' + drain if sign > 0 else drain + ' 0'} level 0 {current:.6e}",
-                  f"eg{index} {gate} 0 {drain} ref {LOOP_GAIN:g}"]
-    nodes = " ".join(f"v(g{index})" for index in range(count))
+                  f"bg{index} {gate} 0 v = min(max({LOOP_GAIN:g} * (v({drain}) - v(ref)), {low:g}), "
+                  f"{high:g})"]
+    nodes = " ".join(f"v(g{index}) v(d{index})" for index in range(count))
     name = f"vt_{corner}_{device}_w{width:g}_l{length:.2f}"
     body = []
     for level, value in (("weak", 1), ("strong", STRONG / WEAK)):
@@ -133,13 +139,20 @@ def vt_deck(corner, device, width, length, seed, workdir, count):
 
 
 def read_levels(path, count):
+    """Gate voltage magnitudes of an operating point, each checked for its drain at VDS and its
+    gate inside the loop's range."""
     path = Path(path)
     if not path.is_file():
         raise spice.SimulationError(f"no data file {path}")
     data = np.loadtxt(path, ndmin=2)
-    if data.shape != (1, 2 * count):
-        raise spice.SimulationError(f"{path} holds {data.shape}, not {count} voltages")
-    return np.abs(data[0, 1::2])
+    if data.shape != (1, 4 * count):
+        raise spice.SimulationError(f"{path} holds {data.shape}, not {count} gates and drains")
+    gates, drains = np.abs(data[0, 1::4]), np.abs(data[0, 3::4])
+    bad = np.nonzero((np.abs(drains - VDS) > 5e-3) | (gates > GATE_RANGE[1] - 0.05))[0]
+    if len(bad):
+        raise spice.SimulationError(f"{path}: {len(bad)} devices off their bias, the first at "
+                                    f"|VGS| {gates[bad[0]]:.3f} V, |VDS| {drains[bad[0]]:.3f} V")
+    return gates
 
 
 def vt_row(corner, device, width, length, seed, workdir, count):

@@ -88,6 +88,18 @@ def test_decks_draw_mismatch_from_their_seed_under_the_settings(tmp_path):
     assert ".param MC_MM_SWITCH=0" in tree.splitlines() and ".option seed" not in tree
 
 
+def test_operating_point_off_its_bias_fails(tmp_path):
+    """A gate at the loop's limit or a drain away from VDS stops the table."""
+    good = " ".join(f"1 {gate} 1 0.9" for gate in (0.52, 0.55, 0.49))
+    path = tmp_path / "levels.dat"
+    path.write_text(good + "\n")
+    assert mismatch.read_levels(path, 3) == pytest.approx([0.52, 0.55, 0.49])
+    for bad in ("1 2.2 1 0.9", "1 0.5 1 0.5"):
+        path.write_text(good + " " + bad + "\n")
+        with pytest.raises(spice.SimulationError, match="off their bias"):
+            mismatch.read_levels(path, 4)
+
+
 def test_every_deck_has_its_own_seed():
     assert len(set(mismatch.VT_DECKS)) == len(mismatch.VT_DECKS)
     assert len(set(mismatch.STAGE_DECKS)) == len(mismatch.STAGE_DECKS)
