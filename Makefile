@@ -136,7 +136,7 @@ sizing: deps
 	$(PYTHON) sizing/gmid.py
 	$(PYTHON) sizing/delay.py
 
-# Threshold and inverter delay mismatch tables at every corner, about 12 CPU minutes
+# Threshold and inverter delay mismatch tables at every corner, about 15 CPU minutes
 mismatch: deps
 	$(PYTHON) sizing/mismatch.py
 

@@ -1377,3 +1377,43 @@ spec/values.csv equal to the run of d63d280), planted faults 481 s (PASS, 4 of 4
 use 15.2 GB. The loop benches took 27.2, 23.2 and 24.4 CPU minutes (tt, ss, ff) and the ten
 mismatch samples 133.8 in all. Against the sign-off budget of 45 minutes, 240 CPU minutes and
 20 GB, only the memory is met.
+
+## 18. Mismatch tables (make mismatch)
+
+`make mismatch` ran `sizing/mismatch.py` at commit 87e3736 and wrote `sizing/tables/mismatch_vt_CORNER.csv`
+and `sizing/tables/mismatch_delay_CORNER.csv` at tt, ss and ff in 15.0 CPU minutes (856 s user, 46 s
+system), one ngspice at a time beside other work. `sizing/README.md`, section 6, describes the decks,
+seeds and columns. A first run at e93fb7b (11.2 CPU minutes) wrote the same delay tables to the last
+digit. In that run, one threshold point at ff (pfet 0.42/0.3, weak inversion) held every instance
+at 399 V, because its gate loop had found a second solution carried by gate leakage. The loop's output
+is now bounded, and every device is checked for its bias before a table is written.
+
+The fitted A_VT at L = 0.15 um, the Pelgrom coefficient of a pair's difference over the eight widths
+from 0.42 to 32 um, is given below in mV um.
+
+| Device | tt, weak | tt, strong | ss, strong | ff, strong |
+|---|---|---|---|---|
+| nfet_01v8 | 7.97 | 7.97 | 8.25 | 7.70 |
+| pfet_01v8 | 7.63 | 7.02 | 6.78 | 6.73 |
+
+The nfet's fit leaves a 32 % rms residual, because the kit raises its mismatch at narrow width. Over
+widths of 1 um and more it is 7.4 mV um at tt with a 16 % residual. At tt the sampler's present input
+pair (nfet 2/0.15) has an offset of 15.6 mV rms in weak and 15.8 mV rms in strong inversion, sqrt(2)
+times one device's sigma.
+
+The present treebuf leaf (wn 6 in two fingers) into 100 fF gives the delay spread below, with the
+input edge 20 to 80 % times of each drive.
+
+| Corner | Drive | Input rise / fall | Rising output, mean and sigma | Falling output, mean and sigma | Charge a cycle |
+|---|---|---|---|---|---|
+| tt | tree | 81.7 / 60.1 ps | 79.0 ps, 0.379 ps | 72.3 ps, 0.534 ps | 245 fC |
+| ss | tree | 96.3 / 79.4 ps | 95.2 ps, 0.478 ps | 96.0 ps, 0.742 ps | 234 fC |
+| ff | tree | 69.4 / 49.1 ps | 63.3 ps, 0.284 ps | 55.5 ps, 0.384 ps | 255 fC |
+| tt | edge | 24 / 24 ps | 61.1 ps, 0.300 ps | 47.0 ps, 0.282 ps | 246 fC |
+
+The leaf clocks its samplers on its rising output. The tree's slower edge nearly doubles the falling
+output's spread against the 40 ps edge. A second tt run of the delay table at 87e3736 with base seed
+101 (`python3 sizing/mismatch.py --corners tt --tables delay --seed 101 --out build/seed101 --workdir
+build/seed101`, 3.5 CPU minutes) gave 0.362 and 0.571 ps for the same leaf on the tree's edge. The two
+runs differ by 4.5 and 6.9 %, within the 8.9 % standard error of a difference of two estimates from
+128 instances each.

@@ -78,16 +78,16 @@ with the kit's mismatch and `--seed` (0 for none), and `--cell` takes another sa
 the kit's own mismatch models (MC_MM_SWITCH on, process variation off). Each deck holds many equal
 instances, and every instance draws its own threshold shift. A deck takes its own fixed seed, the base
 seed (`--seed`, default 1) plus the deck's place in the script's list, so a rerun writes the same
-tables. The kit gives a FET no mismatch but its threshold, so the offset of a pair is the difference
+tables. The kit's FET models draw a threshold shift alone, so the offset of a pair is the difference
 of two VGS at equal current. A sigma is the sample standard deviation over the instances and is good
 to about 1/sqrt(2N), 4.4 % at 256 instances and 6.3 % at 128. `make mismatch` writes every corner in
-about 12 CPU minutes and is not part of `make sizing`.
+about 15 CPU minutes and is not part of `make sizing`.
 
 The threshold table holds sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 at W = 0.42 to 32 um
 and L = 0.15, 0.30 and 0.50 um, one finger, 256 instances a size. Each device has its source and bulk
 on ground and its drain on a current source of 10 nA a square (weak inversion) and then of 5 uA a
-square (strong), where a square is W/L. A loop of gain 1000 on each gate holds |VDS| at 0.9 V. The
-columns are listed below.
+square (strong), where a square is W/L. A bounded loop of gain 1000 on each gate holds |VDS| at 0.9 V,
+and a device found off that bias stops the run. The columns are listed below.
 
 | Column | Unit | Quantity |
 |---|---|---|
