@@ -78,6 +78,11 @@ STEPS = measure.STEPS
 WAVES = ["v(tap0)", "v(tap12)", "v(tap6)", "v(tap18)", "v(xtdc.ck0)"]
 WAVES_SAVED = ["tap0", "tap12", "tap6", "tap18", "xtdc.ck0", "refsrc"]
 
+# taps and tree leaves read for the shares of the sources
+LEAVES = STEPS // 2
+TAPS = [f"tap{index}" for index in range(STEPS)]
+CLOCKS = [f"xtdc.ck{leaf}" for leaf in range(LEAVES)]
+
 
 class StartError(spice.SimulationError):
     """The ring did not turn forward at a settled swing and period before the first edge."""
@@ -158,6 +163,8 @@ def deck(context, cells, code, edges, name, stop, fine_switch=None, session=Fals
               f"xtdc   {taps} fref {q} fl0 fl12 vtdc 0 tdc"]
 
     vectors = WAVES + ["v(refsrc)"] + [f"v(q{index})" for index in range(STEPS)]
+    if session:
+        vectors += [f"v({name})" for name in TAPS + CLOCKS if f"v({name})" not in WAVES]
     # KLU with pivrel 0.1, as the loop bench, cuts the factor time by more than half.
     lines += [".option klu pivrel=0.1",
               f".tran {MAX_STEP:.4e} {stop:.6e} 0 {MAX_STEP:.4e}"]
@@ -553,6 +560,104 @@ def search(run, frequency):
 
 
 # ---------------------------------------------------------------------------------------------
+# Shares of the sources
+# ---------------------------------------------------------------------------------------------
+
+def tap_phases(time, taps, start, stop, period):
+    """Mean phase of each tap pair's rising zero crossing after tap 0's, from start to stop.
+
+    Pair k is tap k against tap k+12. Each tap-0 crossing from start to one period before stop
+    is paired with every other pair's crossing nearest one mean step a pair later."""
+    taps = np.asarray(taps, dtype=float)
+    if taps.shape != (np.size(time), STEPS):
+        raise spice.SimulationError(f"need {STEPS} tap columns")
+    pairs = [taps[:, index] - taps[:, (index + STEPS // 2) % STEPS] for index in range(STEPS)]
+    zero = measure.crossings(time, pairs[0], 0.0)
+    zero = zero[(zero >= start) & (zero + period <= stop)]
+    if zero.size < 2:
+        raise spice.SimulationError("fewer than two tap-0 crossings between the first edge and "
+                                    "the end of the run")
+    phases = np.empty(STEPS)
+    for index, pair in enumerate(pairs):
+        found = measure.crossings(time, pair, 0.0)
+        aimed = zero + index * period / STEPS
+        nearest = np.clip(np.searchsorted(found, aimed), 1, found.size - 1)
+        nearest -= (aimed - found[nearest - 1]) < (found[nearest] - aimed)
+        if np.max(np.abs(found[nearest] - aimed)) > period / 4:
+            raise spice.SimulationError(f"tap pair {index} crosses more than a quarter period "
+                                        "from its place in a forward wave")
+        phases[index] = np.mean(found[nearest] - zero)
+    return phases
+
+
+def leaf_arrivals(time, clocks, edges, vdd, window):
+    """Mean delay from each reference edge to each tree leaf's rising clock.
+
+    Every edge must bring exactly one rising clock at every leaf within window."""
+    clocks = np.asarray(clocks, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if clocks.shape != (np.size(time), LEAVES) or edges.size == 0:
+        raise spice.SimulationError(f"need {LEAVES} leaf clock columns and at least one edge")
+    delays = np.empty(LEAVES)
+    for leaf in range(LEAVES):
+        rising = measure.crossings(time, clocks[:, leaf], vdd / 2)
+        first = np.searchsorted(rising, edges)
+        if np.any(first >= rising.size) or np.any(rising[np.minimum(first, rising.size - 1)]
+                                                  > edges + window):
+            raise spice.SimulationError(f"leaf {leaf}: an edge brought no clock within "
+                                        f"{window * 1e9:.2f} ns")
+        if np.any(np.searchsorted(rising, edges + window) - first != 1):
+            raise spice.SimulationError(f"leaf {leaf}: an edge brought more than one clock")
+        delays[leaf] = np.mean(rising[first] - edges)
+    return delays
+
+
+def source_shares(transitions, phases, arrivals, period):
+    """Each sampler's transition split into the ring's, the tree's and its own share.
+
+    A transition lies at its tap crossing less its leaf's delay less its sampler's decision
+    delay. Each share is the deviation from its own mean, the ring's from one mean step a
+    sampler, signed as it moves the transition. The sampler's share is what is left, so the
+    residual checks only the bookkeeping of phases, wraps and means. DNL arrays give each
+    step k (from sampler k to k+1) as that share alone would move it."""
+    transitions = np.asarray(transitions, dtype=float)
+    phases = np.asarray(phases, dtype=float)
+    arrivals = np.asarray(arrivals, dtype=float)
+    if transitions.shape != (STEPS,) or phases.shape != (STEPS,) or arrivals.shape != (LEAVES,):
+        raise spice.SimulationError(f"need {STEPS} transitions and tap phases and {LEAVES} leaves")
+    lsb = period / STEPS
+    grid = np.arange(STEPS) * lsb
+    leaf = arrivals[np.arange(STEPS) % LEAVES]
+
+    def centred(values):
+        values = wrapped(values - values[0], period)
+        return values - values.mean()
+
+    ring = centred(phases - grid)
+    tree = -(leaf - leaf.mean())
+    delays = phases - leaf - transitions
+    sampler = -centred(delays)
+    delay = delays[0] + wrapped(np.mean(wrapped(delays - delays[0], period)), period)
+
+    # rebuilt transitions against the measured ones
+    position = centred(transitions - grid)
+    middle = transitions[0] - position[0]
+    rebuilt = middle + grid + ring + tree + sampler
+    residual = np.max(np.abs(wrapped(rebuilt - transitions, period)))
+
+    def dnl(share):
+        return (np.roll(share, -1) - share) / lsb
+
+    return {"ring": ring, "tree": tree, "sampler": sampler, "delay": float(delay),
+            "leaf_delay": float(arrivals.mean()), "residual": float(residual),
+            "dnl_ring": dnl(ring), "dnl_tree": dnl(tree), "dnl_sampler": dnl(sampler)}
+
+
+def rms(values):
+    return float(np.sqrt(np.mean(np.square(values))))
+
+
+# ---------------------------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------------------------
 
@@ -615,6 +720,8 @@ def run(context):
         raise spice.SimulationError(f"{name}: {taken.size} words read for {edges.size} edges")
     crossings = measure.crossings(time, values[:, 0] - values[:, 1], 0.0)
     period = float(np.mean(np.diff(crossings[crossings > edges[0]])))
+    _, taps = measuring.waves(TAPS)
+    _, leaves = measuring.waves(CLOCKS)
     measuring.session.command("remcirc")
 
     with open(context.workdir / "tdc_decisions.txt", "w") as record:
@@ -642,3 +749,20 @@ def run(context):
     spice.figure("garbled_words", garbled(words))
     spice.figure("step_max_ps", measure.worst(steps) * 1e12)
     spice.figure("dnl_max_lsb", measure.worst(np.abs(dnl)))
+
+    # shares of the ring, the tree and the samplers, from the same transient
+    phases = tap_phases(time, taps, edges[0], time[-1], period)
+    arrivals = leaf_arrivals(time, leaves, edges, context.vdd, SPACING / 2)
+    shares = source_shares(transitions, phases, arrivals, period)
+    for source in ("ring", "tree", "sampler"):
+        spice.note(f"{source} share ps: " + " ".join(f"{value * 1e12:.2f}"
+                                                   for value in shares[source]))
+    spice.note(f"leaf delay {shares['leaf_delay'] * 1e12:.2f} ps after the edge, decision "
+               f"{np.mod(shares['delay'], period) * 1e12:.2f} ps after the leaf clock (modulo "
+               "the period)")
+    for source in ("ring", "tree", "sampler"):
+        spice.figure(f"dnl_{source}_lsb", measure.worst(np.abs(shares[f"dnl_{source}"])))
+    for source in ("ring", "tree", "sampler"):
+        spice.figure(f"spread_{source}_ps", rms(shares[source]) * 1e12)
+    spice.figure("sampler_max_ps", measure.worst(np.abs(shares["sampler"])) * 1e12)
+    spice.figure("decomposition_residual_ps", shares["residual"] * 1e12)

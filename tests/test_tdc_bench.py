@@ -298,6 +298,123 @@ def test_search_fails_on_a_sampler_that_never_turns():
 
 
 # ---------------------------------------------------------------------------------------------
+# Shares of the sources
+# ---------------------------------------------------------------------------------------------
+
+SHIFTS = np.random.default_rng(4).normal(0.0, 0.8e-12, 12)
+
+
+def tap_waves(shifts=SHIFTS, end=6e-9, step=0.1e-12):
+    """Taps 0 to 11 as sines shifted by shifts from one mean step apart; tap k+12 mirrors tap k."""
+    time = np.arange(0.0, end, step)
+    first = np.column_stack([0.9 + 0.6 * np.sin(2 * np.pi * FREQUENCY * (time - index * MEAN - shift))
+                             for index, shift in enumerate(shifts)])
+    return time, np.column_stack([first, 1.8 - first])
+
+
+def test_tap_phases_known_answer():
+    time, taps = tap_waves()
+    found = bench_tdc.tap_phases(time, taps, 1e-9, time[-1], PERIOD)
+    expected = np.arange(24) * MEAN + np.tile(SHIFTS, 2)
+    assert found == pytest.approx(expected - expected[0], abs=0.01e-12)
+
+
+def test_tap_phases_fail_on_a_backward_wave():
+    time, taps = tap_waves(shifts=np.zeros(12))
+    backward = taps[:, [0] + list(range(23, 0, -1))]
+    with pytest.raises(spice.SimulationError, match="tap pair"):
+        bench_tdc.tap_phases(time, backward, 1e-9, time[-1], PERIOD)
+
+
+def test_tap_phases_fail_without_crossings_in_the_stretch():
+    time, taps = tap_waves()
+    with pytest.raises(spice.SimulationError, match="fewer than two"):
+        bench_tdc.tap_phases(time, taps, 5.5e-9, time[-1], PERIOD)
+
+
+DELAYS = 150e-12 + np.random.default_rng(5).normal(0.0, 1e-12, 12)
+EDGES = np.array([1e-9, 2.6e-9, 4.2e-9])
+
+
+def leaf_waves(delays=DELAYS, edges=EDGES, extra=None):
+    """Leaf clocks rising 20 ps after each edge's delay and falling 0.3 ns later."""
+    time = np.arange(0.0, 6e-9, 1e-12)
+    columns = []
+    for delay in delays:
+        starts = list(edges + delay) + ([extra] if extra is not None else [])
+        column = np.zeros_like(time)
+        for start in starts:
+            column += np.interp(time, [start - 10e-12, start + 10e-12, start + 0.3e-9,
+                                       start + 0.32e-9], [0, 1.8, 1.8, 0], left=0, right=0)
+        columns.append(column)
+    return time, np.column_stack(columns)
+
+
+def test_leaf_arrivals_known_answer():
+    time, clocks = leaf_waves()
+    found = bench_tdc.leaf_arrivals(time, clocks, EDGES, 1.8, 0.75e-9)
+    assert found == pytest.approx(DELAYS, abs=1e-16)
+
+
+def test_leaf_missing_or_extra_clock_fails():
+    time, clocks = leaf_waves()
+    with pytest.raises(spice.SimulationError, match="no clock"):
+        bench_tdc.leaf_arrivals(time, clocks, np.append(EDGES, 5.4e-9), 1.8, 0.75e-9)
+    time, clocks = leaf_waves(extra=EDGES[1] + 0.5e-9)
+    with pytest.raises(spice.SimulationError, match="more than one"):
+        bench_tdc.leaf_arrivals(time, clocks, EDGES, 1.8, 0.75e-9)
+
+
+def synthetic_shares(start, ring, leaves, own):
+    """Transitions of samplers from tap crossings, leaf delays and decision delays."""
+    grid = np.arange(24) * MEAN
+    phases = np.mod(grid + ring, PERIOD)
+    phases -= phases[0]
+    transitions = np.mod(start + phases - leaves[np.arange(24) % 12] - own, PERIOD)
+    return transitions, phases
+
+
+@pytest.mark.parametrize("start", [0.0, 3e-12, 200e-12, PERIOD - 1e-12])
+def test_source_shares_rebuild_every_transition(start):
+    rng = np.random.default_rng(6)
+    ring = rng.normal(0.0, 0.5e-12, 24)
+    leaves = 140e-12 + rng.normal(0.0, 1.5e-12, 12)
+    own = 60e-12 + rng.normal(0.0, 6e-12, 24)
+    transitions, phases = synthetic_shares(start, ring, leaves, own)
+    shares = bench_tdc.source_shares(transitions, phases, leaves, PERIOD)
+    tree = leaves[np.arange(24) % 12]
+    assert shares["ring"] == pytest.approx(ring - ring.mean(), abs=1e-18)
+    assert shares["tree"] == pytest.approx(-(tree - tree.mean()), abs=1e-18)
+    assert shares["sampler"] == pytest.approx(-(own - own.mean()), abs=1e-18)
+    assert shares["residual"] < 1e-18
+    assert np.mod(shares["delay"] + start, PERIOD) == pytest.approx(own.mean(), abs=1e-18)
+    assert shares["leaf_delay"] == pytest.approx(leaves.mean())
+
+    # the three DNLs add up to the bench's own
+    _, dnl = bench_tdc.signed_steps(transitions, PERIOD)
+    total = shares["dnl_ring"] + shares["dnl_tree"] + shares["dnl_sampler"]
+    assert total == pytest.approx(dnl, abs=1e-9)
+
+
+def test_source_shares_hold_a_sampler_past_its_neighbour():
+    own = np.full(24, 40e-12)
+    own[3] += 30e-12
+    transitions, phases = synthetic_shares(5e-12, np.zeros(24), np.full(12, 150e-12), own)
+    steps, dnl = bench_tdc.signed_steps(transitions, PERIOD)
+    assert steps[2] < 0
+    shares = bench_tdc.source_shares(transitions, phases, np.full(12, 150e-12), PERIOD)
+    assert np.abs(shares["dnl_ring"]).max() < 1e-9
+    assert np.abs(shares["dnl_tree"]).max() < 1e-9
+    assert shares["dnl_sampler"] == pytest.approx(dnl, abs=1e-9)
+    assert shares["residual"] < 1e-18
+
+
+def test_source_shares_fail_on_short_vectors():
+    with pytest.raises(spice.SimulationError, match="transitions"):
+        bench_tdc.source_shares(np.zeros(23), np.zeros(24), np.zeros(12), PERIOD)
+
+
+# ---------------------------------------------------------------------------------------------
 # Edges as set
 # ---------------------------------------------------------------------------------------------
 
@@ -335,3 +452,7 @@ def test_tuning_and_measuring_decks_hold_the_same_instances_in_order():
     assert len(instances(measuring)) > 80
     assert instances(measuring) == instances(other) == instances(tuning) == instances(session)
     assert ".control" not in session and ".save" in session
+    saved = [name for line in session.splitlines() if line.startswith(".save")
+             for name in line.split()[1:]]
+    wanted = [f"v({name})" for name in bench_tdc.TAPS + bench_tdc.CLOCKS + ["refsrc"]]
+    assert set(wanted) <= set(saved) and len(saved) == len(set(saved))
