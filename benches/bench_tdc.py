@@ -300,7 +300,7 @@ def sampler_bracket(phases, column, period, sampler):
     return float(phases[edge]), float(high)
 
 
-def grid_offset(phases, words, period, shifts=None):
+def grid_offset(phases, words, period):
     """Phase of sampler 0's turn if the turns lay one mean step apart, from every decision.
 
     Sampler j reads 1 for half a period from offset + j/24 of a period; the offset taken is
@@ -310,9 +310,8 @@ def grid_offset(phases, words, period, shifts=None):
     if phases.size == 0 or words.shape != (phases.size, STEPS):
         raise spice.SimulationError("no decisions to place the turns from")
     offsets = np.arange(0.0, period, GRID)
-    shifts = np.zeros(STEPS) if shifts is None else np.asarray(shifts, dtype=float)
     shares = phases[:, None, None] - offsets[None, None, :] \
-        - (np.arange(STEPS) * period / STEPS + shifts)[None, :, None]
+        - (np.arange(STEPS) * period / STEPS)[None, :, None]
     expected = np.mod(shares, period) < period / 2
     misses = np.sum(expected != words[:, :, None].astype(bool), axis=(0, 1))
     best = misses == misses.min()
@@ -327,12 +326,10 @@ def grid_offset(phases, words, period, shifts=None):
     return float(np.mod(offsets[starts[longest]] + (lengths[longest] - 1) * GRID / 2, period))
 
 
-def expected_phase(sampler, offset, found, period, shifts=None):
+def expected_phase(sampler, offset, found, period):
     """Expected turn of a sampler: its resolved neighbours' turns one step on, else the grid."""
-    shifts = np.zeros(STEPS) if shifts is None else np.asarray(shifts, dtype=float)
-    grid = offset + sampler * period / STEPS + shifts[sampler]
-    near = [wrapped(found[other] + (sampler - other) * period / STEPS
-                    + shifts[sampler] - shifts[other] - grid, period)
+    grid = offset + sampler * period / STEPS
+    near = [wrapped(found[other] + (sampler - other) * period / STEPS - grid, period)
             for other in ((sampler - 1) % STEPS, (sampler + 1) % STEPS) if other in found]
     return float(np.mod(grid + (np.mean(near) if near else 0.0), period))
 
@@ -423,21 +420,6 @@ class Run:
             return measure.crossings(time, values[:, 0], self.context.vdd / 2)
         except measure.MeasureError:
             return np.empty(0)
-
-    def shifts(self, period):
-        """Each sampler's turn from the grid by its tap crossing less its leaf's delay so far."""
-        time, taps = self.waves(TAPS)
-        start = self.edges[0] if self.edges and self.edges[0] < time[-1] - 3 * period \
-            else time[-1] - 5 * period
-        grid = np.arange(STEPS) * period / STEPS
-        ring = wrapped(tap_phases(time, taps, start, time[-1], period) - grid, period)
-        arrived = [edge for edge in self.edges if edge + SPACING / 2 < time[-1]]
-        tree = np.zeros(STEPS)
-        if arrived:
-            _, clocks = self.waves(CLOCKS)
-            leaves = leaf_arrivals(time, clocks, arrived, self.context.vdd, SPACING / 2)
-            tree = leaves[np.arange(STEPS) % LEAVES] - leaves.mean()
-        return ring - ring.mean() - tree
 
     def set_edge(self, edge, target, phase):
         if edge < self.now() + MARGIN * 0.5:
@@ -534,8 +516,7 @@ def search(run, frequency):
         period = float(np.mean(np.diff(crossings[crossings > run.edges[0]])))
         pending = set(run.targets[taken.size:])
 
-        shifts = run.shifts(period)
-        offset = grid_offset(taken, words, period, shifts)
+        offset = grid_offset(taken, words, period)
         brackets = [sampler_bracket(taken, words[:, sampler], period, sampler)
                     for sampler in range(STEPS)]
         found = {sampler: np.mod(np.mean(bracket), period)
@@ -552,7 +533,7 @@ def search(run, frequency):
             if brackets[sampler] is None and own[sampler] >= OWN_PROBES:
                 raise spice.SimulationError(f"{run.name}: sampler {sampler} cannot be bracketed: "
                                             f"its decisions never turn over {taken.size} edges")
-            phase = next_probe(brackets[sampler], expected_phase(sampler, offset, found, period, shifts),
+            phase = next_probe(brackets[sampler], expected_phase(sampler, offset, found, period),
                                own[sampler], period)
             if phase is not None:
                 probes.append((phase, sampler))

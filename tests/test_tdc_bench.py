@@ -238,9 +238,6 @@ class ModelRun:
     def crossings(self):
         return np.arange(0.0, self.time, PERIOD)
 
-    def shifts(self, period):
-        return np.zeros(24)
-
     def clocks(self):
         edges = np.array(self.edges)
         return edges[edges + 0.5e-9 < self.time] + 0.5e-9
