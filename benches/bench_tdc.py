@@ -704,7 +704,8 @@ def run(context):
                 raise spice.SimulationError(
                     f"code {code[0]}/{code[1]} gives {frequency / 1e9:.4f} GHz, outside "
                     f"{F_BAND[0]:+.1%} to {F_BAND[1]:+.1%} of {F_TARGET / 1e9:.2f} GHz")
-    spice.note(f"code {code[0]}/{code[1]}, settled swing {swing:.3f} V")
+    spice.note(f"code {code[0]}/{code[1]}, settled swing {swing:.3f} V, "
+               f"{spice.cpu_minutes():.2f} CPU minutes before the first edge")
 
     search(measuring, frequency)
     name = measuring.name
