@@ -146,6 +146,7 @@ Each note records a failure met while building the design, its cause and the fix
 | After 35 edges the first single-transient run waited for a word it could not read, and ran on to 105 ns (uncommitted variant of 15acabf). | Words were paired with sampler clock edges by count, and the last word was read only after a clock edge that no further edge would bring. | Each edge's word is read before the first clock edge after the next edge, the last one a slot after its edge, and the run fails when a word cannot be read. |
 | With the altered PWL reference the ss and ff runs stopped after 34 edges (db1c5fe). | From the 11th edge on, the PWL source, altered while the transient was halted, stayed high after its rise, so no further sampler clock came. The cause inside ngspice was not found; at tt the same code ran its 58 edges. | The reference source is `dc 0 external`, valued by the bench from the edges set, with a breakpoint at each corner; the run checks the source waveform against the edges set. It costs about 0.5 CPU-minutes more a run than the alters. |
 | With the start-up kicks as B sources the ring's swing was 0.266 V and then 0.332 V before the first edge at tt (15acabf). | Not separated; the kicks' 20 ps ramps set no breakpoints in a B source. | PWL kicks again. |
+| Expected turns moved by each tap crossing less its leaf's delay, read from the running transient, moved step_max_ps at tt from 19.0539 to 19.1222 ps with the same 58 edges, and took sample 1 from 98 to 100 edges (7c39edf, doc/runs.md section 16). | Each transition is the middle of a bracket of probed phases, so a probe moved by a few hundredths of a ps moves the figures. The ring and the tree are even to 0.03 ps and 0.3 to 1.3 ps rms, below the 1.5 ps probe step, while the samplers' own shares (4.8 to 8.3 ps rms in samples 1 to 3) set the edges. | Left out (c3a1da0). The bench prints each source's share of the DNL instead (1b80a0d). |
 
 ## 10. Model bench
 

@@ -1377,3 +1377,104 @@ spec/values.csv equal to the run of d63d280), planted faults 481 s (PASS, 4 of 4
 use 15.2 GB. The loop benches took 27.2, 23.2 and 24.4 CPU minutes (tt, ss, ff) and the ten
 mismatch samples 133.8 in all. Against the sign-off budget of 45 minutes, 240 CPU minutes and
 20 GB, only the memory is met.
+
+## 16. TDC bench by source and its cost
+
+From commit 1b80a0d every run of the TDC bench splits each sampler's transition into three shares,
+read from the same transient as the edges. The ring's share is the crossing of tap k against tap
+k+12 after tap 0's, averaged over every period from the first edge to the end of the run. The tree's
+share is the delay from each reference edge to its leaf's rising clock (CK0 to CK11 inside xtdc, at
+half the supply), averaged over the edges. The sampler's share is what is left of the transition
+once its tap crossing and its leaf's delay are taken out, so it holds the sampler's own decision
+instant and the search's resolution. Each share is taken as its deviation from its own mean, the
+ring's from one mean step a sampler, and signed as it moves the transition. The shares rebuild
+every transition, and the largest residual is printed. Because the sampler's share is what is left,
+the residual checks only the bookkeeping of phases, wraps and means.
+
+The figures below are printed beside the bench's own. They are not judged, since no row names them.
+
+| Figure | Meaning |
+|---|---|
+| dnl_ring_lsb, dnl_tree_lsb, dnl_sampler_lsb | Largest DNL magnitude that one share alone gives, in LSB of the mean step |
+| spread_ring_ps, spread_tree_ps, spread_sampler_ps | rms over the 24 samplers of one share, in ps |
+| sampler_max_ps | Largest magnitude of the sampler's share, in ps |
+| decomposition_residual_ps | Largest difference between a transition and its three shares added up, in ps |
+
+The nominal runs used `signoff sim signoff/tolringclock.toml tdc --corner tt --samples 0 -j 1 --out
+build/signoff/<run>` in this worktree. The mismatch samples were run by hand with `python3
+benches/pllbench.py tdc` and the nominal run's cell file, its tt header with MC_MM_SWITCH set to 1
+and `.option seed=N` for sample N (the header holds seed 1 already), SIGNOFF_SEED=N and the other
+SIGNOFF_ variables that `signoff sim` gives a tt run (CORNER and PROCESS tt, VDD 1.8, TEMP 27,
+LINE_Q 11.0, LINE_C 1.0, RES, CAP and HBT typ), and a copy of the run's start-up file. These headers
+are byte for byte those of samples 1, 2 and 3 in the sign-off run of 6e1f819 (../ci-check), whose
+cell files equal the nominal run's, and every decision record of the samples run here equals that
+run's record of the same sample. The samples run here are therefore the sign-off run's samples 1
+to 3. The value that signoff gives SIGNOFF_SEED in a sample was not seen, and the bench reads it
+only to skip tuning, which none of these runs needed. At most two simulations ran at once, with a
+load average of about 4 on the 8 cores.
+
+The runs are given below. Figures that the bench printed before are equal, to every printed digit,
+to those of the same sample in the sign-off run of 6e1f819.
+
+| Run | Commit | Edges | freq_ghz | resolution_ps | garbled_words | step_max_ps | dnl_max_lsb | CPU minutes | Peak memory (GB) |
+|---|---|---|---|---|---|---|---|---|---|
+| nominal, before | 3d21ff0 | 58 | 2.33411 | 1.68339 | 0 | 19.0539 | 0.0769815 | 4.76 | 1.372 |
+| nominal | 1b80a0d | 58 | 2.33411 | 1.68339 | 0 | 19.0539 | 0.0769815 | 5.78 | 1.366 |
+| nominal | 36dc993 | 58 | 2.33411 | 1.68339 | 0 | 19.0539 | 0.0769815 | 7.54 | 1.351 |
+| sample 1, before | 3d21ff0 | 98 | 2.33386 | 1.54509 | 6 | 41.8289 | 1.42225 | 8.31 | 1.403 |
+| sample 1 | 1b80a0d | 98 | 2.33386 | 1.54509 | 6 | 41.8289 | 1.42225 | 9.37 | 1.411 |
+| sample 2 | 1b80a0d | 120 | 2.33631 | 3.00 | 5 | 40.2963 | 1.25759 | 10.97 | 1.407 |
+| sample 3 | 36dc993 | 107 | 2.33422 | 1.63618 | 0 | 28.6535 | 0.664438 | 9.51 | 1.397 |
+
+The shares of the same runs are given below, as rms in ps and the DNL that each alone gives in LSB.
+
+| Run | Ring | Tree | Sampler (rms, largest) | Residual (ps) |
+|---|---|---|---|---|
+| nominal (1b80a0d, 36dc993) | 0.0071 ps, 0.0007 LSB | 0.023 ps, 0.0030 LSB | 0.54 ps, 0.89 ps, 0.077 LSB | 1.0e-13 |
+| sample 1 | 0.032 ps, 0.0020 LSB | 0.33 ps, 0.044 LSB | 8.34 ps, 18.85 ps, 1.41 LSB | 1.0e-13 |
+| sample 2 | 0.030 ps, 0.0029 LSB | 1.33 ps, 0.19 LSB | 7.73 ps, 14.81 ps, 1.25 LSB | 1.3e-13 |
+| sample 3 | 0.024 ps, 0.0032 LSB | 0.55 ps, 0.10 LSB | 4.75 ps, 9.35 ps, 0.77 LSB | 1.3e-13 |
+
+The samplers set the DNL in every run. Without mismatch their share, 0.54 ps rms, is about what
+the search's brackets allow (each transition is the middle of a bracket of up to 1.68 ps), so the
+nominal DNL of 0.077 LSB is the bench's resolution. With mismatch the samplers' own decision
+instants spread by 4.8 to 8.3 ps rms, three to six times the 1.5 ps rms that 0.5 LSB allows over
+ten samples, while the ring stays within 0.03 ps rms and the tree within 1.33 ps rms. In sample 2
+the tree's share follows the quarter buffers: leaves 0 to 2 are early by 1.6 to 1.9 ps, 3 to 5 by
+0.8 to 0.9 ps, and leaves 6 to 8 and 9 to 11 late by 0.9 to 1.0 ps and 1.2 to 1.8 ps. In sample 3
+the sampler's share alone gives 0.77 LSB against the bench's 0.66 LSB, because the tree partly cancels it
+at the worst step. The mean decision comes 33 to 36 ps after the leaf clock crosses half the
+supply, and the leaf clocks 518 to 521 ps after the reference edge starts. Sample 2 reached the
+bench's limit of 120 edges with brackets of up to 3 ps. The per-sampler shares are in each run's
+command.log.
+
+### 16.1 Cost
+
+Repeated runs of the same deck gave every figure except cpu_minutes and the memory figures to every
+printed digit (the nominal run and sample 1 before and after 1b80a0d, and the sign-off run of
+6e1f819, and the nominal run of 36dc993, whose bench differs only by a note), so the run-to-run
+spread of those figures at tt is zero. CPU minutes moved from 4.76 to 7.54 between three runs of the
+same nominal deck, with other work on the machine. Before the first edge a run took 0.67 CPU
+minutes (sample 3) and 1.23 (nominal at 36dc993), and each edge then 5.0 and 6.5 CPU seconds, so the
+edges are about five sixths of a nominal run and more of a sample.
+
+Each transition is the middle of a bracket whose ends are probed phases, so any change of which
+phases are probed moves step_max_ps and dnl_max_lsb. No cut of the edges can therefore keep the
+figures, and none was kept. The attempts are listed below.
+
+| Attempt | Commit | Result |
+|---|---|---|
+| Expected turns moved by each tap crossing less its leaf's delay, read from the running transient (the grid offset fitted to them) | 7c39edf, reverted in c3a1da0 | Nominal at tt: 58 edges as before, step_max_ps 19.0539 to 19.1222, dnl_max_lsb 0.0769815 to 0.0768451, resolution_ps 1.68339 to 1.68335, 5.19 CPU minutes. Sample 1 (by hand as above): 98 to 100 edges, step_max_ps 41.8289 to 40.1675, dnl_max_lsb 1.42225 to 1.36241, garbled_words 6 to 4, resolution_ps 1.54509 to 1.62673, 9.25 CPU minutes. Left out. |
+| No tuning within a mismatch sample | none needed | Already so: a run with SIGNOFF_SEED set is never tuned again, and the sample folders of 6e1f819 and of this section hold only the measuring run's deck. |
+| Fewer saved vectors | 1b80a0d | The shares add 31 saved vectors to the 30 read before. Peak memory was 1.372 and 1.366 GB without and with them at tt, and 1.403 and 1.411 GB in sample 1, so the saved points are not what the memory holds (the kit's models are). Nothing to cut. |
+| Search arithmetic in Python | none | Replaying the search's fit and brackets over the decision records of 6e1f819 took 1.1 CPU seconds at tt and 2.8 in sample 1. Nothing worth cutting. |
+
+The ring's and the tree's shares are too small to place a probe better than the grid does, which
+the attempt above shows. The edges are set by how well each sampler's own turn is known before it
+is probed. On the tests' model of the search (`tests/test_tdc_bench.py`, samplers that read 1 for
+half a period from the transitions of these runs, started at six phases) the search needs 53 to 61
+edges at the nominal steps and 99 to 115 at those of sample 1, against 58 and 98 in the runs. It
+needs 45 to 50 when every turn is known beforehand, 56 to 65 when the turns are known to 1 ps rms
+and 81 to 95 when they are known to 3 ps rms. With the ring's and tree's shares of sample 1 added
+to the grid it needed 98 to 120 edges against 99 to 115 without. A mismatch sample can come down toward 50 edges only with a sampler
+whose own spread is about 1 ps, as the review of the sign-off cost proposed.
