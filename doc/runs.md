@@ -1476,5 +1476,5 @@ half a period from the transitions of these runs, started at six phases) the sea
 edges at the nominal steps and 99 to 115 at those of sample 1, against 58 and 98 in the runs. It
 needs 45 to 50 when every turn is known beforehand, 56 to 65 when the turns are known to 1 ps rms
 and 81 to 95 when they are known to 3 ps rms. With the ring's and tree's shares of sample 1 added
-to the grid it needed 98 to 120 edges against 99 to 115 without. A mismatch sample can come down toward 50 edges only with a sampler
-whose own spread is about 1 ps.
+to the grid it needed 98 to 120 edges against 99 to 115 without. A mismatch sample can come down
+toward 50 edges only with a sampler whose own spread is about 1 ps.
