@@ -39,8 +39,9 @@ class Session:
     The library keeps one circuit for the process, so a bench opens one session at a time.
     Every line ngspice prints goes to NAME.log in the run folder, and a line that reports a
     failure raises at the command that printed it. A voltage source written `dc 0 external`
-    takes its value from the session's source function of time; altering a PWL source instead
-    cost about 0.8 CPU seconds an alter on the TDC bench's deck."""
+    takes its value from the session's source function of time, or of time and the source's
+    name where named is set; altering a PWL source instead cost about 0.8 CPU seconds an alter
+    on the TDC bench's deck."""
 
     _library = None
     _current = None
@@ -50,6 +51,7 @@ class Session:
         self.workdir = Path(workdir)
         self.source = source
         self.name = name
+        self.named = False
         self.log_path = self.workdir / f"{name}.log"
         self.lines = []
         self.saves = []
@@ -97,7 +99,7 @@ class Session:
         current = Session._current
         if current is None or current.source is None:
             return 1
-        value[0] = current.source(time)
+        value[0] = current.source(time, name.decode()) if current.named else current.source(time)
         return 0
 
     @staticmethod
