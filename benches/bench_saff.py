@@ -505,15 +505,12 @@ def instants(result, vdd):
 
 
 def checked(result):
-    """The reads of the check and decision edges must be those the turns predict."""
-    search, reads, steps = result["search"], result["reads"], result["steps"]
+    """The reads of the shift check edges must be those the turns predict."""
+    reads, steps = result["reads"], result["steps"]
     for row, (phase, index) in enumerate(steps):
-        if phase == "shift_check":
-            expected = np.full(reads.shape[1], 1 - index)
-        elif phase == "decision":
-            expected = ((search.first_sign if index == 0 else -search.first_sign) > 0).astype(int)
-        else:
+        if phase != "shift_check":
             continue
+        expected = np.full(reads.shape[1], 1 - index)
         wrong = np.nonzero(reads[row] != expected)[0]
         if wrong.size:
             raise spice.SimulationError(f"{phase} edge {index}: samplers {wrong.tolist()} decide "
@@ -521,16 +518,28 @@ def checked(result):
                                         f"{expected[wrong].tolist()}")
 
 
+def decision_misses(result):
+    """Where the decision edges' reads differ from those the thresholds predict, as a boolean
+    array [decision edge, sampler], and the rows of those edges."""
+    search, reads, steps = result["search"], result["reads"], result["steps"]
+    rows = [row for row, (phase, _) in enumerate(steps) if phase == "decision"]
+    expected = np.array([(search.first_sign > 0).astype(int),
+                         (search.first_sign < 0).astype(int)])
+    return reads[rows] != expected, rows
+
+
 def decision_times(result, vdd):
-    """CK pin to Q (50 % to 50 %) at each decision edge, every sampler."""
-    waves, edges, steps = result["waves"], result["edges"], result["steps"]
+    """CK pin to Q (50 % to 50 %) at every decision edge where Q switches as the sampler's
+    threshold predicts."""
+    waves, edges = result["waves"], result["edges"]
     time = waves["time"]
     pin, _ = clock_times(result, vdd)
+    missed, rows = decision_misses(result)
     values = []
-    for row, (phase, _) in enumerate(steps):
-        if phase != "decision":
-            continue
+    for column, row in enumerate(rows):
         for sampler in range(waves["q"].shape[1]):
+            if missed[:column + 1, sampler].any():
+                continue
             start = edges[row] + pin[row, sampler]
             stop = edges[row] + SPACING - DECISION_READ
             end = np.interp(stop, time, waves["q"][:, sampler])
@@ -690,6 +699,13 @@ def run(context):
     search = result["search"]
     offsets = search.level_turn * 1e-3
     times = decision_times(result, vdd)
+    missed, _ = decision_misses(result)
+    misses = int(np.count_nonzero(missed))
+    if misses:
+        samplers = np.nonzero(missed.any(axis=0))[0].tolist()
+        spice.note(f"samplers {samplers} do not switch Q at {OVERDRIVE * 1e3:g} mV about their "
+                   f"thresholds; the others take up to "
+                   + (f"{times.max() * 1e12:.1f} ps" if times.size else "no time"))
     metastable = int(np.count_nonzero(result["reads"] == -1))
     spice.note(f"{metastable} reads between 20 % and 80 % of the supply, taken as turns")
     spice.note(f"clock pin times move by up to {clock_drift * 1e12:.3f} ps between edges")
@@ -716,8 +732,12 @@ def run(context):
     spice.figure("offset_max_mv", np.abs(offsets).max() * 1e3)
     spice.figure("offset_rms_mv", np.sqrt(np.mean(offsets ** 2)) * 1e3)
     spice.figure("offset_bracket_mv", np.max(search.level[1] - search.level[0]))
-    spice.figure("decision_1mv_max_ps", times.max() * 1e12)
-    spice.figure("decision_1mv_median_ps", np.median(times) * 1e12)
+    # A sampler that does not switch Q at 1 mV about its threshold has no decision time, so
+    # the largest is printed only where every one switched.
+    spice.figure("decision_1mv_missed", misses)
+    if misses == 0:
+        spice.figure("decision_1mv_max_ps", times.max() * 1e12)
+        spice.figure("decision_1mv_median_ps", np.median(times) * 1e12)
     for pin_name in ("inp", "inn"):
         spice.figure(f"cin_ck_low_{pin_name}_ff", figures[f"{pin_name}_low"] * 1e15)
         spice.figure(f"cin_ck_high_{pin_name}_ff", figures[f"{pin_name}_high"] * 1e15)

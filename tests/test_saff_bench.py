@@ -248,16 +248,26 @@ def test_search_finds_known_shift_and_level_turns_and_passes_its_checks():
     level_half = 1200 / 2 ** bench_saff.LEVEL_STEPS / 2
     assert np.abs(search.shift_turn - shift_turns).max() <= shift_half * (1 + 1e-9)
     assert np.abs(search.level_turn - level_turns).max() <= level_half * (1 + 1e-9)
-    bench_saff.checked({"search": search, "reads": np.array(reads), "steps": steps})
+    result = {"search": search, "reads": np.array(reads), "steps": steps}
+    bench_saff.checked(result)
+    assert not bench_saff.decision_misses(result)[0].any()
 
 
-def test_check_fails_where_a_decision_goes_against_its_turn():
-    search = bench_saff.Search(2, 0.0, None)
-    search.first_sign = np.array([1.0, -1.0])
-    steps = [("shift_check", 0), ("shift_check", 1), ("decision", 0), ("decision", 1)]
-    reads = np.array([[1, 1], [0, 0], [1, 0], [0, 0]])
-    with pytest.raises(spice.SimulationError, match=r"decision edge 1: samplers \[1\]"):
-        bench_saff.checked({"search": search, "reads": reads, "steps": steps})
+def test_check_fails_where_a_shift_check_goes_against_its_turn():
+    steps = [("shift_check", 0), ("shift_check", 1)]
+    reads = np.array([[1, 1], [0, 1]])
+    with pytest.raises(spice.SimulationError, match=r"shift_check edge 1: samplers \[1\]"):
+        bench_saff.checked({"search": None, "reads": reads, "steps": steps})
+
+
+def test_decision_misses_mark_a_sampler_that_does_not_switch():
+    search = bench_saff.Search(3, 0.0, None)
+    search.first_sign = np.array([1.0, -1.0, 1.0])
+    steps = [("level", 10), ("decision", 0), ("decision", 1)]
+    reads = np.array([[0, 1, 0], [1, 0, 0], [0, 1, 0]])
+    missed, rows = bench_saff.decision_misses({"search": search, "reads": reads, "steps": steps})
+    assert rows == [1, 2]
+    assert missed.tolist() == [[False, False, True], [False, False, False]]
 
 
 # ---------------------------------------------------------------------------------------------
