@@ -70,11 +70,11 @@ DECISION_READ = 50e-12         # a decision pair's Q is read this long before th
 MAX_STEP = 5e-12
 
 # The shift of the sines is bisected from half a tap period wide, and the offset from +-0.6 V.
-# A sampler whose Q is still between 20 % and 80 % when read is at its turn within the
-# latch's metastable window, far under the bracket, and is left there.
+# A sampler whose Q is still between 20 % and 80 % when read is taken to be at its turn, and its
+# bracket closes there; the bench notes how many such reads it met.
 SCAN_START = 0.0               # a run without a centre spreads its samplers over one period
 SHIFT_SPAN = PERIOD / 2
-SHIFT_STEPS = 13               # 51 fs last bracket
+SHIFT_STEPS = 13               # 25 fs last bracket
 SHIFT_CHECK = 0.5e-12          # the turn is checked this far either side
 SPAN = 0.6
 LEVEL_STEPS = 11               # 0.59 mV last bracket

@@ -62,6 +62,10 @@ same run.
 |---|---|---|---|
 | out_period_div1, divide-by-1 period peak to peak in the output bench | at most 1 ps | 0.25 ps (ff) | met, schematic |
 
+The sampler bench's rows (sampler_spread, sampler_offset, sampler_cin_phase, sampler_cin,
+sampler_kickback and sampler_decision) came after that run. Their figures from `signoff sim` at tt, ss
+and ff are in `doc/runs.md` section 15, and the rows that the sampler misses stand in `signoff/pending`.
+
 The loop rows come from two runs, as the specification allows where the whole transistor settling run
 would take over 30 minutes. The settling run uses a behavioural oscillator and counters, and copies the
 structure of the samplers, tree, tap buffers and retimers with delays that a probe run of the whole
@@ -111,7 +115,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 | `sizing/` | gm/ID and inverter delay tables from ngspice sweeps (`make sizing`), and `bank.py`, the overlap of the fine and coarse banks per code. |
 | `rtl/` | SystemVerilog of the logic, top `tolringclock_logic` (register map and start-up in `rtl/README.md`), and its d_cosim wrapper. |
 | `model/` | The sampled loop model, the plant that the logic bench closes around the RTL, the measurement functions, and the line and rotary phase-noise expressions. |
-| `benches/` | `pllbench.py` and one module for each bench (ring, retime, tdc, model, loop, outdiv, logic), and the ring drift bench. The loop bench keeps its deck writer in `loop_deck.py`, its waveform readers in `loop_waves.py`, its runs in `loop_runs.py` and its figures in `loop_figures.py`. |
+| `benches/` | `pllbench.py` and one module for each bench (ring, retime, tdc, model, loop, outdiv, logic, saff), and the ring drift bench. The loop bench keeps its deck writer in `loop_deck.py`, its waveform readers in `loop_waves.py`, its runs in `loop_runs.py` and its figures in `loop_figures.py`. |
 | `tests/` | pytest and cocotb tests; `cases/` holds the model bench's fitted parameters, `faults/` the planted faults. |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list. |
 | `doc/` | Design review, design notes and plots. |

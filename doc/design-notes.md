@@ -271,3 +271,16 @@ section 14.2). The failures met on the way are listed below.
 | With the ring's direction kicks as B sources, the forward start ended with 0.45 V of swing against 1.25 V (backward_runs still 0). | A B source's `pwl()` extends its last segment past its last point, so each kick gate ran down to about -637 V after its last pulse. | A flat point at 1 s ends each kick's table; a unit test holds the source's text. |
 | Resolution runs on the synchroniser's first clock edge moved mtbf_years from 1.04e37 to 6.13e36 at tt (tau 24.92 to 25.03 ps). | The earlier edge's first stage starts from another state, and the fit moves with it. | Left out; the resolution runs keep the second edge. |
 | The memory watch's unit test read 299.9 MB for a 300 MB child in the first .ci/run of f697479. | The test runner's own size moved between the baseline call and the reading. | The runner's size at the start of each watch is taken out of the reading, and the reading is held within 2 % of the sizes that the children report for themselves, each at least its block. |
+
+## 17. Sampler bench
+
+The sampler bench finds each sampler's decision instant on tap sines and its DC offset by bisection
+in one transient (`doc/runs.md` section 15). The failures met while building it are listed below.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| A sampler read 1 at a shift of 208.23 ps on the first edge and 0 down to 207.6 ps on every later edge (tt), so its check at the turn failed. | The first decision after the operating point does not start from the state that a reset leaves. | A lead edge whose read no search uses. |
+| Read on the first edge after each level step, 3 of 32 samplers of the design then failed the decision pair at 1 mV (tt), one having read 0 at 150 mV where the search with held levels puts its threshold at 146.8 mV. | The sampler's tail floats while the clock is low and keeps the charge of the last level (section 9). | Each level is held for one edge and read on the next, as in the offset study. The sines need no hold, since every tap period charges the tail to the same peak. |
+| The cycle energy of the sampler of the design at 1 mV with the clock held high for 3 ns was 138 fJ in the bench's load deck and 86 fJ in the study branch's deck with the same header (tt); its supply drew 4.5 uA and 0.02 uA while the clock was high. | The figure hung on how the 1 mV decision resolved while the clock stayed high; why the two decks differ was not separated. | The energy is taken from a sampler at 20 mV on one 0.5 ns pulse, with Q switching: 127.5 fJ at tt. |
+| With the study sampler the shift bisection ended at the top of its span (282.7 ps after the source edge), because the span was centred on the CK pin's crossing. | That sampler decides about 150 ps after its CK pin's 50 % point (clock inverter, pulse-stretch NOR and delayed regeneration). | The run without mismatch spreads its eight samplers over one tap period on one edge and centres the span on the turn they show. |
+| At ss, samplers 12 and 15 of the design did not switch Q at 1 mV about the thresholds found, and the bench stopped. | The threshold moves by about 1 mV with the previous edge's level and decision (sampler 12: 23.0 to 23.5 mV after a 1 at 40 mV, 24.0 to 24.5 mV after a 0 at 0 mV), while one sampler alone resolves 0.5 mV within the pulse. | The bench counts such samplers (decision_1mv_missed) and prints no decision time where any missed, so `sampler_decision` is unmeasured at ss (pending list). |

@@ -1377,3 +1377,107 @@ spec/values.csv equal to the run of d63d280), planted faults 481 s (PASS, 4 of 4
 use 15.2 GB. The loop benches took 27.2, 23.2 and 24.4 CPU minutes (tt, ss, ff) and the ten
 mismatch samples 133.8 in all. Against the sign-off budget of 45 minutes, 240 CPU minutes and
 20 GB, only the memory is met.
+
+## 15. Sampler bench (saff, in the sign-off configuration)
+
+The sampler bench (`benches/bench_saff.py`) measures the sampler of analog/saff.spice as the TDC uses
+it. Each of 32 samplers is its own instance with its own taps and its own tree leaf, so the kit's
+mismatch, switched on in the bench's copy of the corner's header (MC_MM_SWITCH 1, seed 1), draws
+each sampler and each leaf apart. A sampler's taps are antiphase 2.4 GHz sines about 0.69 V, each
+source behind 50 ohm into the tap's 349 fF. Their amplitude is half the ring bench's differential
+peak at the lock code (section 7): 0.631, 0.644 and 0.608 V at tt, ss and ff, which gives the
+crossing a slope of about 19 mV/ps. The tree is that of analog/tdc.spice. A leaf drives its sampler,
+the 55.8 fF wire and 6.4 fF for the second sampler's clock pin. Each treebuf quarter drives four
+sampler leaves and one dummy leaf with its pad and wire, and each treebuf half two quarters. The
+halves are driven by one ideal source that rests high (three stages invert) with 60 ps ramps and a pulse 0.5 ns
+wide between its 50 % points, as at the TDC's leaves.
+
+All probes of a run lie in one transient in ngspice's shared library, with reference edges four tap
+periods (1.667 ns) apart, so the sines stand at the same phase at every edge. Each sampler's Q is
+read 0.25 ns before the next edge, and its source's shift or level then moves to its next probe over
+0.1 ns. The run with mismatch takes the edges below in order.
+
+| Edges | Purpose |
+|---|---|
+| 1 | lead edge, not read, since the first decision after the operating point differs from the later ones |
+| 13 | bisection of the sines' shift from a span of half a tap period, 25 fs last bracket |
+| 2 | check at 0.5 ps either side of each turn, which must read 1 then 0 |
+| 22 | bisection of the DC differential level from +-0.6 V, each level held for one edge and read on the next, 0.59 mV last bracket |
+| 2 | decision pair at 1 mV either side of each threshold, the first away from the last decision |
+
+A run without mismatch comes first: eight samplers on one half of the tree spread their shifts over
+one tap period on one edge, the span is centred on the turn they show, and a shift bisection and its
+check follow. Its turn centres the span of the run with mismatch. Its samplers' spans are staggered by
+0.137 ps, so that each probes its own times, and the spread of their instants is the search's own
+scatter (instant_nominal_pp_ps). The decision instant is the crossing of a sampler's tap sines at its
+turn, taken as at the tap without the sampler (the source's crossing delayed by 17.06 ps by 50 ohm
+and 349 fF). It is given against the sampler's CK pin at its 50 % rise (a, the sampler alone), and
+against its leaf's input at its 50 % fall (b, sampler and leaf), as the crossing from a quarter period
+before to three quarters after the CK pin's. The decision time runs from the CK pin's 50 % point to
+Q's, Q loaded by 10 fF.
+
+A load deck without mismatch holds three samplers on ideal sources, each with its own supply and
+clock. The first is on the tap sines with the clock held 3 ns low, 3 ns high and low again, and its
+input capacitance is the fundamental of its pin current over the whole tap periods after 1 ns of each
+phase. The second, at 0.69 V +-0.5 mV on the same clock, gives the charge into each input over 1 ns
+from each clock edge (net) and the largest charge within that window. The third, at +-10 mV whose
+sign turns between a lead pulse and the measured 0.5 ns pulse, so that Q switches, gives the supply's
+charge from the rise to 1 ns after the fall (cycle energy) and the clock pin's charge over its rise.
+
+The sampler of the design was run at commit 08e942e with `signoff sim signoff/tolringclock.toml saff
+--corner C -j 1 --out build/signoff/saff_C`, tt beside ss and then ff beside the study sampler's run,
+at a load of 2 to 5 on 8 cores. The study sampler of d311331 was run by hand with the same bench:
+`git show d311331:analog/saff.spice > build/study/saff.spice`, the other cells copied from analog/,
+and a copy of the configuration at build/study/saffstudy.toml whose `schematic` is
+`build/study/{cell}.spice` (neither committed), then `signoff sim build/study/saffstudy.toml saff
+--corner tt -j 1 --out build/signoff/study_tt`. A second run of the design at tt
+(`--out build/signoff/saff_tt_alone`), with no other run of this work beside it at a load of 4 to 4.5
+from other work, printed every figure equal and took 2.85 CPU minutes. The figures are given below.
+
+| Figure | Design, tt | Design, ss | Design, ff | Study sampler, tt |
+|---|---|---|---|---|
+| Instant against the CK pin, rms and largest deviation (a) | 11.42 ps, 28.80 ps | 9.28 ps, 26.09 ps | 12.47 ps, 29.08 ps | 2.61 ps, 6.20 ps |
+| Instant against the leaf's input, rms and largest deviation (b) | 11.39 ps, 29.12 ps | 9.27 ps, 26.54 ps | 12.45 ps, 29.29 ps | 2.74 ps, 6.28 ps |
+| Mean instant against the CK pin, with mismatch and without | 32.34 ps, 30.33 ps | 49.24 ps, 48.20 ps | 21.45 ps, 18.18 ps | 150.34 ps, 150.44 ps |
+| Mean instant against the leaf's input, with mismatch and without | 96.22 ps, 94.07 ps | 126.36 ps, 125.13 ps | 72.41 ps, 69.05 ps | 214.37 ps, 214.34 ps |
+| Search scatter without mismatch (peak to peak), last bracket | 0.021 ps, 0.025 ps | 0.049 ps, 0.025 ps | 0.024 ps, 0.025 ps | 0.021 ps, 0.025 ps |
+| DC offset, largest and rms | 446.8 mV, 197.9 mV | 380.6 mV, 151.0 mV | 462.0 mV, 217.9 mV | 35.4 mV, 18.1 mV |
+| Decision at 1 mV, largest and median | 582.2 ps, 474.4 ps | not measured: samplers 12 and 15 did not switch, the others up to 760.0 ps | 441.8 ps, 358.3 ps | 846.1 ps, 722.6 ps |
+| INP capacitance, clock low and high | 1.609 fF, 2.397 fF | 1.580 fF, 2.389 fF | 1.643 fF, 2.424 fF | 1.785 fF, 1.817 fF |
+| Largest input capacitance, largest phase difference | 2.399 fF, 0.790 fF | 2.393 fF, 0.813 fF | 2.425 fF, 0.782 fF | 1.817 fF, 0.032 fF |
+| Net charge into INP at the clock's rise and fall | +1.350 fC, -1.120 fC | +1.325 fC, -1.110 fC | +1.359 fC, -1.166 fC | +0.0002 fC, +0.0001 fC |
+| Largest charge within an edge | 1.352 fC | 1.326 fC | 1.363 fC | 0.549 fC |
+| Cycle energy, clock pin | 127.5 fJ, 6.33 fF | 120.3 fJ, 6.31 fF | 137.7 fJ, 6.45 fF | 394.3 fJ, 6.37 fF |
+| CPU minutes, peak memory | 3.03, 0.96 GB | 2.74, 0.96 GB | 2.71, 0.96 GB | 6.63, 1.92 GB |
+
+Of the project's rows the sampler of the design meets sampler_cin at tt and ss and sampler_decision at
+tt and ff, and misses sampler_spread, sampler_offset, sampler_cin_phase and sampler_kickback at every
+corner, sampler_cin at ff; sampler_decision is unmeasured at ss. The study sampler meets
+sampler_offset, sampler_cin_phase, sampler_cin and sampler_kickback at tt and misses sampler_spread
+and sampler_decision.
+
+The instants were split by source from the notes of these runs. A sampler whose DC offset is o turns
+where the differential 2A sin(wt) equals o, so its offset moves the instant by -asin(o/2A)/w; the
+instant less that share is the part that the DC offset does not explain, and the instant against the
+leaf's input less that against the CK pin is the leaf's own delay. The table gives their rms over the
+32 samplers.
+
+| Sampler, corner | Offset's share | The rest of the sampler | Leaf |
+|---|---|---|---|
+| design, tt | 10.49 ps | 1.87 ps | 0.37 ps |
+| design, ss | 7.83 ps | 2.29 ps | 0.49 ps |
+| design, ff | 11.99 ps | 1.71 ps | 0.25 ps |
+| study, tt | 0.95 ps | 2.26 ps | 0.36 ps |
+
+The study sampler's spread is thus mostly dynamic, as its TDC mismatch sample (section 13.3)
+suggested, and the part that no DC offset shows misses the 1.0 ps row by itself in both samplers.
+
+Three checks back the figures. The bench at 614168a run by hand at tt with a 2 ps time step in place of
+5 ps (7.22 CPU minutes) moved the spreads by 0.003 ps, the mean instants by 0.05 to 0.06 ps, the
+rms offset by 0.03 mV and the largest decision time from 582.2 to 575.7 ps, and left the largest
+offset and the load deck's figures to every printed digit. Without mismatch one sampler alone at ss on 0.5 ns pulses resolved +-0.5 mV
+before the clock fell (latch nodes 1.56 V and 0.16 V apart). With a fixed sequence of levels on the
+bench's array at ss (by hand, the array run of 614168a), sampler 12 turned between 23.0 and 23.5 mV
+after deciding 1 at 40 mV and between 24.0 and 24.5 mV after deciding 0 at 0 mV, so its threshold
+moves by about 1 mV with the previous edge's level and decision, which is why it did not switch at
+1 mV about the threshold that the bench found.
