@@ -285,3 +285,49 @@ in one transient (`doc/runs.md` section 15). The failures met while building it 
 | The cycle energy of the sampler of the design at 1 mV with the clock held high for 3 ns was 138 fJ in the bench's load deck and 86 fJ in the study branch's deck with the same header (tt); its supply drew 4.5 uA and 0.02 uA while the clock was high. | The figure hung on how the 1 mV decision resolved while the clock stayed high; why the two decks differ was not separated. | The energy is taken from a sampler at 20 mV on one 0.5 ns pulse, with Q switching: 127.5 fJ at tt. |
 | With the study sampler the shift bisection ended at the top of its span (282.7 ps after the source edge), because the span was centred on the CK pin's crossing. | That sampler decides about 150 ps after its CK pin's 50 % point (clock inverter, pulse-stretch NOR and delayed regeneration). | The run without mismatch spreads its eight samplers over one tap period on one edge and centres the span on the turn they show. |
 | At ss, samplers 12 and 15 of the design did not switch Q at 1 mV about the thresholds found, and the bench stopped. | The threshold moves by about 1 mV with the previous edge's level and decision (sampler 12: 23.0 to 23.5 mV after a 1 at 40 mV, 24.0 to 24.5 mV after a 0 at 0 mV), while one sampler alone resolves 0.5 mV within the pulse. | The bench counts such samplers (decision_1mv_missed) and prints no decision time where any missed, so `sampler_decision` is unmeasured at ss (pending list). |
+
+## 18. TDC timing budget
+
+A TDC bin edge is the instant at which sampler k decides tap k against tap k+12 on the edge of
+leaf k mod 12. It moves with the ring's tap crossing, with the leaf's arrival at the sampler and with
+the sampler's own decision instant against its CK pin, which holds its DC offset over the taps'
+slope and the timing of its clock path and integration window. The taps' differential crosses at
+19.0 mV/ps at tt (two taps of 0.631 V at 2.4 GHz, the sampler bench's sines), and at about
+17.3 mV/ps with the swing that a buildable line allows (design review OL1).
+
+With a step of 17.4 ps and 0.08 LSB of DNL measured without mismatch, the largest of 240 DNL values
+(ten mismatch samples of 24 steps) stays under 0.5 LSB with about 90 % odds when each bin edge moves
+by at most 1.5 ps rms. The budget below shares that spread between the sources. Measured figures are
+at tt unless a corner is named; the runs are in `doc/runs.md` sections 15, 16, 18 and 19.
+
+| Source | Allowed (ps rms) | Measured | What it takes | Row or print |
+|---|---|---|---|---|
+| Sampler input pair, DC offset over the slope | 0.6 (11.4 mV rms at 19.0 mV/ps, 10.4 mV at 17.3) | sampler of the design 197.9 mV rms (10.4 ps); study sampler of d311331 18.1 mV rms (0.95 ps) | A_VT of a pfet pair 7.0 mV um in strong inversion at L 0.15 (`mismatch_vt_tt.csv`): 10 mV rms from the pair alone needs W of about 3.4 um at L 0.15, about 3.7 fF of gate a side | `sampler_offset` (largest, 40 mV) |
+| Sampler clock path and integration window | 0.8 | sampler of the design 1.7 to 2.3 ps rms beyond its offset's share at tt, ss and ff; study sampler 2.26 ps rms (its delayed regeneration behind minimum inverters) | a minimum inverter (wn 0.42) into 10 fF spreads 1.8 ps rms on the tree's edge and one of wn 3 about 0.3 ps (`mismatch_delay_tt.csv`), so the decision path holds no stage below wn 3 | `sampler_spread` (1.0 ps rms for the sampler with its own leaf) |
+| fref tree, leaf and the levels above it | 0.7 | the tree of the design (treebuf at every level) spreads its sampler leaves by 0.73, 0.98 and 0.52 ps rms at tt, ss and ff over 48 trees, and TDC mismatch samples 1 to 3 give it 0.33, 1.33 and 0.55 ps rms | halves and quarters on a stage twice a leaf (wn 12, wp 24) gave 0.40, 0.53 and 0.29 ps rms and 487 uA at 100 MHz for the tree at tt against 449 on branch tree (6339203), which is not in the design (section 19) | tree bench on branch tree |
+| Ring tap spacing | 0.3 | 0.024 to 0.032 ps rms in TDC mismatch samples 1 to 3 | nothing beyond the ring's own sizes | TDC bench `spread_ring_ps` |
+| All together | 1.5 | 1.26 from the shares allowed | | `tdc_dnl` |
+
+The sampler row takes the instant against its own leaf's input, so the leaf's 0.25 to 0.49 ps rms
+is counted in both the sampler's and the tree's figure. The tap load stays at most about 15 fF and
+the same in both reference phases: each tap carries two sampler inputs and the tap buffers' or
+tapload's coupled input pair (2.76 fF at tt). A sampler whose inputs load 3.7 fF of gate a side
+keeps the tap near 10 fF only if a dummy pair holds the same channel in the other clock phase,
+which `sampler_cin_phase` checks. The sampler of the design meets neither of its two shares and
+loads each tap by 3.2 fF with the clock low and 4.8 fF with it high (`signoff/pending`).
+
+## 19. Tree and tap buffer changes held back
+
+Two changes were built on their own branches and each passed its own benches, but together they
+were not taken into the design. The fref tree with its halves and quarters on a stage twice a leaf
+(branch tree, 6339203) meets its 0.7 ps rms share at every corner, and the tap buffer that takes tap
+0 against tap 12 through a PMOS pair on coupled gates (branch tapcm, b982d45) moves the output edge by
+0.053, 0.069 and 0.026 ps for a 5 mV common-mode step at tt, ss and ff against 0.2. With both merged
+(9502761, `doc/runs.md` section 20) three rows of the specification that the design meets were
+missed at ss: det_jitter 4.23 ps against 4, capture_errors 1 against 0 and fine_lsb 162.2 kHz
+against 150.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| det_jitter, capture_errors and fine_lsb missed at ss with the new tree and tap buffer together. | Not separated: the tap buffer changes the taps' load and the delay from tap to CK, the tree the delay from fref to FL0 and FL12, and no run has taken them one at a time in the loop, retime and ring benches at ss. | Open. Both stay on their branches, and the open parts stand in `signoff/pending` (edge_spread, tap_common_mode). |
+

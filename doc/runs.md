@@ -1622,3 +1622,23 @@ output's spread against the 40 ps edge. A second tt run of the delay table at 87
 build/seed101`, 3.5 CPU minutes) gave 0.362 and 0.571 ps for the same leaf on the tree's edge. The two
 runs differ by 4.5 and 6.9 %, within the 8.9 % standard error of a difference of two estimates from
 128 instances each.
+
+## 20. Tree and tap buffer together (held back)
+
+The fref tree of branch tree (6339203) and the tap buffer of branch tapcm (b982d45) were merged
+together at 9502761 and each bench was run at each corner with `signoff sim signoff/tolringclock.toml
+BENCH --corner C --out build/signoff/v_BENCH_C` (tdc with `--samples 0`), six at a time on this 8-core
+host. The retime bench at ff ran at c846b8f (the tap buffer's 14 um resistors). Three rows that the
+design meets were missed at ss, so neither change is in the design (design notes section 19).
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| loop: det_jitter_pp_ps (ring's own), power_mw, count_errors, CPU minutes | 3.13 (1.54), 23.91, 0, 22.4 | 4.23 (1.63), 24.22, 0, 19.9 | 2.25 (1.38), 24.86, 0, 22.9 |
+| ring: f_high_ghz, fine_over_coarse, fine_lsb_khz | 2.6654, 1.7671, 147.9 | 2.5489, 1.5491, 162.2 | 2.8010, 2.0479, 150.0 |
+| retime: capture_margin_ps, count_errors | 158.1, 0 | 71.6, 1 | 169.1, 0 |
+| tdc: step_max_ps, dnl_max_lsb | 19.27, 0.079 | 19.12, 0.081 | 19.06, 0.070 |
+| model: counter_margin_pct | 66.6 | 32.5 | 108.4 |
+| outdiv: cm_shift_ps, period_pp_div1_ps, duty_err_pct | 0.053, 0.22, 1.51 | 0.069, 0.11, 2.26 | 0.026, 0.70, 1.48 |
+
+det_jitter (4 ps), capture_errors (0) and fine_lsb (150 kHz) are missed at ss; which change moves
+each was not separated.
