@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import spice  # noqa: E402
 
-BENCHES = ("ring", "ring_drift", "retime", "tdc", "model", "loop", "outdiv", "logic")
+BENCHES = ("ring", "ring_drift", "retime", "tdc", "tree", "model", "loop", "outdiv", "logic")
 NO_CORNER = ("logic",)
 
 
