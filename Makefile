@@ -54,7 +54,7 @@ tdc: deps
 # Loop bench modes outside CI, each MODE:CORNER in its own configuration and run folder:
 # build/signoff/<mode>_<corner>.sim.<mode>/spec/<mode>/<corner>/command.log
 LOOP_CORNERS ?= tt ss ff
-LOOP_CELLS   := ["rtwo_seg", "rtwo_bias", "tapbuf", "tapload", "saff", "treebuf", "refbuf", "counter", "retimer", "outdiv", "outdrv"]
+LOOP_CELLS   := ["rtwo_seg", "rtwo_bias", "tapbuf", "tapload", "saff", "treebuf", "treebuf2", "refbuf", "counter", "retimer", "outdiv", "outdrv"]
 LOOP_BENCH   := [[bench]]\nname    = "%s"\ncommand = "python3 benches/bench_loop.py %s"\ncell    = $(LOOP_CELLS)\nminutes = 600\n
 loop_runs     = status=0; for item in $(1); do \
 	mode=$${item%%:*}; corner=$${item\#\#*:}; \

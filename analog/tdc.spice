@@ -10,16 +10,20 @@
 * leaf buffers sit in a cluster at the centre of each quadrant and reach their segments through
 * 300 um routes of equal length.
 
+* The halves and quarters are twice a leaf. A quarter drives five leaves (about 145 fF), and with
+* the leaf's size there it set most of the skew between the sampler leaves, 0.98 ps rms at ss
+* against the 0.7 ps that the tree may add to the TDC's bin edges (bench tree).
+
 * Root and halves
 XROOT   FREF       ROOT       VDD VSS treebuf
-XHALF0  ROOT       HALF0      VDD VSS treebuf
-XHALF1  ROOT       HALF1      VDD VSS treebuf
+XHALF0  ROOT       HALF0      VDD VSS treebuf2
+XHALF1  ROOT       HALF1      VDD VSS treebuf2
 
 * Quarters (segments 0-2, 3-5, 6-8, 9-11)
-XQUART0 HALF0      QUARTER0   VDD VSS treebuf
-XQUART1 HALF0      QUARTER1   VDD VSS treebuf
-XQUART2 HALF1      QUARTER2   VDD VSS treebuf
-XQUART3 HALF1      QUARTER3   VDD VSS treebuf
+XQUART0 HALF0      QUARTER0   VDD VSS treebuf2
+XQUART1 HALF0      QUARTER1   VDD VSS treebuf2
+XQUART2 HALF1      QUARTER2   VDD VSS treebuf2
+XQUART3 HALF1      QUARTER3   VDD VSS treebuf2
 
 * Sampler leaves, one a segment, each clocking samplers s and s+12
 XLEAF0  QUARTER0   CK0        VDD VSS treebuf

@@ -192,7 +192,8 @@ def tdc(corner, workdir):
     vdd = CORNERS[corner][2]
     half = 1 / (2 * TAP_FREQUENCY)
     body = [f".include {ANALOG / name}" for name in
-            ("saff.spice", "treebuf.spice", "refbuf.spice", "tdc.spice", "retimer.spice")]
+            ("saff.spice", "treebuf.spice", "treebuf2.spice", "refbuf.spice", "tdc.spice",
+              "retimer.spice")]
     body += [f"vtdc vtdc 0 {vdd}", f"vrefb vrefb 0 {vdd}", f"vcnt vcnt 0 {vdd}",
              f"vin refin 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)",
              "xref refin fref vrefb 0 refbuf",
