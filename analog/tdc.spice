@@ -10,9 +10,9 @@
 * leaf buffers sit in a cluster at the centre of each quadrant and reach their segments through
 * 300 um routes of equal length.
 
-* The halves and quarters are twice a leaf. A quarter drives five leaves (about 145 fF), and with
-* the leaf's size there it set most of the skew between the sampler leaves, 0.98 ps rms at ss
-* against the 0.7 ps that the tree may add to the TDC's bin edges (bench tree).
+* The halves and quarters are twice a leaf (treebuf2). A quarter drives five leaves, about 145 fF,
+* and at a leaf's size it set most of the skew between the sampler leaves: 0.98 ps rms at ss with
+* treebuf throughout, 0.53 ps with treebuf2, against the tree's share of 0.7 ps (bench tree).
 
 * Root and halves
 XROOT   FREF       ROOT       VDD VSS treebuf
@@ -80,22 +80,22 @@ XSAFF22 TAP22 TAP10 CK10 Q22 QB22 VDD VSS saff
 XSAFF23 TAP23 TAP11 CK11 Q23 QB23 VDD VSS saff
 
 * Retimer leaf pads, matching the load of two sampler clocks
-XPAD0   VSS  FL0       VSS  VSS sky130_fd_pr__nfet_01v8 w=8.6  l=0.15 nf=1 ad=2.494 as=2.494 pd=17.78 ps=17.78 $ load pad; in pll_analog FL0 and FL12 reach the retimer 3.3 and 2.2 ps after CK, tt (sizing/recheck.py tdc)
-XPAD12  VSS  FL12      VSS  VSS sky130_fd_pr__nfet_01v8 w=8.6  l=0.15 nf=1 ad=2.494 as=2.494 pd=17.78 ps=17.78 $ load pad; in pll_analog FL0 and FL12 reach the retimer 3.3 and 2.2 ps after CK, tt (sizing/recheck.py tdc)
+XPAD0   VSS  FL0       VSS  VSS sky130_fd_pr__nfet_01v8 w=8.6  l=0.15 nf=1 ad=2.494 as=2.494 pd=17.78 ps=17.78 $ load pad; in pll_analog FL0 and FL12 reach the retimer 2.8 and 2.7 ps after CK, tt (sizing/recheck.py tdc)
+XPAD12  VSS  FL12      VSS  VSS sky130_fd_pr__nfet_01v8 w=8.6  l=0.15 nf=1 ad=2.494 as=2.494 pd=17.78 ps=17.78 $ load pad; in pll_analog FL0 and FL12 reach the retimer 2.8 and 2.7 ps after CK, tt (sizing/recheck.py tdc)
 
 * Dummy leaf loads, equal to a retimer leaf with its retimer
 XPAD10  VSS  DUMMY10   VSS  VSS sky130_fd_pr__nfet_01v8 w=8.6  l=0.15 nf=1 ad=2.494 as=2.494 pd=17.78 ps=17.78 $ as the retimer leaf pad
-XRET10  VSS  DUMMY10   VSS  VSS sky130_fd_pr__nfet_01v8 w=3.5  l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58  ps=7.58  $ 5 fF retimer input dummy; in pll_analog it leads FL0 by 3.5 ps, tt (sizing/recheck.py tdc)
+XRET10  VSS  DUMMY10   VSS  VSS sky130_fd_pr__nfet_01v8 w=3.5  l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58  ps=7.58  $ 5 fF retimer input dummy; in pll_analog it leads FL0 by 3.0 ps, tt (sizing/recheck.py tdc)
 XPAD11  VSS  DUMMY11   VSS  VSS sky130_fd_pr__nfet_01v8 w=8.6  l=0.15 nf=1 ad=2.494 as=2.494 pd=17.78 ps=17.78 $ as the retimer leaf pad
-XRET11  VSS  DUMMY11   VSS  VSS sky130_fd_pr__nfet_01v8 w=3.5  l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58  ps=7.58  $ 5 fF retimer input dummy; in pll_analog it leads FL0 by 3.5 ps, tt (sizing/recheck.py tdc)
+XRET11  VSS  DUMMY11   VSS  VSS sky130_fd_pr__nfet_01v8 w=3.5  l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58  ps=7.58  $ 5 fF retimer input dummy; in pll_analog it leads FL0 by 3.0 ps, tt (sizing/recheck.py tdc)
 XPAD20  VSS  DUMMY20   VSS  VSS sky130_fd_pr__nfet_01v8 w=8.6  l=0.15 nf=1 ad=2.494 as=2.494 pd=17.78 ps=17.78 $ as the retimer leaf pad
-XRET20  VSS  DUMMY20   VSS  VSS sky130_fd_pr__nfet_01v8 w=3.5  l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58  ps=7.58  $ 5 fF retimer input dummy; in pll_analog it leads FL0 by 3.5 ps, tt (sizing/recheck.py tdc)
+XRET20  VSS  DUMMY20   VSS  VSS sky130_fd_pr__nfet_01v8 w=3.5  l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58  ps=7.58  $ 5 fF retimer input dummy; in pll_analog it leads FL0 by 3.0 ps, tt (sizing/recheck.py tdc)
 XPAD21  VSS  DUMMY21   VSS  VSS sky130_fd_pr__nfet_01v8 w=8.6  l=0.15 nf=1 ad=2.494 as=2.494 pd=17.78 ps=17.78 $ as the retimer leaf pad
-XRET21  VSS  DUMMY21   VSS  VSS sky130_fd_pr__nfet_01v8 w=3.5  l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58  ps=7.58  $ 5 fF retimer input dummy; in pll_analog it leads FL0 by 3.5 ps, tt (sizing/recheck.py tdc)
+XRET21  VSS  DUMMY21   VSS  VSS sky130_fd_pr__nfet_01v8 w=3.5  l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58  ps=7.58  $ 5 fF retimer input dummy; in pll_analog it leads FL0 by 3.0 ps, tt (sizing/recheck.py tdc)
 XPAD30  VSS  DUMMY30   VSS  VSS sky130_fd_pr__nfet_01v8 w=8.6  l=0.15 nf=1 ad=2.494 as=2.494 pd=17.78 ps=17.78 $ as the retimer leaf pad
-XRET30  VSS  DUMMY30   VSS  VSS sky130_fd_pr__nfet_01v8 w=3.5  l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58  ps=7.58  $ 5 fF retimer input dummy; in pll_analog it leads FL0 by 3.5 ps, tt (sizing/recheck.py tdc)
+XRET30  VSS  DUMMY30   VSS  VSS sky130_fd_pr__nfet_01v8 w=3.5  l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58  ps=7.58  $ 5 fF retimer input dummy; in pll_analog it leads FL0 by 3.0 ps, tt (sizing/recheck.py tdc)
 XPAD31  VSS  DUMMY31   VSS  VSS sky130_fd_pr__nfet_01v8 w=8.6  l=0.15 nf=1 ad=2.494 as=2.494 pd=17.78 ps=17.78 $ as the retimer leaf pad
-XRET31  VSS  DUMMY31   VSS  VSS sky130_fd_pr__nfet_01v8 w=3.5  l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58  ps=7.58  $ 5 fF retimer input dummy; in pll_analog it leads FL0 by 3.5 ps, tt (sizing/recheck.py tdc)
+XRET31  VSS  DUMMY31   VSS  VSS sky130_fd_pr__nfet_01v8 w=3.5  l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58  ps=7.58  $ 5 fF retimer input dummy; in pll_analog it leads FL0 by 3.0 ps, tt (sizing/recheck.py tdc)
 
 * Wire-load estimates (met3 0.17 fF/um, met2 0.12 fF/um)
 CWFREF    FREF       VSS  51f    $ trunk 300 um met3

@@ -27,7 +27,7 @@ START = 0.1e-9                 # reference rises from here
 FALL = 1.2e-9                  # and falls from here
 STOP = 2.6e-9
 SETTLED = 0.02                 # of the supply, at FALL and at STOP
-MAX_STEP = 2e-12               # 0.5 ps gave every figure within 0.001 ps (8 trees, tt)
+MAX_STEP = 2e-12               # 0.5 ps moved a spread by under 0.001 ps, a delay by 0.014 ps
 F_REF = 100e6
 
 TDC = spice.ANALOG / "tdc.spice"
@@ -43,9 +43,8 @@ def tree_netlist(text):
 
     Returns the subcircuit text (ports FREF FL0 FL12 VDD VSS) and each tree stage's input by its
     output node."""
-    lines, body, inside = text.splitlines(), [], False
-    logical = []
-    for line in lines:
+    logical, body, inside = [], [], False
+    for line in text.splitlines():
         if line.startswith("+") and logical:
             logical[-1] += " " + line[1:]
         else:
@@ -136,7 +135,6 @@ def probes(paths):
 
 
 def deck(context, header, tree_file, vectors):
-    # Loads of the analog level on FREF, FL0 and FL12, as the TDC bench gives them.
     source = (f"pwl(0 0 {START:.6e} 0 {START + EDGE:.6e} {{vdd}} {FALL:.6e} {{vdd}} "
               f"{FALL + EDGE:.6e} 0)")
     lines = ["fref tree skew", f".include {header}", f".include {context.netlist}",
@@ -147,6 +145,8 @@ def deck(context, header, tree_file, vectors):
         lines += [f"rref{tree}  refsrc refin{tree} {SOURCE_OHMS}",
                   f"xrefb{tree} refin{tree} {fref} vrefb 0 refbuf",
                   f"xtree{tree} {fref} {fl0} {fl12} vtree 0 tdc_tree"]
+
+        # loads of the analog level on FREF, FL0 and FL12, as the TDC bench gives them
         for node, name in (("fref", fref), ("fl0", fl0), ("fl12", fl12)):
             lines += [f"cb{name} {name} 0 {BLOCKS[node]}", f"cw{name} {name} 0 {WIRES[node]}"]
     lines += [".save " + " ".join(vectors + ["i(vtree)", "i(vrefb)"]),
@@ -239,7 +239,7 @@ def run(context):
     spice.note(f"{TREES} trees, mismatch " + (f"on with the bench's seed {SEED}" if own
                                               else "of the header's own sample"))
 
-    nodes, vectors = probes(paths)
+    _, vectors = probes(paths)
     minutes = spice.run_timed(deck(context, header, tree_file, vectors), work, "tree")[1]
     figures(work / "tree.dat", paths, context.vdd, minutes)
 

@@ -388,7 +388,10 @@ stands in ``signoff/pending``.
      - high
      - Open. The edge spread is to be measured by source (sampler, tree leaf, tap spacing) and
        each part sized to its share, within a tap load that does not follow the reference phase.
-     - ``edge_spread`` and ``sampler_offset`` (pending), row ``tdc_dnl``.
+       The tree's part is held to its 0.7 ps rms share by the tree bench over 48 mismatched trees:
+       with the halves and quarters doubled (treebuf2) it is 0.40, 0.53 and 0.29 ps rms at tt, ss
+       and ff, against 0.73, 0.98 and 0.52 before (``doc/runs.md`` section 19).
+     - ``edge_spread`` and ``sampler_offset`` (pending), rows ``tdc_dnl`` and ``tree_spread``.
    * - OL3
      - The sign-off run took about 425 CPU-minutes and 79.6 minutes on 8 cores, with nine runs of
        up to 2.7 GB side by side in 24 GB, so a slower host passes CI's 120 minutes.

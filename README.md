@@ -56,11 +56,12 @@ Figures are from schematics with estimated wire loads; no block is drawn yet. Ro
 | logic_setup, logic_hold, logic_drc, logic_antenna, logic_power | | | pending, flow not built |
 
 The project's own configuration adds a row on the output path, which the table below gives from the
-same run.
+same run, and a row on the fref tree's skew, added later and given from its own run.
 
 | Row | Limit | Worst (corner) | Status |
 |---|---|---|---|
 | out_period_div1, divide-by-1 period peak to peak in the output bench | at most 1 ps | 0.25 ps (ff) | met, schematic |
+| tree_spread, sampler leaves' arrival spread over 48 trees with the kit's mismatch | at most 0.7 ps rms | 0.530 ps (ss), `signoff sim` at e2f61ed | met, schematic |
 
 The loop rows come from two runs, as the specification allows where the whole transistor settling run
 would take over 30 minutes. The settling run uses a behavioural oscillator and counters, and copies the
@@ -111,7 +112,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 | `sizing/` | gm/ID and inverter delay tables from ngspice sweeps (`make sizing`), and `bank.py`, the overlap of the fine and coarse banks per code. |
 | `rtl/` | SystemVerilog of the logic, top `tolringclock_logic` (register map and start-up in `rtl/README.md`), and its d_cosim wrapper. |
 | `model/` | The sampled loop model, the plant that the logic bench closes around the RTL, the measurement functions, and the line and rotary phase-noise expressions. |
-| `benches/` | `pllbench.py` and one module for each bench (ring, retime, tdc, model, loop, outdiv, logic), and the ring drift bench. The loop bench keeps its deck writer in `loop_deck.py`, its waveform readers in `loop_waves.py`, its runs in `loop_runs.py` and its figures in `loop_figures.py`. |
+| `benches/` | `pllbench.py` and one module for each bench (ring, retime, tdc, tree, model, loop, outdiv, logic), and the ring drift bench. The loop bench keeps its deck writer in `loop_deck.py`, its waveform readers in `loop_waves.py`, its runs in `loop_runs.py` and its figures in `loop_figures.py`. |
 | `tests/` | pytest and cocotb tests; `cases/` holds the model bench's fitted parameters, `faults/` the planted faults. |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list. |
 | `doc/` | Design review, design notes and plots. |
@@ -137,6 +138,9 @@ the TDC's mismatch samples (`ci_time` in `signoff/pending`).
 | model | 4.4 | 3.7 | 4.2 | 2.25 |
 | outdiv | 2.6 | 2.4 | 2.8 | 0.31 |
 | logic (no corner) | 1.5 | | | 0.38 |
+
+The tree bench came after that run. Under `signoff sim` at e2f61ed it took 1.27, 1.26 and 1.79 CPU
+minutes at tt, ss and ff beside one other run, and 2.7 GB (`doc/runs.md` section 19).
 
 ## 5. Package notes
 

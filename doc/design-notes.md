@@ -272,3 +272,15 @@ section 14.2). The failures met on the way are listed below.
 | With the ring's direction kicks as B sources, the forward start ended with 0.45 V of swing against 1.25 V (backward_runs still 0). | A B source's `pwl()` extends its last segment past its last point, so each kick gate ran down to about -637 V after its last pulse. | A flat point at 1 s ends each kick's table; a unit test holds the source's text. |
 | Resolution runs on the synchroniser's first clock edge moved mtbf_years from 1.04e37 to 6.13e36 at tt (tau 24.92 to 25.03 ps). | The earlier edge's first stage starts from another state, and the fit moves with it. | Left out; the resolution runs keep the second edge. |
 | The memory watch's unit test read 299.9 MB for a 300 MB child in the first .ci/run of f697479. | The test runner's own size moved between the baseline call and the reading. | The runner's size at the start of each watch is taken out of the reading, and the reading is held within 2 % of the sizes that the children report for themselves, each at least its block. |
+
+## 17. The fref tree's skew
+
+The fref tree is a balanced tree of single inverters: the root, two halves, four quarters and twenty
+leaves (twelve sampler leaves, two retimer leaves and six dummies). Samplers s and s+12 decide on
+leaf s's rising edge, so the spread of the leaves' arrivals moves the TDC's bin edges. The tree bench
+measures it over 48 trees with the kit's mismatch (`doc/runs.md` section 19).
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The sampler leaves' arrivals spread by 0.73, 0.98 and 0.52 ps rms at tt, ss and ff (b346906), against the 0.7 ps rms that the tree may add to the bin edges. In the TDC bench's mismatch sample 2 the tree's share was 1.33 ps rms, grouped by quarter. | Every stage was a treebuf sized for 70 to 120 fF. A quarter drives five leaf inputs and its wire, about 145 fF, so its edge was slow, and both its own mismatch and its leaves' thresholds turned into time. The quarter part alone was 0.67 ps rms at ss. | Halves and quarters are treebuf2, twice a leaf (wn 12, wp 24, four fingers): 0.40, 0.53 and 0.29 ps rms at tt, ss and ff (e2f61ed). The delay from FREF to the sampler leaves falls by 26, 32 and 21 ps, FL0 and FL12 stay within 0.6 ps of their place against the sampler leaves, and a tree draws 487 uA at 100 MHz at tt against 449 uA. |
+| Quarters doubled with treebuf halves left 0.74 ps rms at ss. | The halves then drive twice the input load, and their part grew from 0.27 to 0.34 ps rms. | The halves are doubled with the quarters. The root stays a treebuf, so refbuf's load and the delay to FREF do not change. |

@@ -1518,3 +1518,113 @@ output's spread against the 40 ps edge. A second tt run of the delay table at 87
 build/seed101`, 3.5 CPU minutes) gave 0.362 and 0.571 ps for the same leaf on the tree's edge. The two
 runs differ by 4.5 and 6.9 %, within the 8.9 % standard error of a difference of two estimates from
 128 instances each.
+
+## 19. The fref tree's skew
+
+The tree bench (`benches/bench_tree.py`, row `tree_spread` of the project's configuration, from
+b346906) holds 48 copies of the TDC's fref tree in one deck. Each copy is the `tdc` subcircuit of
+`analog/tdc.spice` with its wire loads, retimer leaf pads and dummy leaves, and with each sampler
+replaced by its clock pin, 6.4 fF (the sampler's clock-pin charge over a rising edge, section 13).
+Each tree has its own refbuf behind 50 ohm from one reference source with 200 ps edges, and FREF,
+FL0 and FL12 carry the analog level's loads as in the TDC bench. The bench writes its own copy of the
+corner's header with the kit's mismatch switched on and seed 1 ahead of the models, so every device
+of every copy draws its own mismatch. A header that already has the mismatch on (a mismatch sample
+of signoff) is kept with its own seed. The `samples` key of a row would run the bench once a sample
+at tt alone, so the row is a plain limit at every corner and one run of 48 trees gives the spread.
+The figures are listed below.
+
+| Figure | Meaning |
+|---|---|
+| spread_ps | rms over the 48 trees of each sampler leaf's rising arrival (CK0 to CK11, half the supply) against its tree's mean |
+| deviation_max_ps | Largest magnitude of those deviations |
+| spread_half_ps, spread_quarter_ps, spread_leaf_ps | The deviation split exactly into its half node's arrival against the halves' mean, its quarter's delay from the half against the quarters' mean, and the leaf's delay from the quarter against the leaves' mean, each as rms |
+| delay_ps | Mean delay from FREF (refbuf's output) to the sampler leaves |
+| fl0_delay_ps, fl12_delay_ps | Mean delay from FREF to FL0 and to FL12 |
+| fl_spread_ps | rms of FL0's and FL12's arrival against their tree's sampler leaves, each about its own mean |
+| charge_fc, current_ua | Supply charge of one tree over a reference cycle above its quiet current, and its current at 100 MHz |
+
+The parts by level do not add in quadrature. A slow quarter also slows its leaves' input edge, so the
+leaf part follows the quarter part. The runs used `signoff sim signoff/tolringclock.toml tree --corner C
+--out build/signoff/tree_before_C` at b346906 (treebuf at every level) and `--out
+build/signoff/tree_after_C` at e2f61ed (halves and quarters on treebuf2), with at most two simulations
+at once. The table gives both.
+
+| Corner | Commit | spread_ps | deviation_max_ps | leaf, quarter, half (ps) | delay_ps | fl0_delay_ps, fl12_delay_ps | fl_spread_ps | charge_fc | current_ua | CPU minutes |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | b346906 | 0.7266 | 2.328 | 0.314, 0.482, 0.217 | 272.39 | 277.70, 275.03 | 0.650 | 4486 | 448.65 | 1.43 |
+| ss | b346906 | 0.9833 | 3.194 | 0.412, 0.671, 0.268 | 343.28 | 349.64, 346.45 | 0.865 | 4315 | 431.97 | 1.38 |
+| ff | b346906 | 0.5216 | 1.663 | 0.219, 0.354, 0.158 | 216.46 | 220.90, 218.72 | 0.466 | 4682 | 468.25 | 1.31 |
+| tt | e2f61ed | 0.4017 | 1.474 | 0.247, 0.226, 0.145 | 246.63 | 251.64, 249.11 | 0.410 | 4874 | 487.40 | 1.27 |
+| ss | e2f61ed | 0.5300 | 1.863 | 0.306, 0.313, 0.189 | 311.74 | 317.53, 314.61 | 0.525 | 4690 | 469.51 | 1.26 |
+| ff | e2f61ed | 0.2887 | 1.062 | 0.178, 0.168, 0.102 | 195.72 | 200.01, 197.89 | 0.297 | 5079 | 507.95 | 1.79 |
+
+Each run held 2.7 GB at its peak. The reference source's 50 % point reaches FREF 146.5, 176.4 and
+119.9 ps later at tt, ss and ff before and after, since the root stays a treebuf. FL0 and FL12 come
+5.31 and 2.64 ps after the sampler leaves' mean at tt before, and 5.02 and 2.48 ps after.
+
+The bench's figures come from one seed, so a rerun gives them again to every printed digit (the ss run
+above and a run by hand of the same sizes). With the bench's seed set to 2 by hand at e2f61ed,
+spread_ps was 0.4048 at tt and 0.5325 at ss, against 0.4017 and 0.5300 with seed 1. A time step of
+2 ps was chosen from 8 trees at tt at b346906's sizes: steps of 0.5, 1, 2 and 4 ps gave spread_ps
+0.7420, 0.7423, 0.7423 and 0.7428 and delay_ps 272.89, 272.90, 272.91 and 272.95 (0.43, 0.19, 0.13
+and 0.08 CPU minutes).
+
+The sizes were chosen at ss from runs by hand of the same bench on copies of `tdc.spice` whose stages
+were treebuf scaled in width (fingers of at most 6 um). The table gives each as root, half, quarter
+and leaf in multiples of treebuf.
+
+| Sizes | spread_ps | leaf, quarter, half (ps) | delay_ps | current_ua |
+|---|---|---|---|---|
+| 1, 1, 1, 1 | 0.983 | 0.412, 0.671, 0.268 | 343.3 | 432.0 |
+| 1, 1, 2, 1 | 0.743 | 0.319, 0.456, 0.341 | 335.9 | 456.4 |
+| 1, 2, 2, 1 (kept) | 0.530 | 0.306, 0.313, 0.189 | 311.7 | 469.5 |
+| 1, 2, 3, 1 | 0.481 | 0.285, 0.265, 0.212 | 314.6 | 493.3 |
+| 2, 2, 3, 1 | 0.458 | 0.284, 0.256, 0.175 | 271.1 | 496.0 |
+| 1, 2, 2, 1.5 | 0.544 | 0.244, 0.355, 0.189 | 318.2 | 533.8 |
+
+A larger quarter alone moves part of the skew to the halves, which then drive twice the input load
+(half part 0.268 to 0.341 ps). Doubling halves and quarters together meets 0.7 ps at ss with 24 % to
+spare, for one new cell and 39 uA more at tt (8.6 %). The larger quarters buy a further 0.05 to
+0.07 ps at ss for 24 to 27 uA, and larger leaves load the quarters again.
+
+The TDC and retime benches were run again at e2f61ed, one corner at a time. The table gives their
+figures against the earlier records (section 16 for the TDC at 36dc993, section 14.2 for retime).
+
+| Run | Before | After (e2f61ed) |
+|---|---|---|
+| tdc tt, `--samples 0` | 58 edges, step_max_ps 19.0539, dnl_max_lsb 0.0769815, resolution_ps 1.68339, spread_tree_ps 0.023, leaf 518 to 521 ps after the edge starts, 7.54 CPU minutes | 57 edges, step_max_ps 19.2294, dnl_max_lsb 0.0763384, resolution_ps 1.5, spread_tree_ps 0.0115, leaf 492.64 ps after the edge starts, 6.83 CPU minutes |
+| retime tt | capture_margin_ps 158.538, count_errors 0, mtbf_years 1.04e37 | capture_margin_ps 156.706, count_errors 0, mtbf_years 1.0354e37, 5.01 CPU minutes |
+| retime ss | capture_margin_ps 148.128, count_errors 0, mtbf_years 2.2e16 | capture_margin_ps 147.479, count_errors 0, mtbf_years 2.1946e16, 5.14 CPU minutes |
+
+The TDC's step and DNL move because the search probes other phases once the leaves come 26 ps earlier
+(section 16.1), and both stay within their limits. The retime bench copies the tree's path to the
+retimer leaves, now with treebuf2 halves and quarters, and walks the reference phase in 2 ps steps,
+so its least margin moves by up to a step with the delay. The resolution runs drive one leaf from the
+source and do not see the tree, and mtbf_years is equal to the recorded digits.
+
+`python3 sizing/recheck.py tdc --corner tt` (samplers and tree on ideal taps, the retimer on FL0 and
+FL12) was run on an export of b346906 and at e2f61ed. Before, it gave the figures of section 6 again:
+1.0 mW (0.998), the tree 270.5 ps rising and 277.4 ps falling, FL0 +3.3 and +4.1 ps and FL12 +2.2
+and +2.3 ps from CK0, the dummies 3.5 and 2.5 ps ahead of FL0 (2.96 CPU minutes). After, it gave
+1.060 mW, 244.7 and 253.3 ps, FL0 +2.8 and +2.7 ps and FL12 +2.7 and +2.3 ps from CK0, and the
+dummies 3.0 and 1.3 ps ahead of FL0 (2.33 CPU minutes). The pad comments in `tdc.spice` carry the
+new figures.
+
+Mismatch sample 2 of the TDC bench at tt was run by hand at e2f61ed as section 16 describes: the tt
+header of the nominal run above with MC_MM_SWITCH set to 1 and `.option seed=2`, SIGNOFF_SEED=2 and
+the other variables of a tt run, that run's cell file and a copy of its start-up file. The header
+equals the one of section 16's runs. The table gives the sample before (1b80a0d, section 16) and after.
+
+| Sample 2 | Before (1b80a0d) | After (e2f61ed) |
+|---|---|---|
+| edges, freq_ghz, resolution_ps | 120, 2.33631, 3.00 | 120, 2.33631, 3 |
+| garbled_words, step_max_ps, dnl_max_lsb | 5, 40.2963, 1.25759 | 4, 39.9599, 1.23873 |
+| tree share | 1.33 ps rms, 0.19 LSB | 0.717 ps rms, 0.105 LSB |
+| sampler share | 7.73 ps rms, 14.81 ps largest, 1.25 LSB | 7.66 ps rms, 15.07 ps largest, 1.235 LSB |
+| ring share | 0.030 ps rms | 0.031 ps rms |
+| CPU minutes, peak memory | 10.97, 1.407 GB | 12.63, 1.415 GB |
+
+The tree's shares keep the earlier run's pattern by quarter at about 0.55 of its size: leaves 0 to
+2 early by 0.80 to 1.08 ps, 3 to 5 by 0.41 to 0.53 ps, and 6 to 8 and 9 to 11 late by 0.51 to 0.60 ps
+and 0.50 to 1.01 ps. The bench's 48 trees fell by the same factor at tt (0.73 to 0.40 ps rms), and
+this sample's tree lies on the wide side of them. The samplers still set the DNL.
