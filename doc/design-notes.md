@@ -285,3 +285,15 @@ in one transient (`doc/runs.md` section 15). The failures met while building it 
 | The cycle energy of the sampler of the design at 1 mV with the clock held high for 3 ns was 138 fJ in the bench's load deck and 86 fJ in the study branch's deck with the same header (tt); its supply drew 4.5 uA and 0.02 uA while the clock was high. | The figure hung on how the 1 mV decision resolved while the clock stayed high; why the two decks differ was not separated. | The energy is taken from a sampler at 20 mV on one 0.5 ns pulse, with Q switching: 127.5 fJ at tt. |
 | With the study sampler the shift bisection ended at the top of its span (282.7 ps after the source edge), because the span was centred on the CK pin's crossing. | That sampler decides about 150 ps after its CK pin's 50 % point (clock inverter, pulse-stretch NOR and delayed regeneration). | The run without mismatch spreads its eight samplers over one tap period on one edge and centres the span on the turn they show. |
 | At ss, samplers 12 and 15 of the design did not switch Q at 1 mV about the thresholds found, and the bench stopped. | The threshold moves by about 1 mV with the previous edge's level and decision (sampler 12: 23.0 to 23.5 mV after a 1 at 40 mV, 24.0 to 24.5 mV after a 0 at 0 mV), while one sampler alone resolves 0.5 mV within the pulse. | The bench counts such samplers (decision_1mv_missed) and prints no decision time where any missed, so `sampler_decision` is unmeasured at ss (pending list). |
+
+## 18. The fref tree's skew
+
+The fref tree is a balanced tree of single inverters: the root, two halves, four quarters and twenty
+leaves (twelve sampler leaves, two retimer leaves and six dummies). Samplers s and s+12 decide on
+leaf s's rising edge, so the spread of the leaves' arrivals moves the TDC's bin edges. The tree bench
+measures it over 48 trees with the kit's mismatch (`doc/runs.md` section 19).
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The sampler leaves' arrivals spread by 0.73, 0.98 and 0.52 ps rms at tt, ss and ff (b346906), against the 0.7 ps rms that the tree may add to the bin edges. In the TDC bench's mismatch sample 2 the tree's share was 1.33 ps rms, grouped by quarter. | Every stage was a treebuf sized for 70 to 120 fF. A quarter drives five leaf inputs and its wire, about 145 fF, so its edge was slow, and both its own mismatch and its leaves' thresholds turned into time. The quarter part alone was 0.67 ps rms at ss. | Halves and quarters are treebuf2, twice a leaf (wn 12, wp 24, four fingers): 0.40, 0.53 and 0.29 ps rms at tt, ss and ff (e2f61ed). The delay from FREF to the sampler leaves falls by 26, 32 and 21 ps, FL0 and FL12 stay within 0.6 ps of their place against the sampler leaves, and a tree draws 487 uA at 100 MHz at tt against 449 uA. |
+| Quarters doubled with treebuf halves left 0.74 ps rms at ss. | The halves then drive twice the input load, and their part grew from 0.27 to 0.34 ps rms. | The halves are doubled with the quarters. The root stays a treebuf, so refbuf's load and the delay to FREF do not change. |
