@@ -23,8 +23,8 @@ xring TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 
 xbias   VDD_BIAS VSS EN AMP0 AMP1 AMP2 VBP  rtwo_bias
 
 * tap buffers on taps 0 and 12, matched loads on the rest
-xbuf0   TAP0   CK0   VDD_TAP VSS  tapbuf
-xbuf12  TAP12  CK12  VDD_TAP VSS  tapbuf
+xbuf0   TAP0   TAP12  CK0   VDD_TAP VSS  tapbuf
+xbuf12  TAP12  TAP0   CK12  VDD_TAP VSS  tapbuf
 xload1   TAP1   VDD_TAP VSS  tapload
 xload2   TAP2   VDD_TAP VSS  tapload
 xload3   TAP3   VDD_TAP VSS  tapload

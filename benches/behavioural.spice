@@ -393,8 +393,8 @@ xtdc TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 T
 + Q14 Q15 Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 FL0 FL12 VDD_TDC VSS tdc
 
 * tap buffers and matched loads
-xbuf0   TAP0   CK0   VDD_TAP VSS  tapbuf
-xbuf12  TAP12  CK12  VDD_TAP VSS  tapbuf
+xbuf0   TAP0   TAP12  CK0   VDD_TAP VSS  tapbuf
+xbuf12  TAP12  TAP0   CK12  VDD_TAP VSS  tapbuf
 xload1 TAP1 VDD_TAP VSS tapload
 xload2 TAP2 VDD_TAP VSS tapload
 xload3 TAP3 VDD_TAP VSS tapload

@@ -125,7 +125,9 @@ def run(context, mode="ci"):
                    f"after the step {details['offset']:+.2f} steps from the lock point, reduced "
                    f"by {details['reduction']:.2f} against {details['expected']:.2f} expected, "
                    f"deviation from the model {details['phase_dev_pct']:.1f} %, "
-                   f"{lock_minutes:.2f} CPU minutes")
+                   f"largest output period deviation after a sampling instant "
+                   f"{figures['fl0_period_dev_ps']:.2f} ps, {details['kick_delay_ns']:.2f} ns "
+                   f"after it, {lock_minutes:.2f} CPU minutes")
         beside_minutes = 0.0
         steps_compared = None
         if comparison is not None:
@@ -146,7 +148,7 @@ def run(context, mode="ci"):
     spice.figure("coarse_step_mhz", tuning.kc / 1e6)
     spice.figure("preset_error_ppm", (found.frequency / F_NOM - 1) * 1e6)
     for name in ("count_errors", "correction_sign", "det_jitter_pp_ps", "ring_period_pp_ps",
-                 "power_mw"):
+                 "fl0_period_dev_ps", "power_mw"):
         spice.figure(name, figures[name])
     for _, name in SUPPLIES:
         spice.figure(name, figures[name])
@@ -164,7 +166,9 @@ def run(context, mode="ci"):
     spice.note(f"lock_us, lock_coarse, lock_fine and window from the settling run on the "
                f"behavioural level, in which the logic calibrated its own count windows; "
                f"count_errors, correction_sign, det_jitter_pp_ps, ring_period_pp_ps (tap 0 "
-               f"against tap 12, the same cycles) ({1 / F_NOM / steps:.0f} steps "
+               f"against tap 12, the same cycles), fl0_period_dev_ps (clk_out periods ending "
+               f"within 2 ns after each fl0 edge, against the median; printed, no row) "
+               f"({1 / F_NOM / steps:.0f} steps "
                f"a DCO cycle), power_mw and the block currents from ten reference cycles of the "
                f"whole transistor deck started in lock with a {LOCK_OFFSET:g}-step phase step, "
                f"the logic starting where the restore of its codes, norm and that window through "

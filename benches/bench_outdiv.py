@@ -47,6 +47,18 @@ CLOCK_LOAD = "10f"        # counter and retimer clock inputs on each tap buffer 
 TREE_LOAD = "10f"         # fref tree input on the reference buffer (estimate)
 OUT_LOAD = "250f"
 
+# Common-mode step case: divide by 1 from the start, two copies in one transient, one of them
+# with the step, so that both see the same time points
+CM_STEP = 5e-3            # both taps, V
+CM_EDGE = 20e-12
+CM_AT = 12.0e-9           # the step, mid-way between reference edges
+CM_SPAN = 2e-9            # edges compared after the step
+CM_STOP = 14.5e-9
+CM_TMAX = 2e-12           # 200 steps a DCO cycle
+CM_TAP_LOAD = "300f"      # each tap's own line capacitance seen by the source
+CM_POWER_FROM = 6e-9      # buffer supply read over whole DCO periods before the step
+CM_POWER_CYCLES = 12
+
 
 # ---------------------------------------------------------------------------------------------
 # Schedule
@@ -114,8 +126,8 @@ btap0  src0  0 v = {{vdd/2}} + {TAP_SWING} * sin({phase})
 btap12 src12 0 v = {{vdd/2}} - {TAP_SWING} * sin({phase})
 rtap0  src0  tap0  {SOURCE_OHMS}
 rtap12 src12 tap12 {SOURCE_OHMS}
-xtb0   tap0  ck  vdd 0 tapbuf
-xtb12  tap12 ckb vdd 0 tapbuf
+xtb0   tap0  tap12 ck  vdd 0 tapbuf
+xtb12  tap12 tap0  ckb vdd 0 tapbuf
 cck    ck    0 {CLOCK_LOAD}
 cckb   ckb   0 {CLOCK_LOAD}
 
@@ -161,6 +173,132 @@ def mean_power(time, current, vdd, start, end):
     if np.count_nonzero(window) < 10:
         raise spice.SimulationError("power window holds too few points")
     return -np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0]) * vdd
+
+
+def cm_copy(suffix, step, vdd):
+    """One copy of the divide-by-1 path on ideal tap sines, its tap buffers on their own supply."""
+    rise = f"min(max((time - {CM_AT:g}) / {CM_EDGE:g}, 0), 1)"
+    shift = f" + {step:g} * {rise}" if step else ""
+    phase = f"2 * pi * {F_DCO:g} * time"
+    return f"""* copy {suffix}: {'common-mode step of ' + format(step * 1e3, 'g') + ' mV' if step else 'reference run'}
+btap0{suffix}  src0{suffix}  0 v = {{vdd/2}} + {TAP_SWING} * sin({phase}){shift}
+btap12{suffix} src12{suffix} 0 v = {{vdd/2}} - {TAP_SWING} * sin({phase}){shift}
+rtap0{suffix}  src0{suffix}  tap0{suffix}  {SOURCE_OHMS}
+rtap12{suffix} src12{suffix} tap12{suffix} {SOURCE_OHMS}
+ctap0{suffix}  tap0{suffix}  0 {CM_TAP_LOAD}
+ctap12{suffix} tap12{suffix} 0 {CM_TAP_LOAD}
+xtb0{suffix}   tap0{suffix}  tap12{suffix} ck{suffix}  vtb{suffix} 0 tapbuf
+xtb12{suffix}  tap12{suffix} tap0{suffix}  ckb{suffix} vtb{suffix} 0 tapbuf
+cck{suffix}    ck{suffix}    0 {CLOCK_LOAD}
+cckb{suffix}   ckb{suffix}   0 {CLOCK_LOAD}
+xdiv{suffix}   ck{suffix} ckb{suffix} fref 0 0 vddo divout{suffix} vddo 0 outdiv
+xdrv{suffix}   divout{suffix} clkout{suffix} vddo 0 outdrv
+cload{suffix}  clkout{suffix} 0 {OUT_LOAD}
+vtb{suffix}    vtb{suffix} 0 {{vdd}}
+"""
+
+
+def cm_deck(context):
+    half = 0.5 / F_REF
+    return f"""outdiv common-mode step bench
+{context.includes()}
+.options method=trap abstol=1e-10 chgtol=1e-15
+.options klu pivrel=0.1
+
+vcore  vdd   0 {{vdd}}
+vout   vddo  0 {{vdd}}
+
+* reference, shared by both copies
+vref   srcr  0 pulse(0 {{vdd}} 1.3n {EDGE:g} {EDGE:g} {half - EDGE:g} {1 / F_REF:g})
+rref   srcr  refin {SOURCE_OHMS}
+xrb    refin fref vdd 0 refbuf
+cfref  fref  0 {TREE_LOAD}
+
+{cm_copy("a", 0.0, context.vdd)}
+{cm_copy("b", CM_STEP, context.vdd)}
+.control
+set num_threads=1
+save v(tap0a) v(tap12a) v(cka) v(ckba) v(clkouta) v(ckb) v(ckbb) v(clkoutb) i(vtba)
+tran {CM_TMAX:g} {CM_STOP:g} 0 {CM_TMAX:g}
+wrdata {context.workdir}/outdiv_cm.dat v(tap0a) v(tap12a) v(cka) v(ckba) v(clkouta) v(ckb) v(ckbb) v(clkoutb) i(vtba)
+quit
+.endc
+.end
+"""
+
+
+def edge_moves(time, reference, stepped, level, start, end):
+    """Largest shift of the rising and falling crossings of a stepped record against its
+    reference, over the crossings of the reference inside the window."""
+    largest = 0.0
+    for rising in (True, False):
+        base = measure.crossings(time, reference, level, rising=rising)
+        moved = measure.crossings(time, stepped, level, rising=rising)
+        inside = base[(base >= start) & (base <= end)]
+        if inside.size < 2:
+            raise spice.SimulationError("fewer than two edges after the common-mode step")
+        for edge in inside:
+            nearest = moved[np.argmin(np.abs(moved - edge))]
+            if abs(nearest - edge) > 0.25 / F_DCO:
+                raise spice.SimulationError(f"edge at {edge * 1e9:.4f} ns has no partner")
+            largest = max(largest, abs(nearest - edge))
+    return largest
+
+
+def cm_case(context):
+    """Edge shift from a common-mode step on both taps, with the buffers' duty, delay and
+    power on the same ideal taps."""
+    spice.run(cm_deck(context), context.workdir, "outdiv_cm")
+    time, values = spice.read_wrdata(context.workdir / "outdiv_cm.dat")
+    if values.shape[1] != 9:
+        raise spice.SimulationError("outdiv_cm data holds the wrong columns")
+    time, values = measure.unique_times(time, values)
+    if time[-1] < 0.999 * CM_STOP:
+        raise spice.SimulationError("common-mode transient ended early")
+    tap0, tap12, ck, ckb, out = (values[:, column] for column in range(5))
+    level = context.vdd / 2
+    start, end = CM_AT, CM_AT + CM_SPAN
+
+    moves = {}
+    for name, column in (("ck0", 2), ("ck12", 3), ("clk_out", 4)):
+        moves[name] = edge_moves(time, values[:, column], values[:, column + 3], level, start, end)
+    spice.note("common-mode step of " + f"{CM_STEP * 1e3:g} mV on both taps at {CM_AT * 1e9:g} ns: "
+               "largest edge shift over the next "
+               f"{CM_SPAN * 1e9:g} ns " + ", ".join(f"{name} {value * 1e12:.3f} ps"
+                                                    for name, value in moves.items()))
+
+    # duty and delay before the step, from the reference copy
+    before = (CM_POWER_FROM, CM_AT)
+    difference = tap0 - tap12
+    crossing = measure.crossings(time, difference, 0.0, rising=True)
+    crossing = crossing[(crossing >= before[0]) & (crossing <= before[1])]
+    ck_rises = measure.crossings(time, ck, level, rising=True)
+    delays = [ck_rises[ck_rises > edge][0] - edge for edge in crossing]
+    duties = {}
+    for name, record in (("ck0", ck), ("ck12", ckb), ("clk_out", out)):
+        rises = measure.crossings(time, record, level, rising=True)
+        falls = measure.crossings(time, record, level, rising=False)
+        _, duty = measure.frequency_and_duty(rises, falls, *before)
+        duties[name] = duty * 100
+    span = CM_POWER_CYCLES / F_DCO
+    power = -mean_level(time, values[:, 8], CM_AT - span, CM_AT) * context.vdd
+    spice.note("reference copy before the step: duty " + ", ".join(
+        f"{name} {value:.2f} %" for name, value in duties.items())
+        + f"; tap crossing to ck0 rising {np.mean(delays) * 1e12:.1f} ps; both tap buffers "
+        f"{power * 1e3:.3f} mW")
+
+    spice.figure("cm_shift_ps", max(moves.values()) * 1e12)
+    spice.figure("ck0_duty_pct", duties["ck0"])
+    spice.figure("ck12_duty_pct", duties["ck12"])
+    spice.figure("tap_to_ck_ps", float(np.mean(delays)) * 1e12)
+    spice.figure("tapbuf_power_mw", power * 1e3)
+
+
+def mean_level(time, value, start, end):
+    window = (time >= start) & (time <= end)
+    if np.count_nonzero(window) < 10:
+        raise spice.SimulationError("window holds too few points")
+    return np.trapezoid(value[window], time[window]) / (time[window][-1] - time[window][0])
 
 
 # ---------------------------------------------------------------------------------------------
@@ -253,3 +391,5 @@ def run(context):
             spice.figure(f"period_pp_{label}_ps", spread[mode] * 1e12)
         else:
             spice.note(f"{MODES[mode][0]}: a dwell without whole periods, no period spread")
+
+    cm_case(context)

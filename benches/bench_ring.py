@@ -160,7 +160,7 @@ def ring_instance(fine_nodes):
 
 
 def tap_loads():
-    lines = ["xbuf0  tap0  ck0  vtap 0 tapbuf", "xbuf12 tap12 ck12 vtap 0 tapbuf",
+    lines = ["xbuf0  tap0  tap12 ck0  vtap 0 tapbuf", "xbuf12 tap12 tap0  ck12 vtap 0 tapbuf",
              f"cck0   ck0  0 {CK0_LOAD}", f"cck12  ck12 0 {CK12_LOAD}"]
     lines += [f"xload{index} tap{index} vtap 0 tapload" for index in range(24) if index not in (0, 12)]
     return "\n".join(lines)

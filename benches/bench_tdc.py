@@ -127,7 +127,7 @@ def code_lines(coarse, fine, fine_switch=None):
 
 def loads():
     """Tap buffers and matched tap loads, and the analog level's loads on the TDC's nets."""
-    lines = ["xbuf0  tap0  ck0  vtap 0 tapbuf", "xbuf12 tap12 ck12 vtap 0 tapbuf"]
+    lines = ["xbuf0  tap0  tap12 ck0  vtap 0 tapbuf", "xbuf12 tap12 tap0  ck12 vtap 0 tapbuf"]
     lines += [f"xload{index} tap{index} vtap 0 tapload" for index in range(STEPS)
               if index not in (0, 12)]
     lines += [f"cb{node} {node} 0 {value}" for node, value in BLOCKS.items()]

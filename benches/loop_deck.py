@@ -377,8 +377,8 @@ def ring_level():
     out = [wrap([".subckt", "loop_ring_level"] + ports),
            wrap(["xring"] + taps + ["VDD_RING", "VSS", "VBP"] + codes + ["rtwo_ring"]),
            "xbias VDD_BIAS VSS EN AMP0 AMP1 AMP2 VBP rtwo_bias",
-           "xbuf0 TAP0 CK0 VDD_TAP VSS tapbuf",
-           "xbuf12 TAP12 CK12 VDD_TAP VSS tapbuf"]
+           "xbuf0 TAP0 TAP12 CK0 VDD_TAP VSS tapbuf",
+           "xbuf12 TAP12 TAP0 CK12 VDD_TAP VSS tapbuf"]
     out += [f"xload{j} TAP{j} VDD_TAP VSS tapload" for j in range(STEPS) if j % 12]
     out += ["xref REF_IN FREF VDD_REF VSS refbuf",
             wrap(["xtdc"] + taps + ["FREF"] + [f"Q{j}" for j in range(STEPS)]

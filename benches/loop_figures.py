@@ -216,6 +216,32 @@ def expected_correction(kf, norm, offset, code, idle, sync):
     return float(np.sign(offset) * (np.mean(error[:3]) - np.mean(error[-3:])))
 
 
+# Output periods read after each sampling instant
+AFTER_SAMPLING = 2e-9
+
+
+def after_sampling_deviation(edges, samplings, span=AFTER_SAMPLING):
+    """Largest deviation from the median period of the output periods that end within span
+    after a sampling instant, and where the largest ends, in seconds after its instant."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 3:
+        raise LoopError("fewer than three output edges")
+    periods, ends = np.diff(edges), edges[1:]
+    deviation = periods - np.median(periods)
+    largest, delay = None, None
+    for instant in samplings:
+        inside = np.nonzero((ends > instant) & (ends <= instant + span))[0]
+        if inside.size == 0:
+            raise LoopError(f"no output period ends within {span * 1e9:g} ns of the sampling "
+                            f"instant at {instant * 1e9:.3f} ns")
+        worst = inside[np.argmax(np.abs(deviation[inside]))]
+        if largest is None or abs(deviation[worst]) > largest:
+            largest, delay = abs(deviation[worst]), ends[worst] - instant
+    if largest is None:
+        raise LoopError("no sampling instant inside the output record")
+    return float(largest), float(delay)
+
+
 def in_lock_figures(workdir, name, vdd, boundary, kf, norm, start_code, f_start=F_NOM):
     """Count check, correction sign, period jitter, power and block currents, from the loop's
     first sample on."""
@@ -289,6 +315,10 @@ def in_lock_figures(workdir, name, vdd, boundary, kf, norm, start_code, f_start=
     except measure.MeasureError as error:
         raise LoopError(f"{name}: ring periods in ten reference cycles: {error}") from error
 
+    # largest output period deviation just after each sampling instant, where the samplers'
+    # kick moves the taps' common mode
+    after_kick, kick_delay = after_sampling_deviation(edges, sampling[1:LOCK_CYCLES + 1])
+
     # supply power and block currents over the same cycles
     time, values = spice.read_wrdata(workdir / f"{name}_supply.dat")
     inside = (time >= start) & (time <= stop)
@@ -299,6 +329,7 @@ def in_lock_figures(workdir, name, vdd, boundary, kf, norm, start_code, f_start=
 
     figures = {"count_errors": errors, "correction_sign": sign, "lock_phase_dev_pct": phase_dev,
                "det_jitter_pp_ps": jitter * 1e12, "ring_period_pp_ps": ring_spread * 1e12,
+               "fl0_period_dev_ps": after_kick * 1e12,
                "power_mw": mean(-values[:, 0] * values[:, 1]) * 1e3}
     for column, (_, figure) in enumerate(SUPPLIES, start=2):
         figures[figure] = mean(values[:, column]) * 1e3
@@ -308,5 +339,5 @@ def in_lock_figures(workdir, name, vdd, boundary, kf, norm, start_code, f_start=
               "model": modelled.tolist(), "first_loop_sample": first}
     (workdir / f"{name}.json").write_text(json.dumps(record))
     details = {"offset": float(error[0]), "reduction": float(reduction), "expected": expected,
-               "phase_dev_pct": phase_dev}
+               "phase_dev_pct": phase_dev, "kick_delay_ns": kick_delay * 1e9}
     return figures, details

@@ -557,6 +557,7 @@ def test_ring_level_pins_match_its_ports():
     assert len(ports) == len(loop_deck.ring_pins())
     text = "\n".join(lines)
     assert "rtwo_ring" in text and "tapbuf" in text
+    assert "xbuf0 TAP0 TAP12 CK0" in text and "xbuf12 TAP12 TAP0 CK12" in text
     assert text.count("tapload") == 22
 
 
@@ -667,3 +668,19 @@ def test_place_start_with_codes_landed_before_the_first_sample():
     assert len(edges) == 12 and edges[:11] == started.edges[:11]
     assert 24 * predict(edges[-1] + delay, 0.0) % 24 == pytest.approx(9.5, abs=1e-6)
     assert 24 * predict(second + delay, 0.0) % 24 == pytest.approx(15.0, abs=1e-6)
+
+
+def test_after_sampling_deviation_finds_the_short_period():
+    edges = np.arange(0, 60) * 416e-12
+    edges[30:] -= 1.5e-12
+    samplings = np.array([11.8e-9, 21.8e-9])
+    largest, delay = loop_figures.after_sampling_deviation(edges, samplings)
+    assert abs(largest - 1.5e-12) < 1e-15
+    assert 0 < delay <= 2e-9 and abs(edges[30] - samplings[0] - delay) < 1e-15
+
+
+def test_after_sampling_deviation_needs_periods_after_each_instant():
+    edges = np.arange(0, 20) * 416e-12
+    with pytest.raises(loop_deck.LoopError):
+        loop_figures.after_sampling_deviation(edges, [20e-9])
+
