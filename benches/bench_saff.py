@@ -241,11 +241,11 @@ def tree_lines(count):
     quarters = count // LEAVES_PER_QUARTER
     lines = []
     for half in range(quarters // QUARTERS_PER_HALF):
-        lines += [f"xhalf{half} ref half{half} vdd 0 treebuf",
+        lines += [f"xhalf{half} ref half{half} vdd 0 treebuf2",
                   f"cwhalf{half} half{half} 0 {WIRE_HALF}"]
     for quarter in range(quarters):
         half = quarter // QUARTERS_PER_HALF
-        lines += [f"xquarter{quarter} half{half} quarter{quarter} vdd 0 treebuf",
+        lines += [f"xquarter{quarter} half{half} quarter{quarter} vdd 0 treebuf2",
                   f"cwquarter{quarter} quarter{quarter} 0 {WIRE_QUARTER}",
                   f"xdummy{quarter} quarter{quarter} dummy{quarter} vdd 0 treebuf",
                   f"xpad{quarter} 0 dummy{quarter} 0 0 sky130_fd_pr__nfet_01v8 {PAD}",
