@@ -7,11 +7,11 @@
 * input coupling
 * Each tap reaches a pair gate through its own capacitor, biased well below the tap's common mode,
 * so a common-mode step arrives at both gates alike and the pair rejects it. Each tap carries one
-* INP and one INN, which together load it as the former single input did.
-XCP   INP      inp_gate       sky130_fd_pr__cap_mim_m3_1 w=1   l=1                                                   $ 2.6 fF, the tap's two inputs load it by 2.76 fF at tt against 2.86 before
+* INP and one INN, which together load it about as the former single input did.
+XCP   INP      inp_gate       sky130_fd_pr__cap_mim_m3_1 w=1   l=1                                                   $ 2.6 fF; a tapload carries 2.93 and 3.25 fF at tt and ss against 3.07 and 3.25 before
 XCN   INN      inn_gate       sky130_fd_pr__cap_mim_m3_1 w=1   l=1                                                   $ XCP, equal coupling keeps the common mode equal on both gates
-XRP   inp_gate bias     VSS   sky130_fd_pr__res_xhigh_po w=0.35 l=14                                                 $ 0.1 Mohm against the 25 kohm reactance of XCP at 2.4 GHz
-XRN   inn_gate bias     VSS   sky130_fd_pr__res_xhigh_po w=0.35 l=14                                                 $ XRP
+XRP   inp_gate bias     VSS   sky130_fd_pr__res_xhigh_po w=0.35 l=20                                                 $ 0.15 Mohm against the 25 kohm reactance of XCP at 2.4 GHz; shorter loses tap swing
+XRN   inn_gate bias     VSS   sky130_fd_pr__res_xhigh_po w=0.35 l=20                                                 $ XRP
 
 * bias
 XMB   ref      ref      VDD   VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.5  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ 6.0 uA/um at |VGS| 1.2, pfet L 0.5, tt: 10 uA of reference
@@ -34,7 +34,7 @@ XMP2  tia      amp      VDD   VDD  sky130_fd_pr__pfet_01v8 w=3.4  l=0.15 nf=1 ad
 
 * output chain
 * XMN3 is small and XMN5 is an extra stage, so the tap-to-CK delay stays near the former buffer's
-* (195, 248 and 159 ps at tt, ss and ff against 207, 254 and 161).
+* (199, 251 and 163 ps at tt, ss and ff against 207, 254 and 161).
 XMN3  n3       tia      VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86  ps=1.86  $ 37.6 ps into 5 fF at wn 0.64, delay_inv tt
 XMP3  n3       tia      VDD   VDD  sky130_fd_pr__pfet_01v8 w=1.6  l=0.15 nf=1 ad=0.464  as=0.464  pd=3.78  ps=3.78  $ 37.6 ps into 5 fF at wn 0.64, delay_inv tt
 XMN5  n4       n3       VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ 41.7 ps into 10 fF at wn 1, delay_inv tt
