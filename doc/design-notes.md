@@ -297,3 +297,33 @@ measures it over 48 trees with the kit's mismatch (`doc/runs.md` section 19).
 |---|---|---|
 | The sampler leaves' arrivals spread by 0.73, 0.98 and 0.52 ps rms at tt, ss and ff (b346906), against the 0.7 ps rms that the tree may add to the bin edges. In the TDC bench's mismatch sample 2 the tree's share was 1.33 ps rms, grouped by quarter. | Every stage was a treebuf sized for 70 to 120 fF. A quarter drives five leaf inputs and its wire, about 145 fF, so its edge was slow, and both its own mismatch and its leaves' thresholds turned into time. The quarter part alone was 0.67 ps rms at ss. | Halves and quarters are treebuf2, twice a leaf (wn 12, wp 24, four fingers): 0.40, 0.53 and 0.29 ps rms at tt, ss and ff (e2f61ed). The delay from FREF to the sampler leaves falls by 26, 32 and 21 ps, FL0 and FL12 stay within 0.6 ps of their place against the sampler leaves, and a tree draws 487 uA at 100 MHz at tt against 449 uA. |
 | Quarters doubled with treebuf halves left 0.74 ps rms at ss. | The halves then drive twice the input load, and their part grew from 0.27 to 0.34 ps rms. | The halves are doubled with the quarters. The root stays a treebuf, so refbuf's load and the delay to FREF do not change. |
+
+## 19. TDC timing budget
+
+A TDC bin edge is the instant at which sampler k decides tap k against tap k+12 on the edge of
+leaf k mod 12. It moves with the ring's tap crossing, with the leaf's arrival at the sampler and with
+the sampler's own decision instant against its CK pin, which holds its DC offset over the taps'
+slope and the timing of its clock path and integration window. The taps' differential crosses at
+19.0 mV/ps at tt (two taps of 0.631 V at 2.4 GHz, the sampler bench's sines), and at about
+17.3 mV/ps with the swing that a buildable line allows (design review OL1).
+
+With a step of 17.4 ps and 0.08 LSB of DNL measured without mismatch, the largest of 240 DNL values
+(ten mismatch samples of 24 steps) stays under 0.5 LSB with about 90 % odds when each bin edge moves
+by at most 1.5 ps rms. The budget below shares that spread between the sources. Measured figures are
+at tt unless a corner is named; the runs are in `doc/runs.md` sections 15, 16, 18 and 19.
+
+| Source | Allowed (ps rms) | Measured | What it takes | Row or print |
+|---|---|---|---|---|
+| Sampler input pair, DC offset over the slope | 0.6 (11.4 mV rms at 19.0 mV/ps, 10.4 mV at 17.3) | sampler of the design 197.9 mV rms (10.4 ps); study sampler of d311331 18.1 mV rms (0.95 ps) | A_VT of a pfet pair 7.0 mV um in strong inversion at L 0.15 (`mismatch_vt_tt.csv`): 10 mV rms from the pair alone needs W of about 3.4 um at L 0.15, about 3.7 fF of gate a side | `sampler_offset` (largest, 40 mV) |
+| Sampler clock path and integration window | 0.8 | sampler of the design 1.7 to 2.3 ps rms beyond its offset's share at tt, ss and ff; study sampler 2.26 ps rms (its delayed regeneration behind minimum inverters) | a minimum inverter (wn 0.42) into 10 fF spreads 1.8 ps rms on the tree's edge and one of wn 3 about 0.3 ps (`mismatch_delay_tt.csv`), so the decision path holds no stage below wn 3 | `sampler_spread` (1.0 ps rms for the sampler with its own leaf) |
+| fref tree, leaf and the levels above it | 0.7 | 0.40, 0.53 and 0.29 ps rms at tt, ss and ff over 48 trees (0.73, 0.98 and 0.52 with treebuf at every level); TDC mismatch sample 2 0.72 ps rms against 1.33 | halves and quarters on treebuf2 (wn 12, wp 24): 487 uA at 100 MHz for the tree at tt against 449 | `tree_spread` |
+| Ring tap spacing | 0.3 | 0.024 to 0.032 ps rms in TDC mismatch samples 1 to 3 | nothing beyond the ring's own sizes | TDC bench `spread_ring_ps` |
+| All together | 1.5 | 1.26 from the shares allowed | | `tdc_dnl` |
+
+The sampler row takes the instant against its own leaf's input, so the leaf's 0.25 to 0.49 ps rms
+is counted in both the sampler's and the tree's figure. The tap load stays at most about 15 fF and
+the same in both reference phases: each tap carries two sampler inputs and the tap buffers' or
+tapload's coupled input pair (2.76 fF at tt). A sampler whose inputs load 3.7 fF of gate a side
+keeps the tap near 10 fF only if a dummy pair holds the same channel in the other clock phase,
+which `sampler_cin_phase` checks. The sampler of the design meets neither of its two shares and
+loads each tap by 3.2 fF with the clock low and 4.8 fF with it high (`signoff/pending`).
