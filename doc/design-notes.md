@@ -24,6 +24,13 @@ Each note records a failure met while building the design, its cause and the fix
 | Start-up pull-up drew 2.9 uA at L 4 um. | Too short a device for the trickle current. | L 8 um (1.0 to 2.0 uA). |
 | Tap buffer duty moved 7 % per 100 mV of tap common mode, 25 to 38 % at ss with 1.2 V peak to peak. | A gate on the tap inherits the line's common mode, which the headers set near 0.6 to 0.7 V. | An 8 fF MIM couples the tap into a first inverter self-biased at its trip point through a 0.3 MOhm resistor. tapload copies that input. |
 | At ss, -40 C and 0.8 V peak to peak the AC-coupled chain did not toggle. | The second stage's trip point was off the first stage's bias. | The second stage is a copy of the first. |
+| In the run in lock at ss of the sign-off run of 3992f28, clk_out's periods were up to 2 ps short 0.54 ns after each fl0 edge and 1.6 ps long 1.0 to 1.4 ns after. On ideal 2.4 GHz taps a 5 mV common-mode step moved CK0, CK12 or clk_out by up to 0.80, 1.11 and 0.65 ps at tt, ss and ff (output bench, doc/runs.md section 17). | The taps' common mode dips about 3 mV when the samplers kick at each reference edge. The single-ended coupled input passed a common-mode step to the gate whole, and the trip crossing stayed moved until the 0.3 MOhm bias had recovered, over about 1.3 ns. | Each buffer takes tap 0 against tap 12 (xbuf0 has INP on tap 0 and INN on tap 12, xbuf12 the reverse). A PMOS pair on equally coupled gates, biased at 0.25 V with a 92 uA tail, drives a mirror load, and an inverter with 11 kOhm from its input to its output turns the pair's output current into voltage at its own trip point. Three inverters follow. The step moves the edges by 0.053, 0.069 and 0.026 ps at tt, ss and ff (row out_cm_shift, at most 0.2 ps). tapload copies one INP and one INN. |
+| A resistive-load NMOS pair ahead of the former coupled inverter chain still moved the edges by 0.14 to 0.2 ps at tt and 0.5 to 0.74 ps at ss (hand runs on ideal taps). | The pair's differential crossing moved by under 0.01 ps, but the coupled single-ended inverter behind it took the small common-mode kick on the pair's outputs at the step and needed over a nanosecond to recover through its self-bias. At ss, on a 0.4 V swing, that stage ran nearly linear. | No coupled single-ended stage follows the pair. |
+| A mirror-loaded pair driving the inverter chain directly moved the edges by 0.16 to 0.29 ps at tt. | Its output slewed from rail to rail, so each edge's time followed the tail current, and the tail's drain rides on the gates' common mode. With an ideal tail 0.07 ps remained. | XRC holds the pair's output near the next inverter's trip point, so the edge falls where the two currents cross, and the tail is 0.5 um long with 0.26 V of headroom. |
+| With the feedback resistor returned to the mirror node the CK duty was 61 % at ss. | The mirror node sits near 0.81 V at every corner, while the next inverter's trip point rises at 125 C. | XRC runs from the pair's output to that inverter's output, so the pair's output rests at the inverter's own trip point (CK duty 51.0, 49.2 and 49.0 % at tt, ss and ff). |
+| A self-biased complementary receiver (NMOS and PMOS pairs with self-biased tails) gave no usable output. | At 1.8 V the threshold of the L 0.15 pfet left the self-biased point near 0.8 V, with both tails in triode and under 20 uA in the pairs. | Not pursued. |
+| With 14 um bias resistors the ring's fine_overlap at ss was 1.5432 against 1.5479 before, and 1.5436 with 1.05 um coupling capacitors. | Each tapload took 6.4 uS at ss against 1.7 uS before and 0.06 fF less, and the ring's swing fell by 0.2 %. Which of the two moved the overlap was not separated. | 20 um bias resistors: 3.25 fF and 4.3 uS a tapload at ss, fine_overlap 1.5491 and range_high 2.5489 GHz (doc/runs.md section 17). |
+| With the new buffer the run in lock at ss gives det_jitter 4.258 ps against 3.539 ps with the former buffer, and clk_out's periods still dip about 2 ps 0.4 to 0.8 ns after each fl0 edge and rise 1.2 to 1.8 ps about 1.4 ns after (doc/runs.md section 17.3). | Not the taps' common mode, which the buffer now rejects. The samplers' differential kick on taps 0 and 12, read by the pair through gates that recover in about 0.75 ns, and the retimer's and counter's load on CK0 and CK12 were not separated. | Open (det_jitter in the pending list). |
 
 ## 3. TDC
 

@@ -1377,3 +1377,105 @@ spec/values.csv equal to the run of d63d280), planted faults 481 s (PASS, 4 of 4
 use 15.2 GB. The loop benches took 27.2, 23.2 and 24.4 CPU minutes (tt, ss, ff) and the ten
 mismatch samples 133.8 in all. Against the sign-off budget of 45 minutes, 240 CPU minutes and
 20 GB, only the memory is met.
+
+## 17. Tap buffer with common-mode rejection
+
+The tap buffers take tap 0 against tap 12 from b982d45 on (design notes section 2). The runs below
+were made with `signoff sim signoff/tolringclock.toml BENCH --corner C -j 1` in this worktree, at most
+two simulations at a time, on the 8-core host beside other work (load 3 to 11), so CPU minutes are
+high by up to about a third. The former buffer's figures come from sections 12, 14.1 and 14.2 and
+the README (sign-off run of d63d280), and from runs of the output and ring benches at 3d21ff0 made
+here.
+
+### 17.1 Common-mode step on ideal taps
+
+The output bench's case drives two copies of the divide-by-1 path from ideal 2.4 GHz tap sines
+(0.6 V about half the supply, 50 ohm and 300 fF a tap) in one transient at 2 ps steps, and steps the
+common mode of both taps of one copy by 5 mV at 12 ns. `cm_shift_ps` is the largest move of a rising
+or falling edge of CK0, CK12 or clk_out over the next 2 ns against the other copy. The former buffer
+was measured with the case of 984d5fc on 3d21ff0's netlists. Duty, delay from the taps' differential
+crossing to CK0 and the two buffers' supply power are read from the copy without the step.
+
+| Figure | Former buffer (tt, ss, ff) | b982d45 (tt, ss, ff) |
+|---|---|---|
+| cm_shift_ps (out_cm_shift, at most 0.2) | 0.796, 1.112, 0.647 | 0.053, 0.069, 0.026 |
+| CK0, CK12, clk_out shift, ps | 0.787, 0.796, 0.414; 1.074, 1.111, 0.372; 0.619, 0.647, 0.387 | 0.053, 0.039, 0.037; 0.069, 0.055, 0.054; 0.026, 0.014, 0.021 |
+| CK0 and CK12 duty, % | 50.70, 50.66, 50.94 | 51.01, 49.20, 49.00 |
+| clk_out duty, % | 50.58, 49.34, 51.45 | 50.59, 49.39, 51.44 |
+| tap crossing to CK0 rising, ps | 206.9, 253.7, 160.8 | 198.8, 250.9, 163.1 |
+| both tap buffers, mW | 0.790, 0.719, 0.862 | 1.225, 1.098, 1.420 |
+| output bench CPU minutes | 2.78, 2.79, 3.30 | 3.52, 3.24, 3.88 |
+
+At tt the two buffers draw 0.435 mW more on ideal taps, and the whole analog level draws 0.44 mW more
+in the run in lock (section 17.2), against at most 0.5 mW for the buffers. The planted fault `tapbuf_single_ended`, applied with `patch -p1` to a
+copy of the tree made by `git archive` (build folder left out), gave 0.956 ps at tt on b982d45
+(0.878 ps on 984d5fc): out_cm_shift missed, every other row met (3.18 CPU minutes).
+
+### 17.2 Reruns on the new buffer
+
+The table gives every figure of the reruns at b982d45 beside the former buffer's. The former model
+figures at tt are those of section 8 (21ce8d5) with the README's relock and peaking, the former TDC,
+retime and loop figures at tt those of sections 14.1 and 14.2.
+
+| Bench, corner | Figure | Former buffer | b982d45 |
+|---|---|---|---|
+| outdiv tt | modes, duty error %, runts, power mW | 4, 1.51, 0, 5.06 | 4, 1.51, 0, 5.06 |
+| outdiv tt | period_pp div1, div2, div4, bypass, ps | 0.13, 0.39, 0.23, 0.00 | 0.22, 0.44, 0.22, 0.00 |
+| outdiv ss | modes, duty error %, runts, power mW | 4, 2.26, 0, 4.60 | 4, 2.26, 0, 4.58 |
+| outdiv ss | period_pp div1, div2, div4, bypass, ps | 0.07, 0.14, 0.20, 0.00 | 0.11, 0.17, 0.17, 0.00 |
+| outdiv ff | modes, duty error %, runts, power mW | 4, 1.45, 0, 5.43 | 4, 1.48, 0, 5.44 |
+| outdiv ff | period_pp div1, div2, div4, bypass, ps | 0.25, 0.28, 0.17, 0.01 | 0.70, 0.20, 0.75, 0.00 |
+| ring tt | f_low, f_high GHz; fine_over_coarse; fine_lsb kHz | 2.134, 2.664; 1.757; 148.0 | 2.1341, 2.6654; 1.7671; 147.91 |
+| ring tt | lock code; swing min, at lock V; ring mW | 13/140; 1.233, 1.262; 13.7 | 13/145; 1.2311, 1.2610; 13.72 |
+| ring tt | fine 64, 180, 181, 192, 255 GHz; step 180 to 181 LSB | 2.4106, 2.3937, 2.3935, 2.3922, 2.3830; 0.85 | 2.4114, 2.3945, 2.3943, 2.3927, 2.3837; 1.52 |
+| ring ss | f_low, f_high GHz; fine_over_coarse; fine_lsb kHz | 1.9868, 2.5486; 1.5479; 162.06 | 1.9868, 2.5489; 1.5491; 162.21 |
+| ring ss | lock code; swing min, at lock V; ring mW | 6/145; 1.2160, 1.2869; 14.93 | 6/146; 1.2146, 1.2849; 14.93 |
+| ring ss | fine 64, 180, 181, 192, 255 GHz; step 180 to 181 LSB | 2.4122, 2.3938, 2.3937, 2.3921, 2.3821; 0.43 | 2.4125, 2.3940, 2.3938, 2.3924, 2.3823; 0.88 |
+| tdc tt (`--samples 0`) | step_max ps, dnl_max LSB, garbled words, resolution ps | 19.054, 0.0770, 0, not recorded | 19.048, 0.0839, 0, 1.685 |
+| retime tt | capture_margin ps, count_errors, tau ps, mtbf years | 158.538, 0, 24.92, 1.04e37 | 159.03, 0, 28.46, 4.50e30 |
+| retime ss (former buffer rerun here at 3d21ff0) | capture_margin ps, count_errors, tau ps, mtbf years | 148.13, 0, 39.67, 2.19e16 | 150.47, 0, 40.36, 6.37e15 |
+| model tt | cold_lock, relock us; bw MHz; peaking dB | 3.05, 0.53; about 1.50; 0.93 | 3.052, 0.50; 1.456; 0.927 |
+| model tt | jitter rms (TDC, DCO, fine) ps; counter_margin %; tapbuf_delay_steps | 1.21 (1.04, 0.23, 0.57); 63.1; 12.12 | 1.206 (1.028, 0.245, 0.581); 66.6; 11.97 |
+| loop tt | lock_us; count_errors; correction_sign; phase_step, freq_step % | 0.47; 0; +1; 8.50, 2.35 | 0.48; 0; +1; 8.76, 2.82 |
+| loop tt | det_jitter, ring_period_pp, fl0_period_dev ps; power mW | 3.07, 1.54, not printed; 23.40 | 3.080, 1.529, 1.856; 23.84 |
+| loop ss (former buffer rerun here at 3d21ff0 with the bench of b982d45) | lock_us; count_errors; correction_sign; phase_step, freq_step % | 0.59; 0; +1; 14.53, 2.02 | 0.47; 0; +1; 12.10, 1.49 |
+| loop ss (the same) | det_jitter, ring_period_pp, fl0_period_dev ps; power mW | 3.539, 1.657, 2.147; 23.78 | **4.258**, 1.614, 2.340; 24.16 |
+
+The rows of the locked limits are met in every rerun but one: det_jitter at ss is 4.258 ps against
+at most 4 (and 3.54 ps with the former buffer), so the row stands in `signoff/pending`. The output
+bench's divide-by-1 spread at ff, 0.70 ps against 0.25, is the bench's time step: the same deck cut
+to its first dwell gives 0.73 ps at 8 ps steps and 0.009 ps at 2 ps steps, with the spread growing
+from 0.14 ps at the buffer's last inner node to 0.69 ps at clk_out (hand runs of the deck of
+984d5fc). The ring runs about 200 to 500 ppm faster at tt, because a tapload carries 2.93 fF against
+3.07 before, and the lock code at tt moves from 13/140 to 13/145. At ss the loads match within
+0.01 fF. tests/cases were left as they were, because the model bench ran at tt alone.
+
+### 17.3 Output periods after the sampling instant
+
+The loop bench now prints `fl0_period_dev_ps`, the largest deviation from the median of the clk_out
+periods that end within 2 ns after an fl0 edge in the run in lock. Read from the runs' `lock_wave.dat`
+with a short script, the mean deviation of the periods ending in each 0.42 ns after fl0 is given in
+the table, beside the ring's own periods (tap 0 against tap 12) in the same places.
+
+| Run | 0 to 0.42 ns | 0.42 to 0.83 | 0.83 to 1.25 | 1.25 to 1.67 | 1.67 to 2.08 | 2.08 ns on |
+|---|---|---|---|---|---|---|
+| ss, former buffer: output, ring, ps | -0.36, -0.47 | -1.87, +0.21 | +1.14, +0.28 | +1.24, +0.30 | -0.24, +0.30 | +0.22 to +0.42, +0.31 |
+| ss, b982d45: output, ring, ps | -0.46, -0.40 | -2.01, +0.26 | +0.46, +0.33 | +1.77, +0.35 | -0.26, +0.36 | +0.24 to +0.49, +0.38 |
+| tt, b982d45: output, ring, ps | -1.14, -0.36 | -0.49, +0.18 | +0.76, +0.28 | +0.15, +0.30 | -0.01, +0.33 | +0.27 to +0.32, +0.34 |
+
+The pattern after fl0 stays with a buffer that moves its edges by 0.07 ps for a 5 mV common-mode
+step, so the taps' common mode is not what sets it. At ss the periods outside the 2 ns after fl0
+spread by 3.17 ps against 3.30 before, and those within them by 4.26 against 3.54. Candidates that
+the runs do not separate are the samplers' differential kick on taps 0 and 12, which the pair now
+reads against each other through gates that recover in about 0.75 ns, and the retimer's and
+counter's state-dependent load on CK0 and CK12 at the capture. The loop decks save neither CK0 nor
+the buffers' inner nodes.
+
+### 17.4 CPU minutes
+
+The reruns at b982d45 took 84.0 CPU minutes: outdiv 3.52, 3.24 and 3.88; ring 6.90 and 7.01; tdc
+5.05; retime 4.70 and 3.74; model 3.21; loop 21.16 and 18.37; the planted fault 3.18. The former
+buffer's runs here (outdiv at three corners, ring, retime and loop at ss) took 36.4, the runs on
+984d5fc and on two copies with other input resistors or capacitors 65.2, and the hand decks of the
+design about 50 (not summed exactly). Against the sign-off cost, the output bench grows by about 0.6 CPU minutes a corner
+for its common-mode case.
