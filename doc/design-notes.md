@@ -329,5 +329,5 @@ against 150.
 
 | Failure | Cause | Fix |
 |---|---|---|
-| det_jitter, capture_errors and fine_lsb missed at ss with the new tree and tap buffer together. | Not separated: the tap buffer changes the taps' load and the delay from tap to CK, the tree the delay from fref to FL0 and FL12, and no run has taken them one at a time in the loop, retime and ring benches at ss. | Open. Both stay on their branches, and the open parts stand in `signoff/pending` (edge_spread, tap_common_mode). |
+| det_jitter, capture_errors and fine_lsb missed at ss with the new tree and tap buffer together. | The tap buffer alone (b982d45, without the new tree, branch tapcm at 640d20e) gives det_jitter 4.258 ps at ss against 3.539 with the former buffer in the same hands' rerun, with capture_margin 150.5 ps and no count errors, so det_jitter follows the tap buffer; the output periods dip about 1.9 ps 0.4 to 0.8 ns after each fl0 edge with either buffer, so the taps' common mode is not that pattern's cause. The rest is not separated: the tap buffer changes the taps' load and the delay from tap to CK, the tree the delay from fref to FL0 and FL12, and no run has taken them one at a time in the loop, retime and ring benches at ss. | Open. Both stay on their branches, and the open parts stand in `signoff/pending` (edge_spread, tap_common_mode). |
 
