@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/tolringclock.toml
 STAMP   := build/.deps
 
-.PHONY: all deps test unit logic signoff pending lock lock_200 settle_transistor sizing mismatch tdc ring_drift saff_offset crossings clean
+.PHONY: all deps test unit logic signoff pending lock lock_200 settle_transistor sizing mismatch coarse_bank tdc ring_drift saff_offset crossings clean
 
 all: test
 
@@ -139,6 +139,13 @@ sizing: deps
 # Threshold and inverter delay mismatch tables at every corner, about 15 CPU minutes
 mismatch: deps
 	$(PYTHON) sizing/mismatch.py
+
+# Switched capacitance of every coarse code on the segment's netlist, about 4 CPU minutes a corner;
+# the logic bench's plant reads the tables
+coarse_bank: deps
+	$(PYTHON) sizing/coarse_bank.py --corner tt
+	$(PYTHON) sizing/coarse_bank.py --corner ss
+	$(PYTHON) sizing/coarse_bank.py --corner ff
 
 clean:
 	rm -rf build sim_build

@@ -125,3 +125,21 @@ leaf clocks its samplers on its rising output. The columns are listed below.
 | charge_fc | fC | charge a cycle from the supply, the input's gate charge included |
 
 A stage's supply current at 100 MHz is charge_fc times 0.1 uA.
+
+## 7. Coarse bank table
+
+`coarse_bank.py` writes `coarse_bank_CORNER.csv`: the capacitance that each of the 32 coarse codes adds
+to one line of one ring segment over code 0's, on the segment's own netlist (`analog/rtwo_seg.spice`).
+Each code has its own segment with ideal sources on its lines at 2.4 GHz (A and B at 0.65 V ± 0.60 V in
+antiphase, AU and BU a tap earlier), the fine code at 0 and the bias off. A code's capacitance is the
+in-phase fundamental of line A's current over 12 of 24 cycles, less code 0's, so the segment's own
+devices drop out. The column units is each code's capacitance over code 1's: a binary bank gives the
+code itself, and the step from 15 to 16 in units is that carry's step over bit 0's. `make coarse_bank`
+writes the three corners in about 4 CPU minutes each. The logic bench's plant (`model/plant.py`)
+places each coarse code on its tuning law by these units.
+
+| Column | Unit | Quantity |
+|---|---|---|
+| code | | coarse code C[4:0] |
+| cap_ff | fF | capacitance on one line over code 0's |
+| units | | cap_ff over code 1's |
