@@ -38,19 +38,20 @@ XMI1    A     P     SI    VDD  sky130_fd_pr__pfet_01v8 w=16    l=0.15 nf=2  ad=2
 XMI2    B     Q     SI    VDD  sky130_fd_pr__pfet_01v8 w=16    l=0.15 nf=2  ad=2.32   as=4.64   pd=8.58  ps=17.16 $ XMI1
 
 * coarse bank
-* Units of 6.6 fF, binary by repetition; a C bit at 1 grounds its units' bottom plates.
-* The switch is 2 um a unit: 440 ohm against 6.6 fF gives Q 20 at 2.4 GHz, and its
-* junctions leave about 1 fF a unit when off.
+* One unit cell, repeated: a 6.6 fF cap, its own 2 um switch, its own keeper and its own strap.
+* Bit k is 2^k cells, so every unit of every bit switches the same capacitance and the bank is
+* binary at its carries too (sizing/tables/coarse_bank_*.csv). A C bit at 1 grounds its units'
+* bottom plates; off, a unit's junctions and strap leave about 1 fF in series with its cap.
 XCA0_0  A     DA0              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 0, 1 unit
-XSA0    DA0   C0    VSS   VSS  sky130_fd_pr__nfet_01v8 w=2     l=0.15 nf=2  ad=0.29   as=0.58   pd=1.58  ps=3.16  $ 2 um in two fingers around one drain, the unit cell of the wider bits
+XSA0    DA0   C0    VSS   VSS  sky130_fd_pr__nfet_01v8 w=2     l=0.15 nf=2  ad=0.29   as=0.58   pd=1.58  ps=3.16   $ unit cell's switch, 2 um in two fingers around one drain: 440 ohm against 6.6 fF, Q 20 at 2.4 GHz; nfet L 0.15, tt
 XCA1_0  A     DA1              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 1, 2 units
 XCA1_1  A     DA1              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 1 unit
-XSA1    DA1   C1    VSS   VSS  sky130_fd_pr__nfet_01v8 w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=2.58  ps=5.16  $ 2 um a unit, 426 uA/um at 1.8 V gate; nfet L 0.15, tt
+XSA1    DA1   C1    VSS   VSS  sky130_fd_pr__nfet_01v8 w=4     l=0.15 nf=4  ad=0.58   as=1.16   pd=3.16  ps=6.32   $ 2 unit switches: w, fingers and junctions 2 times XSA0's
 XCA2_0  A     DA2              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 2, 4 units
 XCA2_1  A     DA2              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 2 unit
 XCA2_2  A     DA2              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 2 unit
 XCA2_3  A     DA2              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 2 unit
-XSA2    DA2   C2    VSS   VSS  sky130_fd_pr__nfet_01v8 w=8     l=0.15 nf=4  ad=1.16   as=1.74   pd=5.16  ps=7.74  $ 2 um a unit, 426 uA/um at 1.8 V gate; nfet L 0.15, tt
+XSA2    DA2   C2    VSS   VSS  sky130_fd_pr__nfet_01v8 w=8     l=0.15 nf=8  ad=1.16   as=2.32   pd=6.32  ps=12.64  $ 4 unit switches: w, fingers and junctions 4 times XSA0's
 XCA3_0  A     DA3              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 3, 8 units
 XCA3_1  A     DA3              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 3 unit
 XCA3_2  A     DA3              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 3 unit
@@ -59,7 +60,7 @@ XCA3_4  A     DA3              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67         
 XCA3_5  A     DA3              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 3 unit
 XCA3_6  A     DA3              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 3 unit
 XCA3_7  A     DA3              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 3 unit
-XSA3    DA3   C3    VSS   VSS  sky130_fd_pr__nfet_01v8 w=16    l=0.15 nf=8  ad=2.32   as=2.9    pd=10.32 ps=12.9  $ 2 um a unit, 426 uA/um at 1.8 V gate; nfet L 0.15, tt
+XSA3    DA3   C3    VSS   VSS  sky130_fd_pr__nfet_01v8 w=16    l=0.15 nf=16 ad=2.32   as=4.64   pd=12.64 ps=25.28  $ 8 unit switches: w, fingers and junctions 8 times XSA0's
 XCA4_0  A     DA4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 4, 16 units
 XCA4_1  A     DA4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 4 unit
 XCA4_2  A     DA4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 4 unit
@@ -76,18 +77,18 @@ XCA4_12 A     DA4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67         
 XCA4_13 A     DA4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 4 unit
 XCA4_14 A     DA4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 4 unit
 XCA4_15 A     DA4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 4 unit
-XSA4    DA4   C4    VSS   VSS  sky130_fd_pr__nfet_01v8 w=32    l=0.15 nf=16 ad=4.64   as=5.22   pd=20.64 ps=23.22 $ 2 um a unit, 426 uA/um at 1.8 V gate; nfet L 0.15, tt
+XSA4    DA4   C4    VSS   VSS  sky130_fd_pr__nfet_01v8 w=32    l=0.15 nf=32 ad=4.64   as=9.28   pd=25.28 ps=50.56  $ 16 unit switches: w, fingers and junctions 16 times XSA0's
 
 XCB0_0  B     DB0              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 0, 1 unit
-XSB0    DB0   C0    VSS   VSS  sky130_fd_pr__nfet_01v8 w=2     l=0.15 nf=2  ad=0.29   as=0.58   pd=1.58  ps=3.16  $ 2 um in two fingers around one drain, the unit cell of the wider bits
+XSB0    DB0   C0    VSS   VSS  sky130_fd_pr__nfet_01v8 w=2     l=0.15 nf=2  ad=0.29   as=0.58   pd=1.58  ps=3.16   $ XSA0
 XCB1_0  B     DB1              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 1, 2 units
 XCB1_1  B     DB1              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 1 unit
-XSB1    DB1   C1    VSS   VSS  sky130_fd_pr__nfet_01v8 w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=2.58  ps=5.16  $ 2 um a unit, 426 uA/um at 1.8 V gate; nfet L 0.15, tt
+XSB1    DB1   C1    VSS   VSS  sky130_fd_pr__nfet_01v8 w=4     l=0.15 nf=4  ad=0.58   as=1.16   pd=3.16  ps=6.32   $ XSA1
 XCB2_0  B     DB2              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 2, 4 units
 XCB2_1  B     DB2              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 2 unit
 XCB2_2  B     DB2              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 2 unit
 XCB2_3  B     DB2              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 2 unit
-XSB2    DB2   C2    VSS   VSS  sky130_fd_pr__nfet_01v8 w=8     l=0.15 nf=4  ad=1.16   as=1.74   pd=5.16  ps=7.74  $ 2 um a unit, 426 uA/um at 1.8 V gate; nfet L 0.15, tt
+XSB2    DB2   C2    VSS   VSS  sky130_fd_pr__nfet_01v8 w=8     l=0.15 nf=8  ad=1.16   as=2.32   pd=6.32  ps=12.64  $ XSA2
 XCB3_0  B     DB3              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 3, 8 units
 XCB3_1  B     DB3              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 3 unit
 XCB3_2  B     DB3              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 3 unit
@@ -96,7 +97,7 @@ XCB3_4  B     DB3              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67         
 XCB3_5  B     DB3              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 3 unit
 XCB3_6  B     DB3              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 3 unit
 XCB3_7  B     DB3              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 3 unit
-XSB3    DB3   C3    VSS   VSS  sky130_fd_pr__nfet_01v8 w=16    l=0.15 nf=8  ad=2.32   as=2.9    pd=10.32 ps=12.9  $ 2 um a unit, 426 uA/um at 1.8 V gate; nfet L 0.15, tt
+XSB3    DB3   C3    VSS   VSS  sky130_fd_pr__nfet_01v8 w=16    l=0.15 nf=16 ad=2.32   as=4.64   pd=12.64 ps=25.28  $ XSA3
 XCB4_0  B     DB4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 4, 16 units
 XCB4_1  B     DB4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 4 unit
 XCB4_2  B     DB4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 4 unit
@@ -113,24 +114,25 @@ XCB4_12 B     DB4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67         
 XCB4_13 B     DB4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 4 unit
 XCB4_14 B     DB4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 4 unit
 XCB4_15 B     DB4              sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                             $ bit 4 unit
-XSB4    DB4   C4    VSS   VSS  sky130_fd_pr__nfet_01v8 w=32    l=0.15 nf=16 ad=4.64   as=5.22   pd=20.64 ps=23.22 $ 2 um a unit, 426 uA/um at 1.8 V gate; nfet L 0.15, tt
+XSB4    DB4   C4    VSS   VSS  sky130_fd_pr__nfet_01v8 w=32    l=0.15 nf=32 ad=4.64   as=9.28   pd=25.28 ps=50.56  $ XSA4
 
 * plate keepers
 * A coarse bit at 0 left its bottom plate floating, and the plate pumped up through its switch's
 * drain junction over tens of nanoseconds. Each keeper is on only while its bit is 0 and ties the
-* plate to its own line, so the plate rests near the line's mean and no junction conducts. The
-* line sits on the inner diffusion to keep the fixed load small.
-XKA0    A     C0    DA0   VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ 0.42 um a unit, minimum pfet; on near the line's crest, the plate settles within 7 ns after the bit turns off, ss
-XKA1    A     C1    DA1   VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ 0.42 um a unit
-XKA2    A     C2    DA2   VDD  sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 nf=2  ad=0.2436 as=0.4872 pd=1.42  ps=2.84  $ 0.42 um a unit
-XKA3    A     C3    DA3   VDD  sky130_fd_pr__pfet_01v8 w=3.36  l=0.15 nf=2  ad=0.4872 as=0.9744 pd=2.26  ps=4.52  $ 0.42 um a unit
-XKA4    A     C4    DA4   VDD  sky130_fd_pr__pfet_01v8 w=6.72  l=0.15 nf=4  ad=0.9744 as=1.4616 pd=4.52  ps=6.78  $ 0.42 um a unit
+* plate to its own line, so the plate rests near the line's mean and no junction conducts. Each
+* unit cell has its own minimum keeper with a plate stripe of its own, so the junctions on the plates
+* scale with the units; two neighbouring keepers share a line stripe, which keeps the fixed load small.
+XKA0    A     C0    DA0   VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 nf=1  ad=0.0609 as=0.1218 pd=0.5   ps=1      $ unit cell's keeper, minimum pfet, on near the line's crest: its own plate stripe, the line stripe shared with the next unit's keeper; the plate settles within 7 ns after the bit turns off, ss
+XKA1    A     C1    DA1   VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 nf=2  ad=0.1218 as=0.2436 pd=1     ps=2      $ 2 unit keepers: w, fingers and junctions 2 times XKA0's
+XKA2    A     C2    DA2   VDD  sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 nf=4  ad=0.2436 as=0.4872 pd=2     ps=4      $ 4 unit keepers: w, fingers and junctions 4 times XKA0's
+XKA3    A     C3    DA3   VDD  sky130_fd_pr__pfet_01v8 w=3.36  l=0.15 nf=8  ad=0.4872 as=0.9744 pd=4     ps=8      $ 8 unit keepers: w, fingers and junctions 8 times XKA0's
+XKA4    A     C4    DA4   VDD  sky130_fd_pr__pfet_01v8 w=6.72  l=0.15 nf=16 ad=0.9744 as=1.949  pd=8     ps=16     $ 16 unit keepers: w, fingers and junctions 16 times XKA0's
 
-XKB0    B     C0    DB0   VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ XKA0
-XKB1    B     C1    DB1   VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ XKA1
-XKB2    B     C2    DB2   VDD  sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 nf=2  ad=0.2436 as=0.4872 pd=1.42  ps=2.84  $ XKA2
-XKB3    B     C3    DB3   VDD  sky130_fd_pr__pfet_01v8 w=3.36  l=0.15 nf=2  ad=0.4872 as=0.9744 pd=2.26  ps=4.52  $ XKA3
-XKB4    B     C4    DB4   VDD  sky130_fd_pr__pfet_01v8 w=6.72  l=0.15 nf=4  ad=0.9744 as=1.4616 pd=4.52  ps=6.78  $ XKA4
+XKB0    B     C0    DB0   VDD  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 nf=1  ad=0.0609 as=0.1218 pd=0.5   ps=1      $ XKA0
+XKB1    B     C1    DB1   VDD  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 nf=2  ad=0.1218 as=0.2436 pd=1     ps=2      $ XKA1
+XKB2    B     C2    DB2   VDD  sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 nf=4  ad=0.2436 as=0.4872 pd=2     ps=4      $ XKA2
+XKB3    B     C3    DB3   VDD  sky130_fd_pr__pfet_01v8 w=3.36  l=0.15 nf=8  ad=0.4872 as=0.9744 pd=4     ps=8      $ XKA3
+XKB4    B     C4    DB4   VDD  sky130_fd_pr__pfet_01v8 w=6.72  l=0.15 nf=16 ad=0.9744 as=1.949  pd=8     ps=16     $ XKA4
 
 * fine bank
 * Unit pairs of gate capacitance in groups of 1, 2, 4, 8 and 7. An F bit at 1 drives the group's
@@ -171,16 +173,16 @@ CWVL    VL    VSS   3f
 CWP     P     VSS   1f
 CWQ     Q     VSS   1f
 CWSI    SI    VSS   1f
-CWDA0   DA0   VSS   0.35f           $ bottom plate and strap
-CWDA1   DA1   VSS   0.50f
-CWDA2   DA2   VSS   0.80f
-CWDA3   DA3   VSS   1.40f
-CWDA4   DA4   VSS   2.60f
-CWDB0   DB0   VSS   0.35f           $ bottom plate and strap
-CWDB1   DB1   VSS   0.50f
-CWDB2   DB2   VSS   0.80f
-CWDB3   DB3   VSS   1.40f
-CWDB4   DB4   VSS   2.60f
+CWDA0   DA0   VSS   0.20f           $ 0.2 fF a unit: 3 um of metal 2 from each plate to its switch
+CWDA1   DA1   VSS   0.40f           $ 2 unit straps
+CWDA2   DA2   VSS   0.80f           $ 4 unit straps
+CWDA3   DA3   VSS   1.60f           $ 8 unit straps
+CWDA4   DA4   VSS   3.20f           $ 16 unit straps
+CWDB0   DB0   VSS   0.20f           $ CWDA0, a unit's strap
+CWDB1   DB1   VSS   0.40f           $ 2 unit straps
+CWDB2   DB2   VSS   0.80f           $ 4 unit straps
+CWDB3   DB3   VSS   1.60f           $ 8 unit straps
+CWDB4   DB4   VSS   3.20f           $ 16 unit straps
 CWG0    G0    VSS   0.4f
 CWG1    G1    VSS   0.5f
 CWG2    G2    VSS   0.7f

@@ -35,8 +35,8 @@ CODES = 32
 BITS = 5
 
 
-def deck(corner, workdir):
-    lines = ["coarse bank by code", corner_header(corner), f".include {SEGMENT}",
+def deck(corner, workdir, segment=SEGMENT):
+    lines = ["coarse bank by code", corner_header(corner), f".include {segment}",
              "vdd vdd 0 {vdd}", "vbp vbp 0 {vdd}"]
     for code in range(CODES):
         nodes = [f"a{code}", f"b{code}", f"au{code}", f"bu{code}"]
@@ -54,9 +54,9 @@ def deck(corner, workdir):
     return "\n".join(lines) + "\n"
 
 
-def characterise(corner, workdir):
+def characterise(corner, workdir, segment=SEGMENT):
     """Capacitance on line A of every coarse code over code 0's, in fF, one segment."""
-    simulate(deck(corner, workdir), workdir, f"coarse_bank_{corner}")
+    simulate(deck(corner, workdir, segment), workdir, f"coarse_bank_{corner}")
     time, values = spice.read_wrdata(workdir / f"coarse_bank_{corner}.dat")
     keep = time >= time[-1] / 2
     omega = 2 * np.pi * F_LINE
@@ -87,11 +87,13 @@ def main():
     parser = argparse.ArgumentParser(description="switched capacitance of each coarse code")
     parser.add_argument("--corner", default="tt", choices=list(CORNERS))
     parser.add_argument("--workdir", type=Path, default=WORKDIR)
+    parser.add_argument("--segment", type=Path, default=SEGMENT,
+                        help="segment netlist to measure (default analog/rtwo_seg.spice)")
     parser.add_argument("--table", type=Path, default=None,
                         help="where to write the table (default sizing/tables/coarse_bank_CORNER.csv)")
     args = parser.parse_args()
 
-    switched = characterise(args.corner, args.workdir.resolve())
+    switched = characterise(args.corner, args.workdir.resolve(), args.segment.resolve())
     table = args.table or TABLES / f"coarse_bank_{args.corner}.csv"
     write_table(args.corner, switched, table)
     bits = [switched[1 << bit] / switched[1] for bit in range(BITS)]
