@@ -2,6 +2,7 @@
 # plant.py   sampled oscillator, TDC and counters around the RTL
 # ---------------------------------------------------------------------------------------------
 
+import csv
 import json
 import math
 import os
@@ -17,6 +18,7 @@ from model import measure
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 CASES = ROOT / "tests" / "cases"
+BANK_TABLES = ROOT / "sizing" / "tables"
 
 TAPS = 24
 F_REF = 100e6
@@ -27,13 +29,14 @@ CKR_HIGH_PS = 3000
 REF_HIGH_PS = 5000
 WRITE_SETUP_PS = 2000
 GROUP_WEIGHTS = (1, 2, 4, 8, 7)
+FITTED_CODES = (0, 1, 3, 7, 15, 31)
 
 SOURCES = ["tolringclock_logic.sv", "registers.sv", "startup.sv", "lock_monitor.sv",
            "reference_watch.sv", "tdc_decode.sv", "phase_detect.sv", "loop_filter.sv",
            "fine_distribute.sv"]
 
-REQUIRED = ("inv_f2", "coarse_resid_ppm", "direction", "tdc_step_ps", "tapbuf_delay_steps",
-            "retimer_delay_steps", "bias_settle_ns")
+REQUIRED = ("corner", "inv_f2", "coarse_resid_ppm", "direction", "tdc_step_ps",
+            "tapbuf_delay_steps", "retimer_delay_steps", "bias_settle_ns")
 
 # Register map
 CONTROL, OUTPUT, COARSE, FINE, NORM, WINDOW, STEP, SETTLE, TARGET, STATUS = \
@@ -81,7 +84,36 @@ def check_params(params):
         raise PlantError("coarse_resid_ppm must hold 32 values")
     if params["direction"] not in (1, -1):
         raise PlantError("direction must be +1 or -1")
+    if not isinstance(params["corner"], str):
+        raise PlantError("corner must be a name")
     return params
+
+
+def load_bank(corner, tables=BANK_TABLES):
+    """Switched units of the 32 coarse codes from sizing/tables/coarse_bank_<corner>.csv."""
+    path = Path(tables) / f"coarse_bank_{corner}.csv"
+    if not path.is_file():
+        raise PlantError(f"{path} not found")
+    lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+    try:
+        units = {int(row["code"]): float(row["units"]) for row in csv.DictReader(lines)}
+    except (KeyError, TypeError, ValueError) as error:
+        raise PlantError(f"{path}: unreadable row ({error})") from None
+    if sorted(units) != list(range(32)) or len(lines) != 33:
+        raise PlantError(f"{path} must hold codes 0 to 31 once each")
+    values = [units[code] for code in range(32)]
+    if not all(math.isfinite(v) for v in values) or any(b <= a for a, b in zip(values, values[1:])):
+        raise PlantError(f"{path}: units must be finite and rise with the code")
+    return values
+
+
+def coarse_positions(units):
+    """Place of each coarse code on the law, x(c).
+
+    The law was fitted through the all-ones codes, so those keep their place, and every other
+    code lies between them as its switched units do."""
+    fitted = [units[code] for code in FITTED_CODES]
+    return np.interp(units, fitted, FITTED_CODES)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -121,12 +153,13 @@ class Plant:
 
     def __init__(self, dut, params, *, seed=1, backward=None, shift=1.0, drift_per_us=0.0,
                  retimer_delay_steps=None, offsets=(5, 200), metastable=0.3, phase=None,
-                 dead=False):
+                 dead=False, tables=BANK_TABLES):
         self.dut = dut
         self.params = check_params(params)
         law = params["inv_f2"]
         self.a, self.b, self.g = law["a"], law["b"], law["g"]
-        self.resid = params["coarse_resid_ppm"]
+        self.position = coarse_positions(load_bank(params["corner"], tables))
+        self.resid = np.interp(self.position, np.arange(32), params["coarse_resid_ppm"])
         self.backward = (params["direction"] == -1) if backward is None else backward
         self.shift = shift
         self.drift_per_us = drift_per_us
@@ -154,11 +187,14 @@ class Plant:
     # Oscillator
     # -----------------------------------------------------------------------------------------
 
+    def law_frequency(self, coarse, pairs):
+        """1/f^2 = a + b*x(coarse) + g*pairs, with the residual at x(coarse)."""
+        inverse = self.a + self.b * self.position[coarse] + self.g * pairs
+        return 1.0 / math.sqrt(inverse) * (1 + 1e-6 * self.resid[coarse])
+
     def dco_frequency(self):
-        inverse = self.a + self.b * self.coarse + self.g * self.pairs
-        f = 1.0 / math.sqrt(inverse) * (1 + 1e-6 * self.resid[self.coarse])
         drift = self.drift_per_us * max(0, self.time_ps - self.drift_from_ps) * 1e-6
-        return f * self.shift * (1 + drift)
+        return self.law_frequency(self.coarse, self.pairs) * self.shift * (1 + drift)
 
     def advance(self):
         from cocotb.utils import get_sim_time
@@ -316,11 +352,18 @@ class Plant:
         first returning edge meets tap 0 that many real steps after the lock point."""
         from cocotb.triggers import Timer
         await Timer(periods * REFERENCE_PS, unit="ps")
-        self.advance()
         if return_steps is not None:
-            now = (TAPS * self.phase) % TAPS
-            wanted = (self.lock_point(target) + return_steps) % TAPS
-            self.phase += ((wanted - now) % TAPS) / TAPS
+            self.place(return_steps, target)
+        else:
+            self.advance()
+
+    def place(self, steps, target=9):
+        """The oscillator's phase moved on so that the next reference edge meets tap 0 that many
+        real steps after the lock point (at the oscillator's present frequency)."""
+        self.advance()
+        now = (TAPS * self.phase) % TAPS
+        wanted = (self.lock_point(target) + steps) % TAPS
+        self.phase += ((wanted - now) % TAPS) / TAPS
 
     async def run_until(self, predicate, limit):
         """Cycles until predicate(self) holds, at most limit; returns the cycles run."""
@@ -440,6 +483,7 @@ def run_rtl(params, case, out_dir):
     out_dir = Path(out_dir).resolve()
     out_dir.mkdir(parents=True, exist_ok=True)
     check_params(params)
+    load_bank(params["corner"])
     (out_dir / "params.json").write_text(json.dumps(params))
     result = out_dir / f"{case}.json"
     if result.exists():

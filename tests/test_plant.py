@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------------------------
-# test_plant.py   plant parameters, bank weights and TDC position
+# test_plant.py   plant parameters, bank weights, coarse places and TDC position
 # ---------------------------------------------------------------------------------------------
 
 import copy
@@ -36,6 +36,81 @@ def test_missing_and_garbled_parameters_fail():
             plant.check_params(params)
     with pytest.raises(plant.PlantError):
         plant.load_params("nokit")
+    params = copy.deepcopy(good)
+    params.pop("corner")
+    with pytest.raises(plant.PlantError):
+        plant.check_params(params)
+
+
+# ---------------------------------------------------------------------------------------------
+# Coarse places from the bank table
+# ---------------------------------------------------------------------------------------------
+
+def write_bank(folder, corner, units, header="code,cap_ff,units"):
+    lines = ["# test table", header] + [f"{code},{5.0 * value:.4f},{value:.5f}"
+                                        for code, value in enumerate(units)]
+    (folder / f"coarse_bank_{corner}.csv").write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_all_ones_codes_keep_their_place(corner):
+    position = plant.coarse_positions(plant.load_bank(corner))
+    for code in plant.FITTED_CODES:
+        assert position[code] == pytest.approx(code, abs=1e-12)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+@pytest.mark.parametrize("carry", [7, 15, 23])
+def test_carry_takes_the_table_step(corner, carry):
+    units = plant.load_bank(corner)
+    position = plant.coarse_positions(units)
+    # within one span of the fit x is linear in units, so step ratios carry over unchanged
+    measured = (position[carry + 1] - position[carry]) / (position[carry + 2] - position[carry + 1])
+    table = (units[carry + 1] - units[carry]) / (units[carry + 2] - units[carry + 1])
+    assert measured == pytest.approx(table, rel=1e-12)
+
+
+def test_committed_tt_table_steps_1_22_at_the_major_carry():
+    units = plant.load_bank("tt")
+    position = plant.coarse_positions(units)
+    assert units[16] - units[15] == pytest.approx(1.22, abs=0.005)
+    assert position[16] - position[15] == pytest.approx(1.22 * 16 / (units[31] - units[15]),
+                                                        abs=0.005)
+
+
+def test_binary_table_places_every_code_on_itself(tmp_path):
+    write_bank(tmp_path, "tt", [float(code) for code in range(32)])
+    position = plant.coarse_positions(plant.load_bank("tt", tmp_path))
+    assert list(position) == pytest.approx(list(range(32)), abs=1e-12)
+
+
+def test_plant_keeps_the_law_at_all_ones_codes():
+    params = plant.load_params("tt")
+    law = params["inv_f2"]
+    ring = plant.Plant(_Stub(), params, phase=0.0)
+    for code in plant.FITTED_CODES:
+        ring.coarse, ring.pairs = code, 128
+        inverse = law["a"] + law["b"] * code + law["g"] * 128
+        expected = (1 + 1e-6 * params["coarse_resid_ppm"][code]) / math.sqrt(inverse)
+        assert ring.dco_frequency() == pytest.approx(expected, rel=1e-12)
+
+
+def test_missing_and_malformed_bank_tables_fail(tmp_path):
+    binary = [float(code) for code in range(32)]
+    with pytest.raises(plant.PlantError):
+        plant.load_bank("tt", tmp_path)
+    for units, header in ((binary[:31], "code,cap_ff,units"), (binary, "code,cap_ff,weight"),
+                          (binary[:5] + [3.5] + binary[6:], "code,cap_ff,units"),
+                          (binary[:5] + [float("nan")] + binary[6:], "code,cap_ff,units")):
+        write_bank(tmp_path, "tt", units, header)
+        with pytest.raises(plant.PlantError):
+            plant.load_bank("tt", tmp_path)
+    (tmp_path / "coarse_bank_tt.csv").write_text("code,cap_ff,units\n0,0,zero\n")
+    with pytest.raises(plant.PlantError):
+        plant.load_bank("tt", tmp_path)
+    params = plant.load_params("tt")
+    with pytest.raises(plant.PlantError):
+        plant.Plant(_Stub(), params, tables=tmp_path / "none")
 
 
 @pytest.mark.parametrize("code", [0, 1, 11, 12, 128, 191, 255])

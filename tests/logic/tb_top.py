@@ -9,8 +9,8 @@ import cocotb
 from cocotb.triggers import Timer
 
 from model import plant as plant_model
-from model.plant import (CONTROL, OUTPUT, COARSE, FINE, NORM, WINDOW, STATUS, TAPS, Plant,
-                         cold_lock, preset_writes)
+from model.plant import (CONTROL, OUTPUT, COARSE, FINE, NORM, WINDOW, STATUS, TAPS, F_TARGET,
+                         Plant, cold_lock, preset_writes)
 
 COLD_LOCK_US = 4.0
 RELOCK_US = 1.0
@@ -29,6 +29,14 @@ def phase_errors(plant, first, target=9):
 
 def integrator(dut):
     return int(dut.filter.integrator.value)
+
+
+def lock_code(plant):
+    """The fitted lock code's coarse code, with the fine code that puts this plant nearest
+    2.4 GHz (the bank table moves a code off its place on the fitted law)."""
+    coarse = plant.params["lock_code"]["coarse"]
+    fine = min(range(256), key=lambda code: abs(plant.law_frequency(coarse, code) - F_TARGET))
+    return dict(coarse=coarse, fine=fine)
 
 
 async def locked(dut, corner="tt", limit=600, **options):
@@ -328,10 +336,10 @@ async def retimer_delay_sweep(dut):
     boundary within 2.5 steps, the loop from preset codes locks within 1.2 us of reset release,
     and no count error (a 24-step jump) follows in the 80 cycles after lock."""
     params = PARAMS["tt"]
-    code = params["lock_code"]
     found, locks = [], []
     for delay in range(TAPS):
         plant = Plant(dut, params, retimer_delay_steps=float(delay), seed=30 + delay)
+        code = lock_code(plant)
         await plant.reset()
         preset_writes(plant, coarse=code["coarse"], fine=code["fine"], norm=41)
         first = len(plant.edges_time)
@@ -355,8 +363,8 @@ async def preset_half_period(dut):
     """From the tt lock codes with half a DCO period of phase error, the loop locks within 1 us
     of reset release, register writes and its own window calibration included."""
     params = PARAMS["tt"]
-    code = params["lock_code"]
     plant = Plant(dut, params, seed=40)
+    code = lock_code(plant)
     await plant.reset()
     plant.phase = math.floor(plant.phase) + (plant.lock_point() + 12) / TAPS
     preset_writes(plant, coarse=code["coarse"], fine=code["fine"], norm=41)
@@ -377,10 +385,10 @@ async def track_with_restored_windows(dut):
     """Windows read back from a calibrated run and restored, started straight in track: the
     window step is skipped and the loop locks within 1 us of reset release."""
     params = PARAMS["tt"]
-    code = params["lock_code"]
     plant, _ = await locked(dut, seed=41)
     window = await read_register(plant, WINDOW)
     plant = Plant(dut, params, seed=42)
+    code = lock_code(plant)
     await plant.reset()
     preset_writes(plant, coarse=code["coarse"], fine=code["fine"], norm=41, track=True,
                   window=window & 0x1F, mirror=bool(window & 0x80))

@@ -292,9 +292,12 @@ logic.tests and logic.reset_unknowns.
 
 The closed-loop cases (`tests/logic/tb_top.py`) run the top around `model/plant.py`, the sampled
 oscillator, TDC and counters with the parameters of `tests/cases/model_<corner>.json`: the DCO
-law 1/f^2 = a + b coarse + g fine from the bank pins, the measured TDC steps, cnt0 stepping at
+law 1/f^2 = a + b x + g fine from the bank pins, the measured TDC steps, cnt0 stepping at
 tap-0 phase 12 + tap-buffer delay + retimer delay and cnt12 twelve steps later, ckr 1.6 ns after
-each reference edge, and DCO/32 on ckdiv. They are listed below.
+each reference edge, and DCO/32 on ckdiv. The law was fitted through coarse codes 0, 1, 3, 7, 15
+and 31, and x places every coarse code between those by its switched units in
+`sizing/tables/coarse_bank_<corner>.csv`, so the steps at the carries are the bank's. The cases
+are listed below.
 
 | Case | Checks |
 |---|---|
