@@ -9,8 +9,8 @@ import cocotb
 from cocotb.triggers import Timer
 
 from model import plant as plant_model
-from model.plant import (CONTROL, OUTPUT, COARSE, FINE, NORM, WINDOW, STATUS, TAPS, F_TARGET,
-                         Plant, cold_lock, preset_writes)
+from model.plant import (CONTROL, OUTPUT, COARSE, FINE, NORM, WINDOW, STEP, STATUS, TAPS, F_REF,
+                         F_TARGET, Plant, cold_lock, preset_writes)
 
 COLD_LOCK_US = 4.0
 RELOCK_US = 1.0
@@ -324,6 +324,155 @@ async def band_search_after_failed_relocks(dut):
     assert int(dut.lock.value) == 1
     assert int(dut.coarse.value) - coarse >= 2
     assert plant.lock_time(len(plant.edges_time) - 100) is not None
+
+
+# ---------------------------------------------------------------------------------------------
+# Re-centring across the major carry
+# ---------------------------------------------------------------------------------------------
+
+# Lock codes beside the carry between coarse 15 and 16, the pair that STEP is measured on, and
+# the drift that walks the fine code toward its rail. The lock sits 3 LSB inside the 16-LSB rail
+# band, so the re-centre comes 64 track cycles after lock whatever the drift rate.
+CARRY_LOCK = {"up": dict(coarse=15, fine=243, pair=14, drift=1e-6, across=16),
+              "down": dict(coarse=16, fine=12, pair=16, drift=-1e-6, across=15)}
+
+# calibration constants of startup.sv
+NORM_K = 5038
+SEARCH_CYCLES, NORM_CYCLES = 8, 32
+
+
+def calibration(plant, pair, coarse):
+    """NORM and STEP as startup.sv measures them on this plant, less the one-step rounding of
+    its phase sums: the fraction's turn between fine 64 and 192 at coarse over 32 cycles, the
+    deviation between codes pair and pair + 1 at fine 128 over 8 cycles, then norm =
+    NORM_K / turn and step = 512 * deviation / turn."""
+    def advance(code, fine):
+        return TAPS * plant.shift * plant.law_frequency(code, fine) / F_REF
+
+    turn = NORM_CYCLES * (advance(coarse, 64) - advance(coarse, 192))
+    deviation = SEARCH_CYCLES * (advance(pair, 128) - advance(pair + 1, 128))
+    return round(NORM_K / turn), round(512 * deviation / turn)
+
+
+async def start_beside_carry(dut, corner, sense, seed, pair=None, scale=1.0):
+    """A plant with 2.4 GHz at the lock codes of sense, started by CONTROL 0x0D from those codes
+    with the NORM and STEP that calibration measures (STEP on pair, if given, and times scale),
+    run to lock."""
+    lock = CARRY_LOCK[sense]
+    pair = lock["pair"] if pair is None else pair
+    plant = Plant(dut, PARAMS[corner], seed=seed)
+    plant.shift = F_TARGET / plant.law_frequency(lock["coarse"], lock["fine"])
+    norm, step = calibration(plant, pair, lock["coarse"])
+    step = round(step * scale)
+    _, carry = calibration(plant, 15, lock["coarse"])
+    await plant.reset()
+    plant.write(STEP, step)
+    preset_writes(plant, coarse=lock["coarse"], fine=lock["fine"], norm=norm)
+
+    # The loop closes with the reference at the lock point, so lock comes well before the
+    # rail count of the track gear can re-centre.
+    ran = await plant.run_until(lambda _: int(dut.state.value) == LOOP_STATE, 200)
+    assert ran < 200, f"{corner} {sense}: the sequencer did not close the loop"
+    plant.place(0.0)
+    ran = await plant.run_until(lambda _: int(dut.lock.value) == 1, 60)
+    assert ran < 60, f"{corner} {sense}: no lock from the preset codes"
+    assert int(dut.coarse.value) == lock["coarse"], f"{corner} {sense}: re-centred before lock"
+    dut._log.info("%s %s: locked at %d/%d, norm %d, STEP %d from %d/%d, carry step %d LSB",
+                  corner, sense, int(dut.coarse.value), int(dut.fine.value), norm, step, pair,
+                  pair + 1, carry)
+    return plant, lock
+
+
+async def watch(plant, cycles):
+    """Lock, sequencer state, band search request and coarse code at the end of each cycle."""
+    dut = plant.dut
+    record = []
+    for _ in range(cycles):
+        await plant.cycle_once()
+        record.append((int(dut.lock.value), int(dut.state.value), int(dut.monitor.research.value),
+                       int(dut.coarse.value)))
+    return record
+
+
+def outage(record):
+    """Cycles with lock low, band search requests, and the coarse codes shown meanwhile."""
+    lost = [entry for entry in record if not entry[0]]
+    searches = sum(entry[2] for entry in record)
+    return len(lost), searches, sorted({entry[3] for entry in lost})
+
+
+async def recentre_across_carry(dut, sense):
+    results = {}
+    for index, corner in enumerate(("tt", "ss", "ff")):
+        plant, lock = await start_beside_carry(dut, corner, sense, seed=50 + index)
+        plant.start_drift(lock["drift"])
+        record = await watch(plant, 200)
+        moved = next((k for k, entry in enumerate(record) if entry[3] != lock["coarse"]), None)
+        assert moved is not None, f"{corner} {sense}: no re-centring within 200 cycles"
+        record += await watch(plant, 200)
+
+        # a lost lock is followed to its end, to report the outage
+        if not all(entry[0] for entry in record):
+            for _ in range(10):
+                if all(entry[0] and entry[1] == LOOP_STATE for entry in record[-50:]):
+                    break
+                record += await watch(plant, 100)
+        lost, searches, shown = outage(record)
+        states = {entry[1] for entry in record}
+        results[corner] = (lost, searches, states)
+        dut._log.info("%s %s: re-centred %d to %d on cycle %d after lock, lock low %.2f us, "
+                      "%d band search requests, states %s, coarse codes while unlocked %s",
+                      corner, sense, lock["coarse"], record[moved][3], moved, lost * 1e-2,
+                      searches, sorted(states), shown)
+    for corner, (lost, searches, states) in results.items():
+        assert lost == 0 and searches == 0 and states == {LOOP_STATE}, \
+            f"{corner} {sense}: lock low {lost * 1e-2:.2f} us, {searches} band searches"
+
+
+@cocotb.test()
+async def recentre_up_across_carry(dut):
+    """Locked at coarse 15 near the upper rail with STEP measured on codes 14 and 15, a drift of
+    +1 ppm/us: the re-centre to coarse 16 crosses the major carry, and at tt, ss and ff lock
+    holds throughout and the sequencer stays in its loop state."""
+    await recentre_across_carry(dut, "up")
+
+
+@cocotb.test()
+async def recentre_down_across_carry(dut):
+    """Locked at coarse 16 near the lower rail with STEP measured on codes 16 and 17, a drift of
+    -1 ppm/us: the re-centre to coarse 15 crosses the major carry, and at tt, ss and ff lock
+    holds throughout and the sequencer stays in its loop state."""
+    await recentre_across_carry(dut, "down")
+
+
+@cocotb.test()
+async def relock_across_carry(dut):
+    """Locked within the rail band at coarse 15 or 16 beside the major carry, then 2 us without
+    reference: the held pair is re-centred across the carry as it is reloaded, and at tt, ss and
+    ff the loop relocks within 1 us with no band search."""
+    results = []
+    for index, corner in enumerate(("tt", "ss", "ff")):
+        for sense in ("up", "down"):
+            plant, lock = await start_beside_carry(dut, corner, sense, seed=60 + index)
+            await plant.run(8)
+            held = (int(dut.monitor.oldest_coarse.value), int(dut.monitor.oldest_fine.value))
+            assert held[0] == lock["coarse"] and (held[1] >= 240 or held[1] < 16), \
+                f"{corner} {sense}: held pair {held} not beside a rail before the gap"
+            await plant.gap(200, return_steps=12.0)
+            first = len(plant.edges_time)
+            record = await watch(plant, 150)
+            relock = plant.lock_time(first)
+            _, searches, _ = outage(record)
+            states = {entry[1] for entry in record}
+            results.append((corner, sense, relock, searches, states, record[-1][3]))
+            dut._log.info("%s %s: held %d/%d, relock %s us at coarse %d, %d band search "
+                          "requests, states %s", corner, sense, *held,
+                          None if relock is None else round(relock * 1e6, 2), record[-1][3],
+                          searches, sorted(states))
+    for corner, sense, relock, searches, states, coarse in results:
+        assert relock is not None and relock * 1e6 <= RELOCK_US, f"{corner} {sense}: {relock}"
+        assert searches == 0 and states == {LOOP_STATE}, f"{corner} {sense}: band search"
+        assert coarse == CARRY_LOCK[sense]["across"], f"{corner} {sense}: coarse {coarse}"
 
 
 # ---------------------------------------------------------------------------------------------

@@ -47,10 +47,29 @@ CASES = {
         "five_missing_edges", "two_garbled_words",
         "gap_each_fraction", "target_across_coarse_step", "drift_one_percent",
         "relock_fine_at_rail", "band_search_after_failed_relocks", "retimer_delay_sweep", "preset_half_period",
-        "track_with_restored_windows", "registers_while_locked", "oscillator_dead"]),
+        "track_with_restored_windows", "registers_while_locked", "oscillator_dead",
+        "recentre_up_across_carry", "recentre_down_across_carry", "relock_across_carry"]),
 }
 
-PARAMS = [(module, toplevel, case) for module, (toplevel, cases) in CASES.items() for case in cases]
+# Cases that fail now, strictly: one that starts to pass fails until its entry goes.
+CARRY = ("the bank tables in sizing/tables step 1.22, 1.18 and 1.27 times bit 0 from coarse 15 "
+         "to 16 at tt, ss and ff, so a track re-centre across that carry by the STEP measured "
+         "beside it lands 21 to 29 LSB off, lock falls and band search runs again")
+KNOWN_FAILURES = {
+    "tb_top.recentre_up_across_carry": CARRY,
+    "tb_top.recentre_down_across_carry": CARRY,
+}
+
+
+def case_param(module, toplevel, case):
+    name = f"{module}.{case}"
+    marks = [pytest.mark.xfail(strict=True, reason=KNOWN_FAILURES[name])] \
+        if name in KNOWN_FAILURES else []
+    return pytest.param(module, toplevel, case, id=name, marks=marks)
+
+
+PARAMS = [case_param(module, toplevel, case)
+          for module, (toplevel, cases) in CASES.items() for case in cases]
 
 
 @pytest.fixture(scope="session")
@@ -58,7 +77,7 @@ def build_root(tmp_path_factory):
     return Path(os.environ.get("LOGIC_BUILD_DIR") or tmp_path_factory.mktemp("logic"))
 
 
-@pytest.mark.parametrize("module,toplevel,case", PARAMS, ids=[f"{m}.{c}" for m, _, c in PARAMS])
+@pytest.mark.parametrize("module,toplevel,case", PARAMS)
 def test_case(module, toplevel, case, build_root):
     runner = get_runner("icarus")
     build_dir = build_root / toplevel

@@ -297,7 +297,9 @@ tap-0 phase 12 + tap-buffer delay + retimer delay and cnt12 twelve steps later, 
 each reference edge, and DCO/32 on ckdiv. The law was fitted through coarse codes 0, 1, 3, 7, 15
 and 31, and x places every coarse code between those by its switched units in
 `sizing/tables/coarse_bank_<corner>.csv`, so the steps at the carries are the bank's. The cases
-are listed below.
+are listed below. recentre_up_across_carry and recentre_down_across_carry fail with the present
+bank tables, whose step from coarse 15 to 16 is 1.18 to 1.27 times bit 0's, and
+`tests/logic/test_logic.py` marks them as strict expected failures.
 
 | Case | Checks |
 |---|---|
@@ -317,6 +319,9 @@ are listed below.
 | track_with_restored_windows | windows read back and restored, started in track: no window step, lock within 1 us |
 | registers_while_locked | mode and trim writes follow on the pins, read-back matches, lock held |
 | oscillator_dead | no ckr: osc_dead in STATUS, lock low, mid codes |
+| recentre_up_across_carry | at each corner, lock at 15/243 with STEP from codes 14 and 15, +1 ppm/us: re-centre to 16 with lock held and no band search |
+| recentre_down_across_carry | at each corner, lock at 16/12 with STEP from codes 16 and 17, -1 ppm/us: re-centre to 15 with lock held and no band search |
+| relock_across_carry | at each corner, locked beside a rail at 15 or 16, 2 us gap: held pair re-centred across the carry, relock within 1 us, no band search |
 
 ## 8. Timing
 
