@@ -56,16 +56,22 @@ module lock_monitor #(
     // ---------------------------------------------------------------------------------------------
 
     // Codes shift in only while locked, so the held pair is one that the loop had at lock at
-    // least four cycles before the event.
+    // least four cycles before the event. After the codes move by the measured coarse step (a
+    // track re-centre, or a held pair re-centred as it is loaded) the shift pauses until
+    // LOCK_CYCLES valid samples in a row fall within 2 steps. Lock stays high across a track
+    // re-centre and the phase shows a missed step only a few cycles later, so without the pause
+    // the held pair could carry that miss.
 
     logic [7:0] fine_history   [HISTORY];
     logic [4:0] coarse_history [HISTORY];
 
     // A held fine code near a rail is re-centred as it is reloaded, so the relock does not
     // start by waiting out the rail count. The re-centred pair is off by the error of the
-    // measured coarse step (3 % of about 115 LSB from an 8-cycle search measurement, 200 ppm),
-    // which the track gear's integrator takes over 1 us to remove: held_moved makes such a
-    // relock start in the acquisition gear.
+    // measured coarse step: the rounding of the 8-cycle search measurement (one TDC step in
+    // about 30, 3 %) and about 2 % between the step measured and the neighbouring step crossed.
+    // CARRY_FIGURE: the steps at the carries are within N % of bit 0's in the bank tables.
+    // The track gear's integrator takes over 1 us to remove 3 % of a step (200 ppm), so
+    // held_moved makes such a relock start in the acquisition gear.
 
     assign oldest_fine   = fine_history[HISTORY-1];
     assign oldest_coarse = coarse_history[HISTORY-1];
@@ -97,6 +103,8 @@ module lock_monitor #(
     logic [8:0] timer;
     logic [6:0] rail_count;
     logic       attempt_done;
+    logic       history_hold;
+    logic [4:0] fresh_run;
 
     assign attempt_done = !lock && (relocking ? timer == 9'(RELOCK_LIMIT)
                                               : timer == 9'(ACQUIRE_LIMIT));
@@ -121,6 +129,8 @@ module lock_monitor #(
             failures      <= '0;
             timer         <= '0;
             rail_count    <= '0;
+            history_hold  <= 1'b0;
+            fresh_run     <= '0;
             for (int k = 0; k < HISTORY; k++) begin
                 fine_history[k]   <= 8'd128;
                 coarse_history[k] <= 5'd16;
@@ -143,6 +153,8 @@ module lock_monitor #(
                 rail_count <= '0;
                 lost_seen  <= 1'b0;
                 relocking  <= 1'b0;
+                history_hold <= 1'b0;
+                fresh_run    <= '0;
             end else if (!was_active) begin
                 for (int k = 0; k < HISTORY; k++) begin
                     fine_history[k]   <= fine;
@@ -229,7 +241,22 @@ module lock_monitor #(
                     end
                 end
 
-                if (lock) begin
+                // history pause after a move by the coarse step
+                if ((reload || restore) && held_moved) begin
+                    history_hold <= 1'b1;
+                    fresh_run    <= '0;
+                end else if (history_hold && valid) begin
+                    if (!near) begin
+                        fresh_run <= '0;
+                    end else if (fresh_run == 5'(LOCK_CYCLES - 1)) begin
+                        history_hold <= 1'b0;
+                        fresh_run    <= '0;
+                    end else begin
+                        fresh_run <= fresh_run + 5'd1;
+                    end
+                end
+
+                if (lock && !history_hold) begin
                     for (int k = HISTORY - 1; k > 0; k--) begin
                         fine_history[k]   <= fine_history[k-1];
                         coarse_history[k] <= coarse_history[k-1];
@@ -244,11 +271,15 @@ module lock_monitor #(
                     if (rail_count == 7'(RAIL_CYCLES - 1)) begin
                         rail_count <= '0;
                         if (fine >= 8'(256 - RAIL_MARGIN) && coarse != 5'd31) begin
-                            recentre_up <= 1'b1;
-                            adjust      <= -$signed({2'b00, step});
+                            recentre_up  <= 1'b1;
+                            adjust       <= -$signed({2'b00, step});
+                            history_hold <= 1'b1;
+                            fresh_run    <= '0;
                         end else if (fine < 8'(RAIL_MARGIN) && coarse != 5'd0) begin
                             recentre_down <= 1'b1;
                             adjust        <= $signed({2'b00, step});
+                            history_hold  <= 1'b1;
+                            fresh_run     <= '0;
                         end
                     end
                 end else begin

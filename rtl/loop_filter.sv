@@ -14,9 +14,9 @@
 // acquisition gains, and the integrator also takes (kp_acq - kp_track)*norm*e, half of its
 // proportional product because KP_ACQ is twice KP_TRACK, so the code does not jump.
 // A coarse re-centring (adjust_en) moves the integrator by the coarse step and returns the
-// filter to the acquisition gear for ACQ_CYCLES valid samples: the measured step carries about
-// 3 % of error, and the acquisition gear's integrator removes the frequency hit eight times as
-// fast as the track gear's.
+// filter to the acquisition gear for ACQ_CYCLES valid samples: the measured step misses the step
+// crossed by a few per cent, and the acquisition gear's integrator removes the frequency hit
+// eight times as fast as the track gear's.
 
 module loop_filter #(
     parameter int KP_TRACK   = 24,

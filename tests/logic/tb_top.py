@@ -446,6 +446,34 @@ async def recentre_down_across_carry(dut):
 
 
 @cocotb.test()
+async def recentre_with_short_step(dut):
+    """STEP written 20 % short of the step from coarse 15 to 16, so a track re-centre lands 20 %
+    of a step off: the held pair stays the one from before the re-centre, is re-centred as it is
+    loaded after lock falls, and the loop locks again within 1 us at coarse 16 with no band
+    search."""
+    plant, lock = await start_beside_carry(dut, "tt", "up", seed=58, pair=15, scale=0.8)
+    plant.start_drift(lock["drift"])
+    record = []
+    while len(record) < 200 and (not record or record[-1][3] == lock["coarse"]):
+        record += await watch(plant, 1)
+    moved = len(record) - 1
+    assert record[-1][3] != lock["coarse"], "no re-centring within 200 cycles"
+    held = []
+    for _ in range(20):
+        record += await watch(plant, 1)
+        held.append((int(dut.monitor.oldest_coarse.value), int(dut.monitor.oldest_fine.value)))
+    record += await watch(plant, 180)
+    lost, searches, shown = outage(record)
+    dut._log.info("short STEP: re-centred on cycle %d after lock, held pairs after it %s, lock "
+                  "low %.2f us, %d band search requests, coarse codes while unlocked %s", moved,
+                  sorted(set(held)), lost * 1e-2, searches, shown)
+    assert all(pair[0] == lock["coarse"] and pair[1] >= 240 for pair in held), f"held {held}"
+    assert 0 < lost <= RELOCK_US * 100, f"lock low {lost * 1e-2:.2f} us"
+    assert searches == 0 and {entry[1] for entry in record} == {LOOP_STATE}, "band search"
+    assert record[-1][0] == 1 and record[-1][3] == lock["across"]
+
+
+@cocotb.test()
 async def relock_across_carry(dut):
     """Locked within the rail band at coarse 15 or 16 beside the major carry, then 2 us without
     reference: the held pair is re-centred across the carry as it is reloaded, and at tt, ss and

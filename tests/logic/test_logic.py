@@ -48,13 +48,14 @@ CASES = {
         "gap_each_fraction", "target_across_coarse_step", "drift_one_percent",
         "relock_fine_at_rail", "band_search_after_failed_relocks", "retimer_delay_sweep", "preset_half_period",
         "track_with_restored_windows", "registers_while_locked", "oscillator_dead",
-        "recentre_up_across_carry", "recentre_down_across_carry", "relock_across_carry"]),
+        "recentre_up_across_carry", "recentre_down_across_carry", "recentre_with_short_step",
+        "relock_across_carry"]),
 }
 
 # Cases that fail now, strictly: one that starts to pass fails until its entry goes.
 CARRY = ("the bank tables in sizing/tables step 1.22, 1.18 and 1.27 times bit 0 from coarse 15 "
          "to 16 at tt, ss and ff, so a track re-centre across that carry by the STEP measured "
-         "beside it lands 21 to 29 LSB off, lock falls and band search runs again")
+         "beside it lands 21 to 29 LSB off and lock falls for up to 0.6 us")
 KNOWN_FAILURES = {
     "tb_top.recentre_up_across_carry": CARRY,
     "tb_top.recentre_down_across_carry": CARRY,

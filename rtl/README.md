@@ -181,16 +181,21 @@ The lock monitor reads the registered phase error pe = e >>> 1 TDC steps (e is h
 16 valid samples in a row within 2 steps whose first and last differ by at most one step, which
 bounds the mean frequency over them to about 100 ppm. Dropped samples neither count nor break the
 run. Lock is lost after three valid samples in a row more than 4 steps away. The codes shift into
-a five-deep history only while locked, so the held pair is at least four cycles old.
+a five-deep history only while locked, so the held pair is at least four cycles old. After the
+codes move by the coarse step (a track re-centre, or a held pair re-centred as it is loaded), the
+history pauses until 16 valid samples in a row fall within 2 steps, so the held pair never comes
+from the cycles just after a re-centre.
 
 Two dropped samples in a row while locked return the filter and the coarse code to the held pair,
 and the detector carries on. On loss of lock, or when the reference is declared lost, the filter
 and the coarse code take the held pair, the detector restarts, and the loop relocks in the track
 gear. A held fine code within
 16 LSB of a rail is re-centred as it is reloaded (coarse one code toward the centre, fine moved by
-the coarse step), and that relock starts in the acquisition gear instead: the measured step
-carries the error of the band search's 8-cycle measurement, about 3 % of the step, which the
-track gear's integrator takes over 1 us to remove. A relock that has not
+the coarse step), and that relock starts in the acquisition gear instead. The measured step
+carries the rounding of the band search's 8-cycle measurement, about 3 % of the step, and the
+tuning law's steps change by about 2 % from one pair of codes to the next. CARRY_FIGURE: the
+steps at the carries are within N % of bit 0's in the bank tables. The track gear's integrator
+takes over 1 us to remove 3 % of a step. A relock that has not
 locked after 100 cycles is tried once more from the held pair, and a second failure, or a first
 acquisition without lock after 400 cycles, sends the sequencer back to band search.
 
@@ -321,6 +326,7 @@ bank tables, whose step from coarse 15 to 16 is 1.18 to 1.27 times bit 0's, and
 | oscillator_dead | no ckr: osc_dead in STATUS, lock low, mid codes |
 | recentre_up_across_carry | at each corner, lock at 15/243 with STEP from codes 14 and 15, +1 ppm/us: re-centre to 16 with lock held and no band search |
 | recentre_down_across_carry | at each corner, lock at 16/12 with STEP from codes 16 and 17, -1 ppm/us: re-centre to 15 with lock held and no band search |
+| recentre_with_short_step | STEP 20 % short of the step from 15 to 16: held pair from before the re-centre, lock back within 1 us, no band search |
 | relock_across_carry | at each corner, locked beside a rail at 15 or 16, 2 us gap: held pair re-centred across the carry, relock within 1 us, no band search |
 
 ## 8. Timing
