@@ -390,10 +390,10 @@ class Plant:
 
     def lock_time(self, first=0, target=9):
         """Start of lock by the model's measurement, s from the edge index first, or None."""
+        if len(self.edges_time) - first < 17:
+            return None
         times, relative, frequency = self.phase_record(first)
         point = self.lock_point(target)
-        if relative.size < 17:
-            return None
         settled = np.mean(relative[-16:])
         nearest = point + TAPS * round((settled - point) / TAPS)
         try:

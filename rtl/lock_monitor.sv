@@ -69,7 +69,8 @@ module lock_monitor #(
     // start by waiting out the rail count. The re-centred pair is off by the error of the
     // measured coarse step: the rounding of the 8-cycle search measurement (one TDC step in
     // about 30, 3 %) and about 2 % between the step measured and the neighbouring step crossed.
-    // CARRY_FIGURE: the steps at the carries are within N % of bit 0's in the bank tables.
+    // Every unit of every coarse bit switches the same capacitance, so the steps at the carries
+    // are within 1 % of bit 0's (sizing/tables/coarse_bank_*.csv).
     // The track gear's integrator takes over 1 us to remove 3 % of a step (200 ppm), so
     // held_moved makes such a relock start in the acquisition gear.
 

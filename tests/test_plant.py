@@ -70,12 +70,13 @@ def test_carry_takes_the_table_step(corner, carry):
     assert measured == pytest.approx(table, rel=1e-12)
 
 
-def test_committed_tt_table_steps_1_22_at_the_major_carry():
-    units = plant.load_bank("tt")
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_committed_tables_step_within_1_percent_at_the_carries(corner):
+    units = plant.load_bank(corner)
     position = plant.coarse_positions(units)
-    assert units[16] - units[15] == pytest.approx(1.22, abs=0.005)
-    assert position[16] - position[15] == pytest.approx(1.22 * 16 / (units[31] - units[15]),
-                                                        abs=0.005)
+    for low in (7, 15, 23):
+        assert units[low + 1] - units[low] == pytest.approx(1.0, abs=0.01)
+        assert position[low + 1] - position[low] == pytest.approx(1.0, abs=0.02)
 
 
 def test_binary_table_places_every_code_on_itself(tmp_path):

@@ -6,6 +6,9 @@
 #                 reset, top)
 # pytest tests/logic runs the same cases one by one.
 
+# the cases import model.plant and tests/logic/reference.py from the repository root
+export PYTHONPATH := $(abspath ../..)$(if $(PYTHONPATH),:$(PYTHONPATH))
+
 SIM           ?= icarus
 TOPLEVEL_LANG ?= verilog
 RTL_DIR       := $(abspath ../../rtl)

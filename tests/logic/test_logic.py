@@ -53,13 +53,7 @@ CASES = {
 }
 
 # Cases that fail now, strictly: one that starts to pass fails until its entry goes.
-CARRY = ("the bank tables in sizing/tables step 1.22, 1.18 and 1.27 times bit 0 from coarse 15 "
-         "to 16 at tt, ss and ff, so a track re-centre across that carry by the STEP measured "
-         "beside it lands 21 to 29 LSB off and lock falls for up to 0.6 us")
-KNOWN_FAILURES = {
-    "tb_top.recentre_up_across_carry": CARRY,
-    "tb_top.recentre_down_across_carry": CARRY,
-}
+KNOWN_FAILURES = {}
 
 
 def case_param(module, toplevel, case):

@@ -193,8 +193,10 @@ gear. A held fine code within
 16 LSB of a rail is re-centred as it is reloaded (coarse one code toward the centre, fine moved by
 the coarse step), and that relock starts in the acquisition gear instead. The measured step
 carries the rounding of the band search's 8-cycle measurement, about 3 % of the step, and the
-tuning law's steps change by about 2 % from one pair of codes to the next. CARRY_FIGURE: the
-steps at the carries are within N % of bit 0's in the bank tables. The track gear's integrator
+tuning law's steps change by about 2 % from one pair of codes to the next. Every unit of every
+coarse bit switches the same capacitance, so the steps at the carries are within 1 % of bit 0's
+(`sizing/tables/coarse_bank_*.csv`: 15 to 16 is 1.000, 0.995 and 1.010 times bit 0 at tt, ss and
+ff). The track gear's integrator
 takes over 1 us to remove 3 % of a step. A relock that has not
 locked after 100 cycles is tried once more from the held pair, and a second failure, or a first
 acquisition without lock after 400 cycles, sends the sequencer back to band search.
