@@ -409,3 +409,21 @@ stands in ``signoff/pending``.
      - medium
      - Open. Waits for a tap buffer that takes tap 0 against tap 12 and rejects their common mode.
      - ``tap_common_mode`` (pending), row ``det_jitter``.
+
+6. Faults found in use
+======================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - CB1
+     - Coarse 15 to 16 stepped 1.22 bit-0 steps; re-centring across it lost lock and ran band search.
+     - high
+     - Unit-cell bank; history paused after re-centres.
+     - Cases ``recentre_*_across_carry``, ``relock_across_carry``.

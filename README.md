@@ -20,39 +20,45 @@ ref_in ─ refbuf ─ fref tree ─┬─ 24 saff ◄── tap[23:0] ◄──�
 
 ## 1. Results
 
-The table gives every row of the specification as the sign-off run of commit d63d280 measured it
-(`.ci/run` on a clean clone, 8 cores, 2026-12-23, signoff's `spec/table.md`), worst over tt, ss and ff.
-Figures are from schematics with estimated wire loads; no block is drawn yet. Rows not met stand in
-`signoff/pending` with their reason.
+The table gives every row of the specification, worst over tt, ss and ff. The rows of the ring, TDC,
+model, loop and logic benches come from `signoff sim` of each bench at tt, ss and ff on the unit-cell
+coarse bank (commits b018ab3 and c6f37a4, 2026-12-24, `doc/runs.md` section 21); the retime and
+output-divider rows, whose circuits that change did not touch, from the sign-off run of commit
+d63d280 (`.ci/run` on a clean clone, 8 cores, 2026-12-23, signoff's `spec/table.md`). Inside the
+operating range the ring fails at two crossing corners: at ss, 1.71 V and -40 °C it does not settle
+into a clean forward wave (fine_overlap 0.316 against 1.5), and at ff, 1.71 V and 125 °C a backward
+start stays backward; with fast transistors against high res and cap, fine_overlap is 0.946
+(`signoff/pending`). Figures are from schematics with estimated wire loads; no block is drawn yet.
+Rows not met stand in `signoff/pending` with their reason.
 
 | Row | Limit | Worst (corner) | Status |
 |---|---|---|---|
-| range_low, lowest frequency | at most 2.34 GHz | 2.297 GHz (ff) | met, schematic |
-| range_high, highest frequency | at least 2.46 GHz | 2.549 GHz (ss) | met, schematic |
-| fine_overlap, fine range over larger coarse step | at least 1.5 | 1.548 (ss) | met, schematic |
-| fine_lsb | at most 150 kHz | 148.0 kHz (tt) | met, schematic |
+| range_low, lowest frequency | at most 2.34 GHz | 2.298 GHz (ff) | met, schematic |
+| range_high, highest frequency | at least 2.46 GHz | 2.543 GHz (ss) | met, schematic |
+| fine_overlap, fine range over larger coarse step | at least 1.5 | 1.574 (ss) | met, schematic |
+| fine_lsb | at most 150 kHz | 147.4 kHz (tt) | met, schematic |
 | ring_direction, starts ending backward | 0 | 0 | met, schematic |
 | capture_margin | at least 50 ps | 148.1 ps (ss) | met, schematic |
 | capture_errors | 0 | 0 | met, schematic |
 | ckr_mtbf | at least 10 years | 2.2e16 years (ss) | met, schematic |
-| tdc_step | at most 20 ps | 19.32 ps (ff), 19.05 to 19.32 ps | met, schematic |
+| tdc_step | at most 20 ps | 19.32 ps (ff), 19.20 to 19.32 ps | met, schematic |
 | tdc_dnl, ten mismatch samples | at most 0.5 LSB | 0.51 to 2.36 LSB, 0 to 24 garbled words a sample | pending |
-| cold_lock | at most 4 us | 3.32 us (ss) | met, model around the RTL |
-| relock | at most 1 us | 0.53 us (tt) | met, model around the RTL |
-| bandwidth | 1.05 to 1.95 MHz | 1.457 to 1.506 MHz | met, model |
-| peaking | at most 1.5 dB | 0.93 dB (tt) | met, model |
-| jitter, 10 kHz to 50 MHz | at most 3 ps (ss) | 1.24 ps (TDC 1.03, DCO 0.20, fine 0.66) | met, model |
-| counter_margin | at least 10 % | 32.5 % (ss) | met, schematic |
-| lock_typical, closed loop from half a DCO period | at most 1 us | 0.47 us (tt) | met, settling run |
-| transistor_lock | at most 1 us | 0.59 us (ss) | met, settling run |
+| cold_lock | at most 4 us | 3.19 us (ss) | met, model around the RTL |
+| relock | at most 1 us | 0.54 us (tt) | met, model around the RTL |
+| bandwidth | 1.05 to 1.95 MHz | 1.426 to 1.468 MHz | met, model |
+| peaking | at most 1.5 dB | 0.94 dB (tt) | met, model |
+| jitter, 10 kHz to 50 MHz | at most 3 ps (ss) | 1.24 ps (TDC 1.03, DCO 0.23, fine 0.66) | met, model |
+| counter_margin | at least 10 % | 32.8 % (ss) | met, schematic |
+| lock_typical, closed loop from half a DCO period | at most 1 us | 0.46 us (tt) | met, settling run |
+| transistor_lock | at most 1 us | 0.70 us (ff) | met, settling run |
 | transistor_count | 0 | 0 at tt, ss and ff | met, ten cycles on transistors |
 | transistor_sign | +1 | +1 at tt, ss and ff | met, ten cycles on transistors |
-| model_phase_step | at most 20 % | 14.53 % (ss), 8.50 % (tt), 5.77 % (ff) | met, ten cycles on transistors and settling run |
-| model_freq_step | at most 20 % | 2.44 % (ff) | met, settling run |
-| det_jitter | at most 4 ps | 3.54 ps (ss), 3.07 ps (tt), 2.07 ps (ff); the ring's own period spread 1.66, 1.54 and 1.37 ps | met, ten cycles on transistors |
-| power | at most 30 mW | 23.40 mW (tt) | met, transistors |
+| model_phase_step | at most 20 % | 11.94 % (ss), 6.74 % (tt), 5.37 % (ff) | met, ten cycles on transistors and settling run |
+| model_freq_step | at most 20 % | 3.57 % (ss) | met, settling run |
+| det_jitter | at most 4 ps | 3.75 ps (ss), 3.06 ps (tt), 2.08 ps (ff); the ring's own period spread 1.64, 1.52 and 1.44 ps | met, ten cycles on transistors |
+| power | at most 30 mW | 23.41 mW (tt) | met, transistors |
 | out_modes, out_duty, out_glitch | 4, at most 5 %, 0 | 4, 2.26 % (ss), 0 | met, schematic |
-| logic_failures, logic_tests, logic_reset | 0, at least 18, 0 | 0, 57, 0 | met, RTL |
+| logic_failures, logic_tests, logic_reset | 0, at least 18, 0 | 0, 61, 0 | met, RTL |
 | logic_setup, logic_hold, logic_drc, logic_antenna, logic_power | | | pending, flow not built |
 
 The project's own configuration adds a row on the output path, which the table below gives from the
@@ -101,7 +107,7 @@ Longer runs outside CI, each recorded in `doc/runs.md`, failures too:
 |---|---|
 | `make crossings` | The ring, retime and output-divider benches at the crossing corners, one run at a time: ss at 1.71 V and -40 C, and ff at 1.71 V and 125 C. `CROSSINGS=ss_rc_low,ff_rc_high` crosses the passives against the transistors instead. |
 | `make lock_200`, `make settle_transistor` | The ten cycles in lock at 200 steps a DCO cycle, and the settling run on the hybrid level (transistor samplers, tree, tap buffers and retimers) at every corner and on the whole transistor deck at tt; hours each. |
-| `make tdc`, `make ring_drift`, `make sizing`, `make saff_offset` | The TDC bench at tt, ss and ff without mismatch; the ring's frequency drift after start-up; the gm/ID and delay tables; the sampler's offset over mismatch samples. |
+| `make tdc`, `make ring_drift`, `make sizing`, `make coarse_bank`, `make saff_offset` | The TDC bench at tt, ss and ff without mismatch; the ring's frequency drift after start-up; the gm/ID and delay tables; the switched capacitance of every coarse code at tt, ss and ff (about 4 CPU minutes a corner); the sampler's offset over mismatch samples. |
 
 The project needs the sign-off command `signoff` on the machine. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
@@ -112,7 +118,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 | Folder | Contents |
 |---|---|
 | `analog/` | One block a file. Leaves are listed in `signoff/tolringclock.toml`; `rtwo_ring.spice`, `tdc.spice` and `pll_analog.spice` are levels that the benches include. |
-| `sizing/` | gm/ID and inverter delay tables from ngspice sweeps (`make sizing`), and `bank.py`, the overlap of the fine and coarse banks per code. |
+| `sizing/` | gm/ID and inverter delay tables from ngspice sweeps (`make sizing`), `bank.py`, the overlap of the fine and coarse banks per code, and the coarse bank table of every code on the segment's netlist (`make coarse_bank`), which the logic bench's plant reads. |
 | `rtl/` | SystemVerilog of the logic, top `tolringclock_logic` (register map and start-up in `rtl/README.md`), and its d_cosim wrapper. |
 | `model/` | The sampled loop model, the plant that the logic bench closes around the RTL, the measurement functions, and the line and rotary phase-noise expressions. |
 | `benches/` | `pllbench.py` and one module for each bench (ring, retime, tdc, model, loop, outdiv, logic, saff), and the ring drift bench. The loop bench keeps its deck writer in `loop_deck.py`, its waveform readers in `loop_waves.py`, its runs in `loop_runs.py` and its figures in `loop_figures.py`. |

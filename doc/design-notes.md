@@ -331,3 +331,9 @@ against 150.
 |---|---|---|
 | det_jitter, capture_errors and fine_lsb missed at ss with the new tree and tap buffer together. | The tap buffer alone (b982d45, without the new tree, branch tapcm at 640d20e) gives det_jitter 4.258 ps at ss against 3.539 with the former buffer in the same hands' rerun, with capture_margin 150.5 ps and no count errors, so det_jitter follows the tap buffer; the output periods dip about 1.9 ps 0.4 to 0.8 ns after each fl0 edge with either buffer, so the taps' common mode is not that pattern's cause. The rest is not separated: the tap buffer changes the taps' load and the delay from tap to CK, the tree the delay from fref to FL0 and FL12, and no run has taken them one at a time in the loop, retime and ring benches at ss. | Open. Both stay on their branches, and the open parts stand in `signoff/pending` (edge_spread, tap_common_mode). |
 
+
+## 20. Coarse bank carries
+
+| Failure | Cause | Fix |
+|---|---|---|
+| A chip locked next to the coarse bank's major carry (coarse 15, fine near its upper rail) lost lock at the track re-centre and ran band search again: lock low for 3.55, 3.73 and 3.56 us at tt, ss and ff, the output stepping through coarse 8, 12, 14, 15 and 16 (logic bench case `recentre_up_across_carry`, and `recentre_down_across_carry` the other way, on branch carry at 870659b). | The bank was binary in its caps but not in what hung on their plates. Bit 0's switch, keeper and strap left more capacitance a unit in series with the cap when off than the wider bits' did, so C1 to C4 were 2.033, 4.108, 8.279 and 16.64 times C0 at tt and the step from 15 to 16 was 1.22 times bit 0's (1.18 at ss, 1.27 at ff; `sizing/coarse_bank.py` at 25fc811). The re-centre moves fine by the one step that band search measured beside the carry, so it landed 21 to 29 LSB off. Lock stayed high for a few cycles after it, so the codes of those cycles went into the history and the held pair was off too. The logic bench's plant had a smooth coarse law through codes 0, 1, 3, 7, 15 and 31, none beside a carry, so no case crossed one. The ring bench's least fine_over_coarse (1.548 at ss, section 11) came from the same steps. | Each coarse bit is 2^k copies of one unit cell: a 6.6 fF cap, two 1 um switch fingers around its own plate stripe, a minimum keeper with its own plate stripe (line stripes shared) and a 0.2 fF strap. The step from 15 to 16 is now 1.0001, 0.9950 and 1.0098 times bit 0 at tt, ss and ff (b018ab3). The ss and ff departures come from the kit's model of each bit's switches as one multi-finger device: at ff with every unit a device of its own the bank is binary to 1e-4, at about three times the CPU. The lock monitor pauses its code history after a move by the coarse step until 16 valid samples in a row fall within 2 steps (c9dcba0). The plant places every coarse code by the bank table of its corner. |

@@ -1642,3 +1642,61 @@ design meets were missed at ss, so neither change is in the design (design notes
 
 det_jitter (4 ps), capture_errors (0) and fine_lsb (150 kHz) are missed at ss; which change moves
 each was not separated.
+
+## 21. Coarse bank of one unit cell
+
+The coarse bank was rebuilt as 2^k copies of one unit cell a bit (b018ab3) and the logic bench's
+plant was given the bank's own steps (design notes section 20). The tables come from
+`python3 sizing/coarse_bank.py --corner C`, about 4 CPU minutes a corner, one run a corner. Each
+bench was then run with `signoff sim signoff/tolringclock.toml BENCH --corner tt,ss,ff -j 3 --out
+build/signoff/v_BENCH` (the ring at b018ab3 as `ring_unit2`; the model, loop and TDC on the same
+netlists with the plant of the merge f123d7a; the TDC with `--samples 0`), up to eight runs side by
+side on this 8-core host, so the CPU minutes are higher than in a `.ci/run`.
+
+### 21.1 Coarse bank tables
+
+The step from 15 to 16, and each bit, over bit 0's switched capacitance on one line of one segment.
+
+| Netlist | Corner | Bit 0 (fF) | Bits 1 to 4 over bit 0 | 7 to 8, 15 to 16, 23 to 24 |
+|---|---|---|---|---|
+| before (25fc811) | tt | 5.089 | 2.0334, 4.1086, 8.2797, 16.6419 | 1.1376, 1.2202, 1.1376 |
+| before | ss | 6.416 | 2.0254, 4.0854, 8.2226, 16.5176 | 1.1118, 1.1842, 1.1118 |
+| before | ff | 3.920 | 2.0504, 4.1527, 8.3819, 16.8598 | 1.1788, 1.2748, 1.1788 |
+| unit cells (b018ab3) | tt | 5.205 | 2.0000, 4.0000, 8.0000, 16.0001 | 1.0000, 1.0001, 1.0000 |
+| unit cells | ss | 6.540 | 1.9985, 3.9958, 7.9904, 15.9797 | 0.9961, 0.9950, 0.9961 |
+| unit cells | ff | 4.026 | 2.0028, 4.0082, 8.0186, 16.0394 | 1.0076, 1.0098, 1.0076 |
+| unit cells, every unit's switch and keeper a device of its own (a first keeper geometry, the line stripe not shared; by hand, `--segment`) | ff | 4.009 | 2.0000, 4.0000, 8.0000, 16.0000 | 1.0000, 1.0000, 1.0000 |
+
+A first cut of the unit cell gave every keeper its own line stripe as well. Its ring ran 0.3 %
+slower at tt, the lock code moved from 13 to 12, and fine_lsb read 155.5 kHz against 150
+(`ring_unit`, not kept): the sweep measures code 12 at fine 0 right after bit 3 turns on, while the
+frequency still falls by about 2 MHz a nanosecond (2427.2, 2425.7, 2423.4 and 2422.0 MHz in
+successive 0.6 ns bins of that window), so its fine range read 39.6 MHz against 37.0 at code 13.
+Shared line stripes put the fixed load back near the former one.
+
+### 21.2 Benches
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| ring: f_low_ghz, f_high_ghz, fine_over_coarse, fine_lsb_khz (judged at tt), lock code, ring_power_mw, swing_min_v, backward_runs, CPU minutes | 2.1344, 2.6568, 1.835, 147.4, 13/115, 13.73, 1.228, 0, 18.2 | 1.9878, 2.5429, 1.574, 161.4, 6/121, 14.94, 1.206, 0, 18.2 | 2.2975, 2.7881, 2.347, 149.4, 24/113, 13.66, 1.194, 0, 18.0 |
+| model: cold_lock_us, relock_us, bw_mhz, peaking_db, jitter_rms_ps (TDC, DCO, fine), counter_margin_pct, norm, CPU minutes | 2.982, 0.54, 1.426, 0.937, 1.205 (1.019, 0.252, 0.592), 67.1, 35, 9.6 | 3.192, 0.43, 1.462, 0.925, 1.241 (1.030, 0.225, 0.655), 32.8, 32, 8.7 | 2.942, 0.49, 1.468, 0.923, 1.202 (1.032, 0.272, 0.553), 109.3, 38, 10.6 |
+| tdc (no mismatch): freq_ghz, step_max_ps, dnl_max_lsb, resolution_ps | 2.3338, 19.244, 0.0769, 1.552 | 2.3379, 19.201, 0.0765, 1.500 | 2.3399, 19.321, 0.0841, 1.500 |
+| logic (no corner): cases, failures, CPU minutes | 61, 0, 3.9 | | |
+| loop: lock_us (settling run), count_errors, correction_sign, det_jitter_pp_ps (ring's own), phase and frequency step deviation from the model (%), power_mw, CPU minutes | 0.46, 0, +1, 3.06 (1.52), 6.74, 1.04, 23.41, 43.6 | 0.57, 0, +1, 3.75 (1.64), 11.94, 3.57, 23.77, 39.9 | 0.70, 0, +1, 2.08 (1.44), 5.37, 1.89, 24.22, 47.1 |
+
+Against the ring bench at 0e24e4f (section 7) the least fine_over_coarse rose from 1.757, 1.548 and
+2.056 to 1.835, 1.574 and 2.347, and now falls at code 25 at every corner, beside the step from 24
+to 25 at fine 0, which the sweep measures just after bit 4 turns on (section 21.1). `make unit`
+(`pytest tests`) gave 429 passed.
+
+The ring bench at the crossing corners on b018ab3 (`signoff sim build/crossings.toml ring --corner
+ss_cold,ff_rc_high -j 2`, then ff_hot,ss_rc_low the same way):
+
+| Figure | ss_cold | ff_hot | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|
+| f_low_ghz, f_high_ghz | 1.9836, 2.6347 | 2.2487, 2.6921 | 2.2472, 2.6800 | 2.0071, 2.6587 |
+| fine_over_coarse (at least 1.5) | 0.316, **missed** (code 24) | 2.338 | 2.083 | 0.946, **missed** (code 12) |
+| backward_runs (0) | 0 | 1, **missed** | 1, **missed** | 0 |
+| ring_power_mw, swing_min_v | 6.84, 0.799 | 20.46, 1.376 | 18.64, 1.317 | 10.66, 0.978 |
+| CPU minutes | 19.1 | 18.6 | 19.2 | 21.4 |
+
