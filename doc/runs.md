@@ -1700,3 +1700,28 @@ ss_cold,ff_rc_high -j 2`, then ff_hot,ss_rc_low the same way):
 | ring_power_mw, swing_min_v | 6.84, 0.799 | 20.46, 1.376 | 18.64, 1.317 | 10.66, 0.978 |
 | CPU minutes | 19.1 | 18.6 | 19.2 | 21.4 |
 
+
+### 21.3 The .ci/run of a5be81b
+
+`.ci/run` on a clean clone of a5be81b with an empty HOME, 8 cores (AMD EPYC at 2.0 GHz), `-j 8`,
+2026-12-24, nothing else running: SIGNOFF OPEN with the lock check and the four planted faults
+passed and spec 30 of 42 (every open row in `signoff/pending`), exit status 0. It took 97.5 minutes
+and 723 CPU minutes (`/usr/bin/time -v`: 42954.5 s user, 410.6 s system); the least memory
+available was 9.3 GB of 23.5, so about 14.2 GB in use at the peak. Every bench took two to three
+times the CPU minutes of the `.ci/run` of d63d280 (section 14.4), the retime and output benches too,
+whose netlists this change did not touch. The table gives the CPU minutes each bench printed.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| loop | 42.7 | 39.3 | 46.6 |
+| tdc (one run a corner) | 13.1 | 10.8 | 11.7 |
+| tdc, mismatch samples at tt | 20.5 to 24.5 (samples 1 to 7 and 9); samples 8 and 10 were stopped by signoff after 30 minutes, so tdc_dnl has 8 of 10 values | | |
+| ring | 22.8 | 23.5 | 24.4 |
+| retime | 15.6 | 11.8 | 22.5 |
+| model | 10.7 | 11.6 | 12.2 |
+| outdiv | 10.2 | 9.4 | 10.6 |
+| saff | 7.9 | 7.7 | 8.1 |
+| logic (no corner) | 4.1 | | |
+
+The mismatch samples that ended gave DNL 1.42, 1.26, 0.68, 1.66, 2.44, 0.51, 1.50 and 1.35 LSB
+(samples 1 to 7 and 9) with 8, 5, 0, 10, 28, 0, 10 and 9 garbled words.
