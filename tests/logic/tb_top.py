@@ -334,7 +334,7 @@ async def band_search_after_failed_relocks(dut):
 # the drift that walks the fine code toward its rail. The lock sits 3 LSB inside the 16-LSB rail
 # band, so the re-centre comes 64 track cycles after lock whatever the drift rate.
 CARRY_LOCK = {"up": dict(coarse=15, fine=243, pair=14, drift=1e-6, across=16),
-              "down": dict(coarse=16, fine=12, pair=16, drift=-1e-6, across=15)}
+              "down": dict(coarse=16, fine=12, pair=14, drift=-1e-6, across=15)}
 
 # calibration constants of startup.sv
 NORM_K = 5038
@@ -439,7 +439,7 @@ async def recentre_up_across_carry(dut):
 
 @cocotb.test()
 async def recentre_down_across_carry(dut):
-    """Locked at coarse 16 near the lower rail with STEP measured on codes 16 and 17, a drift of
+    """Locked at coarse 16 near the lower rail with STEP measured on codes 14 and 15, a drift of
     -1 ppm/us: the re-centre to coarse 15 crosses the major carry, and at tt, ss and ff lock
     holds throughout and the sequencer stays in its loop state."""
     await recentre_across_carry(dut, "down")
