@@ -21,14 +21,12 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "sizing"))
 
 import spice  # noqa: E402
+from bank import COMMON, F_TARGET, SWING  # noqa: E402  line drive of the bank's unit study
 from gmid import CORNERS, STARTUP_ECHO, TABLES, corner_header, header_line, simulate  # noqa: E402
 
 WORKDIR = ROOT / "build" / "sizing"
 SEGMENT = ROOT / "analog" / "rtwo_seg.spice"
 
-F_LINE = 2.4e9
-SWING = 0.60                 # single-ended line amplitude, 1.2 V differential peak
-COMMON = 0.65                # line common mode
 TAP_DEGREES = 15.0           # a segment delays the wave by T/24
 CYCLES = 24
 CODES = 32
@@ -42,11 +40,11 @@ def deck(corner, workdir, segment=SEGMENT):
         nodes = [f"a{code}", f"b{code}", f"au{code}", f"bu{code}"]
         phases = (0.0, 180.0, TAP_DEGREES, 180.0 + TAP_DEGREES)
         for node, phase in zip(nodes, phases):
-            lines.append(f"v{node} {node} 0 sin({COMMON} {SWING} {F_LINE:.6g} 0 0 {phase})")
+            lines.append(f"v{node} {node} 0 sin({COMMON} {SWING} {F_TARGET:.6g} 0 0 {phase})")
         bits = ["vdd" if (code >> bit) & 1 else "0" for bit in range(BITS)]
         lines.append(f"xs{code} {' '.join(nodes)} vdd 0 vbp {' '.join(bits)} 0 0 0 0 0 rtwo_seg")
-    stop = CYCLES / F_LINE
-    step = 1 / (200 * F_LINE)
+    stop = CYCLES / F_TARGET
+    step = 1 / (200 * F_TARGET)
     vectors = " ".join(f"i(va{code})" for code in range(CODES))
     lines += [f".tran {step:.4e} {stop:.4e} 0 {step:.4e}", ".control", STARTUP_ECHO,
               "set num_threads=1", "run", f"wrdata {workdir}/coarse_bank_{corner}.dat {vectors}",
@@ -59,7 +57,7 @@ def characterise(corner, workdir, segment=SEGMENT):
     simulate(deck(corner, workdir, segment), workdir, f"coarse_bank_{corner}")
     time, values = spice.read_wrdata(workdir / f"coarse_bank_{corner}.dat")
     keep = time >= time[-1] / 2
-    omega = 2 * np.pi * F_LINE
+    omega = 2 * np.pi * F_TARGET
     # the source's current flows into its + node; the line takes the negative of it
     current = -values[keep]
     in_phase = 2 * np.mean(current * np.cos(omega * time[keep])[:, None], axis=0)
@@ -76,7 +74,7 @@ def write_table(corner, switched, path):
         out.write(header_line(f"python3 sizing/coarse_bank.py --corner {corner}", "coarse_bank.py"))
         fet, rescap, vdd, temp = CORNERS[corner]
         out.write(f"# rtwo_seg of analog/rtwo_seg.spice, corner {corner} {vdd:.2f} V {temp} C, "
-                  f"line A and B at {COMMON} V +- {SWING} V, {F_LINE / 1e9:.1f} GHz, fine code 0; "
+                  f"line A and B at {COMMON} V +- {SWING} V, {F_TARGET / 1e9:.1f} GHz, fine code 0; "
                   f"cap_ff is the capacitance on one line over code 0's, units that over code 1's\n")
         out.write("code,cap_ff,units\n")
         for code in range(CODES):

@@ -337,3 +337,4 @@ against 150.
 | Failure | Cause | Fix |
 |---|---|---|
 | A chip locked next to the coarse bank's major carry (coarse 15, fine near its upper rail) lost lock at the track re-centre and ran band search again: lock low for 3.55, 3.73 and 3.56 us at tt, ss and ff, the output stepping through coarse 8, 12, 14, 15 and 16 (logic bench case `recentre_up_across_carry`, and `recentre_down_across_carry` the other way, on branch carry at 870659b). | The bank was binary in its caps but not in what hung on their plates. Bit 0's switch, keeper and strap left more capacitance a unit in series with the cap when off than the wider bits' did, so C1 to C4 were 2.033, 4.108, 8.279 and 16.64 times C0 at tt and the step from 15 to 16 was 1.22 times bit 0's (1.18 at ss, 1.27 at ff; `sizing/coarse_bank.py` at 25fc811). The re-centre moves fine by the one step that band search measured beside the carry, so it landed 21 to 29 LSB off. Lock stayed high for a few cycles after it, so the codes of those cycles went into the history and the held pair was off too. The logic bench's plant had a smooth coarse law through codes 0, 1, 3, 7, 15 and 31, none beside a carry, so no case crossed one. The ring bench's least fine_over_coarse (1.548 at ss, section 11) came from the same steps. | Each coarse bit is 2^k copies of one unit cell: a 6.6 fF cap, two 1 um switch fingers around its own plate stripe, a minimum keeper with its own plate stripe (line stripes shared) and a 0.2 fF strap. The step from 15 to 16 is now 1.0001, 0.9950 and 1.0098 times bit 0 at tt, ss and ff (b018ab3). The ss and ff departures come from the kit's model of each bit's switches as one multi-finger device: at ff with every unit a device of its own the bank is binary to 1e-4, at about three times the CPU. The lock monitor pauses its code history after a move by the coarse step until 16 valid samples in a row fall within 2 steps (c9dcba0). The plant places every coarse code by the bank table of its corner. |
+| The first unit cell, with every keeper on line stripes of its own, moved the ring 0.3 % slower at tt, its lock code from 13 to 12, and fine_lsb to 155.5 kHz against 150 (ring bench, `ring_unit`, doc/runs.md section 21.1). | The unshared line stripes added fixed load on the line, and at code 12 the sweep measures fine 0 just after bit 3 turns on, while the frequency still falls about 2 MHz a nanosecond, so its fine range read 39.6 MHz against 37.0 at code 13. | Neighbouring keepers share their line stripe and keep a plate stripe each, which puts the fixed load back near the former one: lock code 13/115, fine_lsb 147.4 kHz (b018ab3). The sweep's transient after a heavy bit turns on is not mended; it now sets the least fine_over_coarse, at code 25. |

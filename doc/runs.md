@@ -1707,7 +1707,9 @@ ss_cold,ff_rc_high -j 2`, then ff_hot,ss_rc_low the same way):
 2026-12-24, nothing else running: SIGNOFF OPEN with the lock check and the four planted faults
 passed and spec 30 of 42 (every open row in `signoff/pending`), exit status 0. It took 97.5 minutes
 and 723 CPU minutes (`/usr/bin/time -v`: 42954.5 s user, 410.6 s system); the least memory
-available was 9.3 GB of 23.5, so about 14.2 GB in use at the peak. Every bench took two to three
+available was 9.3 GB of 23.5, so about 14.2 GB in use at the peak. Against the sign-off budget of 45
+minutes, 240 CPU minutes and 20 GB, the wall time and CPU minutes are missed and the memory is met
+(`ci_time` in `signoff/pending`). Every bench took two to three
 times the CPU minutes of the `.ci/run` of d63d280 (section 14.4), the retime and output benches too,
 whose netlists this change did not touch. The table gives the CPU minutes each bench printed.
 
